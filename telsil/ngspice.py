@@ -1,0 +1,57 @@
+"""Running ngspice decks from bench scripts."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+SPICE_INIT = (
+    "set num_threads=1\n"
+    "set ng_nomodcheck\n"
+    "set ngbehavior=hsa\n"
+    "set numdgt=10\n"
+)
+
+
+def run_deck(deck_path, log_path=None, timeout=3600):
+    """Run one deck in batch mode in its own folder; return (log text, CPU seconds)."""
+    deck_path = Path(deck_path)
+    folder = deck_path.parent
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    log_path = Path(log_path or deck_path.with_suffix(".log"))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    usage_before = os.times()
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck_path.name}: ngspice ran past {timeout} s") from error
+    usage_after = os.times()
+    cpu = (usage_after.children_user - usage_before.children_user
+           + usage_after.children_system - usage_before.children_system)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exited {result.returncode}, see {log_path}")
+    fatal = re.search(r"^(Error|ERROR)\b.*$", log, re.MULTILINE)
+    if fatal and "measure" not in fatal.group(0).lower():
+        raise SimulationError(f"{deck_path.name}: {fatal.group(0)} (see {log_path})")
+    return log, cpu
+
+
+def printed_values(log):
+    """Values printed as `name = number` in a log, last one wins."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
