@@ -1,0 +1,268 @@
+import numpy as np
+import pytest
+
+from telsil.measure import (
+    MeasureError,
+    crossings,
+    duty_cycle,
+    edge_offsets,
+    frequency,
+    injection_errors,
+    periods,
+    phase_error,
+    pull_curve,
+    tap_errors,
+    worst,
+    worst_tap,
+)
+
+PS = 1e-12
+NS = 1e-9
+
+
+def square(period, duty, cycles, edge=50 * PS, high=1.8, step=1 * PS):
+    """Trapezoid clock sampled every step; duty is measured at half swing."""
+    corners_t, corners_v = [], []
+    for k in range(cycles):
+        start = k * period
+        width = duty * period
+        corners_t += [start, start + edge, start + width, start + width + edge]
+        corners_v += [0.0, high, high, 0.0]
+    t = np.arange(0.0, cycles * period + step / 2, step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+# CROSSINGS
+
+def test_crossings_of_a_triangle():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 1.0, 0.0, 1.0]
+    assert crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+    assert crossings(t, v, 0.25, "both") == pytest.approx([0.25, 1.75, 2.25])
+
+
+def test_sample_on_level_counts_once_each_way():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 0.5, 0.0, 0.0]
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([1.0])
+    assert crossings(t, v, 0.5, "fall") == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, np.nan], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+])
+def test_crossings_rejects_bad_waveforms(t, v):
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.5)
+
+
+def test_crossings_rejects_unknown_edge():
+    with pytest.raises(MeasureError):
+        crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# FREQUENCY AND DUTY
+
+def test_1ghz_clock_at_40_percent():
+    t, v = square(1 * NS, 0.4, 8)
+    assert frequency(t, v, 0.9) == pytest.approx(1.000e9, rel=1e-6)
+    assert duty_cycle(t, v, 0.9) == pytest.approx(40.0, abs=0.01)
+    assert duty_cycle(t, 1.8 - v, 0.9) == pytest.approx(60.0, abs=0.01)
+
+
+def test_skip_drops_the_start():
+    t_slow, v_slow = square(2 * NS, 0.5, 3)
+    t_fast, v_fast = square(1 * NS, 0.25, 5)
+    t = np.concatenate([t_slow, t_fast[1:] + t_slow[-1]])
+    v = np.concatenate([v_slow, v_fast[1:]])
+
+    assert frequency(t, v, 0.9) < 0.8e9
+    assert frequency(t, v, 0.9, skip=3) == pytest.approx(1e9, rel=1e-6)
+    assert duty_cycle(t, v, 0.9, skip=3) == pytest.approx(25.0, abs=0.01)
+
+
+def test_periods():
+    assert periods([0.0, 1 * NS, 3 * NS]) == pytest.approx([1 * NS, 2 * NS])
+    with pytest.raises(MeasureError):
+        periods([1 * NS])
+    with pytest.raises(MeasureError):
+        periods([2 * NS, 1 * NS])
+
+
+def test_too_few_edges():
+    t, v = square(1 * NS, 0.4, 3)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.9, skip=2)
+    with pytest.raises(MeasureError):
+        duty_cycle(t, v, 0.9, skip=2)
+    with pytest.raises(MeasureError):
+        frequency(t, np.zeros_like(t), 0.9)
+
+
+# DIVIDER PHASE
+
+def test_divider_late_is_positive():
+    ref = np.arange(12) * 20 * NS
+    assert edge_offsets(ref, ref + 30 * PS) == pytest.approx(np.full(12, 30 * PS))
+    assert edge_offsets(ref, ref - 30 * PS) == pytest.approx(np.full(12, -30 * PS))
+
+
+def test_edges_beyond_half_a_period_stay_unpaired():
+    ref = np.arange(4) * 20 * NS
+    div = np.array([ref[0] + 5 * PS, ref[2] + 12 * NS, ref[3] - 8 * PS])
+    offsets = edge_offsets(ref, div)
+    assert offsets[0] == pytest.approx(5 * PS)
+    assert np.isnan(offsets[1]) and np.isnan(offsets[2])
+    assert offsets[3] == pytest.approx(-8 * PS)
+
+
+def test_phase_error_over_the_last_edges():
+    ref = np.arange(15) * 20 * NS
+    offsets = np.full(15, 10 * PS)
+    offsets[0] = 900 * PS
+    offsets[9] = -40 * PS
+    offsets[12] = 25 * PS
+    assert phase_error(ref, ref + offsets, last=10) == pytest.approx(40 * PS)
+    assert phase_error(ref, ref + offsets, last=15) == pytest.approx(900 * PS)
+
+    with pytest.raises(MeasureError):
+        phase_error(ref, ref[:8] + offsets[:8], last=10)
+
+
+# DLL TAPS
+
+def test_tap_errors_and_one_late_tap():
+    step = 2 * NS
+    skew = np.zeros(11)
+    skew[1:] = np.linspace(-3, 6, 10) * PS
+    skew[7] = 30 * PS
+
+    starts = np.arange(4) * 20 * NS
+    taps = [starts + k * step + skew[k] for k in range(11)]
+    taps[0] = starts
+
+    # cycle 3 misses tap 4, so only cycles 0 to 2 count
+    taps[4] = taps[4][:3]
+    taps[4][1] += 0.1 * PS
+    errors = tap_errors(taps, step)
+
+    expected = skew[1:].copy()
+    expected[3] += 0.1 * PS / 3
+    assert errors == pytest.approx(expected, abs=1e-15)
+    k, value = worst_tap(errors)
+    assert k == 7
+    assert value == pytest.approx(30 * PS)
+
+
+def test_tap_errors_without_a_whole_cycle():
+    step = 2 * NS
+    taps = [np.array([0.0])] + [np.array([k * step]) for k in range(1, 11)]
+    taps[10] = np.array([10 * step + 1.5 * NS])
+    with pytest.raises(MeasureError):
+        tap_errors(taps, step)
+
+
+@pytest.mark.parametrize("values, index, value", [
+    ([3.0, -7.0], 1, -7.0),
+    ([-7.0, 3.0], 0, -7.0),
+    ([5.0, -5.0], 0, 5.0),
+    ([-5.0, 5.0], 0, -5.0),
+    ([0.0, 2.0, -2.0, 1.0], 1, 2.0),
+])
+def test_worst_in_either_order(values, index, value):
+    assert worst(values) == (index, value)
+    assert worst_tap(values) == (index + 1, value)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan]])
+def test_worst_rejects_bad_input(values):
+    with pytest.raises(MeasureError):
+        worst(values)
+
+
+# PULL CURVE
+
+def kinked_pull(offsets, zero=25 * PS, early=0.3, late=0.4):
+    return np.where(offsets < zero, early * (zero - offsets), -late * (offsets - zero))
+
+
+def test_pull_curve_zero_and_slopes():
+    offsets = np.arange(-500, 501, 10) * PS
+    order = np.random.default_rng(1).permutation(offsets.size)
+    result = pull_curve(offsets[order], kinked_pull(offsets)[order])
+
+    assert result["zero"] == pytest.approx(25 * PS, rel=0.01)
+    assert result["beta_early"] == pytest.approx(0.3, rel=0.01)
+    assert result["beta_late"] == pytest.approx(0.4, rel=0.01)
+    assert result["zero_crossings"] == 1
+    assert result["stable_zeros"] == 1
+    assert result["flat"] == 0.0
+
+
+def test_reversed_pull_has_no_stable_zero():
+    offsets = np.arange(-500, 501, 10) * PS
+    with pytest.raises(MeasureError):
+        pull_curve(offsets, -kinked_pull(offsets))
+
+
+def test_pull_over_two_periods():
+    offsets = np.arange(-1000, 1000, 10) * PS
+    shifts = -100 * PS * np.sin(2 * np.pi * (offsets - 25 * PS) / NS)
+    result = pull_curve(offsets, shifts)
+    assert result["zero_crossings"] == 4
+    assert result["stable_zeros"] == 2
+    assert result["zero"] == pytest.approx(25 * PS, rel=0.01)
+
+
+def test_pull_curve_plateau():
+    offsets = np.arange(-500, 501, 10) * PS
+    shifts = kinked_pull(offsets)
+    shifts[(offsets >= -400 * PS) & (offsets <= -200 * PS)] = 0.3 * PS
+    result = pull_curve(offsets, shifts)
+    assert result["flat"] == pytest.approx(200 * PS)
+    assert result["zero_crossings"] == 1
+
+
+@pytest.mark.parametrize("offsets, shifts", [
+    ([], []),
+    ([0.0, 1.0], [1.0]),
+    ([0.0, np.nan], [1.0, -1.0]),
+])
+def test_pull_curve_rejects_bad_input(offsets, shifts):
+    with pytest.raises(MeasureError):
+        pull_curve(offsets, shifts)
+
+
+# INJECTION ERRORS
+
+def test_injection_errors_per_phase():
+    ring = np.arange(200) * NS
+    zero = -20 * PS
+    phase_error_by_index = np.array([5, 7, 2, 5, 9, 5, 5, 5, 1, 0]) * PS
+    phases = np.array([k % 9 for k in range(180)])
+    pulses = ring[10:190] + zero + phase_error_by_index[phases]
+
+    errors, common, spread = injection_errors(pulses, phases, ring, zero)
+
+    assert errors[:9] == pytest.approx(phase_error_by_index[:9], abs=1e-16)
+    assert np.isnan(errors[9])
+    assert common == pytest.approx(np.mean(phase_error_by_index[:9]))
+    assert spread == pytest.approx(9 * PS - common)
+
+
+@pytest.mark.parametrize("phases", [[0, 10], [-1, 0], [0]])
+def test_injection_errors_rejects_bad_phase_index(phases):
+    with pytest.raises(MeasureError):
+        injection_errors([1 * NS, 2 * NS], phases, [1 * NS, 2 * NS], 0.0)
+
+
+def test_injection_errors_rejects_empty_input():
+    with pytest.raises(MeasureError):
+        injection_errors([], [], [1 * NS], 0.0)
+    with pytest.raises(MeasureError):
+        injection_errors([1 * NS], [0], [], 0.0)
