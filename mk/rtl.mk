@@ -1,0 +1,47 @@
+IVERILOG    ?= iverilog
+VVP_RUNTIME ?= vvp
+YOSYS       ?= yosys
+NGSPICE     ?= ngspice
+
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop
+RTL_BUILD   := build/rtl
+COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv
+
+# Output and parameters of cosim-vvp, e.g.
+# make cosim-vvp VVP=build/loop/telsil.vvp PARAMS="-Ptelsil_loop_cosim.PRESET_FINE=70"
+VVP    ?= $(RTL_BUILD)/telsil_loop_cosim.vvp
+PARAMS ?=
+
+DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 \
+               -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1
+
+.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean $(addprefix rtl-test-,$(RTL_BENCHES))
+
+rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES))
+
+# A bench passes only when vvp exits cleanly and its last count shows no failure.
+$(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb.sv tests/rtl/check.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES)
+	@$(VVP_RUNTIME) -n $(RTL_BUILD)/$*_tb.vvp > $(RTL_BUILD)/$*_tb.log; status=$$?; \
+	  cat $(RTL_BUILD)/$*_tb.log; \
+	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/$*_tb.log
+
+rtl-synth: $(RTL_SOURCES)
+	@mkdir -p $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/synth.log \
+	  -p "read_slang $(RTL_SOURCES); synth -top telsil_loop; \
+	      select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_*; stat"
+
+# The wrapper goes first so the RTL takes its timescale.
+cosim-vvp: $(RTL_SOURCES) $(COSIM_TOP)
+	@mkdir -p $(dir $(VVP))
+	$(IVERILOG) -g2012 $(PARAMS) -s telsil_loop_cosim -o $(VVP) $(COSIM_TOP) $(RTL_SOURCES)
+
+cosim-demo: $(RTL_SOURCES) $(COSIM_TOP) benches/cosim/demo.sp
+	$(MAKE) --no-print-directory cosim-vvp VVP=$(RTL_BUILD)/telsil_loop_demo.vvp PARAMS="$(DEMO_PARAMS)"
+	$(NGSPICE) -b benches/cosim/demo.sp
+
+rtl-clean:
+	rm -rf $(RTL_BUILD)

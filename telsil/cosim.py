@@ -1,0 +1,26 @@
+import subprocess
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+COSIM_TOP = "telsil_loop_cosim"
+
+
+def build_vvp(out_path, params: dict) -> Path:
+    """Compile the RTL and its d_cosim wrapper into a .vvp file for ivlng.
+
+    params maps wrapper parameter names (PRESET_FINE, MODE, KP_SHIFT, ...)
+    to integers. A failed compile raises RuntimeError with iverilog's output.
+    """
+    out_path = Path(out_path).resolve()
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    sources = [REPOSITORY / "benches" / "cosim" / f"{COSIM_TOP}.sv"]
+    sources += sorted((REPOSITORY / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-s", COSIM_TOP, "-o", str(out_path)]
+    command += [f"-P{COSIM_TOP}.{name}={int(value)}" for name, value in params.items()]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(
+            f"iverilog failed with code {result.returncode}:\n{result.stdout}{result.stderr}"
+        )
+    return out_path
