@@ -49,32 +49,38 @@ module telsil_timing (
   always @(*)
     stage = (DLL_DELAY_MIN + dll_coarse * DLL_COARSE_STEP + dll_fine * DLL_FINE_STEP) / 10.0;
 
+  // Each edge has its own assignment of a constant, because the right-hand side of a delayed
+  // assignment is read when the delay ends under vlnggen. A copy of ref goes wrong past half a period.
   reg [10:0] tap = 11'b0;
   reg        mid6 = 1'b1;
 
-  always @(reference)
-    tap[0] <= #(TAP0_DELAY) reference;
-
   genvar k;
   generate
-    for (k = 1; k <= 10; k = k + 1) begin : line
-      always @(reference)
-        tap[k] <= #(TAP0_DELAY + k * stage + tap_error(k)) reference;
+    for (k = 0; k <= 10; k = k + 1) begin : line
+      always @(posedge reference)
+        tap[k] <= #(TAP0_DELAY + k * stage + tap_error(k)) 1'b1;
+      always @(negedge reference)
+        tap[k] <= #(TAP0_DELAY + k * stage + tap_error(k)) 1'b0;
     end
   endgenerate
 
-  always @(reference)
-    mid6 <= #(TAP0_DELAY + 5.5 * stage + tap_error(5)) !reference;
+  always @(posedge reference)
+    mid6 <= #(TAP0_DELAY + 5.5 * stage + tap_error(5)) 1'b0;
+  always @(negedge reference)
+    mid6 <= #(TAP0_DELAY + 5.5 * stage + tap_error(5)) 1'b1;
 
   // DLL DETECTORS
   always @(posedge tap[10])
     if (!tap[0])
       early <= #(ARBITER_DELAY) 1'b1;
 
+  reg guard_sample = 1'b0;
+
   always @(posedge tap[0]) begin
     if (!tap[10])
       early <= #(ARBITER_DELAY) 1'b0;
-    guard <= #(FLOP_DELAY) tap[7];
+    guard_sample = tap[7];
+    guard <= #(FLOP_DELAY) guard_sample;
   end
 
   // PHASE SELECTOR AND PULSE GENERATOR

@@ -1,6 +1,5 @@
-"""Behavioural loop of the telsil clock: writes and runs the ngspice model deck."""
-
 import argparse
+import csv
 import hashlib
 import math
 import shutil
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from telsil import measure, wrdata
+from telsil.cosim import build_vvp
 from telsil.ngspice import printed_values, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,23 +46,38 @@ PARAMETERS = {
     "pulse_delay": 300.0,
     "trim_lsb": 8.0,
     "pulse_width": 120.0,
-    # loop controller
-    "kp": 0.22,
-    "ki": 1.0 / 64,
-    "density": 0.5,
-    "seed": 0x1D872B41,
+    # loop logic
+    "kp_shift": 3,
+    "ki_shift": 8,
+    "density": 128,  # chaotic share of enabled phases, /256
+    "seed": 1,
+    "logic_delay": 500.0,
 }
 
 REFERENCE_PERIOD = 20000.0
 FIRST_REFERENCE = 20000.0
-RESET_RELEASE = 5000.0
+REFERENCE_EDGE = 50.0
 EDGE_STEP = 3.5
 COSIM_DELAY = 1.0
 ADC_DELAY = 1.0
 OBSERVE_RISE = 2.0
 INJECTION_RISE = 10.0
-CONTROLLER_DELAY = 500.0
+CODE_RISE = 20.0
 VDD = 1.8
+
+# The wrapper's first boot clock edge loads the presets at 0.15 ns, and they reach the DCO
+# logic_delay later. Until then the DCO runs at all-zero codes.
+BOOT_LOAD_TIME = 150.0
+
+MODES = {"off": 0, "chaotic": 3}
+
+DLL_NODES = [f"dll_coarse{i}" for i in range(3, -1, -1)] + [f"dll_fine{i}" for i in range(7, -1, -1)]
+VECTORS = ["v(ref)", "v(div)", "v(inj)", "v(offset)"] + [f"v({name})" for name in DLL_NODES]
+
+# step runs
+STEP_SETTLE_CYCLES = 60
+STEP_RESPONSE_CYCLES = 40
+STEP_BAND = 0.2  # settling band, share of the step
 
 
 # CODES AND START STATE
@@ -71,12 +86,16 @@ def dll_code(p):
     """DLL code nearest a 20 ns line with fine close to mid-scale."""
     best = None
     for coarse in range(16):
-        fine = round((20000.0 - p["dll_delay_min"] - coarse * p["dll_coarse_step"]) / p["dll_fine_step"])
+        fine = round((REFERENCE_PERIOD - p["dll_delay_min"] - coarse * p["dll_coarse_step"]) / p["dll_fine_step"])
         if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best[1] - 128)):
             best = (coarse, fine)
     if best is None:
         raise ValueError("no DLL code gives 20 ns")
     return best
+
+
+def tap10_delay(p, coarse, fine):
+    return p["dll_delay_min"] + coarse * p["dll_coarse_step"] + fine * p["dll_fine_step"] + p["tap_errors"][9]
 
 
 def injection_trim(p, coarse, fine):
@@ -104,9 +123,9 @@ def start_state(p, start_error):
     period = 1e12 / p["f0"]
     target = (FIRST_REFERENCE + start_error - p["divider_delay"]) / period
 
-    # the DCO runs at all-zero codes until the controller's first output reaches it
+    # phase lost before the presets reach the DCO
     zero_codes = p["f0"] - p["kband"] * p["band_ref"] - p["fine_sign"] * p["kdco"] * p["fine_ref"]
-    lost = (p["f0"] - zero_codes) * (1.0 + CONTROLLER_DELAY + 10.0) * 1e-12
+    lost = (p["f0"] - zero_codes) * (BOOT_LOAD_TIME + p["logic_delay"] + 0.5 * CODE_RISE) * 1e-12
     phase0 = (lost - target) % 1.0
     edge = round(phase0 - lost + target)
 
@@ -161,25 +180,28 @@ def build_timing(p):
     return library
 
 
-def build_controller(p, mode, trim, coarse, fine, out_path):
-    """Icarus image of the stand-in controller."""
-    settings = {
-        "MODE": {"off": 0, "chaotic": 3}[mode],
-        "DENSITY": round(p["density"] * 256),
+def logic_parameters(p, mode, trim, coarse, fine):
+    """Settings of the cosimulation wrapper, with the code senses taken from the DCO and DLL gains."""
+    coarse_per_fine = p["dll_coarse_step"] / p["dll_fine_step"]
+    if coarse_per_fine <= 0:
+        raise ValueError("the RTL takes coarse and fine DLL steps to have the same sense")
+    return {
+        "PRESET_BAND": round(p["band_ref"]),
+        "PRESET_FINE": round(p["fine_ref"]),
+        "PRESET_COARSE": coarse,
+        "PRESET_DLL_FINE": fine,
+        "COARSE_STEP_FINE": round(coarse_per_fine),
+        "PRESET_TRIM": trim,
+        "MODE": MODES[mode],
+        "DENSITY": p["density"],
         "SEED": p["seed"],
-        "KP": round(p["kp"] * 65536),
-        "KI": round(p["ki"] * 65536),
-        "FINE_START": round(p["fine_ref"]),
-        "BAND": round(p["band_ref"]),
-        "TRIM": trim,
-        "DLL_COARSE": coarse,
-        "DLL_FINE": fine,
+        "KP_SHIFT": p["kp_shift"],
+        "KI_SHIFT": p["ki_shift"],
+        "HOLD": 0,
+        "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
+        "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
+        "BOOT_LOAD": 1,
     }
-    command = ["iverilog", "-g2012", "-o", str(out_path)]
-    command += [f"-Ploop_standin.{name}={value}" for name, value in settings.items()]
-    command.append(str(ROOT / "model" / "loop_standin.v"))
-    subprocess.run(command, check=True)
-    return out_path
 
 
 # DECK
@@ -188,7 +210,21 @@ def bits(name, width):
     return " ".join(f"{name}{i}" for i in range(width - 1, -1, -1))
 
 
-def deck(p, controller, timing, osdi, phase0, divider_start, stop):
+def reference_source(cycles, step_cycle=None, step=0.0):
+    """Reference as a PWL, with every edge from step_cycle on moved by step."""
+    high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    lines = ["Vref ref 0 pwl(0 0"]
+    for n in range(cycles):
+        start = FIRST_REFERENCE - REFERENCE_EDGE / 2 + n * REFERENCE_PERIOD
+        if step_cycle is not None and n >= step_cycle:
+            start += step
+        corners = (start, start + REFERENCE_EDGE, start + REFERENCE_EDGE + high, start + 2 * REFERENCE_EDGE + high)
+        lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, (0, VDD, VDD, 0))))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -198,11 +234,13 @@ pre_osdi {dco_osdi}
 pre_osdi {guard_osdi}
 .endc
 
-* REFERENCE AND RESET
-Vref ref 0 pulse(0 {VDD} {FIRST_REFERENCE - 25}p 50p 50p {REFERENCE_PERIOD / 2 - 50}p {REFERENCE_PERIOD}p)
-Vrst rst_n 0 pwl(0 0 {RESET_RELEASE}p 0 {RESET_RELEASE + 50}p {VDD})
+* REFERENCE
+{reference_source(math.ceil(stop), step_cycle, step)}
 Nguard ref edge_guard_model
 .model edge_guard_model edge_guard vdd={VDD} edge_step={EDGE_STEP}p
+
+* rst_n is unused, the presets load before the first reference edge
+Vrst rst_n 0 {VDD}
 
 * DCO
 Ndco {bits('band', 5)} {bits('fine', 7)} inj pull out offset dco_model
@@ -217,10 +255,11 @@ Bpull pull 0 V = pwl(V(offset), {pull})
 Aadc [ref rst_n out] [ref_d rst_n_d dco_d] adc
 .model adc adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay={ADC_DELAY}p fall_delay={ADC_DELAY}p
 Acode [{bits('dco_band', 5)} {bits('dco_fine', 7)}] [{bits('band', 5)} {bits('fine', 7)}] code_dac
-.model code_dac dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
+.model code_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={CODE_RISE}p t_fall={CODE_RISE}p
 Ainj [inj_d] [inj] inj_dac
 .model inj_dac dac_bridge out_low=0 out_high=1 t_rise={INJECTION_RISE}p t_fall={INJECTION_RISE}p
-Aobserve [div_d] [div] observe_dac
+Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('dll_coarse', 4)} {bits('dll_fine', 8)}]
++ observe_dac
 .model observe_dac dac_bridge out_low=0 out_high={VDD} t_rise={OBSERVE_RISE}p t_fall={OBSERVE_RISE}p
 
 * DIVIDER
@@ -228,11 +267,11 @@ Adivider dco_d div_d divider
 .model divider d_fdiv div_factor=20 high_cycles=10 i_count={divider_start}
 + rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
-* CONTROLLER
-Acontroller [ref_d rst_n_d guard_d early_d lead_d {bits('therm_d', 8)}]
+* LOOP LOGIC
+Alogic [ref_d rst_n_d guard_d early_d lead_d {bits('therm_d', 8)}]
 + [{bits('trim_d', 8)} {bits('mask_d', 10)} {bits('dll_fine_d', 8)} {bits('dll_coarse_d', 4)} {bits('dco_band', 5)} {bits('dco_fine', 7)}]
-+ controller
-.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={CONTROLLER_DELAY}p irreversible=1
++ logic
+.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={p['logic_delay']}p irreversible=1
 
 * TIMING
 Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}]
@@ -243,7 +282,7 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 .option method=trap reltol=1e-4
 .control
 tran 100p {stop * period:.6e} 0 100p uic
-wrdata loop.txt v(ref) v(div) v(inj) v(offset)
+wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}
 let time_points = length(time)
 print time_points
 .endc
@@ -251,18 +290,27 @@ print time_points
 """
 
 
+
 # FIGURES
 
-def figures(t, vectors, p):
+def divider_offsets(t, vectors, grid=None):
+    """Nearest divider edge minus each reference edge, or minus the reference grid when given, in ps."""
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
     dividers = measure.crossings(t, vectors["v(div)"], VDD / 2, "rise") - 0.5 * OBSERVE_RISE * 1e-12
-    offsets = []
-    for when in references:
-        nearest = dividers[np.argmin(np.abs(dividers - when))] if dividers.size else math.nan
-        offsets.append((nearest - when) * 1e12)
-    offsets = np.array(offsets)
+    if grid is not None:
+        references = grid[:references.size]
+    offsets = measure.edge_offsets(references, dividers) * 1e12
     if offsets.size < 11 or not np.all(np.isfinite(offsets)):
         raise measure.MeasureError("too few reference and divider edges")
+    return references, offsets
+
+
+def final_code(vectors, prefix, width):
+    return sum(int(vectors[f"v({prefix}{i})"][-1] > VDD / 2) << i for i in range(width))
+
+
+def figures(t, vectors, p):
+    references, offsets = divider_offsets(t, vectors)
 
     inside = np.abs(offsets) <= 2 * p["tdc_lsb"]
     outside = np.flatnonzero(~inside)
@@ -277,6 +325,8 @@ def figures(t, vectors, p):
         if end.size:
             pulse_offsets.append(np.interp(0.5 * (start + end[0]), t, vectors["v(offset)"]))
 
+    coarse = final_code(vectors, "dll_coarse", 4)
+    fine = final_code(vectors, "dll_fine", 8)
     values = {
         "start_error_ps": offsets[0],
         "phase_error_ps": np.max(np.abs(offsets[-10:])),
@@ -286,12 +336,30 @@ def figures(t, vectors, p):
     if pulse_offsets:
         values["inj_error_ps"] = np.max(np.abs(pulse_offsets))
         values["inj_mean_ps"] = np.mean(pulse_offsets)
+    values["dll_coarse"] = coarse
+    values["dll_fine"] = fine
+    values["dll_error_ps"] = tap10_delay(p, coarse, fine) - REFERENCE_PERIOD
     return values
 
 
-def run(mode, start_error, cycles, parameters=PARAMETERS, folder=None):
-    p = dict(parameters)
-    folder = Path(folder or BUILD / f"loop_{mode}")
+def step_response(t, vectors, step_cycle, step):
+    """Divider phase against the unstepped reference grid over the cycles after the step."""
+    grid = (FIRST_REFERENCE + REFERENCE_PERIOD * np.arange(step_cycle + STEP_RESPONSE_CYCLES + 1)) * 1e-12
+    _, phases = divider_offsets(t, vectors, grid)
+    baseline = np.mean(phases[step_cycle - 10:step_cycle])
+    response = phases[step_cycle:step_cycle + STEP_RESPONSE_CYCLES] - baseline
+
+    # settled from the first cycle after which the response stays within the band
+    outside = np.flatnonzero(np.abs(response - step) > STEP_BAND * abs(step))
+    settling_cycles = 0 if outside.size == 0 else outside[-1] + 1
+    if settling_cycles >= STEP_RESPONSE_CYCLES:
+        settling_cycles = -1
+    return baseline, response, settling_cycles
+
+
+# RUNS
+
+def simulate(p, mode, start_error, cycles, folder, step_cycle=None, step=0.0, dll_offset=0):
     folder.mkdir(parents=True, exist_ok=True)
     coarse, fine = dll_code(p)
     trim = injection_trim(p, coarse, fine)
@@ -299,30 +367,72 @@ def run(mode, start_error, cycles, parameters=PARAMETERS, folder=None):
 
     osdi = build_osdi()
     timing = build_timing(p)
-    controller = build_controller(p, mode, trim, coarse, fine, folder / "controller.vvp")
+    logic = build_vvp(folder / "loop_logic.vvp", logic_parameters(p, mode, trim, coarse, fine + dll_offset))
 
     deck_path = folder / "model_loop.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, controller.name, timing, osdi, phase0, divider_start, stop))
+    deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, step_cycle, step))
     log, cpu = run_deck(deck_path)
-    t, vectors = wrdata.load(folder / "loop.txt", ["v(ref)", "v(div)", "v(inj)", "v(offset)"])
+    t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
+    run_figures = {
+        "trim": trim,
+        "time_points": printed_values(log).get("time_points", math.nan),
+        "cpu_s": cpu,
+        "cpu_s_per_us": cpu / (stop * REFERENCE_PERIOD * 1e-6),
+    }
+    return t, vectors, run_figures
 
-    values = figures(t, vectors, p)
-    values["trim"] = trim
-    values["time_points"] = printed_values(log).get("time_points", math.nan)
-    values["cpu_s"] = cpu
-    values["cpu_s_per_us"] = cpu / (stop * REFERENCE_PERIOD * 1e-6)
-    return values
+
+def run(mode, start_error, cycles, dll_offset=0, parameters=PARAMETERS, folder=None):
+    p = dict(parameters)
+    folder = Path(folder or BUILD / f"loop_{mode}_{start_error:g}ps")
+    t, vectors, run_figures = simulate(p, mode, start_error, cycles, folder, dll_offset=dll_offset)
+    return {**figures(t, vectors, p), **run_figures}
+
+
+def run_step(mode, step, start_error=0.0, parameters=PARAMETERS, folder=None):
+    p = dict(parameters)
+    folder = Path(folder or BUILD / f"step_{mode}")
+    cycles = STEP_SETTLE_CYCLES + STEP_RESPONSE_CYCLES
+    t, vectors, run_figures = simulate(p, mode, start_error, cycles, folder, STEP_SETTLE_CYCLES, step)
+    baseline, response, settling_cycles = step_response(t, vectors, STEP_SETTLE_CYCLES, step)
+
+    with open(folder / f"step_{mode}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_ns", "reference_ps", "divider_ps"])
+        for k, value in enumerate(response):
+            time_ns = (FIRST_REFERENCE + (STEP_SETTLE_CYCLES + k) * REFERENCE_PERIOD) * 1e-3
+            writer.writerow([k, f"{time_ns:.1f}", f"{step:g}", f"{value:.2f}"])
+
+    values = {
+        "step_ps": step,
+        "baseline_ps": baseline,
+        "settling_cycles": settling_cycles,
+        "settling_ns": settling_cycles * REFERENCE_PERIOD * 1e-3 if settling_cycles >= 0 else -1,
+        "peak_ps": np.max(response),
+        "final_ps": np.mean(response[-10:]),
+    }
+    return response, {**values, **run_figures}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mode", choices=("chaotic", "off"), default="chaotic")
-    parser.add_argument("--start-error", type=float, default=300.0, help="ps, divider late")
+    parser = argparse.ArgumentParser(description="Behavioural loop of the telsil clock with the run-mode RTL.")
+    parser.add_argument("--mode", choices=tuple(MODES), default="chaotic")
+    parser.add_argument("--start-error", type=float, default=None, help="ps, divider late (300, or 0 with --step)")
     parser.add_argument("--cycles", type=int, default=None, help="reference cycles")
+    parser.add_argument("--step", type=float, default=None, help="ps, reference phase step after lock")
+    parser.add_argument("--dll-offset", type=int, default=0, help="DLL fine codes added to the preset")
     arguments = parser.parse_args(argv)
-    cycles = arguments.cycles or (60 if arguments.mode == "chaotic" else 200)
-    values = run(arguments.mode, arguments.start_error, cycles)
+
+    if arguments.step is not None:
+        start_error = 0.0 if arguments.start_error is None else arguments.start_error
+        response, values = run_step(arguments.mode, arguments.step, start_error)
+        for k, value in enumerate(response):
+            print(f"divider_ps[{k}] = {value:.2f}")
+    else:
+        start_error = 300.0 if arguments.start_error is None else arguments.start_error
+        cycles = arguments.cycles or (60 if arguments.mode == "chaotic" else 200)
+        values = run(arguments.mode, start_error, cycles, arguments.dll_offset)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
