@@ -215,10 +215,12 @@ def pull_curve(offsets, shifts, floor=1e-12, window=150e-12):
 
     Sign changes are counted over the sorted offsets, skipping points with
     |shift| under floor. Where there are several stable zeros, the one
-    nearest zero offset is reported. beta_early is the mean of
-    shift / (zero - offset) over points within window before the zero and
-    beta_late the mean of -shift / (offset - zero) over those after it, so
-    both are positive for a stable zero. flat is the widest span of
+    nearest zero offset is reported. beta_early is the least-squares slope
+    of shift against (zero - offset) through the zero, over points within
+    window before it, and beta_late that of -shift against (offset - zero)
+    over those after it, so both are positive for a stable zero. A slope
+    fit leans on the far points, where a ratio taken next to the zero would
+    divide by a few picoseconds. flat is the widest span of
     consecutive offsets whose |shift| stays under floor.
 
     Returns a dict with zero, zero_crossings, stable_zeros, beta_early,
@@ -256,8 +258,8 @@ def pull_curve(offsets, shifts, floor=1e-12, window=150e-12):
     late = (distance > 0) & (distance <= window)
     if not np.any(early) or not np.any(late):
         raise MeasureError(f"no points within {window:g} s on both sides of the zero at {zero:g} s")
-    beta_early = float(np.mean(y[early] / -distance[early]))
-    beta_late = float(np.mean(-y[late] / distance[late]))
+    beta_early = float(np.sum(y[early] * -distance[early]) / np.sum(distance[early] ** 2))
+    beta_late = float(np.sum(-y[late] * distance[late]) / np.sum(distance[late] ** 2))
 
     # widest run under the floor
     flat = 0.0
