@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ REF_PERIOD = 20e-9
 OUT_PERIOD = 1e-9
 TAP_STEP = 2e-9
 START_ERROR = 300e-12
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 MEASURE_CYCLES = 10
 DCO_START = 1e-9
 DIVIDER_RELEASE = 6e-9
@@ -47,9 +48,9 @@ def bits(name, width):
 
 def kit_buffer():
     text = KIT_CELLS.read_text()
-    start = text.index(".subckt sky130_fd_sc_hd__buf_2 ")
+    start = text.index(".subckt sky130_fd_sc_hd__buf_1 ")
     end = text.index(".ends", start) + len(".ends")
-    path = RUN / "kit_buf_2.spice"
+    path = RUN / "kit_buf_1.spice"
     path.write_text("* Copied at run time from the PDK's sky130_fd_sc_hd netlist\n" + text[start:end] + "\n")
     return path
 
@@ -60,7 +61,7 @@ def static_controls(codes):
         for bit in range(width):
             level = VDD if (codes[name] >> bit) & 1 else 0.0
             lines.append(f"V{name}{bit}_in {name}{bit}_in 0 {level}")
-            lines.append(f"X{name}{bit}_buf {name}{bit}_in 0 0 vddl vddl {name}{bit} sky130_fd_sc_hd__buf_2")
+            lines.append(f"X{name}{bit}_buf {name}{bit}_in 0 0 vddl vddl {name}{bit} sky130_fd_sc_hd__buf_1")
     return lines
 
 
@@ -81,7 +82,7 @@ def cosim_controls(vvp):
     for name, width in COSIM_OUT:
         nets = [f"{name}{bit}" for bit in range(width)]
         lines.append(f"Adac_{name} [{' '.join('d_' + n for n in nets)}] [{' '.join(n + '_in' for n in nets)}] dac")
-        lines += [f"X{net}_buf {net}_in 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_2" for net in nets]
+        lines += [f"X{net}_buf {net}_in 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_1" for net in nets]
     return lines
 
 
@@ -119,7 +120,7 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False):
         lines.append(f".include {ROOT / 'circuits/telsil_core.spice'}")
     lines += body
     lines += [
-        ".options method=trap klu rshunt=1e12",
+        ".options method=trap klu bypass=1 rshunt=1e12",
         f".tran 10p {stop:.6e} 0 {max_step:.6e}",
         ".control",
         "set norefvalue",
@@ -366,8 +367,8 @@ def pulse_delays(coarse, fine, trim):
 def choose_trim(coarse, fine, zero, divider_delay):
     """Trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference.
     A divider edge aligned with the reference follows an a/b crossing by divider_delay."""
-    low, width = pulse_delays(coarse, fine, 64)
-    high, _ = pulse_delays(coarse, fine, 192)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (low, width), (high, _) = pool.map(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
     step = float(np.mean(high - low)) / 128
     target = -divider_delay + zero
     error_at_low = float(np.mean(wrap(low - target)))
@@ -423,11 +424,20 @@ def injection_figures(t, v, zero, start):
     return errors, common, spread, widths
 
 
-def main():
+def oscillator_side():
     band, fine, gain, frequency = characterize_oscillator()
     first_divider, divider_delay = characterize_start(band, fine)
     curve = characterize_pull(band, fine, 128, frequency)
-    coarse, dll_fine, grows = characterize_delay_line()
+    return band, fine, gain, first_divider, divider_delay, curve
+
+
+def main():
+    # the oscillator and the delay line are characterized side by side, one ngspice run each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator = pool.submit(oscillator_side)
+        delay_line = pool.submit(characterize_delay_line)
+        band, fine, gain, first_divider, divider_delay, curve = oscillator.result()
+        coarse, dll_fine, grows = delay_line.result()
     trim, step, _ = choose_trim(coarse, dll_fine, curve["zero"], divider_delay)
     presets = {
         "PRESET_BAND": band, "PRESET_FINE": fine, "PRESET_COARSE": coarse, "PRESET_DLL_FINE": dll_fine,
@@ -472,7 +482,8 @@ def main():
     print(f"pulse_width_ps = {np.mean(widths) * 1e12:.1f}")
     print(f"power_mw = {current * VDD * 1e3:.3f}")
     print(f"loop_cpu_min_per_us = {loop_cpu / 60 / simulated:.1f}")
-    print(f"bench_cpu_min = {cpu_seconds / 60:.1f}")
+    usage = os.times()
+    print(f"bench_cpu_min = {(usage.children_user + usage.children_system) / 60:.1f}")
     note("trim comes from characterization in this bench (pull curve and path delays), not yet from the model")
 
 

@@ -1,0 +1,46 @@
+# telsil
+
+telsil is the 1.0 GHz transmit clock of a 2 Gb/s half-rate serializer on SKY130 at 1.8 V. It is an all-digital sub-harmonically injection-locked ring PLL. An integer-N loop (PFD with an eight-stage TDC, digital PI filter with a sigma-delta fine code, three-stage ring DCO, divide-by-20) holds the ring at 20 times the 50 MHz reference. A ten-phase DLL gives injection phases 2.0 ns apart, a phase selector picks them each reference cycle under a pseudo-chaotic code, and a pulse generator with an 8-bit timing trim drives an NMOS switch that pulls the ring's phase. The chaotic choice of phases breaks up the periodic injection and its reference spur.
+
+```
+ref 50 MHz ──┬──────────────────────────► pfd_tdc ◄── div 50 MHz ◄── div10 ◄── div2 ◄──┐
+             │                              │ therm[7:0] lead                           │
+             │        ┌────────── logic (reference domain) ──────────┐                  │
+             │        │ PI filter + sigma-delta, DLL tracking,       │                  │
+             │        │ code generator (off, single, all-phase,      │                  │
+             │        │ chaotic)                                     │                  │
+             │        └──┬─────────────┬────────────┬─────────────┬──┘                  │
+             │     coarse, fine    mask[9:0]    trim[7:0]    band, fine                 │
+             ▼           ▼             ▼            ▼             ▼                      │
+       delay_line ─tap,mid─► phase_select ─sel─► pulse_gen ─inj─► dco (3-stage ring) ───┴─► clkbuf ─► clk_out
+       (arbiter early, guard)                                                               1 GHz, 200 fF
+       bias ─► nbias (DLL DAC), pbias (DCO header)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means every failure is on signoff/pending.
+
+Set up and run the main job (the sign-off of every bench at every corner):
+
+    make setup signoff
+
+Run the tests (the Python and RTL unit tests, then the whole sign-off, then the pending list):
+
+    make setup test
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and telsil_core.spice, which connects them |
+| benches/ | ngspice decks of the block benches and the closed-loop bench script |
+| rtl/ | the logic in SystemVerilog |
+| model/ | Verilog-A phase-domain DCO and behavioural timing for the model loop |
+| telsil/ | Python measurement code, the model driver and the d_cosim build helper |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and failure notes |
