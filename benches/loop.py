@@ -293,7 +293,7 @@ def path_deck(title, codes, cycles, probes, pulses=False):
     else:
         body.append("* pulse_gen's input")
         body.append("Csel_load sel 0 3f")
-    stop = 2e-9 + cycles * REF_PERIOD + 6e-9
+    stop = 2e-9 + cycles * REF_PERIOD + (8e-9 if pulses else 6e-9)
     return simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
 
 
@@ -343,22 +343,32 @@ def characterize_delay_line(start=(11, 128)):
     return coarse, fine, grows
 
 
+def window_of(select, taps):
+    """Window k opens at tap k, so tap 0 of the same cycle lies k x 2 ns before the select edge;
+    window 10 opens with the next cycle's tap 0."""
+    earlier = taps[taps <= select]
+    if earlier.size == 0:
+        return None
+    return (int(np.floor((select - earlier[-1]) / TAP_STEP + 0.5)) - 1) % 10 + 1
+
+
 def pulse_delays(coarse, fine, trim):
-    """Pulse centre of each window after the reference edge that opened its cycle."""
+    """Pulse centre of each window after the first reference edge."""
     codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x3FF)
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
     t, v = path_deck(f"path_t{trim}", codes, 2, probes, pulses=True)
     reference = edges(t, v, "v(ref)")
+    selects = edges(t, v, "v(sel)")
+    taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
+    # the first cycle after the operating point runs short, so only the second is used
     delays = {}
     for centre in centres:
-        opened = reference[reference < centre - 1.0e-9]
-        if opened.size == 0:
+        before = selects[selects < centre]
+        if before.size == 0 or before[-1] < taps[1]:
             continue
-        delay = centre - opened[-1]
-        window = int(np.floor(delay / TAP_STEP))
-        if 1 <= window <= 10:
-            delays.setdefault(window, delay)
+        window = window_of(before[-1], taps)
+        delays.setdefault(window, centre - reference[1])
     if sorted(delays) != list(range(1, 11)):
         raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1 to 10")
     return np.array([delays[window] for window in range(1, 11)]), float(np.mean(widths))
@@ -416,9 +426,7 @@ def injection_figures(t, v, zero, start):
     crossings = ring_crossings(t, v, "xcore.xdco.")
     phases, expected = [], []
     for centre in centres:
-        select = selects[selects < centre][-1]
-        window = int(np.floor((select - taps[taps <= select][-1]) / TAP_STEP + 0.5))
-        phases.append((window - 1) % 10)
+        phases.append(window_of(selects[selects < centre][-1], taps) - 1)
         expected.append(undisturbed_crossing(crossings, centre))
     errors, common, spread = measure.injection_errors(centres, np.array(phases), np.array(expected), zero)
     return errors, common, spread, widths
