@@ -116,7 +116,7 @@ let period = 0
 let spacing = 0
 let first_select = 0
 let pull_stop = 0
-let pulse_count = 30
+let pulse_count = 20
 
 op
 let supply = v(vdd)
@@ -243,7 +243,6 @@ while bit < 5
   let bit = bit + 1
 end
 
-
 * FINE STEP
 * Two fine codes 16 apart around the linear estimate give the local LSB and the 1.000 GHz code,
 * since the fine bank is not linear over its whole range.
@@ -340,20 +339,21 @@ while bit < 7
 end
 
 * PULL SWEEP
-* Select edges come every three periods plus 70 ps, so each pulse lands about 70 ps later on the
-* ring than the one before, faster than the pull can follow, and about 30 pulses cover the period
-* twice. The ring runs free for about 6 ns before the first pulse.
-let spacing = 3 * period + 70p
-let first_select = 3n
+* Select edges come every three periods plus 100 ps, so each pulse lands about 100 ps later on the
+* ring than the one before, faster than the pull can follow, and 20 pulses cover the period twice.
+* The ring runs free for about 8 ns before the first pulse, which sets the reference periods.
+let spacing = 3 * period + 100p
+let first_select = 5n
 let pull_stop = first_select + (pulse_count + 0.7) * spacing + 3n
-alter @vsel[pulse] = [ 0 $&supply $&first_select 60p 60p 300p $&spacing ]
+
+* The select window is 1 ns wide, since a 300 ps one ends before pulse_gen at trim 128 fires at ss.
+alter @vsel[pulse] = [ 0 $&supply $&first_select 60p 60p 1n $&spacing ]
 tran 20p $&pull_stop
 wrdata pull_wave.txt v(xdco.a) v(xdco.b) v(ring) v(inj)
 setplot new
 let ring_period = vector(1)
 let ring_period[0] = const.period
 wrdata pull_reference.txt ring_period
-print const.period
 end
 .endc
 

@@ -18,18 +18,51 @@ def crossings(t, y, rising):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def last_before(times, limit):
-    earlier = times[times < limit]
-    if earlier.size == 0:
-        raise MeasureError(f"no reference edge before {limit:g} s")
-    return earlier[-1]
-
-
 def first_after(times, limit):
     later = times[times > limit]
     if later.size == 0:
         raise MeasureError(f"no ring edge after {limit:g} s")
     return later[0]
+
+
+def alternate_periods(edges, start, stop):
+    """Mean period after even- and after odd-numbered edges within [start, stop].
+
+    div2 on out loads the ring differently on alternate cycles, so the periods alternate by a
+    few ps and every extrapolation has to follow the count of edges.
+    """
+    index = np.flatnonzero((edges >= start) & (edges <= stop))
+    if index.size < 4:
+        raise MeasureError("too few free-running edges before the first pulse")
+    periods = np.diff(edges[index[0]:index[-1] + 1])
+    parity = np.arange(index[0], index[-1]) % 2
+    return np.array([periods[parity == 0].mean(), periods[parity == 1].mean()])
+
+
+def extrapolate(edges, reference, steps, period, alternation):
+    """Time of the edge steps cycles after edges[reference] had the ring run free."""
+    parity = (reference + np.arange(steps)) % 2
+    return edges[reference] + steps * period + alternation[parity].sum()
+
+
+def local_period(edges, centres, centre, period, alternation):
+    """Mean period over the settled cycles in the gaps either side of one pulse.
+
+    The period drifts by about 1 ps over the run, enough to bias a shift read three
+    cycles away, so each pulse takes its own from the nearby cycles that hold no pulse.
+    """
+    before = centres[centres < centre]
+    after = centres[centres > centre]
+    start = before[-1] + 0.8 * period if before.size else centre - 3 * period
+    stop = after[0] - 0.3 * period if after.size else centre + 3 * period
+    settled = (edges > start) & (edges < stop)
+    settled &= ~((edges > centre - 0.3 * period) & (edges < centre + 0.8 * period))
+    index = np.flatnonzero(settled[:-1] & settled[1:])
+    index = index[(edges[index] > centre) == (edges[index + 1] > centre)]
+    if index.size == 0:
+        return period
+    periods = edges[index + 1] - edges[index] - alternation[index % 2]
+    return float(periods.mean())
 
 
 def main():
@@ -46,19 +79,39 @@ def main():
     if inj_rises.size == 0:
         raise MeasureError("no injection pulse found")
 
+    # free-running periods before the first pulse, after start-up
+    lead_start, lead_stop = 2.5e-9, inj_rises[0] - period / 2
+    ring_periods = alternate_periods(ring_rises, lead_start, lead_stop)
+    crossing_periods = alternate_periods(a_falls, lead_start, lead_stop)
+    period = float(ring_periods.mean())
+    ring_alternation = ring_periods - period
+    crossing_alternation = crossing_periods - crossing_periods.mean()
+    centres = np.array([(rise + first_after(inj_falls, rise)) / 2 for rise in inj_rises if np.any(inj_falls > rise)])
+
     # Each pulse is set against the a/b crossing and the ring edge extrapolated from the last
     # ones at least half a period before it, and its shift is read a period after it.
     offsets, shifts, widths = [], [], []
     for rise in inj_rises:
+        if not np.any(inj_falls > rise) or not np.any(ring_rises > rise + 2 * period):
+            continue
         fall = first_after(inj_falls, rise)
         centre = (rise + fall) / 2
-        crossing = last_before(a_falls, centre - period / 2)
-        crossing += period * np.round((centre - crossing) / period)
-        edge = last_before(ring_rises, centre - period / 2)
-        pulsed = first_after(ring_rises, centre + period)
-        expected = edge + period * np.round((pulsed - edge) / period)
+        before = np.flatnonzero(a_falls < centre - period / 2)
+        if before.size == 0:
+            raise MeasureError(f"no a/b crossing before the pulse at {centre:g} s")
+        crossing_index = before[-1]
+        steps = int(np.round((centre - a_falls[crossing_index]) / period))
+        crossing_period = local_period(a_falls, centres, centre, period, crossing_alternation)
+        crossing = extrapolate(a_falls, crossing_index, steps, crossing_period, crossing_alternation)
+        before = np.flatnonzero(ring_rises < centre - period / 2)
+        if before.size == 0:
+            raise MeasureError(f"no ring edge before the pulse at {centre:g} s")
+        edge_index = before[-1]
+        pulsed_index = np.flatnonzero(ring_rises > centre + period)[0]
+        ring_period = local_period(ring_rises, centres, centre, period, ring_alternation)
+        expected = extrapolate(ring_rises, edge_index, pulsed_index - edge_index, ring_period, ring_alternation)
         offsets.append(centre - crossing)
-        shifts.append(expected - pulsed)
+        shifts.append(expected - ring_rises[pulsed_index])
         widths.append(fall - rise)
     offsets = np.array(offsets)
     shifts = np.array(shifts)

@@ -11,19 +11,19 @@ vdco_en dco_en_drive 0 pwl(0 0 0.2n 0 0.3n {vdd})
 rdco_en dco_en_drive dco_en 1k
 
 * CODES
-* band 9, fine 56: near 1.000 GHz at tt
+* band 11, fine 49: near 1.000 GHz at tt
 vband4 band4_drive 0 0
 vband3 band3_drive 0 {vdd}
 vband2 band2_drive 0 0
-vband1 band1_drive 0 0
+vband1 band1_drive 0 {vdd}
 vband0 band0_drive 0 {vdd}
 vfine6 fine6_drive 0 0
 vfine5 fine5_drive 0 {vdd}
 vfine4 fine4_drive 0 {vdd}
-vfine3 fine3_drive 0 {vdd}
+vfine3 fine3_drive 0 0
 vfine2 fine2_drive 0 0
 vfine1 fine1_drive 0 0
-vfine0 fine0_drive 0 0
+vfine0 fine0_drive 0 {vdd}
 rband4 band4_drive band4 1k
 rband3 band3_drive band3 1k
 rband2 band2_drive band2 1k

@@ -2,8 +2,10 @@
 
 ## Cause
 
-With pulse_gen in the deck, every Newton iteration costs about five times as much as the ring, buffer, divider and bias alone. A 10 ns transient at tt took 1.4 s of CPU without pulse_gen and 7 to 13 s with it, at the same count of time points and iterations. pulse_gen's delay at trim 128 is also 2.87 ns at tt, so each pull point waits almost three ring cycles for its pulse. The pull section alone, with 38 points in one run, took 211 s of CPU at tt (scratch run), against 180 s for the whole bench.
+pulse_gen costs about eight times the rest of the dco bench at every time point, whether it fires or not. A 10 ns transient at tt (scratch deck with the dco, clkbuf, div2 and bias) took 1.4 s of CPU without pulse_gen and 12.8 s with pulse_gen idle, at the same 528 time points and 2290 iterations. ngspice's bypass option brought the idle case down only to 7.5 s. With pulse_gen in the netlist, the band sweep alone would have used the whole 3 minute budget.
 
 ## Fix
 
-Not fixed yet. The bench now runs each group of eight bands and the whole pull sweep as single transients that stop, change a code or schedule a select edge, and resume, which saves a start-up for every code and point. The next step is to issue each select edge before the previous pulse has settled, with the shift of the point before as its estimate, so a point costs two cycles instead of four.
+The deck now holds two circuits. The first has no pulse_gen and runs the band sweep, the fine step and the lock code with inj held low through 1 kohm. The control block then writes and sources a second circuit, which includes the same run.sp again and adds pulse_gen at trim 128 on inj. signoff supplies only the cells placed in the first circuit, so the second one reads pulse_gen from its schematic under $ROOT. The pull sweep is a single transient with select edges three periods plus 100 ps apart, so 20 pulses walk across the period twice.
+
+The final runs took 122 to 153 s of CPU each (signoff sim at tt, ss and ff, with their crossings), read from the process times while they ran.
