@@ -1,7 +1,5 @@
-# A fine code step kicks the delay for about three cycles
+# A code step kicked the delay for about three cycles
 
-With the code held for two reference cycles per step, the fine search at tt locked at coarse 11, fine 63 with tap 10 513 ps early, and ss hot locked 243 ps early. In both runs the decision at fine 64 read "long" while every code from 32 to 63 read "short". A continuous run at tt that stepped from fine 63 to 64 showed the cause. The steady tap 10 error is -536 ps at 63 and -520 ps at 64, but in the first cycles after the step it reads -334 and -428 ps before it settles. The step briefly lengthens the delay by about 200 ps, so a binary search that decides two cycles after each step takes wrong branches.
+The first dll bench locked badly at ff 1.89 V -40 C (tap 10 176 ps early) because every fine step lengthened the delay for a few cycles, so the binary search took wrong branches. We looked for a slow node first, but the DAC nodes all settle in nanoseconds. The kick is charge. A steered tail's drain swings between the dump node and the sum node, and the dump diode carried only the off-tail current, so it sat at 0.83 V against 0.59 V on sum at tt. Each tail moved to sum brought its drain charge along, and each switch that turned on took channel charge from sum. In a scratch step from fine 63 to 64 at tt (coarse 11, code changed 5 ns after a reference edge), sum jumped 19 mV. The ngate and pgate lines then carried the disturbance with time constants of several nanoseconds. The edge in flight came out 250 ps late and the next one 48 ps late.
 
-The fine tails are now steered between the sum node and a dump diode instead of being switched off, but the kick remained. We have not yet found which node recovers this slowly. As a first fix, the bench holds each fine code for four cycles before it reads the decision, at the cost of CPU time.
-
-With four-cycle holds the scratch dll runs locked at tt (tap error 27.3 ps, code 11/120) and at ss 1.71 V 125 C (21.0 ps, code 14/85). At ff 1.89 V -40 C it still failed. Every trial from fine 64 to 127 read "short" and fine 128 read "long", and the lock at 7/127 left tap 10 176 ps early. The kick is still open, and the four-cycle hold is not a fix for it.
+We now steer every tail, coarse included, through a common cell. The dump diode matches the sum diode and carries a copy of the base current, so both nodes sit close together. A dummy switch of a third of the switch width (W=0.42 against W=1.26), shorted on sum and driven by the opposite phase, cancels the channel charge. With the same step, the edge in flight is now 6 ps off its final value and the next edge 1.1 ps. A dummy of half the switch width overcorrected (24 ps early in flight). Holding dump at the sum voltage with an ideal source and no dummy still left 95 ps, so the switch charge was the larger part.

@@ -25,7 +25,7 @@ The integrator carries 7 integer and 16 fractional bits and is clamped to 0 up t
 | kp_shift | 3 | 0.25 |
 | ki_shift | 8 | 0.0078 per cycle |
 
-With Kdco = 1 MHz per LSB and a 35 ps LSB the loop gain per cycle is 0.571 Kp = 0.143, which is 1.14 MHz by g fref / 2pi. Damping near 1 needs Ki close to Kp g / 4, that is 32 times smaller than Kp rather than a few times, and ki_shift 8 gives a damping of 1.07 by the continuous approximation. A linear z-domain model of the loop with the two cycles of latency (/tmp/rtl/bw.py) gives a closed-loop -3 dB bandwidth of 2.3 MHz with 1.5 dB of peaking for these shifts, and 1.0 MHz with 2.3 dB for kp_shift 4 and ki_shift 9. The phase-step bandwidth of the model bench should decide between the two.
+With Kdco = 1 MHz per LSB and a 35 ps LSB the loop gain per cycle is 0.571 Kp = 0.143, which is 1.14 MHz by g fref / 2pi. Damping near 1 needs Ki close to Kp g / 4, that is 32 times smaller than Kp rather than a few times, and ki_shift 8 gives a damping of 1.07 by the continuous approximation. A linear z-domain model of the loop with the two cycles of latency (a scratch script, not kept in the project) gives a closed-loop -3 dB bandwidth of 2.3 MHz with 1.5 dB of peaking for these shifts, and 1.0 MHz with 2.3 dB for kp_shift 4 and ki_shift 9. The phase-step bandwidth of the model bench should decide between the two.
 
 In telsil_loop_tb a DCO started 5 MHz slow settles to a mean code of exactly 5 LSB off 64 in both senses, with the phase error within 20 ps over the last 200 cycles.
 
@@ -45,7 +45,7 @@ Each of the ten phases has its own 16-bit state, iterated once a reference cycle
 | 128 | 0.4896 (0.5000) |
 | 230 | 0.8985 (0.8984) |
 
-These come from telsil_code_gen_tb. A Python copy of the generator (/tmp/rtl/gen.py) gives 0.1020, 0.1997 and 0.5007 over 200,000 cycles for densities 26, 51 and 128, with a lag-one correlation of 0.02 to 0.06. The mask is a register on the rising edge, and it is cleared while the presets load.
+These come from telsil_code_gen_tb. A Python copy of the generator (a scratch script, not kept in the project) gives 0.1020, 0.1997 and 0.5007 over 200,000 cycles for densities 26, 51 and 128, with a lag-one correlation of 0.02 to 0.06. The mask is a register on the rising edge, and it is cleared while the presets load.
 
 ## Cosimulation
 
