@@ -17,7 +17,7 @@ XM4 pbias nbias source vss sky130_fd_pr__nfet_01v8 W=8 L=1 AD=2.32 AS=2.32 PD=16
 XM5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * matched to XM5 for a 1:1 mirror into XM3
 XM6 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* sets 20 uA with K = 4 (about 6.9 kohm at tt)
+* length set for 20 uA at tt with K = 4
 XR1 source vss vss sky130_fd_pr__res_high_po_0p35 L=5.2
 
 * START-UP
@@ -39,9 +39,9 @@ XM13 pbias en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 
 XM14 nbias enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * DECOUPLING
-* 1 pF against coupling from the delay-line DAC
+* large MIM square against coupling from the delay-line DAC
 XC1 nbias vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-* 1 pF to vdd, so supply steps reach the DCO header gate and source together
+* to vdd, so supply steps reach the DCO header gate and source together
 XC2 vdd pbias sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * wire

@@ -112,7 +112,7 @@ Cw1 latcha vss 1f
 Cw2 latchb vss 1f
 .ends pfd_tdc_arbiter
 
-.subckt pfd_tdc vdd vss ref div therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 lead wn_tap=1 wp_tap=2
+.subckt pfd_tdc vdd vss ref div therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 lead
 
 * INPUT BUFFERS
 * same load on ref and div as the arbiter inputs
@@ -131,9 +131,9 @@ Xfirst vdd vss upb downb first pfd_tdc_nand
 Xsecond vdd vss upb downb second pfd_tdc_nor
 
 * RESET DELAY
-* long channels for about 150 ps a stage, so second is wide enough to clock the samplers
+* long channels, so second stays high long enough to clock the samplers
 Xdelay1 vdd vss second delay1 pfd_tdc_inverter wn=0.42 wp=0.84 l=0.5
-* long channels for about 150 ps a stage
+* long channels
 Xdelay2 vdd vss delay1 delay2 pfd_tdc_inverter wn=0.42 wp=0.84 l=0.5
 * drives the clear of two flops and the lead sampler clock
 Xdelay3 vdd vss delay2 resetb pfd_tdc_inverter wn=0.42 wp=0.84
@@ -144,32 +144,32 @@ Xdelay4 vdd vss resetb reset pfd_tdc_inverter wn=0.84 wp=1.68
 * Two more stages than the sampler clock path, sized so that the first
 * code step comes at about one LSB of skew.
 Xstart1 vdd vss first start1 pfd_tdc_inverter wn=0.42 wp=0.84
-* light fanout, faster than the sampler clock buffer it mirrors
+* same size as Xsample2 but lightly loaded
 Xstart2 vdd vss start1 start2 pfd_tdc_inverter wn=1 wp=2
-* offset stage, small for about 40 ps
+* offset stage, minimum size
 Xstart3 vdd vss start2 start3 pfd_tdc_inverter wn=0.42 wp=0.84
-* offset stage, small into the first tap for about 50 ps
+* offset stage, minimum size into the first tap
 Xstart4 vdd vss start3 start pfd_tdc_inverter wn=0.42 wp=0.84
 
 * DELAY CHAIN
-* each stage is one LSB, an inverter into the next stage and a sampler input
-Xtap0 vdd vss start tap0 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+* each stage is one LSB, sized for 36 ps at tt into the next stage and a sampler
+Xtap0 vdd vss start tap0 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap1 vdd vss tap0 tap1 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap1 vdd vss tap0 tap1 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap2 vdd vss tap1 tap2 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap2 vdd vss tap1 tap2 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap3 vdd vss tap2 tap3 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap3 vdd vss tap2 tap3 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap4 vdd vss tap3 tap4 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap4 vdd vss tap3 tap4 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap5 vdd vss tap4 tap5 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap5 vdd vss tap4 tap5 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap6 vdd vss tap5 tap6 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap6 vdd vss tap5 tap6 pfd_tdc_inverter wn=1 wp=2
 * each stage is one LSB
-Xtap7 vdd vss tap6 tap7 pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap7 vdd vss tap6 tap7 pfd_tdc_inverter wn=1 wp=2
 * dummy so the last stage sees the same load as the others
-Xtap8 vdd vss tap7 spare pfd_tdc_inverter wn={wn_tap} wp={wp_tap}
+Xtap8 vdd vss tap7 spare pfd_tdc_inverter wn=1 wp=2
 
 * SAMPLER CLOCK
 * The samplers take falling data through the nfet and rising data through the pfet
@@ -184,7 +184,7 @@ Xsample2 vdd vss samplemid samplep pfd_tdc_inverter wn=1 wp=2
 XM1 second vdd samplegate vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * always-on gate, sized for the delay of Xsample1
 XM2 second vss samplegate vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* eight flops on each phase, same as Xsample2
+* eight flops on each phase, wider than Xsample2 to make up for the slower gate
 Xsample3 vdd vss samplegate samplen pfd_tdc_inverter wn=1.5 wp=3
 
 * SAMPLERS
