@@ -16,9 +16,10 @@ build: $(BUILD_TARGETS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed whatever the verdict.
 test: build pytest $(TEST_TARGETS)
-	$(SIGNOFF) run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
@@ -29,3 +30,9 @@ pending:
 
 clean:
 	rm -rf build
+
+# BLOCK BENCHES OUTSIDE SIGN-OFF
+# make bench-pulse CORNER=ss
+CORNER ?= tt
+bench-%:
+	$(SIGNOFF) sim benches/blocks.toml $* --corner $(CORNER) --samples 0

@@ -20,3 +20,5 @@ model-loop: $(MODEL_OSDI)
 model-step: $(MODEL_OSDI)
 	python3 -m telsil.model --mode off --step $(MODEL_STEP)
 	python3 -m telsil.model --mode chaotic --step $(MODEL_STEP)
+
+BUILD_TARGETS += model-osdi

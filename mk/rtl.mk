@@ -45,3 +45,6 @@ cosim-demo: $(RTL_SOURCES) $(COSIM_TOP) benches/cosim/demo.sp
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)
+
+BUILD_TARGETS += rtl-synth
+TEST_TARGETS += rtl-test
