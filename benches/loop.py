@@ -353,42 +353,52 @@ def window_of(select, taps):
 
 
 def pulse_delays(coarse, fine, trim):
-    """Pulse centre of each window after the first reference edge."""
-    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x3FF)
+    """Pulse centre of windows 1, 3, 5, 7 and 9 after the reference edge of their cycle, and the
+    select to pulse delay. Every other window fires, so each pulse follows its own select edge."""
+    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x155)
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
     t, v = path_deck(f"path_t{trim}", codes, 2, probes, pulses=True)
     reference = edges(t, v, "v(ref)")
     selects = edges(t, v, "v(sel)")
     taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
+
     # the first cycle after the operating point runs short, so only the second is used
-    delays = {}
+    delays, latencies = {}, []
     for centre in centres:
         before = selects[selects < centre]
         if before.size == 0 or before[-1] < taps[1]:
             continue
         window = window_of(before[-1], taps)
         delays.setdefault(window, centre - reference[1])
-    if sorted(delays) != list(range(1, 11)):
-        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1 to 10")
-    return np.array([delays[window] for window in range(1, 11)]), float(np.mean(widths))
+        latencies.append(centre - before[-1])
+    if sorted(delays) != [1, 3, 5, 7, 9]:
+        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1, 3, 5, 7 and 9")
+    return np.array([delays[window] for window in (1, 3, 5, 7, 9)]), float(np.mean(latencies)), float(np.mean(widths))
+
+
+def circular_mean(values, period=OUT_PERIOD):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values) / period)))
+    return float(angle / (2 * np.pi) * period)
 
 
 def choose_trim(coarse, fine, zero, divider_delay):
     """Trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference.
     A divider edge aligned with the reference follows an a/b crossing by divider_delay."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (low, width), (high, _) = pool.map(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
+        (low, latency_low, width), (high, latency_high, _) = pool.map(
+            lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
     step = float(np.mean(high - low)) / 128
-    target = -divider_delay + zero
-    error_at_low = float(np.mean(wrap(low - target)))
+    error_at_low = circular_mean(low - (zero - divider_delay))
     candidates = [64 - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
     candidates = [value for value in candidates if 0 <= value <= 255]
     if not candidates:
         raise SimulationError("no trim code reaches the zero-pull point")
     trim = int(round(min(candidates, key=lambda value: abs(value - 128))))
-    note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}")
-    return trim, step, low + (trim - 64) * step
+    latency = latency_low + (trim - 64) * (latency_high - latency_low) / 128
+    note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}, "
+         f"select to pulse {latency * 1e9:.3f} ns")
+    return trim, step, latency
 
 
 # CLOSED LOOP ON TRANSISTORS WITH THE RTL IN D_COSIM
@@ -415,7 +425,7 @@ def loop_run(title, presets, mode, trim, cycles, ref_delay):
     return t, v, cpu_seconds - cpu_before
 
 
-def injection_figures(t, v, zero, start):
+def injection_figures(t, v, zero, start, latency):
     centres, widths = pulse_centres(t, v, "v(xcore.inj)")
     keep = centres > start
     centres, widths = centres[keep], widths[keep]
@@ -426,7 +436,8 @@ def injection_figures(t, v, zero, start):
     crossings = ring_crossings(t, v, "xcore.xdco.")
     phases, expected = [], []
     for centre in centres:
-        phases.append(window_of(selects[selects < centre][-1], taps) - 1)
+        select = selects[np.argmin(np.abs(selects - (centre - latency)))]
+        phases.append(window_of(select, taps) - 1)
         expected.append(undisturbed_crossing(crossings, centre))
     errors, common, spread = measure.injection_errors(centres, np.array(phases), np.array(expected), zero)
     return errors, common, spread, widths
@@ -446,7 +457,7 @@ def main():
         delay_line = pool.submit(characterize_delay_line)
         band, fine, gain, first_divider, divider_delay, curve = oscillator.result()
         coarse, dll_fine, grows = delay_line.result()
-    trim, step, _ = choose_trim(coarse, dll_fine, curve["zero"], divider_delay)
+    trim, step, latency = choose_trim(coarse, dll_fine, curve["zero"], divider_delay)
     presets = {
         "PRESET_BAND": band, "PRESET_FINE": fine, "PRESET_COARSE": coarse, "PRESET_DLL_FINE": dll_fine,
         "DENSITY": 128, "SEED": 1, "PHASE_INDEX": 0,
@@ -454,7 +465,8 @@ def main():
     }
 
     # start phase: the first reference edge leads the first divider edge by START_ERROR
-    ref_delay = first_divider - START_ERROR
+    # the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
+    ref_delay = first_divider - START_ERROR - 30e-12
     while ref_delay < 4e-9:
         ref_delay += REF_PERIOD
 
@@ -465,7 +477,7 @@ def main():
     pairs = measure.edge_offsets(reference, divider)
     pairs = pairs[~np.isnan(pairs)]
     start = reference[-MEASURE_CYCLES - 1]
-    errors, common, spread, widths = injection_figures(t, v, curve["zero"], start)
+    errors, common, spread, widths = injection_figures(t, v, curve["zero"], start, latency)
     window = t >= start
     current = -np.trapezoid(v["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
     phase, worst_error = measure.worst(np.nan_to_num(errors, nan=0.0))
