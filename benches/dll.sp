@@ -17,7 +17,7 @@ vref ref_drive 0 pulse(0 {vdd} 0.5n 80p 80p 9.92n 20n)
 rref ref_drive ref 200
 
 * CODES
-* held by the control loop below, each behind the 1 kohm of a logic output
+* set by the control loop below, each behind the 1 kohm of a logic output
 vcode11 code11 0 0
 vcode10 code10 0 0
 vcode9 code9 0 0
@@ -47,60 +47,54 @@ xline line_supply 0 nbias ref coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 early guard delay_line
 
+* PHASE SELECT
+* every window masked, each mask bit held low by a logic output
+rmask9 mask9 0 1k
+rmask8 mask8 0 1k
+rmask7 mask7 0 1k
+rmask6 mask6 0 1k
+rmask5 mask5 0 1k
+rmask4 mask4 0 1k
+rmask3 mask3 0 1k
+rmask2 mask2 0 1k
+rmask1 mask1 0 1k
+rmask0 mask0 0 1k
+xselect vdd 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11
++ mask9 mask8 mask7 mask6 mask5 mask4 mask3 mask2 mask1 mask0 sel phase_select
+
 * LOADS
-* phase_select input gate and its wire, on every tap and mid
-ctap0 tap0 0 8f
-ctap1 tap1 0 8f
-ctap2 tap2 0 8f
-ctap3 tap3 0 8f
-ctap4 tap4 0 8f
-ctap5 tap5 0 8f
-ctap6 tap6 0 8f
-ctap7 tap7 0 8f
-ctap8 tap8 0 8f
-ctap9 tap9 0 8f
-ctap10 tap10 0 8f
-cmid1 mid1 0 8f
-cmid2 mid2 0 8f
-cmid3 mid3 0 8f
-cmid4 mid4 0 8f
-cmid5 mid5 0 8f
-cmid6 mid6 0 8f
-cmid7 mid7 0 8f
-cmid8 mid8 0 8f
-cmid9 mid9 0 8f
-cmid10 mid10 0 8f
-cmid11 mid11 0 8f
+* pulse_gen sel input, a minimum inverter, and its wire
+csel sel 0 3f
 * logic flip-flop inputs
 cearly early 0 3f
 cguard guard 0 3f
 
 .option method=trap
+.options klu
 
 .control
-* one transient, the code held two reference cycles in the walk and four in the fine search
-* a code step kicks the delay by up to 200 ps for about three cycles, so fine decisions wait it out
-* decisions are read at the falling reference edge
+* One decision every two reference cycles. The decision is read 6.5 ns after a rising
+* reference edge, once the early and guard flip-flops have taken it, and the next code is
+* applied at once. The decision read one cycle later would come from the edge then in the
+* line, which ran its first stages on the old code and through the step's kick, so it is
+* skipped. The edge after it starts 13.5 ns after the step.
 let supply = 0
 let half = 0
 let phase = 2
 let coarse = 0
 let fine = 128
 let found = 0
-let weight = 128
+let weight = 64
 let fell_back = 0
-let settle = 0
-let read_time = 50.5n
-let delay_min_ns = -1
-let delay_max_ns = -1
-let missing = 1
+let read_time = 27n
+let lock_start = 0
 
 stop when time > 0.1n
-tran 100p 2u
+tran 50p 2u
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 
-* steps: 2 coarse walk, 3 fine search, 4 settle and measure
+* phases: 2 coarse walk, 3 fine search, 4 settle and measure
 while phase < 5
   let rest = coarse*256 + fine
   let bit_weight = 2048
@@ -132,11 +126,8 @@ while phase < 5
   if guard_level < half
     let grow = 1
   end
-  echo "step coarse $&coarse fine $&fine early $&early_level guard $&guard_level grow $&grow"
+  echo "decision coarse $&coarse fine $&fine early $&early_level guard $&guard_level grow $&grow"
   let read_time = read_time + 40n
-  if phase = 3
-    let read_time = read_time + 40n
-  end
 
   * coarse walk with fine at mid-scale
   if phase = 2
@@ -146,11 +137,11 @@ while phase < 5
         continue
       end
     end
+    * mid-scale has just read long, so the search starts one weight lower
     let phase = 3
     let found = 0
-    let weight = 128
+    let weight = 64
     let fine = weight
-    let read_time = read_time + 40n
     continue
   end
 
@@ -164,7 +155,7 @@ while phase < 5
       let fine = found + weight
       continue
     end
-    * lock lies below this coarse range, so search the range below once
+    * every trial read long, so the lock lies in the coarse range below
     if found = 0
       if coarse > 0
         if fell_back = 0
@@ -178,49 +169,44 @@ while phase < 5
     end
     let fine = found
     let phase = 4
-    let lock_start = read_time
-    let read_time = read_time + 80n
+    let lock_start = read_time - 40n
+    let read_time = read_time + 40n
     continue
   end
 end
 
-* locked taps over the last four cycles
-let first_cycle = floor(lock_start/20n) + 1
+* LOCKED TAPS
+* three edges launched after the final code has settled for one cycle
 let lost = 0
-let worst_sum = 0
-let tap10_sum = 0
-foreach offset 0 1 2 3
-  let cycle = first_cycle + $offset
+let tap_sum = vector(11)*0
+foreach cycle 1 2 3
+  let launch = lock_start + $cycle*20n - 7n
   let start = -1
-  meas tran start when v(tap0)=$&half rise=$&cycle
+  meas tran start when v(tap0)=$&half rise=1 td=$&launch
   if start < 0
     let lost = 1
   end
-  let worst = 0
   foreach k 1 2 3 4 5 6 7 8 9 10
+    let window = start + $k*2n - 1n
     let edge = -1
-    meas tran edge when v(tap$k)=$&half rise=$&cycle
+    meas tran edge when v(tap$k)=$&half rise=1 td=$&window
     if edge < 0
       let lost = 1
     end
-    let error = (edge - start - $k*2n)*1e12
-    if abs(error) > worst
-      let worst = abs(error)
-    end
-    if $k = 10
-      let tap10_sum = tap10_sum + error
-    end
+    let tap_sum[$k] = tap_sum[$k] + edge - start - $k*2n
   end
-  let worst_sum = worst_sum + worst
 end
-let window_start = first_cycle*20n
-let window_stop = window_start + 80n
+let tap_offset_ps = tap_sum/3*1e12
+let tap_error_ps = vecmax(abs(tap_offset_ps))
+let tap10_error_ps = tap_offset_ps[10]
+
+let window_start = lock_start + 13n
+let window_stop = window_start + 60n
 meas tran line_current avg i(vline) from=$&window_start to=$&window_stop
-let tap_error_ps = worst_sum/4
-let tap10_error_ps = tap10_sum/4
 let dll_power_mw = -line_current*supply*1e3
 let dll_coarse = coarse
 let dll_fine = fine
+print tap_offset_ps
 if lost = 0
   print tap_error_ps
   print tap10_error_ps

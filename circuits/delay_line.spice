@@ -81,6 +81,16 @@ Xq vdd vss hold_a q delay_line_inverter
 Xdummy vdd vss hold_b spare delay_line_inverter
 .ends delay_line_arbiter
 
+* CURRENT STEERING
+.subckt delay_line_steer vdd vss bit bit_n tail sum dump
+* small switches, the largest tail carries about 19 uA
+XM1 sum bit_n tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+XM2 dump bit tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+* Shorted dummy at a third of the switch width, on the opposite phase. It cancels the channel
+* charge the sum switch takes from sum or returns to it, which kicked the delay for cycles.
+XM3 sum bit sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+.ends delay_line_steer
+
 .subckt delay_line vdd vss nbias ref coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 early guard
@@ -101,22 +111,22 @@ Xfine_n1 vdd vss fine1 fine_n1 delay_line_inverter
 Xfine_n0 vdd vss fine0 fine_n0 delay_line_inverter
 
 * BASE AND COARSE DAC
-* base sets the longest delay
-XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=2 AD=0.638 AS=0.638 PD=4.98 PS=4.98
-* parallel copies of one W=2 L=12 unit, since the models bin by device width
-XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
-XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
-XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=12 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
-* switches
-XM6 sum coarse_n0 coarse_tail0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM7 sum coarse_n1 coarse_tail1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM8 sum coarse_n2 coarse_tail2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM9 sum coarse_n3 coarse_tail3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* base sets the longest delay, small enough for 24 ns at ss 125 C
+XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 AD=0.464 AS=0.464 PD=3.78 PS=3.78
+* parallel copies of one W=2 L=11 unit, since the models bin by device width
+XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
+XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
+XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
+Xsteer_coarse0 vdd vss coarse0 coarse_n0 coarse_tail0 sum dump delay_line_steer
+Xsteer_coarse1 vdd vss coarse1 coarse_n1 coarse_tail1 sum dump delay_line_steer
+Xsteer_coarse2 vdd vss coarse2 coarse_n2 coarse_tail2 sum dump delay_line_steer
+Xsteer_coarse3 vdd vss coarse3 coarse_n3 coarse_tail3 sum dump delay_line_steer
 
 * FINE REFERENCE
 * quarter of nbias into the fine mirror
 XM10 fine_mirror nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+* matched pair at L=2 for a 1:1 copy
 XM11 fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XM12 fine_gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * 21 units set the fine range to 1.5 coarse steps
@@ -144,27 +154,20 @@ XM29 fine_stack7 fine_gate fine_stack8 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0
 XM30 fine_stack8 fine_gate fine_stack9 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XM31 fine_stack9 fine_gate fine_stack10 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XM32 fine_stack10 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* switches
-XM33 sum fine_n7 fine_tail7 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM46 dump fine7 fine_tail7 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM34 sum fine_n6 fine_tail6 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM47 dump fine6 fine_tail6 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM35 sum fine_n5 fine_tail5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM48 dump fine5 fine_tail5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM36 sum fine_n4 fine_tail4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM49 dump fine4 fine_tail4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM37 sum fine_n3 fine_tail3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM50 dump fine3 fine_tail3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM38 sum fine_n2 fine_tail2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM51 dump fine2 fine_tail2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM39 sum fine_n1 fine_tail1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM52 dump fine1 fine_tail1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM40 sum fine_n0 fine_tail0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM53 dump fine0 fine_tail0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xsteer_fine7 vdd vss fine7 fine_n7 fine_tail7 sum dump delay_line_steer
+Xsteer_fine6 vdd vss fine6 fine_n6 fine_tail6 sum dump delay_line_steer
+Xsteer_fine5 vdd vss fine5 fine_n5 fine_tail5 sum dump delay_line_steer
+Xsteer_fine4 vdd vss fine4 fine_n4 fine_tail4 sum dump delay_line_steer
+Xsteer_fine3 vdd vss fine3 fine_n3 fine_tail3 sum dump delay_line_steer
+Xsteer_fine2 vdd vss fine2 fine_n2 fine_tail2 sum dump delay_line_steer
+Xsteer_fine1 vdd vss fine1 fine_n1 fine_tail1 sum dump delay_line_steer
+Xsteer_fine0 vdd vss fine0 fine_n0 fine_tail0 sum dump delay_line_steer
 
 * DUMP
-* sized like the summing diode so a steered tail sees about the same drain voltage
+* same diode as sum, so a steered tail keeps about the same drain voltage
 XM54 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+* a copy of the base keeps dump near sum at every code
+XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 AD=0.464 AS=0.464 PD=3.78 PS=3.78
 
 * STARVE GATES
 * wide summing diode keeps the sum node high enough for the DAC tails to stay saturated
