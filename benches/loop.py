@@ -19,8 +19,8 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 REF_PERIOD = 20e-9
 OUT_PERIOD = 1e-9
 TAP_STEP = 2e-9
-START_ERROR = 300e-12
-SETTLE_CYCLES = 2
+START_ERROR = 250e-12
+SETTLE_CYCLES = 5
 MEASURE_CYCLES = 10
 DCO_START = 1e-9
 DIVIDER_RELEASE = 6e-9
@@ -233,8 +233,9 @@ def characterize_oscillator():
     return band, fine, gain, low + (fine - 32) * gain
 
 
-def characterize_start(band, fine):
-    """First divider edge after reset and the ring-crossing to divider delay, at the loop's codes."""
+def characterize_start(band, fine, gain):
+    """First divider edge after reset and the ring-crossing to divider delay, at the loop's codes.
+    The same run trims the fine code by its own frequency, since the two-point estimate bends."""
     codes = dict(IDLE_CODES, band=band, fine=fine)
     t, v = oscillator_deck("start", codes, DIVIDER_RELEASE + 40e-9)
     divider = edges(t, v, "v(div)")
@@ -244,8 +245,11 @@ def characterize_start(band, fine):
         raise SimulationError("the divider gave fewer than two edges after its reset was released")
     delays = [edge - crossings[crossings < edge][-1] for edge in divider]
     delay = float(np.mean(delays))
-    note(f"divider: first edge {divider[0] * 1e9:.4f} ns, {delay * 1e12:.1f} ps after an a/b crossing")
-    return divider[0], delay
+    frequency = measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
+    corrected = int(round(fine + (1.0e9 - frequency) / gain))
+    note(f"divider: first edge {divider[0] * 1e9:.4f} ns, {delay * 1e12:.1f} ps after an a/b crossing; "
+         f"{frequency / 1e6:.2f} MHz at fine {fine}, preset {corrected}")
+    return divider[0], delay, corrected
 
 
 def characterize_pull(band, fine, trim, frequency, pulses=32, walk=35e-12):
@@ -306,8 +310,8 @@ def tap_delays(coarse, fine):
     return np.array([tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for k, tap in enumerate(taps)])
 
 
-# one coarse step of the delay line's DAC in fine codes
-COARSE_IN_FINE = 158
+# one coarse step of the delay line's DAC in fine codes (the fine range is 1.5 coarse steps)
+COARSE_IN_FINE = 171
 
 
 def characterize_delay_line(start=(11, 128)):
@@ -445,7 +449,7 @@ def injection_figures(t, v, zero, start, latency):
 
 def oscillator_side():
     band, fine, gain, frequency = characterize_oscillator()
-    first_divider, divider_delay = characterize_start(band, fine)
+    first_divider, divider_delay, fine = characterize_start(band, fine, gain)
     curve = characterize_pull(band, fine, 128, frequency)
     return band, fine, gain, first_divider, divider_delay, curve
 
@@ -464,7 +468,8 @@ def main():
         "FINE_SPEEDS_UP_WITH_CODE": int(gain > 0), "FINE_GROWS_DELAY": int(grows),
     }
 
-    # start phase: the first reference edge leads the first divider edge by START_ERROR
+    # start phase: the first reference edge leads the first divider edge by START_ERROR, which
+    # is aimed low in the 200 to 400 ps range because the pull is weak beyond 200 ps
     # the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
     ref_delay = first_divider - START_ERROR - 30e-12
     while ref_delay < 4e-9:
