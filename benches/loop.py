@@ -357,9 +357,9 @@ def window_of(select, taps):
 
 
 def pulse_delays(coarse, fine, trim):
-    """Pulse centre of windows 1, 3, 5, 7 and 9 after the reference edge of their cycle, and the
-    select to pulse delay. Every other window fires, so each pulse follows its own select edge."""
-    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x155)
+    """Pulse centre of windows 1, 4 and 7 after the reference edge of their cycle, and the select
+    to pulse delay. The windows fire 6 ns apart, so each pulse follows its own select edge."""
+    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x49)
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
     t, v = path_deck(f"path_t{trim}", codes, 2, probes, pulses=True)
     reference = edges(t, v, "v(ref)")
@@ -376,9 +376,9 @@ def pulse_delays(coarse, fine, trim):
         window = window_of(before[-1], taps)
         delays.setdefault(window, centre - reference[1])
         latencies.append(centre - before[-1])
-    if sorted(delays) != [1, 3, 5, 7, 9]:
-        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1, 3, 5, 7 and 9")
-    return np.array([delays[window] for window in (1, 3, 5, 7, 9)]), float(np.mean(latencies)), float(np.mean(widths))
+    if sorted(delays) != [1, 4, 7]:
+        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1, 4 and 7")
+    return np.array([delays[window] for window in (1, 4, 7)]), float(np.mean(latencies)), float(np.mean(widths))
 
 
 def circular_mean(values, period=OUT_PERIOD):
