@@ -120,7 +120,7 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False):
         lines.append(f".include {ROOT / 'circuits/telsil_core.spice'}")
     lines += body
     lines += [
-        ".options method=trap klu bypass=1 rshunt=1e12",
+        ".options method=trap klu rshunt=1e12",
         f".tran 10p {stop:.6e} 0 {max_step:.6e}",
         ".control",
         "set norefvalue",
