@@ -19,7 +19,24 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic, simulated in ngspice by `signoff`. The block benches come from one whole run of signoff/telsil.toml in the working tree before the last loop-bench change; the loop figures from `signoff sim signoff/telsil.toml loop --corner tt` with five settling cycles (doc/loop.md). Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
+
+| Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
+|---|---|---|---|---|---|
+| lowest band, slowest fine code (GHz) | at most 0.9 | 0.617 | 0.452 | 0.854 | 0.467 / 0.638 |
+| highest band, fastest fine code (GHz) | at least 1.1 | 1.446 | 1.139 | 1.851 | 1.261 / 1.340 |
+| least band overlap (% of fine range) | at least 20 | 58.3 | 40.3 | 65.7 | 31.0 / 68.2 |
+| output duty into 200 fF (%) | 47 to 53 | 50.45 | 50.51 | 50.89 | 48.20 / 51.24 |
+| output duty, 20 mismatch samples (%) | 47 to 53 | 49.65 to 51.79 | | | |
+| worst DLL tap error (ps) | at most 50 | 26.5 | 57.8 (missed) | 21.5 | 31.0 / 26.0 |
+| worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 13.0 to 75.3 (8 missed) | | | |
+| arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
+| loop start error (ps) | 200 to 400 | 221.8 | | | |
+| loop phase error, last ten cycles (ps) | at most 50 | 59.4 (missed) | | | |
+| injection timing error, worst phase (ps) | at most 50 | 54.4 (missed) | | | |
+| analog power in the locked loop (mW) | at most 18 | 5.45 | | | |
+
+Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
 
 ## Use
 

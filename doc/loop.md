@@ -11,13 +11,26 @@ Each run works at its own corner, from the netlists that signoff hands it, in it
 3. The pull of the injection switch is measured with pulse_gen driving it: 32 windows, each landing 35 ps later on the free ring than the one before, give the phase shift against offset and its stable zero.
 4. In parallel with 1 to 3, a secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns.
 5. Two runs of delay_line, phase_select and pulse_gen at trims 64 and 192, with windows 1, 4 and 7 enabled, give each pulse's delay after the reference and the trim step. The trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference is taken from these. This stands in for the model's calibration, which does not exist yet.
-6. The closed loop then runs from those presets in chaotic mode (density 128 of 256, seed 1). The reference is placed so that its first edge leads the first divider edge by about 300 ps. The run lasts two reference cycles of settling and ten of measurement.
+6. The closed loop then runs from those presets in chaotic mode (density 128 of 256, seed 1). The reference is placed so that its first edge leads the first divider edge by about 250 ps, low in the 200 to 400 ps range because the pull is weak for offsets beyond about 200 ps. The run lasts seven reference cycles of settling and ten of measurement.
 
 The figures are taken from the last ten reference cycles: phase_error_ps is the largest reference to divider offset, inj_error_ps the worst of the ten phases' mean offsets of the pulse centre from the zero-pull point of the undisturbed ring, inj_common_ps their mean and inj_spread_ps the largest departure from it.
 
 ## Simulation cost
 
-LOOP_COST
+The closed-loop run costs 80.5 CPU minutes a simulated microsecond at tt (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step). The core holds about 1,500 transistors plus 42 kit buffers, and each time point costs about 0.1 s. Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run is about 28 CPU minutes at tt and the whole bench, with its characterization, about 40. The closed-loop run stays under the 30 minutes a corner that would call for the two-run form, with little margin.
+
+One tt run with five settling cycles (the same bench before the last change) gave these figures, all from the schematic:
+
+| Figure | Value |
+|---|---|
+| start_error_ps | 221.8 |
+| phase_error_ps (last ten cycles) | 59.4 |
+| inj_error_ps (worst phase) | 54.4 |
+| inj_common_ps | -20.1 |
+| inj_spread_ps | 34.3 |
+| power_mw | 5.45 |
+
+The reference to divider offset in that run went 222, 161, 130, -16, -91, -77, -53, -59, -41, -39, -33, -27, -28, -12, -19 and -22 ps over the cycles. Injection captures the ring in the third cycle, when the offset comes within the pull's reach. The integrator, wound up while the TDC was saturated, then leaves a static error that decays over about ten cycles, which is why the measured window now starts after seven cycles.
 
 ## Known gaps
 
