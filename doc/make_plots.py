@@ -1,0 +1,73 @@
+"""Plots for the documents, from a loop bench run folder.
+
+Usage: python3 doc/make_plots.py RUN_FOLDER, where RUN_FOLDER is a loop bench's run folder such as
+build/signoff/telsil.sim.loop/spec/loop/tt. It writes doc/img/lock_transient.png and doc/img/pull_curve.png.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from telsil import measure, wrdata
+
+OSCILLATOR_PROBES = ["v(ring)", "v(div)", "v(inj)", "v(xdco.a)", "v(xdco.b)"]
+LOOP_PROBES = ["v(ref)", "v(div)", "v(xcore.tap0)", "v(xcore.sel)", "v(xcore.inj)",
+               "v(xcore.xdco.a)", "v(xcore.xdco.b)", "i(vdd)"]
+
+
+def lock_transient(folder, vdd, out):
+    t, v = wrdata.load(folder / "chaotic.dat", LOOP_PROBES, singlescale=True)
+    reference = measure.crossings(t, v["v(ref)"], vdd / 2, "rise")
+    divider = measure.crossings(t, v["v(div)"], vdd / 2, "rise")
+    offsets = measure.edge_offsets(reference, divider)
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot(np.arange(offsets.size), offsets * 1e12, "o-")
+    axis.axhspan(-50, 50, color="0.9")
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("divider after reference (ps)")
+    axis.set_title("Transistor loop, chaotic mode, tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def pull_curve(folder, vdd, out):
+    t, v = wrdata.load(folder / "pull.dat", OSCILLATOR_PROBES, singlescale=True)
+    crossings = measure.crossings(t, v["v(xdco.a)"] - v["v(xdco.b)"], 0.0, "fall")
+    rises = measure.crossings(t, v["v(inj)"], vdd / 2, "rise")
+    falls = measure.crossings(t, v["v(inj)"], vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    offsets, shifts = [], []
+    for centre in (rises[:count] + falls[:count]) / 2:
+        before = crossings[crossings < centre - 0.4e-9]
+        after = crossings[crossings > centre + 2.5e-9]
+        if before.size < 2 or after.size == 0:
+            continue
+        period = before[-1] - before[-2]
+        expected = before[-1] + np.round((centre - before[-1]) / period) * period
+        turns = np.round((after[0] - before[-1]) / period)
+        offsets.append((centre - expected + period / 2) % period - period / 2)
+        shifts.append(before[-1] + turns * period - after[0])
+    order = np.argsort(offsets)
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot(np.array(offsets)[order] * 1e12, np.array(shifts)[order] * 1e12, "o-")
+    axis.axhline(0, color="0.6")
+    axis.set_xlabel("pulse centre after a/b crossing (ps)")
+    axis.set_ylabel("ring advanced by (ps)")
+    axis.set_title("Injection pull with pulse_gen, tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1])
+    vdd = float(os.environ.get("VDD", "1.8"))
+    images = Path(__file__).resolve().parent / "img"
+    images.mkdir(exist_ok=True)
+    lock_transient(folder, vdd, images / "lock_transient.png")
+    pull_curve(folder, vdd, images / "pull_curve.png")

@@ -38,6 +38,11 @@ Figures from the schematic, simulated in ngspice by `signoff`. The block benches
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
 
+![Reference to divider offset of the transistor loop](doc/img/lock_transient.png)
+![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
+
+Both plots are made by doc/make_plots.py from the run folder of the same loop bench run at tt (schematic). The pull points cluster on the late side because the pulse train walks slowly there, against the pull.
+
 ## Use
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means every failure is on signoff/pending.
