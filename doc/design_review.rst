@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the
-requirements and the plan alone. They reported only faults they could show with a failing case, and the
-plan was fixed for each. A second reading of the plan added the cases in the last table. No limit of the
-specification was eased for any of them.
+The plan's design review came before any design work and worked from the requirements and the plan
+alone. It reported only faults shown with a failing case, and the plan was fixed for each. A second
+reading of the plan added the cases in the last table. No limit of the specification was eased for any
+of them.
 
 Each row names the test or run that covers the case and says whether that test exists in the project yet.
 A test that does not exist yet stands in signoff/pending under its own key.
