@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. The block benches come from one whole run of signoff/telsil.toml in the working tree before the last loop-bench change; the loop figures from `signoff sim signoff/telsil.toml loop --corner tt` with five settling cycles (doc/loop.md). Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
+Figures from the schematic, simulated in ngspice by `signoff`. All come from one whole run of signoff/telsil.toml by .ci/run in a clean clone of this project (the loop bench with seven settling cycles, doc/loop.md). Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -31,17 +31,17 @@ Figures from the schematic, simulated in ngspice by `signoff`. The block benches
 | worst DLL tap error (ps) | at most 50 | 26.5 | 57.8 (missed) | 21.5 | 31.0 / 26.0 |
 | worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 13.0 to 75.3 (8 missed) | | | |
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
-| loop start error (ps) | 200 to 400 | 221.8 | | | |
-| loop phase error, last ten cycles (ps) | at most 50 | 59.4 (missed) | | | |
-| injection timing error, worst phase (ps) | at most 50 | 54.4 (missed) | | | |
-| analog power in the locked loop (mW) | at most 18 | 5.45 | | | |
+| loop start error (ps) | 200 to 400 | 221.6 | 228.0 | not measured | |
+| loop phase error, last ten cycles (ps) | at most 50 | 70.45 (missed) | 461.2 (missed) | not measured | |
+| injection timing error, worst phase (ps) | at most 50 | 51.5 (missed) | 256.9 (missed) | not measured | |
+| analog power in the locked loop (mW) | at most 18 | 5.46 | 4.58 | not measured | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
 
 ![Reference to divider offset of the transistor loop](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
 
-Both plots are made by doc/make_plots.py from the run folder of the same loop bench run at tt (schematic). The pull points cluster on the late side because the pulse train walks slowly there, against the pull.
+Both plots are made by doc/make_plots.py from the run folder of an earlier loop bench run at tt with five settling cycles (attempt 3 in doc/notes/loop-lock-attempts.md, schematic). The pull points cluster on the late side because the pulse train walks slowly there, against the pull.
 
 ## Use
 

@@ -17,7 +17,7 @@ The figures are taken from the last ten reference cycles: phase_error_ps is the 
 
 ## Simulation cost
 
-The closed-loop run costs 80.5 CPU minutes a simulated microsecond at tt (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step). The core holds about 1,500 transistors plus 42 kit buffers, and each time point costs about 0.1 s. Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run is about 28 CPU minutes at tt and the whole bench, with its characterization, about 40. The closed-loop run stays under the 30 minutes a corner that would call for the two-run form, with little margin.
+The closed-loop run costs 80.5 CPU minutes a simulated microsecond at tt (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step). The core holds about 1,500 transistors plus 42 kit buffers, and each time point costs about 0.1 s. Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run is about 28 CPU minutes at tt and the whole bench, with its characterization, about 40. The closed-loop run stays under the 30 minutes a corner that would call for the two-run form, with little margin. In the CI clone's whole sign-off run, with every core busy, the same run took 104.5 CPU minutes a microsecond at tt and the whole bench 49.6 CPU minutes.
 
 One tt run with five settling cycles (the same bench before the last change) gave these figures, all from the schematic:
 
@@ -37,3 +37,4 @@ The reference to divider offset in that run went 222, 161, 130, -16, -91, -77, -
 - Injection is on from the first cycle, so the lock rows are met with the help of injection. A loop whose PFD, TDC or filter pushed the wrong way could still pass them (the logic's sign fault is caught by the RTL unit benches instead). Settling on the PI loop alone takes several microseconds on transistors, far beyond the run's budget, and is shown only in the model (make model-loop, off mode).
 - The trim comes from the characterization in steps 3 and 5, not from the model's calibration.
 - The model's agreement with the transistor loop on a phase step is not measured yet.
+- At ff (1.89 V, -40 C) the bench stops at its pull characterization: with 35 ps pulse steps it finds no positive-to-negative zero there (the dco bench, with its own sweep, does find one). At ss the pulses land 150 ps late, so the trim from characterization misses by more than the pull can hold.
