@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from telsil.measure import MeasureError, pull_curve
+from telsil.measure import MeasureError, flat_span, pull_curve
 from telsil.wrdata import load
 
 
@@ -121,16 +121,7 @@ def main():
 
     # flat span near the zero only, as the c-low half sits under the floor by design
     near = np.abs(offsets - zero) <= 150e-12
-    order = np.argsort(offsets[near])
-    quiet = np.abs(shifts[near][order]) < 1e-12
-    near_offsets = offsets[near][order]
-    flat, start = 0.0, None
-    for i, q in enumerate(np.append(quiet, False)):
-        if q and start is None:
-            start = i
-        elif not q and start is not None:
-            flat = max(flat, near_offsets[i - 1] - near_offsets[start])
-            start = None
+    flat = flat_span(offsets[near], shifts[near])
 
     # out edge after the crossing, one period on if the zero lies past it
     crossing = a_falls[a_falls < inj_rises[0] - period][-1]

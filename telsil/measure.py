@@ -204,6 +204,20 @@ def _stable_zero(x, y, j):
     return min(max(zero, x0), x1)
 
 
+def flat_span(offsets, shifts, floor=1e-12):
+    """Widest span of consecutive offsets, in offset order, whose |shift| stays under floor."""
+    order = np.argsort(offsets, kind="stable")
+    x, y = np.asarray(offsets)[order], np.asarray(shifts)[order]
+    flat, start = 0.0, None
+    for i, quiet in enumerate(np.append(np.abs(y) < floor, False)):
+        if quiet and start is None:
+            start = i
+        elif not quiet and start is not None:
+            flat = max(flat, x[i - 1] - x[start])
+            start = None
+    return float(flat)
+
+
 def pull_curve(offsets, shifts, floor=1e-12, window=150e-12):
     """Ring phase shift against injection pulse offset.
 
@@ -261,16 +275,7 @@ def pull_curve(offsets, shifts, floor=1e-12, window=150e-12):
     beta_early = float(np.sum(y[early] * -distance[early]) / np.sum(distance[early] ** 2))
     beta_late = float(np.sum(-y[late] * distance[late]) / np.sum(distance[late] ** 2))
 
-    # widest run under the floor
-    flat = 0.0
-    quiet = np.abs(y) < floor
-    start = None
-    for i, q in enumerate(np.append(quiet, False)):
-        if q and start is None:
-            start = i
-        elif not q and start is not None:
-            flat = max(flat, x[i - 1] - x[start])
-            start = None
+    flat = flat_span(x, y, floor)
 
     return {
         "zero": float(zero),

@@ -6,6 +6,7 @@ from telsil.measure import (
     crossings,
     duty_cycle,
     edge_offsets,
+    flat_span,
     frequency,
     injection_errors,
     periods,
@@ -266,3 +267,10 @@ def test_injection_errors_rejects_empty_input():
         injection_errors([], [], [1 * NS], 0.0)
     with pytest.raises(MeasureError):
         injection_errors([1 * NS], [0], [], 0.0)
+
+
+def test_flat_span_picks_widest_quiet_run_in_offset_order():
+    offsets = np.array([30e-12, 0.0, 10e-12, 20e-12, 40e-12, 50e-12, 60e-12])
+    shifts = np.array([0.5e-12, 5e-12, 0.2e-12, 0.3e-12, 3e-12, 0.1e-12, 0.4e-12])
+    assert flat_span(offsets, shifts) == pytest.approx(20e-12)
+    assert flat_span(offsets[::-1], shifts[::-1]) == pytest.approx(20e-12)
