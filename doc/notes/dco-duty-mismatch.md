@@ -20,3 +20,5 @@ We made the clkbuf input stage 0.8/1.8 um, which is still near 3.3 fF on the dco
 | ff | 50.89% |
 | ff, 1.71 V, 125 C | 51.24% |
 | tt, 20 mismatch samples | 49.65% to 51.79%, sigma 0.57% |
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

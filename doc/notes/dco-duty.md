@@ -7,3 +7,5 @@ The first cut of the ring (PMOS W=30, NMOS W=15 in a stack with a W=38 foot) gav
 ## Fix
 
 We widened the ring PMOS to 46 um and narrowed the input NMOS to 9 um, which put the ring nodes at 48.7% and clk_out at 50.8% at tt (output bench). The dco output PMOS went from 3 to 3.6 um and the clkbuf output PMOS from 20 to 23 um. The ss, ff and crossing runs of the same bench then gave 48.2% to 51.7%.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

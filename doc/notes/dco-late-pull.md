@@ -7,3 +7,5 @@ With the c-gated series pair, the late side of the pull curve peaks about 70 ps 
 ## Fix
 
 Open. A wider c-gated device keeps the pair on further into c's fall but adds load to every node, and f_high at ss has only 9 MHz of margin over 1.13 GHz. The next step is to weigh a longer pulse at the hot corners against a c-gated device sized for the late side alone.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

@@ -7,3 +7,5 @@ With 1.7 um square band capacitors the lowest band still ran at 0.95 GHz at ff, 
 ## Fix
 
 We grew the unit capacitor to 1.9 um square (about 8.4 fF at nominal). The dco bench then gave 0.816 GHz for the lowest band at ff cold and 1.106 GHz for the highest band at ss hot. The high end has almost no margin left, and a sixth band bit or a faster ring core is the next step if ss cold falls short.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

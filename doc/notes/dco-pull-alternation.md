@@ -7,3 +7,5 @@ The first pull sweep with a walking pulse train read shifts of 1 to 7 ps across 
 ## Fix
 
 dco_post.py now counts edges from the start of the run and extrapolates with the even- and odd-cycle periods measured before the first pulse. Each pulse also takes its mean period from the settled cycles in the gaps either side of it. On the same tt data, repeated offsets then agree within about 0.5 ps, and the half period where c is low stays within -1.2 to +2.5 ps at every corner.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

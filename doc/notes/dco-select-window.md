@@ -7,3 +7,5 @@ The first pull sweep at ss found no injection pulse at all. In a scratch deck wi
 ## Fix
 
 The dco bench holds select high for 1 ns, which is the width the pulse bench drives too. We did not check the phase selector's own sel width against this limit, so the pulse_gen owner should state the shortest select pulse it accepts at each trim.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

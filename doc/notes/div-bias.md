@@ -17,3 +17,5 @@ bias bench (benches/bias.sp), with an nbias mirror and a pbias mirror as loads a
 | ff, 1.89 V, -40 C | 0.114 | 0.849 | 0.479 | 18.9 | 71.6 |
 | ss, 1.71 V, -40 C | 0.117 | 0.862 | 0.309 | 14.4 | 49.5 |
 | ff, 1.71 V, 125 C | 0.157 | 0.914 | 0.362 | 28.7 | 99.4 |
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

@@ -19,3 +19,5 @@ divider bench (benches/divider.sp): a 1.5 GHz clock with 60 ps edges behind 100 
 | ff, 1.71 V, 125 C | 1 | 1 | 50.2 | 1 | 0.90 | 485 | 85 | 128 |
 
 With the first div10 (before the reset change) and a 5 fF capacitor in place of pfd_tdc, a copy of the bench at a 2.5 GHz input still divided correctly at ss 1.71 V 125 C, so div2 and div10 have margin over 1.5 GHz and 750 MHz.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

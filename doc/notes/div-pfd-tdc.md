@@ -24,3 +24,5 @@ The crossings (ss at -40 C, ff at 1.71 V and 125 C) have not been run on this be
 - Offset: the zero-skew code is 1 at tt and ff, and 0 over plus or minus 60 ps at ss. The start inverters and the NAND and NOR gates that form first and second do not track across corners, and the gates run faster when both inputs switch together, so the code that covers zero (1 at tt and ff, 0 at ss) spans two to three LSB. lead flips within 0.3 ps of zero at all three corners.
 - Code 8 is reached within 320 ps only at ff (at 260 ps). At tt the code tops out at 7 and at ss at 5, because the offset takes up part of the skew range.
 - The ss LSB of 56.7 ps is close to the 60 ps limit.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

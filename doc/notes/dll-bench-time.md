@@ -10,3 +10,5 @@ The dll bench takes one decision every two reference cycles (see dll-code-step-k
 | 200 ps | 897 | 34 s | 100 ps |
 
 Above 50 ps, the fast tap edges fall between time points, so their measured crossings wander. Looser tolerances (reltol 2e-3, vntol 0.1 mV, abstol 1 nA) saved only 8% at 100 ps. A 400 ps cap with trtol=1 took more CPU than the 100 ps cap. The bench therefore keeps a 50 ps max step, which holds the tap figures to about 5 ps of the 10 ps run. The tt run of the bench took about four CPU minutes against the 1.5 minute budget. One decision a cycle would halve the walk and search, but those decisions are taken on edges that ran through the previous code, and at tt such a bench locked with tap 10 146 ps early.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

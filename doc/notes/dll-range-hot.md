@@ -10,3 +10,5 @@ We cut the base to W=1.6 L=2 and the whole coarse unit from L=12 to L=11. The cu
 | ss 1.71 V -40 C | 14.5 ns | 58.3 ns |
 
 The fine DAC was left alone, so it now spans about 1.47 coarse steps.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

@@ -5,3 +5,5 @@ The pulse bench measures isolated pulses at trim 127 and 128. Their centres diff
 
 ## Fix
 Open. The carry must be measured again with a finer time step (and tighter tolerances) before any device is resized. Until then trim_lsb_ps in the pulse bench is range/255, the 127 to 128 step is printed beside it as trim_step_128_ps, and neither is the largest step between adjacent codes.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

@@ -5,3 +5,5 @@ The first trim stage hung each unit capacitor (a pfet gate to vdd) behind a lone
 
 ## Fix
 Each unit is now a transmission gate into a pair of gate capacitors, an nfet to vss and a pfet to vdd, so the load follows both edges rail to rail and the capacitance is close to symmetric about mid-supply. The unit step is then nearly corner-independent (6.8 ps at ff to 9.3 ps at ss with a 1.5/0.75 um driver). Groups are written as device-level multiples of one unit.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

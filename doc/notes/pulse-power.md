@@ -5,3 +5,5 @@ At trim 255 in an all-phase train pulse_gen draws 1.49 mW at tt (1.39 mW at ss, 
 
 ## Fix
 Not fixed yet. The range has margin (1.49 ns at ff against 1.2 ns), so a smaller unit capacitor with a narrower driver can trade some of it for switched charge. A larger cut needs a different trim structure, because the unit count and the full swing set the floor.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

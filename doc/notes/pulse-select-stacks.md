@@ -5,3 +5,5 @@ The first OR tree used plain NAND2, NOR2 and NAND3 stacks. sel rises through par
 
 ## Fix
 Every stacked gate in the tree is split into copies with the inputs in each order (two halves for the 2-input gates, three rotations for the output NAND3), so each window sees the same inner nodes.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

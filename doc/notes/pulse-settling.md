@@ -5,3 +5,5 @@ The first chains did not recover between the 1 ns windows of an all-phase train.
 
 ## Fix
 The trim is spread over sixteen stages of 16 units, which halves each node's transition. The driver's nfet is narrowed to 0.85 um so the two edges are delayed alike, and the bit7 to bit5 buffers are scaled with their gate load. In the same scratch bench the train error became +1.1 ps at tt and -1.1 ps at ss.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.

@@ -5,3 +5,5 @@ With phase_select driving sel and the real dco on inj, a pulse inside the all-ph
 
 ## Fix
 Open. The next step is to print sel's high time and the last stage's low level at ss, then either shorten the pulse at the input of the chain or lighten each stage further.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.
