@@ -74,5 +74,6 @@ let early_flip_ps = early_flip
 let lead_flip_ps = lead_flip
 print early_flip_ps
 print lead_flip_ps
+shell python3 -m telsil.cputime
 .endc
 .end

@@ -55,6 +55,7 @@ let bias_power_uw = -idd_on * vsupply * 1e6
 let off_current_ua = -idd_off * 1e6
 let nbias_off_v = vn_off
 print settle_us nbias_v pbias_v ibias_ua ibias_p_ua bias_power_uw off_current_ua nbias_off_v
+shell python3 -m telsil.cputime
 .endc
 
 .end

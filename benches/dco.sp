@@ -354,6 +354,7 @@ setplot new
 let ring_period = vector(1)
 let ring_period[0] = const.period
 wrdata pull_reference.txt ring_period
+shell python3 -m telsil.cputime
 end
 .endc
 

@@ -93,6 +93,7 @@ meas tran tmid when v(div2clk)=vhalf rise=last from=0 to=tout
 meas tran tin when v(clk)=vhalf rise=last from=0 to=tmid
 let div_delay_ps = (tout - tin) * 1e12
 print div_delay_ps
+shell python3 -m telsil.cputime
 .endc
 
 .end

@@ -216,5 +216,6 @@ end
 print dll_coarse
 print dll_fine
 print dll_power_mw
+shell python3 -m telsil.cputime
 .endc
 .end

@@ -72,6 +72,7 @@ end
 let duty_pct = 100 * high / (cycles * period)
 let out_freq_ghz = 1e-9 / period
 print duty_pct out_freq_ghz
+shell python3 -m telsil.cputime
 .endc
 
 .end

@@ -265,6 +265,7 @@ if missing = 0
 else
   echo "pulse bench: $&missing edges not found"
 end
+shell python3 -m telsil.cputime
 .endc
 
 .end

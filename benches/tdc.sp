@@ -199,6 +199,7 @@ if lead_bracketed
   print lead_flip_ps
 end
 print tdc_codes tdc_monotonic code_settle_ns tdc_power_uw
+shell python3 -m telsil.cputime
 .endc
 
 .end
