@@ -42,20 +42,10 @@ def pull_curve(folder, vdd, out):
     falls = measure.crossings(t, v["v(inj)"], vdd / 2, "fall")
     falls = falls[falls > rises[0]]
     count = min(rises.size, falls.size)
-    offsets, shifts = [], []
-    for centre in (rises[:count] + falls[:count]) / 2:
-        before = crossings[crossings < centre - 0.4e-9]
-        after = crossings[crossings > centre + 2.5e-9]
-        if before.size < 2 or after.size == 0:
-            continue
-        period = before[-1] - before[-2]
-        expected = before[-1] + np.round((centre - before[-1]) / period) * period
-        turns = np.round((after[0] - before[-1]) / period)
-        offsets.append((centre - expected + period / 2) % period - period / 2)
-        shifts.append(before[-1] + turns * period - after[0])
+    offsets, shifts = measure.pull_points(crossings, (rises[:count] + falls[:count]) / 2)
     order = np.argsort(offsets)
     figure, axis = plt.subplots(figsize=(5, 3))
-    axis.plot(np.array(offsets)[order] * 1e12, np.array(shifts)[order] * 1e12, "o-")
+    axis.plot(offsets[order] * 1e12, shifts[order] * 1e12, "o-")
     axis.axhline(0, color="0.6")
     axis.set_xlabel("pulse centre after a/b crossing (ps)")
     axis.set_ylabel("ring advanced by (ps)")

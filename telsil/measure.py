@@ -218,6 +218,32 @@ def flat_span(offsets, shifts, floor=1e-12):
     return float(flat)
 
 
+def pull_points(crossings, centres, guard=0.4e-9, settle=2.5e-9):
+    """Offset and phase shift of each pulse of a train on a running ring.
+
+    The free ring's crossing nearest a pulse is extrapolated from the last two
+    crossings at least `guard` before it, and its shift is read on the first
+    crossing at least `settle` after it, counted from that same last crossing.
+    Pulses without two crossings before them or one after are left out.
+    Returns offsets (wrapped into half a period either side) and shifts,
+    positive where the ring was advanced.
+    """
+    crossings = _edges(crossings, "crossings")
+    centres = _vector(centres, "centres")
+    offsets, shifts = [], []
+    for centre in centres:
+        before = crossings[crossings < centre - guard]
+        after = crossings[crossings > centre + settle]
+        if before.size < 2 or after.size == 0:
+            continue
+        period = before[-1] - before[-2]
+        expected = before[-1] + np.round((centre - before[-1]) / period) * period
+        turns = np.round((after[0] - before[-1]) / period)
+        offsets.append((centre - expected + period / 2) % period - period / 2)
+        shifts.append(before[-1] + turns * period - after[0])
+    return np.array(offsets), np.array(shifts)
+
+
 def pull_curve(offsets, shifts, floor=1e-12, window=150e-12):
     """Ring phase shift against injection pulse offset.
 

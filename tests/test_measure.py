@@ -12,6 +12,7 @@ from telsil.measure import (
     periods,
     phase_error,
     pull_curve,
+    pull_points,
     tap_errors,
     worst,
     worst_tap,
@@ -237,6 +238,44 @@ def test_pull_curve_plateau():
 def test_pull_curve_rejects_bad_input(offsets, shifts):
     with pytest.raises(MeasureError):
         pull_curve(offsets, shifts)
+
+
+def pulsed_ring(centres, advances, period=NS, count=200):
+    """Ring crossings every period, each pulse moving every later crossing earlier by its advance."""
+    free = np.arange(count) * period
+    moved = free.copy()
+    for centre, advance in zip(centres, advances):
+        moved[free > centre] -= advance
+    return moved
+
+
+def test_pull_points_offsets_and_shifts():
+    centres = np.array([10.2, 20.9, 31.45, 40.0]) * NS + np.array([0, 0, 0, 30]) * PS
+    advances = np.array([20, -35, 5, -10]) * PS
+    offsets, shifts = pull_points(pulsed_ring(centres, advances), centres)
+
+    # each pulse lands on the ring as already moved by the pulses before it
+    landed = centres + np.cumsum(np.append(0, advances[:-1]))
+    expected = (landed / NS + 0.5) % 1 * NS - 0.5 * NS
+    assert offsets == pytest.approx(expected, abs=1e-3 * PS)
+    assert shifts == pytest.approx(advances, abs=1e-3 * PS)
+
+
+def test_pull_points_skip_pulses_without_crossings():
+    centres = np.array([1.2, 10.3, 198.5]) * NS
+    offsets, shifts = pull_points(pulsed_ring(centres, [0, 15 * PS, 0]), centres)
+    assert offsets == pytest.approx([0.3 * NS])
+    assert shifts == pytest.approx([15 * PS])
+
+
+@pytest.mark.parametrize("crossings, centres", [
+    (np.arange(50) * NS, []),
+    (np.arange(50)[::-1] * NS, [10.2 * NS]),
+    (np.arange(50) * NS, [np.nan]),
+])
+def test_pull_points_reject_bad_input(crossings, centres):
+    with pytest.raises(MeasureError):
+        pull_points(crossings, centres)
 
 
 # INJECTION ERRORS
