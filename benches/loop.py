@@ -171,10 +171,6 @@ def undisturbed_crossing(crossings, when, guard=0.4e-9):
     return before[-1] + np.round((when - before[-1]) / period) * period
 
 
-def wrap(value, period=OUT_PERIOD):
-    return (value + period / 2) % period - period / 2
-
-
 # OSCILLATOR AND DIVIDERS
 
 def oscillator_deck(title, codes, stop, pulses=None):
@@ -207,24 +203,43 @@ def dco_frequency(band, fine):
     return measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
 
 
-def search_code(evaluate, low, high, target):
-    """Binary search of a monotonic code for the value nearest the target."""
-    seen = {low: evaluate(low), high: evaluate(high)}
+def run_side_by_side(evaluate, arguments):
+    """One ngspice run an argument, all at once."""
+    arguments = list(arguments)
+    with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
+        return list(pool.map(evaluate, arguments))
+
+
+def search_code(evaluate, low, high, target, probes=3):
+    """Search of a monotonic code for the value nearest the target. Each round runs `probes`
+    codes inside the bracket side by side, the first round the two ends with them."""
+    seen = {}
+
+    def interior(low, high):
+        return sorted({low + (high - low) * k // (probes + 1) for k in range(1, probes + 1)} - {low, high})
+
+    def visit(codes):
+        fresh = [code for code in codes if code not in seen]
+        if fresh:
+            seen.update(zip(fresh, run_side_by_side(evaluate, fresh)))
+
+    inner = interior(low, high)
+    visit([low, high] + inner)
     rising = seen[high] > seen[low]
-    while high - low > 1:
-        middle = (low + high) // 2
-        seen[middle] = evaluate(middle)
-        if (seen[middle] < target) == rising:
-            low = middle
-        else:
-            high = middle
+    while inner:
+        codes = [low] + inner + [high]
+        below = [index for index, code in enumerate(codes[:-1]) if (seen[code] < target) == rising]
+        index = below[-1] if below else 0
+        low, high = codes[index], codes[index + 1]
+        inner = interior(low, high)
+        visit(inner)
     best = min(seen, key=lambda code: abs(seen[code] - target))
     return best, seen
 
 
 def characterize_oscillator():
     band, _ = search_code(lambda code: dco_frequency(code, 64), 0, 31, 1.0e9)
-    low, high = dco_frequency(band, 32), dco_frequency(band, 96)
+    low, high = run_side_by_side(lambda fine: dco_frequency(band, fine), (32, 96))
     gain = (high - low) / 64
     fine = int(round(32 + (1.0e9 - low) / gain))
     if not 8 <= fine <= 119:
@@ -261,18 +276,8 @@ def characterize_pull(band, fine, trim, frequency, pulses=32, walk=35e-12):
     t, v = oscillator_deck("pull", codes, starts[-1] + 8e-9, pulses=starts)
     crossings = ring_crossings(t, v, "xdco.")
     centres, _ = pulse_centres(t, v, "v(inj)")
-    offsets, shifts = [], []
-    for centre in centres:
-        expected = undisturbed_crossing(crossings, centre)
-        before = crossings[crossings < centre - 0.4e-9]
-        after = crossings[crossings > centre + 2.5e-9]
-        if np.isnan(expected) or after.size == 0:
-            continue
-        period = before[-1] - before[-2]
-        turns = np.round((after[0] - before[-1]) / period)
-        shifts.append(before[-1] + turns * period - after[0])
-        offsets.append(wrap(centre - expected, period))
-    curve = measure.pull_curve(np.array(offsets), np.array(shifts), floor=3e-12)
+    offsets, shifts = measure.pull_points(crossings, centres)
+    curve = measure.pull_curve(offsets, shifts, floor=3e-12)
     note(f"pull: zero {curve['zero'] * 1e12:+.1f} ps from the a/b crossing, beta {curve['beta_early']:.2f} "
          f"early and {curve['beta_late']:.2f} late, {curve['stable_zeros']} stable zero(s)")
     return curve
@@ -386,12 +391,11 @@ def circular_mean(values, period=OUT_PERIOD):
     return float(angle / (2 * np.pi) * period)
 
 
-def choose_trim(coarse, fine, zero, divider_delay):
-    """Trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference.
-    A divider edge aligned with the reference follows an a/b crossing by divider_delay."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        (low, latency_low, width), (high, latency_high, _) = pool.map(
-            lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
+def choose_trim(paths, zero, divider_delay):
+    """Trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference,
+    from the path runs at trims 64 and 192. A divider edge aligned with the reference follows an
+    a/b crossing by divider_delay."""
+    (low, latency_low, width), (high, latency_high, _) = paths
     step = float(np.mean(high - low)) / 128
     error_at_low = circular_mean(low - (zero - divider_delay))
     candidates = [64 - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
@@ -454,14 +458,20 @@ def oscillator_side():
     return band, fine, gain, first_divider, divider_delay, curve
 
 
+def delay_line_side():
+    coarse, fine, grows = characterize_delay_line()
+    paths = run_side_by_side(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
+    return coarse, fine, grows, paths
+
+
 def main():
-    # the oscillator and the delay line are characterized side by side, one ngspice run each
+    # the oscillator and the injection path are characterized side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         oscillator = pool.submit(oscillator_side)
-        delay_line = pool.submit(characterize_delay_line)
+        injection_path = pool.submit(delay_line_side)
         band, fine, gain, first_divider, divider_delay, curve = oscillator.result()
-        coarse, dll_fine, grows = delay_line.result()
-    trim, step, latency = choose_trim(coarse, dll_fine, curve["zero"], divider_delay)
+        coarse, dll_fine, grows, paths = injection_path.result()
+    trim, step, latency = choose_trim(paths, curve["zero"], divider_delay)
     presets = {
         "PRESET_BAND": band, "PRESET_FINE": fine, "PRESET_COARSE": coarse, "PRESET_DLL_FINE": dll_fine,
         "DENSITY": 128, "SEED": 1, "PHASE_INDEX": 0,

@@ -6,11 +6,11 @@ The loop bench (benches/loop.py, bench `loop` of signoff/telsil.toml) runs the w
 
 Each run works at its own corner, from the netlists that signoff hands it, in its own folder. Nothing is shared with other benches.
 
-1. The DCO is characterized with its real loads (clkbuf into 200 fF, div2, div10): a binary search of the band at fine code 64, then two fine codes, give the band and fine code for 1.000 GHz and the fine gain.
-2. A run at those codes gives the first divider edge after the divider's reset is released and the delay from an a/b crossing of the ring to the divider edge.
-3. The pull of the injection switch is measured with pulse_gen driving it: 32 windows, each landing 35 ps later on the free ring than the one before, give the phase shift against offset and its stable zero.
+1. The DCO is characterized with its real loads (clkbuf into 200 fF, div2, div10): a search of the band at fine code 64, three bands a round side by side, then two fine codes side by side, give the band and fine code for 1.000 GHz and the fine gain.
+2. A run at those codes gives the first divider edge after the divider's reset is released and the delay from an a/b crossing of the ring to the divider edge. The same run trims the fine preset by its own frequency.
+3. The pull of the injection switch is then measured at the same codes with pulse_gen driving it: 32 windows, each landing 35 ps later on the free ring than the one before, give the phase shift against offset and its stable zero.
 4. In parallel with 1 to 3, a secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns.
-5. Two runs of delay_line, phase_select and pulse_gen at trims 64 and 192, with windows 1, 4 and 7 enabled, give each pulse's delay after the reference and the trim step. The trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference is taken from these. This stands in for the model's calibration, which does not exist yet.
+5. Right after it, two runs of delay_line, phase_select and pulse_gen at trims 64 and 192, with windows 1, 4 and 7 enabled, give each pulse's delay after the reference and the trim step. The trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference is taken from these. This stands in for the model's calibration, which does not exist yet.
 6. The closed loop then runs from those presets in chaotic mode (density 128 of 256, seed 1). The reference is placed so that its first edge leads the first divider edge by about 250 ps, low in the 200 to 400 ps range because the pull is weak for offsets beyond about 200 ps. The run lasts seven reference cycles of settling and ten of measurement.
 
 The figures are taken from the last ten reference cycles: phase_error_ps is the largest reference to divider offset, inj_error_ps the worst of the ten phases' mean offsets of the pulse centre from the zero-pull point of the undisturbed ring, inj_common_ps their mean and inj_spread_ps the largest departure from it.
