@@ -120,6 +120,8 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False):
         lines.append(f".include {ROOT / 'circuits/telsil_core.spice'}")
     lines += body
     lines += [
+        "* only the probes are kept, since the core has over a thousand nodes",
+        f".save {' '.join(probes)}",
         ".options method=trap klu rshunt=1e12",
         f".tran 10p {stop:.6e} 0 {max_step:.6e}",
         ".control",
