@@ -121,7 +121,7 @@ First review, minor findings
      - no
    * - The transistor loop may run 16 to 120 minutes a simulated microsecond
      - Measured on the first assembled core, two-run form above 30 minutes a corner
-     - loop bench loop_cpu_min_per_us; the closed-loop run stays under 30 minutes a corner, so the single-run form is kept
+     - loop bench loop_cpu_min_per_us: about 80 at tt alone and 103 with every core busy, so the closed-loop run takes 28 to 36 minutes a corner and the two-run form is due (on signoff/pending)
      - yes
    * - The benches sum to about 250 CPU-minutes
      - Sweeps beyond the rows are make targets
