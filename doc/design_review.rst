@@ -121,11 +121,11 @@ First review, minor findings
      - no
    * - The transistor loop may run 16 to 120 minutes a simulated microsecond
      - Measured on the first assembled core, two-run form above 30 minutes a corner
-     - loop bench loop_cpu_min_per_us: about 80 at tt alone and 103 with every core busy, so the closed-loop run takes 28 to 36 minutes a corner and the two-run form is due (on signoff/pending)
+     - loop bench loop_cpu_min_per_us: about 80 at tt alone and 103 to 123 with every core busy, so the closed-loop run takes 28 to 43 minutes a corner and the two-run form is due (on signoff/pending)
      - yes
    * - The benches sum to about 250 CPU-minutes
      - Sweeps beyond the rows are make targets
-     - CI time
+     - CI time and each bench's bench_cpu_min: 80 minutes and about 360 CPU minutes in the clean-clone run of dc03207, over the aim (ci_time on signoff/pending)
      - yes
    * - A TDC whose zero code covers both signs has a dead zone at lock
      - Mid-rise signed value

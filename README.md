@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. All come from one whole run of signoff/telsil.toml by .ci/run in a clean clone of this project (the loop bench with seven settling cycles, doc/loop.md). Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
+Figures from the schematic, simulated in ngspice by `signoff`. All come from one whole run of signoff/telsil.toml by .ci/run in a clean clone of commit dc03207 (the loop bench with seven settling cycles, doc/loop.md), which gave the same figures as the run before it. Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -37,6 +37,8 @@ Figures from the schematic, simulated in ngspice by `signoff`. All come from one
 | analog power in the locked loop (mW) | at most 18 | 5.46 | 4.58 | not measured | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
+
+That run took 80 minutes on 8 cores and about 360 CPU minutes, against the aim of 45 minutes. Each bench prints its CPU minutes as bench_cpu_min, and doc/notes/ci-run-time.md gives them with the causes.
 
 ![Reference to divider offset of the transistor loop](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)

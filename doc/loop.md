@@ -17,7 +17,9 @@ The figures are taken from the last ten reference cycles: phase_error_ps is the 
 
 ## Simulation cost
 
-The closed-loop run costs 80.5 CPU minutes a simulated microsecond at tt (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step). The core holds about 1,500 transistors plus 42 kit buffers, and each time point costs about 0.1 s. Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run is about 28 CPU minutes at tt and the whole bench, with its characterization, about 40. The closed-loop run stays under the 30 minutes a corner that would call for the two-run form, with little margin. In the CI clone's whole sign-off run, with every core busy, the same run took 104.5 CPU minutes a microsecond at tt and the whole bench 49.6 CPU minutes.
+The closed-loop run costs about 80 CPU minutes a simulated microsecond at tt with the machine otherwise quiet (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step), 103 with every core busy, and 123 in the clean-clone sign-off run of commit dc03207, where the session ran other simulations beside it for part of the time. The core holds about 1,500 transistors plus 42 kit buffers in about 10,300 circuit equations. A 30 ns stretch of the ss closed loop took 2,636 time points, 745 of them rejected, and 10,409 iterations, and device evaluation took three quarters of its CPU time, so each time point costs about 0.1 s. In the bench's start run at tt (oscillator and dividers alone), a 60 ps maximum step took as much CPU time as 30 ps (22.0 s against 21.7 s) and moved the ring's frequency by 0.35%, so the step stays at 30 ps.
+
+Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run takes 28 to 43 CPU minutes a corner, over the 30 minutes that call for the specification's two-run form whenever the machine is busy. That form is not built yet (two_run_loop on signoff/pending). The characterization before it takes about 4 minutes of wall time at ss on a quiet machine and 7 minutes in the sign-off run. The time of the whole sign-off run is in the note ci-run-time.
 
 One tt run with five settling cycles (the same bench before the last change) gave these figures, all from the schematic:
 

@@ -1,0 +1,27 @@
+# The sign-off run misses its 45-minute aim
+
+The clean-clone run of .ci/run on commit dc03207 (8 cores, empty HOME) ended SIGNOFF OPEN with exit 0 after 4,803 s, against the 45 minutes that the project aims at. The session ran a few simulations of its own beside it for about 20 minutes of the last hour, so the loop figures below are somewhat high.
+
+## Cause
+
+signoff starts its runs in the order of the rows in the locked limits, eight at a time. The loop rows come after the dco, dll and output rows, so the loop's three runs start only once the 55 runs of those rows have started, 28 minutes into the run. The loop bench then needs its characterization and its single closed-loop run on transistors, which is one ngspice process and cannot be split.
+
+| Bench | Runs | CPU minutes (bench_cpu_min, summed) | Budget a run |
+|---|---|---|---|
+| dco | 5 | 12.9 | 3 |
+| output | 25 | 4.4 | 1 |
+| dll | 25 | 212.0 (5.2 to 13.0 a run) | 1.5 |
+| arbiter | 3 | 16.3 | |
+| loop | 3 | 58.3 at tt, 49.3 at ss, ff not printed | 50 |
+
+The whole run used about 360 CPU minutes. The dll bench is the larger cause. Its runs cost 4 to 7 CPU minutes with the machine otherwise quiet (tt mismatch sample 1 took 6.8 beside other work) and 1.7 times that with eight runs side by side. Its 50 ps maximum step is needed, since a 100 ps step saved about 30% but moved single taps by up to 26 ps on tt mismatch sample 1, as the dll-bench-time note found for one code. The closed-loop run took 35 minutes at ss and 43 at tt (100.8 and 122.8 CPU minutes a simulated microsecond).
+
+## Fix
+
+- The loop bench's characterization now runs side by side: three DCO bands a round, the fine pair together, and the path runs right after the delay line's search, beside the oscillator side. At ss it takes 4 minutes of wall time before the closed loop starts, against 9.3 minutes at tt before the change, both with the machine otherwise quiet. The presets, trims and lock figures at tt and ss are the same as before.
+- The loop bench's decks keep only their probes. A 30 ns stretch of the ss closed loop gave the same time points and iterations with 3% less CPU time, and the tt closed run held about 1.5 GB near its end, against 2.9 GB at most before.
+- `.save` in the dll and arbiter decks gave no saving that we could measure, so they keep every vector.
+
+The aim needs the loop bench's two-run form, whose runs go side by side and are each far shorter than the single closed loop, and a dll bench within its budget. Both stand on signoff/pending (two_run_loop, ci_time). On a machine with two cores, 360 CPU minutes would not fit the 120 minutes that CI is given.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
