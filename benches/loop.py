@@ -40,6 +40,11 @@ def note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
+def print_bench_cpu():
+    usage = os.times()
+    print(f"bench_cpu_min = {(usage.children_user + usage.children_system) / 60:.1f}", flush=True)
+
+
 # DECK PIECES
 
 def bits(name, width):
@@ -519,8 +524,7 @@ def main():
     print(f"pulse_width_ps = {np.mean(widths) * 1e12:.1f}")
     print(f"power_mw = {current * VDD * 1e3:.3f}")
     print(f"loop_cpu_min_per_us = {loop_cpu / 60 / simulated:.1f}")
-    usage = os.times()
-    print(f"bench_cpu_min = {(usage.children_user + usage.children_system) / 60:.1f}")
+    print_bench_cpu()
     note("trim comes from characterization in this bench (pull curve and path delays), not yet from the model")
 
 
@@ -528,5 +532,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, measure.MeasureError, RuntimeError, OSError) as error:
+        print_bench_cpu()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

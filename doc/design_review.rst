@@ -125,7 +125,7 @@ First review, minor findings
      - yes
    * - The benches sum to about 250 CPU-minutes
      - Sweeps beyond the rows are make targets
-     - CI time and each bench's bench_cpu_min: 80 minutes and about 360 CPU minutes in the clean-clone run of dc03207, over the aim (ci_time on signoff/pending)
+     - CI time and each bench's bench_cpu_min: 80 minutes and about 375 CPU minutes in the clean-clone run of dc03207, over the aim (ci_time on signoff/pending)
      - yes
    * - A TDC whose zero code covers both signs has a dead zone at lock
      - Mid-rise signed value

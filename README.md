@@ -38,7 +38,7 @@ Figures from the schematic, simulated in ngspice by `signoff`. All come from one
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
 
-That run took 80 minutes on 8 cores and about 360 CPU minutes, against the aim of 45 minutes. Each bench prints its CPU minutes as bench_cpu_min, and doc/notes/ci-run-time.md gives them with the causes.
+That run took 80 minutes on 8 cores, against the aim of 45 minutes, and about 375 CPU minutes. Each bench prints its CPU minutes as bench_cpu_min, and doc/notes/ci-run-time.md gives them with the causes (the ff loop run's share there comes from a separate run).
 
 ![Reference to divider offset of the transistor loop](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)

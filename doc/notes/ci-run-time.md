@@ -4,7 +4,7 @@ The clean-clone run of .ci/run on commit dc03207 (8 cores, empty HOME) ended SIG
 
 ## Cause
 
-signoff starts its runs in the order of the rows in the locked limits, eight at a time. The loop rows come after the dco, dll and output rows, so the loop's three runs start only once the 55 runs of those rows have started, 28 minutes into the run. The loop bench then needs its characterization and its single closed-loop run on transistors, which is one ngspice process and cannot be split.
+signoff starts its runs eight at a time, and in this run it started the loop's three runs last, 28 minutes in, after the 58 runs of the dco, dll, output and arbiter benches. A small scratch configuration showed runs started in the order of their rows, the included (locked) rows first, and the loop rows come late in the locked limits. The loop bench then needs its characterization and its single closed-loop run on transistors, which is one ngspice process and cannot be split.
 
 | Bench | Runs | CPU minutes (bench_cpu_min, summed) | Budget a run |
 |---|---|---|---|
@@ -14,7 +14,7 @@ signoff starts its runs in the order of the rows in the locked limits, eight at 
 | arbiter | 3 | 16.3 | |
 | loop | 3 | 58.3 at tt, 49.3 at ss, ff not printed | 50 |
 
-The whole run used about 360 CPU minutes. The dll bench is the larger cause. Its runs cost 4 to 7 CPU minutes with the machine otherwise quiet (tt mismatch sample 1 took 6.8 beside other work) and 1.7 times that with eight runs side by side. Its 50 ps maximum step is needed, since a 100 ps step saved about 30% but moved single taps by up to 26 ps on tt mismatch sample 1, as the dll-bench-time note found for one code. The closed-loop run took 35 minutes at ss and 43 at tt (100.8 and 122.8 CPU minutes a simulated microsecond).
+The loop bench at ff stops at its pull characterization, and in that run it printed no CPU time. It now prints it on failure too, and two separate signoff sim runs at ff gave 21.2 and 24.3 CPU minutes. The whole run therefore used about 375 CPU minutes. The dll bench is the larger cause. Its runs cost about 4 CPU minutes at tt with the machine otherwise quiet (the dll-bench-time note) and 5.2 to 13.0, 8.5 on average, with eight runs side by side in this run. Its 50 ps maximum step is needed, since a 100 ps step saved about 30% but moved single taps by up to 26 ps on tt mismatch sample 1, as the dll-bench-time note found for one code. The closed-loop run took 35 minutes at ss and 43 at tt (100.8 and 122.8 CPU minutes a simulated microsecond).
 
 ## Fix
 
@@ -22,6 +22,6 @@ The whole run used about 360 CPU minutes. The dll bench is the larger cause. Its
 - The loop bench's decks keep only their probes. A 30 ns stretch of the ss closed loop gave the same time points and iterations with 3% less CPU time, and the tt closed run held about 1.5 GB near its end, against 2.9 GB at most before.
 - `.save` in the dll and arbiter decks gave no saving that we could measure, so they keep every vector.
 
-The aim needs the loop bench's two-run form, whose runs go side by side and are each far shorter than the single closed loop, and a dll bench within its budget. Both stand on signoff/pending (two_run_loop, ci_time). On a machine with two cores, 360 CPU minutes would not fit the 120 minutes that CI is given.
+The aim needs the loop bench's two-run form, whose runs go side by side and are each far shorter than the single closed loop, and a dll bench within its budget. Both stand on signoff/pending (two_run_loop, ci_time). On a machine with two cores, 375 CPU minutes would not fit the 120 minutes that CI is given.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
