@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/telsil.toml
+# every configuration, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup build test pytest signoff pending clean
 
@@ -18,11 +20,11 @@ pytest:
 
 # The pending list is printed whatever the verdict.
 test: build pytest $(TEST_TARGETS)
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -49,7 +49,7 @@ Both plots are made by doc/make_plots.py from the run folder of an earlier loop 
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means every failure is on signoff/pending.
 
-Set up and run the main job (the sign-off of every bench at every corner):
+Set up and run the main job (`signoff run` on every configuration in signoff/, every bench at every corner):
 
     make setup signoff
 
@@ -66,5 +66,5 @@ Run the tests (the Python and RTL unit tests, then the whole sign-off, then the 
 | rtl/ | the logic in SystemVerilog |
 | model/ | Verilog-A phase-domain DCO and behavioural timing for the model loop |
 | telsil/ | Python measurement code, the model driver and the d_cosim build helper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (telsil.toml for the whole design, delay_line.toml and phase_select.toml for the two cells to be drawn, with no layout or bench yet), the locked limits and the pending list |
 | doc/ | design review, design notes and failure notes |
