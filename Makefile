@@ -1,8 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIG := signoff/telsil.toml
 # every configuration, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done
 
 .PHONY: all setup build test pytest signoff pending clean
 
@@ -20,11 +20,10 @@ pytest:
 
 # The pending list is printed whatever the verdict.
 test: build pytest $(TEST_TARGETS)
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+	@$(RUN_CONFIGS); $(MAKE) --no-print-directory pending; exit $$status
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@$(RUN_CONFIGS); exit $$status
 
 pending:
 	@echo "signoff/pending:"
