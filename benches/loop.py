@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,15 +17,28 @@ CELLS = Path(os.environ["SIGNOFF_NETLIST"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+
 REF_PERIOD = 20e-9
 OUT_PERIOD = 1e-9
 TAP_STEP = 2e-9
-START_ERROR = 250e-12
-SETTLE_CYCLES = 7
-MEASURE_CYCLES = 10
 DCO_START = 1e-9
 DIVIDER_RELEASE = 6e-9
 MAX_STEP = 30e-12
+# the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
+REF_CROSSING = 30e-12
+
+# delay line runs measure the cycle that starts at this reference edge, after the gate lines settle
+SETTLED_EDGE = 3
+
+# transistor run: lead-in, then reference steps placing the divider either side of the PFD's zero
+LEAD_IN_CYCLES = 2
+MEASURE_CYCLES = 10
+REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, 0.0))
+
+# settling run: behavioural DCO and dividers, fixed count of reference cycles
+SETTLING_CYCLES = 25
+START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 200e-12}
 
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
 COSIM_OUT = [("fine", 7), ("band", 5), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
@@ -79,7 +93,7 @@ def cosim_controls(vvp):
         "* rst_n is unused, the presets load before the first reference edge",
         "Vrst_n rst_n 0 {vdd}",
         f"Aadc [{' '.join(analog_inputs)} rst_n] [{' '.join('d_' + n for n in analog_inputs)} d_rst_n] adc",
-        ".model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p",
+        f".model adc adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
         f"Alogic [{inputs}] [{outputs}] logic",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         f".model dac dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1f t_rise=40p t_fall=40p",
@@ -91,12 +105,20 @@ def cosim_controls(vvp):
     return lines
 
 
-def sources(ref_delay=None, dco_start=DCO_START, divider_release=DIVIDER_RELEASE):
-    if ref_delay is None:
-        reference = "Vref ref_source 0 0"
-    else:
-        high = REF_PERIOD / 2 - 60e-12
-        reference = f"Vref ref_source 0 PULSE(0 {{vdd}} {ref_delay:.6e} 60p 60p {high:.6e} {REF_PERIOD:.6e})"
+def reference_source(edges):
+    """Reference edges as a PWL behind the receiver's impedance, each rise followed by a fall
+    half a period later."""
+    points = ["0 0"]
+    for edge in edges:
+        start = edge - REF_CROSSING
+        points += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {{vdd}}",
+                   f"{start + REF_PERIOD / 2:.6e} {{vdd}}", f"{start + REF_PERIOD / 2 + 60e-12:.6e} 0"]
+    return ["Vref ref_source 0 PWL(" + " ".join(points) + ")", "* reference receiver's output impedance",
+            "Rref ref_source ref 100"]
+
+
+def sources(reference_edges=(), dco_start=DCO_START, divider_release=DIVIDER_RELEASE):
+    reference = reference_source(reference_edges) if len(reference_edges) else ["Vref ref 0 0"]
     return [
         "Vdd vdd 0 {vdd}",
         "* logic supply, kept apart so that power_mw is the analog share",
@@ -106,17 +128,25 @@ def sources(ref_delay=None, dco_start=DCO_START, divider_release=DIVIDER_RELEASE
         "Rdco_en dco_en_source dco_en 200",
         f"Vdiv_rst div_rst_source 0 PWL(0 {{vdd}} {divider_release:.6e} {{vdd}} {divider_release + 50e-12:.6e} 0)",
         "Rdiv_rst div_rst_source div_rst 200",
-        reference,
-        "* reference receiver's output impedance",
-        "Rref ref_source ref 100",
+        *reference,
         "* serializer clock load",
         "Cload clk_out 0 200f",
     ]
 
 
-def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False):
-    lines = [
-        f"telsil loop bench: {title}",
+def periodic_edges(first, cycles, steps=()):
+    """Reference edges every period from first, each (edge, shift) moving the edges from that one on."""
+    edges = first + REF_PERIOD * np.arange(cycles)
+    for index, shift in steps:
+        edges[index:] = first + REF_PERIOD * np.arange(index, cycles) + shift
+    return edges
+
+
+def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()):
+    lines = [f"telsil loop bench: {title}"]
+    if osdi:
+        lines += [".control"] + [f"pre_osdi {path}" for path in osdi] + [".endc"]
+    lines += [
         f".include {HEADER}",
         f".include {CELLS}",
         f".include {kit_buffer()}",
@@ -169,13 +199,11 @@ def pulse_centres(t, v, probe):
     return (rises[:count] + falls[:count]) / 2, falls[:count] - rises[:count]
 
 
-def undisturbed_crossing(crossings, when, guard=0.4e-9):
-    """The crossing the free ring would make nearest `when`, from the two before `when - guard`."""
-    before = crossings[crossings < when - guard]
-    if before.size < 2:
-        return np.nan
-    period = before[-1] - before[-2]
-    return before[-1] + np.round((when - before[-1]) / period) * period
+def run_side_by_side(evaluate, arguments):
+    """One ngspice run an argument, all at once."""
+    arguments = list(arguments)
+    with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
+        return list(pool.map(evaluate, arguments))
 
 
 # OSCILLATOR AND DIVIDERS
@@ -187,8 +215,8 @@ def oscillator_deck(title, codes, stop, pulses=None):
         "Xbuf vdd 0 ring clk_out clkbuf",
         "Xdiv2 vdd 0 ring half half_b div2",
         f"Xdiv10 vdd 0 half div_rst div {bits('state', 5)} div10",
-        "* the detector's div input",
-        "Cdiv_load div 0 6f",
+        "* the detector as the divider's load, its reference input held low",
+        f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
     ]
     if pulses is None:
         body.append("Vinj inj 0 0")
@@ -208,13 +236,6 @@ def dco_frequency(band, fine):
     codes = dict(IDLE_CODES, band=band, fine=fine)
     t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 30e-9)
     return measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
-
-
-def run_side_by_side(evaluate, arguments):
-    """One ngspice run an argument, all at once."""
-    arguments = list(arguments)
-    with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
-        return list(pool.map(evaluate, arguments))
 
 
 def search_code(evaluate, low, high, target, probes=3):
@@ -245,55 +266,124 @@ def search_code(evaluate, low, high, target, probes=3):
 
 
 def characterize_oscillator():
-    band, _ = search_code(lambda code: dco_frequency(code, 64), 0, 31, 1.0e9)
+    band, seen = search_code(lambda code: dco_frequency(code, 64), 0, 31, 1.0e9)
     low, high = run_side_by_side(lambda fine: dco_frequency(band, fine), (32, 96))
     gain = (high - low) / 64
     fine = int(round(32 + (1.0e9 - low) / gain))
     if not 8 <= fine <= 119:
         raise SimulationError(f"band {band} needs fine code {fine} for 1 GHz, too near a rail")
-    note(f"DCO: band {band}, fine {fine}, {gain / 1e6:+.3f} MHz a fine LSB")
-    return band, fine, gain, low + (fine - 32) * gain
+    bands = sorted(seen)
+    band_gain = float(np.mean(np.diff([seen[code] for code in bands]) / np.diff(bands)))
+    note(f"DCO: band {band}, fine {fine}, {gain / 1e6:+.3f} MHz a fine LSB, {band_gain / 1e6:+.2f} MHz a band")
+    return band, fine, gain, band_gain
 
 
 def characterize_start(band, fine, gain):
-    """First divider edge after reset and the ring-crossing to divider delay, at the loop's codes.
-    The same run trims the fine code by its own frequency, since the two-point estimate bends."""
+    """The two-cycle run with injection off at the loop's codes: first divider edge after reset,
+    the a/b crossing to divider delay with the detector as load, and the ring's own frequency,
+    from which the integrator takes its fractional preset."""
     codes = dict(IDLE_CODES, band=band, fine=fine)
-    t, v = oscillator_deck("start", codes, DIVIDER_RELEASE + 40e-9)
+    t, v = oscillator_deck("start", codes, DIVIDER_RELEASE + 2 * REF_PERIOD)
     divider = edges(t, v, "v(div)")
     divider = divider[divider > DIVIDER_RELEASE]
     crossings = ring_crossings(t, v, "xdco.")
     if divider.size < 2:
         raise SimulationError("the divider gave fewer than two edges after its reset was released")
-    delays = [edge - crossings[crossings < edge][-1] for edge in divider]
-    delay = float(np.mean(delays))
+    delay = float(np.mean([edge - crossings[crossings < edge][-1] for edge in divider]))
     frequency = measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
-    corrected = int(round(fine + (1.0e9 - frequency) / gain))
+    integral = fine + (1.0e9 - frequency) / gain
+    if not 1 <= integral <= 126:
+        raise SimulationError(f"the integrator would start at {integral:.2f}, too near a rail")
     note(f"divider: first edge {divider[0] * 1e9:.4f} ns, {delay * 1e12:.1f} ps after an a/b crossing; "
-         f"{frequency / 1e6:.2f} MHz at fine {fine}, preset {corrected}")
-    return divider[0], delay, corrected
+         f"{frequency / 1e6:.2f} MHz at fine {fine}, integrator {integral:.3f}")
+    return divider[0], delay, frequency, integral
 
 
-def characterize_pull(band, fine, trim, frequency, pulses=32, walk=35e-12):
+def characterize_pull(band, fine, trim, frequency, runs=3, pulses=12, walk=100e-12):
     """Ring phase shift against pulse offset, with pulse_gen driving the switch. Each pulse lands
-    `walk` later on the free ring than the one before, faster than the pull can follow."""
+    `walk` later on the measured ring than the one before, more than the pull can take back,
+    and the runs start a third of the walk apart."""
     codes = dict(IDLE_CODES, band=band, fine=fine, trim=trim)
     spacing = 5 / frequency + walk
-    starts = [15e-9 + index * spacing for index in range(pulses)]
-    t, v = oscillator_deck("pull", codes, starts[-1] + 8e-9, pulses=starts)
-    crossings = ring_crossings(t, v, "xdco.")
-    centres, _ = pulse_centres(t, v, "v(inj)")
-    offsets, shifts = measure.pull_points(crossings, centres)
+
+    def run(index):
+        starts = [15e-9 + index * walk / runs + pulse * spacing for pulse in range(pulses)]
+        t, v = oscillator_deck(f"pull{index}", codes, starts[-1] + 8e-9, pulses=starts)
+        centres, _ = pulse_centres(t, v, "v(inj)")
+        return measure.pull_points(ring_crossings(t, v, "xdco."), centres)
+
+    points = run_side_by_side(run, range(runs))
+    offsets = np.concatenate([offset for offset, _ in points])
+    shifts = np.concatenate([shift for _, shift in points])
     curve = measure.pull_curve(offsets, shifts, floor=3e-12)
+    gaps = np.diff(np.sort(offsets % (1 / frequency)))
     note(f"pull: zero {curve['zero'] * 1e12:+.1f} ps from the a/b crossing, beta {curve['beta_early']:.2f} "
-         f"early and {curve['beta_late']:.2f} late, {curve['stable_zeros']} stable zero(s)")
-    return curve
+         f"early and {curve['beta_late']:.2f} late, {curve['stable_zeros']} stable zero(s), "
+         f"widest offset gap {np.max(gaps) * 1e12:.0f} ps")
+    return curve, offsets, shifts
+
+
+# DETECTOR
+
+def characterize_detector():
+    """The PFD's own zero (the skew at which lead flips) and the TDC's LSB, from one run with
+    a divider skew that changes each 8 ns cycle. Signs alternate so no code repeats."""
+    fine_skews = np.arange(-16, 17, 4) * 1e-12
+    coarse_skews = np.arange(30, 271, 30) * 1e-12
+    skews = []
+    for skew in fine_skews:
+        skews += [skew, -skew - 200e-12]
+    for skew in coarse_skews:
+        skews += [skew, -skew]
+    period = 8e-9
+    references = 3e-9 + period * np.arange(len(skews))
+
+    def pwl(times):
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time:.6e} 0", f"{time + 60e-12:.6e} {{vdd}}",
+                       f"{time + period / 2:.6e} {{vdd}}", f"{time + period / 2 + 60e-12:.6e} 0"]
+        return "PWL(" + " ".join(points) + ")"
+
+    body = [
+        "Vdd vdd 0 {vdd}",
+        "Vref ref_source 0 " + pwl(references), "Rref ref_source ref 100",
+        "Vdiv div_source 0 " + pwl(references + np.array(skews)), "* div10's output stage",
+        "Rdiv div_source div 300",
+        f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
+        "* logic register inputs",
+        *[f"Ctherm{bit} therm{bit} 0 3f" for bit in range(8)], "Clead lead 0 3f",
+    ]
+    probes = ["v(lead)"] + [f"v(therm{bit})" for bit in range(8)]
+    stop = references[-1] + period
+    t, v = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
+
+    # read where the logic reads, on the falling reference edge
+    samples = references + period / 2 + 2 * REF_CROSSING
+    lead = np.interp(samples, t, v["v(lead)"]) > VDD / 2
+    codes = sum(np.interp(samples, t, v[f"v(therm{bit})"]) > VDD / 2 for bit in range(8))
+    skews = np.array(skews)
+
+    ordered = np.argsort(skews)
+    near = ordered[np.abs(skews[ordered]) <= 20e-12]
+    flips = np.flatnonzero(np.diff(lead[near].astype(int)) != 0)
+    if flips.size != 1 or lead[near][-1] != 1:
+        raise SimulationError(f"lead does not flip once near zero skew: {lead[near].astype(int)}")
+    zero = 0.5 * (skews[near][flips[0]] + skews[near][flips[0] + 1])
+
+    ramp = (np.abs(skews) >= 60e-12) & (codes < 8)
+    slope = np.polyfit(np.abs(skews[ramp]), codes[ramp], 1)[0]
+    if slope <= 0:
+        raise SimulationError("the TDC code does not grow with skew")
+    note(f"detector: lead flips at {zero * 1e12:+.1f} ps, TDC LSB {1e12 / slope:.1f} ps")
+    return zero, 1 / slope
 
 
 # DELAY LINE AND INJECTION PATH
 
 def path_deck(title, codes, cycles, probes, pulses=False):
-    body = sources(ref_delay=2e-9, dco_start=1.0) + static_controls(codes) + [
+    references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
+    body = sources(references, dco_start=1.0) + static_controls(codes) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -309,16 +399,17 @@ def path_deck(title, codes, cycles, probes, pulses=False):
     else:
         body.append("* pulse_gen's input")
         body.append("Csel_load sel 0 3f")
-    stop = 2e-9 + cycles * REF_PERIOD + (8e-9 if pulses else 6e-9)
+    stop = references[cycles - 1] + REF_PERIOD + (6e-9 if pulses else 2e-9)
     return simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
 
 
 def tap_delays(coarse, fine):
+    """Tap delays after the reference edge of the settled cycle."""
     probes = [f"v(tap{k})" for k in range(11)]
     codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
-    t, v = path_deck(f"dll_c{coarse}_f{fine}", codes, 2, probes)
+    t, v = path_deck(f"dll_c{coarse}_f{fine}", codes, SETTLED_EDGE + 1, probes)
     taps = [edges(t, v, probe) for probe in probes]
-    first = taps[0][1]
+    first = taps[0][SETTLED_EDGE]
     return np.array([tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for k, tap in enumerate(taps)])
 
 
@@ -339,7 +430,7 @@ def characterize_delay_line(start=(11, 128)):
 
     codes = [start[0] * COARSE_IN_FINE + start[1]]
     codes.append(codes[0] + 96)
-    delays = [delay(codes[0]), delay(codes[1])]
+    delays = run_side_by_side(delay, codes)
     for _ in range(4):
         slope = (1 / delays[-1] - 1 / delays[-2]) / (codes[-1] - codes[-2])
         if slope == 0:
@@ -368,58 +459,62 @@ def window_of(select, taps):
     return (int(np.floor((select - earlier[-1]) / TAP_STEP + 0.5)) - 1) % 10 + 1
 
 
+def select_windows(selects, taps, centres, start):
+    """Window of each pulse after `start`, pairing pulses and select edges in order, since every
+    select edge fires exactly one pulse."""
+    selects = selects[selects > start]
+    centres = centres[centres > selects[0]] if selects.size else centres[:0]
+    count = min(selects.size, centres.size)
+    if count == 0 or np.any(centres[:count] < selects[:count]):
+        raise SimulationError("select edges and pulses do not pair up")
+    windows = np.array([window_of(select, taps) for select in selects[:count]])
+    return windows, centres[:count], selects[:count]
+
+
 def pulse_delays(coarse, fine, trim):
-    """Pulse centre of windows 1, 4 and 7 after the reference edge of their cycle, and the select
-    to pulse delay. The windows fire 6 ns apart, so each pulse follows its own select edge."""
-    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x49)
+    """Pulse centre of every window after the reference edge that launched it, every window
+    firing, in the settled cycle."""
+    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x3FF)
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
-    t, v = path_deck(f"path_t{trim}", codes, 2, probes, pulses=True)
+    t, v = path_deck(f"path_t{trim}", codes, SETTLED_EDGE + 1, probes, pulses=True)
     reference = edges(t, v, "v(ref)")
-    selects = edges(t, v, "v(sel)")
     taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
+    windows, centres, selects = select_windows(edges(t, v, "v(sel)"), taps, centres, taps[SETTLED_EDGE])
 
-    # the first cycle after the operating point runs short, so only the second is used
     delays, latencies = {}, []
-    for centre in centres:
-        before = selects[selects < centre]
-        if before.size == 0 or before[-1] < taps[1]:
-            continue
-        window = window_of(before[-1], taps)
-        delays.setdefault(window, centre - reference[1])
-        latencies.append(centre - before[-1])
-    if sorted(delays) != [1, 4, 7]:
-        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1, 4 and 7")
-    return np.array([delays[window] for window in (1, 4, 7)]), float(np.mean(latencies)), float(np.mean(widths))
+    for window, centre, select in zip(windows, centres, selects):
+        launch = reference[reference <= select - window * TAP_STEP + 1e-9][-1]
+        delays.setdefault(window, centre - launch)
+        latencies.append(centre - select)
+    if sorted(delays) != list(range(1, 11)):
+        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1 to 10")
+    return np.array([delays[k] for k in range(1, 11)]), float(np.mean(latencies)), float(np.mean(widths))
 
 
-def circular_mean(values, period=OUT_PERIOD):
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values) / period)))
-    return float(angle / (2 * np.pi) * period)
-
-
-def choose_trim(paths, zero, divider_delay):
-    """Trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference,
-    from the path runs at trims 64 and 192. A divider edge aligned with the reference follows an
-    a/b crossing by divider_delay."""
+def choose_trim(paths, ideal):
+    """Trim that puts the mean pulse of the ten windows on its ideal centre, from the path runs
+    at trims 64 and 192."""
     (low, latency_low, width), (high, latency_high, _) = paths
     step = float(np.mean(high - low)) / 128
-    error_at_low = circular_mean(low - (zero - divider_delay))
+    error_at_low = float(np.mean(measure._wrap(low - ideal, OUT_PERIOD)))
     candidates = [64 - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
     candidates = [value for value in candidates if 0 <= value <= 255]
     if not candidates:
         raise SimulationError("no trim code reaches the zero-pull point")
     trim = int(round(min(candidates, key=lambda value: abs(value - 128))))
     latency = latency_low + (trim - 64) * (latency_high - latency_low) / 128
+    spread = measure._wrap(low - ideal, OUT_PERIOD) - error_at_low
     note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}, "
-         f"select to pulse {latency * 1e9:.3f} ns")
+         f"select to pulse {latency * 1e9:.3f} ns, window spread {np.ptp(spread) * 1e12:.1f} ps")
     return trim, step, latency
 
 
-# CLOSED LOOP ON TRANSISTORS WITH THE RTL IN D_COSIM
+# CLOSED LOOP WITH THE RTL IN D_COSIM
 
 LOOP_PROBES = ["v(ref)", "v(div)", "v(xcore.tap0)", "v(xcore.sel)", "v(xcore.inj)",
                "v(xcore.xdco.a)", "v(xcore.xdco.b)", "i(vdd)"]
+SETTLING_PROBES = ["v(ref)", "v(div)", "v(tap0)", "v(sel)", "v(inj)", "v(offset)"]
 
 
 def core_instance():
@@ -429,103 +524,267 @@ def core_instance():
     return "Xcore " + " ".join(nets) + " telsil_core"
 
 
-def loop_run(title, presets, mode, trim, cycles, ref_delay):
-    parameters = dict(presets, MODE=MODES[mode], PRESET_TRIM=trim, BOOT_LOAD=1)
-    vvp = build_vvp(RUN / f"{title}.vvp", parameters)
-    body = sources(ref_delay=ref_delay) + cosim_controls(vvp.name) + [core_instance()]
-    stop = ref_delay + cycles * REF_PERIOD + 2e-9
-    path = write_deck(title, body, stop, LOOP_PROBES, core=True)
+def read_log(path):
+    """Reference edge time and integrator of each cycle from the wrapper's log."""
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[0] < 3:
+        raise SimulationError(f"{path.name} holds {rows.shape[0]} cycles")
+    return rows[:, 0] * 1e-9, rows[:, 1], rows[:, 3] / 2 ** 16
+
+
+def integrator_steps(offset_edges, log_times, integrals):
+    """Integrator change caused by the offset at each reference edge. The edge's code is read on
+    its falling edge, registered on the next rising edge and integrated on the one after."""
+    steps = []
+    for edge in offset_edges:
+        index = np.searchsorted(log_times, edge - 1e-9)
+        if index + 2 >= integrals.size:
+            raise SimulationError("the log ends before the integrator answers the last measured cycle")
+        steps.append(integrals[index + 2] - integrals[index + 1])
+    return np.array(steps)
+
+
+def transistor_run(state, ideal, pfd_zero, sense):
+    """Every block on transistors from the locked state, the reference stepped to either side
+    of the PFD's zero after the lead-in."""
+    parameters = dict(state["logic"], LOG=1)
+    vvp = build_vvp(RUN / "transistor.vvp", parameters)
+    cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 1
+    references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
+    body = sources(references) + cosim_controls(vvp.name) + [core_instance()]
+    stop = references[-1] + 3e-9
     cpu_before = cpu_seconds
-    t, v = simulate(path, LOOP_PROBES)
-    return t, v, cpu_seconds - cpu_before
+    t, v = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
+    cpu = cpu_seconds - cpu_before
 
+    reference = edges(t, v, "v(ref)")
+    divider = edges(t, v, "v(div)")
+    offsets = measure.edge_offsets(reference, divider)
+    measured = slice(LEAD_IN_CYCLES, LEAD_IN_CYCLES + MEASURE_CYCLES)
+    if np.any(np.isnan(offsets[measured])):
+        raise SimulationError("a measured reference edge has no divider edge within half a period")
 
-def injection_figures(t, v, zero, start, latency):
+    counts = measure.cycle_counts(ring_crossings(t, v, "xcore.xdco."), reference[LEAD_IN_CYCLES:])
+    log_times, _, integrals = read_log(RUN / "loop_1.log")
+    steps = integrator_steps(reference[measured], log_times, integrals)
+    corrections, late, early = measure.correction_errors(offsets[measured], steps, pfd_zero, sense=sense)
+
     centres, widths = pulse_centres(t, v, "v(xcore.inj)")
-    keep = centres > start
-    centres, widths = centres[keep], widths[keep]
-    if centres.size < 10:
-        raise SimulationError(f"only {centres.size} injection pulses in the measured cycles")
     taps = edges(t, v, "v(xcore.tap0)")
-    selects = edges(t, v, "v(xcore.sel)")
-    crossings = ring_crossings(t, v, "xcore.xdco.")
-    phases, expected = [], []
-    for centre in centres:
-        select = selects[np.argmin(np.abs(selects - (centre - latency)))]
-        phases.append(window_of(select, taps) - 1)
-        expected.append(undisturbed_crossing(crossings, centre))
-    errors, common, spread = measure.injection_errors(centres, np.array(phases), np.array(expected), zero)
-    return errors, common, spread, widths
+    windows, centres, _ = select_windows(edges(t, v, "v(xcore.sel)"), taps, centres,
+                                         reference[LEAD_IN_CYCLES])
+    keep = centres < reference[LEAD_IN_CYCLES + MEASURE_CYCLES] + TAP_STEP
+    errors, common, spread, fired = measure.reference_injection_errors(
+        centres[keep], windows[keep], reference, ideal)
+
+    window = (t >= reference[LEAD_IN_CYCLES]) & (t <= reference[LEAD_IN_CYCLES + MEASURE_CYCLES])
+    current = -np.trapezoid(v["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
+    return {
+        "phase_error_ps": float(np.max(np.abs(offsets[measured]))) * 1e12,
+        "phase_offsets_ps": offsets[measured] * 1e12,
+        "count_errors": int(np.count_nonzero(counts[:MEASURE_CYCLES] != 20)),
+        "correction_errors": corrections,
+        "correction_late_cycles": late,
+        "correction_early_cycles": early,
+        "inj_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "inj_common_ps": common * 1e12,
+        "inj_spread_ps": spread * 1e12,
+        "inj_fewest_pulses": int(np.min(fired)),
+        "pulse_width_ps": float(np.mean(widths)) * 1e12,
+        "power_mw": current * VDD * 1e3,
+        "transistor_cycles": cycles,
+        "transistor_cpu_min": cpu / 60,
+    }
+
+
+def pull_table(offsets, shifts, period):
+    """Pull against offset in ps for the DCO model, binned over one period and repeated either side."""
+    wrapped = measure._wrap(offsets, period)
+    bins = np.linspace(-period / 2, period / 2, 21)
+    centres, values = [], []
+    for low, high in zip(bins[:-1], bins[1:]):
+        inside = (wrapped >= low) & (wrapped < high)
+        if np.any(inside):
+            centres.append(float(np.mean(wrapped[inside])))
+            values.append(float(np.mean(shifts[inside])))
+    centres, values = np.array(centres), np.array(values)
+    table = zip(np.concatenate([centres - period, centres, centres + period]) * 1e12, np.tile(values, 3) * 1e12)
+    return ", ".join(f"{x:.2f}, {y:.3f}" for x, y in table)
+
+
+def settling_run(state, fit, pfd_zero, start_error):
+    """Behavioural DCO and dividers fitted at the corner, every other block on transistors, from
+    the settled state with the divider start_error late."""
+    parameters = dict(state["logic"], LOG=2)
+    vvp = build_vvp(RUN / "settling.vvp", parameters)
+    references = periodic_edges(4e-9 + REF_CROSSING, SETTLING_CYCLES)
+
+    # the divider's first edge follows the first reference edge by start_error from the PFD's zero
+    first = references[0] + pfd_zero + start_error
+    phase0 = fit["zero_phase"] + fit["divider_delay"] * 1e9 - 1e9 * first
+    body = sources(references, dco_start=1.0) + cosim_controls(vvp.name) + [
+        "Xbias vdd 0 en nbias pbias bias",
+        f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
+        + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
+        "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
+        + f" {bits('mask', 10)} sel phase_select",
+        f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
+        f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
+        "* the switch gate load of the stopped transistor ring",
+        f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
+        "* DCO AND DIVIDERS FITTED AT THE CORNER",
+        f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset dco_model",
+        f".model dco_model dco_divider f0=1e9 band_ref={fit['band']} fine_ref={fit['integral']:.5f}",
+        f"+ kband={fit['band_gain']:.5e} kdco={abs(fit['gain']):.5e} fine_sign={int(np.sign(fit['gain']))}",
+        f"+ zero_phase={fit['zero_phase']:.5f} pulse_width={fit['pulse_width']:.4e} divider_delay={fit['divider_delay']:.4e}",
+        f"+ phase0={phase0:.6f} vdd={VDD} code_high={VDD}",
+        "* pull table, 1 V stands for 1 ps",
+        f"Bpull pull 0 V = pwl(V(offset), {fit['pull_table']})",
+    ]
+    body += [f"Vstate{bit} state{bit} 0 0" for bit in range(5)]
+    stop = references[-1] + 1e-9
+    cpu_before = cpu_seconds
+    osdi = [ROOT / "build/model/dco_divider.osdi"]
+    t, v = simulate(write_deck("settling", body, stop, SETTLING_PROBES, max_step=50e-12, osdi=osdi),
+                    SETTLING_PROBES)
+    cpu = cpu_seconds - cpu_before
+
+    reference = edges(t, v, "v(ref)")
+    divider = edges(t, v, "v(div)")
+    offsets = measure.edge_offsets(reference, divider)
+    if np.any(np.isnan(offsets)):
+        raise SimulationError("a settling run reference edge has no divider edge within half a period")
+    _, _, integrals = read_log(RUN / "loop_2.log")
+    return {
+        "start_error_ps": float(abs(offsets[0] - pfd_zero)) * 1e12,
+        "settle_error_ps": float(np.max(np.abs(offsets[-MEASURE_CYCLES:]))) * 1e12,
+        "settle_offsets_ps": offsets * 1e12,
+        "settle_integrator_move": float(integrals[-1] - integrals[0]),
+        "settling_cycles": SETTLING_CYCLES,
+        "settling_cpu_min": cpu / 60,
+    }
+
+
+# START STATE
+
+def phase_counts(parameters, cycles, seed):
+    """Pulses of each window over the measured cycles of the transistor run for a code seed, from
+    the wrapper's own log in a run of the logic alone. A mask written at edge j reaches windows
+    6 to 10 of cycle j + 1 and windows 1 to 5 of cycle j + 2."""
+    folder = RUN / f"seed_{seed}"
+    folder.mkdir(exist_ok=True)
+    tb = folder / "seed_tb.sv"
+    settings = dict(parameters, SEED=seed, LOG=3)
+    tb.write_text(
+        "`timescale 1ns/1ps\n"
+        "module seed_tb;\n"
+        "  reg [12:0] din = 13'h0800;\n"
+        "  wire [9:0] high;\n  wire [31:0] low;\n"
+        "  telsil_loop_cosim #(" + ", ".join(f".{name}({value})" for name, value in settings.items())
+        + ") dut (.din(din), .dout_high(high), .dout_low(low));\n"
+        f"  initial begin\n    #2;\n    repeat ({cycles + 2}) begin\n"
+        "      din[12] = 1'b1; #10;\n      din[12] = 1'b0; #10;\n    end\n    $finish;\n  end\nendmodule\n")
+    vvp = build_vvp(folder / "seed.vvp", {}, extra=[tb], top="seed_tb")
+    subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, check=True, capture_output=True)
+    masks = np.loadtxt(folder / "loop_3.log", ndmin=2)[:, 7].astype(int)
+    counts = np.zeros(10, dtype=int)
+    for cycle in range(LEAD_IN_CYCLES, LEAD_IN_CYCLES + MEASURE_CYCLES):
+        for window in range(1, 11):
+            written = cycle - 2 if window <= 5 else cycle - 1
+            if written >= 0 and (masks[written] >> (window - 1)) & 1:
+                counts[window - 1] += 1
+    return counts
+
+
+def choose_seed(parameters, fewest=3):
+    """First code seed under which every window fires at least `fewest` times in the measured
+    cycles, one more than the figure needs, since a cycle at either end may fall outside."""
+    for seed in range(1, 64):
+        counts = phase_counts(parameters, LEAD_IN_CYCLES + MEASURE_CYCLES, seed)
+        if counts.min() >= fewest:
+            note(f"code seed {seed}: pulses a window {' '.join(str(count) for count in counts)}")
+            return seed
+    raise SimulationError(f"no seed up to 63 fires every window {fewest} times in {MEASURE_CYCLES} cycles")
 
 
 def oscillator_side():
-    band, fine, gain, frequency = characterize_oscillator()
-    first_divider, divider_delay, fine = characterize_start(band, fine, gain)
-    curve = characterize_pull(band, fine, 128, frequency)
-    return band, fine, gain, first_divider, divider_delay, curve
+    band, fine, gain, band_gain = characterize_oscillator()
+    first_divider, divider_delay, frequency, integral = characterize_start(band, fine, gain)
+    curve, offsets, shifts = characterize_pull(band, fine, 128, frequency)
+    return dict(band=band, fine=fine, gain=gain, band_gain=band_gain, first_divider=first_divider,
+                divider_delay=divider_delay, frequency=frequency, integral=integral, curve=curve,
+                pull_offsets=offsets, pull_shifts=shifts)
 
 
 def delay_line_side():
     coarse, fine, grows = characterize_delay_line()
     paths = run_side_by_side(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
-    return coarse, fine, grows, paths
+    return dict(coarse=coarse, dll_fine=fine, grows=grows, paths=paths)
 
 
 def main():
-    # the oscillator and the injection path are characterized side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # CHARACTERIZATION
+    with ThreadPoolExecutor(max_workers=3) as pool:
         oscillator = pool.submit(oscillator_side)
         injection_path = pool.submit(delay_line_side)
-        band, fine, gain, first_divider, divider_delay, curve = oscillator.result()
-        coarse, dll_fine, grows, paths = injection_path.result()
-    trim, step, latency = choose_trim(paths, curve["zero"], divider_delay)
-    presets = {
-        "PRESET_BAND": band, "PRESET_FINE": fine, "PRESET_COARSE": coarse, "PRESET_DLL_FINE": dll_fine,
-        "DENSITY": 128, "SEED": 1, "PHASE_INDEX": 0,
-        "FINE_SPEEDS_UP_WITH_CODE": int(gain > 0), "FINE_GROWS_DELAY": int(grows),
+        detector = pool.submit(characterize_detector)
+        ring, line, (pfd_zero, tdc_lsb) = oscillator.result(), injection_path.result(), detector.result()
+    curve = ring["curve"]
+
+    # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each
+    # reference edge, modulo the ring period
+    ideal = pfd_zero - ring["divider_delay"] + curve["zero"]
+    trim, step, latency = choose_trim(line["paths"], ideal)
+    integral = ring["integral"]
+    logic = {
+        "PRESET_BAND": ring["band"], "PRESET_FINE": int(np.floor(integral)),
+        "PRESET_FINE_FRACTION": min(255, int(round((integral - np.floor(integral)) * 256))),
+        "PRESET_COARSE": line["coarse"], "PRESET_DLL_FINE": line["dll_fine"], "PRESET_TRIM": trim,
+        "MODE": MODES["chaotic"], "DENSITY": 128, "PHASE_INDEX": 0,
+        "FINE_SPEEDS_UP_WITH_CODE": int(ring["gain"] > 0), "FINE_GROWS_DELAY": int(line["grows"]),
+        "BOOT_LOAD": 2,
     }
+    logic["SEED"] = choose_seed(logic)
+    state = {"logic": logic, "first_divider": ring["first_divider"]}
+    fit = {
+        "band": ring["band"], "integral": integral, "gain": ring["gain"], "band_gain": ring["band_gain"],
+        "zero_phase": 0.0, "divider_delay": ring["divider_delay"], "pulse_width": line["paths"][0][2],
+        "pull_table": pull_table(ring["pull_offsets"], ring["pull_shifts"], 1 / ring["frequency"]),
+    }
+    sense = 1 if ring["gain"] > 0 else -1
+    start_error = START_ERRORS.get(CORNER, 300e-12)
 
-    # start phase: the first reference edge leads the first divider edge by START_ERROR, which
-    # is aimed low in the 200 to 400 ps range because the pull is weak beyond 200 ps
-    # the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
-    ref_delay = first_divider - START_ERROR - 30e-12
-    while ref_delay < 4e-9:
-        ref_delay += REF_PERIOD
+    # TWO RUNS SIDE BY SIDE
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, state, fit, pfd_zero, start_error)
+        transistor = pool.submit(transistor_run, state, ideal, pfd_zero, sense)
+        settled, locked = settling.result(), transistor.result()
 
-    cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    t, v, loop_cpu = loop_run("chaotic", presets, "chaotic", trim, cycles, ref_delay)
-    reference = edges(t, v, "v(ref)")
-    divider = edges(t, v, "v(div)")
-    pairs = measure.edge_offsets(reference, divider)
-    pairs = pairs[~np.isnan(pairs)]
-    start = reference[-MEASURE_CYCLES - 1]
-    errors, common, spread, widths = injection_figures(t, v, curve["zero"], start, latency)
-    window = t >= start
-    current = -np.trapezoid(v["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
-    phase, worst_error = measure.worst(np.nan_to_num(errors, nan=0.0))
-    simulated = t[-1] * 1e6
-
-    print(f"dco_band = {band}")
-    print(f"dco_fine = {fine}")
-    print(f"kdco_mhz = {gain / 1e6:.4f}")
-    print(f"dll_coarse = {coarse}")
-    print(f"dll_fine = {dll_fine}")
+    print(f"dco_band = {ring['band']}")
+    print(f"dco_integrator = {integral:.4f}")
+    print(f"kdco_mhz = {ring['gain'] / 1e6:.4f}")
+    print(f"dll_coarse = {line['coarse']}")
+    print(f"dll_fine = {line['dll_fine']}")
     print(f"trim = {trim}")
     print(f"trim_lsb_ps = {step * 1e12:.2f}")
+    print(f"pfd_zero_ps = {pfd_zero * 1e12:.2f}")
+    print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
+    print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
     print(f"pull_zero_ps = {curve['zero'] * 1e12:.2f}")
     print(f"pull_beta_early = {curve['beta_early']:.3f}")
     print(f"pull_beta_late = {curve['beta_late']:.3f}")
-    print(f"start_error_ps = {abs(pairs[0]) * 1e12:.2f}")
-    print(f"phase_error_ps = {measure.phase_error(reference, divider, last=MEASURE_CYCLES) * 1e12:.2f}")
-    print(f"inj_error_ps = {abs(worst_error) * 1e12:.2f}")
-    print(f"inj_common_ps = {common * 1e12:.2f}")
-    print(f"inj_spread_ps = {spread * 1e12:.2f}")
-    print(f"inj_worst_phase = {phase + 1}")
-    print(f"pulse_width_ps = {np.mean(widths) * 1e12:.1f}")
-    print(f"power_mw = {current * VDD * 1e3:.3f}")
-    print(f"loop_cpu_min_per_us = {loop_cpu / 60 / simulated:.1f}")
+    print(f"pull_stable_zeros = {curve['stable_zeros']}")
+    print(f"code_seed = {logic['SEED']}")
+    for name, value in {**settled, **locked}.items():
+        if isinstance(value, np.ndarray):
+            print(f"note: {name}: {' '.join(f'{item:.1f}' for item in value)}", file=sys.stderr)
+        elif value is None:
+            print(f"note: {name} has no figure: a sign of offset has no counted cycle", file=sys.stderr)
+        elif isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.2f}")
     print_bench_cpu()
-    note("trim comes from characterization in this bench (pull curve and path delays), not yet from the model")
 
 
 if __name__ == "__main__":

@@ -354,3 +354,81 @@ def injection_errors(pulse_centres, phase_index, crossing_times, zero, phases=10
     common = float(errors[fired].mean())
     spread = float(np.max(np.abs(errors[fired] - common)))
     return errors, common, spread
+
+
+# CLOSED-LOOP FIGURES
+
+def _wrap(values, period):
+    return (values + 0.5 * period) % period - 0.5 * period
+
+
+def reference_injection_errors(pulse_centres, phase_index, reference_edges, ideal, period=1e-9,
+                               tap_step=2e-9, phases=10):
+    """Per-phase injection error against the reference's time base.
+
+    A pulse of phase k (1 to phases) belongs to the latest reference edge at
+    least k tap steps less half a step before it. Its ideal centre lies
+    `ideal` after that edge, modulo the ring period. Returns (errors, common,
+    spread, fired): the mean error of each phase, their mean, the largest
+    |error - common| and the pulse count of each phase. A phase that never
+    fired makes the figure fail.
+    """
+    centres = _vector(pulse_centres, "pulse_centres")
+    index = np.asarray(phase_index).reshape(-1)
+    if index.size != centres.size:
+        raise MeasureError(f"{centres.size} pulses but {index.size} phase indices")
+    if np.any((index < 1) | (index > phases)):
+        raise MeasureError(f"phase_index must lie in 1..{phases}")
+    references = _edges(reference_edges, "reference_edges")
+    if references.size == 0:
+        raise MeasureError("reference_edges is empty")
+    if not np.isfinite(ideal):
+        raise MeasureError("ideal is not finite")
+
+    launch = np.searchsorted(references, centres - index * tap_step + 0.5 * tap_step, side="right") - 1
+    if np.any(launch < 0):
+        raise MeasureError("a pulse comes before its reference edge")
+    error = _wrap(centres - references[launch] - ideal, period)
+
+    fired = np.array([np.count_nonzero(index == k) for k in range(1, phases + 1)])
+    if np.any(fired == 0):
+        missing = ", ".join(str(k) for k in np.flatnonzero(fired == 0) + 1)
+        raise MeasureError(f"phase {missing} never fired")
+    errors = np.array([error[index == k].mean() for k in range(1, phases + 1)])
+    common = float(errors.mean())
+    return errors, common, float(np.max(np.abs(errors - common))), fired
+
+
+def cycle_counts(ring_edges, reference_edges, period=1e-9):
+    """Ring edges in each reference cycle that the ring record covers, the cycle bounds
+    placed half a ring period away from the ring's mean phase against the reference."""
+    ring = _edges(ring_edges, "ring_edges")
+    references = _edges(reference_edges, "reference_edges")
+    if references.size < 2 or ring.size == 0:
+        raise MeasureError("cycle counts need two reference edges and a ring edge")
+    inside = ring[(ring >= references[0]) & (ring <= references[-1])]
+    nearest = references[np.clip(np.searchsorted(references, inside) - 1, 0, None)]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (inside - nearest) / period))) / (2 * np.pi) * period
+    bounds = references + phase + 0.5 * period
+    bounds = bounds[(bounds > ring[0]) & (bounds < ring[-1])]
+    return np.diff(np.searchsorted(ring, bounds))
+
+
+def correction_errors(offsets, steps, zero, threshold=10e-12, sense=1):
+    """Cycles more than `threshold` from the PFD's own zero in which the integrator does not
+    step toward it. sense is +1 where a late divider (positive offset) should raise the
+    integrator. Returns (errors, late cycles counted, early cycles counted); errors is None
+    when either sign has no counted cycle."""
+    offsets = _vector(offsets, "offsets")
+    steps = _vector(steps, "steps")
+    if offsets.size != steps.size:
+        raise MeasureError(f"{offsets.size} offsets but {steps.size} integrator steps")
+    if not np.isfinite(zero):
+        raise MeasureError("zero is not finite")
+    distance = offsets - zero
+    counted = np.abs(distance) > threshold
+    wrong = counted & (np.sign(steps) * sense != np.sign(distance))
+    late = int(np.count_nonzero(counted & (distance > 0)))
+    early = int(np.count_nonzero(counted & (distance < 0)))
+    errors = int(np.count_nonzero(wrong)) if late and early else None
+    return errors, late, early

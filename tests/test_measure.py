@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from telsil import measure
 from telsil.measure import (
     MeasureError,
     crossings,
@@ -313,3 +314,74 @@ def test_flat_span_picks_widest_quiet_run_in_offset_order():
     shifts = np.array([0.5e-12, 5e-12, 0.2e-12, 0.3e-12, 3e-12, 0.1e-12, 0.4e-12])
     assert flat_span(offsets, shifts) == pytest.approx(20e-12)
     assert flat_span(offsets[::-1], shifts[::-1]) == pytest.approx(20e-12)
+
+
+# CLOSED-LOOP FIGURES
+
+def _injection_train(trim_offset, references, latency=1.3e-9, tap_step=2e-9):
+    """Pulses of phases 1 to 10 after each reference edge, every one trim_offset off its ideal."""
+    centres, phases = [], []
+    for reference in references[:-1]:
+        for k in range(1, 11):
+            centres.append(reference + k * tap_step + latency + trim_offset)
+            phases.append(k)
+    return np.array(centres), np.array(phases)
+
+
+def test_reference_injection_errors_follow_a_trim_offset():
+    references = 5e-9 + 20e-9 * np.arange(6)
+    ideal = 0.3e-9  # latency less the whole ring periods
+    base = measure.reference_injection_errors(*_injection_train(0.0, references), references, ideal)
+    planted = measure.reference_injection_errors(*_injection_train(40e-12, references), references, ideal)
+    assert base[1] == pytest.approx(0.0, abs=1e-15)
+    assert planted[1] - base[1] == pytest.approx(40e-12)
+    assert np.all(planted[3] == 5)
+
+
+def test_reference_injection_errors_do_not_follow_a_pulled_ring():
+    # The ring sits on the pulses whatever the trim, so only the reference can show the offset.
+    references = 5e-9 + 20e-9 * np.arange(4)
+    centres, phases = _injection_train(40e-12, references)
+    errors, common, spread, _ = measure.reference_injection_errors(centres, phases, references, 0.3e-9)
+    assert common == pytest.approx(40e-12)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+
+
+def test_reference_injection_errors_fail_on_a_phase_that_never_fired():
+    references = 5e-9 + 20e-9 * np.arange(4)
+    centres, phases = _injection_train(0.0, references)
+    keep = phases != 7
+    with pytest.raises(measure.MeasureError, match="phase 7 never fired"):
+        measure.reference_injection_errors(centres[keep], phases[keep], references, 0.3e-9)
+
+
+def test_reference_injection_errors_take_the_launching_edge_of_phase_10():
+    # Phase 10 lands after the next reference edge; a step at that edge must not move it.
+    references = np.array([5e-9, 25e-9, 45.02e-9])
+    centres = np.array([references[0] + k * 2e-9 + 1.3e-9 for k in range(1, 11)])
+    errors, *_ = measure.reference_injection_errors(centres, np.arange(1, 11), references, 0.3e-9)
+    assert np.allclose(errors, 0.0, atol=1e-15)
+
+
+def test_cycle_counts_show_a_slip():
+    references = 20e-9 * np.arange(6)
+    ring = np.arange(0.1e-9, 110e-9, 1e-9)
+    assert list(measure.cycle_counts(ring, references)) == [20] * 5
+    slipped = np.concatenate([ring[ring < 50e-9], ring[ring > 50e-9] + 1e-9])
+    counts = measure.cycle_counts(slipped, references)
+    assert np.count_nonzero(counts != 20) == 1
+
+
+def test_correction_errors_from_the_pfd_zero():
+    zero = 8e-12
+    offsets = zero + np.array([-20e-12, 20e-12, 5e-12, -25e-12, 30e-12])
+    right = np.sign(offsets - zero)
+    assert measure.correction_errors(offsets, right, zero) == (0, 2, 2)
+    # measured from zero skew, the +5 ps cycle would count and look wrong
+    assert measure.correction_errors(offsets, right * np.array([1, 1, -1, 1, 1]), zero)[0] == 0
+    assert measure.correction_errors(offsets, -right, zero)[0] == 4
+
+
+def test_correction_errors_need_both_signs():
+    errors, late, early = measure.correction_errors([30e-12, 40e-12], [1.0, 1.0], 0.0)
+    assert errors is None and (late, early) == (2, 0)
