@@ -4,9 +4,11 @@ YOSYS       ?= yosys
 NGSPICE     ?= ngspice
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
-RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop
+RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop \
+               telsil_calibrate telsil_regs telsil_ctrl
 RTL_BUILD   := build/rtl
 COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv
+CTRL_COSIM_TOP := benches/cosim/telsil_ctrl_cosim.sv
 
 # Output and parameters of cosim-vvp, e.g.
 # make cosim-vvp VVP=build/loop/telsil.vvp PARAMS="-Ptelsil_loop_cosim.PRESET_FINE=70"
@@ -16,9 +18,10 @@ PARAMS ?=
 DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 \
                -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1
 
-.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean $(addprefix rtl-test-,$(RTL_BENCHES))
+.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim \
+        $(addprefix rtl-test-,$(RTL_BENCHES))
 
-rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES))
+rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES)) rtl-test-ctrl-cosim
 
 # A bench passes only when vvp exits cleanly and its last count shows no failure.
 $(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb.sv tests/rtl/check.svh
@@ -28,10 +31,18 @@ $(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb
 	  cat $(RTL_BUILD)/$*_tb.log; \
 	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/$*_tb.log
 
+rtl-test-ctrl-cosim: $(RTL_SOURCES) $(CTRL_COSIM_TOP) tests/rtl/telsil_ctrl_cosim_tb.sv tests/rtl/check.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -I tests/rtl -s telsil_ctrl_cosim_tb -o $(RTL_BUILD)/telsil_ctrl_cosim_tb.vvp \
+	  tests/rtl/telsil_ctrl_cosim_tb.sv $(CTRL_COSIM_TOP) $(RTL_SOURCES)
+	@$(VVP_RUNTIME) -n $(RTL_BUILD)/telsil_ctrl_cosim_tb.vvp > $(RTL_BUILD)/telsil_ctrl_cosim_tb.log; status=$$?; \
+	  cat $(RTL_BUILD)/telsil_ctrl_cosim_tb.log; \
+	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/telsil_ctrl_cosim_tb.log
+
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
 	$(YOSYS) -q -l $(RTL_BUILD)/synth.log \
-	  -p "read_slang $(RTL_SOURCES); synth -top telsil_loop; \
+	  -p "read_slang $(RTL_SOURCES); synth -top telsil_ctrl; \
 	      select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_*; stat"
 
 # The wrapper goes first so the RTL takes its timescale.

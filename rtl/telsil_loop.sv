@@ -60,7 +60,8 @@ module telsil_loop #(
     .therm     (therm),
     .lead      (lead),
     .value     (tdc_value),
-    .saturated (tdc_saturated)
+    .saturated (tdc_saturated),
+    .valid     ()
   );
 
   telsil_pi_filter #(

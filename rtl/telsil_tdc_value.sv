@@ -5,7 +5,8 @@ module telsil_tdc_value (
   input  logic [7:0]        therm,
   input  logic              lead,
   output logic signed [5:0] value,      // half TDC LSB, positive when ref leads
-  output logic              saturated
+  output logic              saturated,
+  output logic              valid        // value read from a real falling edge
 );
 
   // FALLING-EDGE CAPTURE
@@ -13,14 +14,17 @@ module telsil_tdc_value (
   // reference cycle later, into its own register.
   logic [7:0] therm_fall;
   logic       lead_fall;
+  logic       fall_seen;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       therm_fall <= '0;
       lead_fall  <= 1'b0;
+      fall_seen  <= 1'b0;
     end else begin
       therm_fall <= therm;
       lead_fall  <= lead;
+      fall_seen  <= 1'b1;
     end
   end
 
@@ -41,9 +45,11 @@ module telsil_tdc_value (
     if (!rst_n) begin
       value     <= '0;
       saturated <= 1'b0;
+      valid     <= 1'b0;
     end else begin
       value     <= lead_fall ? magnitude : -magnitude;
       saturated <= &therm_fall;
+      valid     <= fall_seen;
     end
   end
 

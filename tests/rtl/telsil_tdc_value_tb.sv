@@ -11,6 +11,7 @@ module telsil_tdc_value_tb;
   logic              lead = 1'b0;
   logic signed [5:0] value;
   logic              saturated;
+  logic              valid;
 
   always #10 clk = ~clk;
 
@@ -34,8 +35,17 @@ module telsil_tdc_value_tb;
   initial begin
     // RESET
     repeat (3) @(posedge clk);
-    check(value === 6'sd0 && saturated === 1'b0, "value while in reset");
+    check(value === 6'sd0 && saturated === 1'b0 && valid === 1'b0, "value while in reset");
+    @(negedge clk);
     #3 rst_n = 1'b1;
+
+    // VALID FLAG
+    // Reset is released after a falling edge, so the first rising edge has
+    // no capture behind it.
+    @(posedge clk);
+    #1 check(valid === 1'b0, "value flagged valid before a falling edge");
+    @(posedge clk);
+    #1 check(valid === 1'b1, "value not flagged valid after a falling edge");
 
     // KNOWN CODES
     measure(8'b0000_0000, 1'b1,   1, 1'b0);
@@ -60,7 +70,7 @@ module telsil_tdc_value_tb;
 
     // RESET AGAIN
     #3 rst_n = 1'b0;
-    #1 check(value === 6'sd0 && saturated === 1'b0, "asynchronous reset of value");
+    #1 check(value === 6'sd0 && saturated === 1'b0 && valid === 1'b0, "asynchronous reset of value");
 
     finish_bench();
   end

@@ -1,0 +1,155 @@
+// Injection timing calibration of the pulse trim on the averaged TDC sign.
+module telsil_calibrate #(
+  parameter int SETTLE  = 8,    // cycles after a trim step before averaging
+  parameter int AVERAGE = 16    // TDC values summed for one sign
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic [7:0]        start_trim,
+  input  logic signed [5:0] value,       // half TDC LSB, positive when the divider is late
+  output logic [7:0]        trim,
+  output logic              busy,
+  output logic              done,
+  output logic              fail
+);
+
+  localparam int COARSE_STEP  = 32;
+  localparam int CONFIRM_STEP = 4;
+  localparam int COUNT_BITS   = $clog2(SETTLE + AVERAGE);
+
+  localparam logic [2:0] IDLE          = 3'd0;
+  localparam logic [2:0] FIRST         = 3'd1;
+  localparam logic [2:0] COARSE        = 3'd2;
+  localparam logic [2:0] HALVING       = 3'd3;
+  localparam logic [2:0] CONFIRM_EARLY = 3'd4;
+  localparam logic [2:0] CONFIRM_LATE  = 3'd5;
+
+  logic [2:0] phase;
+
+  // AVERAGED SIGN
+  // The first SETTLE cycles after a step are skipped, which covers the
+  // ring following the pulses and the two registers ahead of the value.
+  logic [COUNT_BITS-1:0] count;
+  logic signed [10:0]    sum;
+  logic signed [10:0]    sum_next;
+  logic                  averaging;
+  logic                  measured;
+  logic                  late;
+
+  always_comb begin
+    averaging = (count >= COUNT_BITS'(SETTLE));
+    sum_next  = averaging ? sum + 11'(value) : sum;
+    measured  = (count == COUNT_BITS'(SETTLE + AVERAGE - 1));
+    late      = (sum_next > 0);
+  end
+
+  // TRIM ARITHMETIC
+  // A late divider means late pulses, so trim moves down.
+  logic [5:0]        step;
+  logic              first_late;
+  logic [7:0]        centre;
+  logic              at_rail;
+  logic signed [9:0] moved;
+  logic signed [9:0] halved;
+  logic [7:0]        step_trim;
+  logic [7:0]        half_step_trim;
+
+  function automatic logic [7:0] clamp(input logic signed [9:0] code);
+    return (code < 0) ? 8'd0 : (code > 10'sd255) ? 8'd255 : 8'(code);
+  endfunction
+
+  always_comb begin
+    at_rail    = late ? (trim == 8'd0) : (trim == 8'd255);
+    moved      = late ? 10'(trim) - 10'(step) : 10'(trim) + 10'(step);
+    halved     = late ? 10'(trim) - 10'(step >> 1) : 10'(trim) + 10'(step >> 1);
+    step_trim      = clamp(moved);
+    half_step_trim = clamp(halved);
+  end
+
+  // SEARCH
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      count      <= '0;
+      sum        <= '0;
+      step       <= 6'(COARSE_STEP);
+      first_late <= 1'b0;
+      centre     <= 8'd128;
+      trim       <= 8'd128;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+    end else if (start) begin
+      phase      <= FIRST;
+      count      <= '0;
+      sum        <= '0;
+      step       <= 6'(COARSE_STEP);
+      trim       <= start_trim;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+    end else if (phase != IDLE) begin
+      count <= measured ? '0 : count + 1'b1;
+      sum   <= measured ? '0 : sum_next;
+
+      if (measured) begin
+        case (phase)
+          FIRST: begin
+            first_late <= late;
+            trim       <= step_trim;
+            phase      <= COARSE;
+          end
+
+          // Coarse steps go on while the sign holds, and a rail reached
+          // with no sign change is a failure.
+          COARSE:
+            if (late == first_late) begin
+              if (at_rail) begin
+                fail  <= 1'b1;
+                phase <= IDLE;
+              end else
+                trim <= step_trim;
+            end else begin
+              step  <= step >> 1;
+              trim  <= half_step_trim;
+              phase <= HALVING;
+            end
+
+          HALVING:
+            if (step == 6'd1) begin
+              centre <= trim;
+              trim   <= clamp(10'(trim) - 10'(CONFIRM_STEP));
+              phase  <= CONFIRM_EARLY;
+            end else begin
+              step <= step >> 1;
+              trim <= half_step_trim;
+            end
+
+          CONFIRM_EARLY:
+            if (late) begin
+              fail  <= 1'b1;
+              trim  <= centre;
+              phase <= IDLE;
+            end else begin
+              trim  <= clamp(10'(centre) + 10'(CONFIRM_STEP));
+              phase <= CONFIRM_LATE;
+            end
+
+          CONFIRM_LATE: begin
+            trim  <= centre;
+            phase <= IDLE;
+            if (late)
+              done <= 1'b1;
+            else
+              fail <= 1'b1;
+          end
+
+          default:
+            phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  assign busy = (phase != IDLE);
+
+endmodule

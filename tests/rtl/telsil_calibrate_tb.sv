@@ -1,0 +1,126 @@
+// Unit bench of the trim calibration against a behavioural injected ring.
+`timescale 1ns/1ps
+
+module telsil_calibrate_tb;
+
+  `include "check.svh"
+
+  localparam real TRIM_LSB = 8.0;    // ps
+  localparam real TDC_LSB  = 35.0;   // ps
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              start = 1'b0;
+  logic [7:0]        start_trim = 8'd128;
+  logic signed [5:0] value = '0;
+  logic [7:0]        trim;
+  logic              busy;
+  logic              done;
+  logic              fail;
+
+  always #10 clk = ~clk;
+
+  telsil_calibrate dut (.*);
+
+  // INJECTED RING
+  // With the integrator held the ring follows the pulses, so the divider
+  // sits (trim - zero_trim) trim LSB late. The mid-rise TDC value reaches
+  // the calibration two cycles after the pulses move, and a seeded dither
+  // of up to one TDC LSB stands for the sigma-delta and the pulse pattern.
+  real               zero_trim = 100.0;
+  real               sense = 1.0;        // -1 for a ring that moves the wrong way
+  bit                never_flips = 1'b0;
+  int                dither_seed = 11;
+  logic signed [5:0] pipe [2];
+
+  function automatic logic signed [5:0] tdc(input real offset);
+    int count;
+    count = int'($floor((offset < 0.0 ? -offset : offset) / TDC_LSB));
+    if (count > 8)
+      count = 8;
+    return (offset >= 0.0) ? 6'(2 * count + 1) : -6'(2 * count + 1);
+  endfunction
+
+  real offset;
+
+  always @(posedge clk) begin
+    offset = never_flips ? 400.0 : sense * (real'(trim) - zero_trim) * TRIM_LSB;
+    offset += real'($urandom(dither_seed) % 71) - 35.0;
+    dither_seed++;
+    pipe[1] <= pipe[0];
+    pipe[0] <= tdc(offset);
+    value   <= pipe[1];
+  end
+
+  // TRIM STEP LIMIT
+  // Every move must stay under 0.4 ns so the ring can follow it.
+  logic [7:0] trim_before;
+  int         largest_step;
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n && !start && (trim > trim_before ? trim - trim_before : trim_before - trim) > largest_step)
+      largest_step = (trim > trim_before ? trim - trim_before : trim_before - trim);
+    trim_before = trim;
+  end
+
+  int cycles_taken;
+
+  task automatic calibrate(input real zero, input real ring_sense, input bit flat);
+    zero_trim   = zero;
+    sense       = ring_sense;
+    never_flips = flat;
+    @(posedge clk);
+    #1 start = 1'b1;
+    @(posedge clk);
+    #1 start = 1'b0;
+    largest_step = 0;
+    cycles_taken = 1;
+    while (busy && cycles_taken < 1000) begin
+      @(posedge clk);
+      #1 cycles_taken++;
+    end
+  endtask
+
+  real zero_list [6] = '{100.0, 77.3, 128.0, 160.6, 20.2, 231.5};
+
+  initial begin
+    // RESET
+    repeat (2) @(posedge clk);
+    check(trim === 8'd128 && busy === 1'b0 && done === 1'b0 && fail === 1'b0,
+          "mid-scale trim and idle in reset");
+    #3 rst_n = 1'b1;
+
+    // SIGN FLIPS
+    // Each zero must be found within one trim LSB, with both sides confirmed.
+    foreach (zero_list[i]) begin
+      calibrate(zero_list[i], 1.0, 1'b0);
+      $display("zero %0.1f: trim %0d in %0d cycles, largest step %0d",
+               zero_list[i], trim, cycles_taken, largest_step);
+      check(done && !fail, $sformatf("zero %0.1f not calibrated", zero_list[i]));
+      check(real'(trim) > zero_list[i] - 1.5 && real'(trim) < zero_list[i] + 1.5,
+            $sformatf("zero %0.1f gave trim %0d", zero_list[i], trim));
+      check(cycles_taken <= 300, $sformatf("zero %0.1f took %0d cycles", zero_list[i], cycles_taken));
+      check(largest_step <= 32, $sformatf("zero %0.1f moved trim by %0d", zero_list[i], largest_step));
+    end
+
+    // NO SIGN CHANGE
+    calibrate(0.0, 1.0, 1'b1);
+    $display("no flip: trim %0d in %0d cycles", trim, cycles_taken);
+    check(fail && !done && !busy, "a ring that never flips sets fail");
+    check(trim == 8'd0, $sformatf("search stopped at trim %0d, not at the rail", trim));
+
+    // WRONG SENSE
+    // A ring that moves against the trim runs the search into a rail.
+    calibrate(140.0, -1.0, 1'b0);
+    $display("wrong sense: trim %0d in %0d cycles", trim, cycles_taken);
+    check(fail && !done, "a ring moving the wrong way sets fail");
+
+    // RESTART AFTER FAILURE
+    calibrate(90.0, 1.0, 1'b0);
+    check(done && !fail && trim >= 8'd89 && trim <= 8'd91, "a new start clears fail and calibrates");
+
+    finish_bench();
+  end
+
+endmodule
