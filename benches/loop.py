@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -6,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from telsil import measure, wrdata
+from telsil import measure, model, wrdata
 from telsil.cosim import build_vvp
-from telsil.ngspice import SimulationError, run_deck
+from telsil.ngspice import SimulationError, printed_values, run_deck
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -43,12 +44,11 @@ START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 200e-12}
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
 COSIM_OUT = [("fine", 7), ("band", 5), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
 COSIM_IN = ["therm0", "therm1", "therm2", "therm3", "therm4", "therm5", "therm6", "therm7",
-            "lead", "early", "guard", "rst_n", "ref"]
+            "lead", "early", "guard", "rst_n", "ref", "div", "state0", "state1", "state2", "state3", "state4"]
+# the controller's enables, which the bench's own sources stand in for
+COSIM_UNUSED = ["div_rst", "dco_en", "bias_en"]
 IDLE_CODES = {"band": 16, "fine": 64, "dll_coarse": 8, "dll_fine": 128, "mask": 0, "trim": 128}
 MODES = {"off": 0, "single": 1, "allphase": 2, "chaotic": 3}
-
-cpu_seconds = 0.0
-
 
 def note(text):
     print(f"note: {text}", file=sys.stderr)
@@ -86,11 +86,12 @@ def static_controls(codes):
 
 def cosim_controls(vvp):
     inputs = " ".join(f"d_{net}" for net in reversed(COSIM_IN))
-    outputs = " ".join(f"d_{name}{bit}" for name, width in reversed(COSIM_OUT) for bit in range(width - 1, -1, -1))
+    outputs = " ".join([f"d_{name}" for name in reversed(COSIM_UNUSED)]
+                       + [f"d_{name}{bit}" for name, width in reversed(COSIM_OUT) for bit in range(width - 1, -1, -1)])
     analog_inputs = [net for net in COSIM_IN if net != "rst_n"]
     lines = [
         "* LOGIC IN D_COSIM",
-        "* rst_n is unused, the presets load before the first reference edge",
+        "* rst_n is unused, the state is preset before the first reference edge",
         "Vrst_n rst_n 0 {vdd}",
         f"Aadc [{' '.join(analog_inputs)} rst_n] [{' '.join('d_' + n for n in analog_inputs)} d_rst_n] adc",
         f".model adc adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
@@ -165,6 +166,8 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {title}.dat {' '.join(probes)}",
+        "* the deck's own CPU time, since runs side by side share the bench's count",
+        "shell python3 -m telsil.cputime",
         ".endc",
         ".end",
     ]
@@ -174,10 +177,12 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()
 
 
 def simulate(path, names):
-    global cpu_seconds
-    _, cpu = run_deck(path)
-    cpu_seconds += cpu
-    return wrdata.load(path.with_suffix(".dat"), names, singlescale=True)
+    """Waveforms of a deck, and its own CPU minutes."""
+    log, _ = run_deck(path)
+    minutes = printed_values(log).get("bench_cpu_min")
+    if minutes is None:
+        raise SimulationError(f"{path.name} printed no CPU time")
+    return (*wrdata.load(path.with_suffix(".dat"), names, singlescale=True), minutes)
 
 
 def edges(t, v, probe, edge="rise", level=None):
@@ -229,7 +234,8 @@ def oscillator_deck(title, codes, stop, pulses=None):
         body += ["* window from the selector's output stage",
                  "Vsel sel_source 0 PWL(" + " ".join(points) + ")", "Rsel sel_source sel 200"]
     probes = ["v(ring)", "v(div)", "v(inj)", "v(xdco.a)", "v(xdco.b)"]
-    return simulate(write_deck(title, body, stop, probes), probes)
+    t, v, _ = simulate(write_deck(title, body, stop, probes), probes)
+    return t, v
 
 
 def dco_frequency(band, fine):
@@ -356,7 +362,7 @@ def characterize_detector():
     ]
     probes = ["v(lead)"] + [f"v(therm{bit})" for bit in range(8)]
     stop = references[-1] + period
-    t, v = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
+    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
 
     # read where the logic reads, on the falling reference edge
     samples = references + period / 2 + 2 * REF_CROSSING
@@ -400,7 +406,8 @@ def path_deck(title, codes, cycles, probes, pulses=False):
         body.append("* pulse_gen's input")
         body.append("Csel_load sel 0 3f")
     stop = references[cycles - 1] + REF_PERIOD + (6e-9 if pulses else 2e-9)
-    return simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
+    t, v, _ = simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
+    return t, v
 
 
 def tap_delays(coarse, fine):
@@ -445,9 +452,10 @@ def characterize_delay_line(start=(11, 128)):
             break
     best = int(np.argmin(np.abs(np.array(delays) - REF_PERIOD)))
     coarse, fine = split(codes[best])
-    grows = delays[1] > delays[0]
-    note(f"DLL: coarse {coarse}, fine {fine}, tap 10 at {delays[best] * 1e9:.4f} ns after {len(codes)} runs")
-    return coarse, fine, grows
+    fine_step = (delays[1] - delays[0]) / (codes[1] - codes[0])
+    note(f"DLL: coarse {coarse}, fine {fine}, tap 10 at {delays[best] * 1e9:.4f} ns after {len(codes)} runs, "
+         f"{fine_step * 1e12:+.2f} ps a fine code")
+    return coarse, fine, fine_step
 
 
 def window_of(select, taps):
@@ -524,17 +532,17 @@ def core_instance():
     return "Xcore " + " ".join(nets) + " telsil_core"
 
 
-def read_log(path):
-    """Reference edge time and integrator of each cycle from the wrapper's log."""
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[0] < 3:
-        raise SimulationError(f"{path.name} holds {rows.shape[0]} cycles")
-    return rows[:, 0] * 1e-9, rows[:, 1], rows[:, 3] / 2 ** 16
+def controller_log(number):
+    log = model.read_controller_log(RUN / f"ctrl_{number}.log")
+    if log["time_ns"].size < 3:
+        raise SimulationError(f"ctrl_{number}.log holds {log['time_ns'].size} cycles")
+    return log["time_ns"] * 1e-9, log["integral"]
 
 
 def integrator_steps(offset_edges, log_times, integrals):
     """Integrator change caused by the offset at each reference edge. The edge's code is read on
-    its falling edge, registered on the next rising edge and integrated on the one after."""
+    its falling edge, registered on the next rising edge and integrated on the one after, and
+    each log line holds the integrator after its own edge."""
     steps = []
     for edge in offset_edges:
         index = np.searchsorted(log_times, edge - 1e-9)
@@ -548,14 +556,12 @@ def transistor_run(state, ideal, pfd_zero, sense):
     """Every block on transistors from the locked state, the reference stepped to either side
     of the PFD's zero after the lead-in."""
     parameters = dict(state["logic"], LOG=1)
-    vvp = build_vvp(RUN / "transistor.vvp", parameters)
+    vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 1
     references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
     body = sources(references) + cosim_controls(vvp.name) + [core_instance()]
     stop = references[-1] + 3e-9
-    cpu_before = cpu_seconds
-    t, v = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
-    cpu = cpu_seconds - cpu_before
+    t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
 
     reference = edges(t, v, "v(ref)")
     divider = edges(t, v, "v(div)")
@@ -565,7 +571,7 @@ def transistor_run(state, ideal, pfd_zero, sense):
         raise SimulationError("a measured reference edge has no divider edge within half a period")
 
     counts = measure.cycle_counts(ring_crossings(t, v, "xcore.xdco."), reference[LEAD_IN_CYCLES:])
-    log_times, _, integrals = read_log(RUN / "loop_1.log")
+    log_times, integrals = controller_log(1)
     steps = integrator_steps(reference[measured], log_times, integrals)
     corrections, late, early = measure.correction_errors(offsets[measured], steps, pfd_zero, sense=sense)
 
@@ -593,12 +599,12 @@ def transistor_run(state, ideal, pfd_zero, sense):
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
         "power_mw": current * VDD * 1e3,
         "transistor_cycles": cycles,
-        "transistor_cpu_min": cpu / 60,
+        "transistor_cpu_min": cpu,
     }
 
 
-def pull_table(offsets, shifts, period):
-    """Pull against offset in ps for the DCO model, binned over one period and repeated either side."""
+def pull_pairs(offsets, shifts, period):
+    """Pull against offset in ps, binned over one period and repeated either side."""
     wrapped = measure._wrap(offsets, period)
     bins = np.linspace(-period / 2, period / 2, 21)
     centres, values = [], []
@@ -608,20 +614,20 @@ def pull_table(offsets, shifts, period):
             centres.append(float(np.mean(wrapped[inside])))
             values.append(float(np.mean(shifts[inside])))
     centres, values = np.array(centres), np.array(values)
-    table = zip(np.concatenate([centres - period, centres, centres + period]) * 1e12, np.tile(values, 3) * 1e12)
-    return ", ".join(f"{x:.2f}, {y:.3f}" for x, y in table)
+    return [(float(x * 1e12), float(y * 1e12))
+            for x, y in zip(np.concatenate([centres - period, centres, centres + period]), np.tile(values, 3))]
 
 
-def settling_run(state, fit, pfd_zero, start_error):
+def settling_run(state, p, start_error):
     """Behavioural DCO and dividers fitted at the corner, every other block on transistors, from
-    the settled state with the divider start_error late."""
+    the settled state with the divider start_error late of the PFD's zero."""
     parameters = dict(state["logic"], LOG=2)
-    vvp = build_vvp(RUN / "settling.vvp", parameters)
+    vvp = build_vvp(RUN / "settling.vvp", parameters, wrapper=model.CONTROLLER)
     references = periodic_edges(4e-9 + REF_CROSSING, SETTLING_CYCLES)
-
-    # the divider's first edge follows the first reference edge by start_error from the PFD's zero
+    pfd_zero = p["tdc_zero"] * 1e-12
+    divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
-    phase0 = fit["zero_phase"] + fit["divider_delay"] * 1e9 - 1e9 * first
+    phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
     body = sources(references, dco_start=1.0) + cosim_controls(vvp.name) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
@@ -634,34 +640,32 @@ def settling_run(state, fit, pfd_zero, start_error):
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "* DCO AND DIVIDERS FITTED AT THE CORNER",
         f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset dco_model",
-        f".model dco_model dco_divider f0=1e9 band_ref={fit['band']} fine_ref={fit['integral']:.5f}",
-        f"+ kband={fit['band_gain']:.5e} kdco={abs(fit['gain']):.5e} fine_sign={int(np.sign(fit['gain']))}",
-        f"+ zero_phase={fit['zero_phase']:.5f} pulse_width={fit['pulse_width']:.4e} divider_delay={fit['divider_delay']:.4e}",
+        f".model dco_model dco_divider f0={p['f0']:.6e} band_ref={p['band_ref']} fine_ref={p['fine_ref']:.5f}",
+        f"+ kband={p['kband']:.5e} kdco={p['kdco']:.5e} fine_sign={p['fine_sign']}",
+        f"+ zero_phase={p['zero_phase']} pulse_width={p['pulse_width'] * 1e-12:.4e} divider_delay={divider_delay:.4e}",
         f"+ phase0={phase0:.6f} vdd={VDD} code_high={VDD}",
         "* pull table, 1 V stands for 1 ps",
-        f"Bpull pull 0 V = pwl(V(offset), {fit['pull_table']})",
+        "Bpull pull 0 V = pwl(V(offset), " + ", ".join(f"{x:.2f}, {y:.3f}" for x, y in p["pull_table"]) + ")",
     ]
     body += [f"Vstate{bit} state{bit} 0 0" for bit in range(5)]
     stop = references[-1] + 1e-9
-    cpu_before = cpu_seconds
     osdi = [ROOT / "build/model/dco_divider.osdi"]
-    t, v = simulate(write_deck("settling", body, stop, SETTLING_PROBES, max_step=50e-12, osdi=osdi),
-                    SETTLING_PROBES)
-    cpu = cpu_seconds - cpu_before
+    t, v, cpu = simulate(write_deck("settling", body, stop, SETTLING_PROBES, max_step=50e-12, osdi=osdi),
+                         SETTLING_PROBES)
 
     reference = edges(t, v, "v(ref)")
     divider = edges(t, v, "v(div)")
     offsets = measure.edge_offsets(reference, divider)
     if np.any(np.isnan(offsets)):
         raise SimulationError("a settling run reference edge has no divider edge within half a period")
-    _, _, integrals = read_log(RUN / "loop_2.log")
+    _, integrals = controller_log(2)
     return {
         "start_error_ps": float(abs(offsets[0] - pfd_zero)) * 1e12,
         "settle_error_ps": float(np.max(np.abs(offsets[-MEASURE_CYCLES:]))) * 1e12,
         "settle_offsets_ps": offsets * 1e12,
         "settle_integrator_move": float(integrals[-1] - integrals[0]),
         "settling_cycles": SETTLING_CYCLES,
-        "settling_cpu_min": cpu / 60,
+        "settling_cpu_min": cpu,
     }
 
 
@@ -669,8 +673,9 @@ def settling_run(state, fit, pfd_zero, start_error):
 
 def phase_counts(parameters, cycles, seed):
     """Pulses of each window over the measured cycles of the transistor run for a code seed, from
-    the wrapper's own log in a run of the logic alone. A mask written at edge j reaches windows
-    6 to 10 of cycle j + 1 and windows 1 to 5 of cycle j + 2."""
+    the controller wrapper's own log in a run of the logic alone with the detectors at zero. A
+    mask written at edge j reaches windows 6 to 10 of cycle j + 1 and windows 1 to 5 of cycle
+    j + 2."""
     folder = RUN / f"seed_{seed}"
     folder.mkdir(exist_ok=True)
     tb = folder / "seed_tb.sv"
@@ -678,15 +683,15 @@ def phase_counts(parameters, cycles, seed):
     tb.write_text(
         "`timescale 1ns/1ps\n"
         "module seed_tb;\n"
-        "  reg [12:0] din = 13'h0800;\n"
-        "  wire [9:0] high;\n  wire [31:0] low;\n"
-        "  telsil_loop_cosim #(" + ", ".join(f".{name}({value})" for name, value in settings.items())
+        "  reg [18:0] din = 19'h00800;\n"
+        "  wire [12:0] high;\n  wire [31:0] low;\n"
+        f"  {model.CONTROLLER} #(" + ", ".join(f".{name}({value})" for name, value in settings.items())
         + ") dut (.din(din), .dout_high(high), .dout_low(low));\n"
         f"  initial begin\n    #2;\n    repeat ({cycles + 2}) begin\n"
         "      din[12] = 1'b1; #10;\n      din[12] = 1'b0; #10;\n    end\n    $finish;\n  end\nendmodule\n")
-    vvp = build_vvp(folder / "seed.vvp", {}, extra=[tb], top="seed_tb")
+    vvp = build_vvp(folder / "seed.vvp", {}, extra=[tb], top="seed_tb", wrapper=model.CONTROLLER)
     subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, check=True, capture_output=True)
-    masks = np.loadtxt(folder / "loop_3.log", ndmin=2)[:, 7].astype(int)
+    masks = model.read_controller_log(folder / "ctrl_3.log")["mask"].astype(int)
     counts = np.zeros(10, dtype=int)
     for cycle in range(LEAD_IN_CYCLES, LEAD_IN_CYCLES + MEASURE_CYCLES):
         for window in range(1, 11):
@@ -717,9 +722,40 @@ def oscillator_side():
 
 
 def delay_line_side():
-    coarse, fine, grows = characterize_delay_line()
+    coarse, fine, fine_step = characterize_delay_line()
     paths = run_side_by_side(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
-    return dict(coarse=coarse, dll_fine=fine, grows=grows, paths=paths)
+    return dict(coarse=coarse, dll_fine=fine, fine_step=fine_step, paths=paths)
+
+
+def fitted_model(ring, line, pfd_zero, tdc_lsb):
+    """Model parameters at the corner, in ps. The ring's phase is counted from the a/b crossing,
+    so the model's output edge stands for it, and the DLL and path delays are folded so that
+    each window's pulse lands where the path run put it."""
+    (low, _, width), (high, _, _) = line["paths"]
+    trim_lsb = float(np.mean(high - low)) / 128 * 1e12
+    width = width * 1e12
+    stage = TAP_STEP * 1e12
+    fine_step = line["fine_step"] * 1e12
+    p = dict(model.PARAMETERS)
+    p.update({
+        "f0": 1.0e9, "band_ref": ring["band"], "fine_ref": ring["integral"],
+        "kband": ring["band_gain"], "kdco": abs(ring["gain"]), "fine_sign": int(np.sign(ring["gain"])),
+        "zero_phase": 0.0, "pull_table": pull_pairs(ring["pull_offsets"], ring["pull_shifts"], 1 / ring["frequency"]),
+        "divider_delay": ring["divider_delay"] * 1e12 - model.ADC_DELAY,
+        "tdc_lsb": tdc_lsb * 1e12, "tdc_zero": pfd_zero * 1e12,
+        "dll_fine_step": fine_step, "dll_coarse_step": COARSE_IN_FINE * fine_step,
+        "dll_delay_min": model.REFERENCE_PERIOD - line["coarse"] * COARSE_IN_FINE * fine_step
+        - line["dll_fine"] * fine_step,
+        "tap0_delay": 0.0, "tap_errors": [0.0] * 10, "pulse_delay": 0.0,
+        "trim_lsb": trim_lsb, "pulse_width": width,
+    })
+    p["path_delays"] = [
+        low[k - 1] * 1e12 - (model.ADC_DELAY + k * stage + 64 * trim_lsb + model.COSIM_DELAY
+                             + 0.5 * (width + model.INJECTION_RISE))
+        for k in range(1, 11)]
+    if min(p["path_delays"]) < 0:
+        raise SimulationError("a fitted path delay is negative")
+    return p
 
 
 def main():
@@ -734,39 +770,37 @@ def main():
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each
     # reference edge, modulo the ring period
     ideal = pfd_zero - ring["divider_delay"] + curve["zero"]
-    trim, step, latency = choose_trim(line["paths"], ideal)
-    integral = ring["integral"]
-    logic = {
-        "PRESET_BAND": ring["band"], "PRESET_FINE": int(np.floor(integral)),
-        "PRESET_FINE_FRACTION": min(255, int(round((integral - np.floor(integral)) * 256))),
-        "PRESET_COARSE": line["coarse"], "PRESET_DLL_FINE": line["dll_fine"], "PRESET_TRIM": trim,
-        "MODE": MODES["chaotic"], "DENSITY": 128, "PHASE_INDEX": 0,
-        "FINE_SPEEDS_UP_WITH_CODE": int(ring["gain"] > 0), "FINE_GROWS_DELAY": int(line["grows"]),
-        "BOOT_LOAD": 2,
-    }
+    characterized_trim, step, _ = choose_trim(line["paths"], ideal)
+
+    # CALIBRATION IN THE MODEL
+    p = fitted_model(ring, line, pfd_zero, tdc_lsb)
+    (RUN / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
+    trim, calibration_cycles, calibration_cpu = model.calibrate(
+        p, line["coarse"], line["dll_fine"], ring["integral"], RUN / "model_calibration")
+    note(f"model calibration: trim {trim} after {calibration_cycles} cycles and {calibration_cpu / 60:.2f} CPU minutes, "
+         f"{characterized_trim} from the path runs")
+
+    logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
     logic["SEED"] = choose_seed(logic)
     state = {"logic": logic, "first_divider": ring["first_divider"]}
-    fit = {
-        "band": ring["band"], "integral": integral, "gain": ring["gain"], "band_gain": ring["band_gain"],
-        "zero_phase": 0.0, "divider_delay": ring["divider_delay"], "pulse_width": line["paths"][0][2],
-        "pull_table": pull_table(ring["pull_offsets"], ring["pull_shifts"], 1 / ring["frequency"]),
-    }
     sense = 1 if ring["gain"] > 0 else -1
     start_error = START_ERRORS.get(CORNER, 300e-12)
 
     # TWO RUNS SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, state, fit, pfd_zero, start_error)
+        settling = pool.submit(settling_run, state, p, start_error)
         transistor = pool.submit(transistor_run, state, ideal, pfd_zero, sense)
         settled, locked = settling.result(), transistor.result()
 
     print(f"dco_band = {ring['band']}")
-    print(f"dco_integrator = {integral:.4f}")
+    print(f"dco_integrator = {ring['integral']:.4f}")
     print(f"kdco_mhz = {ring['gain'] / 1e6:.4f}")
     print(f"dll_coarse = {line['coarse']}")
     print(f"dll_fine = {line['dll_fine']}")
     print(f"trim = {trim}")
+    print(f"trim_characterized = {characterized_trim}")
     print(f"trim_lsb_ps = {step * 1e12:.2f}")
+    print(f"calibration_cycles = {calibration_cycles}")
     print(f"pfd_zero_ps = {pfd_zero * 1e12:.2f}")
     print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
     print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
@@ -777,9 +811,9 @@ def main():
     print(f"code_seed = {logic['SEED']}")
     for name, value in {**settled, **locked}.items():
         if isinstance(value, np.ndarray):
-            print(f"note: {name}: {' '.join(f'{item:.1f}' for item in value)}", file=sys.stderr)
+            note(f"{name}: {' '.join(f'{item:.1f}' for item in value)}")
         elif value is None:
-            print(f"note: {name} has no figure: a sign of offset has no counted cycle", file=sys.stderr)
+            note(f"{name} has no figure, since a sign of offset has no counted cycle")
         elif isinstance(value, int):
             print(f"{name} = {value}")
         else:

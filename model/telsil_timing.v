@@ -38,6 +38,7 @@ module telsil_timing (
     skew = skew + div_time;
     if (skew < -10000.0)
       skew = 1.0e6;
+    skew = skew - TDC_ZERO;
     code = $rtoi((skew < 0.0 ? -skew : skew) / TDC_LSB);
     therm <= 8'hff >> (8 - (code > 8 ? 8 : code));
     lead <= skew > 0.0;

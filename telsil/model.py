@@ -32,6 +32,7 @@ PARAMETERS = {
     # divider, PFD and TDC
     "divider_delay": 100.0,
     "tdc_lsb": 35.0,
+    "tdc_zero": 0.0,
     "tdc_delay": 1000.0,
     "arbiter_delay": 100.0,
     "flop_delay": 150.0,
@@ -66,8 +67,13 @@ CODE_RISE = 20.0
 VDD = 1.8
 
 # The wrapper's first boot clock edge loads the presets at 0.15 ns, and they reach the DCO
-# logic_delay later. Until then the DCO runs at all-zero codes.
+# logic_delay later. Until then the DCO runs at all-zero codes. The controller's wrapper
+# presets its state at 0.1 ns.
 BOOT_LOAD_TIME = 150.0
+CONTROLLER_PRESET_TIME = 100.0
+CONTROLLER = "telsil_ctrl_cosim"
+STEP_CALIBRATE = 4
+STEP_RUN = 5
 
 MODES = {"off": 0, "chaotic": 3}
 
@@ -115,7 +121,7 @@ def injection_trim(p, coarse, fine):
     return trim
 
 
-def start_state(p, start_error):
+def start_state(p, start_error, boot=BOOT_LOAD_TIME):
     """DCO start phase and divider start count for a divider edge start_error after the first ref edge.
 
     The divider's first rising edge comes on DCO rising edge 21 - start count, then every 20 edges.
@@ -125,7 +131,7 @@ def start_state(p, start_error):
 
     # phase lost before the presets reach the DCO
     zero_codes = p["f0"] - p["kband"] * p["band_ref"] - p["fine_sign"] * p["kdco"] * p["fine_ref"]
-    lost = (p["f0"] - zero_codes) * (BOOT_LOAD_TIME + p["logic_delay"] + 0.5 * CODE_RISE) * 1e-12
+    lost = (p["f0"] - zero_codes) * (boot + p["logic_delay"] + 0.5 * CODE_RISE) * 1e-12
     phase0 = (lost - target) % 1.0
     edge = round(phase0 - lost + target)
 
@@ -144,7 +150,7 @@ def build_osdi():
 
 def timing_header(p):
     lines = []
-    for name in ("tdc_lsb", "tdc_delay", "arbiter_delay", "flop_delay",
+    for name in ("tdc_lsb", "tdc_zero", "tdc_delay", "arbiter_delay", "flop_delay",
                  "dll_delay_min", "dll_coarse_step", "dll_fine_step", "tap0_delay",
                  "pulse_delay", "trim_lsb", "pulse_width"):
         lines.append(f"localparam real {name.upper()} = {float(p[name])!r};")
@@ -224,7 +230,21 @@ def reference_source(cycles, step_cycle=None, step=0.0):
     return "\n".join(lines)
 
 
-def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0):
+def logic_instance(controller):
+    """The run-mode wrapper, or the whole controller's with the divider as its second clock."""
+    codes = f"{bits('trim_d', 8)} {bits('mask_d', 10)} {bits('dll_fine_d', 8)} {bits('dll_coarse_d', 4)} " \
+            f"{bits('dco_band', 5)} {bits('dco_fine', 7)}"
+    detectors = f"ref_d rst_n_d guard_d early_d lead_d {bits('therm_d', 8)}"
+    if controller:
+        return (f"Alogic [{bits('state_d', 5)} div_d {detectors}]\n"
+                f"+ [bias_en_d dco_en_d div_rst_d {codes}]\n+ logic\n"
+                f"Astate [{bits('state_zero', 5)}] [{bits('state_d', 5)}] state_adc\n"
+                + "".join(f"Vstate{bit} state_zero{bit} 0 0\n" for bit in range(5))
+                + f".model state_adc adc_bridge in_low={VDD / 2} in_high={VDD / 2}")
+    return f"Alogic [{detectors}]\n+ [{codes}]\n+ logic"
+
+
+def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -268,9 +288,7 @@ Adivider dco_d div_d divider
 + rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
 * LOOP LOGIC
-Alogic [ref_d rst_n_d guard_d early_d lead_d {bits('therm_d', 8)}]
-+ [{bits('trim_d', 8)} {bits('mask_d', 10)} {bits('dll_fine_d', 8)} {bits('dll_coarse_d', 4)} {bits('dco_band', 5)} {bits('dco_fine', 7)}]
-+ logic
+{logic_instance(controller)}
 .model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={p['logic_delay']}p irreversible=1
 
 * TIMING
@@ -358,6 +376,57 @@ def step_response(t, vectors, step_cycle, step):
 
 
 # RUNS
+
+def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):
+    """Settings of the controller's wrapper for a preset start."""
+    return {
+        "START": start, "BAND": round(p["band_ref"]), "INTEGRAL": round(integral * 2 ** 16), "RESIDUE": 0,
+        "DLL_COARSE": coarse, "DLL_FINE": fine, "TRIM": trim, "MODE": MODES[mode],
+        "DENSITY": p["density"], "SEED": p["seed"], "KP_SHIFT": p["kp_shift"], "KI_SHIFT": p["ki_shift"],
+        "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
+        "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
+        "COARSE_STEP_FINE": round(p["dll_coarse_step"] / p["dll_fine_step"]), "LOG": log,
+    }
+
+
+def read_controller_log(path):
+    """Columns of the controller wrapper's cycle log by name; the mask column is binary."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows:
+        raise measure.MeasureError(f"{Path(path).name} holds no cycle")
+    columns = {}
+    for index, name in enumerate(names):
+        values = [row[index] for row in rows]
+        columns[name] = np.array([int(value, 2) for value in values]) if name == "mask" else \
+            np.array([float(value) for value in values])
+    return columns
+
+
+def calibrate(p, coarse, fine, integral, folder, cycles=340):
+    """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
+    at mid-scale. Returns the trim it ends with and the cycles it took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
+    osdi = build_osdi()
+    timing = build_timing(p)
+    logic = build_vvp(folder / "calibrate.vvp", controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral),
+                      wrapper=CONTROLLER)
+    deck_path = folder / "model_calibrate.sp"
+    stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
+    deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True))
+    _, cpu = run_deck(deck_path)
+    log = read_controller_log(folder / "ctrl_1.log")
+    done = np.flatnonzero(log["step"] == STEP_RUN)
+    if done.size == 0:
+        raise measure.MeasureError(f"the model's calibration did not end in {cycles} cycles")
+    trim = int(log["trim"][done[0]])
+    if trim in (0, 255):
+        raise measure.MeasureError(f"the model's calibration ended at trim {trim}, a rail")
+    return trim, int(done[0]), cpu
+
 
 def simulate(p, mode, start_error, cycles, folder, step_cycle=None, step=0.0, dll_offset=0):
     folder.mkdir(parents=True, exist_ok=True)
