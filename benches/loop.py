@@ -553,9 +553,9 @@ def integrator_steps(offset_edges, log_times, integrals):
 
 
 def transistor_run(state, ideal, pfd_zero, sense):
-    """Every block on transistors from the locked state, the reference stepped to either side
-    of the PFD's zero after the lead-in."""
-    parameters = dict(state["logic"], LOG=1)
+    """Every block on transistors from the locked state with injection on, the reference stepped
+    to either side of the PFD's zero after the lead-in."""
+    parameters = dict(state["logic"], START=3, LOG=1)
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 1
     references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
@@ -679,7 +679,7 @@ def phase_counts(parameters, cycles, seed):
     folder = RUN / f"seed_{seed}"
     folder.mkdir(exist_ok=True)
     tb = folder / "seed_tb.sv"
-    settings = dict(parameters, SEED=seed, LOG=3)
+    settings = dict(parameters, START=3, SEED=seed, LOG=3)
     tb.write_text(
         "`timescale 1ns/1ps\n"
         "module seed_tb;\n"

@@ -2,7 +2,7 @@
 
 // d_cosim top of the whole controller, set up by module parameters.
 module telsil_ctrl_cosim #(
-  parameter int START                    = 0,        // 0 cold start, 1 run mode, 2 calibrate
+  parameter int START                    = 0,        // 0 cold start, 1 run mode, 2 calibrate, 3 run mode injecting
   parameter int BAND                     = 16,
   parameter int INTEGRAL                 = 4194304,  // integrator, fine code times 2^16
   parameter int RESIDUE                  = 0,        // sigma-delta state, 16 bits
@@ -195,9 +195,10 @@ module telsil_ctrl_cosim #(
     ctrl.band_done = 1'b1;
     ctrl.pll_lock  = 1'b1;
 
-    if (START == 1) begin
-      ctrl.step     = ctrl.STEP_RUN;
-      ctrl.cal_done = 1'b1;
+    if (START == 1 || START == 3) begin
+      ctrl.step         = ctrl.STEP_RUN;
+      ctrl.cal_done     = 1'b1;
+      ctrl.injection_on = (START == 3);
     end else begin
       ctrl.step                  = ctrl.STEP_CALIBRATE;
       ctrl.injection_on          = 1'b1;
