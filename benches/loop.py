@@ -405,7 +405,8 @@ def path_deck(title, codes, cycles, probes, pulses=False):
     else:
         body.append("* pulse_gen's input")
         body.append("Csel_load sel 0 3f")
-    stop = references[cycles - 1] + REF_PERIOD + (6e-9 if pulses else 2e-9)
+    # the longest line (24 ns) and window 10's pulse after it
+    stop = references[cycles - 1] + REF_PERIOD + (9e-9 if pulses else 6e-9)
     t, v, _ = simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
     return t, v
 
