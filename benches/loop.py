@@ -1,5 +1,6 @@
 import json
 import os
+import pickle
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -240,46 +241,27 @@ def oscillator_deck(title, codes, stop, pulses=None):
 
 def dco_frequency(band, fine):
     codes = dict(IDLE_CODES, band=band, fine=fine)
-    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 30e-9)
+    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 20e-9)
     return measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
 
 
-def search_code(evaluate, low, high, target, probes=3):
-    """Search of a monotonic code for the value nearest the target. Each round runs `probes`
-    codes inside the bracket side by side, the first round the two ends with them."""
-    seen = {}
-
-    def interior(low, high):
-        return sorted({low + (high - low) * k // (probes + 1) for k in range(1, probes + 1)} - {low, high})
-
-    def visit(codes):
-        fresh = [code for code in codes if code not in seen]
-        if fresh:
-            seen.update(zip(fresh, run_side_by_side(evaluate, fresh)))
-
-    inner = interior(low, high)
-    visit([low, high] + inner)
-    rising = seen[high] > seen[low]
-    while inner:
-        codes = [low] + inner + [high]
-        below = [index for index, code in enumerate(codes[:-1]) if (seen[code] < target) == rising]
-        index = below[-1] if below else 0
-        low, high = codes[index], codes[index + 1]
-        inner = interior(low, high)
-        visit(inner)
-    best = min(seen, key=lambda code: abs(seen[code] - target))
-    return best, seen
-
-
 def characterize_oscillator():
-    band, seen = search_code(lambda code: dco_frequency(code, 64), 0, 31, 1.0e9)
+    """Band for 1 GHz at fine code 64, taking the period as linear in the band code between the
+    two end bands and checking the predicted band and its neighbours, then the fine gain."""
+    seen = dict(zip((0, 31), run_side_by_side(lambda code: dco_frequency(code, 64), (0, 31))))
+    slope = (1 / seen[31] - 1 / seen[0]) / 31
+    guess = int(np.clip(round((1e-9 - 1 / seen[0]) / slope), 1, 30))
+    seen.update(zip((guess - 1, guess, guess + 1),
+                    run_side_by_side(lambda code: dco_frequency(code, 64), (guess - 1, guess, guess + 1))))
+    band = min(seen, key=lambda code: abs(seen[code] - 1.0e9))
+    if band not in (guess - 1, guess, guess + 1) or band in (guess - 1, guess + 1) and band in (0, 31):
+        raise SimulationError(f"the band search ended at band {band}, away from its prediction {guess}")
     low, high = run_side_by_side(lambda fine: dco_frequency(band, fine), (32, 96))
     gain = (high - low) / 64
     fine = int(round(32 + (1.0e9 - low) / gain))
     if not 8 <= fine <= 119:
         raise SimulationError(f"band {band} needs fine code {fine} for 1 GHz, too near a rail")
-    bands = sorted(seen)
-    band_gain = float(np.mean(np.diff([seen[code] for code in bands]) / np.diff(bands)))
+    band_gain = (seen[guess + 1] - seen[guess - 1]) / 2
     note(f"DCO: band {band}, fine {fine}, {gain / 1e6:+.3f} MHz a fine LSB, {band_gain / 1e6:+.2f} MHz a band")
     return band, fine, gain, band_gain
 
@@ -305,10 +287,10 @@ def characterize_start(band, fine, gain):
     return divider[0], delay, frequency, integral
 
 
-def characterize_pull(band, fine, trim, frequency, runs=3, pulses=12, walk=100e-12):
+def characterize_pull(band, fine, trim, frequency, runs=4, pulses=9, walk=100e-12):
     """Ring phase shift against pulse offset, with pulse_gen driving the switch. Each pulse lands
     `walk` later on the measured ring than the one before, more than the pull can take back,
-    and the runs start a third of the walk apart."""
+    and the runs start a quarter of the walk apart."""
     codes = dict(IDLE_CODES, band=band, fine=fine, trim=trim)
     spacing = 5 / frequency + walk
 
@@ -333,7 +315,7 @@ def characterize_pull(band, fine, trim, frequency, runs=3, pulses=12, walk=100e-
 
 def characterize_detector():
     """The PFD's own zero (the skew at which lead flips) and the TDC's LSB, from one run with
-    a divider skew that changes each 8 ns cycle. Signs alternate so no code repeats."""
+    a divider skew that changes each 6 ns cycle. Signs alternate so no code repeats."""
     fine_skews = np.arange(-16, 17, 4) * 1e-12
     coarse_skews = np.arange(30, 271, 30) * 1e-12
     skews = []
@@ -341,7 +323,7 @@ def characterize_detector():
         skews += [skew, -skew - 200e-12]
     for skew in coarse_skews:
         skews += [skew, -skew]
-    period = 8e-9
+    period = 6e-9
     references = 3e-9 + period * np.arange(len(skews))
 
     def pwl(times):
@@ -362,7 +344,7 @@ def characterize_detector():
     ]
     probes = ["v(lead)"] + [f"v(therm{bit})" for bit in range(8)]
     stop = references[-1] + period
-    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
+    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=40e-12), probes)
 
     # read where the logic reads, on the falling reference edge
     samples = references + period / 2 + 2 * REF_CROSSING
@@ -766,6 +748,8 @@ def main():
         injection_path = pool.submit(delay_line_side)
         detector = pool.submit(characterize_detector)
         ring, line, (pfd_zero, tdc_lsb) = oscillator.result(), injection_path.result(), detector.result()
+    with open(RUN / "characterization.pkl", "wb") as handle:
+        pickle.dump((ring, line, pfd_zero, tdc_lsb), handle)
     curve = ring["curve"]
 
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each

@@ -266,7 +266,7 @@ Vrst rst_n 0 {VDD}
 Ndco {bits('band', 5)} {bits('fine', 7)} inj pull out offset dco_model
 .model dco_model dco_phase f0={p['f0']} band_ref={p['band_ref']} fine_ref={p['fine_ref']}
 + kband={p['kband']} kdco={p['kdco']} fine_sign={p['fine_sign']} zero_phase={p['zero_phase']}
-+ pulse_width={p['pulse_width']}p phase0={phase0!r} vdd={VDD} edge_step={EDGE_STEP}p
++ pulse_width={p['pulse_width']}p phase0={float(phase0)!r} vdd={VDD} edge_step={EDGE_STEP}p
 
 * pull table, 1 V stands for 1 ps
 Bpull pull 0 V = pwl(V(offset), {pull})

@@ -1,42 +1,34 @@
 # Closed loop on transistors
 
-The loop bench (benches/loop.py, bench `loop` of signoff/telsil.toml) runs the whole transistor core of circuits/telsil_core.spice with the run-mode RTL in d_cosim under Icarus. Every logic output reaches the analog through a kit buffer (sky130_fd_sc_hd__buf_1) on its own supply, so power_mw is the analog share. The reference comes through 100 ohm with 60 ps edges and clk_out drives the serializer's 200 fF.
+The loop bench (benches/loop.py, bench `loop` of signoff/telsil.toml) characterizes the blocks on transistors at its corner, fits the behavioural model to them, runs the controller's calibration in that model, and then runs two closed loops side by side from the model's settled state: a settling run with a fitted DCO and dividers and every other block on transistors, and a ten-cycle run with every block on transistors. The controller (rtl/telsil_ctrl.sv) runs in d_cosim under Icarus through its wrapper benches/cosim/telsil_ctrl_cosim.sv. Every logic output reaches the analog through a kit buffer (sky130_fd_sc_hd__buf_1) on its own supply, so power_mw is the analog share. The reference comes through 100 ohm with 60 ps edges and clk_out drives the serializer's 200 fF.
 
-## Sequence of one run
+## Characterization
 
-Each run works at its own corner, from the netlists that signoff hands it, in its own folder. Nothing is shared with other benches.
+Each run works at its own corner, from the netlists that signoff hands it, in its own folder. Three groups of runs go side by side.
 
-1. The DCO is characterized with its real loads (clkbuf into 200 fF, div2, div10): a search of the band at fine code 64, three bands a round side by side, then two fine codes side by side, give the band and fine code for 1.000 GHz and the fine gain.
-2. A run at those codes gives the first divider edge after the divider's reset is released and the delay from an a/b crossing of the ring to the divider edge. The same run trims the fine preset by its own frequency.
-3. The pull of the injection switch is then measured at the same codes with pulse_gen driving it: 32 windows, each landing 35 ps later on the free ring than the one before, give the phase shift against offset and its stable zero.
-4. In parallel with 1 to 3, a secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns.
-5. Right after it, two runs of delay_line, phase_select and pulse_gen at trims 64 and 192, with windows 1, 4 and 7 enabled, give each pulse's delay after the reference and the trim step. The trim that puts the mean pulse on the zero-pull point of a ring aligned to the reference is taken from these. This stands in for the model's calibration, which does not exist yet.
-6. The closed loop then runs from those presets in chaotic mode (density 128 of 256, seed 1). The reference is placed so that its first edge leads the first divider edge by about 250 ps, low in the 200 to 400 ps range because the pull is weak for offsets beyond about 200 ps. The run lasts seven reference cycles of settling and ten of measurement.
+- Oscillator. A search of the band at fine code 64 (three bands a round), two fine codes, then a two-cycle run with injection off at the chosen codes, with clkbuf into 200 fF, div2, div10 and the PFD as the divider's load. That run gives the first divider edge after reset, the delay from an a/b crossing of the ring to the divider edge, and the ring's own frequency, from which the integrator takes its fractional preset. The pull of the switch is then measured with pulse_gen driving it, in three runs of twelve windows each. Each window lands 100 ps later on the measured ring than the one before, more than the pull can take back, and the runs start a third of that apart.
+- Injection path. A secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns, read on the fourth reference edge so that the gate lines have settled. Two runs of delay_line, phase_select and pulse_gen at trims 64 and 192 with every window firing then give each window's pulse centre after the reference edge that launched it, the trim step and the pulse width.
+- Detector. One run of pfd_tdc with a divider skew that changes every 8 ns cycle gives the skew at which lead flips (the PFD's own zero) and the TDC's LSB.
 
-The figures are taken from the last ten reference cycles: phase_error_ps is the largest reference to divider offset, inj_error_ps the worst of the ten phases' mean offsets of the pulse centre from the zero-pull point of the undisturbed ring, inj_common_ps their mean and inj_spread_ps the largest departure from it.
+## Model and calibration
 
-## Simulation cost
+fitted_model turns these into the parameters of telsil/model.py: the DCO's frequency against band and fine code (set so that the fractional preset gives 1.000 GHz), the pull table binned over one period, the divider delay, the TDC's LSB and zero, a DLL that is exactly 20 ns at its preset, and path delays folded so that each window's pulse lands in the model where the path run put it. The model then runs the controller's calibrate step (START 2 of the wrapper), started in lock with trim at mid-scale, and the trim it ends with goes into both closed loops. The trim that the path runs alone would choose is printed beside it as trim_characterized.
 
-The closed-loop run costs about 80 CPU minutes a simulated microsecond at tt with the machine otherwise quiet (loop bench at tt, schematic, ngspice 45 with KLU, one thread, 30 ps maximum step), 103 with every core busy, and 123 in the clean-clone sign-off run of commit dc03207, where the session ran other simulations beside it for part of the time. The core holds about 1,500 transistors plus 42 kit buffers in about 10,300 circuit equations. A 30 ns stretch of the ss closed loop took 2,636 time points, 745 of them rejected, and 10,409 iterations, and device evaluation took three quarters of its CPU time, so each time point costs about 0.1 s. In the bench's start run at tt (oscillator and dividers alone), a 60 ps maximum step took as much CPU time as 30 ps (22.0 s against 21.7 s) and moved the ring's frequency by 0.35%, so the step stays at 30 ps.
+## Settling run
 
-Seventeen reference cycles with the lead-in take about 0.35 us, so the closed-loop run takes 28 to 43 CPU minutes a corner, over the 30 minutes that call for the specification's two-run form whenever the machine is busy. That form is not built yet (two_run_loop on signoff/pending). The characterization before it takes about 4 minutes of wall time at ss on a quiet machine and 7 minutes in the sign-off run. The time of the whole sign-off run is in the note ci-run-time.
+The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integrates the phase from the fitted frequency table and pull table and gives the divider edge from its phase, so no 1 GHz waveform sets the time step. Bias, delay line, phase selector, pulse generator, PFD and TDC are on transistors, and the stopped transistor ring loads the pulse generator's output. The controller starts in run mode from the settled state with injection off, the divider placed late of the PFD's zero by the corner's start error (300 ps at tt, 400 at ss, 200 at ff), and switches injection on once the TDC reads within two LSB. The run lasts a fixed 25 reference cycles. start_error_ps is the first cycle's offset from the PFD's zero, and settle_error_ps the largest reference to divider offset over the last ten cycles.
 
-One tt run with five settling cycles (the same bench before the last change) gave these figures, all from the schematic:
+## Transistor run
 
-| Figure | Value |
+Every block is on transistors. The controller starts in run mode with injection on, in the model's settled state, the delay line's codes already at the operating point so its gate lines start settled, and the reference's first edge placed at the first divider edge less the PFD's zero. After two lead-in cycles the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves back, which puts it 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles, from a run of the controller alone.
+
+| Figure | Meaning |
 |---|---|
-| start_error_ps | 221.8 |
-| phase_error_ps (last ten cycles) | 59.4 |
-| inj_error_ps (worst phase) | 54.4 |
-| inj_common_ps | -20.1 |
-| inj_spread_ps | 34.3 |
-| power_mw | 5.45 |
+| phase_error_ps | largest reference to divider offset over the ten cycles |
+| count_errors | cycles in which the ring does not make exactly 20 periods |
+| correction_errors | cycles more than 10 ps from the PFD's zero in which the integrator does not step toward it, with the cycles counted on each side printed |
+| inj_error_ps | worst of the ten phases' mean pulse centre error against the reference's time base |
+| inj_common_ps, inj_spread_ps | the phases' mean error and the largest departure from it |
+| power_mw | analog supply power over the ten cycles |
 
-The reference to divider offset in that run went 222, 161, 130, -16, -91, -77, -53, -59, -41, -39, -33, -27, -28, -12, -19 and -22 ps over the cycles. Injection captures the ring in the third cycle, when the offset comes within the pull's reach. The integrator, wound up while the TDC was saturated, then leaves a static error that decays over about ten cycles, which is why the measured window now starts after seven cycles.
-
-## Known gaps
-
-- Injection is on from the first cycle, so the lock rows are met with the help of injection. A loop whose PFD, TDC or filter pushed the wrong way could still pass them (the logic's sign fault is caught by the RTL unit benches instead). Settling on the PI loop alone takes several microseconds on transistors, far beyond the run's budget, and is shown only in the model (make model-loop, off mode).
-- The trim comes from the characterization in steps 3 and 5, not from the model's calibration.
-- The model's agreement with the transistor loop on a phase step is not measured yet.
-- At ff (1.89 V, -40 C) the bench stops at its pull characterization: with 35 ps pulse steps it finds no positive-to-negative zero there (the dco bench, with its own sweep, does find one). At ss the pulses land 150 ps late, so the trim from characterization misses by more than the pull can hold.
+The ideal centre of a pulse lies after the reference edge that launched it by the PFD's zero, less the divider delay, plus the pull's zero, modulo the ring period. That is where a ring whose divider edge sits at the PFD's zero has its zero-pull points, so a trim error shows whatever the captured ring does. A phase that never fires makes the figure fail. The integrator's step for each cycle is read from the wrapper's cycle log two edges later, since the TDC code is read on the falling edge and registered on the next rising edge.
