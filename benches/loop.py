@@ -287,20 +287,22 @@ def characterize_start(band, fine, gain):
     return divider[0], delay, frequency, integral
 
 
-def characterize_pull(band, fine, trim, frequency, runs=4, pulses=9, walk=100e-12):
+def characterize_pull(band, fine, trim, frequency, pulses=9, walk=100e-12):
     """Ring phase shift against pulse offset, with pulse_gen driving the switch. Each pulse lands
-    `walk` later on the measured ring than the one before, more than the pull can take back,
-    and the runs start a quarter of the walk apart."""
+    `walk` later (or earlier) on the measured ring than the one before, more than the pull can
+    take back. The pull hastens a walk on one side of its zero and slows it on the other, so two
+    runs walk each way, half a walk apart."""
     codes = dict(IDLE_CODES, band=band, fine=fine, trim=trim)
-    spacing = 5 / frequency + walk
+    walks = [(walk, 0.0), (walk, walk / 2), (-walk, 0.0), (-walk, walk / 2)]
 
     def run(index):
-        starts = [15e-9 + index * walk / runs + pulse * spacing for pulse in range(pulses)]
+        step, start = walks[index]
+        starts = [15e-9 + start + pulse * (5 / frequency + step) for pulse in range(pulses)]
         t, v = oscillator_deck(f"pull{index}", codes, starts[-1] + 8e-9, pulses=starts)
         centres, _ = pulse_centres(t, v, "v(inj)")
         return measure.pull_points(ring_crossings(t, v, "xdco."), centres)
 
-    points = run_side_by_side(run, range(runs))
+    points = run_side_by_side(run, range(len(walks)))
     offsets = np.concatenate([offset for offset, _ in points])
     shifts = np.concatenate([shift for _, shift in points])
     curve = measure.pull_curve(offsets, shifts, floor=3e-12)
@@ -344,7 +346,7 @@ def characterize_detector():
     ]
     probes = ["v(lead)"] + [f"v(therm{bit})" for bit in range(8)]
     stop = references[-1] + period
-    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=40e-12), probes)
+    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
 
     # read where the logic reads, on the falling reference edge
     samples = references + period / 2 + 2 * REF_CROSSING
