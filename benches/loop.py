@@ -373,7 +373,7 @@ def characterize_detector():
 
 def path_deck(title, codes, cycles, probes, pulses=False):
     references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
-    body = sources(references, dco_start=1.0) + static_controls(codes) + [
+    body = sources(references, dco_start=1e-6) + static_controls(codes) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -613,7 +613,7 @@ def settling_run(state, p, start_error):
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
     phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
-    body = sources(references, dco_start=1.0) + cosim_controls(vvp.name) + [
+    body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -624,7 +624,9 @@ def settling_run(state, p, start_error):
         "* the switch gate load of the stopped transistor ring",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "* DCO AND DIVIDERS FITTED AT THE CORNER",
-        f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset dco_model",
+        f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset excess dco_model",
+        "* the excess phase has no DC solution, so the operating point holds it at zero",
+        ".ic v(excess)=0",
         f".model dco_model dco_divider f0={p['f0']:.6e} band_ref={p['band_ref']} fine_ref={p['fine_ref']:.5f}",
         f"+ kband={p['kband']:.5e} kdco={p['kdco']:.5e} fine_sign={p['fine_sign']}",
         f"+ zero_phase={p['zero_phase']} pulse_width={p['pulse_width'] * 1e-12:.4e} divider_delay={divider_delay:.4e}",

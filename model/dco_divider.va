@@ -3,15 +3,15 @@
 
 module dco_divider(band4, band3, band2, band1, band0,
                    fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-                   inj, pull, div, offset);
+                   inj, pull, div, offset, excess);
   input band4, band3, band2, band1, band0;
   input fine6, fine5, fine4, fine3, fine2, fine1, fine0;
   input inj, pull;
   output div, offset;
+  inout excess;
   electrical band4, band3, band2, band1, band0;
   electrical fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  electrical inj, pull, div, offset;
-  electrical excess;
+  electrical inj, pull, div, offset, excess;
 
   // FREQUENCY TABLE
   parameter real f0 = 1.0e9;
@@ -52,6 +52,8 @@ module dco_divider(band4, band3, band2, band1, band0,
 
     // Phase as nominal ramp plus excess
     // The ramp is kept out of the solved node so that reltol acts on the excess phase only.
+    // The excess phase is a port because the integrator has no DC solution: the deck holds it
+    // at zero for the operating point with .ic.
     I(excess) <+ ddt(V(excess));
     I(excess) <+ -rate;
     phase = phase0 + f0*$abstime + V(excess);
