@@ -5,8 +5,9 @@ NGSPICE     ?= ngspice
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop \
-               telsil_calibrate telsil_regs telsil_ctrl
+               telsil_calibrate telsil_regs telsil_band_search telsil_ctrl
 RTL_BUILD   := build/rtl
+RTL_MODEL   := tests/rtl/telsil_loop_model.sv
 COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv
 CTRL_COSIM_TOP := benches/cosim/telsil_ctrl_cosim.sv
 
@@ -26,7 +27,7 @@ rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES)) rtl-test-ctrl-cosim
 # A bench passes only when vvp exits cleanly and its last count shows no failure.
 $(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb.sv tests/rtl/check.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES) $(RTL_MODEL)
 	@$(VVP_RUNTIME) -n $(RTL_BUILD)/$*_tb.vvp > $(RTL_BUILD)/$*_tb.log; status=$$?; \
 	  cat $(RTL_BUILD)/$*_tb.log; \
 	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/$*_tb.log

@@ -1,4 +1,4 @@
-// Injection timing calibration of the pulse trim on the averaged TDC sign.
+// Pulse trim: calibration on the averaged TDC sign, then tracking on the pulse-count correlation.
 module telsil_calibrate #(
   parameter int SETTLE  = 8,    // cycles after a trim step before averaging
   parameter int AVERAGE = 16    // TDC values summed for one sign
@@ -8,14 +8,20 @@ module telsil_calibrate #(
   input  logic              start,
   input  logic [7:0]        start_trim,
   input  logic signed [5:0] value,       // half TDC LSB, positive when the divider is late
+  input  logic              track,
+  input  logic [3:0]        pulses,      // pulses ahead of the edge that value measured
   output logic [7:0]        trim,
   output logic              busy,
   output logic              done,
-  output logic              fail
+  output logic              fail,
+  output logic              near_rail
 );
 
   localparam int COARSE_STEP  = 32;
   localparam int CONFIRM_STEP = 4;
+  localparam int RAIL_MARGIN  = 16;
+  localparam int TRACK_CYCLES = 256;
+  localparam int TRACK_LIMIT  = 64;    // correlation that moves the trim
   localparam int COUNT_BITS   = $clog2(SETTLE + AVERAGE);
 
   localparam logic [2:0] IDLE          = 3'd0;
@@ -67,27 +73,76 @@ module telsil_calibrate #(
     half_step_trim = clamp(halved);
   end
 
+  // TRACKING
+  // Late pulses put the divider later in cycles with more pulses, so the
+  // covariance of the value and the pulse count over 256 cycles has the
+  // sign of the trim error. A sum beyond the limit moves the trim one LSB.
+  logic [7:0]          track_count;
+  logic signed [17:0]  sum_product;
+  logic signed [14:0]  sum_value;
+  logic [11:0]         sum_pulses;
+  logic signed [27:0]  sum_cross;
+  logic signed [18:0]  covariance;
+  logic                track_end;
+
+  always_comb begin
+    sum_cross      = 28'(sum_value) * 28'(signed'({1'b0, sum_pulses}));
+    covariance = 19'(sum_product) - 19'(sum_cross >>> 8);
+    track_end  = (track_count == 8'(TRACK_CYCLES - 1));
+  end
+
+  assign near_rail = (trim < 8'(RAIL_MARGIN)) || (trim > 8'(255 - RAIL_MARGIN));
+
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase      <= IDLE;
-      count      <= '0;
-      sum        <= '0;
-      step       <= 6'(COARSE_STEP);
-      first_late <= 1'b0;
-      centre     <= 8'd128;
-      trim       <= 8'd128;
-      done       <= 1'b0;
-      fail       <= 1'b0;
+      phase       <= IDLE;
+      count       <= '0;
+      sum         <= '0;
+      step        <= 6'(COARSE_STEP);
+      first_late  <= 1'b0;
+      centre      <= 8'd128;
+      trim        <= 8'd128;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      track_count <= '0;
+      sum_product <= '0;
+      sum_value   <= '0;
+      sum_pulses  <= '0;
     end else if (start) begin
-      phase      <= FIRST;
-      count      <= '0;
-      sum        <= '0;
-      step       <= 6'(COARSE_STEP);
-      trim       <= start_trim;
-      done       <= 1'b0;
-      fail       <= 1'b0;
-    end else if (phase != IDLE) begin
+      phase       <= FIRST;
+      count       <= '0;
+      sum         <= '0;
+      step        <= 6'(COARSE_STEP);
+      trim        <= start_trim;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      track_count <= '0;
+      sum_product <= '0;
+      sum_value   <= '0;
+      sum_pulses  <= '0;
+    end else if (phase == IDLE) begin
+      if (!track) begin
+        track_count <= '0;
+        sum_product <= '0;
+        sum_value   <= '0;
+        sum_pulses  <= '0;
+      end else if (track_end) begin
+        track_count <= '0;
+        sum_product <= '0;
+        sum_value   <= '0;
+        sum_pulses  <= '0;
+        if (covariance > 19'(TRACK_LIMIT) && trim != 8'd0)
+          trim <= trim - 1'b1;
+        else if (covariance < -19'(TRACK_LIMIT) && trim != 8'd255)
+          trim <= trim + 1'b1;
+      end else begin
+        track_count <= track_count + 1'b1;
+        sum_product <= sum_product + 18'(value * signed'({1'b0, pulses}));
+        sum_value   <= sum_value + 15'(value);
+        sum_pulses  <= sum_pulses + 12'(pulses);
+      end
+    end else begin
       count <= measured ? '0 : count + 1'b1;
       sum   <= measured ? '0 : sum_next;
 

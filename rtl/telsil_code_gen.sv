@@ -3,6 +3,7 @@ module telsil_code_gen (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       load,
+  input  logic       skip,         // drops the lowest enabled phase for one cycle
   input  logic [1:0] mode,         // 0 off, 1 single, 2 all-phase, 3 chaotic
   input  logic [7:0] density,      // chaotic share of enabled phases, /256
   input  logic [7:0] seed,
@@ -77,6 +78,8 @@ module telsil_code_gen (
       mask <= '0;
     else if (load)
       mask <= '0;
+    else if (skip)
+      mask <= mask_next & (mask_next - 10'd1);
     else
       mask <= mask_next;
   end

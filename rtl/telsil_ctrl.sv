@@ -62,6 +62,17 @@ module telsil_ctrl #(
   localparam int LOSS_CYCLES     = 16;    // saturated cycles that count as loss of lock
   localparam int LOCK_VALUE      = 3;     // half LSB, so within 2 LSB
 
+  // SEQUENCER STATE
+  logic [9:0] timer;
+  logic [4:0] range_count;
+  logic [6:0] lock_count;
+  logic [4:0] loss_count;
+  logic [6:0] hop_wait;
+  logic [4:0] band;
+  logic [6:0] integral_code;
+  logic       hop_up;
+  logic       hop_down;
+
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -93,6 +104,7 @@ module telsil_ctrl #(
   logic [3:0] dll_coarse_value;
   logic [7:0] dll_fine_value;
   logic [7:0] trim_value;
+  logic [7:0] trim_period;
   logic [2:0] step;
 
   telsil_regs registers (
@@ -100,7 +112,7 @@ module telsil_ctrl #(
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .enable, .mode, .restart, .phase_index, .density, .seed, .seed_load,
     .kp_shift, .ki_shift, .window, .clear_lock_lost, .override,
-    .band_value, .fine_value, .dll_coarse_value, .dll_fine_value, .trim_value,
+    .band_value, .fine_value, .dll_coarse_value, .dll_fine_value, .trim_value, .trim_period,
     .status ({locked, injection_on, lock_lost, cal_fail, cal_done, pll_lock, band_done, dll_lock}),
     .step, .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .trim
   );
@@ -126,63 +138,112 @@ module telsil_ctrl #(
   // Acquire doubles the proportional gain and raises the integral gain
   // four times until the TDC has stayed in range, and keeps integrating
   // while it is saturated so a large residual is still pulled in. A larger
-  // proportional gain rings against the three cycles of loop latency.
-  logic        filter_load;
-  logic [14:0] filter_preset;
-  logic        filter_hold;
-  logic        gains_raised;
-  logic [3:0]  kp_applied;
-  logic [3:0]  ki_applied;
-  logic [6:0]  loop_fine;
+  // proportional gain rings against the three cycles of loop latency. Both
+  // shifts also take the adjustment from the Kdco measured in the band
+  // search.
+  logic               filter_load;
+  logic [14:0]        filter_preset;
+  logic               filter_hold;
+  logic               gains_raised;
+  logic signed [2:0]  gain_adjust;
+  logic signed [5:0]  kp_scaled;
+  logic signed [5:0]  ki_scaled;
+  logic [3:0]         kp_applied;
+  logic [3:0]         ki_applied;
+  logic [6:0]         loop_fine;
+  logic               hop;
+  logic signed [16:0] hop_step;
+
+  function automatic logic [3:0] shift_clamp(input logic signed [5:0] shift);
+    return (shift < 0) ? 4'd0 : (shift > 6'sd15) ? 4'd15 : shift[3:0];
+  endfunction
 
   always_comb begin
-    kp_applied = kp_shift;
-    ki_applied = ki_shift;
-    if (gains_raised) begin
-      kp_applied = (kp_shift > 4'd1) ? kp_shift - 4'd1 : 4'd0;
-      ki_applied = (ki_shift > 4'd2) ? ki_shift - 4'd2 : 4'd0;
-    end
+    kp_scaled = 6'(kp_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd1 : 6'sd0);
+    ki_scaled = 6'(ki_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd2 : 6'sd0);
+    kp_applied = shift_clamp(kp_scaled);
+    ki_applied = shift_clamp(ki_scaled);
   end
 
-  assign filter_hold = (step == STEP_CALIBRATE) ||
+  // The integrator also holds until the first value after the divider's
+  // release, and through the calibration.
+  assign filter_hold = (step == STEP_CALIBRATE) || (step == STEP_BAND) || (step == STEP_DLL) ||
+                       (step == STEP_START) ||
+                       (step == STEP_ACQUIRE && (div_rst || timer < 10'd3)) ||
                        (step == STEP_RUN && injection_on && tdc_saturated);
 
   telsil_pi_filter #(
     .FINE_SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE)
   ) filter (
     .clk, .rst_n(reset_n), .value(tdc_value), .kp_shift(kp_applied), .ki_shift(ki_applied),
-    .hold(filter_hold), .load(filter_load), .preset(filter_preset), .fine(loop_fine)
+    .hold(filter_hold), .load(filter_load), .preset(filter_preset), .hop, .hop_step,
+    .fine(loop_fine)
   );
 
   // DLL
   logic [3:0] loop_dll_coarse;
   logic [7:0] loop_dll_fine;
   logic [7:0] coarse_step_fine;
+  logic       dll_search;
+  logic       dll_searching;
+  logic       dll_tracking_locked;
+  logic       dll_lost;
+  logic [7:0] dll_measured_step;
+  logic       dll_step_measured;
 
   telsil_dll_ctrl #(
     .FINE_GROWS_DELAY (FINE_GROWS_DELAY)
   ) dll (
-    .clk, .rst_n(reset_n), .early, .guard, .load(1'b0),
+    .clk, .rst_n(reset_n), .early, .guard, .load(1'b0), .search(dll_search),
     .preset_coarse(4'd0), .preset_fine(8'd128), .coarse_step_fine,
-    .coarse(loop_dll_coarse), .fine(loop_dll_fine)
+    .coarse(loop_dll_coarse), .fine(loop_dll_fine), .searching(dll_searching),
+    .locked(dll_tracking_locked), .lost(dll_lost), .measured_step(dll_measured_step),
+    .step_measured(dll_step_measured)
   );
 
-  // CALIBRATION
+  // BAND SEARCH
+  logic        band_start;
+  logic [4:0]  search_band;
+  logic [6:0]  search_fine;
+  logic        band_busy;
+  logic        band_finished;
+  logic [14:0] band_preset;
+  logic signed [2:0] band_gain_adjust;
+  logic [15:0] band_step;
+
+  telsil_band_search #(
+    .SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE)
+  ) band_search (
+    .clk, .rst_n(reset_n), .div_clock, .div_state, .start(band_start),
+    .band(search_band), .fine(search_fine), .busy(band_busy), .done(band_finished),
+    .preset(band_preset), .gain_adjust(band_gain_adjust), .band_step
+  );
+
+  // CALIBRATION AND TRIM TRACKING
   logic       calibrate_start;
+  logic [7:0] calibrate_from;
   logic [7:0] loop_trim;
   logic       calibrate_busy;
   logic       calibrate_done;
   logic       calibrate_fail;
+  logic       trim_track;
+  logic       trim_near_rail;
+  logic [3:0] recent_pulses;
 
   telsil_calibrate calibration (
-    .clk, .rst_n(reset_n), .start(calibrate_start), .start_trim(8'd128), .value(tdc_value),
-    .trim(loop_trim), .busy(calibrate_busy), .done(calibrate_done), .fail(calibrate_fail)
+    .clk, .rst_n(reset_n), .start(calibrate_start), .start_trim(calibrate_from), .value(tdc_value),
+    .track(trim_track), .pulses(recent_pulses), .trim(loop_trim), .busy(calibrate_busy),
+    .done(calibrate_done), .fail(calibrate_fail), .near_rail(trim_near_rail)
   );
 
   // INJECTION CODE
   // Calibration runs all-phase whatever the mode register says, and the
   // register's mode reaches the pulses only after a good calibration.
+  localparam logic [1:0] MODE_CHAOTIC = 2'd3;
+
   logic [1:0] applied_mode;
+  logic [5:0] skip_count;
+  logic       skip;
 
   always_comb begin
     if (step == STEP_CALIBRATE)
@@ -193,17 +254,58 @@ module telsil_ctrl #(
       applied_mode = MODE_OFF;
   end
 
+  // The periodic modes drop one pulse every 64 cycles, so the trim
+  // tracking sees the pulse count vary.
+  assign skip = (skip_count == 6'd63) && step == STEP_RUN &&
+                applied_mode != MODE_OFF && applied_mode != MODE_CHAOTIC;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      skip_count <= '0;
+    else
+      skip_count <= skip_count + 1'b1;
+  end
+
   telsil_code_gen code (
-    .clk, .rst_n(reset_n), .load(seed_load), .mode(applied_mode),
+    .clk, .rst_n(reset_n), .load(seed_load), .skip, .mode(applied_mode),
     .density, .seed, .phase_index, .mask
   );
 
+  // PULSE COUNT FOR THE TRACKING
+  // A mask written at an edge fires windows 6 to 10 before the next edge
+  // and windows 1 to 5 after it. The value registered at an edge measured
+  // the edge before, so the pulses just ahead of that edge are windows 6
+  // to 10 of the mask two edges before it and windows 1 to 5 of the one
+  // three edges before it.
+  logic [9:0] mask_delay [3];
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      mask_delay[0] <= '0;
+      mask_delay[1] <= '0;
+      mask_delay[2] <= '0;
+    end else begin
+      mask_delay[0] <= mask;
+      mask_delay[1] <= mask_delay[0];
+      mask_delay[2] <= mask_delay[1];
+    end
+  end
+
+  always_comb begin
+    recent_pulses = '0;
+    for (int k = 0; k < 5; k++)
+      recent_pulses = recent_pulses + 4'(mask_delay[1][k + 5]) + 4'(mask_delay[2][k]);
+  end
+
   // SEQUENCER
-  logic [9:0] timer;
-  logic [4:0] range_count;
-  logic [6:0] lock_count;
-  logic [4:0] loss_count;
-  logic [4:0] band;
+  localparam int HOP_MARGIN = 16;    // fine codes from a rail that start a band hop
+  localparam int HOP_WAIT   = 64;    // cycles between hops
+
+
+  assign integral_code = filter.integral[22:16];
+  assign hop_up        = integral_code >= 7'(128 - HOP_MARGIN);
+  assign hop_down      = integral_code < 7'(HOP_MARGIN);
+  assign trim_track    = (step == STEP_RUN) && injection_on && cal_done;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -212,10 +314,17 @@ module telsil_ctrl #(
       range_count      <= '0;
       lock_count       <= '0;
       loss_count       <= '0;
+      hop_wait         <= '0;
       gains_raised     <= 1'b0;
+      gain_adjust      <= '0;
       filter_load      <= 1'b1;
       filter_preset    <= {7'd64, 8'd0};
+      hop              <= 1'b0;
+      hop_step         <= '0;
+      dll_search       <= 1'b0;
+      band_start       <= 1'b0;
       calibrate_start  <= 1'b0;
+      calibrate_from   <= 8'd128;
       band             <= 5'd16;
       coarse_step_fine <= 8'd170;
       bias_en          <= 1'b0;
@@ -232,6 +341,10 @@ module telsil_ctrl #(
       step            <= STEP_START;
       timer           <= '0;
       filter_load     <= 1'b1;
+      filter_preset   <= {7'd64, 8'd0};
+      hop             <= 1'b0;
+      dll_search      <= 1'b0;
+      band_start      <= 1'b0;
       calibrate_start <= 1'b0;
       bias_en         <= 1'b0;
       dco_en          <= 1'b0;
@@ -244,96 +357,168 @@ module telsil_ctrl #(
       injection_on    <= 1'b0;
     end else begin
       filter_load     <= 1'b0;
+      hop             <= 1'b0;
+      dll_search      <= 1'b0;
+      band_start      <= 1'b0;
       calibrate_start <= 1'b0;
       timer           <= timer + 1'b1;
       if (clear_lock_lost)
         lock_lost <= 1'b0;
+      if (dll_step_measured)
+        coarse_step_fine <= dll_measured_step;
 
-      case (step)
-        // Bias and ring start, divider held.
-        STEP_START: begin
-          bias_en <= 1'b1;
-          dco_en  <= 1'b1;
-          div_rst <= 1'b1;
-          if (timer == 10'(START_CYCLES - 1)) begin
-            step         <= STEP_ACQUIRE;
-            timer        <= '0;
-            range_count  <= '0;
-            lock_count   <= '0;
-            gains_raised <= 1'b1;
-            filter_load  <= 1'b1;
-            div_rst      <= 1'b0;
-            dll_lock     <= 1'b1;
-            band_done    <= 1'b1;
+      // Loss of DLL lock after the DLL step restarts from that step.
+      if (dll_lost && step != STEP_START && step != STEP_DLL) begin
+        step         <= STEP_DLL;
+        dll_search   <= 1'b1;
+        div_rst      <= 1'b1;
+        dll_lock     <= 1'b0;
+        band_done    <= 1'b0;
+        pll_lock     <= 1'b0;
+        cal_done     <= 1'b0;
+        injection_on <= 1'b0;
+        filter_load  <= 1'b1;
+      end else
+        case (step)
+          // Bias and ring start, divider held.
+          STEP_START: begin
+            bias_en <= 1'b1;
+            dco_en  <= 1'b1;
+            div_rst <= 1'b1;
+            if (timer == 10'(START_CYCLES - 1)) begin
+              step       <= STEP_DLL;
+              dll_search <= 1'b1;
+            end
           end
-        end
 
-        STEP_ACQUIRE: begin
-          if (!tdc_valid || tdc_saturated)
-            range_count <= '0;
-          else if (range_count != 5'(RANGE_CYCLES))
-            range_count <= range_count + 1'b1;
-          if (range_count == 5'(RANGE_CYCLES))
-            gains_raised <= 1'b0;
+          STEP_DLL:
+            if (!dll_search && !dll_searching && dll_tracking_locked) begin
+              step       <= STEP_BAND;
+              dll_lock   <= 1'b1;
+              band_start <= 1'b1;
+              div_rst    <= 1'b0;
+            end
 
-          lock_count <= (tdc_locked && !gains_raised) ? lock_count + 1'b1 : '0;
+          // The divider runs for the count and is reset again at the end,
+          // so acquire can release it on a reference edge.
+          STEP_BAND:
+            if (band_finished) begin
+              step          <= STEP_ACQUIRE;
+              band          <= search_band;
+              band_done     <= 1'b1;
+              gain_adjust   <= band_gain_adjust;
+              filter_preset <= band_preset;
+              filter_load   <= 1'b1;
+              div_rst       <= 1'b1;
+              timer         <= '0;
+              range_count   <= '0;
+              lock_count    <= '0;
+              gains_raised  <= 1'b1;
+            end
 
-          if (lock_count == 7'(LOCK_CYCLES - 1) && tdc_locked) begin
-            step            <= STEP_CALIBRATE;
-            pll_lock        <= 1'b1;
-            cal_done        <= 1'b0;
-            cal_fail        <= 1'b0;
-            injection_on    <= 1'b1;
-            calibrate_start <= 1'b1;
-          end else if (timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
-            timer        <= '0;
-            range_count  <= '0;
-            lock_count   <= '0;
-            gains_raised <= 1'b1;
-            filter_load  <= 1'b1;
+          STEP_ACQUIRE: begin
+            if (div_rst) begin
+              div_rst <= 1'b0;
+              timer   <= '0;
+            end
+
+            if (!tdc_valid || tdc_saturated || div_rst || timer < 10'd3)
+              range_count <= '0;
+            else if (range_count != 5'(RANGE_CYCLES))
+              range_count <= range_count + 1'b1;
+            if (range_count == 5'(RANGE_CYCLES))
+              gains_raised <= 1'b0;
+
+            lock_count <= (tdc_locked && !gains_raised) ? lock_count + 1'b1 : '0;
+
+            if (lock_count == 7'(LOCK_CYCLES - 1) && tdc_locked) begin
+              step            <= STEP_CALIBRATE;
+              pll_lock        <= 1'b1;
+              cal_done        <= 1'b0;
+              cal_fail        <= 1'b0;
+              injection_on    <= 1'b1;
+              calibrate_start <= 1'b1;
+              calibrate_from  <= 8'd128;
+            end else if (timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
+              step       <= STEP_BAND;
+              band_start <= 1'b1;
+              band_done  <= 1'b0;
+            end
           end
-        end
 
-        // A failed calibration leaves the integer-N loop running with the
-        // injection off.
-        STEP_CALIBRATE:
-          if (!calibrate_start && !calibrate_busy) begin
-            step       <= STEP_RUN;
-            loss_count <= '0;
-            cal_done   <= calibrate_done;
-            cal_fail   <= !calibrate_done;
-            if (!calibrate_done)
+          // A failed calibration leaves the integer-N loop running with the
+          // injection off.
+          STEP_CALIBRATE:
+            if (!calibrate_start && !calibrate_busy) begin
+              step       <= STEP_RUN;
+              loss_count <= '0;
+              hop_wait   <= '0;
+              cal_done   <= calibrate_done;
+              cal_fail   <= !calibrate_done;
+              if (!calibrate_done)
+                injection_on <= 1'b0;
+            end
+
+          STEP_RUN: begin
+            if (!injection_on && cal_done && tdc_near)
+              injection_on <= 1'b1;
+
+            if (hop_wait != 7'(HOP_WAIT))
+              hop_wait <= hop_wait + 1'b1;
+
+            loss_count <= tdc_saturated ? loss_count + 1'b1 : '0;
+            if (tdc_saturated && loss_count == 5'(LOSS_CYCLES - 1)) begin
+              step         <= STEP_ACQUIRE;
+              timer        <= '0;
+              range_count  <= '0;
+              lock_count   <= '0;
+              gains_raised <= 1'b1;
+              pll_lock     <= 1'b0;
+              lock_lost    <= 1'b1;
               injection_on <= 1'b0;
+
+            // BAND HOP
+            // Near a fine rail the band steps one code toward that side and
+            // the integrator moves back by the measured band step, with the
+            // injection left on. A hop past the last band reruns the search.
+            end else if ((hop_up || hop_down) && hop_wait == 7'(HOP_WAIT)) begin
+              if ((hop_up && band == 5'd31) || (hop_down && band == 5'd0)) begin
+                step         <= STEP_BAND;
+                band_start   <= 1'b1;
+                band_done    <= 1'b0;
+                pll_lock     <= 1'b0;
+                injection_on <= 1'b0;
+                div_rst      <= 1'b0;
+              end else begin
+                band     <= hop_up ? band + 1'b1 : band - 1'b1;
+                hop      <= 1'b1;
+                hop_step <= hop_up ? -17'(signed'({1'b0, band_step})) : 17'(signed'({1'b0, band_step}));
+                hop_wait <= '0;
+              end
+
+            // TRIM RAIL
+            // Tracking near a trim rail: the injection is masked, the trim
+            // moves one DCO period toward the other end, and the
+            // calibration runs again from there.
+            end else if (trim_near_rail && cal_done && injection_on) begin
+              step            <= STEP_CALIBRATE;
+              calibrate_start <= 1'b1;
+              calibrate_from  <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
+              cal_done        <= 1'b0;
+            end
           end
 
-        STEP_RUN: begin
-          if (!injection_on && cal_done && tdc_near)
-            injection_on <= 1'b1;
-
-          loss_count <= tdc_saturated ? loss_count + 1'b1 : '0;
-          if (tdc_saturated && loss_count == 5'(LOSS_CYCLES - 1)) begin
-            step         <= STEP_ACQUIRE;
-            timer        <= '0;
-            range_count  <= '0;
-            lock_count   <= '0;
-            gains_raised <= 1'b1;
-            pll_lock     <= 1'b0;
-            lock_lost    <= 1'b1;
-            injection_on <= 1'b0;
-          end
-        end
-
-        default:
-          step <= STEP_START;
-      endcase
+          default:
+            step <= STEP_START;
+        endcase
     end
   end
 
   assign locked = (step == STEP_RUN) && pll_lock && dll_lock;
 
   // OUTPUT CODES
-  assign dco_band   = override[0] ? band_value       : band;
-  assign dco_fine   = override[1] ? fine_value       : loop_fine;
+  assign dco_band   = override[0] ? band_value : (step == STEP_BAND) ? search_band : band;
+  assign dco_fine   = override[1] ? fine_value : (step == STEP_BAND) ? search_fine : loop_fine;
   assign dll_coarse = override[2] ? dll_coarse_value : loop_dll_coarse;
   assign dll_fine   = override[2] ? dll_fine_value   : loop_dll_fine;
   assign trim       = override[3] ? trim_value       : loop_trim;

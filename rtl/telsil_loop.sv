@@ -75,6 +75,8 @@ module telsil_loop #(
     .hold     (hold),
     .load     (load),
     .preset   (preset_fine),
+    .hop      (1'b0),
+    .hop_step ('0),
     .fine     (dco_fine)
   );
 
@@ -87,11 +89,17 @@ module telsil_loop #(
     .early            (early),
     .guard            (guard),
     .load             (load),
+    .search           (1'b0),
     .preset_coarse    (preset_coarse),
     .preset_fine      (preset_dll_fine),
     .coarse_step_fine (coarse_step_fine),
     .coarse           (dll_coarse),
-    .fine             (dll_fine)
+    .fine             (dll_fine),
+    .searching        (),
+    .locked           (),
+    .lost             (),
+    .measured_step    (),
+    .step_measured    ()
   );
 
   // INJECTION
@@ -99,6 +107,7 @@ module telsil_loop #(
     .clk         (clk),
     .rst_n       (reset_n),
     .load        (load),
+    .skip        (1'b0),
     .mode        (mode),
     .density     (density),
     .seed        (seed),

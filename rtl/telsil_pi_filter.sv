@@ -10,6 +10,8 @@ module telsil_pi_filter #(
   input  logic              hold,
   input  logic              load,
   input  logic [14:0]       preset,      // fine code, 8 fractional bits
+  input  logic              hop,
+  input  logic signed [16:0] hop_step,   // fine codes added, 8 fractional bits
   output logic [6:0]        fine
 );
 
@@ -41,7 +43,8 @@ module telsil_pi_filter #(
   logic signed [WIDTH-1:0] integral_sum;
   logic [CODE_TOP-1:0]     integral_next;
 
-  assign integral_sum  = signed'(WIDTH'(integral)) + integral_step;
+  assign integral_sum  = hop ? signed'(WIDTH'(integral)) + (WIDTH'(hop_step) <<< (FRACTION - 8))
+                             : signed'(WIDTH'(integral)) + integral_step;
   assign integral_next = (integral_sum < 0) ? '0 :
                          (integral_sum > signed'(WIDTH'(INTEGRAL_MAX))) ? INTEGRAL_MAX :
                          integral_sum[CODE_TOP-1:0];
@@ -70,7 +73,7 @@ module telsil_pi_filter #(
       residue  <= '0;
       fine     <= preset[14:8];
     end else begin
-      if (!hold)
+      if (!hold || hop)
         integral <= integral_next;
       residue <= residue_sum[FRACTION-1:0];
       fine    <= fine_next;

@@ -30,6 +30,7 @@ module telsil_regs (
   output logic [3:0] dll_coarse_value,
   output logic [7:0] dll_fine_value,
   output logic [7:0] trim_value,
+  output logic [7:0] trim_period,      // trim codes in one DCO period
 
   // READ-BACK
   input  logic [7:0] status,
@@ -55,6 +56,7 @@ module telsil_regs (
   localparam logic [3:0] DLL_FINE   = 4'hb;
   localparam logic [3:0] TRIM       = 4'hc;
   localparam logic [3:0] OVERRIDE   = 4'hd;
+  localparam logic [3:0] PERIOD     = 4'he;
 
   logic write;
 
@@ -63,7 +65,7 @@ module telsil_regs (
 
   // WRITES
   // Values that would leave the controller undefined (a mode above 3, a
-  // phase above 9, a zero density or window) are dropped and the field
+  // phase above 9, a zero density, window or period) are dropped and the field
   // keeps its value.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -84,6 +86,7 @@ module telsil_regs (
       dll_coarse_value <= 4'd8;
       dll_fine_value   <= 8'd128;
       trim_value       <= 8'd128;
+      trim_period      <= 8'd125;
     end else begin
       restart         <= write && paddr == CONTROL && pwdata[4];
       seed_load       <= write && paddr == SEED;
@@ -117,6 +120,9 @@ module telsil_regs (
           DLL_FINE:   dll_fine_value   <= pwdata;
           TRIM:       trim_value       <= pwdata;
           OVERRIDE:   override         <= pwdata[3:0];
+          PERIOD:
+            if (pwdata != 8'd0)
+              trim_period <= pwdata;
           default: ;
         endcase
     end
@@ -139,6 +145,7 @@ module telsil_regs (
       DLL_FINE:   prdata = dll_fine;
       TRIM:       prdata = trim;
       OVERRIDE:   prdata = {4'd0, override};
+      PERIOD:     prdata = trim_period;
       default:    prdata = 8'd0;
     endcase
   end

@@ -17,6 +17,9 @@ module telsil_calibrate_tb;
   logic              busy;
   logic              done;
   logic              fail;
+  logic              track = 1'b0;
+  logic [3:0]        pulses = '0;
+  logic              near_rail;
 
   always #10 clk = ~clk;
 
@@ -43,8 +46,24 @@ module telsil_calibrate_tb;
 
   real offset;
 
+  // In tracking the ring sits at the pulses on average, and each cycle's
+  // pulse count beyond the mean moves it by a third of the trim error.
+  int   pulse_count;
+  int   pulse_seed = 5;
+  int   pulse_history [3];
+
   always @(posedge clk) begin
-    offset = never_flips ? 400.0 : sense * (real'(trim) - zero_trim) * TRIM_LSB;
+    pulse_count = 0;
+    for (int k = 0; k < 10; k++)
+      pulse_count += ($urandom(pulse_seed) % 5 == 0);
+    pulse_history[2] = pulse_history[1];
+    pulse_history[1] = pulse_history[0];
+    pulse_history[0] = pulse_count;
+    pulses <= 4'(pulse_history[2]);
+    if (track)
+      offset = (real'(pulse_count) - 2.0) * 0.3 * (real'(trim) - zero_trim) * TRIM_LSB;
+    else
+      offset = never_flips ? 400.0 : sense * (real'(trim) - zero_trim) * TRIM_LSB;
     offset += real'($urandom(dither_seed) % 71) - 35.0;
     dither_seed++;
     pipe[1] <= pipe[0];
@@ -119,6 +138,30 @@ module telsil_calibrate_tb;
     // RESTART AFTER FAILURE
     calibrate(90.0, 1.0, 1'b0);
     check(done && !fail && trim >= 8'd89 && trim <= 8'd91, "a new start clears fail and calibrates");
+
+    // TRACKING
+    // The trim must hold within one LSB of a fixed zero and follow a zero
+    // that moves by 5 LSB.
+    zero_trim = real'(trim);
+    track = 1'b1;
+    trim_before = trim;
+    largest_step = 0;
+    repeat (20 * 256) begin
+      @(posedge clk);
+      #1;
+      if ((trim > trim_before ? trim - trim_before : trim_before - trim) > largest_step)
+        largest_step = (trim > trim_before ? trim - trim_before : trim_before - trim);
+    end
+    check(largest_step <= 1, $sformatf("tracking wandered %0d LSB from a fixed zero", largest_step));
+    zero_trim = real'(trim) + 5.0;
+    repeat (40 * 256) @(posedge clk);
+    #1 $display("tracking: trim %0d against %0.0f", trim, zero_trim);
+    check(real'(trim) >= zero_trim - 1.0 && real'(trim) <= zero_trim + 1.0,
+          $sformatf("tracking left trim %0d against %0.0f", trim, zero_trim));
+    check(!near_rail, "no rail flag in mid-range");
+    track = 1'b0;
+    calibrate(8.0, 1.0, 1'b0);
+    check(done && near_rail, "rail flag within 16 codes of a rail");
 
     finish_bench();
   end

@@ -8,6 +8,7 @@ module telsil_code_gen_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       load = 1'b0;
+  logic       skip = 1'b0;
   logic [1:0] mode = 2'd0;
   logic [7:0] density = 8'd51;
   logic [7:0] seed = 8'd1;
@@ -159,6 +160,28 @@ module telsil_code_gen_tb;
     mode = 2'd0;
     cycles(1);
     check(mask == 10'd0, "off takes effect at the next edge");
+
+    // SKIPPED PULSE
+    // A skip drops the lowest enabled phase for one cycle only.
+    mode = 2'd2;
+    cycles(1);
+    skip = 1'b1;
+    cycles(1);
+    skip = 1'b0;
+    check(mask == 10'b11_1111_1110, $sformatf("all-phase skip gave %b", mask));
+    cycles(1);
+    check(mask == 10'h3ff, "all phases back after the skip");
+    mode = 2'd1;
+    phase_index = 4'd6;
+    cycles(1);
+    skip = 1'b1;
+    cycles(1);
+    skip = 1'b0;
+    check(mask == 10'd0, "single-phase skip leaves no pulse");
+    cycles(1);
+    check(mask == 10'b00_0100_0000, "single phase back after the skip");
+    mode = 2'd0;
+    cycles(1);
 
     // RESET AGAIN
     #3 rst_n = 1'b0;

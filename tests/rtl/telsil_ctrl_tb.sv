@@ -1,29 +1,25 @@
-// Unit bench of the controller top around a per-cycle behavioural loop.
+// Unit bench of the controller top closed around the behavioural loop model.
 `timescale 1ns/1ps
 
 module telsil_ctrl_tb;
 
   `include "check.svh"
 
-  localparam real TDC_LSB   = 35.0;     // ps
-  localparam real TRIM_LSB  = 8.0;      // ps
-  localparam real KDCO      = 1.0e6;    // Hz per fine LSB
-  localparam real KBAND     = 12.0e6;   // Hz per band
-  localparam real REFERENCE = 20000.0;  // ps
-  localparam real BETA      = 0.3;      // share of the offset removed by one pulse
-
+  localparam logic [2:0] STEP_START     = 3'd0;
+  localparam logic [2:0] STEP_DLL       = 3'd1;
+  localparam logic [2:0] STEP_BAND      = 3'd2;
   localparam logic [2:0] STEP_ACQUIRE   = 3'd3;
   localparam logic [2:0] STEP_CALIBRATE = 3'd4;
   localparam logic [2:0] STEP_RUN       = 3'd5;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic [7:0] therm = '0;
-  logic       lead = 1'b0;
-  logic       early = 1'b0;
-  logic       guard = 1'b1;
-  logic       div_clock = 1'b0;
-  logic [4:0] div_state = '0;
+  logic [7:0] therm;
+  logic       lead;
+  logic       early;
+  logic       guard;
+  logic       div_clock;
+  logic [4:0] div_state;
   logic       psel = 1'b0;
   logic       penable = 1'b0;
   logic       pwrite = 1'b0;
@@ -49,64 +45,22 @@ module telsil_ctrl_tb;
   logic       injection_on;
   logic       locked;
 
-  always #10 clk = ~clk;
-
-  // The DLL alternates its decisions, so it holds its code.
-  always @(posedge clk) early <= ~early;
-
-  telsil_ctrl dut (.*);
-
-  // LOOP MODEL
-  // offset is the divider edge after the reference edge in ps. The DCO
-  // frequency of the last cycle moves it, each injected pulse removes BETA
-  // of its distance from the pulse point, and the pulse point moves with
-  // trim. The mid-rise TDC reads it 1 ns after the edge.
-  real        offset = 0.0;
-  real        frequency_error = 3.0e6;    // Hz at band 16, fine 64
-  real        pulse_point = 150.0;        // ps, at trim 128
-  bit         pull_enabled = 1'b1;
-  bit         saturate = 1'b0;
-  logic [6:0] fine_last = 7'd64;
-  logic [4:0] band_last = 5'd16;
-  logic [9:0] mask_last = '0;
-  logic [7:0] trim_last = 8'd128;
-
-  function automatic real wrap(input real value, input real period);
-    return value - period * $floor(value / period + 0.5);
-  endfunction
-
-  real frequency;
-  real target;
-  int  count;
-
-  always @(posedge clk) begin
-    #1;
-    if (div_rst) begin
-      offset = 3000.0;
-    end else begin
-      // larger fine is slower in this sense
-      frequency = 1.0e9 + frequency_error + KBAND * (real'(band_last) - 16.0)
-                  - KDCO * (real'(fine_last) - 64.0);
-      offset += REFERENCE * (1.0e9 - frequency) / 1.0e9;
-      offset = wrap(offset, REFERENCE);
-      if (pull_enabled)
-        for (int k = 0; k < 10; k++)
-          if (mask_last[k]) begin
-            target = pulse_point + (real'(trim_last) - 128.0) * TRIM_LSB;
-            target = offset + wrap(target - offset, 1000.0);
-            offset += BETA * (target - offset);
-          end
+  // REFERENCE
+  initial begin
+    #20;
+    forever begin
+      clk = 1'b1;
+      #10 clk = 1'b0;
+      #10;
     end
-    count = int'($floor((offset < 0.0 ? -offset : offset) / TDC_LSB));
-    if (count > 8 || saturate)
-      count = 8;
-    therm = 8'((9'd1 << count) - 9'd1);
-    lead  = (offset > 0.0);
-    fine_last = dco_fine;
-    band_last = dco_band;
-    mask_last = mask;
-    trim_last = trim;
   end
+
+  telsil_ctrl #(.FINE_SPEEDS_UP_WITH_CODE(1'b1), .FINE_GROWS_DELAY(1'b1)) dut (.*);
+
+  telsil_loop_model model (
+    .ref_clock(clk), .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .mask, .trim,
+    .div_rst, .therm, .lead, .early, .guard, .div_clock, .div_state
+  );
 
   // BUS
   task automatic write(input logic [3:0] address, input logic [7:0] data);
@@ -128,6 +82,8 @@ module telsil_ctrl_tb;
     #2;
   endtask
 
+  // Runs until the step is reached or the limit passes, and counts the
+  // cycles taken.
   task automatic wait_step(input logic [2:0] wanted, input int limit, output int taken);
     taken = 0;
     while (dut.step != wanted && taken < limit) begin
@@ -136,137 +92,218 @@ module telsil_ctrl_tb;
     end
   endtask
 
-  task automatic reset_controller();
-    #2 rst_n = 1'b0;
-    cycles(2);
-    rst_n = 1'b1;
-  endtask
-
-  function automatic int ones(input logic [9:0] bits);
-    return $countones(bits);
+  // Trim that puts the mean pulse centre on the zero-pull point with the
+  // divider at the PFD's zero, in codes modulo one DCO period.
+  function automatic real ideal_trim();
+    real line;
+    real centre;
+    real zero;
+    line = model.line_delay;
+    centre = 0.0;
+    for (int k = 1; k <= 10; k++)
+      centre += model.TAP0_DELAY + k * line / 10.0 + model.path_delay(k) + model.PULSE_DELAY
+                + model.pulse_shift + 0.5 * model.PULSE_WIDTH;
+    centre /= 10.0;
+    zero = model.ZERO_PHASE * 1.0e12 / model.frequency - model.DIVIDER_DELAY;
+    return (zero - centre) / model.TRIM_LSB;
   endfunction
 
-  int      taken;
-  real     zero_trim;
-  int      integral_before;
-  bit      mask_seen;
-  bit      mask_before_window;
-  int      window_cycle;
+  function automatic real trim_error_ps();
+    real period_codes;
+    real error;
+    period_codes = 1.0e12 / model.frequency / model.TRIM_LSB;
+    error = real'(trim) - ideal_trim();
+    error = error - period_codes * $floor(error / period_codes + 0.5);
+    return error * model.TRIM_LSB;
+  endfunction
+
+  function automatic real abs_value(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  int       taken;
+  int       total;
+  int       integral_before;
+  bit       seen;
+  bit       mask_early;
+  int       gate_cycle;
+  logic [3:0] coarse_before;
+  logic [4:0] band_before;
+  logic [7:0] readback;
 
   initial begin
     // RESET
     #1 rst_n = 1'b0;
-    cycles(2);
+    #5;
     check(is_known({dco_band, dco_fine, dll_coarse, dll_fine, mask, trim, bias_en, dco_en,
                     div_rst, dll_lock, band_done, pll_lock, cal_done, cal_fail, lock_lost,
                     injection_on, locked, prdata, pready}), "outputs known in reset");
     check(!bias_en && !dco_en && div_rst && mask == 10'd0, "everything off in reset");
-    rst_n = 1'b1;
+    #14 rst_n = 1'b1;
 
     // COLD START
-    // The mode register asks for chaotic injection during acquire, and it
-    // must wait for the calibration.
-    cycles(4);
-    check(bias_en && dco_en && div_rst, "bias and ring enabled, divider held");
+    // Chaotic mode is written at once and must wait for the calibration.
+    model.frequency_shift = 37.0e6;
+    model.retune();
     write(4'h0, 8'b0000_0111);
-    wait_step(STEP_ACQUIRE, 100, taken);
-    check(dut.step == STEP_ACQUIRE && !div_rst, "acquire reached with the divider released");
-    mask_seen = 1'b0;
-    while (dut.step == STEP_ACQUIRE && taken < 2000) begin
-      mask_seen |= (mask != 10'd0);
+    check(bias_en && dco_en && div_rst && dut.step == STEP_START, "start step with bias and ring on");
+    total = 3;
+    wait_step(STEP_DLL, 100, taken);
+    total += taken;
+    check(dut.step == STEP_DLL, "DLL step reached");
+    wait_step(STEP_BAND, 300, taken);
+    total += taken;
+    $display("DLL step %0d cycles: coarse %0d fine %0d, line %0.1f ps, coarse step %0d",
+             taken, dll_coarse, dll_fine, model.line_delay, dut.coarse_step_fine);
+    check(dut.step == STEP_BAND && dll_lock, "DLL locked and band step reached");
+    check(abs_value(model.line_delay - 20000.0) < 15.0, "line within 15 ps of 20 ns");
+    check(dut.coarse_step_fine == 8'd80, "coarse step measured as 80 fine codes");
+    seen = 1'b0;
+    taken = 0;
+    while (dut.step == STEP_BAND && taken < 600) begin
+      seen |= div_rst;
       cycles(1);
       taken++;
     end
-    check(!mask_seen, "no injection during acquire");
-    check(dut.step == STEP_CALIBRATE && pll_lock, $sformatf("acquire ended in step %0d", dut.step));
-    $display("acquire took %0d cycles", taken);
+    total += taken;
+    $display("band step %0d cycles: band %0d preset %0.2f, ring %0.2f MHz off",
+             taken, dco_band, real'(dut.filter_preset) / 256.0, (model.code_frequency() - 1.0e9) / 1.0e6);
+    check(!seen && band_done && dut.step == STEP_ACQUIRE, "band searched with the divider running");
+    check(dco_band == 5'd13, $sformatf("band %0d for a ring 37 MHz fast", dco_band));
+    mask_early = 1'b0;
+    taken = 0;
+    while (dut.step == STEP_ACQUIRE && taken < 600) begin
+      mask_early |= (mask != 10'd0);
+      cycles(1);
+      taken++;
+    end
+    total += taken;
+    $display("acquire %0d cycles", taken);
+    check(dut.step == STEP_CALIBRATE && pll_lock && !mask_early, "acquired with no injection");
     cycles(3);
     check(mask == 10'h3ff, "all-phase injection during calibration");
     wait_step(STEP_RUN, 400, taken);
-    zero_trim = 128.0 - pulse_point / TRIM_LSB;
-    $display("calibration took %0d cycles, trim %0d against %0.2f", taken, trim, zero_trim);
+    total += taken;
+    $display("calibration %0d cycles: trim %0d, %0.1f ps from the zero-pull point; lock in %0.2f us",
+             taken, trim, trim_error_ps(), total * 0.02);
     check(cal_done && !cal_fail, "calibration succeeded");
-    check(real'(trim) > zero_trim - 1.5 && real'(trim) < zero_trim + 1.5, "trim at the zero-pull point");
+    check(abs_value(trim_error_ps()) < 15.0, "trim within 15 ps of the zero-pull point");
+    check(total * 0.02 < 40.0, "lock within 40 us");
     cycles(3);
-    check(injection_on && locked && ones(mask) != 10 && mask != 10'd0,
+    check(injection_on && locked && mask != 10'h3ff && mask != 10'd0,
           $sformatf("chaotic injection after calibration, mask %b", mask));
 
     // HOLD WHILE SATURATED
     // With the injection on, sixteen saturated cycles leave the integrator
-    // as it was, and then count as loss of lock.
-    saturate = 1'b1;
+    // as it was and then count as loss of lock.
+    cycles(100);
+    force therm = 8'hff;
+    force lead = 1'b1;
     cycles(2);
     integral_before = dut.filter.integral;
     for (int i = 0; i < 16; i++) begin
-      check(dut.tdc_saturated && dut.step == STEP_RUN,
-            $sformatf("saturated run cycle %0d", i));
-      check(dut.filter.integral == integral_before,
-            $sformatf("integrator moved in saturated cycle %0d", i));
+      check(dut.tdc_saturated && (dut.step == STEP_RUN || i == 15), $sformatf("saturated run cycle %0d", i));
+      check(dut.filter.integral == integral_before, $sformatf("integrator moved in saturated cycle %0d", i));
       cycles(1);
     end
     check(dut.step == STEP_ACQUIRE && lock_lost && !injection_on && !pll_lock,
           "loss of lock after 16 saturated cycles");
-    saturate = 1'b0;
 
     // ACQUIRE INTEGRATES A SATURATED VALUE
     integral_before = dut.filter.integral;
-    saturate = 1'b1;
     cycles(8);
     check(dut.filter.integral != integral_before, "integrator moves on a saturated value in acquire");
-    saturate = 1'b0;
+    release therm;
+    release lead;
     wait_step(STEP_RUN, 2000, taken);
     check(cal_done && lock_lost, "relocked and recalibrated, loss of lock still flagged");
     write(4'h6, 8'h20);
     cycles(1);
     check(!lock_lost, "loss of lock cleared by a status write");
+    cycles(20);
 
     // INJECTION GATE
-    // A 200 ps error with the injection off must keep the mask at zero until
-    // the TDC comes within the window of two LSB.
-    pull_enabled = 1'b0;
-    repeat (3) begin
-      offset = 200.0;
-      cycles(1);
-    end
-    offset = 200.0;
-    dut.injection_on = 1'b0;
-    pull_enabled = 1'b1;
-    cycles(1);
-    mask_before_window = 1'b0;
-    window_cycle = -1;
-    for (int i = 0; i < 100 && window_cycle < 0; i++) begin
-      if (dut.tdc_valid && (dut.tdc_value > 3 || dut.tdc_value < -3))
-        mask_before_window |= (mask != 10'd0) || injection_on;
-      else if (dut.tdc_valid)
-        window_cycle = i;
-      cycles(1);
-    end
-    check(!mask_before_window, "injection held off while the TDC is outside the window");
-    check(window_cycle > 0, $sformatf("TDC came within the window at cycle %0d", window_cycle));
+    // A 250 ps jump of the ring with the injection off keeps the mask at
+    // zero until the TDC is within the window of two LSB.
+    cycles(50);
+    model.pull_scale = 0.0;
+    model.theta_start = model.theta_start - 0.25;
+    -> model.retuned;
     cycles(3);
-    check(injection_on && mask != 10'd0, "injection on once the TDC is within the window");
+    dut.injection_on = 1'b0;
+    model.pull_scale = 1.0;
+    cycles(1);
+    mask_early = 1'b0;
+    gate_cycle = -1;
+    for (int i = 0; i < 100 && gate_cycle < 0; i++) begin
+      if (injection_on)
+        gate_cycle = i;
+      else if (mask != 10'd0)
+        mask_early = 1'b1;
+      cycles(1);
+    end
+    $display("injection gate opened after %0d cycles", gate_cycle);
+    check(!mask_early && gate_cycle > 1, "injection held off while the TDC is outside the window");
+    check(dut.tdc_magnitude < 6'd4, "gate opened within the window");
+
+    // BAND HOP
+    // The integrator is moved 50 codes up, and the ring 50 MHz slow when
+    // the new code reaches it, so the ring keeps its frequency with fine
+    // near its rail.
+    // The band must move up by one and the integrator down by the band
+    // step, with the injection left on.
+    cycles(100);
+    band_before = dco_band;
+    @(posedge clk);
+    #0.1;
+    dut.filter.integral = dut.filter.integral + (50 << 16);
+    @(posedge clk);
+    #0.5;
+    model.frequency_shift -= 50.0e6;
+    model.retune();
+    cycles(400);
+    $display("band hop: band %0d from %0d, fine %0d, integrator %0.2f, step %0d, injection %0d, lock lost %0d",
+             dco_band, band_before, dco_fine, real'(dut.filter.integral) / 65536.0, dut.step,
+             injection_on, lock_lost);
+    check(dco_band == band_before + 5'd1 && dut.step == STEP_RUN && injection_on && !lock_lost,
+          "one band hop with the injection on and no loss of lock");
+
+    // DLL LOSS OF LOCK
+    // Fine forced to its rail for 64 cycles drops dll_lock and the
+    // sequencer starts again from the DLL step.
+    force dut.dll.fine = 8'd255;
+    cycles(70);
+    release dut.dll.fine;
+    check(!dll_lock && !injection_on, "DLL lock dropped after 64 cycles at the rail");
+    wait_step(STEP_RUN, 3000, taken);
+    check(dut.step == STEP_RUN && dll_lock && cal_done, $sformatf("relocked in %0d cycles", taken));
+
+    // OVERRIDE AND READ-BACK
+    write(4'h8, 8'd7);
+    write(4'hd, 8'h01);
+    cycles(1);
+    check(dco_band == 5'd7, "band override reaches the output");
+    write(4'hd, 8'h00);
+    cycles(1);
+    check(dco_band != 5'd7, "override released");
 
     // CALIBRATION FAILURE
-    // Pulses that never pull leave the ring to the proportional path alone
-    // once the integrator holds, and a ring 0.5 MHz fast then sits on one
-    // side of the TDC whatever the trim. The controller must set cal_fail,
-    // keep the injection off and the integer-N loop locked.
+    // A switch that never pulls gives no sign change, so the controller
+    // sets cal_fail, keeps the injection off and the integer-N loop locked.
+    model.pull_scale = 0.0;
     write(4'h0, 8'b0001_0111);
-    pull_enabled = 1'b0;
     wait_step(STEP_CALIBRATE, 3000, taken);
     check(dut.step == STEP_CALIBRATE, "calibrate reached after restart");
-    frequency_error += 0.5e6;
     wait_step(STEP_RUN, 400, taken);
-    $display("failed calibration took %0d cycles, trim %0d", taken, trim);
-    check(cal_fail && !cal_done, "calibration failure flagged");
     cycles(1);
-    mask_seen = 1'b0;
+    check(cal_fail && !cal_done, "calibration failure flagged");
+    seen = 1'b0;
     repeat (100) begin
-      mask_seen |= (mask != 10'd0) || injection_on;
+      seen |= (mask != 10'd0) || injection_on;
       cycles(1);
     end
-    check(!mask_seen, "mode forced off after a failed calibration");
-    check(pll_lock && dut.step == STEP_RUN && dut.tdc_value <= 3 && dut.tdc_value >= -3,
+    check(!seen, "mode forced off after a failed calibration");
+    check(pll_lock && dut.step == STEP_RUN && dut.tdc_magnitude <= 6'd3,
           "integer-N loop still locked after a failed calibration");
 
     // RESET AGAIN

@@ -20,15 +20,67 @@ module telsil_dll_ctrl_tb;
 
   always #10 clk = ~clk;
 
+  logic       lost_current;
+  logic       locked_current;
+
   telsil_dll_ctrl #(.FINE_GROWS_DELAY(1'b0)) current (
-    .clk, .rst_n, .early, .guard, .load, .preset_coarse, .preset_fine, .coarse_step_fine,
-    .coarse(coarse_current), .fine(fine_current)
+    .clk, .rst_n, .early, .guard, .load, .search(1'b0), .preset_coarse, .preset_fine,
+    .coarse_step_fine, .coarse(coarse_current), .fine(fine_current), .searching(),
+    .locked(locked_current), .lost(lost_current), .measured_step(), .step_measured()
   );
 
   telsil_dll_ctrl #(.FINE_GROWS_DELAY(1'b1)) delay (
-    .clk, .rst_n, .early, .guard, .load, .preset_coarse, .preset_fine, .coarse_step_fine,
-    .coarse(coarse_delay), .fine(fine_delay)
+    .clk, .rst_n, .early, .guard, .load, .search(1'b0), .preset_coarse, .preset_fine,
+    .coarse_step_fine, .coarse(coarse_delay), .fine(fine_delay), .searching(), .locked(),
+    .lost(), .measured_step(), .step_measured()
   );
+
+  // LINES FOR THE SEARCH
+  // Each line's tap 10 delay follows its own codes with two cycles of lag,
+  // 16 ns at the shortest, 800 ps a coarse step and 800/170 ps a fine step,
+  // plus an offset that the bench sets.
+  localparam real COARSE_PS = 800.0;
+  localparam real FINE_PS   = 800.0 / 170.0;
+
+  logic       search = 1'b0;
+  logic [1:0] line_early;
+  logic [3:0] line_coarse [2];
+  logic [7:0] line_fine [2];
+  logic       line_searching [2];
+  logic       line_locked [2];
+  logic [7:0] line_step [2];
+  logic       line_step_measured [2];
+  real        line_offset = 0.0;
+  real        line_delay [2];
+  real        line_history [2][2];
+
+  for (genvar sense = 0; sense < 2; sense++) begin : line
+    telsil_dll_ctrl #(.FINE_GROWS_DELAY(sense[0])) dut (
+      .clk, .rst_n, .early(line_early[sense]), .guard(1'b1), .load(1'b0), .search,
+      .preset_coarse(4'd0), .preset_fine(8'd0), .coarse_step_fine(8'd170),
+      .coarse(line_coarse[sense]), .fine(line_fine[sense]), .searching(line_searching[sense]),
+      .locked(line_locked[sense]), .lost(), .measured_step(line_step[sense]),
+      .step_measured(line_step_measured[sense])
+    );
+
+    real coarse_delay_code;
+    real fine_delay_code;
+
+    always @(posedge clk) begin
+      #2;
+      coarse_delay_code = sense ? real'(line_coarse[sense]) : 15.0 - real'(line_coarse[sense]);
+      fine_delay_code = sense ? real'(line_fine[sense]) : 255.0 - real'(line_fine[sense]);
+      line_history[sense][1] = line_history[sense][0];
+      line_history[sense][0] = 16000.0 + line_offset + COARSE_PS * coarse_delay_code
+                               + FINE_PS * fine_delay_code;
+      line_delay[sense] = line_history[sense][1];
+      line_early[sense] = (line_delay[sense] < 20000.0);
+    end
+  end
+
+  int  search_cycles;
+  int  lost_cycle;
+  real line_error;
 
   typedef enum {GROW, SHRINK} decision_t;
 
@@ -54,6 +106,8 @@ module telsil_dll_ctrl_tb;
     @(posedge clk);
     #1 load = 1'b0;
   endtask
+
+  real line_offset_list [5] = '{0.0, -1333.0, 2222.0, -3900.0, 411.0};
 
   initial begin
     // RESET
@@ -123,6 +177,69 @@ module telsil_dll_ctrl_tb;
       decide(GROW);
     check(coarse_delay == 4'd15 && fine_delay == 8'd255, "fine holds at the rail");
     check(coarse_current == 4'd15 && fine_current == 8'd253, "current sense steps down twice");
+
+    // LOCK MONITOR, FINE AT A RAIL
+    // Sixty-four cycles on the rail drop the lock.
+    start(4'd15, 8'd0);
+    check(locked_current, "locked after a preset");
+    lost_cycle = -1;
+    for (int i = 0; i < 80; i++) begin
+      decide(decision_t'(i % 2));
+      if (lost_current && lost_cycle < 0)
+        lost_cycle = i;
+    end
+    check(lost_cycle == 63 && !locked_current,
+          $sformatf("rail loss after %0d cycles", lost_cycle + 1));
+
+    // LOCK MONITOR, ONE DIRECTION
+    // A step of five codes is taken up in five windows and keeps the lock,
+    // while 64 windows that all move one way drop it.
+    start(4'd8, 8'd128);
+    for (int i = 0; i < 5 * 32; i++)
+      decide(SHRINK);
+    for (int i = 0; i < 320; i++)
+      decide(decision_t'(i % 2));
+    check(fine_current == 8'd133 && locked_current, "five-code step tracked with the lock held");
+    start(4'd8, 8'd128);
+    lost_cycle = -1;
+    for (int i = 0; i < 64 * 32 + 8; i++) begin
+      decide(SHRINK);
+      if (lost_current && lost_cycle < 0)
+        lost_cycle = i;
+    end
+    check(lost_cycle == 64 * 32 - 1 && !locked_current,
+          $sformatf("one-way loss after %0d cycles", lost_cycle + 1));
+
+    // WALK AND SEARCH
+    // The line is placed at several offsets, and each search must end
+    // within one fine step of 20 ns with the coarse step measured as 170.
+    foreach (line_offset_list[i]) begin
+      line_offset = line_offset_list[i];
+      @(posedge clk);
+      #1 search = 1'b1;
+      @(posedge clk);
+      #1 search = 1'b0;
+      search_cycles = 1;
+      while ((line_searching[0] || line_searching[1]) && search_cycles < 400) begin
+        @(posedge clk);
+        #1 search_cycles++;
+      end
+      repeat (3) @(posedge clk);
+      #3;
+      for (int sense = 0; sense < 2; sense++) begin
+        line_error = line_delay[sense] - 20000.0;
+        $display("offset %0.0f ps, sense %0d: coarse %0d fine %0d, error %0.1f ps, step %0d, %0d cycles",
+                 line_offset, sense, line_coarse[sense], line_fine[sense], line_error,
+                 line_step[sense], search_cycles);
+        check(line_locked[sense] && line_error > -1.01 * FINE_PS && line_error < 1.01 * FINE_PS,
+              $sformatf("offset %0.0f ps, sense %0d, ended %0.1f ps from 20 ns", line_offset, sense, line_error));
+        check(line_fine[sense] >= 8'd16 && line_fine[sense] <= 8'd239,
+              $sformatf("offset %0.0f ps, sense %0d, fine %0d near a rail", line_offset, sense, line_fine[sense]));
+      end
+      check(search_cycles <= 175, $sformatf("search took %0d cycles", search_cycles));
+    end
+    check(line_step[0] >= 8'd169 && line_step[0] <= 8'd171 && line_step[1] >= 8'd169 &&
+          line_step[1] <= 8'd171, "coarse step measured");
 
     // RESET AGAIN
     #3 rst_n = 1'b0;

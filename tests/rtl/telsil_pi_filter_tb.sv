@@ -15,17 +15,21 @@ module telsil_pi_filter_tb;
   logic              hold = 1'b0;
   logic              load = 1'b0;
   logic [14:0]       preset = {7'd64, 8'd0};
+  logic              hop = 1'b0;
+  logic signed [16:0] hop_step = '0;
   logic [6:0]        fine_faster;   // larger code is faster
   logic [6:0]        fine_slower;   // larger code is slower
 
   always #10 clk = ~clk;
 
   telsil_pi_filter #(.FINE_SPEEDS_UP_WITH_CODE(1'b1)) faster (
-    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .fine(fine_faster)
+    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .hop,
+    .hop_step, .fine(fine_faster)
   );
 
   telsil_pi_filter #(.FINE_SPEEDS_UP_WITH_CODE(1'b0)) slower (
-    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .fine(fine_slower)
+    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .hop,
+    .hop_step, .fine(fine_slower)
   );
 
   task automatic cycles(input int count);
@@ -99,6 +103,21 @@ module telsil_pi_filter_tb;
     value = 6'sd17;
     cycles(50);
     check(faster.integral == integral_before, "integrator frozen by hold");
+    hold = 1'b0;
+
+    // BAND HOP
+    // A hop adds its step to the integrator even while it holds.
+    hold = 1'b1;
+    kp_shift = 4'd15;
+    start({7'd100, 8'd0});
+    hop_step = -17'sd3200;
+    hop = 1'b1;
+    cycles(1);
+    hop = 1'b0;
+    check(faster.integral == ((100 << FRACTION) - (3200 << (FRACTION - 8))),
+          $sformatf("hop left the integral at %h", faster.integral));
+    cycles(2);
+    check(fine_faster == 7'd87 || fine_faster == 7'd88, $sformatf("code after the hop %0d", fine_faster));
     hold = 1'b0;
 
     // SIGMA-DELTA MEAN

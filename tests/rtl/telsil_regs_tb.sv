@@ -31,6 +31,7 @@ module telsil_regs_tb;
   logic [3:0] dll_coarse_value;
   logic [7:0] dll_fine_value;
   logic [7:0] trim_value;
+  logic [7:0] trim_period;
   logic [7:0] status = 8'ha5;
   logic [2:0] step = 3'd5;
   logic [4:0] band = 5'd19;
@@ -120,13 +121,18 @@ module telsil_regs_tb;
     write(4'h5, 8'd0);
     check(window == 4'd3, "window 0 dropped");
 
-    // UNDEFINED ADDRESSES
-    write(4'he, 8'hff);
+    // TRIM PERIOD
+    check(trim_period == 8'd125, "trim period reset value");
+    write(4'he, 8'd0);
+    check(trim_period == 8'd125, "trim period 0 dropped");
+    write(4'he, 8'd90);
+    read(4'he, data);
+    check(trim_period == 8'd90 && data == 8'd90, "trim period written and read");
+
+    // UNDEFINED ADDRESS
     write(4'hf, 8'hff);
     check(enable == 1'b0 && mode == 2'd2 && phase_index == 4'd7 && density == 8'd26 &&
-          seed == 8'd9 && override == 4'd0, "writes to 0xe and 0xf change nothing");
-    read(4'he, data);
-    check(data == 8'd0, "0xe reads 0");
+          seed == 8'd9 && override == 4'd0 && trim_period == 8'd90, "a write to 0xf changes nothing");
     read(4'hf, data);
     check(data == 8'd0, "0xf reads 0");
 
