@@ -5,7 +5,7 @@ NGSPICE     ?= ngspice
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop \
-               telsil_calibrate telsil_regs telsil_band_search telsil_ctrl
+               telsil_calibrate telsil_regs telsil_band_search telsil_ctrl telsil_ctrl_reset
 RTL_BUILD   := build/rtl
 RTL_MODEL   := tests/rtl/telsil_loop_model.sv
 COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv
@@ -19,7 +19,7 @@ PARAMS ?=
 DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 \
                -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1
 
-.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim \
+.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim logic-bench \
         $(addprefix rtl-test-,$(RTL_BENCHES))
 
 rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES)) rtl-test-ctrl-cosim
@@ -60,3 +60,7 @@ rtl-clean:
 
 BUILD_TARGETS += rtl-synth
 TEST_TARGETS += rtl-test
+
+# The logic bench outside sign-off, with its files in build/logic.
+logic-bench: $(RTL_SOURCES) $(RTL_MODEL) tests/rtl/telsil_logic_tb.sv tests/rtl/telsil_ctrl_reset_tb.sv
+	$(PYTHON) benches/logic.py

@@ -21,7 +21,7 @@ module telsil_calibrate #(
   localparam int CONFIRM_STEP = 4;
   localparam int RAIL_MARGIN  = 16;
   localparam int TRACK_CYCLES = 256;
-  localparam int TRACK_LIMIT  = 64;    // correlation that moves the trim
+  localparam int TRACK_LIMIT  = 48;    // correlation that moves the trim
   localparam int COUNT_BITS   = $clog2(SETTLE + AVERAGE);
 
   localparam logic [2:0] IDLE          = 3'd0;

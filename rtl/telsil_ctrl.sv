@@ -72,6 +72,8 @@ module telsil_ctrl #(
   logic [6:0] integral_code;
   logic       hop_up;
   logic       hop_down;
+  logic [1:0] band_move;      // band step waiting for the integrator
+  logic       band_move_up;
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -315,6 +317,8 @@ module telsil_ctrl #(
       lock_count       <= '0;
       loss_count       <= '0;
       hop_wait         <= '0;
+      band_move        <= '0;
+      band_move_up     <= 1'b0;
       gains_raised     <= 1'b0;
       gain_adjust      <= '0;
       filter_load      <= 1'b1;
@@ -366,6 +370,13 @@ module telsil_ctrl #(
         lock_lost <= 1'b0;
       if (dll_step_measured)
         coarse_step_fine <= dll_measured_step;
+
+      // The hop reaches the integrator one edge after it is asked for and
+      // the fine code one edge later, so the band waits two edges to move
+      // with it.
+      band_move <= {band_move[0], 1'b0};
+      if (band_move[1])
+        band <= band_move_up ? band + 1'b1 : band - 1'b1;
 
       // Loss of DLL lock after the DLL step restarts from that step.
       if (dll_lost && step != STEP_START && step != STEP_DLL) begin
@@ -490,10 +501,11 @@ module telsil_ctrl #(
                 injection_on <= 1'b0;
                 div_rst      <= 1'b0;
               end else begin
-                band     <= hop_up ? band + 1'b1 : band - 1'b1;
-                hop      <= 1'b1;
-                hop_step <= hop_up ? -17'(signed'({1'b0, band_step})) : 17'(signed'({1'b0, band_step}));
-                hop_wait <= '0;
+                band_move    <= 2'b01;
+                band_move_up <= hop_up;
+                hop          <= 1'b1;
+                hop_step     <= hop_up ? -17'(signed'({1'b0, band_step})) : 17'(signed'({1'b0, band_step}));
+                hop_wait     <= '0;
               end
 
             // TRIM RAIL
