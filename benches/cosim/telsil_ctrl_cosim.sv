@@ -175,6 +175,7 @@ module telsil_ctrl_cosim #(
     ctrl.band             = 5'(BAND);
     ctrl.dll.coarse       = 4'(DLL_COARSE);
     ctrl.dll.fine         = 8'(DLL_FINE);
+    ctrl.dll.locked       = 1'b1;
     ctrl.coarse_step_fine = 8'(COARSE_STEP_FINE);
     ctrl.calibration.trim = 8'(TRIM);
 

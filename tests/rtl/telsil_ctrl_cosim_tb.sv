@@ -61,7 +61,8 @@ module telsil_ctrl_cosim_tb;
           run_out[23:16] == 8'd100 && run_out[33:24] == 10'd0 && run_out[41:34] == 8'd90 &&
           run_out[44:42] == 3'b110, $sformatf("run presets on the outputs, %h", run_out));
     check(run.ctrl.step == 3'd5 && run.ctrl.filter.integral == INTEGRAL &&
-          run.ctrl.filter.residue == 16'd32768 && !run.ctrl.injection_on,
+          run.ctrl.filter.residue == 16'd32768 && !run.ctrl.injection_on && run.ctrl.dll.locked &&
+          run.ctrl.locked,
           "run state preset with the injection off");
     check(calibrate.ctrl.step == 3'd4 && calibrate_out[41:34] == 8'd120 &&
           calibrate.ctrl.calibration.busy, "calibrate state preset");

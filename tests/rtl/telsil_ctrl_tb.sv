@@ -268,6 +268,33 @@ module telsil_ctrl_tb;
     check(dco_band == band_before + 5'd1 && dut.step == STEP_RUN && injection_on && !lock_lost,
           "one band hop with the injection on and no loss of lock");
 
+    // FAILED BAND HOP
+    // At the top band a hop cannot be made, so the band search runs again.
+    cycles(50);
+    @(posedge clk);
+    #0.1;
+    dut.band = 5'd31;
+    dut.filter.integral = 23'(120 << 16);
+    cycles(70);
+    check(dut.step == STEP_BAND && !injection_on, "hop past the top band reruns the band search");
+    wait_step(STEP_RUN, 3000, taken);
+    check(dut.step == STEP_RUN && locked, $sformatf("relocked after the band search in %0d cycles", taken));
+
+    // TRIM RAIL RECOVERY
+    // Trim within 16 codes of a rail masks the injection, moves the trim one
+    // DCO period (125 codes) toward the other end and calibrates again.
+    cycles(50);
+    @(posedge clk);
+    #0.1;
+    dut.calibration.trim = 8'd10;
+    cycles(2);
+    check(dut.step == STEP_CALIBRATE && dut.calibration.trim == 8'd135,
+          $sformatf("trim rail: step %0d trim %0d", dut.step, dut.calibration.trim));
+    wait_step(STEP_RUN, 400, taken);
+    $display("trim rail: recalibrated to %0d, %0.1f ps from the zero-pull point", trim, trim_error_ps());
+    check(cal_done && abs_value(trim_error_ps()) < 15.0 && trim > 8'd16 && trim < 8'd239,
+          "trim recalibrated away from the rail");
+
     // DLL LOSS OF LOCK
     // Fine forced to its rail for 64 cycles drops dll_lock and the
     // sequencer starts again from the DLL step.
@@ -286,6 +313,24 @@ module telsil_ctrl_tb;
     write(4'hd, 8'h00);
     cycles(1);
     check(dco_band != 5'd7, "override released");
+
+    // ACQUIRE TIME-OUT
+    // A TDC held saturated with one sign keeps acquire from locking, and
+    // after 512 cycles the band search runs again.
+    write(4'h0, 8'b0001_0111);
+    wait_step(STEP_ACQUIRE, 3000, taken);
+    force therm = 8'hff;
+    force lead = 1'b1;
+    wait_step(STEP_BAND, 600, taken);
+    release therm;
+    release lead;
+    check(dut.step == STEP_BAND && taken >= 500, $sformatf("acquire time-out after %0d cycles", taken));
+
+    // DISABLE
+    write(4'h0, 8'b0000_0110);
+    cycles(2);
+    check(!bias_en && !dco_en && div_rst && dut.step == STEP_START, "enable low holds the start step");
+    write(4'h0, 8'b0000_0111);
 
     // CALIBRATION FAILURE
     // A switch that never pulls gives no sign change, so the controller

@@ -1,27 +1,54 @@
 # Controller
 
-telsil_ctrl (rtl/telsil_ctrl.sv) is the logic top of the chip, clocked by the reference. It holds the reset synchronizer, the register block, the TDC value, the PI filter, the DLL tracking, the calibration, the code generator and the sequencer that steps through them. The run-mode modules are those of the first landing (doc/notes/rtl-run-mode.md has their sign conventions and gains), and the TDC value now also flags whether it was read from a real falling edge, so the first edge after reset or a preset never counts as a small offset.
+telsil_ctrl (rtl/telsil_ctrl.sv) is the logic top of the chip, clocked by the reference. It holds the reset synchronizer, the register block, the TDC value, the PI filter, the DLL control, the band search, the trim calibration and tracking, the code generator and the sequencer that steps through them. The run-mode modules keep the sign conventions and gains of the note "Run-mode loop logic". The register map is in "Registers".
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk, rst_n | in | reference, asynchronous reset released on the second edge |
+| therm[7:0], lead | in | PFD and TDC, read on the falling edge |
+| early, guard | in | DLL arbiter and tap 7 flip-flop, read on the falling edge |
+| div_clock, div_state[4:0] | in | divider output and div10 Johnson state (state4 is the last stage) |
+| psel penable pwrite paddr[3:0] pwdata[7:0] prdata[7:0] pready | | register bus |
+| dco_band[4:0], dco_fine[6:0] | out | DCO codes |
+| dll_coarse[3:0], dll_fine[7:0] | out | DLL codes |
+| mask[9:0], trim[7:0] | out | injection mask (bit k-1 enables window k) and pulse trim |
+| bias_en, dco_en, div_rst | out | core enables, div_rst high holds div10 |
+| dll_lock, band_done, pll_lock, cal_done, cal_fail, lock_lost, injection_on, locked | out | status, as in the STATUS register |
+
+FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine bank and of the DLL current DAC. The band bank is taken to share the fine bank's sense, and coarse the DLL fine code's sense.
 
 ## Sequence
 
-| Step | Code | Action | Leaves when |
-|---|---|---|---|
-| start | 0 | bias_en and dco_en high, divider held in reset | 50 cycles (1 us) |
-| acquire | 3 | divider released on a reference edge, PI on with raised gains | within 2 LSB for 64 cycles at normal gains |
-| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed |
-| run | 5 | register mode, injection gate, hold and loss-of-lock monitor | 16 saturated cycles (back to acquire) |
+| Step | Code | Action | Leaves when | Cycles in the unit bench |
+|---|---|---|---|---|
+| start | 0 | bias_en and dco_en high, divider held | 50 cycles (1 us) | 50 |
+| DLL | 1 | coarse walk from the shortest delay with fine at mid-scale, then fine searched by halving at two coarse codes | search done | 78 |
+| band | 2 | divider running, loop open, band searched by halving on 64-cycle counts, then Kdco and the preset | search done | 456 |
+| acquire | 3 | divider released on a reference edge, PI with raised gains | within 2 LSB for 64 cycles | 90 |
+| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 263 |
+| run | 5 | register mode, injection gate, tracking and monitors | a loss of lock | |
 
-Steps 1 (DLL) and 2 (band) are reserved for the DLL walk and the band search, which the sequencer does not run yet. Until then dll_lock and band_done are set as the start step ends, and the DLL tracks from its reset code.
+The cycles are those of telsil_ctrl_tb (make rtl-test, RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us. The band step takes 9.1 us against the plan's 8 us because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us of the plan.
 
-In acquire the proportional gain is doubled (kp_shift less 1) and the integral gain raised four times (ki_shift less 2) until the TDC has read unsaturated values for 16 cycles in a row. The integrator keeps integrating the clamped value of a saturated TDC there. A time-out after 512 cycles reloads the integrator preset and starts the acquire step again.
+### DLL
 
-## Run mode
+The walk and the search handle delay codes, larger meaning more delay, and map them to the DAC's sense. Each decision is taken on the fourth cycle after a code change, so the gate lines have settled. Coarse rises from the shortest delay with fine at 128 until the line is too long, then fine is searched with steps of 64 down to 1 at that coarse code and at the one below. The pair nearer mid-scale is kept. Where neither search ends at a rail, the difference of the two fine results is the coarse step in fine codes, which the tracking uses for its hops. The unit bench measures 80 codes for the model's 800 ps coarse and 10 ps fine steps.
 
-- The mode register reaches the code generator only in run mode after a good calibration and with the injection on. A mode written earlier waits.
-- The injection is off on entry from a preset start and after a loss of lock. It comes on one cycle after a valid TDC value is within the window, that is fewer than INJECTION_WINDOW ones in therm (2 by default, below 2 LSB or about 70 to 100 ps). The mask follows one edge later.
-- With the injection on the integrator holds while the TDC is saturated. Sixteen saturated cycles in a row are a loss of lock: lock_lost is set (sticky, cleared by writing 1 to status bit 5), pll_lock drops, the injection goes off and the sequencer returns to acquire, which leads through calibrate back to run.
+Tracking is that of the run-mode note. Loss of DLL lock is fine on a rail (0 or 255) for 64 cycles, or 64 windows in a row that all move the code the same way. A 0.25% supply step moves tap 10 by 50 ps, five fine codes, which five windows take up, so it does not trip the monitor. A loss stops the injection and restarts the sequence from the DLL step.
 
-## Calibration
+### Band search
+
+The divider domain holds two Gray copies of its edge count, one taken on the rising and one on the falling divider edge. The reference domain reads both and the Johnson state through two-flop synchronizers, and takes the copy that the Johnson position shows is not changing (the rising copy for positions 3 to 7, the falling copy otherwise, one lower for positions 1 and 2). The count in div2 cycles is ten times the edge count plus the position, so a 64-cycle window resolves 1.5625 MHz. A ring at 1 GHz gives 640.
+
+The band is searched with steps of 8 down to 1 at fine 64, and the count nearest 640 wins. The last two counts are one band apart and give the band step. A count at fine 96 gives Kdco over 32 codes. The integrator preset moves fine from 64 by the residual over Kdco, and the band step in fine codes is the band's count step over Kdco, both by a sequential divider. Kdco is compared with 1 MHz a code (20.5 counts over 32 codes), and each factor of two away moves both gain shifts by one, up to two. telsil_band_search_tb leaves every preset within 1 MHz of the target over seven cases, including targets 0.2 MHz from a band edge, a Kdco of 0.3 MHz (shift adjustment -2) and of 2 MHz (+1). The band step is known only to about a quarter of a step, because one count is an eighth of it.
+
+### Acquire
+
+div_rst is raised for one cycle at the end of the band search and released on the next reference edge. The integrator starts from the preset and holds for three cycles while the first valid value comes through. The proportional gain is doubled and the integral gain raised four times until the TDC reads unsaturated values for 16 cycles in a row (the note "Acquire gains ringing against the loop latency" gives the reason the proportional gain is not raised further). A saturated TDC is integrated at its clamped value. Lock is 64 cycles within 2 LSB at normal gains, and a time-out after 512 cycles runs the band search again.
+
+### Calibration
 
 telsil_calibrate moves the trim on the sign of the summed TDC value while the integrator holds and all ten phases inject. A late divider (positive sum) means late pulses, so the trim moves down. This takes a larger trim code to be a later pulse, as in the model.
 
@@ -32,8 +59,24 @@ telsil_calibrate moves the trim on the sign of the summed TDC value while the in
 | halving | steps of 16, 8, 4, 2 and 1 in the direction of each sign |
 | confirm | the sign must read early 4 LSB below the result and late 4 LSB above |
 
-Each measurement skips 8 cycles after the trim step and sums the next 16 values. The skip covers the ring following the pulses and the two registers ahead of the value. Sixteen values put the sum's resolution at a sixteenth of an LSB against a dither of about one LSB, and the worst search (4 coarse steps, 5 halving steps, 2 confirmations and the first reading, 12 measurements of 24 cycles) then takes 288 cycles, 5.8 us against the 6 us line. The result is within one trim LSB of the sign change. A failure sets cal_fail, returns the trim to the last centre or leaves it at the rail, keeps the mode off and lets the integer-N loop run on.
+Each measurement skips 8 cycles after the trim step and sums the next 16 values. The skip covers the ring following the pulses and the two registers ahead of the value. Sixteen values put the sum's resolution at a sixteenth of an LSB against a dither of about one LSB, and the worst search (4 coarse steps, 5 halving steps, 2 confirmations and the first reading, 12 measurements of 24 cycles) takes 288 cycles, 5.8 us against the 6 us line. The result is within one trim LSB of the sign change. A failure sets cal_fail, keeps the mode off until a restart and lets the integer-N loop run on.
 
-## Results
+## Run mode
 
-make rtl-test runs the unit benches. telsil_calibrate_tb places the zero-pull point of a behavioural injected ring at trim 100, 77.3, 128, 160.6, 20.2 and 231.5 with a seeded dither of one TDC LSB. Every search ends within one LSB of the point in 217 to 289 cycles, with no step over 32 LSB. A ring that never changes sign and a ring that moves against the trim both end in fail. telsil_ctrl_tb runs a cold start with a ring 3 MHz fast and the divider released 3 ns late (acquire 176 cycles, calibration 215 cycles, trim 109 against a zero-pull point of 109.25), the saturated hold, the injection gate from 200 ps and a calibration that fails because the pulses never pull.
+- The injection is off on entry from a preset start and after a loss of lock. It comes on one cycle after a valid TDC value is within the window, that is fewer than WINDOW ones in therm (2 by default, below 2 LSB or about 70 to 100 ps). The mask follows one edge later. After a calibration the injection stays on.
+- With the injection on the integrator holds while the TDC is saturated. Sixteen saturated cycles in a row are a loss of lock: lock_lost is set, pll_lock drops, the injection goes off and the sequencer returns to acquire, which leads through calibrate back to run.
+- When the integrator comes within 16 codes of either end, the band steps one code that way and the integrator moves back by the measured band step, with the injection left on. The band change waits two edges so that it reaches the DCO with the new fine code. Hops are at least 64 cycles apart. A hop past band 0 or 31 runs the band search again.
+- The trim tracks on the covariance of the TDC value with the number of pulses ahead of the measured edge, summed over 256 cycles. A covariance beyond 48 moves the trim one LSB. The periodic modes drop one pulse every 64 cycles to give the count some spread.
+- When the trim comes within 16 codes of a rail, the trim moves by PERIOD codes toward the other end and the calibration runs again from there.
+
+## Cosimulation wrapper
+
+benches/cosim/telsil_ctrl_cosim.sv is the d_cosim top of the whole controller. Its parameters and the preset state are described in the file. A cold start (START 0) runs through rst_n and writes the register parameters over the bus once reset has passed the synchronizer. START 1 (run mode) and START 2 (calibrate) write the state into the controller before the first reference edge, so that edge already runs the step. LOG writes one line a reference cycle to ctrl_LOG.log.
+
+| Port | Bits |
+|---|---|
+| din[18:0] | state[4:0], div, ref, rst_n, guard, early, lead, therm[7:0] |
+| dout_high[12:0] | dout[44:32]: bias_en, dco_en, div_rst, trim[7:0], mask[9:8] |
+| dout_low[31:0] | dout[31:0]: mask[7:0], dll_fine, dll_coarse, band, fine |
+
+The lower 42 output bits and the lower 13 input bits are in the order of the run-mode wrapper, so a deck moves over by adding nodes at the top. A 500 ns smoke run of START 1 in ngspice 45 with ivlng wrote the log and held bias_en high and div_rst low.

@@ -1,6 +1,6 @@
 # Run-mode loop logic
 
-The run-mode logic is five modules in rtl/, all clocked by the 50 MHz reference. telsil_loop holds the reset synchronizer (asserted asynchronously, released on the second rising edge) and ties together the TDC value, the PI filter, the DLL tracking and the code generator. The acquisition walk, band search, calibration and monitors of the full sequencer are not part of it yet.
+The run-mode logic is five modules in rtl/, all clocked by the 50 MHz reference. telsil_loop holds the reset synchronizer (asserted asynchronously, released on the second rising edge) and ties together the TDC value, the PI filter, the DLL tracking and the code generator. The whole controller, with the sequencer, the acquisition steps, the calibration and the monitors, reuses these modules and is described in the note "Controller".
 
 ## Sign conventions
 
