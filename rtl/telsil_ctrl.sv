@@ -74,6 +74,7 @@ module telsil_ctrl #(
   logic       hop_down;
   logic [1:0] band_move;      // band step waiting for the integrator
   logic       band_move_up;
+  logic [1:0] rail_wait;      // injection masked before a trim move
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -319,6 +320,7 @@ module telsil_ctrl #(
       hop_wait         <= '0;
       band_move        <= '0;
       band_move_up     <= 1'b0;
+      rail_wait        <= '0;
       gains_raised     <= 1'b0;
       gain_adjust      <= '0;
       filter_load      <= 1'b1;
@@ -471,7 +473,7 @@ module telsil_ctrl #(
             end
 
           STEP_RUN: begin
-            if (!injection_on && cal_done && tdc_near)
+            if (!injection_on && cal_done && tdc_near && rail_wait == 2'd0)
               injection_on <= 1'b1;
 
             if (hop_wait != 7'(HOP_WAIT))
@@ -509,14 +511,22 @@ module telsil_ctrl #(
               end
 
             // TRIM RAIL
-            // Tracking near a trim rail: the injection is masked, the trim
-            // moves one DCO period toward the other end, and the
-            // calibration runs again from there.
+            // Tracking near a trim rail: the injection is masked for three
+            // cycles, and the calibration then starts one DCO period toward
+            // the other end. The move is larger than the ring could follow,
+            // so it is made with no pulse in flight.
+            end else if (rail_wait != 2'd0) begin
+              rail_wait <= rail_wait - 1'b1;
+              if (rail_wait == 2'd1) begin
+                step            <= STEP_CALIBRATE;
+                calibrate_start <= 1'b1;
+                cal_done        <= 1'b0;
+                injection_on    <= 1'b1;
+              end
             end else if (trim_near_rail && cal_done && injection_on) begin
-              step            <= STEP_CALIBRATE;
-              calibrate_start <= 1'b1;
-              calibrate_from  <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
-              cal_done        <= 1'b0;
+              injection_on   <= 1'b0;
+              rail_wait      <= 2'd3;
+              calibrate_from <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
             end
           end
 

@@ -288,6 +288,8 @@ module telsil_ctrl_tb;
     #0.1;
     dut.calibration.trim = 8'd10;
     cycles(2);
+    check(mask == 10'd0 && !injection_on && dut.step == STEP_RUN, "trim rail: injection masked first");
+    cycles(3);
     check(dut.step == STEP_CALIBRATE && dut.calibration.trim == 8'd135,
           $sformatf("trim rail: step %0d trim %0d", dut.step, dut.calibration.trim));
     wait_step(STEP_RUN, 400, taken);
