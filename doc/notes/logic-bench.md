@@ -38,7 +38,7 @@ The conditions of the ramp cases use our own coefficients, since the model has n
 
 ## Results
 
-make logic-bench at commit 46b82bb, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
+make logic-bench at commit c806e99, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ make logic-bench at commit 46b82bb, with the model's placeholder parameters of P
 | droop_chaotic | pass | | 16.0 | 20.8 |
 | mode_writes | pass | | | |
 
-The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 0.91`.
+The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.11`.
 
 - In calibration_fail the search ran the trim to 255 without a sign change, set cal_fail and left the integer-N loop within 2 LSB.
 - The Kdco case moved both gain shifts by -2 from the band search's count.
