@@ -539,8 +539,12 @@ module telsil_ctrl #(
   assign locked = (step == STEP_RUN) && pll_lock && dll_lock;
 
   // OUTPUT CODES
-  assign dco_band   = override[0] ? band_value : (step == STEP_BAND) ? search_band : band;
-  assign dco_fine   = override[1] ? fine_value : (step == STEP_BAND) ? search_fine : loop_fine;
+  // The band search holds the DCO codes until the loop closes in acquire.
+  logic loop_open;
+
+  assign loop_open  = (step == STEP_START) || (step == STEP_DLL) || (step == STEP_BAND);
+  assign dco_band   = override[0] ? band_value : loop_open ? search_band : band;
+  assign dco_fine   = override[1] ? fine_value : loop_open ? search_fine : loop_fine;
   assign dll_coarse = override[2] ? dll_coarse_value : loop_dll_coarse;
   assign dll_fine   = override[2] ? dll_fine_value   : loop_dll_fine;
   assign trim       = override[3] ? trim_value       : loop_trim;

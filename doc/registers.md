@@ -9,14 +9,14 @@ The controller starts itself from reset with the values below, so the chip locks
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | RW | 1 | enable: 0 holds the sequencer in its start step with bias and ring off |
-| | | 3:1 | RW | 0 | mode: 0 off, 1 periodic single-phase, 2 periodic all-phase, 3 chaotic |
+| | | 3:1 | RW | 0 | mode: 0 off, 1 periodic single-phase, 2 periodic all-phase, 3 chaotic; 4 to 7 are dropped |
 | | | 4 | W | 0 | restart: writing 1 starts the sequence again from the start step |
-| 0x1 | PHASE | 3:0 | RW | 0 | phase of the single-phase mode, 0 to 9 |
-| 0x2 | DENSITY | 7:0 | RW | 51 | chaotic density, the share of enabled phases in 256ths |
+| 0x1 | PHASE | 3:0 | RW | 0 | phase of the single-phase mode, 0 to 9; 10 to 255 are dropped |
+| 0x2 | DENSITY | 7:0 | RW | 51 | chaotic density, the share of enabled phases in 256ths; 0 is dropped |
 | 0x3 | SEED | 7:0 | RW | 1 | code generator seed, loaded on the edge after the write |
 | 0x4 | GAIN | 3:0 | RW | 3 | kp_shift, proportional gain 2^(1-shift) fine LSB per TDC LSB |
 | | | 7:4 | RW | 8 | ki_shift, integral gain 2^(1-shift) fine LSB per TDC LSB a cycle |
-| 0x5 | WINDOW | 3:0 | RW | 2 | injection window in TDC LSB |
+| 0x5 | WINDOW | 3:0 | RW | 2 | injection window in TDC LSB; 0 is dropped |
 | 0x6 | STATUS | 0 | R | 0 | dll_lock |
 | | | 1 | R | 0 | band_done |
 | | | 2 | R | 0 | pll_lock |
@@ -32,14 +32,14 @@ The controller starts itself from reset with the values below, so the chip locks
 | 0xb | DLL_FINE | 7:0 | RW | 128 | reads the applied DLL fine code, writes the override value |
 | 0xc | TRIM | 7:0 | RW | 128 | reads the applied pulse trim, writes the override value |
 | 0xd | OVERRIDE | 3:0 | RW | 0 | each bit puts a written value on the output in place of the loop's: 0 band, 1 fine, 2 DLL code, 3 trim |
-| 0xe | PERIOD | 7:0 | RW | 125 | trim codes in one DCO period, used when the trim leaves a rail |
-| 0xf | | | | | not defined |
+| 0xe | PERIOD | 7:0 | RW | 125 | trim codes in one DCO period, used when the trim leaves a rail; 0 is dropped |
+| 0xf | | 7:0 | | 0 | not defined: reads 0, writes are dropped |
 
 The gain shifts are those of the nominal 1 MHz per fine code. The band search measures Kdco and moves both shifts by up to two either way, one for each factor of two, without changing the registers. While the DCO fine override is set the PI filter keeps running on the TDC, so the loop takes over smoothly when the bit is cleared.
 
 ## Undefined writes
 
-Every write that would leave a field undefined is dropped, and the field keeps the value it had. The other fields of the same write still take effect.
+Every write that would leave a field undefined is dropped, as the map shows, and the field keeps the value it had. The other fields of the same write still take effect.
 
 | Write | Response |
 |---|---|
