@@ -38,33 +38,33 @@ The conditions of the ramp cases use our own coefficients, since the model has n
 
 ## Results
 
-make logic-bench at commit c806e99, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
+make logic-bench at commit 8878bc2, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps |
 |---|---|---|---|---|
-| cold_start | pass | 18.66 | 12.0 | 12.0 |
+| cold_start | pass | 18.82 | 12.0 | 12.0 |
 | calibration_fail | pass | | | |
-| offset_300ps | pass | 18.28 | -5.5 | 10.0 |
-| offset_400ps | pass | 18.10 | -1.5 | 6.0 |
-| offset_500ps | pass | 18.30 | 2.5 | 7.0 |
-| offset_600ps | pass | 18.10 | 6.5 | 11.0 |
-| offset_700ps | pass | 18.10 | -5.5 | 10.0 |
-| offset_800ps | pass | 18.58 | -1.5 | 6.0 |
-| offset_900ps | pass | 18.78 | 8.0 | 8.0 |
-| offset_1000ps | pass | 18.58 | 6.5 | 11.0 |
-| offset_1100ps | pass | 18.58 | 2.5 | 7.0 |
-| offset_1200ps | pass | 18.58 | -9.5 | 14.0 |
-| kdco_0p3_tdc_60ps | pass | 18.76 | -4.0 | 4.0 |
-| band_edge_high | pass | 18.72 | 12.0 | 12.0 |
-| band_edge_low | pass | 18.76 | 12.0 | 12.0 |
-| duty_40 | pass | 18.58 | 6.5 | 11.0 |
-| duty_60 | pass | 18.58 | 6.5 | 11.0 |
-| ramps | pass | | | tap 10 within 15.6 |
-| dll_rail | pass | 18.06 to relock | | |
-| droop_chaotic | pass | | 16.0 | 20.8 |
+| offset_300ps | pass | 17.78 | 0.0 | 0.0 |
+| offset_400ps | pass | 17.78 | 4.0 | 4.0 |
+| offset_500ps | pass | 17.78 | 8.0 | 8.0 |
+| offset_600ps | pass | 17.78 | 12.0 | 12.0 |
+| offset_700ps | pass | 17.78 | 0.0 | 0.0 |
+| offset_800ps | pass | 18.26 | -1.5 | 6.0 |
+| offset_900ps | pass | 18.26 | 2.5 | 7.0 |
+| offset_1000ps | pass | 18.74 | 4.0 | 4.0 |
+| offset_1100ps | pass | 18.26 | 2.5 | 7.0 |
+| offset_1200ps | pass | 18.26 | -9.5 | 14.0 |
+| kdco_0p3_tdc_60ps | pass | 18.38 | 6.5 | 11.0 |
+| band_edge_high | pass | 18.26 | -9.5 | 14.0 |
+| band_edge_low | pass | 18.84 | -4.0 | 4.0 |
+| duty_40 | pass | 18.26 | 6.5 | 11.0 |
+| duty_60 | pass | 18.26 | 6.5 | 11.0 |
+| ramps | pass | | | tap 10 within 15.8 |
+| dll_rail | pass | 17.30 to relock | | |
+| droop_chaotic | pass | | 14.3 | 19.1 |
 | mode_writes | pass | | | |
 
-The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.11`.
+The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.05`.
 
 - In calibration_fail the search ran the trim to 255 without a sign change, set cal_fail and left the integer-N loop within 2 LSB.
 - The Kdco case moved both gain shifts by -2 from the band search's count.
