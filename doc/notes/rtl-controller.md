@@ -26,11 +26,11 @@ FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine ban
 | start | 0 | bias_en and dco_en high, divider held | 50 cycles (1 us) | 50 |
 | DLL | 1 | coarse walk from the shortest delay with fine at mid-scale, then fine searched by halving at two coarse codes | search done | 78 |
 | band | 2 | divider running, loop open, band searched by halving on 64-cycle counts, then Kdco and the preset | search done | 456 |
-| acquire | 3 | divider released on a reference edge, PI with raised gains | within 2 LSB for 64 cycles | 90 |
-| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 263 |
+| acquire | 3 | divider released on a reference edge, PI with raised gains | within 2 LSB for 64 cycles | 116 |
+| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 239 |
 | run | 5 | register mode, injection gate, tracking and monitors | a loss of lock | |
 
-The cycles are those of telsil_ctrl_tb (make rtl-test, RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us. The band step takes 9.1 us against the plan's 8 us because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us of the plan.
+The cycles are those of telsil_ctrl_tb in make rtl-test at commit 63cb7c9 (RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us with the trim 4 ps from the zero-pull point. The band step takes 9.1 us against the plan's 8 us because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us of the plan.
 
 ### DLL
 
