@@ -9,6 +9,7 @@ module telsil_calibrate #(
   input  logic [7:0]        start_trim,
   input  logic signed [5:0] value,       // half TDC LSB, positive when the divider is late
   input  logic              track,
+  input  logic              long_window, // periodic modes, whose count varies once in 64 cycles
   input  logic [3:0]        pulses,      // pulses ahead of the edge that value measured
   output logic [7:0]        trim,
   output logic              busy,
@@ -20,8 +21,9 @@ module telsil_calibrate #(
   localparam int COARSE_STEP  = 32;
   localparam int CONFIRM_STEP = 4;
   localparam int RAIL_MARGIN  = 16;
-  localparam int TRACK_CYCLES = 256;
-  localparam int TRACK_LIMIT  = 48;    // correlation that moves the trim
+  localparam int SHORT_BITS   = 8;     // 256 cycles a chaotic window
+  localparam int LONG_BITS    = 12;    // 4096 cycles a periodic window
+  localparam int LEAST_SPREAD = 16;    // pulse-count spread below which no move is made
   localparam int COUNT_BITS   = $clog2(SETTLE + AVERAGE);
 
   localparam logic [2:0] IDLE          = 3'd0;
@@ -75,20 +77,36 @@ module telsil_calibrate #(
 
   // TRACKING
   // Late pulses put the divider later in cycles with more pulses, so the
-  // covariance of the value and the pulse count over 256 cycles has the
-  // sign of the trim error. A sum beyond the limit moves the trim one LSB.
-  logic [7:0]          track_count;
-  logic signed [17:0]  sum_product;
-  logic signed [14:0]  sum_value;
-  logic [11:0]         sum_pulses;
-  logic signed [27:0]  sum_cross;
-  logic signed [18:0]  covariance;
+  // covariance of the value and the pulse count has the sign of the trim
+  // error. It is compared with an eighth of the count's own spread (its
+  // sum of squared deviations), which makes the limit a slope of 1/8 half
+  // LSB a pulse whatever the mode. The periodic modes drop one pulse in
+  // 64 cycles, so their window is 16 times longer to gather the same spread.
+  logic [11:0]         track_count;
+  logic signed [20:0]  sum_product;
+  logic signed [17:0]  sum_value;
+  logic [15:0]         sum_pulses;
+  logic [18:0]         sum_squares;
+  logic signed [33:0]  sum_cross;
+  logic [31:0]         pulses_squared;
+  logic signed [21:0]  covariance;
+  logic signed [21:0]  spread;
+  logic signed [21:0]  limit;
   logic                track_end;
 
   always_comb begin
-    sum_cross      = 28'(sum_value) * 28'(signed'({1'b0, sum_pulses}));
-    covariance = 19'(sum_product) - 19'(sum_cross >>> 8);
-    track_end  = (track_count == 8'(TRACK_CYCLES - 1));
+    sum_cross      = 34'(sum_value) * 34'(signed'({1'b0, sum_pulses}));
+    pulses_squared = 32'(sum_pulses) * 32'(sum_pulses);
+    if (long_window) begin
+      covariance = 22'(sum_product) - 22'(sum_cross >>> LONG_BITS);
+      spread     = 22'(sum_squares) - 22'(pulses_squared >> LONG_BITS);
+      track_end  = (track_count == 12'((1 << LONG_BITS) - 1));
+    end else begin
+      covariance = 22'(sum_product) - 22'(sum_cross >>> SHORT_BITS);
+      spread     = 22'(sum_squares) - 22'(pulses_squared >> SHORT_BITS);
+      track_end  = (track_count == 12'((1 << SHORT_BITS) - 1));
+    end
+    limit = spread >>> 3;
   end
 
   assign near_rail = (trim < 8'(RAIL_MARGIN)) || (trim > 8'(255 - RAIL_MARGIN));
@@ -109,6 +127,7 @@ module telsil_calibrate #(
       sum_product <= '0;
       sum_value   <= '0;
       sum_pulses  <= '0;
+      sum_squares <= '0;
     end else if (start) begin
       phase       <= FIRST;
       count       <= '0;
@@ -121,26 +140,30 @@ module telsil_calibrate #(
       sum_product <= '0;
       sum_value   <= '0;
       sum_pulses  <= '0;
+      sum_squares <= '0;
     end else if (phase == IDLE) begin
       if (!track) begin
         track_count <= '0;
         sum_product <= '0;
         sum_value   <= '0;
         sum_pulses  <= '0;
+        sum_squares <= '0;
       end else if (track_end) begin
         track_count <= '0;
         sum_product <= '0;
         sum_value   <= '0;
         sum_pulses  <= '0;
-        if (covariance > 19'(TRACK_LIMIT) && trim != 8'd0)
+        sum_squares <= '0;
+        if (spread >= 22'(LEAST_SPREAD) && covariance > limit && trim != 8'd0)
           trim <= trim - 1'b1;
-        else if (covariance < -19'(TRACK_LIMIT) && trim != 8'd255)
+        else if (spread >= 22'(LEAST_SPREAD) && covariance < -limit && trim != 8'd255)
           trim <= trim + 1'b1;
       end else begin
         track_count <= track_count + 1'b1;
-        sum_product <= sum_product + 18'(value * signed'({1'b0, pulses}));
-        sum_value   <= sum_value + 15'(value);
-        sum_pulses  <= sum_pulses + 12'(pulses);
+        sum_product <= sum_product + 21'(value * signed'({1'b0, pulses}));
+        sum_value   <= sum_value + 18'(value);
+        sum_pulses  <= sum_pulses + 16'(pulses);
+        sum_squares <= sum_squares + 19'(pulses * pulses);
       end
     end else begin
       count <= measured ? '0 : count + 1'b1;

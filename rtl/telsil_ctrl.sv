@@ -235,7 +235,8 @@ module telsil_ctrl #(
 
   telsil_calibrate calibration (
     .clk, .rst_n(reset_n), .start(calibrate_start), .start_trim(calibrate_from), .value(tdc_value),
-    .track(trim_track), .pulses(recent_pulses), .trim(loop_trim), .busy(calibrate_busy),
+    .track(trim_track), .long_window(mode == 2'd1 || mode == 2'd2), .pulses(recent_pulses),
+    .trim(loop_trim), .busy(calibrate_busy),
     .done(calibrate_done), .fail(calibrate_fail), .near_rail(trim_near_rail)
   );
 

@@ -18,6 +18,7 @@ module telsil_calibrate_tb;
   logic              done;
   logic              fail;
   logic              track = 1'b0;
+  logic              long_window = 1'b0;
   logic [3:0]        pulses = '0;
   logic              near_rail;
 
@@ -52,16 +53,22 @@ module telsil_calibrate_tb;
   int   pulse_seed = 5;
   int   pulse_history [3];
 
+  int   cycle_count = 0;
+
   always @(posedge clk) begin
+    cycle_count++;
     pulse_count = 0;
-    for (int k = 0; k < 10; k++)
-      pulse_count += ($urandom(pulse_seed) % 5 == 0);
+    if (long_window)
+      pulse_count = (cycle_count % 64 == 0) ? 0 : 1;
+    else
+      for (int k = 0; k < 10; k++)
+        pulse_count += ($urandom(pulse_seed) % 5 == 0);
     pulse_history[2] = pulse_history[1];
     pulse_history[1] = pulse_history[0];
     pulse_history[0] = pulse_count;
     pulses <= 4'(pulse_history[2]);
     if (track)
-      offset = (real'(pulse_count) - 2.0) * 0.3 * (real'(trim) - zero_trim) * TRIM_LSB;
+      offset = (real'(pulse_count) - (long_window ? 1.0 : 2.0)) * 0.3 * (real'(trim) - zero_trim) * TRIM_LSB;
     else
       offset = never_flips ? 400.0 : sense * (real'(trim) - zero_trim) * TRIM_LSB;
     offset += real'($urandom(dither_seed) % 71) - 35.0;
@@ -159,6 +166,16 @@ module telsil_calibrate_tb;
     check(real'(trim) >= zero_trim - 1.0 && real'(trim) <= zero_trim + 1.0,
           $sformatf("tracking left trim %0d against %0.0f", trim, zero_trim));
     check(!near_rail, "no rail flag in mid-range");
+
+    // One pulse a cycle with one dropped in 64, as in single-phase mode,
+    // tracks over the long window.
+    long_window = 1'b1;
+    zero_trim = real'(trim) - 3.0;
+    repeat (6 * 4096) @(posedge clk);
+    #1 $display("periodic tracking: trim %0d against %0.0f", trim, zero_trim);
+    check(real'(trim) >= zero_trim - 1.0 && real'(trim) <= zero_trim + 1.0,
+          $sformatf("periodic tracking left trim %0d against %0.0f", trim, zero_trim));
+    long_window = 1'b0;
     track = 1'b0;
     calibrate(8.0, 1.0, 1'b0);
     check(done && near_rail, "rail flag within 16 codes of a rail");

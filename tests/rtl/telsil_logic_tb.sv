@@ -416,6 +416,22 @@ module telsil_logic_tb;
     check(worst <= WORST_ERROR, $sformatf("droop: injection error %0.1f ps", worst));
     end_case();
 
+    // TRACKING IN SINGLE-PHASE MODE
+    // The pulse path moves 40 ps late after lock, and the skipped pulse
+    // must bring the trim back within 15 ps over eight long windows.
+    begin_case("tracking_single");
+    restore();
+    cold_start(2'd1);
+    expect_lock("single-phase");
+    base_pulse = 40.0;
+    set_conditions(0.0, 0.0);
+    cycles(8 * 4096);
+    $display("  single-phase tracking: trim %0d, calibration error %0.1f ps", trim, mean_error());
+    check(locked && !lock_lost, "single-phase tracking: lock lost");
+    check(magnitude(mean_error()) <= TRIM_WINDOW,
+          $sformatf("single-phase tracking: %0.1f ps from the zero-pull point", mean_error()));
+    end_case();
+
     // MODE CHANGES AND REGISTER WRITES
     // Writes at seeded random cycles, undefined values among them. Every
     // output stays known, the lock holds, and the mask follows the mode.
