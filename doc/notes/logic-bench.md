@@ -34,11 +34,12 @@ The conditions of the ramp cases use our own coefficients, since the model has n
 | ramps | +40 K over 400 us, then the supply to +5% over 160 us and to -5% over 320 us, chaotic | DLL fine never on a rail, tap 10 within 50 ps of 20 ns |
 | dll_rail | DLL fine forced to 0 until dll_lock drops | lock dropped after 64 cycles, relocked within 40 us with tap 10 within 50 ps |
 | droop_chaotic | supply -2.5% over 500 us, chaotic | lock held, no band search, injection error within 50 ps |
+| tracking_single | single-phase mode, pulse path 40 ps late after lock | locked, calibration error within 15 ps after eight 4,096-cycle windows |
 | mode_writes | 40 register writes at seeded random cycles, undefined values among them | outputs known, lock held, undefined values dropped, mask as the mode |
 
 ## Results
 
-make logic-bench at commit 8878bc2, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
+make logic-bench at commit 9aed6aa, with the model's placeholder parameters of PARAMETERS. Every figure comes from the RTL around the behavioural model, none from a schematic.
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps |
 |---|---|---|---|---|
@@ -61,15 +62,16 @@ make logic-bench at commit 8878bc2, with the model's placeholder parameters of P
 | duty_60 | pass | 18.26 | 6.5 | 11.0 |
 | ramps | pass | | | tap 10 within 15.8 |
 | dll_rail | pass | 17.30 to relock | | |
-| droop_chaotic | pass | | 14.3 | 19.1 |
+| droop_chaotic | pass | | 14.1 | 19.0 |
+| tracking_single | pass | | 4.0 | |
 | mode_writes | pass | | | |
 
-The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.05`.
+The run printed `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.27`.
 
 - In calibration_fail the search ran the trim to 255 without a sign change, set cal_fail and left the integer-N loop within 2 LSB.
 - The Kdco case moved both gain shifts by -2 from the band search's count.
 - In ramps the DLL ended at coarse 0, fine 92 and the DCO at band 26, with the run step kept.
-- In droop_chaotic the band hopped from 16 to 18 with the injection on. The same droop over 250 us is at the edge of the line (note "Trim tracking during a supply droop").
+- In droop_chaotic the band hopped from 16 to 18 with the injection on. The same droop over 250 us gives 51.1 ps, over the line (note "Trim tracking during a supply droop").
 
 The calibration errors lie between -9.5 and +12 ps, within one and a half trim LSB (8 ps) of the zero-pull point, which is the search's resolution of one LSB plus the sigma-delta's dither on the averaged sign. The worst phase adds the DLL's own error of up to one fine code at tap 10.
 

@@ -66,7 +66,7 @@ Each measurement skips 8 cycles after the trim step and sums the next 16 values.
 - The injection is off on entry from a preset start and after a loss of lock. It comes on one cycle after a valid TDC value is within the window, that is fewer than WINDOW ones in therm (2 by default, below 2 LSB or about 70 to 100 ps). The mask follows one edge later. After a calibration the injection stays on.
 - With the injection on the integrator holds while the TDC is saturated. Sixteen saturated cycles in a row are a loss of lock: lock_lost is set, pll_lock drops, the injection goes off and the sequencer returns to acquire, which leads through calibrate back to run.
 - When the integrator comes within 16 codes of either end, the band steps one code that way and the integrator moves back by the measured band step, with the injection left on. The band change waits two edges so that it reaches the DCO with the new fine code. Hops are at least 64 cycles apart. A hop past band 0 or 31 runs the band search again.
-- The trim tracks on the covariance of the TDC value with the number of pulses ahead of the measured edge, summed over 256 cycles. A covariance beyond 48 moves the trim one LSB. The periodic modes drop one pulse every 64 cycles to give the count some spread.
+- The trim tracks on the covariance of the TDC value with the number of pulses ahead of the measured edge, summed over 256 cycles in chaotic mode and 4,096 in the periodic modes, which drop one pulse every 64 cycles to give the count some spread. A covariance beyond an eighth of the count's spread moves the trim one LSB. All-phase mode does not track in the logic bench's model (note "Trim tracking during a supply droop").
 - When the trim comes within 16 codes of a rail, the injection is masked for three cycles and the calibration then starts PERIOD codes toward the other end. A move of one DCO period is more than the ring could follow, so it is made with no pulse in flight.
 
 ## Cosimulation wrapper
