@@ -77,4 +77,4 @@ The calibration errors lie between -9.5 and +12 ps, within one and a half trim L
 
 ## Checks of the bench
 
-With the sign of the calibration's average inverted in a scratch copy of rtl/ (not kept), the bench printed `failures = 19`: every case that calibrates failed, and only calibration_fail and dll_rail passed. The reset test counts an unknown bit on every output twice a cycle for 3,000 cycles after reset release. The reset test and every case run with fixed seeds.
+With the sign of the calibration's average inverted in a scratch copy of commit f3b4360 (not kept), the bench printed `failures = 20`: every case that calibrates failed, and only calibration_fail and dll_rail passed. The reset test counts an unknown bit on every output twice a cycle for 3,000 cycles after reset release. The reset test and every case run with fixed seeds.
