@@ -30,7 +30,7 @@ FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine ban
 | calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 239 |
 | run | 5 | register mode, injection gate, tracking and monitors | a loss of lock | |
 
-The cycles are those of telsil_ctrl_tb in make rtl-test at commit 63cb7c9 (RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us with the trim 4 ps from the zero-pull point. The band step takes 9.1 us against the plan's 8 us because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us of the plan.
+The cycles are those of telsil_ctrl_tb in make rtl-test at commit 63cb7c9 (RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us with the trim 4 ps from the zero-pull point. The band step takes 9.1 us against the 8 us of the Logic section of "telsil architecture", because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us given there, and well inside the specification's 40 us.
 
 ### DLL
 
