@@ -5,8 +5,9 @@ NGSPICE     ?= ngspice
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop \
-               telsil_calibrate telsil_regs telsil_ctrl
+               telsil_calibrate telsil_regs telsil_band_search telsil_ctrl telsil_ctrl_reset
 RTL_BUILD   := build/rtl
+RTL_MODEL   := tests/rtl/telsil_loop_model.sv
 COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv
 CTRL_COSIM_TOP := benches/cosim/telsil_ctrl_cosim.sv
 
@@ -18,7 +19,7 @@ PARAMS ?=
 DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 \
                -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1
 
-.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim \
+.PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim logic-bench \
         $(addprefix rtl-test-,$(RTL_BENCHES))
 
 rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES)) rtl-test-ctrl-cosim
@@ -26,7 +27,7 @@ rtl-test: $(addprefix rtl-test-,$(RTL_BENCHES)) rtl-test-ctrl-cosim
 # A bench passes only when vvp exits cleanly and its last count shows no failure.
 $(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb.sv tests/rtl/check.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES) $(RTL_MODEL)
 	@$(VVP_RUNTIME) -n $(RTL_BUILD)/$*_tb.vvp > $(RTL_BUILD)/$*_tb.log; status=$$?; \
 	  cat $(RTL_BUILD)/$*_tb.log; \
 	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/$*_tb.log
@@ -59,3 +60,7 @@ rtl-clean:
 
 BUILD_TARGETS += rtl-synth
 TEST_TARGETS += rtl-test
+
+# The logic bench outside sign-off, with its files in build/logic.
+logic-bench: $(RTL_SOURCES) $(RTL_MODEL) tests/rtl/telsil_logic_tb.sv tests/rtl/telsil_ctrl_reset_tb.sv
+	$(PYTHON) benches/logic.py
