@@ -30,6 +30,9 @@ MAX_STEP = 30e-12
 # the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
 REF_CROSSING = 30e-12
 
+# the wrapper loads a preset state at 0.1 ns, and the code lines hold their presets until then
+PRESET_HOLD = 0.3e-9
+
 # delay line runs measure the cycle that starts at this reference edge, after the gate lines settle
 SETTLED_EDGE = 3
 
@@ -85,7 +88,16 @@ def static_controls(codes):
     return lines
 
 
-def cosim_controls(vvp):
+def preset_codes(logic):
+    """Codes of a preset start, as the controller drives them once its state is loaded."""
+    return {"band": logic["BAND"], "fine": logic["INTEGRAL"] >> 16, "dll_coarse": logic["DLL_COARSE"],
+            "dll_fine": logic["DLL_FINE"], "mask": 0, "trim": logic["TRIM"]}
+
+
+def cosim_controls(vvp, codes):
+    """The controller in d_cosim. The bridges hold every output low at the operating point, so
+    until the wrapper has loaded its state each code line is held at its preset instead, which
+    lets the delay line's gate lines start settled."""
     inputs = " ".join(f"d_{net}" for net in reversed(COSIM_IN))
     outputs = " ".join([f"d_{name}" for name in reversed(COSIM_UNUSED)]
                        + [f"d_{name}{bit}" for name, width in reversed(COSIM_OUT) for bit in range(width - 1, -1, -1)])
@@ -102,8 +114,11 @@ def cosim_controls(vvp):
     ]
     for name, width in COSIM_OUT:
         nets = [f"{name}{bit}" for bit in range(width)]
-        lines.append(f"Adac_{name} [{' '.join('d_' + n for n in nets)}] [{' '.join(n + '_in' for n in nets)}] dac")
-        lines += [f"X{net}_buf {net}_in 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_1" for net in nets]
+        lines.append(f"Adac_{name} [{' '.join('d_' + n for n in nets)}] [{' '.join(n + '_dac' for n in nets)}] dac")
+        for bit, net in enumerate(nets):
+            level = VDD if (codes[name] >> bit) & 1 else 0.0
+            lines.append(f"B{net}_in {net}_in 0 V = time < {PRESET_HOLD:g} ? {level} : V({net}_dac)")
+            lines.append(f"X{net}_buf {net}_in 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_1")
     return lines
 
 
@@ -537,15 +552,38 @@ def integrator_steps(offset_edges, log_times, integrals):
     return np.array(steps)
 
 
+def ring_run(state, pfd_zero, gain, cycles=2):
+    """Two cycles of the whole core with injection off at the settled codes. The integrator is
+    corrected by the ring's own frequency there, which the bias's other loads and the fine code's
+    dither set apart from the oscillator run's."""
+    parameters = dict(state["logic"], START=1, MODE=0, LOG=4)
+    vvp = build_vvp(RUN / "ring.vvp", parameters, wrapper=model.CONTROLLER)
+    references = periodic_edges(state["first_divider"] - pfd_zero, cycles + 1)
+    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
+    t, v, cpu = simulate(write_deck("ring", body, references[-1] + 1e-9, LOOP_PROBES, core=True), LOOP_PROBES)
+    crossings = ring_crossings(t, v, "xcore.xdco.")
+    log = model.read_controller_log(RUN / "ctrl_4.log")
+    reference = edges(t, v, "v(ref)")
+    estimates = []
+    for cycle in range(cycles):
+        inside = crossings[(crossings > reference[cycle] + 1e-9) & (crossings < reference[cycle + 1])]
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        estimates.append(log["fine"][cycle] + (1.0e9 - frequency) / gain)
+    integral = float(np.mean(estimates))
+    note(f"ring run: integrator {integral:.3f} for 1.000 GHz in the whole core, {cpu:.2f} CPU minutes")
+    return integral, cpu
+
+
 def transistor_run(state, ideal, pfd_zero, sense):
     """Every block on transistors from the locked state with injection on, the reference stepped
     to either side of the PFD's zero after the lead-in."""
     parameters = dict(state["logic"], START=3, LOG=1)
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
-    cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 1
+    # two edges past the measured cycles, where the integrator answers the last of them
+    cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 2
     references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
-    body = sources(references) + cosim_controls(vvp.name) + [core_instance()]
-    stop = references[-1] + 3e-9
+    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
+    stop = references[-1] + 1e-9
     t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
 
     reference = edges(t, v, "v(ref)")
@@ -613,7 +651,7 @@ def settling_run(state, p, start_error):
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
     phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
-    body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name) + [
+    body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(parameters)) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -775,10 +813,16 @@ def main():
     sense = 1 if ring["gain"] > 0 else -1
     start_error = START_ERRORS.get(CORNER, 300e-12)
 
+    def ring_then_transistor():
+        integral, ring_cpu = ring_run(state, pfd_zero, ring["gain"])
+        logic_on_transistors = dict(logic, INTEGRAL=int(round(integral * 2 ** 16)))
+        result = transistor_run(dict(state, logic=logic_on_transistors), ideal, pfd_zero, sense)
+        return dict(result, transistor_integrator=integral, ring_cpu_min=ring_cpu)
+
     # TWO RUNS SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, state, p, start_error)
-        transistor = pool.submit(transistor_run, state, ideal, pfd_zero, sense)
+        transistor = pool.submit(ring_then_transistor)
         settled, locked = settling.result(), transistor.result()
 
     print(f"dco_band = {ring['band']}")

@@ -146,18 +146,8 @@ module telsil_ctrl_cosim #(
     .locked       ()
   );
 
-  // OPERATING POINT
-  // A preset start drives its codes from the parameters until the state is preset, so the deck's
-  // operating point already holds them and the delay line's gate lines start settled.
-  reg         preset_pending = (START != 0);
-  wire [44:0] preset_codes = {3'b110, 8'(TRIM), 10'd0, 8'(DLL_FINE), 4'(DLL_COARSE), 5'(BAND),
-                              7'(INTEGRAL >> 16)};
-  wire [44:0] driven = preset_pending ? preset_codes : dout;
-
-  initial if (START != 0) #0.2 preset_pending = 1'b0;
-
-  assign dout_high = driven[44:32];
-  assign dout_low  = driven[31:0];
+  assign dout_high = dout[44:32];
+  assign dout_low  = dout[31:0];
 
   // STATE PRESET
   initial if (START != 0) begin
