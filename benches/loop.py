@@ -36,6 +36,11 @@ PRESET_HOLD = 0.3e-9
 # delay line runs measure the cycle that starts at this reference edge, after the gate lines settle
 SETTLED_EDGE = 3
 
+# path runs: two trims either side of the usual answer, cycles from their third reference edge
+PATH_TRIMS = (96, 160)
+PATH_FIRST_CYCLE = 2
+PATH_CYCLES = 4
+
 # transistor run: lead-in, then reference steps placing the divider either side of the PFD's zero
 LEAD_IN_CYCLES = 2
 MEASURE_CYCLES = 10
@@ -386,7 +391,7 @@ def characterize_detector():
 
 # DELAY LINE AND INJECTION PATH
 
-def path_deck(title, codes, cycles, probes, pulses=False):
+def path_deck(title, codes, cycles, probes):
     references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
     body = sources(references, dco_start=1e-6) + static_controls(codes) + [
         "Xbias vdd 0 en nbias pbias bias",
@@ -394,18 +399,11 @@ def path_deck(title, codes, cycles, probes, pulses=False):
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
         "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
         + f" {bits('mask', 10)} sel phase_select",
+        "* pulse_gen's input",
+        "Csel_load sel 0 3f",
     ]
-    if pulses:
-        body += [
-            f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
-            "* the switch gate load of the stopped ring",
-            f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
-        ]
-    else:
-        body.append("* pulse_gen's input")
-        body.append("Csel_load sel 0 3f")
-    # the longest line (24 ns) and window 10's pulse after it
-    stop = references[cycles - 1] + REF_PERIOD + (9e-9 if pulses else 6e-9)
+    # the longest line (24 ns)
+    stop = references[cycles - 1] + REF_PERIOD + 6e-9
     t, v, _ = simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
     return t, v
 
@@ -479,39 +477,70 @@ def select_windows(selects, taps, centres, start):
     return windows, centres[:count], selects[:count]
 
 
-def pulse_delays(coarse, fine, trim):
-    """Pulse centre of every window after the reference edge that launched it, every window
-    firing, in the settled cycle."""
-    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine, trim=trim, mask=0x3FF)
+def path_logic(coarse, fine):
+    """The controller in run mode, injecting in chaotic mode with its detectors at zero, so the
+    path runs fire the loop's own sparse patterns; a train of every window lands about 40 ps
+    later than these at tt."""
+    p = dict(model.PARAMETERS, fine_sign=1)
+    logic = model.controller_parameters(p, 3, "chaotic", 128, coarse, fine, 64.0, log=0)
+    return dict(logic, SEED=choose_seed(logic, PATH_FIRST_CYCLE, PATH_CYCLES, fewest=1))
+
+
+def pulse_delays(logic, trim):
+    """Mean pulse centre of every window after the reference edge that launched it, over the
+    path run's measured cycles."""
+    logic = dict(logic, TRIM=trim)
+    vvp = build_vvp(RUN / f"path_t{trim}.vvp", logic, wrapper=model.CONTROLLER)
+    references = periodic_edges(2e-9 + REF_CROSSING, PATH_FIRST_CYCLE + PATH_CYCLES + 1)
+    body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(logic)) + [
+        "Xbias vdd 0 en nbias pbias bias",
+        f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
+        + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
+        "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
+        + f" {bits('mask', 10)} sel phase_select",
+        f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
+        "* the switch gate load of the stopped ring",
+        f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
+        "* detectors at zero offset",
+        "Vdiv div 0 0", "Vlead lead 0 0",
+        *[f"Vtherm{bit} therm{bit} 0 0" for bit in range(8)],
+        *[f"Vstate{bit} state{bit} 0 0" for bit in range(5)],
+    ]
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
-    t, v = path_deck(f"path_t{trim}", codes, SETTLED_EDGE + 1, probes, pulses=True)
+    stop = references[-2] + REF_PERIOD + 9e-9
+    t, v, _ = simulate(write_deck(f"path_t{trim}", body, stop, probes, max_step=50e-12), probes)
     reference = edges(t, v, "v(ref)")
     taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
-    windows, centres, selects = select_windows(edges(t, v, "v(sel)"), taps, centres, taps[SETTLED_EDGE])
+    windows, centres, selects = select_windows(edges(t, v, "v(sel)"), taps, centres,
+                                               reference[PATH_FIRST_CYCLE])
 
-    delays, latencies = {}, []
+    delays, latencies = {k: [] for k in range(1, 11)}, []
     for window, centre, select in zip(windows, centres, selects):
-        launch = reference[reference <= select - window * TAP_STEP + 1e-9][-1]
-        delays.setdefault(window, centre - launch)
-        latencies.append(centre - select)
-    if sorted(delays) != list(range(1, 11)):
-        raise SimulationError(f"the path run fired windows {sorted(delays)}, not 1 to 10")
-    return np.array([delays[k] for k in range(1, 11)]), float(np.mean(latencies)), float(np.mean(widths))
+        launch = np.searchsorted(reference, select - window * TAP_STEP + 1e-9) - 1
+        if PATH_FIRST_CYCLE <= launch < PATH_FIRST_CYCLE + PATH_CYCLES:
+            delays[window].append(centre - reference[launch])
+            latencies.append(centre - select)
+    missing = [k for k in delays if not delays[k]]
+    if missing:
+        raise SimulationError(f"the path run at trim {trim} never fired window {missing}")
+    return (np.array([np.mean(delays[k]) for k in range(1, 11)]), float(np.mean(latencies)),
+            float(np.mean(widths)))
 
 
 def choose_trim(paths, ideal):
     """Trim that puts the mean pulse of the ten windows on its ideal centre, from the path runs
-    at trims 64 and 192."""
+    at the two path trims."""
     (low, latency_low, width), (high, latency_high, _) = paths
-    step = float(np.mean(high - low)) / 128
+    first, last = PATH_TRIMS
+    step = float(np.mean(high - low)) / (last - first)
     error_at_low = float(np.mean(measure._wrap(low - ideal, OUT_PERIOD)))
-    candidates = [64 - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
+    candidates = [first - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
     candidates = [value for value in candidates if 0 <= value <= 255]
     if not candidates:
         raise SimulationError("no trim code reaches the zero-pull point")
     trim = int(round(min(candidates, key=lambda value: abs(value - 128))))
-    latency = latency_low + (trim - 64) * (latency_high - latency_low) / 128
+    latency = latency_low + (trim - first) * (latency_high - latency_low) / (last - first)
     spread = measure._wrap(low - ideal, OUT_PERIOD) - error_at_low
     note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}, "
          f"select to pulse {latency * 1e9:.3f} ns, window spread {np.ptp(spread) * 1e12:.1f} ps")
@@ -696,7 +725,7 @@ def settling_run(state, p, start_error):
 
 # START STATE
 
-def phase_counts(parameters, cycles, seed):
+def phase_counts(parameters, first, cycles, seed):
     """Pulses of each window over the measured cycles of the transistor run for a code seed, from
     the controller wrapper's own log in a run of the logic alone with the detectors at zero. A
     mask written at edge j reaches windows 6 to 10 of cycle j + 1 and windows 1 to 5 of cycle
@@ -712,13 +741,13 @@ def phase_counts(parameters, cycles, seed):
         "  wire [12:0] high;\n  wire [31:0] low;\n"
         f"  {model.CONTROLLER} #(" + ", ".join(f".{name}({value})" for name, value in settings.items())
         + ") dut (.din(din), .dout_high(high), .dout_low(low));\n"
-        f"  initial begin\n    #2;\n    repeat ({cycles + 2}) begin\n"
+        f"  initial begin\n    #2;\n    repeat ({first + cycles + 2}) begin\n"
         "      din[12] = 1'b1; #10;\n      din[12] = 1'b0; #10;\n    end\n    $finish;\n  end\nendmodule\n")
     vvp = build_vvp(folder / "seed.vvp", {}, extra=[tb], top="seed_tb", wrapper=model.CONTROLLER)
     subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, check=True, capture_output=True)
     masks = model.read_controller_log(folder / "ctrl_3.log")["mask"].astype(int)
     counts = np.zeros(10, dtype=int)
-    for cycle in range(LEAD_IN_CYCLES, LEAD_IN_CYCLES + MEASURE_CYCLES):
+    for cycle in range(first, first + cycles):
         for window in range(1, 11):
             written = cycle - 2 if window <= 5 else cycle - 1
             if written >= 0 and (masks[written] >> (window - 1)) & 1:
@@ -726,15 +755,17 @@ def phase_counts(parameters, cycles, seed):
     return counts
 
 
-def choose_seed(parameters, fewest=3):
+def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=3):
     """First code seed under which every window fires at least `fewest` times in the measured
-    cycles, one more than the figure needs, since a cycle at either end may fall outside."""
+    cycles; the transistor run asks one more than its figure needs, since a cycle at either end
+    may fall outside."""
     for seed in range(1, 64):
-        counts = phase_counts(parameters, LEAD_IN_CYCLES + MEASURE_CYCLES, seed)
+        counts = phase_counts(parameters, first, cycles, seed)
         if counts.min() >= fewest:
-            note(f"code seed {seed}: pulses a window {' '.join(str(count) for count in counts)}")
+            note(f"code seed {seed}: pulses a window {' '.join(str(count) for count in counts)} "
+                 f"in cycles {first} to {first + cycles - 1}")
             return seed
-    raise SimulationError(f"no seed up to 63 fires every window {fewest} times in {MEASURE_CYCLES} cycles")
+    raise SimulationError(f"no seed up to 63 fires every window {fewest} times in {cycles} cycles")
 
 
 def oscillator_side():
@@ -748,7 +779,8 @@ def oscillator_side():
 
 def delay_line_side():
     coarse, fine, fine_step = characterize_delay_line()
-    paths = run_side_by_side(lambda trim: pulse_delays(coarse, fine, trim), (64, 192))
+    logic = path_logic(coarse, fine)
+    paths = run_side_by_side(lambda trim: pulse_delays(logic, trim), PATH_TRIMS)
     return dict(coarse=coarse, dll_fine=fine, fine_step=fine_step, paths=paths)
 
 
@@ -757,7 +789,7 @@ def fitted_model(ring, line, pfd_zero, tdc_lsb):
     so the model's output edge stands for it, and the DLL and path delays are folded so that
     each window's pulse lands where the path run put it."""
     (low, _, width), (high, _, _) = line["paths"]
-    trim_lsb = float(np.mean(high - low)) / 128 * 1e12
+    trim_lsb = float(np.mean(high - low)) / (PATH_TRIMS[1] - PATH_TRIMS[0]) * 1e12
     width = width * 1e12
     stage = TAP_STEP * 1e12
     fine_step = line["fine_step"] * 1e12
@@ -775,7 +807,7 @@ def fitted_model(ring, line, pfd_zero, tdc_lsb):
         "trim_lsb": trim_lsb, "pulse_width": width,
     })
     p["path_delays"] = [
-        low[k - 1] * 1e12 - (model.ADC_DELAY + k * stage + 64 * trim_lsb + model.COSIM_DELAY
+        low[k - 1] * 1e12 - (model.ADC_DELAY + k * stage + PATH_TRIMS[0] * trim_lsb + model.COSIM_DELAY
                              + 0.5 * (width + model.INJECTION_RISE))
         for k in range(1, 11)]
     if min(p["path_delays"]) < 0:
