@@ -1,13 +1,17 @@
 * STARVED INVERTER
 .subckt delay_line_starved vdd vss pgate ngate in out
-* starve devices sized by area, their current sets each stage delay
-XM1 source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 AD=6.96 AS=6.96 PD=48.58 PS=48.58
-XM4 source_n ngate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* The starve devices get their matching from overdrive more than from area. Each holds a channel
+* charge that the output shares when the switch closes, and at four times the first cut's area
+* that charge set the delay instead of the starve current.
+* twice the first cut's area, at 1.5 times the nfet current so the rising half takes less of the delay
+XM1 source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 AD=13.92 AS=13.92 PD=96.58 PS=96.58
+* W/L of 1.3 for an overdrive near 0.6 V, gm/Id about 3
+XM4 source_n ngate vss vss sky130_fd_pr__nfet_01v8 W=6 L=4.5 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * switches sized by area, their threshold mismatch lands directly on a 1 ns ramp
 XM2 out in source_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XM3 out in source_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* linear share of the load
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+* linear share of the load, large enough that the shared starve charge moves the output little
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * wire
 Cw1 out vss 2f
 .ends delay_line_starved
@@ -83,7 +87,7 @@ Xdummy vdd vss hold_b spare delay_line_inverter
 
 * CURRENT STEERING
 .subckt delay_line_steer vdd vss bit bit_n tail sum dump
-* small switches, the largest tail carries about 19 uA
+* small switches, the largest tail carries about 38 uA
 XM1 sum bit_n tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 XM2 dump bit tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 * Shorted dummy at a third of the switch width, on the opposite phase. It cancels the channel
@@ -111,21 +115,21 @@ Xfine_n1 vdd vss fine1 fine_n1 delay_line_inverter
 Xfine_n0 vdd vss fine0 fine_n0 delay_line_inverter
 
 * BASE AND COARSE DAC
-* base sets the longest delay, small enough for 24 ns at ss 125 C
-XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 AD=0.464 AS=0.464 PD=3.78 PS=3.78
+* base sets the longest delay, small enough for 24 ns at ff 125 C 1.71 V
+XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 AD=0.348 AS=0.348 PD=2.98 PS=2.98
 * parallel copies of one W=2 L=11 unit, since the models bin by device width
-XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
-XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
-XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
+XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
+XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
+XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
+XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=16 m=16
 Xsteer_coarse0 vdd vss coarse0 coarse_n0 coarse_tail0 sum dump delay_line_steer
 Xsteer_coarse1 vdd vss coarse1 coarse_n1 coarse_tail1 sum dump delay_line_steer
 Xsteer_coarse2 vdd vss coarse2 coarse_n2 coarse_tail2 sum dump delay_line_steer
 Xsteer_coarse3 vdd vss coarse3 coarse_n3 coarse_tail3 sum dump delay_line_steer
 
 * FINE REFERENCE
-* quarter of nbias into the fine mirror
-XM10 fine_mirror nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+* half of nbias into the fine mirror
+XM10 fine_mirror nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * matched pair at L=2 for a 1:1 copy
 XM11 fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XM12 fine_gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -165,26 +169,37 @@ Xsteer_fine0 vdd vss fine0 fine_n0 fine_tail0 sum dump delay_line_steer
 
 * DUMP
 * same diode as sum, so a steered tail keeps about the same drain voltage
-XM54 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+XM54 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 * a copy of the base keeps dump near sum at every code
-XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 AD=0.464 AS=0.464 PD=3.78 PS=3.78
+XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 AD=0.348 AS=0.348 PD=2.98 PS=2.98
 
 * STARVE GATES
-* wide summing diode keeps the sum node high enough for the DAC tails to stay saturated
-XM41 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-* the gate lines run at four times the DAC current to settle within a cycle after a code step
-XM42 ngate sum vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 AD=18.56 AS=18.56 PD=128.6 PS=128.6
-* twice the starve width
-XM43 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-XM44 pgate ngate vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-* twice the starve width
-XM45 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 AD=13.92 AS=13.92 PD=96.58 PS=96.58
+* The gate lines carry about 6 pF (ngate) and 10 pF (pgate) of starve gates. Each diode runs at
+* 2.6 to 5 times the current of its starve devices, so a code step settles within 15 ns a time
+* constant at ss. The mirrors from sum are short, since their mismatch scales every stage alike.
+* wide and short, so sum stays high enough for the DAC tails at ss -40 C, and its pole stays fast
+XM41 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+* 12.8 times sum, the ngate diode current
+XM42 ngate sum vdd vdd sky130_fd_pr__pfet_01v8 W=410 L=0.5 AD=118.9 AS=118.9 PD=820.58 PS=820.58
+* five starve units, so the starve nfet carries a fifth of the diode current
+XM43 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=30.3 L=4.5 AD=8.787 AS=8.787 PD=61.18 PS=61.18
+* half the sum current into a light copy that drives the pgate sink
+XM46 copy sum vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+* wide for a low overdrive, so XM44 stays saturated with pgate near 0.25 V at ss -40 C
+XM47 copy copy vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58
+* Pgate hangs off the copy rather than ngate, so its pole runs beside the ngate pole instead of
+* behind it. 20 copy units give ten times the sum current.
+XM44 pgate copy vss vss sky130_fd_pr__nfet_01v8 W=120 L=1 AD=34.8 AS=34.8 PD=240.58 PS=240.58
+* 2.6 starve units, so the pfet starve current is 1.5 times the nfet one
+XM45 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=126 L=1 AD=36.54 AS=36.54 PD=252.58 PS=252.58
 * wire
 Cw1 sum vss 5f
 * wire
 Cw2 ngate vss 20f
 * wire
 Cw3 pgate vss 20f
+* wire
+Cw4 copy vss 2f
 
 * INPUT STAGE
 Xref_first vdd vss ref ref_n delay_line_inverter
@@ -238,7 +253,41 @@ Xmid_buffer11 vdd vss line_mid11 mid11 sense_mid11 delay_line_buffer
 Xarbiter vdd vss sense10 sense0 decision delay_line_arbiter
 * tap 1 comes 2 ns after the arbiter has settled and long before the winner falls
 Xearly vdd vss sense1 decision early delay_line_flop
-Xguard vdd vss sense0 sense7 guard delay_line_flop
+* tap 7 reaches the guard through two inverters, so sense 7 carries an inverter like the rest
+Xguard_first vdd vss sense7 guard_data_n delay_line_inverter
+Xguard_second vdd vss guard_data_n guard_data delay_line_inverter
+Xguard vdd vss sense0 guard_data guard delay_line_flop
 * copies the guard clock load onto sense 10 so both arbiter inputs see the same load
-Xclock_load vdd vss sense10 spare delay_line_inverter
+Xclock_load vdd vss sense10 spare10 delay_line_inverter
+
+* SENSE LOADS
+* every sense output drives two inverters, as sense 0 and sense 10 do
+Xsense_load1 vdd vss sense1 spare1 delay_line_inverter
+Xsense_load2 vdd vss sense2 spare2 delay_line_inverter
+Xsense_load2b vdd vss sense2 spare2b delay_line_inverter
+Xsense_load3 vdd vss sense3 spare3 delay_line_inverter
+Xsense_load3b vdd vss sense3 spare3b delay_line_inverter
+Xsense_load4 vdd vss sense4 spare4 delay_line_inverter
+Xsense_load4b vdd vss sense4 spare4b delay_line_inverter
+Xsense_load5 vdd vss sense5 spare5 delay_line_inverter
+Xsense_load5b vdd vss sense5 spare5b delay_line_inverter
+Xsense_load6 vdd vss sense6 spare6 delay_line_inverter
+Xsense_load6b vdd vss sense6 spare6b delay_line_inverter
+Xsense_load7 vdd vss sense7 spare7 delay_line_inverter
+Xsense_load8 vdd vss sense8 spare8 delay_line_inverter
+Xsense_load8b vdd vss sense8 spare8b delay_line_inverter
+Xsense_load9 vdd vss sense9 spare9 delay_line_inverter
+Xsense_load9b vdd vss sense9 spare9b delay_line_inverter
+
+* OUTPUT LOADS
+* phase_select takes taps 1 to 10 and mids 2 to 11, so tap 0 and mid 1 get the same loads here
+* window gate input on tap 0
+XM60 vdd tap0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XM61 vss tap0 vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+* window gate input on mid 1
+XM62 vdd mid1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XM63 vss mid1 vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+* the selector's inverter on every other mid
+XM64 mid_load1 mid1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+XM65 mid_load1 mid1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 .ends delay_line
