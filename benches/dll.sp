@@ -104,7 +104,7 @@ while risen = 0
     let risen = 1
   else
     let until = until + 1n
-    if until > first_launch + 32n
+    if until > first_launch + 80n
       let risen = 2
     end
   end
@@ -145,6 +145,8 @@ let delay_before = 0
 let decisions = 0
 let grown_at = -1
 let short_at = 256
+let grown_delay = 0
+let short_delay = 0
 let stride = 1
 let last_move = 0
 let lock_fine = -1
@@ -292,22 +294,20 @@ while phase < 4
     if grow = 1
       if fine > grown_at
         let grown_at = fine
+        let grown_delay = decision_delay
       end
     else
       if fine < short_at
         let short_at = fine
+        let short_delay = decision_delay
       end
     end
+    * Either code of the flipping pair is a lock point of the bang-bang loop, so the line stays
+    * at the code just decided and its settled edge is measured without another step.
     if short_at - grown_at = 1
-      let lock_fine = grown_at
-      let phase = 3
-      if fine = lock_fine
-        let measure_edge = edge - 1
-        let phase = 4
-      else
-        let fine = lock_fine
-        let apply = 1
-      end
+      let lock_fine = fine
+      let measure_edge = edge - 1
+      let phase = 4
       continue
     end
     if decisions > 12
@@ -332,11 +332,6 @@ while phase < 4
     continue
   end
 
-  * lock code settled again after stepping back
-  if phase = 3
-    let measure_edge = edge - 1
-    let phase = 4
-  end
 end
 
 if failed = 1
@@ -383,6 +378,8 @@ let dll_power_mw = -line_current*supply*1e3
 let dll_coarse = coarse
 let dll_fine = lock_fine
 let dll_decisions = decisions
+* tap 10 moves this much for the fine step at the lock, read on the two decision edges
+let dll_lsb_ps = (short_delay - grown_delay)*1e12
 let dll_lock_ns = end_time*1e9
 print tap_offset_ps
 print tap_error_ps
@@ -391,6 +388,7 @@ print tap10_error_ps
 print dll_coarse
 print dll_fine
 print dll_decisions
+print dll_lsb_ps
 print dll_lock_ns
 print dll_power_mw
 shell python3 -m telsil.cputime

@@ -100,7 +100,7 @@ while risen = 0
     let risen = 1
   else
     let until = until + 1n
-    if until > first_launch + 32n
+    if until > first_launch + 80n
       let risen = 2
     end
   end

@@ -1,14 +1,19 @@
-# The dll bench is too slow for its budget
+# The dll bench locks from an estimate and reads only settled edges
 
-The dll bench takes one decision every two reference cycles (see dll-code-step-kick), so a lock at coarse 10 needs about 40 cycles: eleven walk decisions, seven fine decisions and four cycles to settle and measure. With the real phase_select as load, the deck costs about 24 ms of CPU a time point at tt, so the time point count sets the run time. We ran one code (11/128) for 140 ns at tt on one thread with KLU and compared the offsets of a late edge:
+The first dll bench walked coarse up from zero and searched fine with one decision every second reference cycle, about 40 cycles in all. Its runs took 4 CPU minutes at tt on a quiet machine and 5.2 to 13 with eight runs side by side, against 1.5 in the plan, and it took decisions on edges that the gate lines had not yet settled for.
 
-| Max step | Points | Analysis CPU | Worst tap shift against 10 ps |
-|---|---|---|---|
-| 10 ps | 14092 | 245 s | reference |
-| 50 ps | 2928 | 70 s | 4.9 ps |
-| 100 ps | 1567 | 42 s | 14 ps |
-| 200 ps | 897 | 34 s | 100 ps |
+The bench now works in three steps:
+1. The operating point is taken at coarse 13, fine 128 minus 39 (fine 89), near the tt lock. The delay of the first edge, scaled by the measured ratio of a settled edge to the first one (1.013 at tt), gives a first code from a line current taken as linear in the code.
+2. The code is corrected from settled edges by a secant on the reciprocal of the tap 10 delay, until the correction is three fine steps or less. An edge counts as settled once its tap 10 delay is within 3 ps of the edge before it. Three edges in a row may instead be extrapolated as a geometric series when their ratio lies between 0 and 0.6.
+3. The arbiter decides, one fine step at a time, on settled edges only, until two neighbouring codes give opposite decisions. The lock code is the higher code that still reads early, and the taps are measured on its settled edge and the one after it.
 
-Above 50 ps, the fast tap edges fall between time points, so their measured crossings wander. Looser tolerances (reltol 2e-3, vntol 0.1 mV, abstol 1 nA) saved only 8% at 100 ps. A 400 ps cap with trtol=1 took more CPU than the 100 ps cap. The bench therefore keeps a 50 ps max step, which holds the tap figures to about 5 ps of the 10 ps run. The tt run of the bench took about four CPU minutes against the 1.5 minute budget. One decision a cycle would halve the walk and search, but those decisions are taken on edges that ran through the previous code, and at tt such a bench locked with tap 10 146 ps early.
+Each step is read 6.5 ns after a reference edge (10.5 ns while the estimate is still coarse), and the code changes at once. The bench prints tap 10 for every edge after the last code step, so the settling is visible in the log. It keeps the 50 ps maximum step, since the last change we measured (100 ps) moved single taps by up to 26 ps.
 
-Every figure in this note comes from simulations of the schematic (no layout is drawn yet), at the bench and corner it names.
+A code step of several fine bits still kicks the next full edge by about 20 ps (a carry from 88 to 87 at tt), so most steps need two full edges before they count as settled. We chose the 3 ps limit over a fixed wait so that a one-step move costs two edges and a large first correction costs as many as it needs.
+
+| Condition | Simulated time | CPU minutes (bench_cpu_min) |
+|---|---|---|
+| tt | 267 ns | 2.5 |
+| ss | 467 ns | 4.2 |
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the bench at the condition named, with one other run beside it.
