@@ -43,78 +43,78 @@ XMDCAG cagate b a vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=
 * Switches are 0.21 um wide a unit capacitor. An off switch's junction stays in series with its
 * capacitors on the ring, and at the earlier 0.42 um the bank cost 3% of f_high at ss.
 * band bit 4: 16 unit capacitors a node, switch scaled with them
-XCBA4 a aband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16
+XCBA4 a aband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16 mult=16
 XMBA4 aband4 band4 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
-XCBB4 b bband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16
+XCBB4 b bband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16 mult=16
 XMBB4 bband4 band4 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
-XCBC4 c cband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16
+XCBC4 c cband4 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=16 mult=16
 XMBC4 cband4 band4 vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 AD=0.9744 AS=0.9744 PD=7.3 PS=7.3
 * band bit 3: 8 unit capacitors a node, switch scaled with them
-XCBA3 a aband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8
+XCBA3 a aband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8 mult=8
 XMBA3 aband3 band3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-XCBB3 b bband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8
+XCBB3 b bband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8 mult=8
 XMBB3 bband3 band3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-XCBC3 c cband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8
+XCBC3 c cband3 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=8 mult=8
 XMBC3 cband3 band3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * band bit 2: 4 unit capacitors a node, switch scaled with them
-XCBA2 a aband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4
+XCBA2 a aband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4 mult=4
 XMBA2 aband2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-XCBB2 b bband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4
+XCBB2 b bband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4 mult=4
 XMBB2 bband2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
-XCBC2 c cband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4
+XCBC2 c cband2 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=4 mult=4
 XMBC2 cband2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 * band bit 1: 2 unit capacitors a node, switch at minimum width
-XCBA1 a aband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2
+XCBA1 a aband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2 mult=2
 XMBA1 aband1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCBB1 b bband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2
+XCBB1 b bband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2 mult=2
 XMBB1 bband1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCBC1 c cband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2
+XCBC1 c cband1 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=2 mult=2
 XMBC1 cband1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * band bit 0: 1 unit capacitor a node, switch at minimum width
-XCBA0 a aband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1
+XCBA0 a aband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1 mult=1
 XMBA0 aband0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCBB0 b bband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1
+XCBB0 b bband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1 mult=1
 XMBB0 bband0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCBC0 c cband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1
+XCBC0 c cband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1 mult=1
 XMBC0 cband0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * FINE BANK
 * A fine bit of 1 adds load and lowers the frequency. Switches are about 0.125 um wide a gate load,
 * half the first cut, to keep their junctions off the ring when the bit is 0.
 * fine bit 6: 64 gate loads spread over the nodes
-XMLA6 afine6 a afine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21
+XMLA6 afine6 a afine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
 XMSA6 afine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.62 L=0.15 AD=0.7598 AS=0.7598 PD=5.82 PS=5.82
-XMLB6 bfine6 b bfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21
+XMLB6 bfine6 b bfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
 XMSB6 bfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.62 L=0.15 AD=0.7598 AS=0.7598 PD=5.82 PS=5.82
-XMLC6 cfine6 c cfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=22
+XMLC6 cfine6 c cfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=22 mult=22
 XMSC6 cfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.75 L=0.15 AD=0.7975 AS=0.7975 PD=6.08 PS=6.08
 * fine bit 5: 32 gate loads spread over the nodes
-XMLA5 afine5 a afine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11
+XMLA5 afine5 a afine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
 XMSA5 afine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.38 L=0.15 AD=0.4002 AS=0.4002 PD=3.34 PS=3.34
-XMLB5 bfine5 b bfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11
+XMLB5 bfine5 b bfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
 XMSB5 bfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.38 L=0.15 AD=0.4002 AS=0.4002 PD=3.34 PS=3.34
-XMLC5 cfine5 c cfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10
+XMLC5 cfine5 c cfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10 mult=10
 XMSC5 cfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.15 AD=0.3625 AS=0.3625 PD=3.08 PS=3.08
 * fine bit 4: 16 gate loads spread over the nodes
-XMLA4 afine4 a afine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5
+XMLA4 afine4 a afine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
 XMSA4 afine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 AD=0.1798 AS=0.1798 PD=1.82 PS=1.82
-XMLB4 bfine4 b bfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5
+XMLB4 bfine4 b bfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
 XMSB4 bfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 AD=0.1798 AS=0.1798 PD=1.82 PS=1.82
-XMLC4 cfine4 c cfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6
+XMLC4 cfine4 c cfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6 mult=6
 XMSC4 cfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
 * fine bit 3: 8 gate loads spread over the nodes
-XMLA3 afine3 a afine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3
+XMLA3 afine3 a afine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
 XMSA3 afine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMLB3 bfine3 b bfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3
+XMLB3 bfine3 b bfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
 XMSB3 bfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMLC3 cfine3 c cfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2
+XMLC3 cfine3 c cfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
 XMSC3 cfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * fine bit 2: 4 gate loads spread over the nodes
 XMLA2 afine2 a afine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSA2 afine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMLB2 bfine2 b bfine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSB2 bfine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMLC2 cfine2 c cfine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2
+XMLC2 cfine2 c cfine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
 XMSC2 cfine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * fine bit 1: 2 gate loads spread over the nodes
 XMLB1 bfine1 b bfine1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
