@@ -11,19 +11,19 @@ vdco_en dco_en_drive 0 pwl(0 0 0.2n 0 0.3n {vdd})
 rdco_en dco_en_drive dco_en 1k
 
 * CODES
-* band 11, fine 49: near 1.000 GHz at tt
+* band 10, fine 62: near 1.000 GHz at tt
 vband4 band4_drive 0 0
 vband3 band3_drive 0 {vdd}
 vband2 band2_drive 0 0
 vband1 band1_drive 0 {vdd}
-vband0 band0_drive 0 {vdd}
+vband0 band0_drive 0 0
 vfine6 fine6_drive 0 0
 vfine5 fine5_drive 0 {vdd}
 vfine4 fine4_drive 0 {vdd}
-vfine3 fine3_drive 0 0
-vfine2 fine2_drive 0 0
-vfine1 fine1_drive 0 0
-vfine0 fine0_drive 0 {vdd}
+vfine3 fine3_drive 0 {vdd}
+vfine2 fine2_drive 0 {vdd}
+vfine1 fine1_drive 0 {vdd}
+vfine0 fine0_drive 0 0
 rband4 band4_drive band4 1k
 rband3 band3_drive band3 1k
 rband2 band2_drive band2 1k
@@ -53,25 +53,36 @@ cserializer clk_out 0 200f
 
 .control
 run
+let half = v(vdd)[0] / 2
 
 * ten whole cycles after start-up
 let cycles = 10
-meas tran first_rise when v(clk_out)=0.9 rise=4
-meas tran last_rise when v(clk_out)=0.9 rise=14
+meas tran first_rise when v(clk_out)=$&half rise=4
+meas tran last_rise when v(clk_out)=$&half rise=14
 let period = (last_rise - first_rise) / cycles
 let high = 0
+let missing = 0
 let k = 0
 while k < cycles
   let start = first_rise + k * period - 0.25 * period
-  meas tran rise_at when v(clk_out)=0.9 rise=1 from=$&start
-  meas tran fall_at when v(clk_out)=0.9 fall=1 from=$&rise_at
+  let rise_at = -1
+  let fall_at = -1
+  meas tran rise_at when v(clk_out)=$&half rise=1 from=$&start
+  meas tran fall_at when v(clk_out)=$&half fall=1 from=$&rise_at
+  if rise_at < start or fall_at < rise_at
+    let missing = missing + 1
+  end
   let high = high + fall_at - rise_at
   let k = k + 1
 end
 
-let duty_pct = 100 * high / (cycles * period)
-let out_freq_ghz = 1e-9 / period
-print duty_pct out_freq_ghz
+if missing = 0
+  let duty_pct = 100 * high / (cycles * period)
+  let out_freq_ghz = 1e-9 / period
+  print duty_pct out_freq_ghz
+else
+  echo "output bench: $&missing edges not found"
+end
 shell python3 -m telsil.cputime
 .endc
 
