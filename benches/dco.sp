@@ -57,7 +57,9 @@ xpulse vdd vss pulse_en sel trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 inj 
 .ends pull_injector
 
 * DCO AND LOADS
-xdco vdd 0 pbias dco_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 inj ring dco
+* own supply, so the ring's power is read apart
+vdd_dco vdd_dco 0 {vdd}
+xdco vdd_dco 0 pbias dco_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 inj ring dco
 xbuf vdd 0 ring clk_out clkbuf
 xdiv2 vdd 0 ring half half_b div2
 * serializer clock input
@@ -112,6 +114,7 @@ let f_lower = 0
 let f_upper = 0
 let fine_lsb_mhz = 0
 let lock_ghz = 0
+let power_mw = 0
 let period = 0
 let spacing = 0
 let first_select = 0
@@ -305,7 +308,9 @@ meas tran period_start when v(ring)=0.9 rise=1 from=12n
 meas tran period_end when v(ring)=0.9 rise=4 from=12n
 let period = (period_end - period_start) / 3
 let lock_ghz = 1e-9 / period
-print lock_ghz period
+meas tran dco_supply avg i(vdd_dco) from=$&period_start to=$&period_end
+let power_mw = -1e3 * dco_supply * supply
+print lock_ghz period power_mw
 destroy all
 
 * PULL CIRCUIT
@@ -339,10 +344,11 @@ while bit < 7
 end
 
 * PULL SWEEP
-* Select edges come every three periods plus 100 ps, so each pulse lands about 100 ps later on the
-* ring than the one before, faster than the pull can follow, and 20 pulses cover the period twice.
+* Select edges come every three and a bit periods, so each pulse lands about 105 ps later on the
+* ring than the one before, faster than the pull can follow. 20 pulses cover the period twice, and
+* the second pass falls halfway between the points of the first.
 * The ring runs free for about 8 ns before the first pulse, which sets the reference periods.
-let spacing = 3 * period + 100p
+let spacing = 3 * period + period / 9.5
 let first_select = 5n
 let pull_stop = first_select + (pulse_count + 0.7) * spacing + 3n
 
@@ -353,7 +359,9 @@ wrdata pull_wave.txt v(xdco.a) v(xdco.b) v(ring) v(inj)
 setplot new
 let ring_period = vector(1)
 let ring_period[0] = const.period
-wrdata pull_reference.txt ring_period
+let ring_supply = vector(1)
+let ring_supply[0] = const.supply
+wrdata pull_reference.txt ring_period ring_supply
 shell python3 -m telsil.cputime
 end
 .endc

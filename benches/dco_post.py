@@ -65,17 +65,46 @@ def local_period(edges, centres, centre, period, alternation):
     return float(periods.mean())
 
 
+def capture_range(offsets, shifts, zero, period, floor=1e-12):
+    """Offsets either side of the stable zero over which the pull restores the ring.
+
+    The curve is extended by a period each way, since a restoring side may run past the end
+    of the sweep. Each edge is interpolated where the restoring shift falls to the floor.
+    """
+    order = np.argsort(offsets)
+    x = np.concatenate([offsets[order] - period, offsets[order], offsets[order] + period])
+    y = np.concatenate([shifts[order]] * 3)
+    restoring = np.where(x < zero, y, -y)
+    edges = []
+    for side in (-1, 1):
+        index = np.flatnonzero(x < zero)[::-1] if side < 0 else np.flatnonzero(x > zero)
+        inside = None
+        for i in index:
+            if restoring[i] < floor:
+                if inside is None:
+                    edges.append(zero)
+                else:
+                    fraction = (restoring[inside] - floor) / (restoring[inside] - restoring[i])
+                    edges.append(x[inside] + fraction * (x[i] - x[inside]))
+                break
+            inside = i
+        else:
+            raise MeasureError("the pull restores the ring over the whole period")
+    return edges[0] - zero, edges[1] - zero
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     t, wave = load(folder / "pull_wave.txt", ["a", "b", "ring", "inj"])
-    _, reference = load(folder / "pull_reference.txt", ["ring_period"])
+    _, reference = load(folder / "pull_reference.txt", ["ring_period", "ring_supply"])
     period = float(reference["ring_period"][0])
+    half = float(reference["ring_supply"][0]) / 2
 
     # edges
     a_falls = crossings(t, wave["a"] - wave["b"], rising=False)
-    ring_rises = crossings(t, wave["ring"] - 0.9, rising=True)
-    inj_rises = crossings(t, wave["inj"] - 0.9, rising=True)
-    inj_falls = crossings(t, wave["inj"] - 0.9, rising=False)
+    ring_rises = crossings(t, wave["ring"] - half, rising=True)
+    inj_rises = crossings(t, wave["inj"] - half, rising=True)
+    inj_falls = crossings(t, wave["inj"] - half, rising=False)
     if inj_rises.size == 0:
         raise MeasureError("no injection pulse found")
 
@@ -123,6 +152,8 @@ def main():
     near = np.abs(offsets - zero) <= 150e-12
     flat = flat_span(offsets[near], shifts[near])
 
+    capture_early, capture_late = capture_range(offsets, shifts, zero, period)
+
     # out edge after the crossing, one period on if the zero lies past it
     crossing = a_falls[a_falls < inj_rises[0] - period][-1]
     out_edge = first_after(ring_rises, crossing) - crossing
@@ -139,7 +170,11 @@ def main():
         "beta_late": curve["beta_late"],
         "zero_pull_ps": 1e12 * zero,
         "zero_pull_out_ps": 1e12 * (zero - out_edge),
+        "pull_beta_min": min(curve["beta_early"], curve["beta_late"]),
         "pull_zero_crossings": curve["stable_zeros"],
+        "capture_range_ps": 1e12 * (capture_late - capture_early),
+        "capture_early_ps": 1e12 * capture_early,
+        "capture_late_ps": 1e12 * capture_late,
         "pull_sign_changes": curve["zero_crossings"],
         "flat_ps": 1e12 * flat,
         "pull_peak_ps": 1e12 * float(np.max(np.abs(shifts))),

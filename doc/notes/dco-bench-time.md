@@ -6,6 +6,6 @@ pulse_gen costs about eight times the rest of the dco bench at every time point,
 
 ## Fix
 
-The deck now holds two circuits. The first has no pulse_gen and runs the band sweep, the fine step and the lock code with inj held low through 1 kohm. The control block then writes and sources a second circuit, which includes the same run.sp again and adds pulse_gen at trim 128 on inj. signoff supplies only the cells placed in the first circuit, so the second one reads pulse_gen from its schematic under $ROOT. The pull sweep is a single transient with select edges three periods plus 100 ps apart, so 20 pulses walk across the period twice.
+The deck now holds two circuits. The first has no pulse_gen and runs the band sweep, the fine step and the lock code with inj held low through 1 kohm. The control block then writes and sources a second circuit, which includes the same run.sp again and adds pulse_gen at trim 128 on inj. signoff supplies only the cells placed in the first circuit, so the second one reads pulse_gen from its schematic under $ROOT. The pull sweep is a single transient with select edges three and 1/9.5 periods apart, so 20 pulses walk across the period twice and the second pass falls between the points of the first.
 
-The final runs took 122 to 153 s of CPU each (signoff sim at tt, ss and ff, with their crossings), read from the process times while they ran.
+The runs with the late-pull fix took 2.05 to 2.71 CPU minutes each (bench_cpu_min of `signoff sim signoff/telsil.toml dco --corner tt,ss,ff` at tt, ss, ff and the two crossings), the most at ff.
