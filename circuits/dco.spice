@@ -30,14 +30,16 @@ XMFC sc vdd vss vss sky130_fd_pr__nfet_01v8 W=38 L=0.3 AD=11.02 AS=11.02 PD=76.5
 * INJECTION
 * The c-gated series device lets the switch conduct only at the crossing where a falls, since c is
 * high there and low at the other a/b crossing, which would otherwise give a second stable zero.
-* width sets beta with a 120 ps pulse (dco bench)
-XMI a inj abgate vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
-XMIG abgate c b vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
+* width sets the early beta, held under 0.5 at the cold corners (dco bench)
+XMI a inj abgate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* The late side of the pull ends as c falls, and at 2.4 times the width of XMI this device stays on
+* further into that fall. Two 2.4 um fingers share the diffusion on b, so b carries the junction of one.
+XMIG abgate c b vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 AD=1.392 AS=0.696 PD=10.76 PS=5.38
 * dummies, equal junction and gate loads on every node
-XMDBC b vss bcgate vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
-XMDBCG bcgate a c vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
-XMDCA c vss cagate vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
-XMDCAG cagate b a vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 AD=0.696 AS=0.696 PD=5.38 PS=5.38
+XMDBC b vss bcgate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMDBCG bcgate a c vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 AD=1.392 AS=0.696 PD=10.76 PS=5.38
+XMDCA c vss cagate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMDCAG cagate b a vss sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 AD=1.392 AS=0.696 PD=10.76 PS=5.38
 
 * BAND BANK
 * Switches are 0.21 um wide a unit capacitor. An off switch's junction stays in series with its
