@@ -145,27 +145,119 @@ Second reading of the plan
      - Covered by
      - Exists
    * - DLL loss of lock trips after 64 equal decisions while tracking is still correcting a 50 ps supply step
-     - not built yet
-     - The loss-of-lock monitor is not built yet. It will declare loss only at a fine rail or after more equal decisions than the largest allowed disturbance needs, and tracking steps grow after consecutive equal batches
-     - Model run with a supply step after lock
-     - no
+     - fixed
+     - Loss is declared at a fine rail for 64 cycles or after 64 decision windows in a row that all move the code the same way, and tracking steps grow after consecutive equal windows
+     - RTL unit bench of the DLL control; logic bench cases ramps and dll_rail
+     - yes
    * - The arbiter output is not held, so neither reference edge reads early correctly
      - fixed
      - early is captured in a flip-flop clocked by tap 1 inside delay_line and read on the falling reference edge
      - dll bench (locks from the arbiter's own decisions)
      - yes
    * - Trim runs out of range after lock with no recovery
-     - not built yet
-     - Trim tracking is not built yet. Near a rail it must mask injection, move trim by one DCO period and recalibrate
-     - Model run with a temperature and supply ramp after calibration at a trim rail
-     - no
+     - fixed
+     - Near a rail the controller masks injection, moves trim by one DCO period toward the other end, recalibrates and unmasks
+     - RTL unit bench of the controller (trim rail case); logic bench case tracking_single
+     - yes
    * - Injection alone passes the transistor lock rows even with a faulty PLL loop
-     - still open
-     - The loop run starts with chaotic injection on. Settling with injection off and the PI loop alone needs several microseconds on transistors
-     - loop bench
-     - no
+     - fixed
+     - The settling run starts with injection off and switches it on only once the TDC reads within two LSB, and lock_correction judges the integrator's steps against the PFD's zero in the transistor run
+     - loop bench settling run (lock_settle) and transistor run (lock_correction); the runs with the lead output inverted or stuck are not made yet (on signoff/pending)
+     - partly
    * - The divider count and Johnson state can be read from different cycles
-     - not built yet
-     - The band search is not built yet. It will keep a second copy of the count updated half a divider cycle later and select the stable copy from the Johnson state
-     - Logic bench with clock-tree delay on the divider domain
+     - fixed
+     - The band search keeps a second copy of the count updated half a divider cycle later and reads the copy that the sampled Johnson state shows is not changing
+     - RTL unit bench of the band search; logic bench cases band_edge_high and band_edge_low
+     - yes
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 30 12
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Exists
+   * - The delay line is measured before it settles
+     - Faster starve gate lines, decisions every fourth cycle during acquisition, benches read settled edges
+     - dll bench prints tap 10 for each cycle after its last step; dll_step bench (code step 128 to 64 at ss and ss -40 C); loop bench reads its delay line runs on the fourth edge and presets the code lines at the operating point
+     - yes
+   * - Tap mismatch misses the row in 8 of 20 samples
+     - Four times the starve area, equal sense and tap loads
+     - dll bench, 20 mismatch samples, with tap 5's rms printed
+     - yes
+   * - The injection-timing figure cannot show a trim error
+     - Measured against the reference's time base
+     - loop bench inj_error_ps; unit test with a planted 40 ps trim offset (tests/test_measure.py)
+     - yes
+   * - An open-loop trim misses the lock point
+     - The controller's calibration, run in the model fitted at the corner with every window in the characterization
+     - loop bench (trim printed beside trim_characterized); logic bench offset cases
+     - yes
+   * - Seventeen cycles with injection on cannot tell a good loop from a bad one
+     - The two-run form with lock_settle, lock_count and lock_correction
+     - loop bench settling and transistor runs; the inverted-lead run outside CI is not made yet
+     - partly
+   * - The walking-pulse pull sweep locks the ring
+     - Each offset set against the measured ring, two runs walking each way
+     - loop bench pull characterization (widest offset gap printed)
+     - yes
+   * - The integrator has no hold
+     - Held while the TDC is saturated in run mode with injection on
+     - RTL unit bench of the controller (16 saturated cycles, integrator unchanged)
+     - yes
+   * - The pull is weak on its late side
+     - Stronger late pull of the c-gated device
+     - dco bench dco.pull_beta_min at every corner
+     - yes
+   * - Minor: duty measured at a fixed 0.9 V
+     - Half the corner's supply
+     - output bench
+     - yes
+   * - Minor: a phase that never fired counted as 0 ps
+     - It fails the figure
+     - tests/test_measure.py
+     - yes
+   * - Minor: m without mult in dco and pulse_gen
+     - mult beside m
+     - circuits/dco.spice, circuits/pulse_gen.spice
+     - yes
+   * - Minor: the systematic tap error put down to the mid 6 load
+     - Sense and tap loads made equal, the note corrected
+     - dll bench
+     - yes
+
+Review of the two-run loop bench
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 30 12
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Exists
+   * - The settling run had no end and cost hours
+     - Starts from the model's settled state, a fixed 25 cycles, the divider edge from the model's phase
+     - loop bench settling run, its length and CPU minutes printed
+     - yes
+   * - The ten-cycle run failed a right loop and passed a wrong lead
+     - A two-cycle injection-off run corrects the integrator, two reference steps either side of the PFD's zero, a 10 ps threshold and both signs needed
+     - loop bench transistor run; unit test with the PFD's zero at +8 ps (tests/test_measure.py); the inverted and stuck lead runs at ss are not made yet
+     - partly
+   * - The model's agreement measured the sigma-delta, not the model
+     - The model fed the transistor run's TDC codes from its start state
+     - not built yet (model_agreement on signoff/pending)
      - no
+   * - A start of 300 to 400 ps with injection on can slip to the wrong point
+     - Injection switched on once the TDC reads within two LSB, starts of 300, 400 and 200 ps
+     - loop bench settling run at each corner; dco bench capture range and stable zero count
+     - yes
+   * - Holding the integrator while the TDC is saturated can stall acquisition
+     - Acquire integrates the clamped saturated value and a time-out reruns the band search; the hold applies in run mode with injection on
+     - RTL unit bench of the controller (acquire time-out case); logic bench cold starts
+     - yes

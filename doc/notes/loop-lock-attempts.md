@@ -11,4 +11,6 @@ The row lock_typical (largest reference to divider offset over the last ten refe
 
 In attempt 1 the wrapped mean put the pulses 300 ps before the a/b crossing, where the c-gated switch has no pull, so the ring ran on the PI loop alone. From attempt 2 on, injection captures the ring within three or four cycles, as soon as the PI loop brings the offset within about 200 ps. The divider then holds 45 to 60 ps early in attempt 4 (-20 to -60 ps in attempt 3), a static error that the measured window includes.
 
-We take two causes to be open. The trim comes from characterization runs of the blocks, not from calibration in the loop, and leaves a few tens of picoseconds of common error. The integrator winds up while the TDC saturates during the first cycles and then decays only slowly with ki_shift 8. The next step is the sequencer's calibration on the averaged TDC sign, run in the model and checked on transistors, and settling with injection off before it is switched on.
+These attempts put the static error down to the trim from characterization and to an integrator wound up while the TDC saturated. The second cause was wrong. A saturated value moves the integrator by about 0.07 fine LSB a cycle at ki_shift 8, far too little for 45 to 60 ps, and injection-timing figures taken against ring crossings that the pulses had already pulled hid how far the trim was off. The loop bench has since taken the two-run form with the controller's calibration (doc/loop.md), and the integrator holds while the TDC is saturated in run mode with injection on.
+
+The attempts of the two-run form are in loop-two-run-attempts.md.
