@@ -32,8 +32,24 @@ Unless a row says otherwise, each attempt was a scratch copy of the dco bench's 
 | XMI and the c-gated device at 4.8 um | 0.51 | 0.20 | early over 0.5 |
 | 10 fF on abgate | 0.32 | 0.12 | little change |
 | Third series device gated by inverted a | 0.03 to 0.04 | 0.09 to 0.15 | the early lobe comes from pulses while a is still high |
-| Path from abgate to ground through inj and inverted a | 0.30 | 0.17 | the advancing region past +200 ps turns into a retarding one, not carried on since it loads inj and every node further |
+| c-gated device 4.8 um with a shared b diffusion, XMI 2.4 um (dco bench) | 0.38 | 0.15 | tt 0.53 and 0.40, ff 0.49 and 0.33, ss -40 C 0.52 and 0.49, ff 1.71 V 125 C 0.31 and 0.12 |
+| Hold path (below) at 2.4 um on the first cut | 0.30 | 0.17 | the advancing region past +200 ps turns into a retarding one |
 | Gate of the c-gated device 0.25 V below c (ideal source) | 0.22 | 0.05 | the advancing bump goes, and the late lobe shrinks with it |
+| Hold path at 2 um with minimum inverters, c-gated device 4.8 um, XMI 2.0 um | 0.38 | 0.18 | 0.23 late at ff 1.71 V 125 C, but a 2.4 ps advancing bump at +243 ps gives a second stable zero |
+| Same, hold path at 4 um | 0.35 | 0.25 | bump down to 1.75 ps, still a second stable zero |
+| Same, hold path at 5 and 6 um | 0.40 | 0.19 | one stable zero, 0.38 and 0.40 at tt, but f_high at ss 1.099 GHz |
+
+The hold path is a pair of NMOS from abgate to ground, gated by inj and by an inverter of a, with the same dummies on the other two switch nodes. While a is low it holds a down, so a pulse that arrives as c falls retards the ring instead of advancing it. It was also run on the dco bench with the c-gated device at 3.6 um and XMI at 2.4 um, which brings f_high at ss back to 1.115 GHz:
+
+| Condition | beta_early | beta_late | Stable zeros | Capture range |
+|---|---|---|---|---|
+| tt | 0.35 | 0.35 | 1 | 572 ps |
+| ss | 0.31 | 0.16 | 1 | 575 ps |
+| ff | 0.86 | 0.48 | 1 | 857 ps |
+| ss, -40 C | 0.25 | 0.30 | 2 | 551 ps |
+| ff, 1.71 V, 125 C | 0.22 | 0.16 | 2 | 542 ps |
+
+At ff its 50 ps late pull held the 105 ps walk of the bench's pulses for two pulses at a time, so only two points fell within 150 ps before the zero. At ss -40 C a 2.6 ps advancing bump at +250 ps made a second stable zero, and a smaller one did the same at ff 1.71 V 125 C. The DCO drew 3.94 mW at ff. A stronger hold path would load inj further and spend more of the 4 mW, so it was not kept, but it is the most promising path left.
 
 The gated buffers show why the direct c gate stays. The early lobe starts while c is still rising, when the c-gated device already conducts because its source sits on b near ground. A full-swing gate from an inverter opens only once c passes the inverter's threshold, and it closes later on c's fall, into the advancing region.
 
@@ -49,9 +65,9 @@ The c-gated device and its two dummies went to 4.8 um, as two 2.4 um fingers aro
 | ss, -40 C | 0.55 | 0.43 | -16.1 ps | 530 ps | 1.225 GHz | 2.18 mW |
 | ff, 1.71 V, 125 C | 0.25 | 0.11 | 14.8 ps | 436 ps | 1.307 GHz | 2.44 mW |
 
-Every condition keeps one stable zero. The late side is stronger everywhere, but the fix is partial: beta_late stays under 0.2 at ff 1.71 V 125 C and, by the bench's sampling, at tt, and beta_early passes 0.5 at ss -40 C. The scratch pull at ss with the same cells and 40 pulses read 0.35 early and 0.21 late.
+Every condition keeps one stable zero. beta_late rose from 0.076 to 0.21 at ss and from 0.057 to 0.11 at ff 1.71 V 125 C, but the fix is partial: beta_late stays under 0.2 at ff 1.71 V 125 C and, by the bench's sampling, at tt, and beta_early passes 0.5 at ss -40 C. f_high at ss fell from 1.139 to 1.111 GHz, and the DCO stayed at 2.86 mW at tt and 3.85 mW at ff. The scratch pull at ss with the same cells and 40 pulses read 0.35 early and 0.21 late.
 
-The figures scatter with where the bench's 20 pulses fall. Only three or four of them lie within 150 ps of the zero, so one point moving across the window's edge moves beta by up to 0.2. With XMI at 2.4 um the same bench read 0.53 and 0.40 at tt, because its third late point fell at 150.3 ps and was left out. A step under 20 ps near the zero would settle this, at more CPU time than the bench's budget allows with pulse_gen in the circuit.
+The figures scatter with where the bench's 20 pulses fall. Only three or four of them lie within 150 ps of the zero, so one point moving across the window's edge moves beta by up to 0.2. With XMI at 2.4 um the same bench read 0.53 and 0.40 at tt, because its third late point fell at 150.3 ps and was left out. A step under 20 ps near the zero would settle this, at more CPU time than the bench's budget allows with pulse_gen in the circuit. A walk of 3/19 of a period (158 ps), which would put 19 pulses on a 53 ps grid, locked into a six-pulse orbit at ss instead, because six steps fall 53 ps short of a period and one pulse on the early lobe makes that up. The bench keeps its 105 ps step, where the nearest orbits need more than the largest pull of the kept design.
 
 A wider c-gated device helps further only at a cost to f_high at ss, which now has 1% of margin. The remaining paths are a gate signal that opens with c but closes earlier at 125 C, or a shorter pulse at the hot corners.
 
