@@ -49,7 +49,7 @@ The hold path is a pair of NMOS from abgate to ground, gated by inj and by an in
 | ss, -40 C | 0.25 | 0.30 | 2 | 551 ps |
 | ff, 1.71 V, 125 C | 0.22 | 0.16 | 2 | 542 ps |
 
-At ff its 50 ps late pull held the 105 ps walk of the bench's pulses for two pulses at a time, so only two points fell within 150 ps before the zero. At ss -40 C a 2.6 ps advancing bump at +250 ps made a second stable zero, and a smaller one did the same at ff 1.71 V 125 C. The DCO drew 3.94 mW at ff. A stronger hold path would load inj further and spend more of the 4 mW, so it was not kept, but it is the most promising path left.
+At ff its 50 ps late pull held the 105 ps walk of the bench's pulses for two pulses at a time, so only two points fell within 150 ps before the zero. At ss -40 C a 2.6 ps advancing bump at +250 ps made a second stable zero, and a smaller one did the same at ff 1.71 V 125 C. The DCO drew 3.94 mW at ff. With the hold path at 7 and 8 um the bump at ss -40 C stayed at 2.4 ps (scratch pull, ideal pulse, 0.38 early and 0.47 late), so it does not come from the hold path's strength. The hold path was not kept, but with the bump removed it is the most promising path left.
 
 The gated buffers show why the direct c gate stays. The early lobe starts while c is still rising, when the c-gated device already conducts because its source sits on b near ground. A full-swing gate from an inverter opens only once c passes the inverter's threshold, and it closes later on c's fall, into the advancing region.
 
