@@ -147,14 +147,11 @@ let grown_at = -1
 let short_at = 256
 let grown_delay = 0
 let short_delay = 0
-let stride = 1
-let last_move = 0
 let lock_fine = -1
-let measured = 0
 let failed = 0
 let now = until
 let apply = 1
-while phase < 4
+while phase < 3
   if apply = 1
     let rest = coarse*256 + fine
     let bit_weight = 2048
@@ -307,12 +304,12 @@ while phase < 4
     if short_at - grown_at = 1
       let lock_fine = fine
       let measure_edge = edge - 1
-      let phase = 4
+      let phase = 3
       continue
     end
     if decisions > 12
       let failed = 1
-      let phase = 4
+      let phase = 3
       continue
     end
     if grow = 1
@@ -322,16 +319,15 @@ while phase < 4
     end
     if fine < 0
       let failed = 1
-      let phase = 4
+      let phase = 3
     end
     if fine > 255
       let failed = 1
-      let phase = 4
+      let phase = 3
     end
     let apply = 1
     continue
   end
-
 end
 
 if failed = 1

@@ -75,7 +75,7 @@ cguard guard 0 3f
 
 .control
 * The coarse code is chosen from the first edge so that the line runs near 20 ns at fine 128,
-* then the line settles for five cycles and fine steps to 64 one nanosecond after a reference
+* then the line settles for six cycles and fine steps to 64 one nanosecond after a reference
 * edge. Tap 10 is read on that edge and the six after it.
 let period = 20n
 let first_launch = 0.5n

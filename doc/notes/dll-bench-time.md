@@ -3,7 +3,7 @@
 The first dll bench walked coarse up from zero and searched fine with one decision every second reference cycle, about 40 cycles in all. Its runs took 4 CPU minutes at tt on a quiet machine and 5.2 to 13 with eight runs side by side, against 1.5 in the plan, and it took decisions on edges that the gate lines had not yet settled for.
 
 The bench now works in three steps:
-1. The operating point is taken at coarse 13, fine 128 minus 39 (fine 89), near the tt lock. The delay of the first edge, scaled by the measured ratio of a settled edge to the first one (1.013 at tt), gives a first code from a line current taken as linear in the code.
+1. The operating point is taken at coarse 13, fine 89, near the tt lock. The delay of the first edge, scaled by the measured ratio of a settled edge to the first one (1.013 at tt), gives a first code from a line current taken as linear in the code.
 2. The code is corrected from settled edges by a secant on the reciprocal of the tap 10 delay, until the correction is three fine steps or less. An edge counts as settled once its tap 10 delay is within 3 ps of the edge before it. Three edges in a row may instead be extrapolated as a geometric series when their ratio lies between 0 and 0.6.
 3. The arbiter decides, one fine step at a time, on settled edges only, until two neighbouring codes give opposite decisions. The lock code is the higher code that still reads early, and the taps are measured on its settled edge and the one after it.
 
@@ -15,5 +15,11 @@ A code step of several fine bits still kicks the next full edge by about 20 ps (
 |---|---|---|
 | tt | 267 ns | 2.5 |
 | ss | 467 ns | 4.2 |
+| ff | 387 ns | 6.0 |
+| ss -40 C 1.71 V | 587 ns | 5.4 |
+| ff 125 C 1.71 V | 427 ns | 3.9 |
+| tt mismatch samples | | 2.6 to 3.7 |
+
+The tt run takes 2.5 CPU minutes against 1.5 in the plan. The slow and fast conditions start further from their lock, and ff costs about 60% more CPU a nanosecond than tt because its faster edges take more time points. The ff run above still stepped back to the early-reading code after its decisions flipped, which cost one settling wait that the bench no longer spends.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the bench at the condition named, with one other run beside it.

@@ -14,7 +14,8 @@ The range now holds at both ends (scratch transients of the line with the dll be
 | ss -40 C 1.71 V | 15.6 ns | |
 | ss 125 C 1.71 V | 15.4 ns | |
 | ff 125 C 1.71 V | | 26.1 ns |
-| tt | | about 48 ns |
+| tt | | 48.3 ns |
+| ff -40 C 1.89 V | | 51 ns |
 
 The margin at the short end is small (0.4 ns at ss -40 C). Widening it further would move every lock to a lower current, which makes the fine step larger (see the dll-fine-step note).
 
