@@ -15,11 +15,11 @@ A code step of several fine bits still kicks the next full edge by about 20 ps (
 |---|---|---|
 | tt | 267 ns | 2.5 |
 | ss | 467 ns | 4.2 |
-| ff | 387 ns | 6.0 |
+| ff | 327 ns | 5.0 |
 | ss -40 C 1.71 V | 587 ns | 5.4 |
 | ff 125 C 1.71 V | 427 ns | 3.9 |
 | tt mismatch samples | | 2.6 to 3.7 |
 
-The tt run takes 2.5 CPU minutes against 1.5 in the plan. The slow and fast conditions start further from their lock, and ff costs about 60% more CPU a nanosecond than tt because its faster edges take more time points. The ff run above still stepped back to the early-reading code after its decisions flipped, which cost one settling wait that the bench no longer spends.
+The tt run takes 2.5 CPU minutes against 1.5 in the plan. The slow and fast conditions start further from their lock, and ff costs about 60% more CPU a nanosecond than tt because its faster edges take more time points.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the bench at the condition named, with one other run beside it.

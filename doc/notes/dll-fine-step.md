@@ -7,7 +7,7 @@ The DAC is linear in current, so one fine step moves the delay by about D times 
 | ss -40 C 1.71 V | 8/73 | about 4 ps |
 | ss | 12/169 | 6.4 to 7.2 ps |
 | tt | 13/102 | 14.9 ps |
-| ff | 13/144 | 22.7 ps |
+| ff | 13/145 | 22.7 ps |
 | ff 125 C 1.71 V | 15/148 | 35.8 ps |
 | tt, 20 mismatch samples | 12 or 13 | 9.7 to 33.7 ps |
 
