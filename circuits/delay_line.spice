@@ -175,8 +175,8 @@ XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 AD=0.348 AS=0.348 PD=2
 
 * STARVE GATES
 * The gate lines carry about 6 pF (ngate) and 10 pF (pgate) of starve gates. Each diode runs at
-* 2.6 to 5 times the current of its starve devices, so a code step settles within 15 ns a time
-* constant at ss. The mirrors from sum are short, since their mismatch scales every stage alike.
+* 2.6 to 5 times the current of its starve devices, so a code step settles with a time constant
+* under 15 ns at ss. The mirrors from sum are short, since their mismatch scales every stage alike.
 * wide and short, so sum stays high enough for the DAC tails at ss -40 C, and its pole stays fast
 XM41 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 * 12.8 times sum, the ngate diode current
