@@ -422,7 +422,7 @@ def tap_delays(coarse, fine):
 COARSE_IN_FINE = 171
 
 
-def characterize_delay_line(start=(11, 128)):
+def characterize_delay_line(start=(13, 110)):
     """Secant search on the combined code, taking the line's current as linear in the code,
     so the reciprocal of the delay is too."""
     def split(code):
