@@ -465,16 +465,43 @@ def window_of(select, taps):
     return (int(np.floor((select - earlier[-1]) / TAP_STEP + 0.5)) - 1) % 10 + 1
 
 
-def select_windows(selects, taps, centres, start):
-    """Window of each pulse after `start`, pairing pulses and select edges in order, since every
-    select edge fires exactly one pulse."""
-    selects = selects[selects > start]
-    centres = centres[centres > selects[0]] if selects.size else centres[:0]
-    count = min(selects.size, centres.size)
-    if count == 0 or np.any(centres[:count] < selects[:count]):
-        raise SimulationError("select edges and pulses do not pair up")
-    windows = np.array([window_of(select, taps) for select in selects[:count]])
-    return windows, centres[:count], selects[:count]
+def firing_windows(masks, cycle):
+    """Windows that fire in a cycle: 6 to 10 from the mask the controller drove on its own edge
+    (retimed at the end of window 5), 1 to 5 from the one before."""
+    windows = []
+    for window in range(1, 11):
+        written = cycle if window > 5 else cycle - 1
+        if 0 <= written < masks.size and (masks[written] >> (window - 1)) & 1:
+            windows.append(window)
+    return windows
+
+
+def tap0_delay(taps, references):
+    count = min(taps.size, references.size)
+    return float(np.median(taps[:count] - references[:count]))
+
+
+def assign_windows(centres, references, tap0_delay, masks):
+    """Window and launching cycle of each pulse, from the controller's masks. The select to
+    pulse latency is the one that pairs the most pulses with a firing window; a wrong one by a
+    window's 2 ns pairs few, since the chaotic masks leave gaps."""
+    expected = [(cycle, window, references[cycle] + tap0_delay + window * TAP_STEP)
+                for cycle in range(references.size) for window in firing_windows(masks, cycle)]
+    if not expected:
+        raise SimulationError("no window fired in the run")
+    times = np.array([time for _, _, time in expected])
+    best = None
+    for latency in np.arange(0.0, 4.0e-9, 25e-12):
+        distance = np.abs(centres[:, None] - times[None, :] - latency)
+        paired = np.sum(distance < 0.5e-9, axis=1) == 1
+        if best is None or paired.sum() > best[0]:
+            best = (int(paired.sum()), latency)
+    latency = best[1]
+    index = np.argmin(np.abs(centres[:, None] - times[None, :] - latency), axis=1)
+    paired = np.abs(centres - times[index] - latency) < 0.5e-9
+    cycles = np.array([expected[k][0] for k in index])
+    windows = np.array([expected[k][1] for k in index])
+    return paired, cycles, windows, latency
 
 
 def path_logic(coarse, fine):
@@ -489,7 +516,7 @@ def path_logic(coarse, fine):
 def pulse_delays(logic, trim):
     """Mean pulse centre of every window after the reference edge that launched it, over the
     path run's measured cycles."""
-    logic = dict(logic, TRIM=trim)
+    logic = dict(logic, TRIM=trim, LOG=trim)
     vvp = build_vvp(RUN / f"path_t{trim}.vvp", logic, wrapper=model.CONTROLLER)
     references = periodic_edges(2e-9 + REF_CROSSING, PATH_FIRST_CYCLE + PATH_CYCLES + 1)
     body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(logic)) + [
@@ -512,20 +539,17 @@ def pulse_delays(logic, trim):
     reference = edges(t, v, "v(ref)")
     taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
-    windows, centres, selects = select_windows(edges(t, v, "v(sel)"), taps, centres,
-                                               reference[PATH_FIRST_CYCLE])
-
-    delays, latencies = {k: [] for k in range(1, 11)}, []
-    for window, centre, select in zip(windows, centres, selects):
-        launch = np.searchsorted(reference, select - window * TAP_STEP + 1e-9) - 1
-        if PATH_FIRST_CYCLE <= launch < PATH_FIRST_CYCLE + PATH_CYCLES:
-            delays[window].append(centre - reference[launch])
-            latencies.append(centre - select)
+    masks = model.read_controller_log(RUN / f"ctrl_{trim}.log")["mask"].astype(int)
+    paired, cycles, windows, latency = assign_windows(centres, reference, tap0_delay(taps, reference),
+                                                      masks)
+    delays = {k: [] for k in range(1, 11)}
+    for window, cycle, centre in zip(windows[paired], cycles[paired], centres[paired]):
+        if PATH_FIRST_CYCLE <= cycle < PATH_FIRST_CYCLE + PATH_CYCLES:
+            delays[window].append(centre - reference[cycle])
     missing = [k for k in delays if not delays[k]]
     if missing:
         raise SimulationError(f"the path run at trim {trim} never fired window {missing}")
-    return (np.array([np.mean(delays[k]) for k in range(1, 11)]), float(np.mean(latencies)),
-            float(np.mean(widths)))
+    return np.array([np.mean(delays[k]) for k in range(1, 11)]), latency, float(np.mean(widths))
 
 
 def choose_trim(paths, ideal):
@@ -543,7 +567,7 @@ def choose_trim(paths, ideal):
     latency = latency_low + (trim - first) * (latency_high - latency_low) / (last - first)
     spread = measure._wrap(low - ideal, OUT_PERIOD) - error_at_low
     note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}, "
-         f"select to pulse {latency * 1e9:.3f} ns, window spread {np.ptp(spread) * 1e12:.1f} ps")
+         f"tap to pulse {latency * 1e9:.3f} ns, window spread {np.ptp(spread) * 1e12:.1f} ps")
     return trim, step, latency
 
 
@@ -629,9 +653,10 @@ def transistor_run(state, ideal, pfd_zero, sense):
 
     centres, widths = pulse_centres(t, v, "v(xcore.inj)")
     taps = edges(t, v, "v(xcore.tap0)")
-    windows, centres, _ = select_windows(edges(t, v, "v(xcore.sel)"), taps, centres,
-                                         reference[LEAD_IN_CYCLES])
-    keep = centres < reference[LEAD_IN_CYCLES + MEASURE_CYCLES] + TAP_STEP
+    masks = model.read_controller_log(RUN / "ctrl_1.log")["mask"].astype(int)
+    paired, cycles, windows, _ = assign_windows(centres, reference, tap0_delay(taps, reference),
+                                                masks)
+    keep = paired & (cycles >= LEAD_IN_CYCLES) & (cycles < LEAD_IN_CYCLES + MEASURE_CYCLES)
     errors, common, spread, fired = measure.reference_injection_errors(
         centres[keep], windows[keep], reference, ideal)
 
@@ -727,9 +752,7 @@ def settling_run(state, p, start_error):
 
 def phase_counts(parameters, first, cycles, seed):
     """Pulses of each window over the measured cycles of the transistor run for a code seed, from
-    the controller wrapper's own log in a run of the logic alone with the detectors at zero. A
-    mask written at edge j reaches windows 6 to 10 of cycle j + 1 and windows 1 to 5 of cycle
-    j + 2."""
+    the controller wrapper's own log in a run of the logic alone with the detectors at zero."""
     folder = RUN / f"seed_{seed}"
     folder.mkdir(exist_ok=True)
     tb = folder / "seed_tb.sv"
@@ -748,10 +771,8 @@ def phase_counts(parameters, first, cycles, seed):
     masks = model.read_controller_log(folder / "ctrl_3.log")["mask"].astype(int)
     counts = np.zeros(10, dtype=int)
     for cycle in range(first, first + cycles):
-        for window in range(1, 11):
-            written = cycle - 2 if window <= 5 else cycle - 1
-            if written >= 0 and (masks[written] >> (window - 1)) & 1:
-                counts[window - 1] += 1
+        for window in firing_windows(masks, cycle):
+            counts[window - 1] += 1
     return counts
 
 
