@@ -5,8 +5,8 @@ CROSSING_SIM = $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --sampl
 
 .PHONY: crossings
 
-# Supply and temperature are pinned to each crossing's own values, because the locked rows'
-# sweeps (ss cold, ff hot at 1.71 V) would otherwise add four runs of the dco, dll and output benches.
+# Supply and temperature are pinned to each crossing's own values, because the locked rows' sweeps
+# (ss cold, ff hot at 1.71 V) would otherwise add two runs of the dco, dll and output benches at each.
 crossings:
 	@status=0; \
 	$(CROSSING_SIM) --corner ss_low_rc --at temp=125 --at vdd=1.71 --out build/signoff/crossings.ss_low_rc || status=1; \
