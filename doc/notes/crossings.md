@@ -25,7 +25,7 @@ The decks are those of commit 37b4f49. The dco, dll, output and pulse benches ar
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in two `make crossings` runs on the circuits and decks of 37b4f49, the first with CROSSING_BENCHES set to bias, divider, tdc, pulse and arbiter and the second to dco, output and dll. The dco run at ff_high_rc is void (see Misses), and its figures in the table are read from that run's log. Limits marked "typical" are block budgets that the architecture states at typical only. They are printed for comparison and are not counted as misses. The other block budgets are those stated for every condition, for the fastest or slowest condition, or without a corner, and we hold both crossings to them.
+Every figure below comes from the schematic (no layout is drawn yet), in two `make crossings` runs on the circuits and decks of 37b4f49, the first with CROSSING_BENCHES set to bias, divider, tdc, pulse and arbiter and the second to dco, output and dll. The dco run at ff_high_rc is void (see Misses), and its figures in the table are read from that run's log. Limits marked "typical" are block budgets that the architecture states at typical only. They are printed for comparison and are not counted as misses. The other limits are budgets stated for every condition or every corner, for the fastest or slowest condition, or for the injection pulse as a whole, and we hold both crossings to them.
 
 | Bench | Figure | ss_low_rc | ff_high_rc | Limit | From |
 |---|---|---|---|---|---|
@@ -81,9 +81,9 @@ Every figure below comes from the schematic (no layout is drawn yet), in two `ma
 | pulse | trim_lsb_ps | 8.47 | 5.82 | at most 12 | pulse_gen budget, slowest condition |
 | pulse | pulse_width_ps | 104.3 | 147.0 | 100 to 150 | injection pulse, frequency plan |
 | pulse | pulse_width_min_ps | 91.6 | 132.5 | 100 to 150 | injection pulse, frequency plan |
-| pulse | train_error_ps | -12.2 | 2.0 | -5 to 5 | pulse_gen budget |
+| pulse | train_error_ps | -12.2 | 2.0 | -5 to 5 | trim pattern dependence, injection timing budget |
 | pulse | trim_step_128_ps | -1.96 | 4.00 | | |
-| pulse | select_spread_ps | 0.49 | 0.40 | at most 8 | phase_select budget |
+| pulse | select_spread_ps | 0.49 | 0.40 | at most 8 | selector path spread, injection timing budget |
 | pulse | mask_glitch | 0 | 0 | | |
 | pulse | delay_trim0_ns | 2.629 | 1.501 | | |
 | pulse | delay_trim128_ns | 3.707 | 2.251 | | |
