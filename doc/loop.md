@@ -7,7 +7,7 @@ The loop bench (benches/loop.py, bench `loop` of signoff/telsil.toml) characteri
 Each run works at its own corner, from the netlists that signoff hands it, in its own folder. Three groups of runs go side by side.
 
 - Oscillator. A search of the band at fine code 64 (three bands a round), two fine codes, then a two-cycle run with injection off at the chosen codes, with clkbuf into 200 fF, div2, div10 and the PFD as the divider's load. That run gives the first divider edge after reset, the delay from an a/b crossing of the ring to the divider edge, and the ring's own frequency, from which the integrator takes its fractional preset. The pull of the switch is then measured with pulse_gen driving it, in three runs of twelve windows each. Each window lands 100 ps later on the measured ring than the one before, more than the pull can take back, and the runs start a third of that apart.
-- Injection path. A secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns, read on the fourth reference edge so that the gate lines have settled. Two runs of delay_line, phase_select and pulse_gen at trims 64 and 192 with every window firing then give each window's pulse centre after the reference edge that launched it, the trim step and the pulse width.
+- Injection path. A secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns, read on the fourth reference edge so that the gate lines have settled. Two runs of delay_line, phase_select and pulse_gen at trims 96 and 160 then give each window's mean pulse centre after the reference edge that launched it, the trim step and the pulse width. In these runs the controller drives the mask in chaotic mode with its detectors held at zero, because a train of every window lands about 40 ps later than the loop's sparse patterns (doc/notes/loop-pulse-pattern.md). Each pulse takes its window and cycle from the masks in the controller's log.
 - Detector. One run of pfd_tdc with a divider skew that changes every 8 ns cycle gives the skew at which lead flips (the PFD's own zero) and the TDC's LSB.
 
 ## Model and calibration
@@ -20,7 +20,7 @@ The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integra
 
 ## Transistor run
 
-Every block is on transistors. The controller starts in run mode with injection on, in the model's settled state, the delay line's codes already at the operating point so its gate lines start settled, and the reference's first edge placed at the first divider edge less the PFD's zero. After two lead-in cycles the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves back, which puts it 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles, from a run of the controller alone.
+Every block is on transistors. A two-cycle run of the whole core with injection off comes first. Each cycle's ring frequency and the fine code the controller drove in it give the integrator for 1.000 GHz in the core, since the bias's other loads and the fine code's dither move the ring by a fine LSB or two from the oscillator run (doc/notes/loop-ring-in-core.md). The transistor run then starts in run mode with injection on, in the model's settled state with that integrator, and the reference's first edge is placed at the first divider edge less the PFD's zero. The code lines are held at their presets through the operating point, so the delay line's gate lines start settled (doc/notes/loop-code-lines-at-op.md). After two lead-in cycles the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves back, which puts it 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles, from a run of the controller alone.
 
 | Figure | Meaning |
 |---|---|
@@ -31,4 +31,4 @@ Every block is on transistors. The controller starts in run mode with injection 
 | inj_common_ps, inj_spread_ps | the phases' mean error and the largest departure from it |
 | power_mw | analog supply power over the ten cycles |
 
-The ideal centre of a pulse lies after the reference edge that launched it by the PFD's zero, less the divider delay, plus the pull's zero, modulo the ring period. That is where a ring whose divider edge sits at the PFD's zero has its zero-pull points, so a trim error shows whatever the captured ring does. A phase that never fires makes the figure fail. The integrator's step for each cycle is read from the wrapper's cycle log two edges later, since the TDC code is read on the falling edge and registered on the next rising edge.
+The ideal centre of a pulse lies after the reference edge that launched it by the PFD's zero, less the divider delay, plus the pull's zero, modulo the ring period. That is where a ring whose divider edge sits at the PFD's zero has its zero-pull points, so a trim error shows whatever the captured ring does. A phase that never fires makes the figure fail. The integrator's step for each cycle is read from the wrapper's cycle log two edges later, since the TDC code is read on the falling edge and registered on the next rising edge, so the run lasts two edges past its measured cycles.
