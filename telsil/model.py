@@ -244,7 +244,18 @@ def logic_instance(controller):
     return f"Alogic [{detectors}]\n+ [{codes}]\n+ logic"
 
 
-def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False):
+def divider_input(divider_reset):
+    """The divider on the DCO, or on the DCO gated by the controller's div_rst for a cold start."""
+    if not divider_reset:
+        return "Adivider dco_d div_d divider"
+    # d_fdiv has no reset, so its clock is held off instead and the count waits at i_count
+    return ("Adivider dco_gated div_d divider\n"
+            "Agate [dco_d ~div_rst_d] dco_gated gate\n"
+            ".model gate d_and rise_delay=0.01p fall_delay=0.01p")
+
+
+def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
+         probes=(), divider_reset=False):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -283,7 +294,7 @@ Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('d
 .model observe_dac dac_bridge out_low=0 out_high={VDD} t_rise={OBSERVE_RISE}p t_fall={OBSERVE_RISE}p
 
 * DIVIDER
-Adivider dco_d div_d divider
+{divider_input(divider_reset)}
 .model divider d_fdiv div_factor=20 high_cycles=10 i_count={divider_start}
 + rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
@@ -300,7 +311,7 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 .option method=trap reltol=1e-4
 .control
 tran 100p {stop * period:.6e} 0 100p uic
-wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}
+wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}{''.join(' ' + probe for probe in probes)}
 let time_points = length(time)
 print time_points
 .endc
@@ -482,6 +493,223 @@ def run_step(mode, step, start_error=0.0, parameters=PARAMETERS, folder=None):
         "final_ps": np.mean(response[-10:]),
     }
     return response, {**values, **run_figures}
+
+
+# MODEL BENCH
+
+RUN_MODES = {"off": 0, "single": 1, "allphase": 2, "chaotic": 3}
+OUTPUT_PERIOD = 1000.0
+EDGES_PER_REFERENCE = 20
+PHASES = 10
+START_PHASES = 8
+
+
+def pull_zero(table, window=100.0):
+    """Offset of the stable zero of a pull table nearest zero offset, and beta, the share of the
+    offset that one pulse takes back, from the pull window ps either side of the zero."""
+    offsets = np.array([x for x, _ in table], dtype=float)
+    pulls = np.array([y for _, y in table], dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(pulls)):
+        raise measure.MeasureError("the pull table is too short or not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("the pull table's offsets do not rise")
+    zeros = []
+    for k in range(offsets.size - 1):
+        if pulls[k] > 0 >= pulls[k + 1] or pulls[k] >= 0 > pulls[k + 1]:
+            slope = (pulls[k + 1] - pulls[k]) / (offsets[k + 1] - offsets[k])
+            zeros.append(offsets[k] - pulls[k] / slope)
+    if not zeros:
+        raise measure.MeasureError("the pull table has no stable zero")
+    zero = min(zeros, key=abs)
+    early, late = np.interp([zero - window, zero + window], offsets, pulls)
+    return zero, (early - late) / (2 * window)
+
+
+def ideal_trim(p, coarse, fine):
+    """Trim, unrounded, that puts the mean pulse of the ten windows on the ring's zero-pull point
+    when the divider edge sits at the PFD's zero, the point the calibration aims for."""
+    period = 1e12 / p["f0"]
+    stage = (p["dll_delay_min"] + coarse * p["dll_coarse_step"] + fine * p["dll_fine_step"]) / 10.0
+    centres = [
+        ADC_DELAY + p["tap0_delay"] + k * stage + p["tap_errors"][k - 1] + p["path_delays"][k - 1]
+        + p["pulse_delay"] + COSIM_DELAY + 0.5 * (p["pulse_width"] + INJECTION_RISE)
+        for k in range(1, PHASES + 1)
+    ]
+    zero, _ = pull_zero(p["pull_table"])
+    target = p["tdc_zero"] - p["divider_delay"] + p["zero_phase"] * period + zero
+    return ((target - np.mean(centres)) % period) / p["trim_lsb"]
+
+
+def calibration_residual(p, trim, coarse, fine):
+    """Calibrated trim less the ideal trim in ps, taken to the nearest ring period, since the
+    calibration may settle on any aligned edge."""
+    period = 1e12 / p["f0"]
+    error = (trim - ideal_trim(p, coarse, fine)) * p["trim_lsb"]
+    return error - period * round(error / period)
+
+
+def phase_deviation(edges, period):
+    """Edge times less the straight line that fits them best, so a slow drift of the loop leaves
+    no trace at the reference offset."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 * EDGES_PER_REFERENCE:
+        raise measure.MeasureError(f"{edges.size} output edges, too few for a spur")
+    if not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("an output edge time is not finite")
+    steps = np.diff(edges)
+    if np.any(steps < 0.5 * period) or np.any(steps > 1.5 * period):
+        raise measure.MeasureError("the output edges are not one period apart")
+    count = np.arange(edges.size)
+    slope, intercept = np.polyfit(count, edges, 1)
+    return edges - (intercept + slope * count)
+
+
+def tone_amplitude(deviation, samples_per_cycle=EDGES_PER_REFERENCE):
+    """Peak amplitude of the component of a sampled deviation at one cycle every
+    samples_per_cycle samples, over a whole count of cycles."""
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.size % samples_per_cycle:
+        raise measure.MeasureError(f"{deviation.size} samples are not a whole count of reference cycles")
+    count = np.arange(deviation.size)
+    return 2 * abs(np.mean(deviation * np.exp(-2j * np.pi * count / samples_per_cycle)))
+
+
+def sideband_dbc(theta):
+    """Level of each first sideband of a phase modulation of peak theta rad."""
+    if not theta > 0:
+        raise measure.MeasureError(f"a phase modulation of {theta} rad has no sideband level")
+    return 20 * math.log10(theta / 2)
+
+
+def reference_spur(edges, period=OUTPUT_PERIOD, ratio=EDGES_PER_REFERENCE):
+    """Reference spur in dBc from output edge times over a whole count of reference cycles."""
+    edges = np.asarray(edges, dtype=float)
+    usable = edges.size - edges.size % ratio
+    deviation = phase_deviation(edges[:usable], period)
+    theta = 2 * np.pi * tone_amplitude(deviation, ratio) / period
+    return sideband_dbc(theta), theta
+
+
+def injection_transfer(rho_beta, phases=PHASES):
+    """Share of a per-phase error's reference-rate component that reaches the ring."""
+    if not 0 < rho_beta <= 1:
+        raise ValueError(f"rho beta {rho_beta} is outside (0, 1]")
+    return rho_beta / abs(1 - (1 - rho_beta) * np.exp(-2j * np.pi / phases))
+
+
+def spur_estimate(p, density):
+    """Spur of the per-phase errors through the injection transfer, with rho the share of
+    windows firing and beta the pull table's slope at its zero."""
+    errors = np.array(p["tap_errors"], dtype=float) + np.array(p["path_delays"], dtype=float)
+    component = 2 * abs(np.mean(errors * np.exp(-2j * np.pi * np.arange(1, PHASES + 1) / PHASES)))
+    _, beta = pull_zero(p["pull_table"])
+    ring = injection_transfer(min(density * beta, 1.0)) * component
+    theta = 2 * np.pi * ring / (1e12 / p["f0"])
+    return sideband_dbc(theta), component, ring
+
+
+def step_bandwidth(response, step, reference_period=REFERENCE_PERIOD * 1e-12, points=4096):
+    """-3 dB bandwidth in Hz of the phase transfer whose step response, sampled once a reference
+    cycle from the first moved edge, is given. The response is taken as settled after its last
+    sample, so the impulse response ends there."""
+    response = np.asarray(response, dtype=float)
+    if response.size < 8 or not np.all(np.isfinite(response)) or step == 0:
+        raise measure.MeasureError("the step response is too short, not finite or of a zero step")
+    settled = np.mean(response[-max(4, response.size // 8):]) / step
+    if abs(settled - 1) > 0.25:
+        raise measure.MeasureError(f"the step response ends at {settled:.2f} of the step, not settled")
+    impulse = np.diff(np.concatenate([[0.0], response / step]))
+    frequencies = np.linspace(0, 0.5 / reference_period, points)
+    count = np.arange(impulse.size)
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(frequencies, count) * reference_period) @ impulse)
+    below = np.flatnonzero(gain < 1 / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasureError("the phase transfer does not fall 3 dB below half the reference rate")
+    k = below[0]
+    share = (gain[k - 1] - 1 / math.sqrt(2)) / (gain[k - 1] - gain[k])
+    return frequencies[k - 1] + share * (frequencies[k] - frequencies[k - 1])
+
+
+def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0):
+    """The controller's wrapper preset in run mode and in lock at the PFD's zero, for cycles
+    reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
+    settings = controller_parameters(p, 1, "chaotic", trim, coarse, fine, integral)
+    settings["MODE"] = RUN_MODES[mode]
+    logic = build_vvp(folder / "locked.vvp", settings, wrapper=CONTROLLER)
+    deck_path = folder / "model_locked.sp"
+    stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
+    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+                              step_cycle, step, controller=True, probes=("v(out)",)))
+    _, cpu = run_deck(deck_path)
+    t, vectors = wrdata.load(folder / "loop.txt", VECTORS + ["v(out)"])
+    return t, vectors, cpu
+
+
+def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128):
+    """Reference spur of one mode over cycles reference cycles after a lead-in in lock."""
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder)
+    references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
+    edges = measure.crossings(t, vectors["v(out)"], VDD / 2, "rise") * 1e12
+    if references.size < lead_in + cycles:
+        raise measure.MeasureError(f"the {mode} spur run has {references.size} reference edges")
+    edges = edges[edges >= references[lead_in] * 1e12][:EDGES_PER_REFERENCE * cycles]
+    if edges.size < EDGES_PER_REFERENCE * cycles:
+        raise measure.MeasureError(f"the {mode} spur run has {edges.size} output edges after its lead-in")
+    spur, theta = reference_spur(edges)
+    _, offsets = divider_offsets(t, vectors)
+    return {"spur_dbc": spur, "theta_rad": theta, "phase_error_ps": float(np.max(np.abs(offsets[lead_in:]))),
+            "cpu_s": cpu}
+
+
+def locked_step(p, mode, step, trim, coarse, fine, integral, folder, settle=STEP_SETTLE_CYCLES,
+                cycles=STEP_RESPONSE_CYCLES):
+    """Divider phase after a reference phase step from lock, against the unstepped grid, less its
+    mean over the ten cycles before the step."""
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step)
+    grid = (FIRST_REFERENCE + REFERENCE_PERIOD * np.arange(settle + cycles + 1)) * 1e-12
+    _, phases = divider_offsets(t, vectors, grid)
+    if phases.size < settle + cycles:
+        raise measure.MeasureError(f"the {mode} step run has {phases.size} divider edges")
+    baseline = np.mean(phases[settle - 10:settle])
+    return phases[settle:settle + cycles] - baseline, cpu
+
+
+def start_position(index, phases=START_PHASES):
+    """Divider start count and DCO start phase that spread the divider's start over one
+    reference period."""
+    position = EDGES_PER_REFERENCE * index / phases
+    return int(position), position - int(position)
+
+
+def lock_time(log, reference_period=REFERENCE_PERIOD * 1e-3):
+    """Time in us from reset to the first reference edge in run mode with injection on, held to the
+    end of the log, or None when the run never gets there."""
+    running = (log["step"] == STEP_RUN) & (log["injection"] == 1)
+    if not running[-1]:
+        return None
+    start = np.flatnonzero(~running)
+    first = 0 if start.size == 0 else start[-1] + 1
+    return float(log["time_ns"][first]) * 1e-3
+
+
+def cold_start(p, index, folder, cycles=2100):
+    """The controller from reset, with the divider held by its reset and started at one of the
+    spread start phases. Returns the lock time in us (None when unlocked), the log and CPU s."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    divider_start, phase0 = start_position(index)
+    settings = controller_parameters(p, 0, "chaotic", 128, 8, 128, 64)
+    logic = build_vvp(folder / "cold.vvp", settings, wrapper=CONTROLLER)
+    deck_path = folder / "model_cold.sp"
+    stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
+    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+                              controller=True, divider_reset=True))
+    _, cpu = run_deck(deck_path)
+    log = read_controller_log(folder / "ctrl_1.log")
+    return lock_time(log), log, cpu
 
 
 def main(argv=None):
