@@ -87,6 +87,11 @@ def characterized(block, function):
 
 def characterize(run_folder):
     """The loop bench's block characterization at this corner, then its fitted model."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+               if name not in os.environ]
+    if missing:
+        raise CharacterizationError(f"the characterization needs {', '.join(missing)} from signoff, "
+                                    "or a parameter file for development")
     import loop
 
     loop.run_deck = gated(loop.run_deck)
@@ -149,7 +154,7 @@ def cold_start(p, index, folder):
     lock, log, cpu = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES)
     start, phase = model.start_position(index)
     steps = " ".join(f"{int(value)}@{time * 1e-3:.2f}" for value, time in first_times(log["step"], log["time_ns"]))
-    note(f"cold start {index} (divider count {start}, DCO phase {phase:.2f}): "
+    note(f"cold start {index} (div2 {start}, DCO phase {phase:.2f}): "
          f"{'no lock' if lock is None else f'locked at {lock:.2f} us'}, steps {steps} ({cpu / 60:.2f} CPU min)")
     return lock
 

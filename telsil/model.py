@@ -230,11 +230,15 @@ def reference_source(cycles, step_cycle=None, step=0.0):
     return "\n".join(lines)
 
 
-def logic_instance(controller):
-    """The run-mode wrapper, or the whole controller's with the divider as its second clock."""
+def logic_instance(controller, johnson=False):
+    """The run-mode wrapper, or the whole controller's with the divider as its second clock. The
+    div10 Johnson state is tied to zero unless the deck's divider gives it (johnson)."""
     codes = f"{bits('trim_d', 8)} {bits('mask_d', 10)} {bits('dll_fine_d', 8)} {bits('dll_coarse_d', 4)} " \
             f"{bits('dco_band', 5)} {bits('dco_fine', 7)}"
     detectors = f"ref_d rst_n_d guard_d early_d lead_d {bits('therm_d', 8)}"
+    if controller and johnson:
+        return (f"Alogic [{bits('state_d', 5)} div_d {detectors}]\n"
+                f"+ [bias_en_d dco_en_d div_rst_d {codes}]\n+ logic")
     if controller:
         return (f"Alogic [{bits('state_d', 5)} div_d {detectors}]\n"
                 f"+ [bias_en_d dco_en_d div_rst_d {codes}]\n+ logic\n"
@@ -244,14 +248,31 @@ def logic_instance(controller):
     return f"Alogic [{detectors}]\n+ [{codes}]\n+ logic"
 
 
-def divider_input(divider_reset):
-    """The divider on the DCO, or on the DCO gated by the controller's div_rst for a cold start."""
+def divider_input(p, half_start, divider_reset):
+    """d_fdiv on the DCO, or for a cold start div2 and a Johnson div10 of XSPICE flip-flops, which
+    the controller's div_rst resets as it does the transistor div10, so the band search can read
+    the Johnson state. div2 has no reset and starts high when half_start is 1."""
     if not divider_reset:
         return "Adivider dco_d div_d divider"
-    # d_fdiv has no reset, so its clock is held off instead and the count waits at i_count
-    return ("Adivider dco_gated div_d divider\n"
-            "Agate [dco_d ~div_rst_d] dco_gated gate\n"
-            ".model gate d_and rise_delay=0.01p fall_delay=0.01p")
+    half_delay = 1.0
+    flop_delay = p["divider_delay"] - half_delay
+    lines = [
+        "Aone one one_source",
+        ".model one_source d_pullup",
+        "Ahalf one dco_d NULL NULL half NULL half_flop",
+        f".model half_flop d_tff clk_delay={half_delay}p set_delay=1p reset_delay=1p ic={half_start}",
+    ]
+    for bit in range(5):
+        data = {0: "~state4", 1: "div_d"}.get(bit, f"state{bit - 1}")
+        output = "div_d" if bit == 0 else f"state{bit}"
+        lines.append(f"Ajohnson{bit} {data} half NULL div_rst_d {output} NULL johnson")
+    lines += [
+        f".model johnson d_dff clk_delay={flop_delay:.3f}p set_delay=1p reset_delay={flop_delay:.3f}p ic=0",
+        "Astate0 div_d state_d0 state_copy",
+        ".model state_copy d_buffer rise_delay=0.01p fall_delay=0.01p",
+    ]
+    lines += [f"Astate{bit}_copy state{bit} state_d{bit} state_copy" for bit in range(1, 5)]
+    return "\n".join(lines)
 
 
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
@@ -294,12 +315,12 @@ Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('d
 .model observe_dac dac_bridge out_low=0 out_high={VDD} t_rise={OBSERVE_RISE}p t_fall={OBSERVE_RISE}p
 
 * DIVIDER
-{divider_input(divider_reset)}
+{divider_input(p, divider_start, divider_reset)}
 .model divider d_fdiv div_factor=20 high_cycles=10 i_count={divider_start}
 + rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
 * LOOP LOGIC
-{logic_instance(controller)}
+{logic_instance(controller, johnson=divider_reset)}
 .model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={p['logic_delay']}p irreversible=1
 
 * TIMING
@@ -678,9 +699,9 @@ def locked_step(p, mode, step, trim, coarse, fine, integral, folder, settle=STEP
 
 
 def start_position(index, phases=START_PHASES):
-    """Divider start count and DCO start phase that spread the divider's start over one
-    reference period."""
-    position = EDGES_PER_REFERENCE * index / phases
+    """div2 start state and DCO start phase that spread the divider's first edge after its reset
+    over the two DCO periods of div2."""
+    position = 2 * index / phases
     return int(position), position - int(position)
 
 
@@ -700,12 +721,12 @@ def cold_start(p, index, folder, cycles=2100):
     spread start phases. Returns the lock time in us (None when unlocked), the log and CPU s."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    divider_start, phase0 = start_position(index)
+    half_start, phase0 = start_position(index)
     settings = controller_parameters(p, 0, "chaotic", 128, 8, 128, 64)
     logic = build_vvp(folder / "cold.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_cold.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, half_start, stop,
                               controller=True, divider_reset=True))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")

@@ -194,11 +194,12 @@ def test_bandwidth_of_a_bad_response_fails(response, step):
 
 # COLD START
 
-def test_start_positions_spread_over_a_reference_period():
+def test_start_positions_spread_over_two_dco_periods():
     positions = [model.start_position(index) for index in range(model.START_PHASES)]
     assert positions[0] == (0, 0.0)
-    assert positions[1] == (2, 0.5)
-    assert sorted(count + phase for count, phase in positions) == pytest.approx(np.arange(8) * 2.5)
+    assert positions[1] == (0, 0.25)
+    assert positions[5] == (1, 0.25)
+    assert sorted(half + phase for half, phase in positions) == pytest.approx(np.arange(8) * 0.25)
 
 
 def log(steps, injection):
