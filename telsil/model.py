@@ -269,14 +269,32 @@ def divider_input(p, half_start, divider_reset):
     lines += [
         f".model johnson d_dff clk_delay={flop_delay:.3f}p set_delay=1p reset_delay={flop_delay:.3f}p ic=0",
         "Astate0 div_d state_d0 state_copy",
-        ".model state_copy d_buffer rise_delay=0.01p fall_delay=0.01p",
+        ".model state_copy d_buffer rise_delay=1p fall_delay=1p",
     ]
     lines += [f"Astate{bit}_copy state{bit} state_d{bit} state_copy" for bit in range(1, 5)]
     return "\n".join(lines)
 
 
+def run_monitor(hold_cycles):
+    """A flag that rises hold_cycles reference cycles after the mask first leaves all-phase, which is
+    when calibration ends, so a cold start can stop once it has held lock that long."""
+    if not hold_cycles:
+        return ""
+    return "\n".join([
+        "* RUN MONITOR",
+        f"Aall_phase [{bits('mask_d', 10)}] all_phase all_phase_gate",
+        ".model all_phase_gate d_and rise_delay=1p fall_delay=1p",
+        "Amonitor_one monitor_one monitor_source",
+        ".model monitor_source d_pullup",
+        "Aheld monitor_one ~all_phase NULL NULL held_d NULL held_flop",
+        f".model held_flop d_dff clk_delay={hold_cycles * REFERENCE_PERIOD:.1f}p set_delay=1p reset_delay=1p ic=0",
+        "Aheld_dac [held_d] [held] held_dac",
+        ".model held_dac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p",
+    ])
+
+
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
-         probes=(), divider_reset=False):
+         probes=(), divider_reset=False, hold_cycles=None):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -329,8 +347,10 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 + timing
 .model timing d_cosim simulation="{timing}" delay={COSIM_DELAY}p irreversible=2
 
+{run_monitor(hold_cycles)}
 .option method=trap reltol=1e-4
 .control
+{'stop when v(held) > 0.5' if hold_cycles else ''}
 tran 100p {stop * period:.6e} 0 100p uic
 wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}{''.join(' ' + probe for probe in probes)}
 let time_points = length(time)
@@ -716,9 +736,10 @@ def lock_time(log, reference_period=REFERENCE_PERIOD * 1e-3):
     return float(log["time_ns"][first]) * 1e-3
 
 
-def cold_start(p, index, folder, cycles=2100):
+def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
     """The controller from reset, with the divider held by its reset and started at one of the
-    spread start phases. Returns the lock time in us (None when unlocked), the log and CPU s."""
+    spread start phases. The run stops hold_cycles after calibration ends, or after cycles.
+    Returns the lock time in us (None when unlocked), the log and CPU s."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     half_start, phase0 = start_position(index)
@@ -727,7 +748,7 @@ def cold_start(p, index, folder, cycles=2100):
     deck_path = folder / "model_cold.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, half_start, stop,
-                              controller=True, divider_reset=True))
+                              controller=True, divider_reset=True, hold_cycles=hold_cycles))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     return lock_time(log), log, cpu
