@@ -1,5 +1,6 @@
 import json
 import os
+import pickle
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -240,46 +241,27 @@ def oscillator_deck(title, codes, stop, pulses=None):
 
 def dco_frequency(band, fine):
     codes = dict(IDLE_CODES, band=band, fine=fine)
-    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 30e-9)
+    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 20e-9)
     return measure.frequency(t, v["v(ring)"], VDD / 2, skip=6)
 
 
-def search_code(evaluate, low, high, target, probes=3):
-    """Search of a monotonic code for the value nearest the target. Each round runs `probes`
-    codes inside the bracket side by side, the first round the two ends with them."""
-    seen = {}
-
-    def interior(low, high):
-        return sorted({low + (high - low) * k // (probes + 1) for k in range(1, probes + 1)} - {low, high})
-
-    def visit(codes):
-        fresh = [code for code in codes if code not in seen]
-        if fresh:
-            seen.update(zip(fresh, run_side_by_side(evaluate, fresh)))
-
-    inner = interior(low, high)
-    visit([low, high] + inner)
-    rising = seen[high] > seen[low]
-    while inner:
-        codes = [low] + inner + [high]
-        below = [index for index, code in enumerate(codes[:-1]) if (seen[code] < target) == rising]
-        index = below[-1] if below else 0
-        low, high = codes[index], codes[index + 1]
-        inner = interior(low, high)
-        visit(inner)
-    best = min(seen, key=lambda code: abs(seen[code] - target))
-    return best, seen
-
-
 def characterize_oscillator():
-    band, seen = search_code(lambda code: dco_frequency(code, 64), 0, 31, 1.0e9)
+    """Band for 1 GHz at fine code 64, taking the period as linear in the band code between the
+    two end bands and checking the predicted band and its neighbours, then the fine gain."""
+    seen = dict(zip((0, 31), run_side_by_side(lambda code: dco_frequency(code, 64), (0, 31))))
+    slope = (1 / seen[31] - 1 / seen[0]) / 31
+    guess = int(np.clip(round((1e-9 - 1 / seen[0]) / slope), 1, 30))
+    seen.update(zip((guess - 1, guess, guess + 1),
+                    run_side_by_side(lambda code: dco_frequency(code, 64), (guess - 1, guess, guess + 1))))
+    band = min(seen, key=lambda code: abs(seen[code] - 1.0e9))
+    if band not in (guess - 1, guess, guess + 1) or band in (guess - 1, guess + 1) and band in (0, 31):
+        raise SimulationError(f"the band search ended at band {band}, away from its prediction {guess}")
     low, high = run_side_by_side(lambda fine: dco_frequency(band, fine), (32, 96))
     gain = (high - low) / 64
     fine = int(round(32 + (1.0e9 - low) / gain))
     if not 8 <= fine <= 119:
         raise SimulationError(f"band {band} needs fine code {fine} for 1 GHz, too near a rail")
-    bands = sorted(seen)
-    band_gain = float(np.mean(np.diff([seen[code] for code in bands]) / np.diff(bands)))
+    band_gain = (seen[guess + 1] - seen[guess - 1]) / 2
     note(f"DCO: band {band}, fine {fine}, {gain / 1e6:+.3f} MHz a fine LSB, {band_gain / 1e6:+.2f} MHz a band")
     return band, fine, gain, band_gain
 
@@ -305,20 +287,22 @@ def characterize_start(band, fine, gain):
     return divider[0], delay, frequency, integral
 
 
-def characterize_pull(band, fine, trim, frequency, runs=3, pulses=12, walk=100e-12):
+def characterize_pull(band, fine, trim, frequency, pulses=9, walk=100e-12):
     """Ring phase shift against pulse offset, with pulse_gen driving the switch. Each pulse lands
-    `walk` later on the measured ring than the one before, more than the pull can take back,
-    and the runs start a third of the walk apart."""
+    `walk` later (or earlier) on the measured ring than the one before, more than the pull can
+    take back. The pull hastens a walk on one side of its zero and slows it on the other, so two
+    runs walk each way, half a walk apart."""
     codes = dict(IDLE_CODES, band=band, fine=fine, trim=trim)
-    spacing = 5 / frequency + walk
+    walks = [(walk, 0.0), (walk, walk / 2), (-walk, 0.0), (-walk, walk / 2)]
 
     def run(index):
-        starts = [15e-9 + index * walk / runs + pulse * spacing for pulse in range(pulses)]
+        step, start = walks[index]
+        starts = [15e-9 + start + pulse * (5 / frequency + step) for pulse in range(pulses)]
         t, v = oscillator_deck(f"pull{index}", codes, starts[-1] + 8e-9, pulses=starts)
         centres, _ = pulse_centres(t, v, "v(inj)")
         return measure.pull_points(ring_crossings(t, v, "xdco."), centres)
 
-    points = run_side_by_side(run, range(runs))
+    points = run_side_by_side(run, range(len(walks)))
     offsets = np.concatenate([offset for offset, _ in points])
     shifts = np.concatenate([shift for _, shift in points])
     curve = measure.pull_curve(offsets, shifts, floor=3e-12)
@@ -333,7 +317,7 @@ def characterize_pull(band, fine, trim, frequency, runs=3, pulses=12, walk=100e-
 
 def characterize_detector():
     """The PFD's own zero (the skew at which lead flips) and the TDC's LSB, from one run with
-    a divider skew that changes each 8 ns cycle. Signs alternate so no code repeats."""
+    a divider skew that changes each 6 ns cycle. Signs alternate so no code repeats."""
     fine_skews = np.arange(-16, 17, 4) * 1e-12
     coarse_skews = np.arange(30, 271, 30) * 1e-12
     skews = []
@@ -341,7 +325,7 @@ def characterize_detector():
         skews += [skew, -skew - 200e-12]
     for skew in coarse_skews:
         skews += [skew, -skew]
-    period = 8e-9
+    period = 6e-9
     references = 3e-9 + period * np.arange(len(skews))
 
     def pwl(times):
@@ -389,7 +373,7 @@ def characterize_detector():
 
 def path_deck(title, codes, cycles, probes, pulses=False):
     references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
-    body = sources(references, dco_start=1.0) + static_controls(codes) + [
+    body = sources(references, dco_start=1e-6) + static_controls(codes) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -405,7 +389,8 @@ def path_deck(title, codes, cycles, probes, pulses=False):
     else:
         body.append("* pulse_gen's input")
         body.append("Csel_load sel 0 3f")
-    stop = references[cycles - 1] + REF_PERIOD + (6e-9 if pulses else 2e-9)
+    # the longest line (24 ns) and window 10's pulse after it
+    stop = references[cycles - 1] + REF_PERIOD + (9e-9 if pulses else 6e-9)
     t, v, _ = simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
     return t, v
 
@@ -553,9 +538,9 @@ def integrator_steps(offset_edges, log_times, integrals):
 
 
 def transistor_run(state, ideal, pfd_zero, sense):
-    """Every block on transistors from the locked state, the reference stepped to either side
-    of the PFD's zero after the lead-in."""
-    parameters = dict(state["logic"], LOG=1)
+    """Every block on transistors from the locked state with injection on, the reference stepped
+    to either side of the PFD's zero after the lead-in."""
+    parameters = dict(state["logic"], START=3, LOG=1)
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 1
     references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
@@ -628,7 +613,7 @@ def settling_run(state, p, start_error):
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
     phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
-    body = sources(references, dco_start=1.0) + cosim_controls(vvp.name) + [
+    body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
@@ -639,7 +624,9 @@ def settling_run(state, p, start_error):
         "* the switch gate load of the stopped transistor ring",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "* DCO AND DIVIDERS FITTED AT THE CORNER",
-        f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset dco_model",
+        f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset excess dco_model",
+        "* the excess phase has no DC solution, so the operating point holds it at zero",
+        ".ic v(excess)=0",
         f".model dco_model dco_divider f0={p['f0']:.6e} band_ref={p['band_ref']} fine_ref={p['fine_ref']:.5f}",
         f"+ kband={p['kband']:.5e} kdco={p['kdco']:.5e} fine_sign={p['fine_sign']}",
         f"+ zero_phase={p['zero_phase']} pulse_width={p['pulse_width'] * 1e-12:.4e} divider_delay={divider_delay:.4e}",
@@ -679,7 +666,7 @@ def phase_counts(parameters, cycles, seed):
     folder = RUN / f"seed_{seed}"
     folder.mkdir(exist_ok=True)
     tb = folder / "seed_tb.sv"
-    settings = dict(parameters, SEED=seed, LOG=3)
+    settings = dict(parameters, START=3, SEED=seed, LOG=3)
     tb.write_text(
         "`timescale 1ns/1ps\n"
         "module seed_tb;\n"
@@ -765,6 +752,8 @@ def main():
         injection_path = pool.submit(delay_line_side)
         detector = pool.submit(characterize_detector)
         ring, line, (pfd_zero, tdc_lsb) = oscillator.result(), injection_path.result(), detector.result()
+    with open(RUN / "characterization.pkl", "wb") as handle:
+        pickle.dump((ring, line, pfd_zero, tdc_lsb), handle)
     curve = ring["curve"]
 
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each

@@ -72,6 +72,9 @@ module telsil_ctrl #(
   logic [6:0] integral_code;
   logic       hop_up;
   logic       hop_down;
+  logic [1:0] band_move;      // band step waiting for the integrator
+  logic       band_move_up;
+  logic [1:0] rail_wait;      // injection masked before a trim move
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -232,7 +235,8 @@ module telsil_ctrl #(
 
   telsil_calibrate calibration (
     .clk, .rst_n(reset_n), .start(calibrate_start), .start_trim(calibrate_from), .value(tdc_value),
-    .track(trim_track), .pulses(recent_pulses), .trim(loop_trim), .busy(calibrate_busy),
+    .track(trim_track), .long_window(mode == 2'd1 || mode == 2'd2), .pulses(recent_pulses),
+    .trim(loop_trim), .busy(calibrate_busy),
     .done(calibrate_done), .fail(calibrate_fail), .near_rail(trim_near_rail)
   );
 
@@ -315,6 +319,9 @@ module telsil_ctrl #(
       lock_count       <= '0;
       loss_count       <= '0;
       hop_wait         <= '0;
+      band_move        <= '0;
+      band_move_up     <= 1'b0;
+      rail_wait        <= '0;
       gains_raised     <= 1'b0;
       gain_adjust      <= '0;
       filter_load      <= 1'b1;
@@ -366,6 +373,13 @@ module telsil_ctrl #(
         lock_lost <= 1'b0;
       if (dll_step_measured)
         coarse_step_fine <= dll_measured_step;
+
+      // The hop reaches the integrator one edge after it is asked for and
+      // the fine code one edge later, so the band waits two edges to move
+      // with it.
+      band_move <= {band_move[0], 1'b0};
+      if (band_move[1])
+        band <= band_move_up ? band + 1'b1 : band - 1'b1;
 
       // Loss of DLL lock after the DLL step restarts from that step.
       if (dll_lost && step != STEP_START && step != STEP_DLL) begin
@@ -460,7 +474,7 @@ module telsil_ctrl #(
             end
 
           STEP_RUN: begin
-            if (!injection_on && cal_done && tdc_near)
+            if (!injection_on && cal_done && tdc_near && rail_wait == 2'd0)
               injection_on <= 1'b1;
 
             if (hop_wait != 7'(HOP_WAIT))
@@ -490,21 +504,30 @@ module telsil_ctrl #(
                 injection_on <= 1'b0;
                 div_rst      <= 1'b0;
               end else begin
-                band     <= hop_up ? band + 1'b1 : band - 1'b1;
-                hop      <= 1'b1;
-                hop_step <= hop_up ? -17'(signed'({1'b0, band_step})) : 17'(signed'({1'b0, band_step}));
-                hop_wait <= '0;
+                band_move    <= 2'b01;
+                band_move_up <= hop_up;
+                hop          <= 1'b1;
+                hop_step     <= hop_up ? -17'(signed'({1'b0, band_step})) : 17'(signed'({1'b0, band_step}));
+                hop_wait     <= '0;
               end
 
             // TRIM RAIL
-            // Tracking near a trim rail: the injection is masked, the trim
-            // moves one DCO period toward the other end, and the
-            // calibration runs again from there.
+            // Tracking near a trim rail: the injection is masked for three
+            // cycles, and the calibration then starts one DCO period toward
+            // the other end. The move is larger than the ring could follow,
+            // so it is made with no pulse in flight.
+            end else if (rail_wait != 2'd0) begin
+              rail_wait <= rail_wait - 1'b1;
+              if (rail_wait == 2'd1) begin
+                step            <= STEP_CALIBRATE;
+                calibrate_start <= 1'b1;
+                cal_done        <= 1'b0;
+                injection_on    <= 1'b1;
+              end
             end else if (trim_near_rail && cal_done && injection_on) begin
-              step            <= STEP_CALIBRATE;
-              calibrate_start <= 1'b1;
-              calibrate_from  <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
-              cal_done        <= 1'b0;
+              injection_on   <= 1'b0;
+              rail_wait      <= 2'd3;
+              calibrate_from <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
             end
           end
 
@@ -517,8 +540,12 @@ module telsil_ctrl #(
   assign locked = (step == STEP_RUN) && pll_lock && dll_lock;
 
   // OUTPUT CODES
-  assign dco_band   = override[0] ? band_value : (step == STEP_BAND) ? search_band : band;
-  assign dco_fine   = override[1] ? fine_value : (step == STEP_BAND) ? search_fine : loop_fine;
+  // The band search holds the DCO codes until the loop closes in acquire.
+  logic loop_open;
+
+  assign loop_open  = (step == STEP_START) || (step == STEP_DLL) || (step == STEP_BAND);
+  assign dco_band   = override[0] ? band_value : loop_open ? search_band : band;
+  assign dco_fine   = override[1] ? fine_value : loop_open ? search_fine : loop_fine;
   assign dll_coarse = override[2] ? dll_coarse_value : loop_dll_coarse;
   assign dll_fine   = override[2] ? dll_fine_value   : loop_dll_fine;
   assign trim       = override[3] ? trim_value       : loop_trim;

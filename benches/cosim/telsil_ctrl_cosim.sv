@@ -2,7 +2,7 @@
 
 // d_cosim top of the whole controller, set up by module parameters.
 module telsil_ctrl_cosim #(
-  parameter int START                    = 0,        // 0 cold start, 1 run mode, 2 calibrate
+  parameter int START                    = 0,        // 0 cold start, 1 run mode, 2 calibrate, 3 run mode injecting
   parameter int BAND                     = 16,
   parameter int INTEGRAL                 = 4194304,  // integrator, fine code times 2^16
   parameter int RESIDUE                  = 0,        // sigma-delta state, 16 bits
@@ -146,8 +146,18 @@ module telsil_ctrl_cosim #(
     .locked       ()
   );
 
-  assign dout_high = dout[44:32];
-  assign dout_low  = dout[31:0];
+  // OPERATING POINT
+  // A preset start drives its codes from the parameters until the state is preset, so the deck's
+  // operating point already holds them and the delay line's gate lines start settled.
+  reg         preset_pending = (START != 0);
+  wire [44:0] preset_codes = {3'b110, 8'(TRIM), 10'd0, 8'(DLL_FINE), 4'(DLL_COARSE), 5'(BAND),
+                              7'(INTEGRAL >> 16)};
+  wire [44:0] driven = preset_pending ? preset_codes : dout;
+
+  initial if (START != 0) #0.2 preset_pending = 1'b0;
+
+  assign dout_high = driven[44:32];
+  assign dout_low  = driven[31:0];
 
   // STATE PRESET
   initial if (START != 0) begin
@@ -175,6 +185,7 @@ module telsil_ctrl_cosim #(
     ctrl.band             = 5'(BAND);
     ctrl.dll.coarse       = 4'(DLL_COARSE);
     ctrl.dll.fine         = 8'(DLL_FINE);
+    ctrl.dll.locked       = 1'b1;
     ctrl.coarse_step_fine = 8'(COARSE_STEP_FINE);
     ctrl.calibration.trim = 8'(TRIM);
 
@@ -185,9 +196,10 @@ module telsil_ctrl_cosim #(
     ctrl.band_done = 1'b1;
     ctrl.pll_lock  = 1'b1;
 
-    if (START == 1) begin
-      ctrl.step     = ctrl.STEP_RUN;
-      ctrl.cal_done = 1'b1;
+    if (START == 1 || START == 3) begin
+      ctrl.step         = ctrl.STEP_RUN;
+      ctrl.cal_done     = 1'b1;
+      ctrl.injection_on = (START == 3);
     end else begin
       ctrl.step                  = ctrl.STEP_CALIBRATE;
       ctrl.injection_on          = 1'b1;
