@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import sys
 import threading
@@ -140,11 +139,11 @@ def stored_parameters(path):
 # MODEL RUNS
 
 def calibration(p, state, folder):
-    trim, cycles, cpu = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
+    trim, cycles, _ = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
                                         folder / "calibration")
     residual = model.calibration_residual(p, trim, state["coarse"], state["dll_fine"])
     ideal = model.ideal_trim(p, state["coarse"], state["dll_fine"])
-    note(f"calibration: trim {trim} after {cycles} cycles ({cpu / 60:.2f} CPU min), ideal {ideal:.2f}")
+    note(f"calibration: trim {trim} after {cycles} cycles, ideal {ideal:.2f}")
     return {"trim": trim, "cycles": cycles, "ideal": ideal, "residual_ps": residual}
 
 
@@ -152,25 +151,25 @@ def spur(p, state, trim, mode, folder):
     result = model.spur_run(p, mode, trim, state["coarse"], state["dll_fine"], state["integral"],
                             folder / f"spur_{mode}", SPUR_LEAD_IN, SPUR_CYCLES)
     note(f"spur {mode}: {result['spur_dbc']:.1f} dBc, peak phase {result['theta_rad'] * 1e3:.3f} mrad, "
-         f"divider within {result['phase_error_ps']:.1f} ps ({result['cpu_s'] / 60:.2f} CPU min)")
+         f"divider within {result['phase_error_ps']:.1f} ps")
     return result
 
 
 def step(p, state, trim, mode, folder):
-    response, cpu = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
+    response, _ = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
                                       state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES)
-    note(f"step {mode} ({cpu / 60:.2f} CPU min): {' '.join(f'{value:.1f}' for value in response)}")
+    note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}")
     outside = np.flatnonzero(np.abs(response - STEP_PS) > model.STEP_BAND * STEP_PS)
     settling = 0 if outside.size == 0 else int(outside[-1]) + 1
     return response, settling
 
 
 def cold_start(p, index, folder):
-    lock, log, cpu = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES)
+    lock, log, _ = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES)
     start, phase = model.start_position(index)
     steps = " ".join(f"{int(value)}@{time * 1e-3:.2f}" for value, time in first_times(log["step"], log["time_ns"]))
     note(f"cold start {index} (div2 {start}, DCO phase {phase:.2f}): "
-         f"{'no lock' if lock is None else f'locked at {lock:.2f} us'}, steps {steps} ({cpu / 60:.2f} CPU min)")
+         f"{'no lock' if lock is None else f'locked at {lock:.2f} us'}, steps {steps}")
     return lock
 
 
@@ -219,7 +218,7 @@ def main(argv=None):
         print(f"spur_{mode}_dbc = {spurs[mode]['spur_dbc']:.2f}")
     print(f"spur_advantage_db = {spurs['single']['spur_dbc'] - spurs['chaotic']['spur_dbc']:.2f}")
     for mode, density in (("allphase", 1.0), ("chaotic", p["density"] / 256)):
-        estimate, component, ring = model.spur_estimate(p, density)
+        estimate, component, _ = model.spur_estimate(p, density)
         print(f"spur_{mode}_estimate_dbc = {estimate:.2f}")
     print(f"phase_error_component_ps = {component:.3f}")
 
