@@ -1,0 +1,105 @@
+# Behavioural model and model bench
+
+The model closes the whole telsil loop in one ngspice run, fast enough for cold start, calibration and the long runs that the transistor core cannot afford. The DCO is a Verilog-A phase integrator (model/dco_phase.va, compiled by OpenVAF). The controller's RTL runs in d_cosim under Icarus, through the whole controller's wrapper (benches/cosim/telsil_ctrl_cosim.sv) in the model bench and the loop bench, or the run-mode wrapper (benches/cosim/telsil_loop_cosim.sv) in make model-loop and make model-step. The PFD and TDC, the DLL taps, the phase selector and the pulse generator are behavioural Verilog with delays (model/telsil_timing.v) in a second d_cosim instance under Verilator. telsil/model.py writes the decks, builds the three models and reads the figures back.
+
+The model bench (benches/model.py, bench `model`) characterizes the blocks on transistors at its corner, fits the model to them and then runs the model for the lock time, the calibration residual, the reference spur of each mode and the phase-step bandwidth.
+
+## DCO
+
+The phase in cycles is a nominal ramp plus an excess phase that is solved as a node:
+
+- phase = phase0 + f0 t + x
+- dx/dt = f(band, fine) - f0 + inj(t) pull(offset) f / width
+- f(band, fine) = f0 + kband (band - band_ref) + fine_sign kdco (fine - fine_ref)
+- offset = (phase - zero_phase, wrapped to half a cycle) / f
+- out = vdd/2 (1 + tanh(20 sin(2 pi phase)))
+
+The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. It is applied as a rate over the pulse, so a table entry is the shift of a pulse centred at that offset when the table is linear across the pulse width. The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
+
+## Timing at the bridges
+
+Only two analog signals cross an adc_bridge, ref and the DCO output, and both are kept to a step of at most 3.5 ps (a tenth of a TDC LSB) around their edges. The DCO bounds its own step to half the time left to its next output edge, down to 3.5 ps, and holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
+
+## Timing blocks
+
+| Block | Model |
+|---|---|
+| divider | d_fdiv, divide by 20, rise and fall delay divider_delay (runs started in lock); div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst (cold start) |
+| PFD and TDC | skew resolved tdc_delay after each ref edge from the latest divider edge, less tdc_zero; code = floor(abs(skew) / tdc_lsb) up to 8, lead = divider late |
+| DLL | tap k at tap0_delay + k (dll_delay_min + coarse dll_coarse_step + fine dll_fine_step) / 10 + tap_errors[k] after ref; early from an arbiter of tap 10 against tap 0; guard samples tap 7 on tap 0 |
+| selector | mask retimed at the end of window 5; mask[k-1] enables the window at tap k |
+| pulse generator | pulse at tap k + path_delays[k] + pulse_delay + trim trim_lsb, width pulse_width |
+
+d_fdiv has neither a reset nor a Johnson state, so the cold start uses flip-flops instead. The Johnson counter shifts in the inverse of its bit 4 and its bit 0 is the divider output, so the controller's band search reads the same state code as from the transistor div10. div2 has no reset, as on the chip. Runs that start in lock tie the state input to zero, since nothing in run mode reads it.
+
+Each tap and the mid 6 copy has its own always block for each edge. Under vlnggen the right-hand side of a delayed assignment is read when the delay ends, so a copy of ref delayed by more than half a period would otherwise take the inverse of its edge.
+
+## Fitted parameters
+
+The model bench and the loop bench fit the model in the same way (fitted_model in benches/loop.py). The ring's phase is counted from the a/b crossing where the injection switch acts, so zero_phase is 0 and the pull table, binned over one ring period, carries the zero-pull offset. The DLL's fitted line is 20.0 ns at the code that the delay line's search found, and each window's path delay is folded so that its pulse lands where the path run at trim 64 put it. The per-phase errors of the transistor injection path are therefore in path_delays, and the spur runs see them.
+
+## Model bench
+
+The bench runs at one corner in its signoff run folder:
+
+1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 64 and 192, PFD zero and TDC LSB). A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
+2. The fit is written to model_parameters.json in the run folder.
+3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
+
+| Run | Start | Length | Figures |
+|---|---|---|---|
+| calibration | controller preset in its calibrate step, in lock at the PFD's zero, trim 128 | up to 340 cycles | calibration_trim, calibration_residual_ps |
+| spur, one for each mode | controller preset in run mode, in lock, calibrated trim | 64 cycles lead-in, 128 measured | spur_MODE_dbc, spur_advantage_db |
+| step, off and chaotic | as the spur runs | 60 cycles, then a 200 ps reference step and 60 cycles | step_bandwidth_mhz, step_off_settling_ns, step_chaotic_settling_ns |
+| cold start, eight | controller from reset, eight divider start phases | until 64 cycles after calibration ends, at most 2,100 cycles (42 us) | lock_time_us (worst), lock_time_best_us |
+
+The bench exits non-zero when a simulation fails, and it prints bench_cpu_min, the CPU minutes of every process it started.
+
+For work on the model alone, the characterization can be replaced by a parameter file from a loop bench run:
+
+```
+make model-bench MODEL_PARAMETERS=build/signoff/telsil.sim.loop/spec/loop/tt/model_parameters.json
+python3 benches/model.py --parameters FILE --folder build/model/bench
+```
+
+Sign-off never passes a parameter file.
+
+## Calibration residual
+
+The ideal trim puts the mean pulse of the ten windows on the ring's zero-pull point when the divider edge sits at the PFD's zero. It follows from the fitted delays, the DLL code, the pull table's stable zero and tdc_zero, and is kept unrounded. calibration_residual_ps is the calibrated trim less the ideal trim, times the trim LSB, taken to the nearest ring period because the calibration may settle on any aligned edge. The budget allows 15 ps for the calibration residual.
+
+## Reference spur
+
+Each mode runs from the same locked start with its own mask. The rising edges of the DCO output over 128 reference cycles after a 64-cycle lead-in (2,560 edges) are taken at mid-level, and the straight line that fits them best is removed, so neither the start phase nor a slow drift of the loop leaks into the result. The 50 MHz component of what remains is
+
+    a = 2 |mean(x_n exp(-j 2 pi n / 20))|
+
+the peak of a sinusoid at one cycle in 20 edges. A phase modulation of peak theta = 2 pi a / T gives sidebands at 50 MHz of 20 log10(theta / 2) dBc, and that is the spur. The run is noiseless, so the spur comes from the fitted per-phase errors, the sigma-delta's reference-rate dither, the chaotic pattern and the calibration residual. The unit tests (tests/test_model_spur.py) check the arithmetic on synthetic edges with a known depth, drift and 100 MHz content.
+
+The plan's estimate takes the 50 MHz component E of the per-phase errors e_k (tap error plus path delay, 2 |mean(e_k exp(-j 2 pi k / 10))|) through
+
+    H = rho beta / |1 - (1 - rho beta) exp(-j 2 pi / 10)|
+
+with rho the share of windows that fire (1 in all-phase mode, the density in chaotic mode) and beta the pull table's slope over 100 ps either side of its zero. The bench prints that estimate beside the simulated spur (spur_allphase_estimate_dbc and spur_chaotic_estimate_dbc). It has no term for the sigma-delta or the chaotic pattern, so it is a floor for the simulated figure when the per-phase errors are small.
+
+## Phase-step bandwidth
+
+The step runs move every reference edge 200 ps late after 60 cycles in lock. The divider's phase against the unstepped reference grid, less its mean over the ten cycles before the step, gives the step response s[n] once a reference cycle. Its difference is the impulse response of the phase transfer, which is taken as ended after the 60th cycle, and step_bandwidth_mhz is the lowest frequency at which the magnitude of its transform falls to 0.707. A response that ends more than a quarter of the step away from it is refused as unsettled. The off-mode run gives the PI loop's bandwidth. In chaotic mode the pulses follow the reference at once, since the taps are delayed copies of it, so only its settling time is printed. 200 ps keeps the TDC out of saturation (8 LSB) while the 20 ps quantum of the sigma-delta's phase stays a tenth of the step.
+
+## Cold start
+
+The controller starts from reset with the divider held by div_rst, and the sequence runs as on the chip: start, DLL walk and search, band search on the divider count, acquire, calibrate and run. The eight start phases set div2's first state and the DCO's start phase in quarter cycles, which spreads the divider's first edge after each release over the two DCO periods that div2 allows. The lock time is the time of the first reference edge from which the controller stays in run mode with injection on to the end of the run.
+
+A monitor stops each run 64 reference cycles after the mask first leaves all-phase, which is when calibration ends, so a run that locks costs about half of the 42 us that a run to the time limit would. A run that fails calibration or loses lock inside those 64 cycles ends unlocked, and lock_time_us is then not printed, so the row fails.
+
+## Run-mode loop
+
+The run-mode wrapper closes the same model around the run-mode RTL alone, with the presets loaded by the wrapper's own clock pulses, and its make targets remain for quick checks of the loop:
+
+```
+make model-loop    # chaotic from 200, 300 and 400 ps, off from 300 ps
+make model-step    # 100 ps phase step in off and chaotic mode
+python3 -m telsil.model --mode off --cycles 320 --dll-offset -8
+```
+
+They use the placeholder parameters (PARAMETERS in telsil/model.py), and their decks, logs and waveforms stay in build/model/.
