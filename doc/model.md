@@ -24,13 +24,13 @@ Only two analog signals cross an adc_bridge, ref and the DCO output, and both ar
 
 | Block | Model |
 |---|---|
-| divider | d_fdiv, divide by 20, rise and fall delay divider_delay (runs started in lock); div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst (cold start) |
+| divider | d_fdiv, divide by 20, rise and fall delay divider_delay, in runs started in lock. In a cold start, div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst |
 | PFD and TDC | skew resolved tdc_delay after each ref edge from the latest divider edge, less tdc_zero; code = floor(abs(skew) / tdc_lsb) up to 8, lead = divider late |
 | DLL | tap k at tap0_delay + k (dll_delay_min + coarse dll_coarse_step + fine dll_fine_step) / 10 + tap_errors[k] after ref; early from an arbiter of tap 10 against tap 0; guard samples tap 7 on tap 0 |
 | selector | mask retimed at the end of window 5; mask[k-1] enables the window at tap k |
 | pulse generator | pulse at tap k + path_delays[k] + pulse_delay + trim trim_lsb, width pulse_width |
 
-d_fdiv has neither a reset nor a Johnson state, so the cold start uses flip-flops instead. The Johnson counter shifts in the inverse of its bit 4 and its bit 0 is the divider output, so the controller's band search reads the same state code as from the transistor div10. div2 has no reset, as on the chip. Runs that start in lock tie the state input to zero, since nothing in run mode reads it.
+d_fdiv has neither a reset nor a Johnson state, so the cold start uses flip-flops instead. The Johnson counter shifts in the inverse of its bit 4 and its bit 0 is the divider output, so the controller's band search reads the same state code as from the transistor div10. div2 has no reset, as on the chip. Runs that start in lock tie the state input to zero. Only the band search reads it, and such a run reaches the band search only after a failed band hop.
 
 Each tap and the mid 6 copy has its own always block for each edge. Under vlnggen the right-hand side of a delayed assignment is read when the delay ends, so a copy of ref delayed by more than half a period would otherwise take the inverse of its edge.
 
