@@ -27,6 +27,7 @@ SPUR_CYCLES = 128
 STEP_PS = 200.0
 STEP_CYCLES = 60
 COLD_START_CYCLES = 2100
+WALK_START = (0, 128)  # DLL coarse and fine code
 
 PARAMETER_KEYS = ("f0", "band_ref", "fine_ref", "kband", "kdco", "fine_sign", "zero_phase", "pull_table",
                   "divider_delay", "tdc_lsb", "tdc_zero", "dll_delay_min", "dll_coarse_step", "dll_fine_step",
@@ -96,8 +97,38 @@ def characterized(block, function):
 
 # CHARACTERIZATION
 
+def walk_start_delay(loop):
+    """Tap 10 after tap 0, in ps, in the settled cycle at the code where the DLL walk starts."""
+    coarse, fine = WALK_START
+    codes = dict(loop.IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
+    t, v = loop.path_deck(f"dll_c{coarse}_f{fine}_walk", codes, loop.SETTLED_EDGE + 1, ["v(tap0)", "v(tap10)"])
+    first = loop.edges(t, v, "v(tap0)")[loop.SETTLED_EDGE]
+    later = loop.edges(t, v, "v(tap10)")
+    later = later[later > first]
+    if later.size == 0:
+        raise SimulationError(f"tap 10 has no edge after the settled tap 0 edge at coarse {coarse}, fine {fine}")
+    return (later[0] - first) * 1e12
+
+
+def walk_fit(p, coarse, fine, start_delay):
+    """The DLL's coarse step and shortest delay through the lock code and the walk's start code.
+    The loop bench's fit holds near the lock code only, and its straight line can reach a negative
+    delay at the start of the walk."""
+    start_coarse, start_fine = WALK_START
+    if coarse == start_coarse:
+        return p
+    coarse_step = (model.REFERENCE_PERIOD - start_delay - (fine - start_fine) * p["dll_fine_step"]) \
+        / (coarse - start_coarse)
+    if coarse_step <= 0:
+        raise CharacterizationError(f"delay_line characterization at {CORNER}: the line is "
+                                    f"{start_delay:.0f} ps at the walk's start code, not shorter than at lock")
+    minimum = start_delay - start_coarse * coarse_step - start_fine * p["dll_fine_step"]
+    return {**p, "dll_coarse_step": coarse_step, "dll_delay_min": minimum}
+
+
 def characterize(run_folder):
-    """The loop bench's block characterization at this corner, then its fitted model."""
+    """The loop bench's block characterization at this corner, then its fitted model with the
+    DLL's coarse step taken over the walk."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
                if name not in os.environ]
     if missing:
@@ -114,9 +145,14 @@ def characterize(run_folder):
         injection_path = pool.submit(characterized, "bias, delay_line, phase_select and pulse_gen",
                                      loop.delay_line_side)
         detector = pool.submit(characterized, "pfd_tdc", loop.characterize_detector)
+        walk = pool.submit(characterized, "bias and delay_line at the walk's start", lambda: walk_start_delay(loop))
         ring, line, (pfd_zero, tdc_lsb) = oscillator.result(), injection_path.result(), detector.result()
+        start_delay = walk.result()
 
     p = characterized("model fit", lambda: loop.fitted_model(ring, line, pfd_zero, tdc_lsb))
+    p = walk_fit(p, line["coarse"], line["dll_fine"], start_delay)
+    note(f"DLL walk: tap 10 at {start_delay / 1e3:.4f} ns at coarse {WALK_START[0]}, fine {WALK_START[1]}, "
+         f"{p['dll_coarse_step']:.1f} ps a coarse step over the walk")
     (run_folder / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
     return p, {"coarse": line["coarse"], "dll_fine": line["dll_fine"], "integral": ring["integral"]}
 
