@@ -140,7 +140,7 @@ def characterize(run_folder):
     # The loop bench rewrites the kit buffer's netlist before every deck, and a deck starting
     # beside it could read the file half written, so it is written once here.
     loop.kit_buffer = once(loop.kit_buffer)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         oscillator = pool.submit(characterized, "dco, div2, div10 and clkbuf", loop.oscillator_side)
         injection_path = pool.submit(characterized, "bias, delay_line, phase_select and pulse_gen",
                                      loop.delay_line_side)
@@ -158,7 +158,7 @@ def characterize(run_folder):
 
 
 def stored_parameters(path):
-    """Fitted parameters from an earlier loop bench run, for development only."""
+    """Fitted parameters from an earlier loop or model bench run, for development only."""
     try:
         p = json.loads(Path(path).read_text())
         missing = [key for key in PARAMETER_KEYS if key not in p]
@@ -176,7 +176,7 @@ def stored_parameters(path):
 
 def calibration(p, state, folder):
     trim, cycles, _ = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
-                                        folder / "calibration")
+                                      folder / "calibration")
     residual = model.calibration_residual(p, trim, state["coarse"], state["dll_fine"])
     ideal = model.ideal_trim(p, state["coarse"], state["dll_fine"])
     note(f"calibration: trim {trim} after {cycles} cycles, ideal {ideal:.2f}")
@@ -193,7 +193,7 @@ def spur(p, state, trim, mode, folder):
 
 def step(p, state, trim, mode, folder):
     response, _ = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
-                                      state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES)
+                                    state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES)
     note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}")
     outside = np.flatnonzero(np.abs(response - STEP_PS) > model.STEP_BAND * STEP_PS)
     settling = 0 if outside.size == 0 else int(outside[-1]) + 1
@@ -265,7 +265,7 @@ def main(argv=None):
 
     unlocked = [index for index, lock in enumerate(locks) if lock is None]
     if unlocked:
-        note(f"start phases {' '.join(str(index) for index in unlocked)} did not lock in "
+        note(f"start phases {' '.join(str(index) for index in unlocked)} did not hold lock within "
              f"{COLD_START_CYCLES * model.REFERENCE_PERIOD * 1e-6:.0f} us, so lock_time_us has no figure")
     else:
         print(f"lock_time_us = {max(locks):.2f}")
