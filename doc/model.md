@@ -94,6 +94,57 @@ The controller starts from reset with the divider held by div_rst, and the seque
 
 A monitor stops each run 64 reference cycles after the mask first leaves all-phase, which is when calibration ends, so a run that locks costs about half of the 42 us that a run to the time limit would. A run that fails calibration or loses lock inside those 64 cycles ends unlocked, and lock_time_us is then not printed, so the row fails.
 
+## Results at tt
+
+These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints).
+
+| Figure | Value | Limit |
+|---|---|---|
+| lock_time_us (worst of eight start phases) | 19.10 | at most 40 |
+| lock_time_best_us | 18.66 | |
+| calibration_trim (ideal 116.50) | 115 | |
+| calibration_residual_ps | -10.09 | budget 15 |
+| spur_off_dbc | -86.36 | |
+| spur_single_dbc | -50.66 | |
+| spur_allphase_dbc | -45.65 | |
+| spur_chaotic_dbc | -57.91 | at most -35 |
+| spur_advantage_db | 7.25 | stretch, at least 10 |
+| step_bandwidth_mhz | 1.104 | plan 1 |
+| step_off_settling_ns | 1200 | |
+| step_chaotic_settling_ns | 60 | |
+
+The fit at tt had band 11, -0.612 MHz a fine LSB, -26.65 MHz a band, a TDC LSB of 39.5 ps with the PFD's zero at -2.0 ps, the DLL locked at coarse 10 and fine 79 with 14.19 ps a fine code, and 855 ps a coarse step over the walk from 12.14 ns at the walk's start code.
+
+Every start phase locked between 18.66 and 19.10 us. The sequence was the same in each run up to acquire: the DLL step from 1.04 us, the band search from 3.08 us and acquire from 12.20 us. Acquire took 2.1 to 2.5 us and calibration 4.4 us, so the start phase moves the lock time by the acquire alone.
+
+The off-mode step response rose by about 18 ps a cycle, crossed 200 ps after 18 cycles, peaked at 252 ps and was still about 40 ps (one TDC LSB) past the step at the end of the 60 cycles, so the integral path takes the overshoot back far more slowly than the proportional path acts. The tail is slow against a 1 MHz loop, so it changes the transform mainly near zero frequency. In chaotic mode the divider was within 20% of the step from the fourth cycle on.
+
+The chaotic spur meets the row by 23 dB, while the stretch row misses by 2.75 dB. The all-phase spur is 5 dB above the single-phase one. Single-phase mode fires one path only, so the per-phase errors that set the all-phase spur do not reach it.
+
+## Spur against the estimate
+
+The fitted path delays at tt have a 50 MHz component of 1.65 ps, and the pull table's slope over 100 ps either side of its zero is 0.31 (0.48 within 25 ps of it).
+
+| Mode | Simulated | Estimate, beta 0.31 | Estimate, beta 0.48 |
+|---|---|---|---|
+| all-phase (rho 1) | -45.65 dBc | -51.48 dBc | -48.42 dBc |
+| chaotic (rho 0.5) | -57.91 dBc | -57.35 dBc | -53.54 dBc |
+
+The chaotic figure agrees with the estimate within 0.6 dB at the bench's beta. The all-phase figure is 5.8 dB above it and equals the per-phase component passed in full (H = 1 gives -45.69 dBc), so in all-phase mode the fitted ring follows the pulses more closely than the first-order recursion behind H predicts.
+
+To check the spur's dependence on a known error, we ran the spur runs on the placeholder parameters (a linear pull table with beta 0.3) with tap 4 made 30 ps late, a 50 MHz component of 6 ps, using a development script around spur_run. The all-phase spur was -42.65 dBc against an estimate of -40.48 dBc, and the chaotic spur -48.68 dBc against -46.38 dBc. Both are 2.2 to 2.3 dB under the estimate, and the two modes differ by 6.0 dB in the model against 5.9 dB in the estimate. The same runs without the tap error gave -59.5 and -74.5 dBc.
+
+## Cost
+
+The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO bounds its step near each output edge, and a cold start that locks in 19 us and stops 64 cycles later cost 2.3 CPU minutes when run alone. The eight cold starts therefore take most of the 19.9 CPU minutes that the model runs and their builds took in the run above. The plan's budget for this bench is 10 CPU minutes at tt, against 42.3 measured, and the characterization alone takes 22.4.
+
+## Known gaps
+
+- The characterization is the loop bench's own, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
+- The DCO runs from time zero and the bias start is not modelled, so the start step's 1 us is the sequencer's count alone.
+- The spur is that of the noiseless model. It includes the fitted per-phase errors of the transistor injection path at trim 64, but not the DLL's mismatch, which the fit does not see.
+- The bench has run at tt only. ss and ff have not been run.
+
 ## Run-mode loop
 
 The run-mode wrapper closes the same model around the run-mode RTL alone, with the presets loaded by the wrapper's own clock pulses, and its make targets remain for quick checks of the loop:
