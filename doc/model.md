@@ -96,7 +96,7 @@ A monitor stops each run 64 reference cycles after the mask first leaves all-pha
 
 ## Results at tt
 
-These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints).
+These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints). A second run at commit 03568ac gave the same figures in 43.8 CPU minutes, 22.6 of them in the characterization.
 
 | Figure | Value | Limit |
 |---|---|---|
