@@ -44,7 +44,7 @@ The model bench adds one delay line run at the code where the controller's DLL w
 
 The bench runs at one corner in its signoff run folder:
 
-1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 64 and 192, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
+1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
 2. The fit is written to model_parameters.json in the run folder.
 3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
 
