@@ -19,31 +19,30 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. All come from one whole run of signoff/telsil.toml by .ci/run in a clean clone of commit dc03207 (the loop bench with seven settling cycles, doc/loop.md), which gave the same figures as the run before it. Nothing is drawn yet, so no figure comes from an extracted layout, and nothing here comes from the model.
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs made while each block was changed (`signoff sim signoff/telsil.toml BENCH --corner ...` on the commit that ends each block's work); the loop and model figures from one run of each bench at each corner on the commit before this table was written. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic.
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
-| lowest band, slowest fine code (GHz) | at most 0.9 | 0.617 | 0.452 | 0.854 | 0.467 / 0.638 |
-| highest band, fastest fine code (GHz) | at least 1.1 | 1.446 | 1.139 | 1.851 | 1.261 / 1.340 |
-| least band overlap (% of fine range) | at least 20 | 58.3 | 40.3 | 65.7 | 31.0 / 68.2 |
-| output duty into 200 fF (%) | 47 to 53 | 50.45 | 50.51 | 50.89 | 48.20 / 51.24 |
-| output duty, 20 mismatch samples (%) | 47 to 53 | 49.65 to 51.79 | | | |
-| worst DLL tap error (ps) | at most 50 | 26.5 | 57.8 (missed) | 21.5 | 31.0 / 26.0 |
-| worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 13.0 to 75.3 (8 missed) | | | |
+| lowest band, slowest fine code (GHz) | at most 0.9 | 0.609 | 0.447 | 0.842 | 0.462 / 0.629 |
+| highest band, fastest fine code (GHz) | at least 1.1 | 1.408 | 1.111 | 1.804 | 1.225 / 1.307 |
+| least band overlap (% of fine range) | at least 20 | 52.5 | 40.3 | 57.7 | 30.1 / 68.9 |
+| smaller pull slope (own row) | at least 0.2 | 0.182 (missed) | 0.212 | 0.288 | 0.433 / 0.107 |
+| output duty into 200 fF, at half supply (%) | 47 to 53 | 50.42 | 50.95 | 50.37 | 48.64 / 51.74 |
+| worst DLL tap error (ps) | at most 50 | 20.9 | 20.85 | 26.45 | 13.8 / 40.95 |
+| worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 6 of 20 missed, worst 75.5 | | | |
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
-| loop start error (ps) | 200 to 400 | 221.6 | 228.0 | not measured | |
-| loop phase error, last ten cycles (ps) | at most 50 | 70.45 (missed) | 461.2 (missed) | not measured | |
-| injection timing error, worst phase (ps) | at most 50 | 51.5 (missed) | 256.9 (missed) | not measured | |
-| analog power in the locked loop (mW) | at most 18 | 5.46 | 4.58 | not measured | |
+LOOP_ROWS
+MODEL_ROWS
+| logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
-Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons.
+Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
 
-That run took 80 minutes on 8 cores, against the aim of 45 minutes, and about 375 CPU minutes. Each bench prints its CPU minutes as bench_cpu_min, and doc/notes/ci-run-time.md gives them with the causes (the ff loop run's share there comes from a separate run).
+CI_TIME
 
-![Reference to divider offset of the transistor loop](doc/img/lock_transient.png)
+![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
 
-Both plots are made by doc/make_plots.py from the run folder of an earlier loop bench run at tt with five settling cycles (attempt 3 in doc/notes/loop-lock-attempts.md, schematic). The pull points cluster on the late side because the pulse train walks slowly there, against the pull.
+Both plots are made by doc/make_plots.py from the loop bench's run folder at tt named above (schematic; the settling run's DCO and dividers are the model fitted there).
 
 ## Use
 
