@@ -391,14 +391,21 @@ def characterize_detector():
 
 # DELAY LINE AND INJECTION PATH
 
-def path_deck(title, codes, cycles, probes):
-    references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
-    body = sources(references, dco_start=1e-6) + static_controls(codes) + [
+def injection_path():
+    """Bias, delay line and phase selector, as the core connects them."""
+    return [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
         + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
         "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
         + f" {bits('mask', 10)} sel phase_select",
+    ]
+
+
+def path_deck(title, codes, cycles, probes):
+    references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
+    body = sources(references, dco_start=1e-6) + static_controls(codes) + [
+        *injection_path(),
         "* pulse_gen's input",
         "Csel_load sel 0 3f",
     ]
@@ -520,11 +527,7 @@ def pulse_delays(logic, trim):
     vvp = build_vvp(RUN / f"path_t{trim}.vvp", logic, wrapper=model.CONTROLLER)
     references = periodic_edges(2e-9 + REF_CROSSING, PATH_FIRST_CYCLE + PATH_CYCLES + 1)
     body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(logic)) + [
-        "Xbias vdd 0 en nbias pbias bias",
-        f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
-        + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
-        "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
-        + f" {bits('mask', 10)} sel phase_select",
+        *injection_path(),
         f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
         "* the switch gate load of the stopped ring",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
@@ -704,11 +707,7 @@ def settling_run(state, p, start_error):
     first = references[0] + pfd_zero + start_error
     phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
     body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(parameters)) + [
-        "Xbias vdd 0 en nbias pbias bias",
-        f"Xdll vdd 0 nbias ref {bits('dll_coarse', 4)} {bits('dll_fine', 8)} "
-        + " ".join(f"tap{k}" for k in range(11)) + " " + " ".join(f"mid{k}" for k in range(1, 12)) + " early guard delay_line",
-        "Xsel vdd 0 " + " ".join(f"tap{k}" for k in range(1, 11)) + " " + " ".join(f"mid{k}" for k in range(2, 12))
-        + f" {bits('mask', 10)} sel phase_select",
+        *injection_path(),
         f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
         f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
         "* the switch gate load of the stopped transistor ring",
