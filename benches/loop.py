@@ -46,8 +46,9 @@ LEAD_IN_CYCLES = 2
 MEASURE_CYCLES = 10
 REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, 0.0))
 
-# settling run: behavioural DCO and dividers, fixed count of reference cycles
-SETTLING_CYCLES = 25
+# settling run: behavioural DCO and dividers, fixed count of reference cycles; the PI loop at its
+# run-mode gains closes 400 ps at about 24 ps a cycle, so ss needs about 20 before injection
+SETTLING_CYCLES = 30
 START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 200e-12}
 
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
