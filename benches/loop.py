@@ -656,9 +656,9 @@ def transistor_run(state, ideal, pfd_zero, sense):
     centres, widths = pulse_centres(t, v, "v(xcore.inj)")
     taps = edges(t, v, "v(xcore.tap0)")
     masks = model.read_controller_log(RUN / "ctrl_1.log")["mask"].astype(int)
-    paired, cycles, windows, _ = assign_windows(centres, reference, tap0_delay(taps, reference),
-                                                masks)
-    keep = paired & (cycles >= LEAD_IN_CYCLES) & (cycles < LEAD_IN_CYCLES + MEASURE_CYCLES)
+    paired, launches, windows, _ = assign_windows(centres, reference, tap0_delay(taps, reference),
+                                                  masks)
+    keep = paired & (launches >= LEAD_IN_CYCLES) & (launches < LEAD_IN_CYCLES + MEASURE_CYCLES)
     errors, common, spread, fired = measure.reference_injection_errors(
         centres[keep], windows[keep], reference, ideal)
 
