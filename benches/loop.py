@@ -46,9 +46,8 @@ LEAD_IN_CYCLES = 2
 MEASURE_CYCLES = 10
 REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, 0.0))
 
-# settling run: behavioural DCO and dividers, fixed count of reference cycles; the PI loop at its
-# run-mode gains closes 400 ps at about 24 ps a cycle, so ss needs about 20 before injection
-SETTLING_CYCLES = 30
+# settling run: behavioural DCO and dividers, fixed count of reference cycles
+SETTLING_CYCLES = 25
 START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 200e-12}
 
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
@@ -611,8 +610,8 @@ def integrator_steps(offset_edges, log_times, integrals):
 
 def ring_run(state, pfd_zero, gain, cycles=2):
     """Two cycles of the whole core with injection off at the settled codes. The integrator is
-    corrected by the ring's own frequency in the second, which the bias's other loads and the
-    fine code's dither set apart from the oscillator run's."""
+    corrected by the ring's own frequency there, which the bias's other loads and the fine code's
+    dither set apart from the oscillator run's."""
     parameters = dict(state["logic"], START=1, MODE=0, LOG=4)
     vvp = build_vvp(RUN / "ring.vvp", parameters, wrapper=model.CONTROLLER)
     references = periodic_edges(state["first_divider"] - pfd_zero, cycles + 1)
@@ -621,10 +620,12 @@ def ring_run(state, pfd_zero, gain, cycles=2):
     crossings = ring_crossings(t, v, "xcore.xdco.")
     log = model.read_controller_log(RUN / "ctrl_4.log")
     reference = edges(t, v, "v(ref)")
-    # the first cycle carries the kick of the delay line starting to switch, so only the last counts
-    inside = crossings[(crossings > reference[cycles - 1] + 1e-9) & (crossings < reference[cycles])]
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    integral = float(log["fine"][cycles - 1] + (1.0e9 - frequency) / gain)
+    estimates = []
+    for cycle in range(cycles):
+        inside = crossings[(crossings > reference[cycle] + 1e-9) & (crossings < reference[cycle + 1])]
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        estimates.append(log["fine"][cycle] + (1.0e9 - frequency) / gain)
+    integral = float(np.mean(estimates))
     note(f"ring run: integrator {integral:.3f} for 1.000 GHz in the whole core, {cpu:.2f} CPU minutes")
     return integral, cpu
 

@@ -16,7 +16,7 @@ fitted_model turns these into the parameters of telsil/model.py: the DCO's frequ
 
 ## Settling run
 
-The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integrates the phase from the fitted frequency table and pull table and gives the divider edge from its phase, so no 1 GHz waveform sets the time step. Bias, delay line, phase selector, pulse generator, PFD and TDC are on transistors, and the stopped transistor ring loads the pulse generator's output. The controller starts in run mode from the settled state with injection off, the divider placed late of the PFD's zero by the corner's start error (300 ps at tt, 400 at ss, 200 at ff), and switches injection on once the TDC reads within two LSB. The run lasts a fixed 30 reference cycles. At 25 the ss run (start 400 ps) still read 95 ps in the last ten, since the PI loop at its run-mode gains closes about 24 ps a cycle and injection came on only in cycle 16 (loop bench at ss, schematic and fitted model). start_error_ps is the first cycle's offset from the PFD's zero, and settle_error_ps the largest reference to divider offset over the last ten cycles.
+The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integrates the phase from the fitted frequency table and pull table and gives the divider edge from its phase, so no 1 GHz waveform sets the time step. Bias, delay line, phase selector, pulse generator, PFD and TDC are on transistors, and the stopped transistor ring loads the pulse generator's output. The controller starts in run mode from the settled state with injection off, the divider placed late of the PFD's zero by the corner's start error (300 ps at tt, 400 at ss, 200 at ff), and switches injection on once the TDC reads within two LSB. The run lasts a fixed 25 reference cycles. At ss (start 400 ps) that is too few: the PI loop at its run-mode gains closes about 24 ps a cycle, injection came on only in cycle 16, and the last ten cycles still began 95 ps off (doc/notes/loop-two-run-attempts.md). start_error_ps is the first cycle's offset from the PFD's zero, and settle_error_ps the largest reference to divider offset over the last ten cycles.
 
 ## Transistor run
 
