@@ -22,6 +22,20 @@ The loop bench at ff stops at its pull characterization, and in that run it prin
 - The loop bench's decks keep only their probes. A 30 ns stretch of the ss closed loop gave the same time points and iterations with 3% less CPU time, and the tt closed run held about 1.5 GB near its end, against 2.9 GB at most before.
 - `.save` in the dll and arbiter decks gave no saving that we could measure, so they keep every vector.
 
-The aim needs the loop bench's two-run form, whose runs go side by side and are each far shorter than the single closed loop, and a dll bench within its budget. Both stand on signoff/pending (two_run_loop, ci_time). On a machine with two cores, 375 CPU minutes would not fit the 120 minutes that CI is given.
+## After the two-run form
+
+The loop bench now takes the two-run form and the dll bench locks from a first-edge estimate on settled edges. The runs of this landing's work gave these CPU minutes (bench_cpu_min, schematic, with other work beside them on the machine):
+
+| Bench | Runs in sign-off | CPU minutes a run | Budget a run |
+|---|---|---|---|
+| dco | 5 | 2.0 to 2.7 | 3 |
+| output | 25 | 0.13 to 0.17 | 1 |
+| dll | 25 | 2.3 to 5.4 | 1.5 |
+| arbiter | 3 | 4.5 to 4.7 | |
+| loop | 3 | 92.7 at tt, 80.6 at ss | 50 |
+| model | 3 | 43.8 at tt, 50.7 at ss | 10 |
+| logic | 1 | 1.4 | 5 |
+
+In the loop bench the characterization takes about 28 CPU minutes, the ring run 5 to 6, the transistor run 27 to 33 and the settling run beside it 19 to 22. The repaired delay line costs about 1 CPU minute a reference cycle in the settling run, four times the plan's estimate for the injection path, and the path runs now fire the controller's chaotic patterns over seven cycles. The model bench runs the loop bench's characterization again. The whole run therefore needs about 500 CPU minutes, and its time on 8 cores is set by the loop bench's chain of characterization, ring run and transistor run, about 45 minutes of wall time, behind the first runs of the other benches.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
