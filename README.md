@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from one run of the loop bench at each corner on commit a357f1a (later commits only share its instance lists and rename a variable that hid the cycle count in its printout), and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from one run of the loop bench at each corner on commit a357f1a (later commits only share its instance lists and rename a variable that hid the cycle count in its printout), and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. Where a cell reads run still going, that run had not ended when the landing's whole sign-off run was started, and the figure comes from that run alone. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -33,14 +33,14 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
 | loop start error, settling run (ps) | 200 to 400 | 297.0 | 397.5 | 199.0 (missed) | |
 | loop settling error, last ten of 25 cycles (ps) | at most 50 | 44.8 | 95.5 (missed) | 9.3 | |
-| loop phase error, ten transistor cycles (ps) | at most 50 | 123.7 (missed) | 83.6 (missed) | FF_PHASE | |
-| cycles without exactly 20 ring periods | 0 | 0 | 0 | FF_COUNT | |
-| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | no figure (no late cycle) | no figure (no late cycle) | FF_CORR | |
-| injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | FF_INJ | |
+| loop phase error, ten transistor cycles (ps) | at most 50 | 123.7 (missed) | 83.6 (missed) | run still going at this landing | |
+| cycles without exactly 20 ring periods | 0 | 0 | 0 | run still going at this landing | |
+| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | no figure (no late cycle) | no figure (no late cycle) | run still going at this landing | |
+| injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | run still going at this landing | |
 | analog power in the transistor run (mW) | at most 18 | 6.2 | | | |
-| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | FF_LOCK | |
-| chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | FF_SPUR | |
-| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | FF_ADV | |
+| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
+| chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | run still going at this landing | |
+| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | run still going at this landing | |
 | logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
