@@ -33,10 +33,10 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
 | loop start error, settling run (ps) | 200 to 400 | 297.0 | 397.5 | 199.0 (missed) | |
 | loop settling error, last ten of 25 cycles (ps) | at most 50 | 44.8 | 95.5 (missed) | 9.3 | |
-| loop phase error, ten transistor cycles (ps) | at most 50 | 123.7 (missed) | 83.6 (missed) | run still going at this landing | |
-| cycles without exactly 20 ring periods | 0 | 0 | 0 | run still going at this landing | |
-| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | no figure (no late cycle) | no figure (no late cycle) | run still going at this landing | |
-| injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | run still going at this landing | |
+| loop phase error, ten transistor cycles (ps) | at most 50 | 123.7 (missed) | 83.6 (missed) | 133.0 (missed) | |
+| cycles without exactly 20 ring periods | 0 | 0 | 0 | 0 | |
+| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | no figure (no late cycle) | no figure (no late cycle) | no figure (no late cycle) | |
+| injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | 43.1 | |
 | analog power in the transistor run (mW) | at most 18 | 6.2 | | | |
 | lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
 | chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | run still going at this landing | |

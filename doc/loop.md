@@ -35,7 +35,7 @@ The ideal centre of a pulse lies after the reference edge that launched it by th
 
 ## Results
 
-One run of the loop bench at each corner on commit a357f1a (schematic; the settling run's DCO and dividers are the model fitted at the corner). The ff run's transistor run had not ended when this landing's sign-off run was started, so its figures come from that sign-off run alone:
+One run of the loop bench at each corner on commit a357f1a (schematic; the settling run's DCO and dividers are the model fitted at the corner). The ff run's transistor run ended only after this landing's sign-off run had been started from the commit before this table's ff column was filled:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -43,11 +43,11 @@ One run of the loop bench at each corner on commit a357f1a (schematic; the settl
 | start_error_ps, settling run | 297.0 | 397.5 | 199.0 |
 | settle_error_ps, last ten of 25 cycles | 44.8 | 95.5 | 9.3 |
 | ring run integrator (oscillator run) | 64.99 (59.86) | 72.18 (69.58) | 59.16 (56.13) |
-| phase_error_ps, transistor run | 123.7 | 83.6 | run still going at this landing |
-| count_errors | 0 | 0 | run still going at this landing |
-| correction_errors (late, early cycles counted) | none (0, 10) | none (0, 10) | run still going at this landing |
-| inj_error_ps (common part) | 43.1 (-32.7) | 33.2 (-26.8) | run still going at this landing |
-| power_mw | 6.2 | 5.44 | run still going at this landing |
-| CPU minutes: bench, transistor run, settling run | 92.7, 33.4, 22.5 | 80.6, 26.8, 19.4 | run still going at this landing |
+| phase_error_ps, transistor run | 123.7 | 83.6 | 133.0 |
+| count_errors | 0 | 0 | 0 |
+| correction_errors (late, early cycles counted) | none (0, 10) | none (0, 10) | none (0, 10) |
+| inj_error_ps (common part) | 43.1 (-32.7) | 33.2 (-26.8) | 43.1 (-26.0) |
+| power_mw | 6.2 | 5.44 | 7.25 |
+| CPU minutes: bench, transistor run, settling run | 92.7, 33.4, 22.5 | 80.6, 26.8, 19.4 | 128.6, 40.0, 29.8 |
 
-At tt and ss the transistor run holds the ring about 40 ps early of the PFD's zero. Its pulses land 27 to 33 ps early of their ideal centres, so the trim from the model's calibration is still 4 to 5 LSB off in the whole core, and the reference steps, placed from the start point, leave every measured cycle more than 10 ps early, so correction_errors has no late cycle to judge. In the settling run the fitted model with the same trim settles 13 to 15 ps early at tt and ss.
+At every corner the transistor run holds the ring about 40 ps early of the PFD's zero. Its pulses land 26 to 33 ps early of their ideal centres, so the trim from the model's calibration is still 4 to 5 LSB off in the whole core, and the reference steps, placed from the start point, leave every measured cycle more than 10 ps early, so correction_errors has no late cycle to judge. In the settling run the fitted model with the same trim settles 13 to 15 ps early at tt and ss.
