@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from one run of the loop bench at each corner on commit a357f1a (later commits only share its instance lists and rename a variable that hid the cycle count in its printout), and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. Where a cell reads run still going, that run had not ended when the landing's whole sign-off run was started, and the figure comes from that run alone. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from one run of the loop bench at each corner on commit a357f1a (later commits only share its instance lists and rename a variable that hid the cycle count in its printout), and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -39,13 +39,13 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | 43.1 | |
 | analog power in the transistor run (mW) | at most 18 | 6.2 | | | |
 | lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
-| chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | run still going at this landing | |
-| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | run still going at this landing | |
+| chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | -56.65 | |
+| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | 9.56 (missed) | |
 | logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
 
-Each bench prints its CPU minutes as bench_cpu_min. In the runs above the loop bench took 92.7 CPU minutes at tt and 80.6 at ss (its transistor run 33.4 and 26.8, the settling run 22.5 and 19.4 beside it), the model bench 43.8 at tt and 50.7 at ss, the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 500 CPU minutes, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
+Each bench prints its CPU minutes as bench_cpu_min. In the runs above the loop bench took 92.7 CPU minutes at tt and 80.6 at ss (its transistor run 33.4 and 26.8, the settling run 22.5 and 19.4 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 500 CPU minutes, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
