@@ -45,7 +45,7 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
 
-Each bench prints its CPU minutes as bench_cpu_min. In the runs above the loop bench took 92.7 CPU minutes at tt and 80.6 at ss (its transistor run 33.4 and 26.8, the settling run 22.5 and 19.4 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 500 CPU minutes, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
+Each bench prints its CPU minutes as bench_cpu_min. In the runs above the loop bench took 92.7 CPU minutes at tt, 80.6 at ss and 128.6 at ff (its transistor run 33.4, 26.8 and 40.0, the settling run 22.5, 19.4 and 29.8 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 600 CPU minutes, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)

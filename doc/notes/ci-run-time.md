@@ -32,10 +32,10 @@ The loop bench now takes the two-run form and the dll bench locks from a first-e
 | output | 25 | 0.13 to 0.17 | 1 |
 | dll | 25 | 2.3 to 5.4 | 1.5 |
 | arbiter | 3 | 4.5 to 4.7 | |
-| loop | 3 | 92.7 at tt, 80.6 at ss | 50 |
-| model | 3 | 43.8 at tt, 50.7 at ss | 10 |
+| loop | 3 | 92.7 at tt, 80.6 at ss, 128.6 at ff | 50 |
+| model | 3 | 43.8 at tt, 50.7 at ss, 117 at ff | 10 |
 | logic | 1 | 1.4 | 5 |
 
-In the loop bench the characterization takes about 28 CPU minutes, the ring run 5 to 6, the transistor run 27 to 33 and the settling run beside it 19 to 22. The repaired delay line costs about 1 CPU minute a reference cycle in the settling run, four times the plan's estimate for the injection path, and the path runs now fire the controller's chaotic patterns over seven cycles. The model bench runs the loop bench's characterization again. The whole run therefore needs about 500 CPU minutes, and its time on 8 cores is set by the loop bench's chain of characterization, ring run and transistor run, about 45 minutes of wall time, behind the first runs of the other benches.
+In the loop bench the characterization takes about 28 CPU minutes, the ring run 5 to 6, the transistor run 27 to 33 and the settling run beside it 19 to 22. The repaired delay line costs about 1 CPU minute a reference cycle in the settling run, four times the plan's estimate for the injection path, and the path runs now fire the controller's chaotic patterns over seven cycles. The model bench runs the loop bench's characterization again. The whole run therefore needs about 600 CPU minutes, and its time on 8 cores is set by the loop bench's chain of characterization, ring run and transistor run, about 45 minutes of wall time, behind the first runs of the other benches.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
