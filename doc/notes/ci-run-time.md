@@ -38,6 +38,6 @@ The loop bench now takes the two-run form and the dll bench locks from a first-e
 
 In the loop bench the characterization takes about 28 CPU minutes, the ring run 5 to 6, the transistor run 27 to 33 and the settling run beside it 19 to 22. The repaired delay line costs about 1 CPU minute a reference cycle in the settling run, four times the plan's estimate for the injection path, and the path runs now fire the controller's chaotic patterns over seven cycles. The model bench runs the loop bench's characterization again. The whole run therefore needs about 600 CPU minutes, and its time on 8 cores is set by the loop bench's chain of characterization, ring run and transistor run, about 45 minutes of wall time, behind the first runs of the other benches.
 
-The clean-clone run of commit 51920e2, with the model bench in it, had the loop bench's ring runs still going 47 minutes in and its transistor runs due to end near 100 minutes. The model bench is therefore left out of signoff/telsil.toml until its characterization is shared with the loop bench and its cold starts cost less. It runs by make model-bench, and lock_time and spur stand on signoff/pending with its figures.
+The clean-clone run of commit 51920e2, with the model bench in it, had the loop bench's ring runs still going 47 minutes in and its transistor runs due to end near 100 minutes. The model bench is therefore left out of signoff/telsil.toml until its characterization is shared with the loop bench and its cold starts cost less. It runs by make bench-model CORNER=..., and lock_time and spur stand on signoff/pending with its figures.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
