@@ -4,7 +4,6 @@
 module telsil_loop_cosim #(
   parameter int PRESET_BAND              = 16,
   parameter int PRESET_FINE              = 64,   // integer code, the integrator starts there
-  parameter int PRESET_FINE_FRACTION     = 0,    // 1/256 fine LSB added to PRESET_FINE
   parameter int PRESET_COARSE            = 8,
   parameter int PRESET_DLL_FINE          = 128,
   parameter int COARSE_STEP_FINE         = 170,
@@ -18,8 +17,7 @@ module telsil_loop_cosim #(
   parameter int HOLD                     = 0,
   parameter int FINE_SPEEDS_UP_WITH_CODE = 0,
   parameter int FINE_GROWS_DELAY         = 0,
-  parameter int BOOT_LOAD                = 0,    // 1: presets loaded by local pulses before 1 ns
-  parameter int LOG                      = 0     // not 0: one line a reference cycle to loop_LOG.log
+  parameter int BOOT_LOAD                = 0     // 1: presets loaded by local pulses before 1 ns
 ) (
   input  wire [12:0] din,
   // The Icarus shim keeps one 32-bit word a port, so the 42-bit output is
@@ -54,22 +52,7 @@ module telsil_loop_cosim #(
     load_sync <= {load_sync[0], ~rst_n};
   end
 
-  // BOOT_LOAD = 2 loads the same way at time zero, so the codes already hold at the operating
-  // point and the delay line's gate lines start settled.
-  // Nonblocking clock edges let every register update between edges without time passing.
-  initial if (BOOT_LOAD == 2) begin
-    boot_reset_n <= 1'b1;
-    @(posedge boot_reset_n);
-    repeat (4) begin
-      boot_clock <= 1'b1;
-      @(posedge boot_clock);
-      boot_clock <= 1'b0;
-      @(negedge boot_clock);
-    end
-    boot_load <= 1'b0;
-  end
-
-  initial if (BOOT_LOAD == 1) begin
+  initial if (BOOT_LOAD != 0) begin
     #0.05 boot_reset_n = 1'b1;
     repeat (4) begin
       #0.1 boot_clock = 1'b1;
@@ -104,7 +87,7 @@ module telsil_loop_cosim #(
     .kp_shift         (4'(KP_SHIFT)),
     .ki_shift         (4'(KI_SHIFT)),
     .preset_band      (5'(PRESET_BAND)),
-    .preset_fine      ({7'(PRESET_FINE), 8'(PRESET_FINE_FRACTION)}),
+    .preset_fine      ({7'(PRESET_FINE), 8'd0}),
     .preset_coarse    (4'(PRESET_COARSE)),
     .preset_dll_fine  (8'(PRESET_DLL_FINE)),
     .coarse_step_fine (8'(COARSE_STEP_FINE)),
@@ -117,20 +100,6 @@ module telsil_loop_cosim #(
     .trim             (dout[41:34]),
     .tdc_saturated    ()
   );
-
-  // CYCLE LOG
-  // Written on the falling reference edge, after the rising edge's updates.
-  integer log_file = 0;
-  real    last_rise = 0.0;
-
-  initial if (LOG != 0) log_file = $fopen($sformatf("loop_%0d.log", LOG), "w");
-
-  always @(posedge ref_clock) last_rise = $realtime;
-
-  always @(negedge ref_clock) if (log_file != 0)
-    $fdisplay(log_file, "%0.4f %0d %0d %0d %0d %0d %0d %0d", last_rise, loop.tdc_value,
-              loop.tdc_saturated, loop.filter.integral, loop.dco_fine, loop.dll_coarse,
-              loop.dll_fine, loop.mask);
 
   assign dout_high = dout[41:32];
   assign dout_low  = dout[31:0];
