@@ -463,15 +463,6 @@ def characterize_delay_line(start=(13, 110)):
     return coarse, fine, fine_step
 
 
-def window_of(select, taps):
-    """Window k opens at tap k, so tap 0 of the same cycle lies k x 2 ns before the select edge;
-    window 10 opens with the next cycle's tap 0."""
-    earlier = taps[taps <= select]
-    if earlier.size == 0:
-        return None
-    return (int(np.floor((select - earlier[-1]) / TAP_STEP + 0.5)) - 1) % 10 + 1
-
-
 def firing_windows(masks, cycle):
     """Windows that fire in a cycle: 6 to 10 from the mask the controller drove on its own edge
     (retimed at the end of window 5), 1 to 5 from the one before."""
@@ -561,14 +552,14 @@ def choose_trim(paths, ideal):
     (low, latency_low, width), (high, latency_high, _) = paths
     first, last = PATH_TRIMS
     step = float(np.mean(high - low)) / (last - first)
-    error_at_low = float(np.mean(measure._wrap(low - ideal, OUT_PERIOD)))
+    error_at_low = float(np.mean(measure.wrap(low - ideal, OUT_PERIOD)))
     candidates = [first - (error_at_low + turn * OUT_PERIOD) / step for turn in (-2, -1, 0, 1, 2)]
     candidates = [value for value in candidates if 0 <= value <= 255]
     if not candidates:
         raise SimulationError("no trim code reaches the zero-pull point")
     trim = int(round(min(candidates, key=lambda value: abs(value - 128))))
     latency = latency_low + (trim - first) * (latency_high - latency_low) / (last - first)
-    spread = measure._wrap(low - ideal, OUT_PERIOD) - error_at_low
+    spread = measure.wrap(low - ideal, OUT_PERIOD) - error_at_low
     note(f"trim: {step * 1e12:.2f} ps a code, pulse width {width * 1e12:.0f} ps, chosen code {trim}, "
          f"tap to pulse {latency * 1e9:.3f} ns, window spread {np.ptp(spread) * 1e12:.1f} ps")
     return trim, step, latency
@@ -685,7 +676,7 @@ def transistor_run(state, ideal, pfd_zero, sense):
 
 def pull_pairs(offsets, shifts, period):
     """Pull against offset in ps, binned over one period and repeated either side."""
-    wrapped = measure._wrap(offsets, period)
+    wrapped = measure.wrap(offsets, period)
     bins = np.linspace(-period / 2, period / 2, 21)
     centres, values = [], []
     for low, high in zip(bins[:-1], bins[1:]):

@@ -358,7 +358,8 @@ def injection_errors(pulse_centres, phase_index, crossing_times, zero, phases=10
 
 # CLOSED-LOOP FIGURES
 
-def _wrap(values, period):
+def wrap(values, period):
+    """Values wrapped into half a period either side of zero."""
     return (values + 0.5 * period) % period - 0.5 * period
 
 
@@ -388,7 +389,7 @@ def reference_injection_errors(pulse_centres, phase_index, reference_edges, idea
     launch = np.searchsorted(references, centres - index * tap_step + 0.5 * tap_step, side="right") - 1
     if np.any(launch < 0):
         raise MeasureError("a pulse comes before its reference edge")
-    error = _wrap(centres - references[launch] - ideal, period)
+    error = wrap(centres - references[launch] - ideal, period)
 
     fired = np.array([np.count_nonzero(index == k) for k in range(1, phases + 1)])
     if np.any(fired == 0):
