@@ -36,7 +36,7 @@ Each tap and the mid 6 copy has its own always block for each edge. Under vlngge
 
 ## Fitted parameters
 
-The model bench and the loop bench fit the model in the same way (fitted_model in benches/loop.py). The ring's phase is counted from the a/b crossing where the injection switch acts, so zero_phase is 0 and the pull table, binned over one ring period, carries the zero-pull offset. The DLL's fitted line is 20.0 ns at the code that the delay line's search found, and each window's path delay is folded so that its pulse lands where the path run at trim 64 put it. The per-phase errors of the transistor injection path are therefore in path_delays, and the spur runs see them.
+The model bench and the loop bench fit the model in the same way (fitted_model in benches/loop.py). The ring's phase is counted from the a/b crossing where the injection switch acts, so zero_phase is 0 and the pull table, binned over one ring period, carries the zero-pull offset. The DLL's fitted line is 20.0 ns at the code that the delay line's search found, and each window's path delay is folded so that its pulse lands where the path run at trim 96 put it. The per-phase errors of the transistor injection path are therefore in path_delays, and the spur runs see them.
 
 The model bench adds one delay line run at the code where the controller's DLL walk starts (coarse 0, fine 128) and fits the coarse step through that point and the lock code, keeping the local fine step. The loop bench's straight line through the lock code alone can reach a negative delay at the start of the walk.
 
