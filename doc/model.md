@@ -142,7 +142,7 @@ The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO
 
 - The characterization is the loop bench's own, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
 - The DCO runs from time zero and the bias start is not modelled, so the start step's 1 us is the sequencer's count alone.
-- The spur is that of the noiseless model. It includes the fitted per-phase errors of the transistor injection path at trim 64, but not the DLL's mismatch, which the fit does not see.
+- The spur is that of the noiseless model. It includes the fitted per-phase errors of the transistor injection path at trim 96, but not the DLL's mismatch, which the fit does not see.
 - The bench has run at tt only. ss and ff have not been run.
 
 ## Run-mode loop
