@@ -3,6 +3,7 @@ import os
 import pickle
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -74,12 +75,18 @@ def bits(name, width):
     return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
 
 
+KIT_BUFFER_LOCK = threading.Lock()
+
+
 def kit_buffer():
-    text = KIT_CELLS.read_text()
-    start = text.index(".subckt sky130_fd_sc_hd__buf_1 ")
-    end = text.index(".ends", start) + len(".ends")
+    """The kit's buffer netlist, written once under a lock, since the first decks start side by side."""
     path = RUN / "kit_buf_1.spice"
-    path.write_text("* Copied at run time from the PDK's sky130_fd_sc_hd netlist\n" + text[start:end] + "\n")
+    with KIT_BUFFER_LOCK:
+        if not path.exists():
+            text = KIT_CELLS.read_text()
+            start = text.index(".subckt sky130_fd_sc_hd__buf_1 ")
+            end = text.index(".ends", start) + len(".ends")
+            path.write_text("* Copied at run time from the PDK's sky130_fd_sc_hd netlist\n" + text[start:end] + "\n")
     return path
 
 

@@ -57,18 +57,6 @@ def gated(run):
     return run_gated
 
 
-def once(function):
-    lock = threading.Lock()
-    results = []
-
-    def run_once():
-        with lock:
-            if not results:
-                results.append(function())
-            return results[0]
-    return run_once
-
-
 def finite(block, values):
     """Every number in a characterization result, nested or not, must be finite."""
     def numbers(value):
@@ -137,9 +125,6 @@ def characterize(run_folder):
     import loop
 
     loop.run_deck = gated(loop.run_deck)
-    # The loop bench rewrites the kit buffer's netlist before every deck, and a deck starting
-    # beside it could read the file half written, so it is written once here.
-    loop.kit_buffer = once(loop.kit_buffer)
     with ThreadPoolExecutor(max_workers=4) as pool:
         oscillator = pool.submit(characterized, "dco, div2, div10 and clkbuf", loop.oscillator_side)
         injection_path = pool.submit(characterized, "bias, delay_line, phase_select and pulse_gen",
