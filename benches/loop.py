@@ -42,14 +42,37 @@ PATH_TRIMS = (96, 160)
 PATH_FIRST_CYCLE = 2
 PATH_CYCLES = 4
 
-# transistor run: lead-in, then reference steps placing the divider either side of the PFD's zero
-LEAD_IN_CYCLES = 2
-MEASURE_CYCLES = 10
-REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, 0.0))
+# whole-core runs: the bias nodes are held by large capacitors until the ring has started, so the
+# ring's start does not kick the bias that the delay line and the DCO share (the bench starts from
+# a settled bias, as the chip does long after bias_en)
+BIAS_HOLD = 4e-9
+# whole-core runs: the divider is released one reference period later than in the oscillator
+# side's runs, so the ring has run through its start before the first reference edge (the ring
+# runs some MHz off its settled frequency over its first 20 ns)
+CORE_PREROLL = REF_PERIOD
+# ring run: the ring's frequency over two cycles with injection gated, then two cycles with the
+# controller injecting, which time the pulses in the whole core; the loop's gains are off
+RING_CYCLES = 2
+RING_PULSE_CYCLES = 2
+GAINS_OFF = 15
 
-# settling run: behavioural DCO and dividers, fixed count of reference cycles
-SETTLING_CYCLES = 25
-START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 200e-12}
+# transistor run: the controller turns injection on from the TDC, as in the chip (on the third
+# reference edge, once the delay line has settled), the reference is placed so that the divider
+# meets the PFD's zero there, and after the lead-in two reference steps put the divider 20 ps
+# either side of the PFD's zero
+INJECTION_EDGE = 2
+LEAD_IN_CYCLES = 4
+MEASURE_CYCLES = 10
+REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, -20e-12))
+
+# settling run: behavioural DCO and dividers, fixed count of reference cycles; at ss the PI loop
+# at its run-mode gains closes about 24 ps a cycle, so the 400 ps start needs 16 cycles to reach
+# the injection window before the last ten are measured
+SETTLING_CYCLES = {"ss": 30}
+SETTLING_CYCLES_DEFAULT = 25
+# the plan's 300, 400 and 200 ps; the first divider edge lands a ps or two short of its aim, so ff
+# aims 10 ps above the row's 200 ps floor
+START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 210e-12}
 
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
 COSIM_OUT = [("fine", 7), ("band", 5), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
@@ -606,37 +629,89 @@ def integrator_steps(offset_edges, log_times, integrals):
     return np.array(steps)
 
 
-def ring_run(state, pfd_zero, gain, cycles=2):
-    """Two cycles of the whole core with injection off at the settled codes. The integrator is
-    corrected by the ring's own frequency there, which the bias's other loads and the fine code's
-    dither set apart from the oscillator run's."""
-    parameters = dict(state["logic"], START=1, MODE=0, LOG=4)
+def bias_hold():
+    return [
+        "* BENCH START: the bias nodes held by 10 nF from the operating point until the ring has started",
+        "Shold_n xcore.nbias nbias_hold hold 0 hold_switch", "Chold_n nbias_hold 0 10n",
+        "Shold_p xcore.pbias pbias_hold hold 0 hold_switch", "Chold_p pbias_hold 0 10n",
+        f"Vhold hold 0 PWL(0 1 {BIAS_HOLD:.3e} 1 {BIAS_HOLD + 100e-12:.3e} 0)",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+    ]
+
+
+def core_sources(references):
+    return sources(references, divider_release=DIVIDER_RELEASE + CORE_PREROLL) + bias_hold()
+
+
+def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
+    """The whole core at the settled codes with the loop's gains off. Over the first cycles the
+    controller gates injection, and the integrator is corrected by the ring's own frequency there,
+    which the bias's other loads and the fine code's dither set apart from the oscillator run's.
+    The run also gives the a/b crossing to divider delay with the live PFD as load and the divider
+    edges from which the transistor run places its reference. Once the controller injects, each
+    pulse's centre after its reference edge less the path run's delay for its window gives how
+    much earlier or later the whole core puts its pulses than the path runs."""
+    # the reference is placed from the oscillator side's start run, which the preroll can move by up
+    # to about 100 ps, so the injection window is opened wide enough to switch injection on
+    parameters = dict(logic, START=1, LOG=4, KP_SHIFT=GAINS_OFF, KI_SHIFT=GAINS_OFF, INJECTION_WINDOW=15)
     vvp = build_vvp(RUN / "ring.vvp", parameters, wrapper=model.CONTROLLER)
-    references = periodic_edges(state["first_divider"] - pfd_zero, cycles + 1)
-    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
-    t, v, cpu = simulate(write_deck("ring", body, references[-1] + 1e-9, LOOP_PROBES, core=True), LOOP_PROBES)
+    cycles = RING_CYCLES + RING_PULSE_CYCLES
+    references = periodic_edges(first_divider + CORE_PREROLL - pfd_zero, cycles + 1)
+    body = core_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
+    # the last window of the last cycle ends about 5 ns after the next reference edge
+    stop = references[-1] + 6e-9
+    t, v, cpu = simulate(write_deck("ring", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
     crossings = ring_crossings(t, v, "xcore.xdco.")
     log = model.read_controller_log(RUN / "ctrl_4.log")
     reference = edges(t, v, "v(ref)")
+    divider = edges(t, v, "v(div)")
+    divider = divider[divider > DIVIDER_RELEASE + CORE_PREROLL]
+    if reference.size < cycles + 1 or divider.size < RING_CYCLES + 1:
+        raise SimulationError("the ring run holds too few reference or divider edges")
+    if log["injection"][:RING_CYCLES].any():
+        raise SimulationError("the controller injected during the ring run's frequency cycles")
     estimates = []
-    for cycle in range(cycles):
+    for cycle in range(RING_CYCLES):
         inside = crossings[(crossings > reference[cycle] + 1e-9) & (crossings < reference[cycle + 1])]
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
         estimates.append(log["fine"][cycle] + (1.0e9 - frequency) / gain)
     integral = float(np.mean(estimates))
-    note(f"ring run: integrator {integral:.3f} for 1.000 GHz in the whole core, {cpu:.2f} CPU minutes")
-    return integral, cpu
+    delay = float(np.median([edge - crossings[crossings < edge][-1] for edge in divider[:RING_CYCLES + 1]]))
+
+    centres, _ = pulse_centres(t, v, "v(xcore.inj)")
+    taps = edges(t, v, "v(xcore.tap0)")
+    paired, launches, windows, _ = assign_windows(centres, reference, tap0_delay(taps, reference),
+                                                  log["mask"].astype(int))
+    keep = paired & (launches >= RING_CYCLES) & (launches < cycles)
+    if not keep.any():
+        raise SimulationError("no pulse of the ring run's injecting cycles paired with a window")
+    shifts = centres[keep] - reference[launches[keep]] - path_delays[windows[keep] - 1]
+    shift = float(np.mean(measure.wrap(shifts, OUT_PERIOD)))
+    note(f"ring run: integrator {integral:.3f} for 1.000 GHz in the whole core (cycles "
+         f"{' '.join(f'{value:.2f}' for value in estimates)}), a/b crossing to divider {delay * 1e12:.1f} ps, "
+         f"{int(keep.sum())} pulses {shift * 1e12:+.1f} ps from the path runs, {cpu:.2f} CPU minutes")
+    return {"integral": integral, "divider_delay": delay, "divider_edges": divider[:RING_CYCLES + 1],
+            "path_shift": shift, "pulses": int(keep.sum()), "cpu": cpu}
+
+
+def transistor_first_divider(core, integral_before, gain):
+    """Where the transistor run's first divider edge falls, from the ring run's divider edges moved
+    by the integrator's correction, placed so that the divider meets the PFD's zero on the edge
+    where injection comes on."""
+    later_each_cycle = -(core["integral"] - integral_before) * gain / 1.0e9 * REF_PERIOD
+    edge = core["divider_edges"][INJECTION_EDGE] + INJECTION_EDGE * later_each_cycle
+    return edge - INJECTION_EDGE * REF_PERIOD - CORE_PREROLL
 
 
 def transistor_run(state, ideal, pfd_zero, sense):
     """Every block on transistors from the locked state with injection on, the reference stepped
     to either side of the PFD's zero after the lead-in."""
-    parameters = dict(state["logic"], START=3, LOG=1)
+    parameters = dict(state["logic"], LOG=1)
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     # two edges past the measured cycles, where the integrator answers the last of them
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 2
-    references = periodic_edges(state["first_divider"] - pfd_zero, cycles, REF_STEPS)
-    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
+    references = periodic_edges(state["first_divider"] + CORE_PREROLL - pfd_zero, cycles, REF_STEPS)
+    body = core_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
     stop = references[-1] + 1e-9
     t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
 
@@ -666,6 +741,7 @@ def transistor_run(state, ideal, pfd_zero, sense):
     return {
         "phase_error_ps": float(np.max(np.abs(offsets[measured]))) * 1e12,
         "phase_offsets_ps": offsets[measured] * 1e12,
+        "run_offsets_ps": offsets * 1e12,
         "count_errors": int(np.count_nonzero(counts[:MEASURE_CYCLES] != 20)),
         "correction_errors": corrections,
         "correction_late_cycles": late,
@@ -679,6 +755,20 @@ def transistor_run(state, ideal, pfd_zero, sense):
         "transistor_cycles": cycles,
         "transistor_cpu_min": cpu,
     }
+
+
+def model_agreement(p, logic, run_offsets):
+    """The model from the transistor run's start state, its controller fed the TDC values that
+    run recorded, against the transistor run's divider offsets: each trajectory less its mean
+    over the lead-in, the largest gap over the measured cycles as a share of the step."""
+    values = model.read_controller_log(RUN / "ctrl_1.log")["tdc"]
+    # line n + 1 of the log holds the value read on the fall after reference edge n
+    steps = tuple((edge, shift * 1e12) for edge, shift in REF_STEPS)
+    offsets, cpu = model.replay_run(p, dict(logic, LOG=5), values[1:], steps, run_offsets.size,
+                                    RUN / "model_replay", start_error=float(run_offsets[0]))
+    step = max(abs(shift) for _, shift in steps)
+    error = measure.trajectory_gap(offsets, run_offsets, LEAD_IN_CYCLES, MEASURE_CYCLES, step)
+    return {"model_error_pct": error, "model_offsets_ps": offsets, "model_cpu_min": cpu / 60}
 
 
 def pull_pairs(offsets, shifts, period):
@@ -701,7 +791,8 @@ def settling_run(state, p, start_error):
     the settled state with the divider start_error late of the PFD's zero."""
     parameters = dict(state["logic"], LOG=2)
     vvp = build_vvp(RUN / "settling.vvp", parameters, wrapper=model.CONTROLLER)
-    references = periodic_edges(4e-9 + REF_CROSSING, SETTLING_CYCLES)
+    cycles = SETTLING_CYCLES.get(CORNER, SETTLING_CYCLES_DEFAULT)
+    references = periodic_edges(4e-9 + REF_CROSSING, cycles)
     pfd_zero = p["tdc_zero"] * 1e-12
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
@@ -740,7 +831,7 @@ def settling_run(state, p, start_error):
         "settle_error_ps": float(np.max(np.abs(offsets[-MEASURE_CYCLES:]))) * 1e12,
         "settle_offsets_ps": offsets * 1e12,
         "settle_integrator_move": float(integrals[-1] - integrals[0]),
-        "settling_cycles": SETTLING_CYCLES,
+        "settling_cycles": cycles,
         "settling_cpu_min": cpu,
     }
 
@@ -753,7 +844,7 @@ def phase_counts(parameters, first, cycles, seed):
     folder = RUN / f"seed_{seed}"
     folder.mkdir(exist_ok=True)
     tb = folder / "seed_tb.sv"
-    settings = dict(parameters, START=3, SEED=seed, LOG=3)
+    settings = dict(parameters, SEED=seed, LOG=3)
     tb.write_text(
         "`timescale 1ns/1ps\n"
         "module seed_tb;\n"
@@ -844,12 +935,27 @@ def main():
         pickle.dump((ring, line, pfd_zero, tdc_lsb), handle)
     curve = ring["curve"]
 
+    # RING RUN: the whole core at the codes of the model fitted so far and the path runs' trim
+    first_fit = fitted_model(ring, line, pfd_zero, tdc_lsb)
+    first_trim, _, _ = choose_trim(line["paths"], pfd_zero - ring["divider_delay"] + curve["zero"])
+    ring_logic = model.controller_parameters(first_fit, 1, "chaotic", first_trim, line["coarse"], line["dll_fine"],
+                                             ring["integral"])
+    (low, latency_low, width), (high, latency_high, _) = line["paths"]
+    at_trim = low + (high - low) * (first_trim - PATH_TRIMS[0]) / (PATH_TRIMS[1] - PATH_TRIMS[0])
+    core = ring_run(ring_logic, ring["first_divider"], pfd_zero, ring["gain"], at_trim)
+    first_divider = transistor_first_divider(core, ring["integral"], ring["gain"])
+    oscillator = dict(ring)
+    ring = dict(ring, integral=core["integral"], divider_delay=core["divider_delay"])
+    # the path runs' pulses moved by the whole core's common shift
+    line = dict(line, paths=[(low + core["path_shift"], latency_low, width),
+                             (high + core["path_shift"], latency_high, width)])
+
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each
     # reference edge, modulo the ring period
     ideal = pfd_zero - ring["divider_delay"] + curve["zero"]
     characterized_trim, step, _ = choose_trim(line["paths"], ideal)
 
-    # CALIBRATION IN THE MODEL
+    # CALIBRATION IN THE MODEL, fitted with the whole core's integrator and divider delay
     p = fitted_model(ring, line, pfd_zero, tdc_lsb)
     (RUN / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
     trim, calibration_cycles, calibration_cpu = model.calibrate(
@@ -859,24 +965,27 @@ def main():
 
     logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
     logic["SEED"] = choose_seed(logic)
-    state = {"logic": logic, "first_divider": ring["first_divider"]}
+    state = {"logic": logic, "first_divider": first_divider}
     sense = 1 if ring["gain"] > 0 else -1
     start_error = START_ERRORS.get(CORNER, 300e-12)
 
-    def ring_then_transistor():
-        integral, ring_cpu = ring_run(state, pfd_zero, ring["gain"])
-        logic_on_transistors = dict(logic, INTEGRAL=int(round(integral * 2 ** 16)))
-        result = transistor_run(dict(state, logic=logic_on_transistors), ideal, pfd_zero, sense)
-        return dict(result, transistor_integrator=integral, ring_cpu_min=ring_cpu)
+    def transistor_then_model():
+        result = transistor_run(state, ideal, pfd_zero, sense)
+        return dict(result, **model_agreement(p, logic, result["run_offsets_ps"]))
 
     # TWO RUNS SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, state, p, start_error)
-        transistor = pool.submit(ring_then_transistor)
+        transistor = pool.submit(transistor_then_model)
         settled, locked = settling.result(), transistor.result()
 
     print(f"dco_band = {ring['band']}")
-    print(f"dco_integrator = {ring['integral']:.4f}")
+    print(f"dco_integrator = {oscillator['integral']:.4f}")
+    print(f"transistor_integrator = {core['integral']:.2f}")
+    print(f"ring_cpu_min = {core['cpu']:.2f}")
+    print(f"ring_trim = {first_trim}")
+    print(f"core_path_shift_ps = {core['path_shift'] * 1e12:.2f}")
+    print(f"core_path_pulses = {core['pulses']}")
     print(f"kdco_mhz = {ring['gain'] / 1e6:.4f}")
     print(f"dll_coarse = {line['coarse']}")
     print(f"dll_fine = {line['dll_fine']}")
@@ -887,6 +996,7 @@ def main():
     print(f"pfd_zero_ps = {pfd_zero * 1e12:.2f}")
     print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
     print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
+    print(f"divider_delay_oscillator_ps = {oscillator['divider_delay'] * 1e12:.2f}")
     print(f"pull_zero_ps = {curve['zero'] * 1e12:.2f}")
     print(f"pull_beta_early = {curve['beta_early']:.3f}")
     print(f"pull_beta_late = {curve['beta_late']:.3f}")

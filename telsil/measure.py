@@ -433,3 +433,19 @@ def correction_errors(offsets, steps, zero, threshold=10e-12, sense=1):
     early = int(np.count_nonzero(counted & (distance < 0)))
     errors = int(np.count_nonzero(wrong)) if late and early else None
     return errors, late, early
+
+
+def trajectory_gap(replayed, measured, lead_in, cycles, step):
+    """Largest gap between two divider phase trajectories over `cycles` cycles after `lead_in`,
+    each less its own mean over the lead-in, as a percentage of `step`."""
+    replayed = _vector(replayed, "replayed")
+    measured = _vector(measured, "measured")
+    if min(replayed.size, measured.size) < lead_in + cycles or lead_in < 1 or cycles < 1:
+        raise MeasureError(f"trajectories of {replayed.size} and {measured.size} cycles, "
+                           f"{lead_in} lead-in and {cycles} compared")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError("the step must be finite and not zero")
+    window = slice(lead_in, lead_in + cycles)
+    replayed = replayed[window] - np.mean(replayed[:lead_in])
+    measured = measured[window] - np.mean(measured[:lead_in])
+    return 100.0 * float(np.max(np.abs(replayed - measured))) / abs(step)

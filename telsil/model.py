@@ -216,14 +216,14 @@ def bits(name, width):
     return " ".join(f"{name}{i}" for i in range(width - 1, -1, -1))
 
 
-def reference_source(cycles, step_cycle=None, step=0.0):
-    """Reference as a PWL, with every edge from step_cycle on moved by step."""
+def reference_source(cycles, steps=()):
+    """Reference as a PWL; each (cycle, shift) of steps moves every edge from that cycle on by
+    shift from its place on the grid."""
     high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
     lines = ["Vref ref 0 pwl(0 0"]
     for n in range(cycles):
         start = FIRST_REFERENCE - REFERENCE_EDGE / 2 + n * REFERENCE_PERIOD
-        if step_cycle is not None and n >= step_cycle:
-            start += step
+        start += next((shift for cycle, shift in sorted(steps, reverse=True) if n >= cycle), 0.0)
         corners = (start, start + REFERENCE_EDGE, start + REFERENCE_EDGE + high, start + 2 * REFERENCE_EDGE + high)
         lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, (0, VDD, VDD, 0))))
     lines[-1] += ")"
@@ -293,8 +293,40 @@ def run_monitor(hold_cycles):
     ])
 
 
+def detector_outputs(detector_file):
+    """The timing model's lead and thermometer outputs, left on nets of their own when the
+    controller reads recorded values instead."""
+    if detector_file is None:
+        return f"lead_d {bits('therm_d', 8)}"
+    return f"lead_m {bits('therm_m', 8)}"
+
+
+def recorded_detector(detector_file):
+    if detector_file is None:
+        return ""
+    return (f"* RECORDED DETECTOR VALUES\nArecorded [lead_d {bits('therm_d', 8)}] recorded\n"
+            f'.model recorded d_source input_file="{detector_file}"')
+
+
+def detector_values_file(values, path):
+    """A d_source file that sets the lead and thermometer lines for each recorded TDC value, the
+    controller's signed half-LSB count, a quarter period after the reference rise whose fall reads
+    it: values[n] is read on the fall after reference edge n."""
+    lines = []
+    for n, value in enumerate(values):
+        value = int(value)
+        if value % 2 == 0 or abs(value) > 17:
+            raise measure.MeasureError(f"recorded TDC value {value} is not a mid-rise value")
+        count = (abs(value) - 1) // 2
+        states = ["1s" if value > 0 else "0s"] + ["1s" if bit < count else "0s" for bit in range(7, -1, -1)]
+        time = 0.0 if n == 0 else (FIRST_REFERENCE + n * REFERENCE_PERIOD + REFERENCE_PERIOD / 4) * 1e-12
+        lines.append(f"{time:.6e} " + " ".join(states))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
-         probes=(), divider_reset=False, hold_cycles=None):
+         probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -305,7 +337,7 @@ pre_osdi {guard_osdi}
 .endc
 
 * REFERENCE
-{reference_source(math.ceil(stop), step_cycle, step)}
+{reference_source(math.ceil(stop), steps if step_cycle is None else ((step_cycle, step),))}
 Nguard ref edge_guard_model
 .model edge_guard_model edge_guard vdd={VDD} edge_step={EDGE_STEP}p
 
@@ -343,10 +375,10 @@ Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('d
 
 * TIMING
 Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}]
-+ [inj_d guard_d early_d lead_d {bits('therm_d', 8)}]
++ [inj_d guard_d early_d {detector_outputs(detector_file)}]
 + timing
 .model timing d_cosim simulation="{timing}" delay={COSIM_DELAY}p irreversible=2
-
+{recorded_detector(detector_file)}
 {run_monitor(hold_cycles)}
 .option method=trap reltol=1e-4
 .control
@@ -687,6 +719,27 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     _, cpu = run_deck(deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS + ["v(out)"])
     return t, vectors, cpu
+
+
+def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
+    """The model from the transistor run's start state (the divider start_error after the first
+    reference edge, in ps, or at the PFD's zero), the controller's wrapper set as in that run and
+    fed the TDC values that run recorded (values[n] read on the fall after reference edge n).
+    Returns each reference edge's divider offset in ps and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = p["tdc_zero"] if start_error is None else start_error
+    phase0, divider_start = start_state(p, start, boot=CONTROLLER_PRESET_TIME)
+    logic = build_vvp(folder / "replay.vvp", settings, wrapper=CONTROLLER)
+    detector = detector_values_file(values, folder / "recorded.txt")
+    deck_path = folder / "model_replay.sp"
+    stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
+    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+                              controller=True, steps=steps, detector_file=detector.name))
+    _, cpu = run_deck(deck_path)
+    t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
+    _, offsets = divider_offsets(t, vectors)
+    return offsets, cpu
 
 
 def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128):

@@ -385,3 +385,45 @@ def test_correction_errors_from_the_pfd_zero():
 def test_correction_errors_need_both_signs():
     errors, late, early = measure.correction_errors([30e-12, 40e-12], [1.0, 1.0], 0.0)
     assert errors is None and (late, early) == (2, 0)
+
+
+# MODEL AGREEMENT
+
+def pulled_back(beta, lead_in=4, cycles=10, step=-20.0):
+    """Divider offsets in ps of a loop whose injection takes back beta of the offset each cycle,
+    after a reference step at the end of the lead-in."""
+    offsets = np.zeros(lead_in + cycles)
+    value = 0.0
+    for k in range(lead_in, lead_in + cycles):
+        value = step if k == lead_in else value * (1 - beta)
+        offsets[k] = value
+    return offsets
+
+
+def test_equal_trajectories_with_different_dither_agree():
+    measured = pulled_back(0.6) + 7.0
+    replayed = pulled_back(0.6) - 3.0
+    assert measure.trajectory_gap(replayed, measured, 4, 10, 20.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pull_forty_percent_low_is_over_twenty_percent():
+    gap = measure.trajectory_gap(pulled_back(0.6 * 0.6), pulled_back(0.6), 4, 10, 20.0)
+    assert gap > 20.0
+
+
+def test_trajectory_gap_counts_only_measured_cycles():
+    replayed = pulled_back(0.6)
+    measured = replayed.copy()
+    measured[-1] += 50.0
+    assert measure.trajectory_gap(replayed, measured[:-1], 4, 9, 20.0) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("replayed, lead_in, cycles, step", [
+    (pulled_back(0.6)[:10], 4, 10, 20.0),
+    (np.full(14, np.nan), 4, 10, 20.0),
+    (pulled_back(0.6), 0, 10, 20.0),
+    (pulled_back(0.6), 4, 10, 0.0),
+])
+def test_trajectory_gap_refuses_bad_input(replayed, lead_in, cycles, step):
+    with pytest.raises(MeasureError):
+        measure.trajectory_gap(replayed, pulled_back(0.6), lead_in, cycles, step)

@@ -25,3 +25,26 @@ def test_controller_log_without_cycles_fails(tmp_path):
 def test_missing_controller_log_fails(tmp_path):
     with pytest.raises(OSError):
         model.read_controller_log(tmp_path / "ctrl_9.log")
+
+
+def test_recorded_detector_values(tmp_path):
+    path = model.detector_values_file([5, -1, -3], tmp_path / "recorded.txt")
+    lines = path.read_text().split("\n")
+    assert lines[0].split() == ["0.000000e+00", "1s"] + ["0s"] * 6 + ["1s", "1s"]
+    assert lines[1].split()[1:] == ["0s"] + ["0s"] * 8
+    assert lines[2].split()[1:] == ["0s"] + ["0s"] * 7 + ["1s"]
+    assert float(lines[1].split()[0]) == pytest.approx((model.FIRST_REFERENCE + 1.25 * model.REFERENCE_PERIOD) * 1e-12)
+
+
+@pytest.mark.parametrize("value", [0, 4, 19, -19])
+def test_recorded_detector_value_not_mid_rise_fails(tmp_path, value):
+    with pytest.raises(measure.MeasureError):
+        model.detector_values_file([1, value], tmp_path / "recorded.txt")
+
+
+def test_reference_steps_move_edges_from_their_cycle_on():
+    source = model.reference_source(4, ((1, 20.0), (3, -20.0)))
+    rises = [float(line.split()[1].rstrip("p")) for line in source.split("\n")[1:]]
+    first = model.FIRST_REFERENCE - model.REFERENCE_EDGE / 2
+    assert rises == pytest.approx([first + k * model.REFERENCE_PERIOD + shift
+                                   for k, shift in enumerate((0.0, 20.0, 20.0, -20.0))])

@@ -1,0 +1,25 @@
+# The ring's start kicked the shared bias in whole-core runs
+
+In the transistor run of attempt 3 at tt (loop bench, commit a357f1a), the pulses of the first cycle landed 132 to 196 ps early of where the path runs had put them, those of the second 53 to 102 ps early, and from the third cycle on still 13 to 52 ps early, drifting later by a few ps a cycle to the end of the run. The path runs themselves were within 3 ps from their third cycle on. The ring, pulled by the early pulses, had moved 124 ps early in the first cycle and never came back to the PFD's zero.
+
+Scratch runs of the whole core at tt with injection off, six reference cycles each, gave the cause:
+
+| Run | tap 10 error, cycles 0 to 4 | nbias after the ring starts |
+|---|---|---|
+| as the bench ran it | -177.7, -74.4, -35.5, -28.7, -24.3 ps | up 0.6 mV by 30 ns, then back by 0.3 mV over 100 ns |
+| bias nodes held by 10 nF until 4 ns | -163.7, -43.5, -1.0, 2.6, 3.0 ps | flat |
+
+A path run at trim 96 with the ring started at 1 ns instead of left stopped gave pulses 15 to 46 ps early in cycles 2 to 5, where the same run with the ring stopped is within 3 ps. The DCO's header (200 um wide, gated by pbias) goes from no current to the ring's current as the ring starts, and the charge its gate takes moves pbias and, through the bias mirror, nbias. The delay line's current follows nbias, so about half a millivolt moves tap 10 by some tens of ps, and the bias loop takes back the kick over more than 100 ns. A chip enables the DCO long before the DLL locks, so this is a bench start, not a lock fault.
+
+The same runs showed two more start effects of the whole core:
+- The ring runs about 3 MHz fast in its first reference cycle (an integrator estimate of 66.9 against 63.1 to 64.0 in the five cycles after), so the first cycle does not belong in the integrator's correction. After it the estimate still creeps up by about 0.2 fine codes a cycle.
+- The a/b crossing to divider delay is 48 ps in the whole core with the live PFD as load, against 57.6 ps in the oscillator side's start run, where the PFD's reference input is held low. The model's divider delay and the ideal pulse centre took the start run's figure.
+
+Fix, in the loop bench:
+- the whole-core runs hold nbias and pbias by 10 nF from the operating point until 4 ns, when the ring has started (bias_hold in benches/loop.py), and release the divider a reference period later than the oscillator side's runs, so the ring's first 20 ns pass before the first reference edge;
+- the ring run runs before the model's calibration with the loop's gains off, so the model is fitted with the whole core's integrator and divider delay, and its last two cycles inject to time the whole core's pulses against the path runs;
+- the transistor run starts with injection gated and the controller switches it on from the TDC as the chip does (on the third reference edge), and the reference is placed from the ring run's divider edges so that the divider meets the PFD's zero there.
+
+A first cut of this fix (bias held, ring run of three cycles skipping the first, injection on from the third edge, the divider released at the usual time) was run once at tt and ss. The transistor run at tt began 97 ps late: the ring ran fast through the first cycle and the controller's gains, active in the ring run, had moved that run's divider edges, so the placement missed by about 80 ps and injection took four cycles to pull the ring in (phase_error_ps 121.2). At ss it began 54 ps early and came in within 30 ps by the first step (phase_error_ps 42.4, inj_error_ps 15.2 with a common part of -8.1 ps).
+
+Every figure in this note comes from simulations of the schematic: the loop bench run named above, and scratch decks made from its ring and path decks.
