@@ -725,20 +725,26 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     """The model from the transistor run's start state (the divider start_error after the first
     reference edge, in ps, or at the PFD's zero), the controller's wrapper set as in that run and
     fed the TDC values that run recorded (values[n] read on the fall after reference edge n).
-    Returns each reference edge's divider offset in ps and the CPU seconds."""
+    start_state places the first divider edge tens of ps off its aim when the presets load
+    through the controller's wrapper, so a second run starts moved by the first one's miss.
+    Returns each reference edge's divider offset in ps and the CPU seconds of both runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    start = p["tdc_zero"] if start_error is None else start_error
-    phase0, divider_start = start_state(p, start, boot=CONTROLLER_PRESET_TIME)
+    aim = p["tdc_zero"] if start_error is None else start_error
     logic = build_vvp(folder / "replay.vvp", settings, wrapper=CONTROLLER)
     detector = detector_values_file(values, folder / "recorded.txt")
     deck_path = folder / "model_replay.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
-                              controller=True, steps=steps, detector_file=detector.name))
-    _, cpu = run_deck(deck_path)
-    t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
-    _, offsets = divider_offsets(t, vectors)
+    start, cpu = aim, 0.0
+    for _ in range(2):
+        phase0, divider_start = start_state(p, start, boot=CONTROLLER_PRESET_TIME)
+        deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+                                  controller=True, steps=steps, detector_file=detector.name))
+        _, seconds = run_deck(deck_path)
+        cpu += seconds
+        t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
+        _, offsets = divider_offsets(t, vectors)
+        start -= offsets[0] - aim
     return offsets, cpu
 
 
