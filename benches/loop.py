@@ -639,8 +639,17 @@ def bias_hold():
     ]
 
 
+def selector_cleared(prefix):
+    """The phase selector's retimed mask starts cleared, as the controller's mask of zero leaves it
+    once the line has run; the operating point otherwise leaves its flops in any state, and the
+    first windows of the first cycle fired before the controller switched injection on."""
+    return ["* BENCH START: the selector's retimed mask bits cleared at the operating point",
+            ".ic " + " ".join(f"v({prefix}enable{k})=0" for k in range(1, 11))]
+
+
 def core_sources(references):
-    return sources(references, divider_release=DIVIDER_RELEASE + CORE_PREROLL) + bias_hold()
+    return (sources(references, divider_release=DIVIDER_RELEASE + CORE_PREROLL) + bias_hold()
+            + selector_cleared("xcore.xsel."))
 
 
 def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
@@ -807,6 +816,7 @@ def settling_run(state, p, start_error):
         f"Ndco {bits('band', 5)} {bits('fine', 7)} inj pull div offset excess dco_model",
         "* the excess phase has no DC solution, so the operating point holds it at zero",
         ".ic v(excess)=0",
+        *selector_cleared("xsel."),
         f".model dco_model dco_divider f0={p['f0']:.6e} band_ref={p['band_ref']} fine_ref={p['fine_ref']:.5f}",
         f"+ kband={p['kband']:.5e} kdco={p['kdco']:.5e} fine_sign={p['fine_sign']}",
         f"+ zero_phase={p['zero_phase']} pulse_width={p['pulse_width'] * 1e-12:.4e} divider_delay={divider_delay:.4e}",
