@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from one run of the loop bench at each corner on commit a357f1a (later commits only share its instance lists and rename a variable that hid the cycle count in its printout), and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The model bench is not part of the sign-off run yet, because its cost would take the whole run past CI's 120 minutes (make bench-model CORNER=tt runs it at a corner). The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from the sign-off run of .ci/run on a clean clone of commit 33233fd, and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The model bench is not part of the sign-off run yet, because its cost would take the whole run past CI's 120 minutes (make bench-model CORNER=tt runs it at a corner). The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -31,13 +31,14 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | worst DLL tap error (ps) | at most 50 | 20.9 | 20.85 | 26.45 | 13.8 / 40.95 |
 | worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 6 of 20 missed, worst 75.5 | | | |
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
-| loop start error, settling run (ps) | 200 to 400 | 297.0 | 397.5 | 199.0 (missed) | |
-| loop settling error, last ten of 25 cycles (ps) | at most 50 | 44.8 | 95.5 (missed) | 9.3 | |
-| loop phase error, ten transistor cycles (ps) | at most 50 | 123.7 (missed) | 83.6 (missed) | 133.0 (missed) | |
+| loop start error, settling run (ps) | 200 to 400 | 298.7 | 396.9 | 208.5 | |
+| loop settling error, last ten of 25 cycles (30 at ss) (ps) | at most 50 | 42.1 | 13.7 | 34.1 | |
+| loop phase error, ten transistor cycles (ps) | at most 50 | 38.0 | 38.7 | 42.5 | |
 | cycles without exactly 20 ring periods | 0 | 0 | 0 | 0 | |
-| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | no figure (no late cycle) | no figure (no late cycle) | no figure (no late cycle) | |
-| injection timing error, worst phase, reference time base (ps) | at most 50 | 43.1 | 33.2 | 43.1 | |
-| analog power in the transistor run (mW) | at most 18 | 6.2 | | | |
+| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 3 early cycles) | no figure (1 late, no early cycle; missed) | 0 (1 late, 9 early cycles) | |
+| injection timing error, worst phase, reference time base (ps) | at most 50 | 15.2 | 12.9 | 45.5 | |
+| model against transistor loop, phase-step gap (% of the step) | at most 20 | 113.3 (missed) | 95.5 (missed) | 173.6 (missed) | |
+| analog power in the transistor run (mW) | at most 18 | 6.21 | 5.45 | 7.25 | |
 | lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
 | chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | -56.65 | |
 | single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | 9.56 (missed) | |
@@ -45,7 +46,7 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
 
-Each bench prints its CPU minutes as bench_cpu_min. In the runs above the loop bench took 92.7 CPU minutes at tt, 80.6 at ss and 128.6 at ff (its transistor run 33.4, 26.8 and 40.0, the settling run 22.5, 19.4 and 29.8 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 600 CPU minutes, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
+Each bench prints its CPU minutes as bench_cpu_min. In the sign-off run above the loop bench took 104.7 CPU minutes at tt, 96.0 at ss and 142.1 at ff (its ring run 13.5, 10.4 and 17.2, its transistor run 39.2, 32.3 and 46.8, the settling run 22.4, 24.4 and 27.0 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 360 CPU minutes without the model bench and about 570 with it, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)

@@ -43,19 +43,26 @@ The ideal centre of a pulse lies after the reference edge that launched it by th
 
 ## Results
 
-One run of the loop bench at each corner on commit a357f1a (schematic; the settling run's DCO and dividers are the model fitted at the corner). The ff run's transistor run ended only after this landing's sign-off run had been started from the commit before this table's ff column was filled:
+The sign-off run of .ci/run on a clean clone of commit 33233fd (schematic; the settling run's DCO and dividers and the replay are the model fitted at the corner):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim from the model's calibration (path runs alone) | 135 (136) | 119 (120) | 107 (108) |
-| start_error_ps, settling run | 297.0 | 397.5 | 199.0 |
-| settle_error_ps, last ten of 25 cycles | 44.8 | 95.5 | 9.3 |
-| ring run integrator (oscillator run) | 64.99 (59.86) | 72.18 (69.58) | 59.16 (56.13) |
-| phase_error_ps, transistor run | 123.7 | 83.6 | 133.0 |
+| ring run integrator (oscillator run) | 63.23 (59.86) | 71.76 (69.58) | 59.41 (56.13) |
+| a/b crossing to divider, ring run (start run), ps | 48.3 (57.6) | 237.0 (242.5) | 909.2 (921.1) |
+| core_path_shift_ps, from 2 pulses | -10.3 | -12.2 | +19.2 |
+| trim from the model's calibration (path runs alone) | 139 (139) | 123 (122) | 105 (107) |
+| start_error_ps, settling run | 298.7 | 396.9 | 208.5 |
+| settle_error_ps, last ten cycles (25, 30 at ss) | 42.1 | 13.7 | 34.1 |
+| phase_error_ps, transistor run | 38.0 | 38.7 | 42.5 |
 | count_errors | 0 | 0 | 0 |
-| correction_errors (late, early cycles counted) | none (0, 10) | none (0, 10) | none (0, 10) |
-| inj_error_ps (common part) | 43.1 (-32.7) | 33.2 (-26.8) | 43.1 (-26.0) |
-| power_mw | 6.2 | 5.44 | 7.25 |
-| CPU minutes: bench, transistor run, settling run | 92.7, 33.4, 22.5 | 80.6, 26.8, 19.4 | 128.6, 40.0, 29.8 |
+| correction_errors (late, early cycles counted) | 0 (1, 3) | none (1, 0) | 0 (1, 9) |
+| inj_error_ps (common part) | 15.2 (+0.6) | 12.9 (+8.3) | 45.5 (-27.6) |
+| model_error_pct | 113.3 | 95.5 | 173.6 |
+| power_mw | 6.21 | 5.45 | 7.25 |
+| CPU minutes: bench, ring run, transistor run, settling run | 104.7, 13.5, 39.2, 22.4 | 96.0, 10.4, 32.3, 24.4 | 142.1, 17.2, 46.8, 27.0 |
 
-At every corner the transistor run holds the ring about 40 ps early of the PFD's zero. Its pulses land 26 to 33 ps early of their ideal centres, so the trim from the model's calibration is still 4 to 5 LSB off in the whole core, and the reference steps, placed from the start point, leave every measured cycle more than 10 ps early, so correction_errors has no late cycle to judge. In the settling run the fitted model with the same trim settles 13 to 15 ps early at tt and ss.
+Every lock row is met at tt and ff, and every one but lock_correction at ss. At ff the pulses land 27.6 ps early of their ideal centres (inj_error_ps 45.5): the ring run's core_path_shift_ps of +19.2 ps, taken from only two pulses, moved the trim the wrong way. At ss lock_correction has no figure: the transistor run began 33 ps late of the PFD's zero, since the reference was placed from the ring run's divider edges moved by the integrator's correction only from the first reference edge on, while the ring had run at the corrected code since its start 26 ns before. Injection pulled the ring to within a few ps of the zero while the first step came, so that step's cycle read -6.2 ps and no early cycle lay beyond 10 ps. At tt the same placement began 65 ps late, and the step's cycles still counted 1 late and 3 early. Counting the correction from the ring's start is the next step.
+
+model_error_pct misses at every corner (ff 173.6%, where the transistor ring holds 30 to 40 ps early and the model near 0 ps). The largest gaps come where injection is pulling the ring: over the lead-in at tt, where the transistor ring came in from its late start faster than the model's (38.4 against 57.1 ps on the last lead-in edge, so the two lead-in means differ), and on the second step's first cycle at ss (38.7 against 53.7 ps). The model's pull takes the ring in more slowly than the transistor switch does, by 15 to 23 ps of the 20 ps step.
+
+The whole-core start faults found on the way (the ring's start kicking the shared bias, the ring's first 20 ns, the selector's mask bits left set at the operating point) are in doc/notes/loop-core-start.md and doc/notes/loop-two-run-attempts.md, and the runs with a faulty lead in doc/notes/loop-lead-faults.md.

@@ -41,3 +41,9 @@ In the loop bench the characterization takes about 28 CPU minutes, the ring run 
 The clean-clone run of commit 51920e2, with the model bench in it, had the loop bench's ring runs still going 47 minutes in and its transistor runs due to end near 100 minutes. The model bench is therefore left out of signoff/telsil.toml until its characterization is shared with the loop bench and its cold starts cost less. It runs by make bench-model CORNER=..., and lock_time and spur stand on signoff/pending with its figures.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the run it names.
+
+## With the ring run before the calibration
+
+The clean-clone run of .ci/run on commit 33233fd (8 cores, empty HOME, nothing else of note running) took about 98 minutes; its telsil sign-off took 5,815 s. The loop bench, now with a four-cycle ring run before the model's calibration, a one-period preroll in the whole-core runs and a 16-cycle transistor run, took 104.7 CPU minutes at tt, 96.0 at ss and 142.1 at ff (ring run 13.5, 10.4 and 17.2; transistor run 39.2, 32.3 and 46.8; settling run 22.4, 24.4 and 27.0 beside it). Its ff chain set the run's length, finishing about 95 minutes after the run began. That run ended SIGNOFF FAIL only because lock_correction, which had no figure at ss, was off signoff/pending; the commit after it puts that row back.
+
+Every figure in this section comes from that run, on the schematic.
