@@ -37,7 +37,7 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | cycles without exactly 20 ring periods | 0 | 0 | 0 | 0 | |
 | wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 3 early cycles) | no figure (1 late, no early cycle; missed) | 0 (1 late, 9 early cycles) | |
 | injection timing error, worst phase, reference time base (ps) | at most 50 | 15.2 | 12.9 | 45.5 | |
-| model against transistor loop, phase-step gap (% of the step) | at most 20 | 113.3 (missed) | 95.5 (missed) | 173.6 (missed) | |
+| model against transistor loop, phase-step gap (% of the step; the model's replay against the schematic) | at most 20 | 113.3 (missed) | 95.5 (missed) | 173.6 (missed) | |
 | analog power in the transistor run (mW) | at most 18 | 6.21 | 5.45 | 7.25 | |
 | lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
 | chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | -56.65 | |

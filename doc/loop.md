@@ -14,7 +14,7 @@ Each run works at its own corner, from the netlists that signoff hands it, in it
 
 Four cycles of the whole core at the codes of the oscillator side and the DLL search, with the loop's gains off, the trim that the path runs choose, and the controller in run mode with injection gated. The ring starts as in the other runs, but the divider is released a reference period later, since the ring runs some MHz off its settled frequency over its first 20 ns (doc/notes/loop-core-start.md). The bias nodes are held by 10 nF from the operating point until 4 ns, when the ring has started, since the DCO header's start otherwise kicks the bias that the delay line shares for over 100 ns.
 - Over the first two cycles injection is gated. Each cycle's ring frequency and the fine code the controller drove in it give the integrator for 1.000 GHz in the core, since the bias's other loads and the fine code's dither move the ring by a fine LSB or two from the oscillator run (doc/notes/loop-ring-in-core.md).
-- The run gives the a/b crossing to divider delay with the live PFD as load (48 ps at tt against 57.6 ps in the start run, whose PFD reference input is held low) and the divider edges from which the transistor run places its reference.
+- The run gives the a/b crossing to divider delay with the live PFD as load (48.3 ps at tt against 57.6 ps in the start run, whose PFD reference input is held low, in the sign-off run of 33233fd on the schematic) and the divider edges from which the transistor run places its reference.
 - The controller switches injection on at the third reference edge (its window opened wide, since the divider may sit up to about 100 ps off). Over the last two cycles each pulse's centre after its reference edge, less the path run's delay for its window at the same trim, gives how much earlier or later the whole core puts its pulses than the path runs. The mean of these, core_path_shift_ps, moves every path delay before the model is fitted.
 
 ## Model and calibration
