@@ -27,7 +27,9 @@ OUT_PERIOD = 1e-9
 TAP_STEP = 2e-9
 DCO_START = 1e-9
 DIVIDER_RELEASE = 6e-9
-MAX_STEP = 30e-12
+# one accuracy in every deck of the bench: trap, trtol 3 (XSPICE decks too) and a 15 ps step
+MAX_STEP = 15e-12
+TRTOL = 3
 # the reference source's ramp and impedance put its mid-level crossing about 30 ps after its delay
 REF_CROSSING = 30e-12
 
@@ -209,10 +211,12 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()
     lines += [
         "* only the probes are kept, since the core has over a thousand nodes",
         f".save {' '.join(probes)}",
-        ".options method=trap klu rshunt=1e12",
+        f".options method=trap klu rshunt=1e12 trtol={TRTOL}",
         f".tran 10p {stop:.6e} 0 {max_step:.6e}",
         ".control",
         "set norefvalue",
+        "* ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise",
+        f"set xtrtol={TRTOL}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -396,7 +400,7 @@ def characterize_detector():
     ]
     probes = ["v(lead)"] + [f"v(therm{bit})" for bit in range(8)]
     stop = references[-1] + period
-    t, v, _ = simulate(write_deck("detector", body, stop, probes, max_step=20e-12), probes)
+    t, v, _ = simulate(write_deck("detector", body, stop, probes), probes)
 
     # read where the logic reads, on the falling reference edge
     samples = references + period / 2 + 2 * REF_CROSSING
@@ -441,7 +445,7 @@ def path_deck(title, codes, cycles, probes):
     ]
     # the longest line (24 ns)
     stop = references[cycles - 1] + REF_PERIOD + 6e-9
-    t, v, _ = simulate(write_deck(title, body, stop, probes, max_step=50e-12), probes)
+    t, v, _ = simulate(write_deck(title, body, stop, probes), probes)
     return t, v
 
 
@@ -559,7 +563,7 @@ def pulse_delays(logic, trim):
     ]
     probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
     stop = references[-2] + REF_PERIOD + 9e-9
-    t, v, _ = simulate(write_deck(f"path_t{trim}", body, stop, probes, max_step=50e-12), probes)
+    t, v, _ = simulate(write_deck(f"path_t{trim}", body, stop, probes), probes)
     reference = edges(t, v, "v(ref)")
     taps = edges(t, v, "v(tap0)")
     centres, widths = pulse_centres(t, v, "v(inj)")
@@ -827,7 +831,7 @@ def settling_run(state, p, start_error):
     body += [f"Vstate{bit} state{bit} 0 0" for bit in range(5)]
     stop = references[-1] + 1e-9
     osdi = [ROOT / "build/model/dco_divider.osdi"]
-    t, v, cpu = simulate(write_deck("settling", body, stop, SETTLING_PROBES, max_step=50e-12, osdi=osdi),
+    t, v, cpu = simulate(write_deck("settling", body, stop, SETTLING_PROBES, osdi=osdi),
                          SETTLING_PROBES)
 
     reference = edges(t, v, "v(ref)")

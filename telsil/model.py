@@ -380,8 +380,10 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 .model timing d_cosim simulation="{timing}" delay={COSIM_DELAY}p irreversible=2
 {recorded_detector(detector_file)}
 {run_monitor(hold_cycles)}
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 trtol=3
 .control
+* ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise
+set xtrtol=3
 {'stop when v(held) > 0.5' if hold_cycles else ''}
 tran 100p {stop * period:.6e} 0 100p uic
 wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}{''.join(' ' + probe for probe in probes)}
