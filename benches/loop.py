@@ -58,14 +58,19 @@ RING_CYCLES = 2
 RING_PULSE_CYCLES = 2
 GAINS_OFF = 15
 
-# transistor run: the controller turns injection on from the TDC, as in the chip (on the third
-# reference edge, once the delay line has settled), the reference is placed so that the divider
-# meets the PFD's zero there, and after the lead-in two reference steps put the divider 20 ps
-# either side of the PFD's zero
-INJECTION_EDGE = 2
-LEAD_IN_CYCLES = 4
+# transistor run: injection is on from the first reference edge with the divider START_OFFSET late
+# of the PFD's zero, so the lead-in is the injection's step response; after it two reference steps
+# put the divider 20 ps either side of the PFD's zero
+START_OFFSET = 100e-12
+LEAD_IN_CYCLES = 5
 MEASURE_CYCLES = 10
 REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, -20e-12))
+
+# off-mode step: the oscillator side closed by the controller with injection off, the reference
+# stepped after three lead-in cycles by about 160 ps, held between three and five TDC LSB
+OFF_LEAD_IN = 3
+OFF_STEP = 160e-12
+OFF_STEP_LSB = (3, 5)
 
 # settling run: behavioural DCO and dividers, fixed count of reference cycles; at ss the PI loop
 # at its run-mode gains closes about 24 ps a cycle, so the 400 ps start needs 16 cycles to reach
@@ -542,7 +547,8 @@ def path_logic(coarse, fine):
     later than these at tt."""
     p = dict(model.PARAMETERS, fine_sign=1)
     logic = model.controller_parameters(p, 3, "chaotic", 128, coarse, fine, 64.0, log=0)
-    return dict(logic, SEED=choose_seed(logic, PATH_FIRST_CYCLE, PATH_CYCLES, fewest=1))
+    return dict(logic, SEED=choose_seed(logic, PATH_FIRST_CYCLE, PATH_CYCLES, fewest=1,
+                                        every_lead_in_cycle=False))
 
 
 def pulse_delays(logic, trim):
@@ -708,12 +714,11 @@ def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
 
 
 def transistor_first_divider(core, integral_before, gain):
-    """Where the transistor run's first divider edge falls, from the ring run's divider edges moved
-    by the integrator's correction, placed so that the divider meets the PFD's zero on the edge
-    where injection comes on."""
-    later_each_cycle = -(core["integral"] - integral_before) * gain / 1.0e9 * REF_PERIOD
-    edge = core["divider_edges"][INJECTION_EDGE] + INJECTION_EDGE * later_each_cycle
-    return edge - INJECTION_EDGE * REF_PERIOD - CORE_PREROLL
+    """Where the transistor run's first divider edge falls: the ring run's first divider edge moved
+    by the integrator's correction, which acts from the ring's start on."""
+    later_each_second = -(core["integral"] - integral_before) * gain / 1.0e9
+    edge = core["divider_edges"][0]
+    return edge + (edge - DCO_START) * later_each_second - CORE_PREROLL
 
 
 def transistor_run(state, ideal, pfd_zero, sense):
@@ -723,7 +728,8 @@ def transistor_run(state, ideal, pfd_zero, sense):
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     # two edges past the measured cycles, where the integrator answers the last of them
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 2
-    references = periodic_edges(state["first_divider"] + CORE_PREROLL - pfd_zero, cycles, REF_STEPS)
+    first = state["first_divider"] + CORE_PREROLL - pfd_zero - START_OFFSET
+    references = periodic_edges(first, cycles, REF_STEPS)
     body = core_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
     stop = references[-1] + 1e-9
     t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
@@ -748,6 +754,9 @@ def transistor_run(state, ideal, pfd_zero, sense):
     keep = paired & (launches >= LEAD_IN_CYCLES) & (launches < LEAD_IN_CYCLES + MEASURE_CYCLES)
     errors, common, spread, fired = measure.reference_injection_errors(
         centres[keep], windows[keep], reference, ideal)
+    launched = paired & (launches < cycles - 1)
+    window_centres = np.array([np.mean(centres[launched & (windows == k)] - reference[launches[launched & (windows == k)]])
+                               for k in range(1, 11)]) * 1e12
 
     window = (t >= reference[LEAD_IN_CYCLES]) & (t <= reference[LEAD_IN_CYCLES + MEASURE_CYCLES])
     current = -np.trapezoid(v["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
@@ -763,6 +772,7 @@ def transistor_run(state, ideal, pfd_zero, sense):
         "inj_common_ps": common * 1e12,
         "inj_spread_ps": spread * 1e12,
         "inj_fewest_pulses": int(np.min(fired)),
+        "window_centres_ps": window_centres,
         "pulse_width_ps": float(np.mean(widths)) * 1e12,
         "power_mw": current * VDD * 1e3,
         "transistor_cycles": cycles,
@@ -770,18 +780,80 @@ def transistor_run(state, ideal, pfd_zero, sense):
     }
 
 
-def model_agreement(p, logic, run_offsets):
-    """The model from the transistor run's start state, its controller fed the TDC values that
-    run recorded, against the transistor run's divider offsets: each trajectory less its mean
-    over the lead-in, the largest gap over the measured cycles as a share of the step."""
-    values = model.read_controller_log(RUN / "ctrl_1.log")["tdc"]
-    # line n + 1 of the log holds the value read on the fall after reference edge n
-    steps = tuple((edge, shift * 1e12) for edge, shift in REF_STEPS)
-    offsets, cpu = model.replay_run(p, dict(logic, LOG=5), values[1:], steps, run_offsets.size,
-                                    RUN / "model_replay", start_error=float(run_offsets[0]))
-    step = max(abs(shift) for _, shift in steps)
-    error = measure.trajectory_gap(offsets, run_offsets, LEAD_IN_CYCLES, MEASURE_CYCLES, step)
-    return {"model_error_pct": error, "model_offsets_ps": offsets, "model_cpu_min": cpu / 60}
+def measured_path_delays(p, window_centres, trim):
+    """Model path delays that put each window's pulse at its measured centre (ps) after the reference
+    edge that launched it, on a DLL of exactly 20 ns with no tap or pulse delay of its own."""
+    return [centre - (model.ADC_DELAY + k * TAP_STEP * 1e12 + trim * p["trim_lsb"] + model.COSIM_DELAY
+                             + 0.5 * (p["pulse_width"] + model.INJECTION_RISE))
+            for k, centre in enumerate(window_centres, start=1)]
+
+
+def replayed(p, logic, log, steps, offsets, folder):
+    """The model from a run's start state, its controller fed the TDC values that run recorded;
+    line n + 1 of the log holds the value read on the fall after reference edge n."""
+    values = model.read_controller_log(RUN / log)["tdc"]
+    steps = tuple((edge, shift * 1e12) for edge, shift in steps)
+    return model.replay_run(p, logic, values[1:], steps, offsets.size, RUN / folder, start_error=float(offsets[0]))
+
+
+def model_agreement(p, logic, locked, off):
+    """The model replays both steps. The off-mode step is compared over its ten measured cycles,
+    each trajectory less its mean over the lead-in; the injection's step over the transistor run's
+    lead-in, each less its last lead-in cycle, by its largest gap and by its area after the first
+    cycle. model_error_pct is the larger of the two largest gaps."""
+    injected = dict(p, path_delays=measured_path_delays(p, locked["window_centres_ps"], logic["TRIM"]))
+    chaotic, chaotic_cpu = replayed(injected, dict(logic, LOG=5), "ctrl_1.log", REF_STEPS,
+                                    locked["run_offsets_ps"], "model_replay")
+    chaotic_gap, decay = measure.decay_comparison(chaotic, locked["run_offsets_ps"], LEAD_IN_CYCLES)
+
+    free = dict(p, fine_ref=off["integral"], divider_delay=off["divider_delay"] * 1e12 - model.ADC_DELAY)
+    stepped, off_cpu = replayed(free, dict(off["logic"], LOG=7), "ctrl_6.log", off["steps"], off["offsets_ps"],
+                                "model_replay_off")
+    off_gap = measure.trajectory_gap(stepped, off["offsets_ps"], OFF_LEAD_IN, MEASURE_CYCLES, off["step_ps"])
+    note(f"model replay, injection step: {' '.join(f'{value:.1f}' for value in chaotic[:LEAD_IN_CYCLES])} "
+         f"against {' '.join(f'{value:.1f}' for value in locked['run_offsets_ps'][:LEAD_IN_CYCLES])} ps")
+    note(f"model replay, off-mode step: {' '.join(f'{value:.1f}' for value in stepped)} against "
+         f"{' '.join(f'{value:.1f}' for value in off['offsets_ps'])} ps")
+    return {"model_error_pct": max(chaotic_gap, off_gap), "model_step_off_error_pct": off_gap,
+            "model_step_chaotic_error_pct": chaotic_gap, "model_decay_error_pct": decay,
+            "model_offsets_ps": chaotic, "model_off_offsets_ps": stepped,
+            "model_cpu_min": (chaotic_cpu + off_cpu) / 60}
+
+
+def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
+    """The oscillator side closed by the controller in run mode with injection off, the integrator
+    at the start run's value for 1.000 GHz, and the reference stepped after the lead-in."""
+    parameters = dict(logic, LOG=6)
+    vvp = build_vvp(RUN / "off_step.vvp", parameters, wrapper=model.CONTROLLER)
+    step = float(np.clip(OFF_STEP, OFF_STEP_LSB[0] * tdc_lsb, OFF_STEP_LSB[1] * tdc_lsb))
+    steps = ((OFF_LEAD_IN, step),)
+    cycles = OFF_LEAD_IN + MEASURE_CYCLES + 2
+    references = periodic_edges(ring["first_divider"] - pfd_zero, cycles, steps)
+    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [
+        "Xbias vdd 0 en nbias pbias bias",
+        f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
+        "Xbuf vdd 0 ring clk_out clkbuf",
+        "Xdiv2 vdd 0 ring half half_b div2",
+        f"Xdiv10 vdd 0 half div_rst div {bits('state', 5)} div10",
+        f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
+        "Vinj inj 0 0",
+        "* no delay line: its detectors hold the DLL code",
+        "Vearly early 0 0", "Vguard guard 0 {vdd}",
+    ]
+    probes = ["v(ref)", "v(div)"]
+    stop = references[-1] + 1e-9
+    t, v, cpu = simulate(write_deck("off_step", body, stop, probes), probes)
+    reference = edges(t, v, "v(ref)")
+    divider = edges(t, v, "v(div)")
+    if reference.size < cycles:
+        raise SimulationError(f"the off-mode step run reached {reference.size} of its {cycles} reference edges")
+    offsets = measure.edge_offsets(reference, divider)
+    if np.any(np.isnan(offsets[:OFF_LEAD_IN + MEASURE_CYCLES])):
+        raise SimulationError("an off-mode step reference edge has no divider edge within half a period")
+    note(f"off-mode step of {step * 1e12:.1f} ps: {' '.join(f'{value * 1e12:.1f}' for value in offsets)} ps, "
+         f"{cpu:.2f} CPU minutes")
+    return {"offsets_ps": offsets[:OFF_LEAD_IN + MEASURE_CYCLES] * 1e12, "step_ps": step * 1e12, "steps": steps,
+            "logic": parameters, "integral": ring["integral"], "divider_delay": ring["divider_delay"], "cpu": cpu}
 
 
 def pull_pairs(offsets, shifts, period):
@@ -836,6 +908,8 @@ def settling_run(state, p, start_error):
 
     reference = edges(t, v, "v(ref)")
     divider = edges(t, v, "v(div)")
+    if reference.size < cycles:
+        raise SimulationError(f"the settling run reached {reference.size} of its {cycles} reference edges")
     offsets = measure.edge_offsets(reference, divider)
     if np.any(np.isnan(offsets)):
         raise SimulationError("a settling run reference edge has no divider edge within half a period")
@@ -875,18 +949,21 @@ def phase_counts(parameters, first, cycles, seed):
     for cycle in range(first, first + cycles):
         for window in firing_windows(masks, cycle):
             counts[window - 1] += 1
-    return counts
+    lead_in = [len(firing_windows(masks, cycle)) for cycle in range(first)]
+    return counts, lead_in
 
 
-def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=3):
+def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=3, every_lead_in_cycle=True):
     """First code seed under which every window fires at least `fewest` times in the measured
-    cycles; the transistor run asks one more than its figure needs, since a cycle at either end
-    may fall outside."""
+    cycles, and, for the transistor run, some window fires in every lead-in cycle, whose offsets
+    are the injection's step response. The transistor run asks one more pulse than its figure
+    needs, since a cycle at either end may fall outside."""
     for seed in range(1, 64):
-        counts = phase_counts(parameters, first, cycles, seed)
-        if counts.min() >= fewest:
+        counts, lead_in = phase_counts(parameters, first, cycles, seed)
+        if counts.min() >= fewest and (min(lead_in) > 0 or not every_lead_in_cycle):
             note(f"code seed {seed}: pulses a window {' '.join(str(count) for count in counts)} "
-                 f"in cycles {first} to {first + cycles - 1}")
+                 f"in cycles {first} to {first + cycles - 1}, pulses a lead-in cycle "
+                 f"{' '.join(str(count) for count in lead_in)}")
             return seed
     raise SimulationError(f"no seed up to 63 fires every window {fewest} times in {cycles} cycles")
 
@@ -956,7 +1033,11 @@ def main():
                                              ring["integral"])
     (low, latency_low, width), (high, latency_high, _) = line["paths"]
     at_trim = low + (high - low) * (first_trim - PATH_TRIMS[0]) / (PATH_TRIMS[1] - PATH_TRIMS[0])
-    core = ring_run(ring_logic, ring["first_divider"], pfd_zero, ring["gain"], at_trim)
+    off_logic = dict(ring_logic, MODE=MODES["off"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        off_step = pool.submit(off_mode_step, ring, pfd_zero, tdc_lsb, off_logic)
+        core = ring_run(ring_logic, ring["first_divider"], pfd_zero, ring["gain"], at_trim)
+        off = off_step.result()
     first_divider = transistor_first_divider(core, ring["integral"], ring["gain"])
     oscillator = dict(ring)
     ring = dict(ring, integral=core["integral"], divider_delay=core["divider_delay"])
@@ -977,15 +1058,17 @@ def main():
     note(f"model calibration: trim {trim} after {calibration_cycles} cycles and {calibration_cpu / 60:.2f} CPU minutes, "
          f"{characterized_trim} from the path runs")
 
-    logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
-    logic["SEED"] = choose_seed(logic)
+    # the settling run switches injection on from the TDC, the transistor run injects from its start
+    injecting = model.controller_parameters(p, 3, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
+    injecting["SEED"] = choose_seed(injecting)
+    logic = dict(injecting, START=1)
     state = {"logic": logic, "first_divider": first_divider}
     sense = 1 if ring["gain"] > 0 else -1
     start_error = START_ERRORS.get(CORNER, 300e-12)
 
     def transistor_then_model():
-        result = transistor_run(state, ideal, pfd_zero, sense)
-        return dict(result, **model_agreement(p, logic, result["run_offsets_ps"]))
+        result = transistor_run(dict(state, logic=injecting), ideal, pfd_zero, sense)
+        return dict(result, **model_agreement(p, injecting, result, off))
 
     # TWO RUNS SIDE BY SIDE
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -998,6 +1081,10 @@ def main():
     print(f"transistor_integrator = {core['integral']:.2f}")
     print(f"ring_cpu_min = {core['cpu']:.2f}")
     print(f"ring_trim = {first_trim}")
+    print(f"ring_integrator_correction = {core['integral'] - oscillator['integral']:.3f}")
+    print(f"ring_divider_correction_ps = {(core['divider_delay'] - oscillator['divider_delay']) * 1e12:.2f}")
+    print(f"off_step_ps = {off['step_ps']:.1f}")
+    print(f"off_step_cpu_min = {off['cpu']:.2f}")
     print(f"core_path_shift_ps = {core['path_shift'] * 1e12:.2f}")
     print(f"core_path_pulses = {core['pulses']}")
     print(f"kdco_mhz = {ring['gain'] / 1e6:.4f}")

@@ -449,3 +449,26 @@ def trajectory_gap(replayed, measured, lead_in, cycles, step):
     replayed = replayed[window] - np.mean(replayed[:lead_in])
     measured = measured[window] - np.mean(measured[:lead_in])
     return 100.0 * float(np.max(np.abs(replayed - measured))) / abs(step)
+
+
+def decay_comparison(replayed, measured, lead_in, settled=1):
+    """A step's decay in two divider phase trajectories whose first cycle holds the step, each
+    less its own settled baseline (the mean of its last `settled` cycles before `lead_in`).
+    Returns (gap, area): the largest gap over the lead-in as a percentage of the measured step,
+    and the gap between the two areas after the first cycle as a percentage of the measured
+    area, which follows a weak or strong pull where the largest gap of a geometric decay does
+    not."""
+    replayed = _vector(replayed, "replayed")
+    measured = _vector(measured, "measured")
+    if min(replayed.size, measured.size) < lead_in or settled < 1 or lead_in < settled + 2:
+        raise MeasureError(f"trajectories of {replayed.size} and {measured.size} cycles, "
+                           f"{lead_in} lead-in and {settled} settled")
+    replayed = replayed[:lead_in] - np.mean(replayed[lead_in - settled:lead_in])
+    measured = measured[:lead_in] - np.mean(measured[lead_in - settled:lead_in])
+    step = measured[0]
+    area = np.sum(measured[1:lead_in - settled])
+    if step == 0 or area == 0:
+        raise MeasureError("the measured trajectory holds no step to compare")
+    gap = 100.0 * float(np.max(np.abs(replayed - measured))) / abs(step)
+    area_gap = 100.0 * abs(float(np.sum(replayed[1:lead_in - settled])) - float(area)) / abs(float(area))
+    return gap, area_gap

@@ -427,3 +427,79 @@ def test_trajectory_gap_counts_only_measured_cycles():
 def test_trajectory_gap_refuses_bad_input(replayed, lead_in, cycles, step):
     with pytest.raises(MeasureError):
         measure.trajectory_gap(replayed, pulled_back(0.6), lead_in, cycles, step)
+
+
+def off_mode_loop(step=160.0, lead_in=3, cycles=12, ps_per_code=20.0, lsb=35.0, codes=None):
+    """Divider offsets in ps of a type-II loop with a mid-rise TDC after a reference step at the
+    end of the lead-in, and the fine codes its PI filter drove. With codes given, the loop replays
+    them as a model fed recorded TDC values does, at its own DCO gain (ps_per_code)."""
+    offsets, driven = np.zeros(lead_in + cycles), []
+    value, integral = 0.0, 0.0
+    for k in range(lead_in + cycles):
+        if k == lead_in:
+            value -= step
+        offsets[k] = value
+        if codes is None:
+            tdc = np.sign(value) * (np.floor(abs(value) / lsb) + 0.5) if value else 0.5
+            integral += tdc / 64
+            code = tdc / 4 + integral
+        else:
+            code = codes[k]
+        driven.append(code)
+        value -= ps_per_code * code
+    return offsets, np.array(driven)
+
+
+def test_off_mode_replay_with_the_same_gain_agrees():
+    measured, codes = off_mode_loop()
+    replayed, _ = off_mode_loop(codes=codes)
+    assert measure.trajectory_gap(replayed, measured, 3, 10, 160.0) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.2])
+def test_kdco_twenty_percent_off_is_over_ten_percent(gain):
+    measured, codes = off_mode_loop()
+    replayed, _ = off_mode_loop(ps_per_code=20.0 * gain, codes=codes)
+    assert measure.trajectory_gap(replayed, measured, 3, 10, 160.0) > 10.0
+
+
+def injected_decay(beta, start=100.0, cycles=5, pulses=5, lock=-6.0):
+    """Divider offsets in ps of a ring that each of `pulses` pulses a cycle pulls beta of the way
+    to its lock point, from `start` above it."""
+    return lock + start * (1 - beta) ** (pulses * np.arange(cycles))
+
+
+def test_equal_decays_agree():
+    gap, area = measure.decay_comparison(injected_decay(0.2) + 3.0, injected_decay(0.2), 5)
+    assert gap == pytest.approx(0.0, abs=1e-9) and area == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pull", [0.8, 1.25])
+def test_pull_twenty_percent_off_fails_the_decay_row(pull):
+    gap, area = measure.decay_comparison(injected_decay(0.2 * pull), injected_decay(0.2), 5)
+    assert area > 20.0
+    # the largest gap alone would pass a 20% weak pull
+    assert gap < 20.0 or pull > 1
+
+
+def test_decay_area_counts_cycles_after_the_first():
+    measured = injected_decay(0.2)
+    replayed = measured.copy()
+    replayed[0] += 40.0
+    gap, area = measure.decay_comparison(replayed, measured, 5)
+    assert area == pytest.approx(0.0, abs=1e-9) and gap > 30.0
+
+
+@pytest.mark.parametrize("replayed, lead_in", [
+    (injected_decay(0.2)[:3], 5),
+    (np.full(5, np.nan), 5),
+    (injected_decay(0.2), 2),
+])
+def test_decay_comparison_refuses_bad_input(replayed, lead_in):
+    with pytest.raises(MeasureError):
+        measure.decay_comparison(replayed, injected_decay(0.2), lead_in)
+
+
+def test_decay_comparison_refuses_a_flat_trajectory():
+    with pytest.raises(MeasureError):
+        measure.decay_comparison(injected_decay(0.2), np.zeros(5), 5)
