@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 
@@ -18,11 +19,24 @@ SPICE_INIT = (
 )
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit, replaced in one step. Decks run side by side in one folder, and a
+    plain rewrite leaves the file empty for a moment, when an ngspice starting then would run
+    without these settings."""
+    path = Path(folder) / ".spiceinit"
+    if path.exists() and path.read_text() == SPICE_INIT:
+        return path
+    staging = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staging.write_text(SPICE_INIT)
+    os.replace(staging, path)
+    return path
+
+
 def run_deck(deck_path, log_path=None, timeout=3600):
     """Run one deck in batch mode in its own folder; return (log text, CPU seconds)."""
     deck_path = Path(deck_path)
     folder = deck_path.parent
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    write_spiceinit(folder)
     log_path = Path(log_path or deck_path.with_suffix(".log"))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     usage_before = os.times()

@@ -69,3 +69,15 @@ def test_garbled_files_name_the_line(tmp_path, text, where):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="absent.txt"):
         load(tmp_path / "absent.txt", ["a"])
+
+
+def test_spiceinit_is_written_once_and_whole(tmp_path):
+    from telsil import ngspice
+    path = ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == ngspice.SPICE_INIT
+    before = path.stat().st_mtime_ns
+    ngspice.write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == before
+    path.write_text("")
+    assert ngspice.write_spiceinit(tmp_path).read_text() == ngspice.SPICE_INIT
+    assert [item.name for item in tmp_path.iterdir()] == [".spiceinit"]
