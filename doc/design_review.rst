@@ -261,3 +261,63 @@ Review of the two-run loop bench
      - Acquire integrates the clamped saturated value and a time-out reruns the band search; the hold applies in run mode with injection on
      - RTL unit bench of the controller (acquire time-out case); logic bench cold starts
      - yes
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 30 12
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Exists
+   * - The loop bench's decks run at two accuracies, since ngspice forces trtol to 1 in decks with XSPICE devices
+     - Every deck of the loop and model benches at trap, trtol 3 (xtrtol 3 where XSPICE devices are present) and a 15 ps maximum step
+     - loop bench, whose ring run prints its corrections (ring_integrator_correction, ring_divider_correction_ps, core_path_shift_ps); the half-step run of each kind of deck (make loop-convergence, doc/notes/loop-convergence.md)
+     - yes
+   * - The sign-off cannot hold its own rows within CI
+     - Bench budgets of model 12, loop 50 a corner and block benches 75 in all; every bench prints bench_cpu_min
+     - CI run's bench_cpu_min and wall time in the README's cost table (ci_time on signoff/pending while over)
+     - yes
+   * - The model's pull is weaker than the table it is fitted to
+     - The offset held at the pulse's start and the tabled shift applied once over the pulse
+     - DCO-only model deck firing isolated pulses at tabled offsets (tests/)
+     - yes
+   * - model_agreement does not compare a step response
+     - A step of three to five TDC LSB in off mode on the oscillator side closed by the controller, and an injection step of 100 ps at the transistor run's start, each replayed by the model with the recorded TDC values; the decay area compared on its own row
+     - loop bench model_error_pct, model_decay_error_pct; unit tests of measure.trajectory_gap and measure.decay_comparison (Kdco 20% off, pull 20% weak, equal trajectories)
+     - yes
+   * - No cold start locks at ff in the model, because its divider divides by 40
+     - Clock-to-output delays under 0.4 of the DCO period, the rest on the divider's outputs
+     - model deck counting divider edges at 1.2 GHz with a 908 ps delay (tests/); model bench cold starts at every corner
+     - yes
+   * - The controller can loop for ever without a flag
+     - band_fail and dll_fail, a 250-cycle acquire time-out with one retry, raised gains for at most 64 cycles
+     - logic bench cold starts at each corner's fitted values and at the bin edges; unreachable band case
+     - no (signoff/pending)
+   * - The trim rail recovery moves a fixed 125 codes
+     - At a rail, trim to mid-scale and the whole calibration rerun
+     - logic bench drift ramp into the rail at a 5.9 ps and a 10 ps LSB
+     - no (signoff/pending)
+   * - The delay line's five-stage wave comes from the line's length on shared gate lines
+     - Stage 0 and the dummies on their own replica gate lines
+     - dll bench, each stage's delay printed
+     - no (signoff/pending)
+   * - The random tap error is set by the second-half pfet switch
+     - Switches and buffer inputs resized at L 0.5 um, bias chain scaled
+     - 20-sample dll run with tap 5's rms beside the estimate
+     - no (signoff/pending)
+   * - The delay line moves 11.7 ps a millivolt of supply
+     - A starve current that tracks the supply
+     - dll bench supply sensitivity at every corner
+     - no (signoff/pending)
+   * - Minor: the dll bench runs with a 50 ps step
+     - A maximum step of at most 20 ps
+     - dll bench
+     - no (signoff/pending)
+   * - Minor: a settling figure printed the record length when the response never settled
+     - No figure, and the bench says why; the settling run checks that it reached its last reference edge
+     - model bench step figures; loop bench settling run
+     - yes
