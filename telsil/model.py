@@ -252,26 +252,38 @@ def divider_input(p, half_start, divider_reset):
     """d_fdiv on the DCO, or for a cold start div2 and a Johnson div10 of XSPICE flip-flops, which
     the controller's div_rst resets as it does the transistor div10, so the band search can read
     the Johnson state. div2 has no reset and starts high when half_start is 1."""
+    delay = p["divider_delay"]
     if not divider_reset:
-        return "Adivider dco_d div_d divider"
-    half_delay = 1.0
-    flop_delay = p["divider_delay"] - half_delay
+        return "\n".join([
+            "Adivider dco_d div_d divider",
+            f".model divider d_fdiv div_factor=20 high_cycles=10 i_count={half_start}",
+            f"+ rise_delay={delay}p fall_delay={delay}p",
+        ])
+
+    # Each flop switches 2 ps after its clock, so that none misses a clock at ff, where the divider
+    # delay passes half a DCO period. The delay goes on buffered copies of the flop outputs. An
+    # XSPICE flop adds rise_delay or fall_delay to clk_delay, 1 ns unless set, and takes no delay
+    # under 1 ps.
+    flop_delays = "clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p"
+    output_delay = delay - 4.0
+    if output_delay < 1.0:
+        raise ValueError(f"divider delay {delay} ps is shorter than the model's flops")
     lines = [
         "Aone one one_source",
         ".model one_source d_pullup",
         "Ahalf one dco_d NULL NULL half NULL half_flop",
-        f".model half_flop d_tff clk_delay={half_delay}p set_delay=1p reset_delay=1p ic={half_start}",
+        f".model half_flop d_tff {flop_delays} ic={half_start}",
     ]
     for bit in range(5):
-        data = {0: "~state4", 1: "div_d"}.get(bit, f"state{bit - 1}")
-        output = "div_d" if bit == 0 else f"state{bit}"
-        lines.append(f"Ajohnson{bit} {data} half NULL div_rst_d {output} NULL johnson")
+        data = "~johnson4" if bit == 0 else f"johnson{bit - 1}"
+        lines.append(f"Ajohnson{bit} {data} half NULL div_rst_d johnson{bit} NULL johnson")
     lines += [
-        f".model johnson d_dff clk_delay={flop_delay:.3f}p set_delay=1p reset_delay={flop_delay:.3f}p ic=0",
-        "Astate0 div_d state_d0 state_copy",
-        ".model state_copy d_buffer rise_delay=1p fall_delay=1p",
+        f".model johnson d_dff {flop_delays} ic=0",
+        "Adivider johnson0 div_d divider_copy",
+        f".model divider_copy d_buffer rise_delay={output_delay:.3f}p fall_delay={output_delay:.3f}p",
+        f".model state_copy d_buffer rise_delay={output_delay + 1:.3f}p fall_delay={output_delay + 1:.3f}p",
     ]
-    lines += [f"Astate{bit}_copy state{bit} state_d{bit} state_copy" for bit in range(1, 5)]
+    lines += [f"Astate{bit} johnson{bit} state_d{bit} state_copy" for bit in range(5)]
     return "\n".join(lines)
 
 
@@ -366,8 +378,6 @@ Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('d
 
 * DIVIDER
 {divider_input(p, divider_start, divider_reset)}
-.model divider d_fdiv div_factor=20 high_cycles=10 i_count={divider_start}
-+ rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
 * LOOP LOGIC
 {logic_instance(controller, johnson=divider_reset)}

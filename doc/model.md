@@ -25,7 +25,7 @@ Only two analog signals cross an adc_bridge, ref and the DCO output, and both ar
 
 | Block | Model |
 |---|---|
-| divider | d_fdiv, divide by 20, rise and fall delay divider_delay, in runs started in lock. In a cold start, div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst |
+| divider | d_fdiv, divide by 20, rise and fall delay divider_delay, in runs started in lock. In a cold start, div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst, each flop switching in 2 ps, with the rest of divider_delay on buffered copies of the divider output and the Johnson state |
 | PFD and TDC | skew resolved tdc_delay after each ref edge from the latest divider edge, less tdc_zero; code = floor(abs(skew) / tdc_lsb) up to 8, lead = divider late |
 | DLL | tap k at tap0_delay + k (dll_delay_min + coarse dll_coarse_step + fine dll_fine_step) / 10 + tap_errors[k] after ref; early from an arbiter of tap 10 against tap 0; guard samples tap 7 on tap 0 |
 | selector | mask retimed at the end of window 5; mask[k-1] enables the window at tap k |
