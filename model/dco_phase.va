@@ -32,6 +32,7 @@ module dco_phase(band4, band3, band2, band1, band0,
   parameter real code_high = 1.0 from (0:inf);
   parameter real steepness = 20;
   parameter real edge_step = 3.5e-12 from (0:inf);
+  parameter real edge_margin = 0.05e-12 from (0:inf);
   parameter real pulse_step = 10e-12 from (0:inf);
 
   real band, fine, freq, share, quiet, rate, phase, centre, half_cycles, to_edge;
@@ -72,10 +73,15 @@ module dco_phase(band4, band3, band2, band1, band0,
     V(offset) <+ 1e12/freq * (centre - zero_phase - floor(centre - zero_phase + 0.5));
 
     // Step control
-    // Steps halve toward each output edge, so the adc_bridge sees the edge within edge_step.
+    // Steps halve toward each output edge, and the last one ends just past it, so the
+    // adc_bridge sees the edge within edge_margin. A pulse can stop or reverse the phase, so the
+    // speed toward the edge has a floor.
     half_cycles = 2*phase;
-    to_edge = (floor(half_cycles) + 1 - half_cycles) / (2*freq);
-    $bound_step(max(edge_step, 0.5*to_edge));
+    to_edge = (floor(half_cycles) + 1 - half_cycles) / (2*max(f0 + rate, 0.1*freq));
+    if (to_edge < 2*edge_step)
+      $bound_step(to_edge + edge_margin);
+    else
+      $bound_step(0.5*to_edge);
     if (V(inj) > 0.05*code_high)
       $bound_step(pulse_step);
   end

@@ -19,7 +19,7 @@ The ramp is kept out of the node because reltol on a phase of several thousand c
 
 ## Timing at the bridges
 
-Only two analog signals cross an adc_bridge, ref and the DCO output, and both are kept to a step of at most 3.5 ps (a tenth of a TDC LSB) around their edges. The DCO bounds its own step to half the time left to its next output edge, down to 3.5 ps, and holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
+Only two analog signals cross an adc_bridge, ref and the DCO output. The DCO halves its step toward its next output edge and ends the last step 0.05 ps past the edge, so the adc_bridge sees every DCO edge within 0.05 ps, and it holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps (a tenth of a TDC LSB) while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
 
 ## Timing blocks
 
