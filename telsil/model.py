@@ -68,8 +68,10 @@ VDD = 1.8
 
 # The wrapper's first boot clock edge loads the presets at 0.15 ns, and they reach the DCO
 # logic_delay later. Until then the DCO runs at all-zero codes. The controller's wrapper
-# presets its state at 0.1 ns.
+# resets the controller at 10 ps, which sets the band search's codes, and presets its state
+# at 0.1 ns.
 BOOT_LOAD_TIME = 150.0
+CONTROLLER_RESET_TIME = 10.0
 CONTROLLER_PRESET_TIME = 100.0
 CONTROLLER = "telsil_ctrl_cosim"
 STEP_CALIBRATE = 4
@@ -121,22 +123,42 @@ def injection_trim(p, coarse, fine):
     return trim
 
 
-def start_state(p, start_error, boot=BOOT_LOAD_TIME):
-    """DCO start phase and divider start count for a divider edge start_error after the first ref edge.
+def dco_frequency(p, band, fine):
+    return p["f0"] + p["kband"] * (band - p["band_ref"]) + p["fine_sign"] * p["kdco"] * (fine - p["fine_ref"])
 
-    The divider's first rising edge comes on DCO rising edge 21 - start count, then every 20 edges.
-    """
-    period = 1e12 / p["f0"]
-    target = (FIRST_REFERENCE + start_error - p["divider_delay"]) / period
 
-    # phase lost before the presets reach the DCO
-    zero_codes = p["f0"] - p["kband"] * p["band_ref"] - p["fine_sign"] * p["kdco"] * p["fine_ref"]
-    lost = (p["f0"] - zero_codes) * (boot + p["logic_delay"] + 0.5 * CODE_RISE) * 1e-12
-    phase0 = (lost - target) % 1.0
-    edge = round(phase0 - lost + target)
+def start_codes(p, controller=None):
+    """DCO codes before the first reference edge as (time in ps at which they reach the DCO,
+    band, fine), for the run-mode wrapper or, given its settings, the controller's wrapper."""
+    arrival = p["logic_delay"] + 0.5 * CODE_RISE
+    if controller is None:
+        return [(0.0, 0, 0), (BOOT_LOAD_TIME + arrival, round(p["band_ref"]), round(p["fine_ref"]))]
+    search_band = 16 if controller["FINE_SPEEDS_UP_WITH_CODE"] else 15
+    return [(0.0, 0, 0), (CONTROLLER_RESET_TIME + arrival, search_band, 64),
+            (CONTROLLER_PRESET_TIME + arrival, controller["BAND"], controller["INTEGRAL"] >> 16)]
+
+
+def start_state(p, start_error, controller=None):
+    """DCO start phase and divider start count for a divider edge start_error after the first ref
+    edge, with the presets loaded by the run-mode wrapper or by the controller's wrapper of the
+    given settings. The divider's first rising edge comes on DCO rising edge 21 - start count, then
+    every 20 edges."""
+    codes = start_codes(p, controller)
+    edge_time = (FIRST_REFERENCE + start_error - p["divider_delay"] - ADC_DELAY) * 1e-12
+
+    # excess phase of the codes before the last, with the last codes' rate taken from time zero
+    gained = 0.0
+    for (start, band, fine), (end, _, _) in zip(codes, codes[1:]):
+        gained += (dco_frequency(p, band, fine) - p["f0"]) * (end - start) * 1e-12
+    last_time, band, fine = codes[-1]
+    frequency = dco_frequency(p, band, fine)
+    gained -= (frequency - p["f0"]) * last_time * 1e-12
+
+    phase0 = -(gained + frequency * edge_time) % 1.0
+    edge = round(phase0 + gained + frequency * edge_time)
 
     # a DCO that starts high gives the divider one extra rising edge at time zero
-    if phase0 % 1.0 < 0.5:
+    if phase0 < 0.5:
         edge += 1
     return phase0, (21 - edge) % 20
 
@@ -505,11 +527,11 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340):
     at mid-scale. Returns the trim it ends with and the cycles it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
+    settings = controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral)
+    phase0, divider_start = start_state(p, p["tdc_zero"], settings)
     osdi = build_osdi()
     timing = build_timing(p)
-    logic = build_vvp(folder / "calibrate.vvp", controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral),
-                      wrapper=CONTROLLER)
+    logic = build_vvp(folder / "calibrate.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_calibrate.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True))
@@ -720,9 +742,9 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
     settings = controller_parameters(p, 1, "chaotic", trim, coarse, fine, integral)
     settings["MODE"] = RUN_MODES[mode]
+    phase0, divider_start = start_state(p, p["tdc_zero"], settings)
     logic = build_vvp(folder / "locked.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_locked.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
@@ -737,26 +759,20 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     """The model from the transistor run's start state (the divider start_error after the first
     reference edge, in ps, or at the PFD's zero), the controller's wrapper set as in that run and
     fed the TDC values that run recorded (values[n] read on the fall after reference edge n).
-    start_state places the first divider edge tens of ps off its aim when the presets load
-    through the controller's wrapper, so a second run starts moved by the first one's miss.
-    Returns each reference edge's divider offset in ps and the CPU seconds of both runs."""
+    Returns each reference edge's divider offset in ps and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     aim = p["tdc_zero"] if start_error is None else start_error
+    phase0, divider_start = start_state(p, aim, settings)
     logic = build_vvp(folder / "replay.vvp", settings, wrapper=CONTROLLER)
     detector = detector_values_file(values, folder / "recorded.txt")
     deck_path = folder / "model_replay.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    start, cpu = aim, 0.0
-    for _ in range(2):
-        phase0, divider_start = start_state(p, start, boot=CONTROLLER_PRESET_TIME)
-        deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
-                                  controller=True, steps=steps, detector_file=detector.name))
-        _, seconds = run_deck(deck_path)
-        cpu += seconds
-        t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
-        _, offsets = divider_offsets(t, vectors)
-        start -= offsets[0] - aim
+    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+                              controller=True, steps=steps, detector_file=detector.name))
+    _, cpu = run_deck(deck_path)
+    t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
+    _, offsets = divider_offsets(t, vectors)
     return offsets, cpu
 
 
