@@ -159,34 +159,34 @@ def stored_parameters(path):
 
 # MODEL RUNS
 
-def calibration(p, state, folder):
+def calibration(p, state, folder, timing):
     trim, cycles, _ = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
-                                      folder / "calibration")
+                                      folder / "calibration", timing=timing)
     residual = model.calibration_residual(p, trim, state["coarse"], state["dll_fine"])
     ideal = model.ideal_trim(p, state["coarse"], state["dll_fine"])
     note(f"calibration: trim {trim} after {cycles} cycles, ideal {ideal:.2f}")
     return {"trim": trim, "cycles": cycles, "ideal": ideal, "residual_ps": residual}
 
 
-def spur(p, state, trim, mode, folder):
+def spur(p, state, trim, mode, folder, timing):
     result = model.spur_run(p, mode, trim, state["coarse"], state["dll_fine"], state["integral"],
-                            folder / f"spur_{mode}", SPUR_LEAD_IN, SPUR_CYCLES)
+                            folder / f"spur_{mode}", SPUR_LEAD_IN, SPUR_CYCLES, timing)
     note(f"spur {mode}: {result['spur_dbc']:.1f} dBc, peak phase {result['theta_rad'] * 1e3:.3f} mrad, "
          f"divider within {result['phase_error_ps']:.1f} ps")
     return result
 
 
-def step(p, state, trim, mode, folder):
+def step(p, state, trim, mode, folder, timing):
     response, _ = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
-                                    state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES)
+                                    state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES, timing=timing)
     note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}")
     outside = np.flatnonzero(np.abs(response - STEP_PS) > model.STEP_BAND * STEP_PS)
     settling = 0 if outside.size == 0 else int(outside[-1]) + 1
     return response, settling
 
 
-def cold_start(p, index, folder):
-    lock, log, _ = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES)
+def cold_start(p, index, folder, timing):
+    lock, log, _ = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES, timing=timing)
     start, phase = model.start_position(index)
     steps = " ".join(f"{int(value)}@{time * 1e-3:.2f}" for value, time in first_times(log["step"], log["time_ns"]))
     note(f"cold start {index} (div2 {start}, DCO phase {phase:.2f}): "
@@ -216,15 +216,15 @@ def main(argv=None):
     else:
         p, state = characterize(run_folder)
     model.build_osdi()
-    model.build_timing(p)
+    timing = model.build_timing(p, run_folder)
 
     # MODEL RUNS
     with ThreadPoolExecutor(max_workers=2 + model.START_PHASES) as pool:
-        calibrated = pool.submit(calibration, p, state, run_folder)
-        starts = [pool.submit(cold_start, p, index, run_folder) for index in range(model.START_PHASES)]
+        calibrated = pool.submit(calibration, p, state, run_folder, timing)
+        starts = [pool.submit(cold_start, p, index, run_folder, timing) for index in range(model.START_PHASES)]
         trim = calibrated.result()["trim"]
-        spurs = {mode: pool.submit(spur, p, state, trim, mode, run_folder) for mode in SPUR_MODES}
-        steps = {mode: pool.submit(step, p, state, trim, mode, run_folder) for mode in ("off", "chaotic")}
+        spurs = {mode: pool.submit(spur, p, state, trim, mode, run_folder, timing) for mode in SPUR_MODES}
+        steps = {mode: pool.submit(step, p, state, trim, mode, run_folder, timing) for mode in ("off", "chaotic")}
         calibrated = calibrated.result()
         spurs = {mode: future.result() for mode, future in spurs.items()}
         steps = {mode: future.result() for mode, future in steps.items()}

@@ -186,12 +186,14 @@ def timing_header(p):
     return "\n".join(lines) + "\n"
 
 
-def build_timing(p):
-    """Verilator library of the timing model, cached by its parameter header."""
+def build_timing(p, folder=None):
+    """Verilator library of the timing model in a folder of the given one, named by a hash of its
+    parameter header and kept for the next call with the same parameters. Only the make targets
+    leave the folder to the shared build/model."""
     header = timing_header(p)
     source = ROOT / "model" / "telsil_timing.v"
     key = hashlib.sha1((header + source.read_text()).encode()).hexdigest()[:12]
-    folder = BUILD / f"timing_{key}"
+    folder = Path(folder or BUILD) / f"timing_{key}"
     library = folder / "telsil_timing.so"
     if library.exists():
         return library
@@ -522,7 +524,7 @@ def read_controller_log(path):
     return columns
 
 
-def calibrate(p, coarse, fine, integral, folder, cycles=340):
+def calibrate(p, coarse, fine, integral, folder, cycles=340, timing=None):
     """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
     at mid-scale. Returns the trim it ends with and the cycles it took."""
     folder = Path(folder)
@@ -530,7 +532,7 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340):
     settings = controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral)
     phase0, divider_start = start_state(p, p["tdc_zero"], settings)
     osdi = build_osdi()
-    timing = build_timing(p)
+    timing = timing or build_timing(p, folder)
     logic = build_vvp(folder / "calibrate.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_calibrate.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
@@ -737,7 +739,7 @@ def step_bandwidth(response, step, reference_period=REFERENCE_PERIOD * 1e-12, po
     return frequencies[k - 1] + share * (frequencies[k] - frequencies[k - 1])
 
 
-def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0):
+def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0, timing=None):
     """The controller's wrapper preset in run mode and in lock at the PFD's zero, for cycles
     reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""
     folder = Path(folder)
@@ -748,7 +750,8 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     logic = build_vvp(folder / "locked.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_locked.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+    timing = timing or build_timing(p, folder)
+    deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, divider_start, stop,
                               step_cycle, step, controller=True, probes=("v(out)",)))
     _, cpu = run_deck(deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS + ["v(out)"])
@@ -768,7 +771,7 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     detector = detector_values_file(values, folder / "recorded.txt")
     deck_path = folder / "model_replay.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+    deck_path.write_text(deck(p, logic.name, build_timing(p, folder), build_osdi(), phase0, divider_start, stop,
                               controller=True, steps=steps, detector_file=detector.name))
     _, cpu = run_deck(deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
@@ -776,9 +779,10 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     return offsets, cpu
 
 
-def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128):
+def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128, timing=None):
     """Reference spur of one mode over cycles reference cycles after a lead-in in lock."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder)
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder,
+                                 timing=timing)
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
     edges = measure.crossings(t, vectors["v(out)"], VDD / 2, "rise") * 1e12
     if references.size < lead_in + cycles:
@@ -793,10 +797,11 @@ def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=1
 
 
 def locked_step(p, mode, step, trim, coarse, fine, integral, folder, settle=STEP_SETTLE_CYCLES,
-                cycles=STEP_RESPONSE_CYCLES):
+                cycles=STEP_RESPONSE_CYCLES, timing=None):
     """Divider phase after a reference phase step from lock, against the unstepped grid, less its
     mean over the ten cycles before the step."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step)
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step,
+                                 timing)
     grid = (FIRST_REFERENCE + REFERENCE_PERIOD * np.arange(settle + cycles + 1)) * 1e-12
     _, phases = divider_offsets(t, vectors, grid)
     if phases.size < settle + cycles:
@@ -823,7 +828,7 @@ def lock_time(log, reference_period=REFERENCE_PERIOD * 1e-3):
     return float(log["time_ns"][first]) * 1e-3
 
 
-def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
+def cold_start(p, index, folder, cycles=2100, hold_cycles=64, timing=None):
     """The controller from reset, with the divider held by its reset and started at one of the
     spread start phases. The run stops hold_cycles after calibration ends, or after cycles.
     Returns the lock time in us (None when unlocked), the log and CPU s."""
@@ -834,7 +839,8 @@ def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
     logic = build_vvp(folder / "cold.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_cold.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, half_start, stop,
+    timing = timing or build_timing(p, folder)
+    deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, half_start, stop,
                               controller=True, divider_reset=True, hold_cycles=hold_cycles))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")

@@ -46,7 +46,7 @@ The model bench adds one delay line run at the code where the controller's DLL w
 The bench runs at one corner in its signoff run folder:
 
 1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
-2. The fit is written to model_parameters.json in the run folder.
+2. The fit is written to model_parameters.json in the run folder, and the OSDI files and the timing model's Verilator library are built. The library goes into the run folder, so two benches at the same corner never build into one folder, and every model run of the bench reads that one library.
 3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
 
 | Run | Start | Length | Figures |
@@ -156,4 +156,4 @@ make model-step    # 100 ps phase step in off and chaotic mode
 python3 -m telsil.model --mode off --cycles 320 --dll-offset -8
 ```
 
-They use the placeholder parameters (PARAMETERS in telsil/model.py), and their decks, logs and waveforms stay in build/model/.
+They use the placeholder parameters (PARAMETERS in telsil/model.py), and their decks, logs and waveforms stay in build/model/, with the timing library kept there by a hash of its parameters. Only these targets share that library. The calibration and the replay that the loop bench runs each build their own beside their deck.
