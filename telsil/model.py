@@ -68,8 +68,10 @@ VDD = 1.8
 
 # The wrapper's first boot clock edge loads the presets at 0.15 ns, and they reach the DCO
 # logic_delay later. Until then the DCO runs at all-zero codes. The controller's wrapper
-# presets its state at 0.1 ns.
+# resets the controller at 10 ps, which sets the band search's codes, and presets its state
+# at 0.1 ns.
 BOOT_LOAD_TIME = 150.0
+CONTROLLER_RESET_TIME = 10.0
 CONTROLLER_PRESET_TIME = 100.0
 CONTROLLER = "telsil_ctrl_cosim"
 STEP_CALIBRATE = 4
@@ -121,22 +123,42 @@ def injection_trim(p, coarse, fine):
     return trim
 
 
-def start_state(p, start_error, boot=BOOT_LOAD_TIME):
-    """DCO start phase and divider start count for a divider edge start_error after the first ref edge.
+def dco_frequency(p, band, fine):
+    return p["f0"] + p["kband"] * (band - p["band_ref"]) + p["fine_sign"] * p["kdco"] * (fine - p["fine_ref"])
 
-    The divider's first rising edge comes on DCO rising edge 21 - start count, then every 20 edges.
-    """
-    period = 1e12 / p["f0"]
-    target = (FIRST_REFERENCE + start_error - p["divider_delay"]) / period
 
-    # phase lost before the presets reach the DCO
-    zero_codes = p["f0"] - p["kband"] * p["band_ref"] - p["fine_sign"] * p["kdco"] * p["fine_ref"]
-    lost = (p["f0"] - zero_codes) * (boot + p["logic_delay"] + 0.5 * CODE_RISE) * 1e-12
-    phase0 = (lost - target) % 1.0
-    edge = round(phase0 - lost + target)
+def start_codes(p, controller=None):
+    """DCO codes before the first reference edge as (time in ps at which they reach the DCO,
+    band, fine), for the run-mode wrapper or, given its settings, the controller's wrapper."""
+    arrival = p["logic_delay"] + 0.5 * CODE_RISE
+    if controller is None:
+        return [(0.0, 0, 0), (BOOT_LOAD_TIME + arrival, round(p["band_ref"]), round(p["fine_ref"]))]
+    search_band = 16 if controller["FINE_SPEEDS_UP_WITH_CODE"] else 15
+    return [(0.0, 0, 0), (CONTROLLER_RESET_TIME + arrival, search_band, 64),
+            (CONTROLLER_PRESET_TIME + arrival, controller["BAND"], controller["INTEGRAL"] >> 16)]
+
+
+def start_state(p, start_error, controller=None):
+    """DCO start phase and divider start count for a divider edge start_error after the first ref
+    edge, with the presets loaded by the run-mode wrapper or by the controller's wrapper of the
+    given settings. The divider's first rising edge comes on DCO rising edge 21 - start count, then
+    every 20 edges."""
+    codes = start_codes(p, controller)
+    edge_time = (FIRST_REFERENCE + start_error - p["divider_delay"] - ADC_DELAY) * 1e-12
+
+    # excess phase of the codes before the last, with the last codes' rate taken from time zero
+    gained = 0.0
+    for (start, band, fine), (end, _, _) in zip(codes, codes[1:]):
+        gained += (dco_frequency(p, band, fine) - p["f0"]) * (end - start) * 1e-12
+    last_time, band, fine = codes[-1]
+    frequency = dco_frequency(p, band, fine)
+    gained -= (frequency - p["f0"]) * last_time * 1e-12
+
+    phase0 = -(gained + frequency * edge_time) % 1.0
+    edge = round(phase0 + gained + frequency * edge_time)
 
     # a DCO that starts high gives the divider one extra rising edge at time zero
-    if phase0 % 1.0 < 0.5:
+    if phase0 < 0.5:
         edge += 1
     return phase0, (21 - edge) % 20
 
@@ -164,12 +186,14 @@ def timing_header(p):
     return "\n".join(lines) + "\n"
 
 
-def build_timing(p):
-    """Verilator library of the timing model, cached by its parameter header."""
+def build_timing(p, folder=None):
+    """Verilator library of the timing model in a folder of the given one, named by a hash of its
+    parameter header and kept for the next call with the same parameters. Only the make targets
+    leave the folder to the shared build/model."""
     header = timing_header(p)
     source = ROOT / "model" / "telsil_timing.v"
     key = hashlib.sha1((header + source.read_text()).encode()).hexdigest()[:12]
-    folder = BUILD / f"timing_{key}"
+    folder = Path(folder or BUILD) / f"timing_{key}"
     library = folder / "telsil_timing.so"
     if library.exists():
         return library
@@ -252,26 +276,38 @@ def divider_input(p, half_start, divider_reset):
     """d_fdiv on the DCO, or for a cold start div2 and a Johnson div10 of XSPICE flip-flops, which
     the controller's div_rst resets as it does the transistor div10, so the band search can read
     the Johnson state. div2 has no reset and starts high when half_start is 1."""
+    delay = p["divider_delay"]
     if not divider_reset:
-        return "Adivider dco_d div_d divider"
-    half_delay = 1.0
-    flop_delay = p["divider_delay"] - half_delay
+        return "\n".join([
+            "Adivider dco_d div_d divider",
+            f".model divider d_fdiv div_factor=20 high_cycles=10 i_count={half_start}",
+            f"+ rise_delay={delay}p fall_delay={delay}p",
+        ])
+
+    # Each flop switches 2 ps after its clock, so that none misses a clock at ff, where the divider
+    # delay passes half a DCO period. The delay goes on buffered copies of the flop outputs. An
+    # XSPICE flop adds rise_delay or fall_delay to clk_delay, 1 ns unless set, and takes no delay
+    # under 1 ps.
+    flop_delays = "clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p"
+    output_delay = delay - 4.0
+    if output_delay < 1.0:
+        raise ValueError(f"divider delay {delay} ps is shorter than the model's flops")
     lines = [
         "Aone one one_source",
         ".model one_source d_pullup",
         "Ahalf one dco_d NULL NULL half NULL half_flop",
-        f".model half_flop d_tff clk_delay={half_delay}p set_delay=1p reset_delay=1p ic={half_start}",
+        f".model half_flop d_tff {flop_delays} ic={half_start}",
     ]
     for bit in range(5):
-        data = {0: "~state4", 1: "div_d"}.get(bit, f"state{bit - 1}")
-        output = "div_d" if bit == 0 else f"state{bit}"
-        lines.append(f"Ajohnson{bit} {data} half NULL div_rst_d {output} NULL johnson")
+        data = "~johnson4" if bit == 0 else f"johnson{bit - 1}"
+        lines.append(f"Ajohnson{bit} {data} half NULL div_rst_d johnson{bit} NULL johnson")
     lines += [
-        f".model johnson d_dff clk_delay={flop_delay:.3f}p set_delay=1p reset_delay={flop_delay:.3f}p ic=0",
-        "Astate0 div_d state_d0 state_copy",
-        ".model state_copy d_buffer rise_delay=1p fall_delay=1p",
+        f".model johnson d_dff {flop_delays} ic=0",
+        "Adivider johnson0 div_d divider_copy",
+        f".model divider_copy d_buffer rise_delay={output_delay:.3f}p fall_delay={output_delay:.3f}p",
+        f".model state_copy d_buffer rise_delay={output_delay + 1:.3f}p fall_delay={output_delay + 1:.3f}p",
     ]
-    lines += [f"Astate{bit}_copy state{bit} state_d{bit} state_copy" for bit in range(1, 5)]
+    lines += [f"Astate{bit} johnson{bit} state_d{bit} state_copy" for bit in range(5)]
     return "\n".join(lines)
 
 
@@ -366,8 +402,6 @@ Aobserve [div_d {bits('dll_coarse_d', 4)} {bits('dll_fine_d', 8)}] [div {bits('d
 
 * DIVIDER
 {divider_input(p, divider_start, divider_reset)}
-.model divider d_fdiv div_factor=20 high_cycles=10 i_count={divider_start}
-+ rise_delay={p['divider_delay']}p fall_delay={p['divider_delay']}p
 
 * LOOP LOGIC
 {logic_instance(controller, johnson=divider_reset)}
@@ -490,16 +524,16 @@ def read_controller_log(path):
     return columns
 
 
-def calibrate(p, coarse, fine, integral, folder, cycles=340):
+def calibrate(p, coarse, fine, integral, folder, cycles=340, timing=None):
     """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
     at mid-scale. Returns the trim it ends with and the cycles it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
+    settings = controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral)
+    phase0, divider_start = start_state(p, p["tdc_zero"], settings)
     osdi = build_osdi()
-    timing = build_timing(p)
-    logic = build_vvp(folder / "calibrate.vvp", controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral),
-                      wrapper=CONTROLLER)
+    timing = timing or build_timing(p, folder)
+    logic = build_vvp(folder / "calibrate.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_calibrate.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True))
@@ -705,18 +739,19 @@ def step_bandwidth(response, step, reference_period=REFERENCE_PERIOD * 1e-12, po
     return frequencies[k - 1] + share * (frequencies[k] - frequencies[k - 1])
 
 
-def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0):
+def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0, timing=None):
     """The controller's wrapper preset in run mode and in lock at the PFD's zero, for cycles
     reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
     settings = controller_parameters(p, 1, "chaotic", trim, coarse, fine, integral)
     settings["MODE"] = RUN_MODES[mode]
+    phase0, divider_start = start_state(p, p["tdc_zero"], settings)
     logic = build_vvp(folder / "locked.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_locked.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
+    timing = timing or build_timing(p, folder)
+    deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, divider_start, stop,
                               step_cycle, step, controller=True, probes=("v(out)",)))
     _, cpu = run_deck(deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS + ["v(out)"])
@@ -727,32 +762,27 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     """The model from the transistor run's start state (the divider start_error after the first
     reference edge, in ps, or at the PFD's zero), the controller's wrapper set as in that run and
     fed the TDC values that run recorded (values[n] read on the fall after reference edge n).
-    start_state places the first divider edge tens of ps off its aim when the presets load
-    through the controller's wrapper, so a second run starts moved by the first one's miss.
-    Returns each reference edge's divider offset in ps and the CPU seconds of both runs."""
+    Returns each reference edge's divider offset in ps and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     aim = p["tdc_zero"] if start_error is None else start_error
+    phase0, divider_start = start_state(p, aim, settings)
     logic = build_vvp(folder / "replay.vvp", settings, wrapper=CONTROLLER)
     detector = detector_values_file(values, folder / "recorded.txt")
     deck_path = folder / "model_replay.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    start, cpu = aim, 0.0
-    for _ in range(2):
-        phase0, divider_start = start_state(p, start, boot=CONTROLLER_PRESET_TIME)
-        deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
-                                  controller=True, steps=steps, detector_file=detector.name))
-        _, seconds = run_deck(deck_path)
-        cpu += seconds
-        t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
-        _, offsets = divider_offsets(t, vectors)
-        start -= offsets[0] - aim
+    deck_path.write_text(deck(p, logic.name, build_timing(p, folder), build_osdi(), phase0, divider_start, stop,
+                              controller=True, steps=steps, detector_file=detector.name))
+    _, cpu = run_deck(deck_path)
+    t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
+    _, offsets = divider_offsets(t, vectors)
     return offsets, cpu
 
 
-def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128):
+def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128, timing=None):
     """Reference spur of one mode over cycles reference cycles after a lead-in in lock."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder)
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder,
+                                 timing=timing)
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
     edges = measure.crossings(t, vectors["v(out)"], VDD / 2, "rise") * 1e12
     if references.size < lead_in + cycles:
@@ -767,10 +797,11 @@ def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=1
 
 
 def locked_step(p, mode, step, trim, coarse, fine, integral, folder, settle=STEP_SETTLE_CYCLES,
-                cycles=STEP_RESPONSE_CYCLES):
+                cycles=STEP_RESPONSE_CYCLES, timing=None):
     """Divider phase after a reference phase step from lock, against the unstepped grid, less its
     mean over the ten cycles before the step."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step)
+    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step,
+                                 timing)
     grid = (FIRST_REFERENCE + REFERENCE_PERIOD * np.arange(settle + cycles + 1)) * 1e-12
     _, phases = divider_offsets(t, vectors, grid)
     if phases.size < settle + cycles:
@@ -797,7 +828,7 @@ def lock_time(log, reference_period=REFERENCE_PERIOD * 1e-3):
     return float(log["time_ns"][first]) * 1e-3
 
 
-def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
+def cold_start(p, index, folder, cycles=2100, hold_cycles=64, timing=None):
     """The controller from reset, with the divider held by its reset and started at one of the
     spread start phases. The run stops hold_cycles after calibration ends, or after cycles.
     Returns the lock time in us (None when unlocked), the log and CPU s."""
@@ -808,7 +839,8 @@ def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
     logic = build_vvp(folder / "cold.vvp", settings, wrapper=CONTROLLER)
     deck_path = folder / "model_cold.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, half_start, stop,
+    timing = timing or build_timing(p, folder)
+    deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, half_start, stop,
                               controller=True, divider_reset=True, hold_cycles=hold_cycles))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")

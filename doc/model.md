@@ -11,20 +11,21 @@ The phase in cycles is a nominal ramp plus an excess phase that is solved as a n
 - phase = phase0 + f0 t + x
 - dx/dt = f(band, fine) - f0 + inj(t) pull(offset) f / width
 - f(band, fine) = f0 + kband (band - band_ref) + fine_sign kdco (fine - fine_ref)
-- offset = (phase - zero_phase, wrapped to half a cycle) / f
+- dh/dt = (1 - inj(t)) (f - f0) - inj(t) f0 + q(inj) (x - h) / 1 ps
+- offset = (phase0 + f0 t + h + f width / 2 - zero_phase, wrapped to half a cycle) / f
 - out = vdd/2 (1 + tanh(20 sin(2 pi phase)))
 
-The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. It is applied as a rate over the pulse, so a table entry is the shift of a pulse centred at that offset when the table is linear across the pulse width. The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
+The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. The table is read at the held offset h, the pulse centre's offset of the unpulled ring, and applied once as a rate over the pulse, so a pulse centred at an offset shifts the ring by the table's value there. Between pulses h follows the excess phase. Over a pulse it runs back at f0 in step with the pulse height, which freezes the offset at the half-height rise plus half the pulse width. The catch-up term q is on only once inj has fallen below 2% of its height, so the pulse's own shift never moves the held offset. The offset therefore stays put over a pulse that lands near half a period, and the pwl sees no wrap mid-pulse. The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
 
 ## Timing at the bridges
 
-Only two analog signals cross an adc_bridge, ref and the DCO output, and both are kept to a step of at most 3.5 ps (a tenth of a TDC LSB) around their edges. The DCO bounds its own step to half the time left to its next output edge, down to 3.5 ps, and holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
+Only two analog signals cross an adc_bridge, ref and the DCO output. The DCO halves its step toward its next output edge and ends the last step 0.05 ps past the edge, so the adc_bridge sees every DCO edge within 0.05 ps, and it holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps (a tenth of a TDC LSB) while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
 
 ## Timing blocks
 
 | Block | Model |
 |---|---|
-| divider | d_fdiv, divide by 20, rise and fall delay divider_delay, in runs started in lock. In a cold start, div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst |
+| divider | d_fdiv, divide by 20, rise and fall delay divider_delay, in runs started in lock. In a cold start, div2 as a d_tff and div10 as a five-flop Johnson counter reset by div_rst, each flop switching in 2 ps, with the rest of divider_delay on buffered copies of the divider output and the Johnson state |
 | PFD and TDC | skew resolved tdc_delay after each ref edge from the latest divider edge, less tdc_zero; code = floor(abs(skew) / tdc_lsb) up to 8, lead = divider late |
 | DLL | tap k at tap0_delay + k (dll_delay_min + coarse dll_coarse_step + fine dll_fine_step) / 10 + tap_errors[k] after ref; early from an arbiter of tap 10 against tap 0; guard samples tap 7 on tap 0 |
 | selector | mask retimed at the end of window 5; mask[k-1] enables the window at tap k |
@@ -45,7 +46,7 @@ The model bench adds one delay line run at the code where the controller's DLL w
 The bench runs at one corner in its signoff run folder:
 
 1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
-2. The fit is written to model_parameters.json in the run folder.
+2. The fit is written to model_parameters.json in the run folder, and the OSDI files and the timing model's Verilator library are built. The library goes into the run folder, so two benches at the same corner never build into one folder, and every model run of the bench reads that one library.
 3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
 
 | Run | Start | Length | Figures |
@@ -155,4 +156,4 @@ make model-step    # 100 ps phase step in off and chaotic mode
 python3 -m telsil.model --mode off --cycles 320 --dll-offset -8
 ```
 
-They use the placeholder parameters (PARAMETERS in telsil/model.py), and their decks, logs and waveforms stay in build/model/.
+They use the placeholder parameters (PARAMETERS in telsil/model.py), and their decks, logs and waveforms stay in build/model/, with the timing library kept there by a hash of its parameters. Only these targets share that library. The calibration and the replay that the loop bench runs each build their own beside their deck.
