@@ -27,19 +27,36 @@ The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integra
 
 ## Transistor run
 
-Every block is on transistors, with the bias held through the ring's start as in the ring run. The run starts in run mode in the model's settled state with the ring run's integrator and injection gated, and the controller switches injection on from the TDC as the chip does, on the third reference edge, once the delay line has settled. The reference is placed so that the divider, as the ring run's divider edges and the integrator's correction predict it, meets the PFD's zero on that edge. The code lines are held at their presets through the operating point, so the delay line's gate lines start settled (doc/notes/loop-code-lines-at-op.md). After four lead-in cycles the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves to 20 ps early of its first place, which puts the divider 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles, from a run of the controller alone.
+Every block is on transistors, with the bias held through the ring's start as in the ring run. The run starts in run mode in the model's settled state with the ring run's integrator and injection already on, and the reference is placed so that the divider, as the ring run's divider edges and the integrator's correction predict it, falls 100 ps late of the PFD's zero on the first edge. The correction is counted from the ring's start, since the ring has run at the corrected code from there. The code lines are held at their presets through the operating point, so the delay line's gate lines start settled (doc/notes/loop-code-lines-at-op.md). The five lead-in cycles are the injection's step response. After them the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves to 20 ps early of its first place, which puts the divider 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles and some window fires in every lead-in cycle, from a run of the controller alone.
 
 | Figure | Meaning |
 |---|---|
-| phase_error_ps | largest reference to divider offset over the ten cycles |
+| phase_error_ps | largest reference to divider offset over the ten measured cycles |
 | count_errors | cycles in which the ring does not make exactly 20 periods |
 | correction_errors | cycles more than 10 ps from the PFD's zero in which the integrator does not step toward it, with the cycles counted on each side printed |
 | inj_error_ps | worst of the ten phases' mean pulse centre error against the reference's time base |
 | inj_common_ps, inj_spread_ps | the phases' mean error and the largest departure from it |
 | power_mw | analog supply power over the ten cycles |
-| model_error_pct | largest gap over the ten cycles between the transistor run's divider offsets and the model's, run from the same start with its controller fed the TDC values the transistor run recorded, each trajectory less its mean over the lead-in, as a share of the 20 ps step |
 
 The ideal centre of a pulse lies after the reference edge that launched it by the PFD's zero, less the divider delay, plus the pull's zero, modulo the ring period. That is where a ring whose divider edge sits at the PFD's zero has its zero-pull points, so a trim error shows whatever the captured ring does. A phase that never fires makes the figure fail. The integrator's step for each cycle is read from the wrapper's cycle log two edges later, since the TDC code is read on the falling edge and registered on the next rising edge, so the run lasts two edges past its measured cycles.
+
+## Model agreement
+
+The model is compared with the transistors on two steps, each well above a TDC LSB.
+
+- Off-mode step. The oscillator side (bias, dco, clkbuf into 200 fF, div2, div10 and pfd_tdc) runs closed by the controller in run mode with injection off, its integrator at the start run's value for 1.000 GHz. After three lead-in cycles the reference moves 160 ps late (held between three and five TDC LSB), and ten cycles are measured. This deck runs beside the ring run.
+- Injection step. The transistor run's five lead-in cycles, from 100 ps late with injection on.
+
+The model replays each from the run's first divider edge, with its controller fed the TDC values that the run recorded, so the two loops see the same codes and the sigma-delta's dither drops out. The off-mode replay takes its ring frequency and divider delay from the start run, and the injection replay takes them from the ring run's injection-off cycles, with each window's path delay set so that its pulse lands at the centre measured in the transistor run. The off-mode trajectories are taken less their mean over the lead-in and compared over the ten measured cycles. The injection trajectories are taken less their last lead-in cycle and compared over the lead-in.
+
+| Figure | Meaning |
+|---|---|
+| model_step_off_error_pct | largest gap of the off-mode step, as a share of the step |
+| model_step_chaotic_error_pct | largest gap of the injection step, as a share of its first cycle's offset |
+| model_error_pct | the larger of the two (row model_agreement, and model_agreement_stretch at half its limit) |
+| model_decay_error_pct | gap between the injection step's areas after its first cycle, as a share of the transistor run's (row model_decay) |
+
+The largest gap of a geometric decay moves by only about 0.37 of a pull error, so a pull 38% weak still gives under 20% there. The area after the first cycle moves by more than the pull error, so a pull 20% weak fails model_decay (tests/test_measure.py).
 
 ## Results
 
