@@ -180,9 +180,16 @@ def step(p, state, trim, mode, folder):
     response, _ = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
                                     state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES)
     note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}")
-    outside = np.flatnonzero(np.abs(response - STEP_PS) > model.STEP_BAND * STEP_PS)
-    settling = 0 if outside.size == 0 else int(outside[-1]) + 1
-    return response, settling
+    return response, model.settling_cycles(response, STEP_PS)
+
+
+def print_settling(mode, response, settling):
+    if settling is None:
+        note(f"step_{mode}_settling_ns has no figure: the {mode} response is {response[-1] - STEP_PS:+.1f} ps "
+             f"from the step at the end of its {response.size} cycles, outside the "
+             f"{model.STEP_BAND * STEP_PS:.0f} ps band")
+        return
+    print(f"step_{mode}_settling_ns = {settling * model.REFERENCE_PERIOD * 1e-3:.0f}")
 
 
 def cold_start(p, index, folder):
@@ -243,10 +250,9 @@ def main(argv=None):
         print(f"spur_{mode}_estimate_dbc = {estimate:.2f}")
     print(f"phase_error_component_ps = {component:.3f}")
 
-    response, settling = steps["off"]
-    print(f"step_bandwidth_mhz = {model.step_bandwidth(response, STEP_PS) / 1e6:.3f}")
-    print(f"step_off_settling_ns = {settling * model.REFERENCE_PERIOD * 1e-3:.0f}")
-    print(f"step_chaotic_settling_ns = {steps['chaotic'][1] * model.REFERENCE_PERIOD * 1e-3:.0f}")
+    print(f"step_bandwidth_mhz = {model.step_bandwidth(steps['off'][0], STEP_PS) / 1e6:.3f}")
+    for mode in ("off", "chaotic"):
+        print_settling(mode, *steps[mode])
 
     unlocked = [index for index, lock in enumerate(locks) if lock is None]
     if unlocked:

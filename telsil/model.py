@@ -705,6 +705,19 @@ def step_bandwidth(response, step, reference_period=REFERENCE_PERIOD * 1e-12, po
     return frequencies[k - 1] + share * (frequencies[k] - frequencies[k - 1])
 
 
+def settling_cycles(response, step, band=STEP_BAND):
+    """Reference cycles from the step to the first sample after which the response stays within
+    band of the step, or None when its last sample is still outside, since the record then
+    holds no settled point."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size == 0 or not np.all(np.isfinite(response)) or step == 0:
+        raise measure.MeasureError("the step response is empty, not finite or of a zero step")
+    outside = np.flatnonzero(np.abs(response - step) > band * abs(step))
+    if outside.size and outside[-1] == response.size - 1:
+        return None
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
 def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0):
     """The controller's wrapper preset in run mode and in lock at the PFD's zero, for cycles
     reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""

@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from telsil import model
@@ -58,3 +59,17 @@ def test_garbled_parameter_file_fails(tmp_path):
     path.write_text('{"f0": ')
     with pytest.raises(bench.CharacterizationError, match="parameter file"):
         bench.stored_parameters(path)
+
+
+def test_settled_response_prints_its_settling_time(capsys):
+    bench.print_settling("chaotic", np.full(60, 200.0), 3)
+    assert capsys.readouterr().out == "step_chaotic_settling_ns = 60\n"
+
+
+def test_unsettled_response_prints_no_figure_and_says_why(capsys):
+    response = np.full(60, 240.5)
+    bench.print_settling("off", response, model.settling_cycles(response, bench.STEP_PS))
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "step_off_settling_ns has no figure" in printed.err
+    assert "+40.5 ps" in printed.err

@@ -192,6 +192,29 @@ def test_bandwidth_of_a_bad_response_fails(response, step):
         model.step_bandwidth(response, step)
 
 
+# SETTLING
+
+def test_settling_counts_cycles_to_the_last_sample_outside_the_band():
+    response = np.array([50.0, 120.0, 170.0, 250.0, 230.0, 210.0, 195.0, 200.0])
+    assert model.settling_cycles(response, 200.0) == 4
+    assert model.settling_cycles(np.full(6, 190.0), 200.0) == 0
+
+
+def test_settling_of_a_negative_step():
+    assert model.settling_cycles(np.array([-20.0, -90.0, -95.0, -100.0]), -100.0) == 1
+
+
+def test_a_response_outside_the_band_at_its_end_has_no_settling():
+    assert model.settling_cycles(np.array([100.0, 190.0, 200.0, 245.0]), 200.0) is None
+
+
+@pytest.mark.parametrize("response, step", [(np.array([]), 200.0), (np.array([1.0, np.nan]), 200.0),
+                                            (np.array([1.0, 2.0]), 0.0)])
+def test_settling_of_a_bad_response_fails(response, step):
+    with pytest.raises(MeasureError):
+        model.settling_cycles(response, step)
+
+
 # COLD START
 
 def test_start_positions_spread_over_two_dco_periods():
