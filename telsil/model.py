@@ -325,8 +325,22 @@ def detector_values_file(values, path):
     return Path(path)
 
 
+def saved_vectors(saved, hold_cycles):
+    """A .save card for the vectors a run reads, with the monitor's flag when it stops the run, or
+    none, which keeps every vector."""
+    if saved is None:
+        return ""
+    return ".save " + " ".join(["time", *saved, *(["v(held)"] if hold_cycles else [])])
+
+
+def written_vectors(saved, probes):
+    if saved is None:
+        return f"wrdata loop.txt {' '.join(VECTORS + list(probes))}"
+    return f"wrdata loop.txt {' '.join(saved)}" if saved else ""
+
+
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
-         probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None):
+         probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None, saved=None):
     dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
@@ -380,13 +394,14 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 .model timing d_cosim simulation="{timing}" delay={COSIM_DELAY}p irreversible=2
 {recorded_detector(detector_file)}
 {run_monitor(hold_cycles)}
+{saved_vectors(saved, hold_cycles)}
 .option method=trap reltol=1e-4 trtol=3
 .control
 * ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise
 set xtrtol=3
 {'stop when v(held) > 0.5' if hold_cycles else ''}
 tran 100p {stop * period:.6e} 0 100p uic
-wrdata loop.txt v(ref) v(div) v(inj) v(offset) {' '.join(f'v({name})' for name in DLL_NODES)}{''.join(' ' + probe for probe in probes)}
+{written_vectors(saved, probes)}
 let time_points = length(time)
 print time_points
 .endc
@@ -490,9 +505,10 @@ def read_controller_log(path):
     return columns
 
 
-def calibrate(p, coarse, fine, integral, folder, cycles=340):
+def calibrate(p, coarse, fine, integral, folder, cycles=340, hold_cycles=4):
     """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
-    at mid-scale. Returns the trim it ends with and the cycles it took."""
+    at mid-scale. The run stops hold_cycles after the calibration ends, or after cycles. Returns
+    the trim it ends with and the cycles it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
@@ -502,7 +518,8 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340):
                       wrapper=CONTROLLER)
     deck_path = folder / "model_calibrate.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
-    deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True))
+    deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True,
+                              hold_cycles=hold_cycles, saved=()))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     done = np.flatnonzero(log["step"] == STEP_RUN)
@@ -577,6 +594,11 @@ OUTPUT_PERIOD = 1000.0
 EDGES_PER_REFERENCE = 20
 PHASES = 10
 START_PHASES = 8
+
+# The locked runs keep only what their figures read. The DCO's excess phase is an internal node
+# of its Verilog-A model, and phase = phase0 + f0 t + excess.
+LOCKED_VECTORS = ("v(ref)", "v(div)")
+EXCESS_PHASE = "v(ndco#excess)"
 
 
 def pull_zero(table, window=100.0):
@@ -718,9 +740,11 @@ def settling_cycles(response, step, band=STEP_BAND):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
-def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0):
+def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle=None, step=0.0,
+               saved=LOCKED_VECTORS):
     """The controller's wrapper preset in run mode and in lock at the PFD's zero, for cycles
-    reference cycles, with the DCO output kept. Returns the waveforms and the CPU seconds."""
+    reference cycles, keeping the saved vectors. Returns the waveforms, the CPU seconds and the
+    DCO's start phase."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
@@ -730,10 +754,10 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     deck_path = folder / "model_locked.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, divider_start, stop,
-                              step_cycle, step, controller=True, probes=("v(out)",)))
+                              step_cycle, step, controller=True, saved=saved))
     _, cpu = run_deck(deck_path)
-    t, vectors = wrdata.load(folder / "loop.txt", VECTORS + ["v(out)"])
-    return t, vectors, cpu
+    t, vectors = wrdata.load(folder / "loop.txt", saved)
+    return t, vectors, cpu, phase0
 
 
 def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
@@ -763,11 +787,35 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     return offsets, cpu
 
 
+def phase_edges(t, phase):
+    """Times at which a phase in cycles passes each whole cycle going up, interpolated linearly
+    between samples. These are the rising mid-level crossings of the DCO's output."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.shape != phase.shape or t.size < 2:
+        raise measure.MeasureError("the phase needs two or more samples with a time each")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(phase)):
+        raise measure.MeasureError("a phase sample or its time is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("the phase samples' times do not rise")
+    cycles = np.floor(phase)
+    jumps = np.diff(cycles)
+    if np.any(np.abs(jumps) > 1):
+        raise measure.MeasureError("the phase moves a whole cycle or more between two samples")
+    rising = np.flatnonzero(jumps > 0)
+    level = cycles[rising + 1]
+    t0, t1 = t[rising], t[rising + 1]
+    p0, p1 = phase[rising], phase[rising + 1]
+    return t0 + (level - p0) / (p1 - p0) * (t1 - t0)
+
+
 def spur_run(p, mode, trim, coarse, fine, integral, folder, lead_in=64, cycles=128):
-    """Reference spur of one mode over cycles reference cycles after a lead-in in lock."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder)
+    """Reference spur of one mode over cycles reference cycles after a lead-in in lock. The DCO's
+    rising edges are read from its integrated phase, so the 1 GHz output is never written."""
+    t, vectors, cpu, phase0 = locked_run(p, mode, trim, coarse, fine, integral, lead_in + cycles + 1, folder,
+                                         saved=LOCKED_VECTORS + (EXCESS_PHASE,))
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
-    edges = measure.crossings(t, vectors["v(out)"], VDD / 2, "rise") * 1e12
+    edges = phase_edges(t, phase0 + p["f0"] * t + vectors[EXCESS_PHASE]) * 1e12
     if references.size < lead_in + cycles:
         raise measure.MeasureError(f"the {mode} spur run has {references.size} reference edges")
     edges = edges[edges >= references[lead_in] * 1e12][:EDGES_PER_REFERENCE * cycles]
@@ -783,7 +831,7 @@ def locked_step(p, mode, step, trim, coarse, fine, integral, folder, settle=STEP
                 cycles=STEP_RESPONSE_CYCLES):
     """Divider phase after a reference phase step from lock, against the unstepped grid, less its
     mean over the ten cycles before the step."""
-    t, vectors, cpu = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step)
+    t, vectors, cpu, _ = locked_run(p, mode, trim, coarse, fine, integral, settle + cycles, folder, settle, step)
     grid = (FIRST_REFERENCE + REFERENCE_PERIOD * np.arange(settle + cycles + 1)) * 1e-12
     _, phases = divider_offsets(t, vectors, grid)
     if phases.size < settle + cycles:
@@ -822,7 +870,7 @@ def cold_start(p, index, folder, cycles=2100, hold_cycles=64):
     deck_path = folder / "model_cold.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, build_timing(p), build_osdi(), phase0, half_start, stop,
-                              controller=True, divider_reset=True, hold_cycles=hold_cycles))
+                              controller=True, divider_reset=True, hold_cycles=hold_cycles, saved=()))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     return lock_time(log), log, cpu

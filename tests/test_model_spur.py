@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from telsil import model
+from telsil import measure, model
 from telsil.measure import MeasureError
 
 PERIOD = 1000.0  # ps
@@ -72,6 +72,48 @@ def test_tone_needs_whole_cycles():
 def test_garbled_edges_fail(broken):
     with pytest.raises(MeasureError):
         model.reference_spur(broken)
+
+
+# EDGES FROM THE INTEGRATED PHASE
+
+def modulated_phase(t, frequency=1e9, start=0.3, depth=5e-12):
+    """DCO phase in cycles with a 50 MHz modulation of peak depth s."""
+    return start + frequency * (t + depth * np.sin(2 * np.pi * 50e6 * t))
+
+
+def test_edges_of_a_plain_ramp():
+    t = np.arange(0, 10e-9, 3.5e-12)
+    found = model.phase_edges(t, 0.3 + 1.05e9 * t)
+    assert found.size == 10
+    assert np.allclose(found, (np.arange(1, 11) - 0.3) / 1.05e9, rtol=0, atol=1e-18)
+
+
+def test_edges_carry_the_phase_modulation_into_the_spur():
+    t = np.arange(0, 2.6e-6, 7e-12)
+    found = model.phase_edges(t, modulated_phase(t)) * 1e12
+    spur, theta = model.reference_spur(found)
+    assert theta == pytest.approx(2 * np.pi * 5.0 / PERIOD, rel=1e-3)
+    assert spur == pytest.approx(-36.08, abs=0.01)
+
+
+def test_edges_agree_with_the_output_crossings():
+    t = np.arange(0, 200e-9, 0.25e-12)
+    phase = modulated_phase(t)
+    output = 0.9 * (1 + np.tanh(20 * np.sin(2 * np.pi * phase)))
+    crossings = measure.crossings(t, output, 0.9, "rise")
+    assert np.allclose(model.phase_edges(t, phase), crossings, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("t, phase", [
+    (np.array([0.0]), np.array([0.5])),
+    (np.arange(4) * 1e-10, np.array([0.1, 0.6, np.nan, 1.6])),
+    (np.array([0.0, 2e-10, 1e-10, 3e-10]), np.array([0.1, 0.3, 0.5, 0.7])),
+    (np.arange(3) * 1e-9, np.array([0.1, 1.5, 3.2])),
+    (np.arange(4) * 1e-10, np.arange(3) * 0.1),
+])
+def test_garbled_phase_fails(t, phase):
+    with pytest.raises(MeasureError):
+        model.phase_edges(t, phase)
 
 
 # INJECTION TRANSFER
