@@ -505,10 +505,9 @@ def read_controller_log(path):
     return columns
 
 
-def calibrate(p, coarse, fine, integral, folder, cycles=340, hold_cycles=4):
+def calibrate(p, coarse, fine, integral, folder, cycles=340):
     """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
-    at mid-scale. The run stops hold_cycles after the calibration ends, or after cycles. Returns
-    the trim it ends with and the cycles it took."""
+    at mid-scale. Returns the trim it ends with and the cycles it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     phase0, divider_start = start_state(p, p["tdc_zero"], boot=CONTROLLER_PRESET_TIME)
@@ -519,7 +518,7 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340, hold_cycles=4):
     deck_path = folder / "model_calibrate.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True,
-                              hold_cycles=hold_cycles, saved=()))
+                              saved=()))
     _, cpu = run_deck(deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     done = np.flatnonzero(log["step"] == STEP_RUN)
