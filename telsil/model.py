@@ -330,7 +330,9 @@ def saved_vectors(saved, hold_cycles):
     none, which keeps every vector."""
     if saved is None:
         return ""
-    return ".save " + " ".join(["time", *saved, *(["v(held)"] if hold_cycles else [])])
+    kept = [*saved, *(["v(held)"] if hold_cycles else [])]
+    # ngspice runs no analysis when .save names no vector, so a run that reads none keeps ref
+    return ".save " + " ".join(kept or ["v(ref)"])
 
 
 def written_vectors(saved, probes):

@@ -48,3 +48,29 @@ def test_reference_steps_move_edges_from_their_cycle_on():
     first = model.FIRST_REFERENCE - model.REFERENCE_EDGE / 2
     assert rises == pytest.approx([first + k * model.REFERENCE_PERIOD + shift
                                    for k, shift in enumerate((0.0, 20.0, 20.0, -20.0))])
+
+
+def deck_lines(**options):
+    text = model.deck(model.PARAMETERS, "logic.vvp", "timing.so", ("dco.osdi", "guard.osdi"), 0.25, 3, 12.5,
+                      controller=True, **options)
+    return text.splitlines()
+
+
+def test_deck_keeps_and_writes_every_vector_unless_told():
+    lines = deck_lines()
+    assert not any(line.startswith(".save") for line in lines)
+    assert f"wrdata loop.txt {' '.join(model.VECTORS)}" in lines
+
+
+def test_deck_keeps_only_the_saved_vectors():
+    lines = deck_lines(saved=("v(ref)", model.EXCESS_PHASE))
+    assert ".save v(ref) v(ndco#excess)" in lines
+    assert "wrdata loop.txt v(ref) v(ndco#excess)" in lines
+
+
+def test_deck_that_reads_no_vector_still_saves_one():
+    lines = deck_lines(saved=())
+    assert ".save v(ref)" in lines
+    assert not any(line.startswith("wrdata") for line in lines)
+    monitored = deck_lines(saved=(), hold_cycles=64)
+    assert ".save v(held)" in monitored
