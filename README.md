@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from the sign-off run of .ci/run on a clean clone of commit 33233fd, and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The model bench is not part of the sign-off run yet, because its cost would take the whole run past CI's 120 minutes (make bench-model CORNER=tt runs it at a corner). The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from the sign-off run of .ci/run on a clean clone of commit 33233fd, and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The model bench is part of the sign-off run at every corner (`signoff sim signoff/telsil.toml model --corner tt` runs it at one corner). The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|

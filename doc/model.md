@@ -42,11 +42,11 @@ The model bench adds one delay line run at the code where the controller's DLL w
 
 ## Model bench
 
-The bench runs at one corner in its signoff run folder:
+The bench is part of the sign-off run (signoff/telsil.toml) and runs at each corner in its signoff run folder:
 
 1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
 2. The fit is written to model_parameters.json in the run folder.
-3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
+3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches. Each run keeps only the vectors that its figures read: the cold starts and the calibration read the controller's cycle log alone, the step runs the reference and divider, and the spur runs the DCO's excess phase besides.
 
 | Run | Start | Length | Figures |
 |---|---|---|---|
@@ -72,11 +72,11 @@ The ideal trim puts the mean pulse of the ten windows on the ring's zero-pull po
 
 ## Reference spur
 
-Each mode runs from the same locked start with its own mask. The rising edges of the DCO output over 128 reference cycles after a 64-cycle lead-in (2,560 edges) are taken at mid-level, and the straight line that fits them best is removed, so neither the start phase nor a slow drift of the loop leaks into the result. The 50 MHz component of what remains is
+Each mode runs from the same locked start with its own mask. The rising edges of the DCO output over 128 reference cycles after a 64-cycle lead-in (2,560 edges) are taken where the DCO's integrated phase, phase0 + f0 t plus the excess phase node, passes each whole cycle. That is where the output rises through mid-level, and the 1 GHz output need not be written. The straight line that fits them best is removed, so neither the start phase nor a slow drift of the loop leaks into the result. The 50 MHz component of what remains is
 
     a = 2 |mean(x_n exp(-j 2 pi n / 20))|
 
-the peak of a sinusoid at one cycle in 20 edges. A phase modulation of peak theta = 2 pi a / T gives sidebands at 50 MHz of 20 log10(theta / 2) dBc, and that is the spur. The run is noiseless, so the spur comes from the fitted per-phase errors, the sigma-delta's reference-rate dither, the chaotic pattern and the calibration residual. The unit tests (tests/test_model_spur.py) check the arithmetic on synthetic edges with a known depth, drift and 100 MHz content.
+the peak of a sinusoid at one cycle in 20 edges. A phase modulation of peak theta = 2 pi a / T gives sidebands at 50 MHz of 20 log10(theta / 2) dBc, and that is the spur. The run is noiseless, so the spur comes from the fitted per-phase errors, the sigma-delta's reference-rate dither, the chaotic pattern and the calibration residual. The unit tests (tests/test_model_spur.py) check the arithmetic on synthetic edges with a known depth, drift and 100 MHz content, and the edges from a modulated phase against the mid-level crossings of the output drawn from it.
 
 The plan's estimate takes the 50 MHz component E of the per-phase errors e_k (tap error plus path delay, 2 |mean(e_k exp(-j 2 pi k / 10))|) through
 
@@ -86,7 +86,7 @@ with rho the share of windows that fire (1 in all-phase mode, the density in cha
 
 ## Phase-step bandwidth
 
-The step runs move every reference edge 200 ps late after 60 cycles in lock. The divider's phase against the unstepped reference grid, less its mean over the ten cycles before the step, gives the step response s[n] once a reference cycle. Its difference is the impulse response of the phase transfer, which is taken as ended after the 60th cycle, and step_bandwidth_mhz is the lowest frequency at which the magnitude of its transform falls to 0.707. A response that ends more than a quarter of the step away from it is refused as unsettled. The off-mode run gives the PI loop's bandwidth. In chaotic mode the pulses follow the reference at once, since the taps are delayed copies of it, so only its settling time is printed. 200 ps keeps the TDC out of saturation (8 LSB) while the 20 ps quantum of the sigma-delta's phase stays a tenth of the step.
+The step runs move every reference edge 200 ps late after 60 cycles in lock. The divider's phase against the unstepped reference grid, less its mean over the ten cycles before the step, gives the step response s[n] once a reference cycle. Its difference is the impulse response of the phase transfer, which is taken as ended after the 60th cycle, and step_bandwidth_mhz is the lowest frequency at which the magnitude of its transform falls to 0.707. A response that ends more than a quarter of the step away from it is refused as unsettled. The off-mode run gives the PI loop's bandwidth. In chaotic mode the pulses follow the reference at once, since the taps are delayed copies of it, so only its settling time is printed. A settling time is the count of cycles up to the last sample outside 20% of the step, and a response still outside that band at its last sample has none: the bench then prints no figure and says why in a note. 200 ps keeps the TDC out of saturation (8 LSB) while the 20 ps quantum of the sigma-delta's phase stays a tenth of the step.
 
 ## Cold start
 
@@ -96,7 +96,7 @@ A monitor stops each run 64 reference cycles after the mask first leaves all-pha
 
 ## Results at tt
 
-These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints). A second run at commit 03568ac gave the same figures in 43.8 CPU minutes, 22.6 of them in the characterization.
+These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. That run printed 1200 for step_off_settling_ns, the record's length, and the bench now prints no figure for a response that ends outside the band. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints). A second run at commit 03568ac gave the same figures in 43.8 CPU minutes, 22.6 of them in the characterization.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -110,7 +110,7 @@ These figures come from one model bench run at tt through signoff sim (commit fe
 | spur_chaotic_dbc | -57.91 | at most -35 |
 | spur_advantage_db | 7.25 | stretch, at least 10 |
 | step_bandwidth_mhz | 1.104 | plan 1 |
-| step_off_settling_ns | 1200 | |
+| step_off_settling_ns | none, still outside the band at the 60th cycle | |
 | step_chaotic_settling_ns | 60 | |
 
 The fit at tt had band 11, -0.612 MHz a fine LSB, -26.65 MHz a band, a TDC LSB of 39.5 ps with the PFD's zero at -2.0 ps, the DLL locked at coarse 10 and fine 79 with 14.19 ps a fine code, and 855 ps a coarse step over the walk from 12.14 ns at the walk's start code.
@@ -136,7 +136,7 @@ To check the spur's dependence on a known error, we ran the spur runs on the pla
 
 ## Cost
 
-The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO bounds its step near each output edge, and a cold start that locks in 19 us and stops 64 cycles later cost 2.3 CPU minutes when run alone. The eight cold starts therefore take most of the 19.9 CPU minutes that the model runs and their builds took in the run above. The plan's budget for this bench is 10 CPU minutes at tt, against 42.3 measured, and the characterization alone takes 22.4.
+The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone in the run above. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. The budget for the whole bench is 12 CPU minutes a corner, which leaves the model runs 4 to 5, and that note shows that the DCO's step rule sets most of what remains.
 
 ## Known gaps
 
