@@ -69,4 +69,4 @@ The controller made the same decisions in all three runs. In the cold start only
 
 ## Time-out at ff
 
-The bench's sign-off entry allows 60 minutes a run. A cold start on an ff-like fit made by hand from the tt one (f0 1.15 GHz at the tt band and a 907 ps divider delay) locked at 19.12 us and took 1.85 CPU minutes. One that runs to the 42 us limit without locking would take about 3.8, so the eight at two at a time take about 15 minutes of wall time. With the characterization beside them, the ff run stays within the time-out even when no cold start locks, as none did in the ff run on commit 4e52ce1.
+The bench's sign-off entry allows 60 minutes a run. A cold start on an ff-like fit made by hand from the tt one (f0 1.15 GHz at the tt band and a 907 ps divider delay) locked at 19.12 us and took 1.85 CPU minutes. One that runs to the 42 us limit without locking would take about 3.8, so the eight at two at a time take about 15 minutes of wall time. If the characterization at ff takes about as long as at tt, the ff run stays within the time-out even when no cold start locks, as none did in the ff run on commit 4e52ce1.
