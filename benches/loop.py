@@ -58,11 +58,15 @@ RING_CYCLES = 2
 RING_PULSE_CYCLES = 2
 GAINS_OFF = 15
 
-# transistor run: injection is on from the first reference edge with the divider START_OFFSET late
-# of the PFD's zero, so the lead-in is the injection's step response; after it two reference steps
-# put the divider 20 ps either side of the PFD's zero
+# transistor run: the controller switches injection on at the third reference edge (INJECTION_EDGE),
+# once the delay line has run two cycles from the operating point, with its window opened wide and the
+# divider placed START_OFFSET late of the PFD's zero, so the lead-in from there is the injection's step
+# response; after it two reference steps put the divider 20 ps either side of the PFD's zero
+INJECTION_EDGE = 2
+INJECTION_WINDOW = 15
 START_OFFSET = 100e-12
-LEAD_IN_CYCLES = 5
+STEP_CYCLES = 5
+LEAD_IN_CYCLES = INJECTION_EDGE + STEP_CYCLES
 MEASURE_CYCLES = 10
 REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, -20e-12))
 
@@ -672,7 +676,7 @@ def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
     much earlier or later the whole core puts its pulses than the path runs."""
     # the reference is placed from the oscillator side's start run, which the preroll can move by up
     # to about 100 ps, so the injection window is opened wide enough to switch injection on
-    parameters = dict(logic, START=1, LOG=4, KP_SHIFT=GAINS_OFF, KI_SHIFT=GAINS_OFF, INJECTION_WINDOW=15)
+    parameters = dict(logic, START=1, LOG=4, KP_SHIFT=GAINS_OFF, KI_SHIFT=GAINS_OFF, INJECTION_WINDOW=INJECTION_WINDOW)
     vvp = build_vvp(RUN / "ring.vvp", parameters, wrapper=model.CONTROLLER)
     cycles = RING_CYCLES + RING_PULSE_CYCLES
     references = periodic_edges(first_divider + CORE_PREROLL - pfd_zero, cycles + 1)
@@ -804,14 +808,16 @@ def model_agreement(p, logic, locked, off):
     injected = dict(p, path_delays=measured_path_delays(p, locked["window_centres_ps"], logic["TRIM"]))
     chaotic, chaotic_cpu = replayed(injected, dict(logic, LOG=5), "ctrl_1.log", REF_STEPS,
                                     locked["run_offsets_ps"], "model_replay")
-    chaotic_gap, decay = measure.decay_comparison(chaotic, locked["run_offsets_ps"], LEAD_IN_CYCLES)
+    injected_from = slice(INJECTION_EDGE, LEAD_IN_CYCLES)
+    chaotic_gap, decay = measure.decay_comparison(chaotic[injected_from], locked["run_offsets_ps"][injected_from],
+                                                  STEP_CYCLES)
 
     free = dict(p, fine_ref=off["integral"], divider_delay=off["divider_delay"] * 1e12 - model.ADC_DELAY)
     stepped, off_cpu = replayed(free, dict(off["logic"], LOG=7), "ctrl_6.log", off["steps"], off["offsets_ps"],
                                 "model_replay_off")
     off_gap = measure.trajectory_gap(stepped, off["offsets_ps"], OFF_LEAD_IN, MEASURE_CYCLES, off["step_ps"])
-    note(f"model replay, injection step: {' '.join(f'{value:.1f}' for value in chaotic[:LEAD_IN_CYCLES])} "
-         f"against {' '.join(f'{value:.1f}' for value in locked['run_offsets_ps'][:LEAD_IN_CYCLES])} ps")
+    note(f"model replay, injection step: {' '.join(f'{value:.1f}' for value in chaotic[injected_from])} "
+         f"against {' '.join(f'{value:.1f}' for value in locked['run_offsets_ps'][injected_from])} ps")
     note(f"model replay, off-mode step: {' '.join(f'{value:.1f}' for value in stepped)} against "
          f"{' '.join(f'{value:.1f}' for value in off['offsets_ps'])} ps")
     return {"model_error_pct": max(chaotic_gap, off_gap), "model_step_off_error_pct": off_gap,
@@ -955,12 +961,12 @@ def phase_counts(parameters, first, cycles, seed):
 
 def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=3, every_lead_in_cycle=True):
     """First code seed under which every window fires at least `fewest` times in the measured
-    cycles, and, for the transistor run, some window fires in every lead-in cycle, whose offsets
-    are the injection's step response. The transistor run asks one more pulse than its figure
+    cycles, and, for the transistor run, some window fires in every lead-in cycle from the one where
+    injection comes on, since their offsets are the injection's step response. The transistor run asks one more pulse than its figure
     needs, since a cycle at either end may fall outside."""
     for seed in range(1, 64):
         counts, lead_in = phase_counts(parameters, first, cycles, seed)
-        if counts.min() >= fewest and (min(lead_in) > 0 or not every_lead_in_cycle):
+        if counts.min() >= fewest and (min(lead_in[INJECTION_EDGE:]) > 0 or not every_lead_in_cycle):
             note(f"code seed {seed}: pulses a window {' '.join(str(count) for count in counts)} "
                  f"in cycles {first} to {first + cycles - 1}, pulses a lead-in cycle "
                  f"{' '.join(str(count) for count in lead_in)}")
@@ -1058,10 +1064,11 @@ def main():
     note(f"model calibration: trim {trim} after {calibration_cycles} cycles and {calibration_cpu / 60:.2f} CPU minutes, "
          f"{characterized_trim} from the path runs")
 
-    # the settling run switches injection on from the TDC, the transistor run injects from its start
-    injecting = model.controller_parameters(p, 3, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
-    injecting["SEED"] = choose_seed(injecting)
-    logic = dict(injecting, START=1)
+    # both runs switch injection on from the TDC, the transistor run with its window opened to take
+    # the injection's step
+    logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
+    injecting = dict(logic, INJECTION_WINDOW=INJECTION_WINDOW)
+    injecting["SEED"] = logic["SEED"] = choose_seed(injecting)
     state = {"logic": logic, "first_divider": first_divider}
     sense = 1 if ring["gain"] > 0 else -1
     start_error = START_ERRORS.get(CORNER, 300e-12)
