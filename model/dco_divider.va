@@ -12,7 +12,6 @@ module dco_divider(band4, band3, band2, band1, band0,
   electrical band4, band3, band2, band1, band0;
   electrical fine6, fine5, fine4, fine3, fine2, fine1, fine0;
   electrical inj, pull, div, offset, excess;
-  electrical held;
 
   // FREQUENCY TABLE
   parameter real f0 = 1.0e9;
@@ -25,7 +24,6 @@ module dco_divider(band4, band3, band2, band1, band0,
   // INJECTION
   parameter real zero_phase = 0.25;
   parameter real pulse_width = 120e-12 from (0:inf);
-  parameter real track_time = 1e-12 from (0:inf);
 
   // DIVIDER
   parameter real ratio = 20 from (0:inf);
@@ -40,7 +38,7 @@ module dco_divider(band4, band3, band2, band1, band0,
   parameter real pulse_step = 10e-12 from (0:inf);
   parameter real idle_step = 1e-9 from (0:inf);
 
-  real band, fine, freq, share, quiet, rate, phase, centre, divided, within, distance, half_cycles, to_edge;
+  real band, fine, freq, rate, phase, divided, within, distance, half_cycles, to_edge;
 
   analog begin
     // Codes
@@ -49,11 +47,8 @@ module dco_divider(band4, band3, band2, band1, band0,
             + 4*V(fine2) + 2*V(fine1) + V(fine0)) / code_high;
 
     // Frequency and pull
-    // The pull is read at the held centre offset, and the pulse height spreads it over the pulse.
     freq = f0 + kband*(band - band_ref) + fine_sign*kdco*(fine - fine_ref);
-    share = min(max(V(inj)/vdd, 0), 1);
-    quiet = 0.5*(1 - tanh((V(inj)/vdd - 0.02)/4e-3));
-    rate = (freq - f0) + share * V(pull)*1e-12 * freq / pulse_width;
+    rate = (freq - f0) + V(inj)/vdd * V(pull)*1e-12 * freq / pulse_width;
 
     // Phase as nominal ramp plus excess
     // The ramp is kept out of the solved node so that reltol acts on the excess phase only.
@@ -62,17 +57,6 @@ module dco_divider(band4, band3, band2, band1, band0,
     I(excess) <+ ddt(V(excess));
     I(excess) <+ -rate;
     phase = phase0 + f0*$abstime + V(excess);
-
-    // Held centre phase
-    // OpenVAF gives no working event functions, so the hold is an integrator. Over a pulse the
-    // held node runs back at f0 in step with the pulse height, which stops the centre phase at
-    // the unpulled ring's phase at the half-height rise, half a pulse width on. Between pulses
-    // it follows the excess phase, but only once the pulse has fully fallen, so that the pulse's
-    // own shift never reaches the held value.
-    I(held) <+ ddt(V(held));
-    I(held) <+ -((1 - share)*(freq - f0) - share*f0);
-    I(held) <+ -quiet * (V(excess) - V(held)) / track_time;
-    centre = phase0 + f0*$abstime + V(held) + 0.5*freq*pulse_width;
 
     // Divider output
     // The divider rises divider_delay after the a/b crossing that ends each count of ratio
@@ -84,8 +68,7 @@ module dco_divider(band4, band3, band2, band1, band0,
     else
       distance = -min(within - 0.5, 1 - within);
     V(div) <+ vdd * min(max(0.5 + distance * ratio / (freq * edge_time), 0), 1);
-    // offset holds the pulse centre's offset over a pulse, for the pull table.
-    V(offset) <+ 1e12/freq * (centre - zero_phase - floor(centre - zero_phase + 0.5));
+    V(offset) <+ 1e12/freq * (phase - zero_phase - floor(phase - zero_phase + 0.5));
 
     // Step control
     half_cycles = 2*divided;

@@ -11,7 +11,7 @@ module dco_phase(band4, band3, band2, band1, band0,
   electrical band4, band3, band2, band1, band0;
   electrical fine6, fine5, fine4, fine3, fine2, fine1, fine0;
   electrical inj, pull, out, offset;
-  electrical excess, held;
+  electrical excess;
 
   // FREQUENCY TABLE
   parameter real f0 = 1.0e9;
@@ -24,7 +24,6 @@ module dco_phase(band4, band3, band2, band1, band0,
   // INJECTION
   parameter real zero_phase = 0.25;
   parameter real pulse_width = 120e-12 from (0:inf);
-  parameter real track_time = 1e-12 from (0:inf);
 
   // START AND OUTPUT
   parameter real phase0 = 0;
@@ -35,7 +34,7 @@ module dco_phase(band4, band3, band2, band1, band0,
   parameter real edge_margin = 0.05e-12 from (0:inf);
   parameter real pulse_step = 10e-12 from (0:inf);
 
-  real band, fine, freq, share, quiet, rate, phase, centre, half_cycles, to_edge;
+  real band, fine, freq, rate, phase, half_cycles, to_edge;
 
   analog begin
     // Codes
@@ -44,11 +43,8 @@ module dco_phase(band4, band3, band2, band1, band0,
             + 4*V(fine2) + 2*V(fine1) + V(fine0)) / code_high;
 
     // Frequency and pull
-    // The pull is read at the held centre offset, and the pulse height spreads it over the pulse.
     freq = f0 + kband*(band - band_ref) + fine_sign*kdco*(fine - fine_ref);
-    share = min(max(V(inj)/code_high, 0), 1);
-    quiet = 0.5*(1 - tanh((V(inj)/code_high - 0.02)/4e-3));
-    rate = (freq - f0) + share * V(pull)*1e-12 * freq / pulse_width;
+    rate = (freq - f0) + V(inj)/code_high * V(pull)*1e-12 * freq / pulse_width;
 
     // Phase as nominal ramp plus excess
     // The ramp is kept out of the solved node so that reltol acts on the excess phase only.
@@ -56,21 +52,9 @@ module dco_phase(band4, band3, band2, band1, band0,
     I(excess) <+ -rate;
     phase = phase0 + f0*$abstime + V(excess);
 
-    // Held centre phase
-    // OpenVAF gives no working event functions, so the hold is an integrator. Over a pulse the
-    // held node runs back at f0 in step with the pulse height, which stops the centre phase at
-    // the unpulled ring's phase at the half-height rise, half a pulse width on. Between pulses
-    // it follows the excess phase, but only once the pulse has fully fallen, so that the pulse's
-    // own shift never reaches the held value.
-    I(held) <+ ddt(V(held));
-    I(held) <+ -((1 - share)*(freq - f0) - share*f0);
-    I(held) <+ -quiet * (V(excess) - V(held)) / track_time;
-    centre = phase0 + f0*$abstime + V(held) + 0.5*freq*pulse_width;
-
     // Outputs
-    // offset holds the pulse centre's offset over a pulse, for the pull table.
     V(out) <+ 0.5*vdd*(1 + tanh(steepness*sin(`M_TWO_PI*phase)));
-    V(offset) <+ 1e12/freq * (centre - zero_phase - floor(centre - zero_phase + 0.5));
+    V(offset) <+ 1e12/freq * (phase - zero_phase - floor(phase - zero_phase + 0.5));
 
     // Step control
     // Steps halve toward each output edge, and the last one ends just past it, so the

@@ -67,6 +67,9 @@ def osdi():
     model.build_osdi()
 
 
+# Listed miss (model_pull_hold on signoff/pending): the model reads the pull table at the live offset,
+# since the held-offset form stopped the co-simulated detector values in the loop decks.
+@pytest.mark.xfail(strict=True, reason="the model's pull is read at the live offset (model_pull_hold on signoff/pending)")
 @pytest.mark.parametrize("divider", [False, True], ids=["dco_phase", "dco_divider"])
 def test_isolated_pulses_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     deck = pull_deck(tmp_path, divider)

@@ -11,11 +11,10 @@ The phase in cycles is a nominal ramp plus an excess phase that is solved as a n
 - phase = phase0 + f0 t + x
 - dx/dt = f(band, fine) - f0 + inj(t) pull(offset) f / width
 - f(band, fine) = f0 + kband (band - band_ref) + fine_sign kdco (fine - fine_ref)
-- dh/dt = (1 - inj(t)) (f - f0) - inj(t) f0 + q(inj) (x - h) / 1 ps
-- offset = (phase0 + f0 t + h + f width / 2 - zero_phase, wrapped to half a cycle) / f
+- offset = (phase - zero_phase, wrapped to half a cycle) / f
 - out = vdd/2 (1 + tanh(20 sin(2 pi phase)))
 
-The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. The table is read at the held offset h, the pulse centre's offset of the unpulled ring, and applied once as a rate over the pulse, so a pulse centred at an offset shifts the ring by the table's value there. Between pulses h follows the excess phase. Over a pulse it runs back at f0 in step with the pulse height, which freezes the offset at the half-height rise plus half the pulse width. The catch-up term q is on only once inj has fallen below 2% of its height, so the pulse's own shift never moves the held offset. The offset therefore stays put over a pulse that lands near half a period, and the pwl sees no wrap mid-pulse. The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
+The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. The table is read at the live offset and applied as a rate over the pulse, so a table entry is the shift of a pulse centred at that offset only when the table is linear across the pulse width, and a pulse that moves the ring reads the table at a moving offset. A form that holds the offset over the pulse reproduced the table within 0.05 ps on its own, but the loop decks stopped passing detector values between the two co-simulations with it, so it is withdrawn for now (doc/notes/model-pull-hold.md, model_pull_hold on signoff/pending). The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
 
 ## Timing at the bridges
 
