@@ -828,7 +828,8 @@ def model_agreement(p, logic, locked, off):
 
 def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
     """The oscillator side closed by the controller in run mode with injection off, the integrator
-    at the start run's value for 1.000 GHz, and the reference stepped after the lead-in."""
+    at the start run's value for 1.000 GHz, and the reference stepped after the lead-in. The ring's
+    own frequency over the lead-in gives the model's replay its code for 1.000 GHz."""
     parameters = dict(logic, LOG=6)
     vvp = build_vvp(RUN / "off_step.vvp", parameters, wrapper=model.CONTROLLER)
     step = float(np.clip(OFF_STEP, OFF_STEP_LSB[0] * tdc_lsb, OFF_STEP_LSB[1] * tdc_lsb))
@@ -846,7 +847,7 @@ def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
         "* no delay line: its detectors hold the DLL code",
         "Vearly early 0 0", "Vguard guard 0 {vdd}",
     ]
-    probes = ["v(ref)", "v(div)"]
+    probes = ["v(ref)", "v(div)", "v(xdco.a)", "v(xdco.b)"]
     stop = references[-1] + 1e-9
     t, v, cpu = simulate(write_deck("off_step", body, stop, probes), probes)
     reference = edges(t, v, "v(ref)")
@@ -856,10 +857,20 @@ def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
     offsets = measure.edge_offsets(reference, divider)
     if np.any(np.isnan(offsets[:OFF_LEAD_IN + MEASURE_CYCLES])):
         raise SimulationError("an off-mode step reference edge has no divider edge within half a period")
+
+    # the code for 1.000 GHz in this deck, from the ring over the lead-in, for the model's replay
+    crossings = ring_crossings(t, v, "xdco.")
+    fine = model.read_controller_log(RUN / "ctrl_6.log")["fine"]
+    estimates = []
+    for cycle in range(OFF_LEAD_IN):
+        inside = crossings[(crossings > reference[cycle] + 1e-9) & (crossings < reference[cycle + 1])]
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        estimates.append(fine[cycle] + (1.0e9 - frequency) / ring["gain"])
+    integral = float(np.mean(estimates))
     note(f"off-mode step of {step * 1e12:.1f} ps: {' '.join(f'{value * 1e12:.1f}' for value in offsets)} ps, "
-         f"{cpu:.2f} CPU minutes")
+         f"the ring at 1.000 GHz for code {integral:.3f} over the lead-in, {cpu:.2f} CPU minutes")
     return {"offsets_ps": offsets[:OFF_LEAD_IN + MEASURE_CYCLES] * 1e12, "step_ps": step * 1e12, "steps": steps,
-            "logic": parameters, "integral": ring["integral"], "divider_delay": ring["divider_delay"], "cpu": cpu}
+            "logic": parameters, "integral": integral, "divider_delay": ring["divider_delay"], "cpu": cpu}
 
 
 def pull_pairs(offsets, shifts, period):
@@ -1091,6 +1102,7 @@ def main():
     print(f"ring_integrator_correction = {core['integral'] - oscillator['integral']:.3f}")
     print(f"ring_divider_correction_ps = {(core['divider_delay'] - oscillator['divider_delay']) * 1e12:.2f}")
     print(f"off_step_ps = {off['step_ps']:.1f}")
+    print(f"off_step_integrator = {off['integral']:.3f}")
     print(f"off_step_cpu_min = {off['cpu']:.2f}")
     print(f"core_path_shift_ps = {core['path_shift'] * 1e12:.2f}")
     print(f"core_path_pulses = {core['pulses']}")
