@@ -47,7 +47,7 @@ The model is compared with the transistors on two steps, each well above a TDC L
 - Off-mode step. The oscillator side (bias, dco, clkbuf into 200 fF, div2, div10 and pfd_tdc) runs closed by the controller in run mode with injection off, its integrator at the start run's value for 1.000 GHz. After three lead-in cycles the reference moves 160 ps late (held between three and five TDC LSB), and ten cycles are measured. This deck runs beside the ring run.
 - Injection step. The transistor run's five cycles from the edge where injection comes on, 100 ps late of the PFD's zero.
 
-The model replays each from the run's first divider edge, with its controller fed the TDC values that the run recorded, so the two loops see the same codes and the sigma-delta's dither drops out. The off-mode replay takes its ring frequency and divider delay from the start run, and the injection replay takes them from the ring run's injection-off cycles, with each window's path delay set so that its pulse lands at the centre measured in the transistor run. The off-mode trajectories are taken less their mean over the lead-in and compared over the ten measured cycles. The injection trajectories are taken less their last cycle before the first reference step and compared over the step's five cycles.
+The model replays each from the run's first divider edge, with its controller fed the TDC values that the run recorded, so the two loops see the same codes and the sigma-delta's dither drops out. The off-mode replay takes its ring frequency from the ring over the step run's own lead-in and its divider delay from the start run, and the injection replay takes them from the ring run's injection-off cycles, with each window's path delay set so that its pulse lands at the centre measured in the transistor run. The off-mode trajectories are taken less their mean over the lead-in and compared over the ten measured cycles. The injection trajectories are taken less their last cycle before the first reference step and compared over the step's five cycles.
 
 | Figure | Meaning |
 |---|---|
