@@ -10,9 +10,10 @@ import numpy as np
 
 # the worktree's own package, ahead of any installed copy
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
 from telsil import measure, model  # noqa: E402
+from telsil.characterize import CharacterizationError, characterize, finite  # noqa: E402
 from telsil.ngspice import SimulationError  # noqa: E402
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -27,7 +28,6 @@ SPUR_CYCLES = 128
 STEP_PS = 200.0
 STEP_CYCLES = 60
 COLD_START_CYCLES = 2100
-WALK_START = (0, 128)  # DLL coarse and fine code
 
 PARAMETER_KEYS = ("f0", "band_ref", "fine_ref", "kband", "kdco", "fine_sign", "zero_phase", "pull_table",
                   "divider_delay", "tdc_lsb", "tdc_zero", "dll_delay_min", "dll_coarse_step", "dll_fine_step",
@@ -35,10 +35,6 @@ PARAMETER_KEYS = ("f0", "band_ref", "fine_ref", "kband", "kdco", "fine_sign", "z
 
 ERRORS = (SimulationError, measure.MeasureError, RuntimeError, OSError, ValueError, KeyError, IndexError,
           TypeError, ZeroDivisionError)
-
-
-class CharacterizationError(RuntimeError):
-    pass
 
 
 def note(text):
@@ -57,90 +53,7 @@ def gated(run):
     return run_gated
 
 
-def finite(block, values):
-    """Every number in a characterization result, nested or not, must be finite."""
-    def numbers(value):
-        if isinstance(value, dict):
-            for item in value.values():
-                yield from numbers(item)
-        elif isinstance(value, (list, tuple, np.ndarray)):
-            for item in value:
-                yield from numbers(item)
-        elif value is not None:
-            yield value
-    for value in numbers(values):
-        if isinstance(value, (int, float, np.number)) and not np.isfinite(value):
-            raise CharacterizationError(f"{block} characterization at {CORNER} gave a value that is not finite")
-    return values
-
-
-def characterized(block, function):
-    try:
-        return finite(block, function())
-    except CharacterizationError:
-        raise
-    except ERRORS as error:
-        raise CharacterizationError(f"{block} characterization at {CORNER} failed: {error}") from error
-
-
 # CHARACTERIZATION
-
-def walk_start_delay(loop):
-    """Tap 10 after tap 0, in ps, in the settled cycle at the code where the DLL walk starts."""
-    coarse, fine = WALK_START
-    codes = dict(loop.IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
-    t, v = loop.path_deck(f"dll_c{coarse}_f{fine}_walk", codes, loop.SETTLED_EDGE + 1, ["v(tap0)", "v(tap10)"])
-    first = loop.edges(t, v, "v(tap0)")[loop.SETTLED_EDGE]
-    later = loop.edges(t, v, "v(tap10)")
-    later = later[later > first]
-    if later.size == 0:
-        raise SimulationError(f"tap 10 has no edge after the settled tap 0 edge at coarse {coarse}, fine {fine}")
-    return (later[0] - first) * 1e12
-
-
-def walk_fit(p, coarse, fine, start_delay):
-    """The DLL's coarse step and shortest delay through the lock code and the walk's start code.
-    The loop bench's fit holds near the lock code only, and its straight line can reach a negative
-    delay at the start of the walk."""
-    start_coarse, start_fine = WALK_START
-    if coarse == start_coarse:
-        return p
-    coarse_step = (model.REFERENCE_PERIOD - start_delay - (fine - start_fine) * p["dll_fine_step"]) \
-        / (coarse - start_coarse)
-    if coarse_step <= 0:
-        raise CharacterizationError(f"delay_line characterization at {CORNER}: the line is "
-                                    f"{start_delay:.0f} ps at the walk's start code, not shorter than at lock")
-    minimum = start_delay - start_coarse * coarse_step - start_fine * p["dll_fine_step"]
-    return {**p, "dll_coarse_step": coarse_step, "dll_delay_min": minimum}
-
-
-def characterize(run_folder):
-    """The loop bench's block characterization at this corner, then its fitted model with the
-    DLL's coarse step taken over the walk."""
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if name not in os.environ]
-    if missing:
-        raise CharacterizationError(f"the characterization needs {', '.join(missing)} from signoff, "
-                                    "or a parameter file for development")
-    import loop
-
-    loop.run_deck = gated(loop.run_deck)
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        oscillator = pool.submit(characterized, "dco, div2, div10 and clkbuf", loop.oscillator_side)
-        injection_path = pool.submit(characterized, "bias, delay_line, phase_select and pulse_gen",
-                                     loop.delay_line_side)
-        detector = pool.submit(characterized, "pfd_tdc", loop.characterize_detector)
-        walk = pool.submit(characterized, "bias and delay_line at the walk's start", lambda: walk_start_delay(loop))
-        ring, line, (pfd_zero, tdc_lsb) = oscillator.result(), injection_path.result(), detector.result()
-        start_delay = walk.result()
-
-    p = characterized("model fit", lambda: loop.fitted_model(ring, line, pfd_zero, tdc_lsb))
-    p = walk_fit(p, line["coarse"], line["dll_fine"], start_delay)
-    note(f"DLL walk: tap 10 at {start_delay / 1e3:.4f} ns at coarse {WALK_START[0]}, fine {WALK_START[1]}, "
-         f"{p['dll_coarse_step']:.1f} ps a coarse step over the walk")
-    (run_folder / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
-    return p, {"coarse": line["coarse"], "dll_fine": line["dll_fine"], "integral": ring["integral"]}
-
 
 def stored_parameters(path):
     """Fitted parameters from an earlier loop or model bench run, for development only."""
