@@ -29,14 +29,22 @@ PRESET_HOLD = 0.3e-9
 
 # delay line runs measure the cycle that starts at this reference edge, after the gate lines settle
 SETTLED_EDGE = 3
+# the secant search takes its code without a run of it when it lies this close to its last two codes,
+# these no further apart than SECANT_SPAN
+SECANT_REACH = 24
+SECANT_SPAN = 128
 
 # path runs: two trims either side of the usual answer, cycles from their third reference edge
 PATH_TRIMS = (96, 160)
 PATH_FIRST_CYCLE = 2
 PATH_CYCLES = 4
 
-# the DLL code (coarse, fine) where the controller's walk starts
+# the DLL code (coarse, fine) where the controller's walk starts; the line there is short and its
+# current high, so its gate lines settle within the first cycle (tap 10 within 0.1 ps from edge 1 on
+# at tt and ss) and its run reads the second edge
 WALK_START = (0, 128)
+WALK_EDGE = 1
+WALK_LONGEST = 20e-9
 
 CONTROLS = [("band", 5), ("fine", 7), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
 COSIM_OUT = [("fine", 7), ("band", 5), ("dll_coarse", 4), ("dll_fine", 8), ("mask", 10), ("trim", 8)]
@@ -110,8 +118,11 @@ def kit_buffer():
 
 
 def static_controls(codes):
+    """Kit buffers for the code lines named in codes only, since each buffer adds to every time point."""
     lines = ["* STATIC CODES THROUGH KIT BUFFERS"]
     for name, width in CONTROLS:
+        if name not in codes:
+            continue
         for bit in range(width):
             level = supply() if (codes[name] >> bit) & 1 else 0.0
             lines.append(f"V{name}{bit}_in {name}{bit}_in 0 {level}")
@@ -263,16 +274,20 @@ def run_side_by_side(evaluate, arguments):
 
 # OSCILLATOR AND DIVIDERS
 
-def oscillator_deck(title, codes, stop, pulses=None):
-    body = sources() + static_controls(codes) + [
+def oscillator_deck(title, codes, stop, pulses=None, divider=True):
+    """The ring with its own loads, clkbuf into 200 fF and div2, and div10 with the detector as its
+    load where the divider is measured."""
+    names = ("band", "fine") if pulses is None else ("band", "fine", "trim")
+    body = sources() + static_controls({name: codes[name] for name in names}) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "Xbuf vdd 0 ring clk_out clkbuf",
         "Xdiv2 vdd 0 ring half half_b div2",
-        f"Xdiv10 vdd 0 half div_rst div {bits('state', 5)} div10",
-        "* the detector as the divider's load, its reference input held low",
-        f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc",
     ]
+    if divider:
+        body += [f"Xdiv10 vdd 0 half div_rst div {bits('state', 5)} div10",
+                 "* the detector as the divider's load, its reference input held low",
+                 f"Xpfd vdd 0 ref div {bits('therm', 8)} lead pfd_tdc"]
     if pulses is None:
         body.append("Vinj inj 0 0")
     else:
@@ -283,14 +298,14 @@ def oscillator_deck(title, codes, stop, pulses=None):
                        f"{start + 1e-9:.6e} {{vdd}}", f"{start + 1.05e-9:.6e} 0"]
         body += ["* window from the selector's output stage",
                  "Vsel sel_source 0 PWL(" + " ".join(points) + ")", "Rsel sel_source sel 200"]
-    probes = ["v(ring)", "v(div)", "v(inj)", "v(xdco.a)", "v(xdco.b)"]
+    probes = ["v(ring)", "v(inj)", "v(xdco.a)", "v(xdco.b)"] + (["v(div)"] if divider else [])
     t, v, _ = simulate(write_deck(title, body, stop, probes), probes)
     return t, v
 
 
 def dco_frequency(band, fine):
     codes = dict(IDLE_CODES, band=band, fine=fine)
-    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 20e-9)
+    t, v = oscillator_deck(f"dco_b{band}_f{fine}", codes, 20e-9, divider=False)
     return measure.frequency(t, v["v(ring)"], supply() / 2, skip=6)
 
 
@@ -347,7 +362,7 @@ def characterize_pull(band, fine, trim, frequency, pulses=9, walk=100e-12):
     def run(index):
         step, start = walks[index]
         starts = [15e-9 + start + pulse * (5 / frequency + step) for pulse in range(pulses)]
-        t, v = oscillator_deck(f"pull{index}", codes, starts[-1] + 8e-9, pulses=starts)
+        t, v = oscillator_deck(f"pull{index}", codes, starts[-1] + 8e-9, pulses=starts, divider=False)
         centres, _ = pulse_centres(t, v, "v(inj)")
         return measure.pull_points(ring_crossings(t, v, "xdco."), centres)
 
@@ -364,9 +379,9 @@ def characterize_pull(band, fine, trim, frequency, pulses=9, walk=100e-12):
 
 # DETECTOR
 
-def characterize_detector():
+def characterize_detector(period=4e-9):
     """The PFD's own zero (the skew at which lead flips) and the TDC's LSB, from one run with
-    a divider skew that changes each 6 ns cycle. Signs alternate so no code repeats."""
+    a divider skew that changes each 4 ns cycle. Signs alternate so no code repeats."""
     fine_skews = np.arange(-16, 17, 4) * 1e-12
     coarse_skews = np.arange(30, 271, 30) * 1e-12
     skews = []
@@ -374,7 +389,6 @@ def characterize_detector():
         skews += [skew, -skew - 200e-12]
     for skew in coarse_skews:
         skews += [skew, -skew]
-    period = 6e-9
     references = 3e-9 + period * np.arange(len(skews))
 
     def pwl(times):
@@ -432,15 +446,17 @@ def injection_path():
     ]
 
 
-def path_deck(title, codes, cycles, probes):
+def path_deck(title, codes, cycles, probes, longest=24e-9):
+    """The line from the operating point at static codes, run until tap 10 of the last cycle's edge
+    has risen on a line of at most `longest`."""
     references = periodic_edges(2e-9 + REF_CROSSING, cycles + 1)
-    body = sources(references, dco_start=1e-6) + static_controls(codes) + [
+    line_codes = {name: codes[name] for name in ("dll_coarse", "dll_fine", "mask")}
+    body = sources(references, dco_start=1e-6) + static_controls(line_codes) + [
         *injection_path(),
         "* pulse_gen's input",
         "Csel_load sel 0 3f",
     ]
-    # the longest line (24 ns)
-    stop = references[cycles - 1] + REF_PERIOD + 6e-9
+    stop = references[cycles - 1] + longest + 2e-9
     t, v, _ = simulate(write_deck(title, body, stop, probes), probes)
     return t, v
 
@@ -461,7 +477,8 @@ COARSE_IN_FINE = 171
 
 def characterize_delay_line(start=(13, 110)):
     """Secant search on the combined code, taking the line's current as linear in the code,
-    so the reciprocal of the delay is too."""
+    so the reciprocal of the delay is too. Near its last two codes the secant is within a
+    fraction of a code, so a code it lands that close to is taken without a run of its own."""
     def split(code):
         coarse = int(np.clip(round((code - 128) / COARSE_IN_FINE), 0, 15))
         return coarse, int(np.clip(round(code - coarse * COARSE_IN_FINE), 0, 255))
@@ -473,6 +490,7 @@ def characterize_delay_line(start=(13, 110)):
     codes = [start[0] * COARSE_IN_FINE + start[1]]
     codes.append(codes[0] + 96)
     delays = run_side_by_side(delay, codes)
+    lock = None
     for _ in range(4):
         slope = (1 / delays[-1] - 1 / delays[-2]) / (codes[-1] - codes[-2])
         if slope == 0:
@@ -481,14 +499,22 @@ def characterize_delay_line(start=(13, 110)):
         target = float(np.clip(round(target), 0, 15 * COARSE_IN_FINE + 255))
         if split(target) == split(codes[-1]):
             break
+        low, high = min(codes[-2:]), max(codes[-2:])
+        if high - low <= SECANT_SPAN and low - SECANT_REACH <= target <= high + SECANT_REACH:
+            lock = target
+            break
         codes.append(target)
         delays.append(delay(target))
         if abs(delays[-1] - REF_PERIOD) < 5e-12:
             break
-    best = int(np.argmin(np.abs(np.array(delays) - REF_PERIOD)))
-    coarse, fine = split(codes[best])
+    if lock is None:
+        best = int(np.argmin(np.abs(np.array(delays) - REF_PERIOD)))
+        lock, reached = codes[best], f"tap 10 at {delays[best] * 1e9:.4f} ns"
+    else:
+        reached = "by the secant"
+    coarse, fine = split(lock)
     fine_step = (delays[1] - delays[0]) / (codes[1] - codes[0])
-    note(f"DLL: coarse {coarse}, fine {fine}, tap 10 at {delays[best] * 1e9:.4f} ns after {len(codes)} runs, "
+    note(f"DLL: coarse {coarse}, fine {fine}, {reached} after {len(codes)} runs, "
          f"{fine_step * 1e12:+.2f} ps a fine code")
     return coarse, fine, fine_step
 
@@ -542,39 +568,55 @@ def path_logic(coarse, fine):
                                         every_lead_in_cycle=False))
 
 
-def pulse_delays(logic, trim):
+def pulse_delays(logic, trims=PATH_TRIMS):
     """Mean pulse centre of every window after the reference edge that launched it, over the
-    path run's measured cycles."""
-    logic = dict(logic, TRIM=trim, LOG=trim)
-    vvp = build_vvp(run_folder() / f"path_t{trim}.vvp", logic, wrapper=model.CONTROLLER)
+    path run's measured cycles, at each of two trims. One run serves both: the second pulse_gen,
+    with its own stopped ring as load, takes an ideal copy of the selector's output and of pbias,
+    so the selector and the bias see the first pulse_gen and ring alone, as in the core."""
+    first, second = trims
+    logic = dict(logic, TRIM=first, LOG=first)
+    vvp = build_vvp(run_folder() / "path.vvp", logic, wrapper=model.CONTROLLER)
     references = periodic_edges(2e-9 + REF_CROSSING, PATH_FIRST_CYCLE + PATH_CYCLES + 1)
     body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(logic)) + [
         *injection_path(),
         f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
         "* the switch gate load of the stopped ring",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
+        "* SECOND TRIM",
+        "Esel sel_copy 0 sel 0 1",
+        "Epbias pbias_copy 0 pbias 0 1",
+        f"Xpulse_second vdd 0 en sel_copy {bits('second', 8)} inj_second pulse_gen",
+        f"Xdco_second vdd 0 pbias_copy dco_en {bits('band', 5)} {bits('fine', 7)} inj_second ring_second dco",
         "* detectors at zero offset",
         "Vdiv div 0 0", "Vlead lead 0 0",
         *[f"Vtherm{bit} therm{bit} 0 0" for bit in range(8)],
         *[f"Vstate{bit} state{bit} 0 0" for bit in range(5)],
     ]
-    probes = ["v(ref)", "v(sel)", "v(inj)", "v(tap0)"]
+    for bit in range(8):
+        level = supply() if (second >> bit) & 1 else 0.0
+        body += [f"Vsecond{bit}_in second{bit}_in 0 {level}",
+                 f"Xsecond{bit}_buf second{bit}_in 0 0 vddl vddl second{bit} sky130_fd_sc_hd__buf_1"]
+    probes = ["v(ref)", "v(sel)", "v(inj)", "v(inj_second)", "v(tap0)"]
     stop = references[-2] + REF_PERIOD + 9e-9
-    t, v, _ = simulate(write_deck(f"path_t{trim}", body, stop, probes), probes)
+    t, v, _ = simulate(write_deck(f"path_t{first}_t{second}", body, stop, probes), probes)
     reference = edges(t, v, "v(ref)")
     taps = edges(t, v, "v(tap0)")
-    centres, widths = pulse_centres(t, v, "v(inj)")
-    masks = model.read_controller_log(run_folder() / f"ctrl_{trim}.log")["mask"].astype(int)
-    paired, cycles, windows, latency = assign_windows(centres, reference, tap0_delay(taps, reference),
-                                                      masks)
-    delays = {k: [] for k in range(1, 11)}
-    for window, cycle, centre in zip(windows[paired], cycles[paired], centres[paired]):
-        if PATH_FIRST_CYCLE <= cycle < PATH_FIRST_CYCLE + PATH_CYCLES:
-            delays[window].append(centre - reference[cycle])
-    missing = [k for k in delays if not delays[k]]
-    if missing:
-        raise SimulationError(f"the path run at trim {trim} never fired window {missing}")
-    return np.array([np.mean(delays[k]) for k in range(1, 11)]), latency, float(np.mean(widths))
+    masks = model.read_controller_log(run_folder() / f"ctrl_{first}.log")["mask"].astype(int)
+
+    results = []
+    for trim, probe in ((first, "v(inj)"), (second, "v(inj_second)")):
+        centres, widths = pulse_centres(t, v, probe)
+        paired, cycles, windows, latency = assign_windows(centres, reference, tap0_delay(taps, reference),
+                                                          masks)
+        delays = {k: [] for k in range(1, 11)}
+        for window, cycle, centre in zip(windows[paired], cycles[paired], centres[paired]):
+            if PATH_FIRST_CYCLE <= cycle < PATH_FIRST_CYCLE + PATH_CYCLES:
+                delays[window].append(centre - reference[cycle])
+        missing = [k for k in delays if not delays[k]]
+        if missing:
+            raise SimulationError(f"the path run at trim {trim} never fired window {missing}")
+        results.append((np.array([np.mean(delays[k]) for k in range(1, 11)]), latency, float(np.mean(widths))))
+    return results
 
 
 
@@ -634,7 +676,7 @@ def oscillator_side():
 def delay_line_side():
     coarse, fine, fine_step = characterize_delay_line()
     logic = path_logic(coarse, fine)
-    paths = run_side_by_side(lambda trim: pulse_delays(logic, trim), PATH_TRIMS)
+    paths = pulse_delays(logic, PATH_TRIMS)
     return dict(coarse=coarse, dll_fine=fine, fine_step=fine_step, paths=paths)
 
 
@@ -690,8 +732,9 @@ def walk_start_delay():
     """Tap 10 after tap 0, in ps, in the settled cycle at the code where the DLL walk starts."""
     coarse, fine = WALK_START
     codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
-    t, v = path_deck(f"dll_c{coarse}_f{fine}_walk", codes, SETTLED_EDGE + 1, ["v(tap0)", "v(tap10)"])
-    first = edges(t, v, "v(tap0)")[SETTLED_EDGE]
+    t, v = path_deck(f"dll_c{coarse}_f{fine}_walk", codes, WALK_EDGE + 1, ["v(tap0)", "v(tap10)"],
+                     longest=WALK_LONGEST)
+    first = edges(t, v, "v(tap0)")[WALK_EDGE]
     later = edges(t, v, "v(tap10)")
     later = later[later > first]
     if later.size == 0:

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from telsil import characterize, model
@@ -45,3 +46,32 @@ def test_characterization_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(characterize.CharacterizationError, match="SIGNOFF_DIR"):
         characterize.blocks()
+
+
+def line_with_lock_at(monkeypatch, lock, calls):
+    """A line whose reciprocal delay falls linearly with the combined code, 20 ns at `lock`."""
+    def tap_delays(coarse, fine):
+        code = coarse * characterize.COARSE_IN_FINE + fine
+        calls.append(code)
+        delay = 1 / (1 / 20e-9 - 2.4e3 * (code - lock))
+        return np.linspace(0.0, delay, 11)
+    monkeypatch.setattr(characterize, "tap_delays", tap_delays)
+    monkeypatch.setattr(characterize, "run_side_by_side", lambda evaluate, arguments: [evaluate(a) for a in arguments])
+
+
+def test_delay_line_search_takes_a_secant_code_near_its_runs(monkeypatch):
+    calls = []
+    line_with_lock_at(monkeypatch, 13 * 171 + 103, calls)
+    coarse, fine, fine_step = characterize.characterize_delay_line()
+    assert (coarse, fine) == (13, 103)
+    assert len(calls) == 2
+    low, high = (1 / (1 / 20e-9 - 2.4e3 * (code - 13 * 171 - 103)) for code in (13 * 171 + 110, 13 * 171 + 206))
+    assert fine_step == pytest.approx((high - low) / 96)
+
+
+def test_delay_line_search_runs_a_code_far_from_its_runs(monkeypatch):
+    calls = []
+    line_with_lock_at(monkeypatch, 10 * 171 + 79, calls)
+    coarse, fine, _ = characterize.characterize_delay_line()
+    assert abs(coarse * 171 + fine - (10 * 171 + 79)) <= 1
+    assert len(calls) >= 3

@@ -38,13 +38,13 @@ Each tap and the mid 6 copy has its own always block for each edge. Under vlngge
 
 The model bench and the loop bench fit the model in the same way (fitted_model in benches/loop.py). The ring's phase is counted from the a/b crossing where the injection switch acts, so zero_phase is 0 and the pull table, binned over one ring period, carries the zero-pull offset. The DLL's fitted line is 20.0 ns at the code that the delay line's search found, and each window's path delay is folded so that its pulse lands where the path run at trim 96 put it. The per-phase errors of the transistor injection path are therefore in path_delays, and the spur runs see them.
 
-The model bench adds one delay line run at the code where the controller's DLL walk starts (coarse 0, fine 128) and fits the coarse step through that point and the lock code, keeping the local fine step. The loop bench's straight line through the lock code alone can reach a negative delay at the start of the walk.
+The model bench adds one delay line run at the code where the controller's DLL walk starts (coarse 0, fine 128) and fits the coarse step through that point and the lock code, keeping the local fine step. The line is short there and its current high, so its gate lines settle within the first cycle and the run reads tap 10 on the second reference edge. The loop bench's straight line through the lock code alone can reach a negative delay at the start of the walk.
 
 ## Model bench
 
 The bench runs at one corner in its signoff run folder:
 
-1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
+1. The blocks are characterized on transistors by telsil/characterize.py, as in the loop bench (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
 2. The fit is written to model_parameters.json in the run folder.
 3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches.
 
@@ -140,7 +140,7 @@ The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO
 
 ## Known gaps
 
-- The characterization is the loop bench's own, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
+- The characterization is the loop bench's, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
 - The DCO runs from time zero and the bias start is not modelled, so the start step's 1 us is the sequencer's count alone.
 - The spur is that of the noiseless model. It includes the fitted per-phase errors of the transistor injection path at trim 96, but not the DLL's mismatch, which the fit does not see.
 - The bench has run at tt only. ss and ff have not been run.
