@@ -519,6 +519,20 @@ def characterize_delay_line(start=(13, 110)):
     return coarse, fine, fine_step
 
 
+def walk_start_delay():
+    """Tap 10 after tap 0, in ps, in the settled cycle at the code where the DLL walk starts."""
+    coarse, fine = WALK_START
+    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
+    t, v = path_deck(f"dll_c{coarse}_f{fine}_walk", codes, WALK_EDGE + 1, ["v(tap0)", "v(tap10)"],
+                     longest=WALK_LONGEST)
+    first = edges(t, v, "v(tap0)")[WALK_EDGE]
+    later = edges(t, v, "v(tap10)")
+    later = later[later > first]
+    if later.size == 0:
+        raise SimulationError(f"tap 10 has no edge after the settled tap 0 edge at coarse {coarse}, fine {fine}")
+    return (later[0] - first) * 1e12
+
+
 def firing_windows(masks, cycle):
     """Windows that fire in a cycle: 6 to 10 from the mask the controller drove on its own edge
     (retimed at the end of window 5), 1 to 5 from the one before."""
@@ -664,6 +678,8 @@ def choose_seed(parameters, first, cycles, fewest=3, every_lead_in_cycle=True):
     raise SimulationError(f"no seed up to 63 fires every window {fewest} times in {cycles} cycles")
 
 
+# THE TWO SIDES
+
 def oscillator_side():
     band, fine, gain, band_gain = characterize_oscillator()
     first_divider, divider_delay, frequency, integral = characterize_start(band, fine, gain)
@@ -726,20 +742,6 @@ def fitted_model(ring, line, pfd_zero, tdc_lsb):
     if min(p["path_delays"]) < 0:
         raise SimulationError("a fitted path delay is negative")
     return p
-
-
-def walk_start_delay():
-    """Tap 10 after tap 0, in ps, in the settled cycle at the code where the DLL walk starts."""
-    coarse, fine = WALK_START
-    codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
-    t, v = path_deck(f"dll_c{coarse}_f{fine}_walk", codes, WALK_EDGE + 1, ["v(tap0)", "v(tap10)"],
-                     longest=WALK_LONGEST)
-    first = edges(t, v, "v(tap0)")[WALK_EDGE]
-    later = edges(t, v, "v(tap10)")
-    later = later[later > first]
-    if later.size == 0:
-        raise SimulationError(f"tap 10 has no edge after the settled tap 0 edge at coarse {coarse}, fine {fine}")
-    return (later[0] - first) * 1e12
 
 
 def walk_fit(p, coarse, fine, start_delay):

@@ -136,7 +136,7 @@ To check the spur's dependence on a known error, we ran the spur runs on the pla
 
 ## Cost
 
-The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO bounds its step near each output edge, and a cold start that locks in 19 us and stops 64 cycles later cost 2.3 CPU minutes when run alone. The eight cold starts therefore take most of the 19.9 CPU minutes that the model runs and their builds took in the run above. The plan's budget for this bench is 10 CPU minutes at tt, against 42.3 measured, and the characterization alone takes 22.4.
+The model runs at about 6.5 CPU seconds a simulated microsecond, because the DCO bounds its step near each output edge, and a cold start that locks in 19 us and stops 64 cycles later cost 2.3 CPU minutes when run alone. The eight cold starts therefore take most of the 19.9 CPU minutes that the model runs and their builds took in the run above. The plan's budget for this bench is 10 CPU minutes at tt, against 42.3 measured, and the characterization alone takes 22.4. The characterization's decks have since been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note "Characterization cost").
 
 ## Known gaps
 
