@@ -38,13 +38,13 @@ Each tap and the mid 6 copy has its own always block for each edge. Under vlngge
 
 The model bench and the loop bench fit the model in the same way (fitted_model in benches/loop.py). The ring's phase is counted from the a/b crossing where the injection switch acts, so zero_phase is 0 and the pull table, binned over one ring period, carries the zero-pull offset. The DLL's fitted line is 20.0 ns at the code that the delay line's search found, and each window's path delay is folded so that its pulse lands where the path run at trim 96 put it. The per-phase errors of the transistor injection path are therefore in path_delays, and the spur runs see them.
 
-The model bench adds one delay line run at the code where the controller's DLL walk starts (coarse 0, fine 128) and fits the coarse step through that point and the lock code, keeping the local fine step. The loop bench's straight line through the lock code alone can reach a negative delay at the start of the walk.
+The model bench adds one delay line run at the code where the controller's DLL walk starts (coarse 0, fine 128) and fits the coarse step through that point and the lock code, keeping the local fine step. The line is short there and its current high, so its gate lines settle within the first cycle and the run reads tap 10 on the second reference edge. The loop bench's straight line through the lock code alone can reach a negative delay at the start of the walk.
 
 ## Model bench
 
 The bench is part of the sign-off run (signoff/telsil.toml) and runs at each corner in its signoff run folder:
 
-1. The blocks are characterized on transistors with the loop bench's own functions (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
+1. The blocks are characterized on transistors by telsil/characterize.py, as in the loop bench (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
 2. The fit is written to model_parameters.json in the run folder, and the OSDI files and the timing model's Verilator library are built. The library goes into the run folder, so two benches at the same corner never build into one folder, and every model run of the bench reads that one library.
 3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches. Each run keeps only the vectors that its figures read: the cold starts and the calibration read the controller's cycle log alone, the step runs the reference and divider, and the spur runs the DCO's excess phase besides.
 
@@ -136,11 +136,11 @@ To check the spur's dependence on a known error, we ran the spur runs on the pla
 
 ## Cost
 
-The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone in the run above. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. The budget for the whole bench is 12 CPU minutes a corner, which leaves the model runs 4 to 5, and that note shows that the DCO's step rule sets most of what remains.
+The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. The characterization's decks have been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note Characterization cost). The budget for the whole bench is 12 CPU minutes a corner, and the sign-off run's figures are in the README.
 
 ## Known gaps
 
-- The characterization is the loop bench's own, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
+- The characterization is the loop bench's, and it runs again here, since benches share no results. Its pull sweep walks the pulses against a two-point frequency estimate, which the review of the first landing found can lock the ring at ff.
 - The DCO runs from time zero and the bias start is not modelled, so the start step's 1 us is the sequencer's count alone.
 - The spur is that of the noiseless model. It includes the fitted per-phase errors of the transistor injection path at trim 96, but not the DLL's mismatch, which the fit does not see.
 - The bench has run at tt only. ss and ff have not been run.
