@@ -47,15 +47,35 @@ Every ngspice run evaluates every device at every time point, and the 15 ps step
 | trim LSB | 6.854 ps | 6.854 ps |
 | pulse width | 124.51 ps | 124.51 ps |
 
-The pull table moved by at most 0.03 ps. The new characterization was not run whole at ss or ff.
+The pull table moved by at most 0.03 ps.
+
+## Figures against the old characterization at ss
+
+Both ran from the same development script at ss (1.71 V, 125 C), the old one with two ngspice runs at once and the new one with three. The old one took 43.5 CPU minutes in 21 runs and the new one 26.7 in 19. The secant search needed two runs more than at tt in both, and the new one took (12, 171) from the secant where the old one ran it and found tap 10 2.9 ps from 20 ns.
+
+| Figure | Old | New |
+|---|---|---|
+| band, fine gain, band gain | 2, -0.7584 MHz, -25.231 MHz | 2, -0.7584 MHz, -25.231 MHz |
+| integrator preset | 71.271 | 71.271 |
+| divider delay | 232.86 ps | 232.86 ps |
+| TDC LSB, PFD zero | 51.31 ps, -2.0 ps | 51.31 ps, -2.0 ps |
+| pull zero, beta early, beta late | -1.0 ps, 0.39, 0.11 | -1.0 ps, 0.39, 0.11 |
+| DLL code, fine step | coarse 12, fine 171, 15.46 ps | coarse 12, fine 171, 15.46 ps |
+| tap 10 at the walk's start code | 15396.92 ps | 15396.81 ps |
+| coarse step over the walk | 328.19 ps | 328.20 ps |
+| path delays | largest change 0.02 ps | |
+| trim LSB, pulse width | 8.432 ps, 136.71 ps | 8.432 ps, 136.70 ps |
+
+The new characterization was not run at ff, where only the walk's settling and the detector's cycle were checked.
 
 ## Tried and not kept
 
 - A path run of two measured cycles instead of four, with the code seed chosen for two cycles, took 6.3 CPU minutes instead of 8.3. Each window then averages one or two pulses of other patterns, and the windows' delays moved by up to 9.5 ps at trim 96, against the 2 ps we allow a window, since a window's pulse lands up to about 13 ps apart from one pattern to the next.
 - One pull run each way with 18 pulses, in two passes half a walk apart, instead of two runs each way of nine. It would save two of the four 15 ns lead-ins, about 14% of the pull's simulated time, which is within the spread that the load gives the CPU time (its first deck took 2.2 CPU minutes, against 1.06 for one of the four at about half its length), and it changes the offsets at which the curve is sampled.
+- Two band runs around the prediction instead of three. The band steps either side of band 9 at tt were 30.6 and 24.0 MHz, so a band gain from one step would be up to 12% off the mean of two, and the three runs of the light deck cost about 0.25 CPU minutes.
 - Shorter frequency runs. The end bands' runs would need 16 ns at ss to leave two rising edges after the six skipped, and the 20 ns runs of the light deck take 0.08 CPU minutes each.
 - A delay line deck without phase_select took 0.82 CPU minutes against 1.77, but tap 10 came 15 ps earlier, which moves the lock code by most of a code.
 
 ## What is left
 
-The characterization still takes about 22 CPU minutes at the load of these runs, against the 6 to 8 that the model bench's budget leaves it. The path run (about 9), the four pull runs (about 5.6) and the delay line runs (about 5) are most of it, and each of them is set by pulse_gen or the delay line running for as long as its figure needs.
+The characterization still takes about 22 CPU minutes at tt and 27 at ss at the load of these runs, against the 6 to 8 that the model bench's budget leaves it. The path run (about 9), the four pull runs (about 5.6) and the delay line runs (about 5) are most of it, and each of them is set by pulse_gen or the delay line running for as long as its figure needs.
