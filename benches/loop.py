@@ -39,13 +39,15 @@ GAINS_OFF = 15
 
 # transistor run: the controller switches injection on at the third reference edge (INJECTION_EDGE),
 # once the delay line has run two cycles from the operating point, with its window opened wide and the
-# divider placed START_OFFSET late of the PFD's zero, so the lead-in from there is the injection's step
-# response; after it two reference steps put the divider 20 ps either side of the PFD's zero
+# divider placed START_OFFSET late of the PFD's zero. Its first mask comes on the next edge, so the
+# cycles from there are the injection's step response; after them two reference steps put the
+# divider 20 ps either side of the PFD's zero
 INJECTION_EDGE = 2
 INJECTION_WINDOW = 15
 START_OFFSET = 100e-12
-STEP_CYCLES = 5
-LEAD_IN_CYCLES = INJECTION_EDGE + STEP_CYCLES
+FIRST_PULSE_CYCLE = INJECTION_EDGE + 1
+STEP_CYCLES = 4
+LEAD_IN_CYCLES = FIRST_PULSE_CYCLE + STEP_CYCLES
 MEASURE_CYCLES = 10
 REF_STEPS = ((LEAD_IN_CYCLES, 20e-12), (LEAD_IN_CYCLES + 5, -20e-12))
 
@@ -295,7 +297,7 @@ def model_agreement(p, logic, locked, off):
     injected = dict(p, path_delays=measured_path_delays(p, locked["window_centres_ps"], logic["TRIM"]))
     chaotic, chaotic_cpu = replayed(injected, dict(logic, LOG=5), "ctrl_1.log", REF_STEPS,
                                     locked["run_offsets_ps"], "model_replay")
-    injected_from = slice(INJECTION_EDGE, LEAD_IN_CYCLES)
+    injected_from = slice(FIRST_PULSE_CYCLE, LEAD_IN_CYCLES)
     chaotic_gap, decay = measure.decay_comparison(chaotic[injected_from], locked["run_offsets_ps"][injected_from],
                                                   STEP_CYCLES)
 
@@ -418,7 +420,7 @@ def settling_run(state, p, start_error):
 def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=3):
     """Code seed of the transistor run, under which every window fires `fewest` times in the
     measured cycles and some window fires in every cycle of the injection's step."""
-    return characterize.choose_seed(parameters, first, cycles, fewest, firing_from=INJECTION_EDGE)
+    return characterize.choose_seed(parameters, first, cycles, fewest, firing_from=FIRST_PULSE_CYCLE)
 
 
 def main():

@@ -29,7 +29,7 @@ The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integra
 
 ## Transistor run
 
-Every block is on transistors, with the bias held through the ring's start as in the ring run. The run starts in run mode in the model's settled state with the ring run's integrator and injection gated, and the controller switches injection on from the TDC as the chip does, on the third reference edge, once the delay line has run two cycles from the operating point. Its injection window is opened to 15 LSB for this run, and the reference is placed so that the divider, as the ring run's divider edges and the integrator's correction predict it, falls 100 ps late of the PFD's zero. The correction is counted from the ring's start, since the ring has run at the corrected code from there. The code lines are held at their presets through the operating point, so the delay line's gate lines start settled (doc/notes/loop-code-lines-at-op.md). The five cycles from the edge where injection comes on are the injection's step response. After them the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves to 20 ps early of its first place, which puts the divider 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles and some window fires in every cycle of the step, from a run of the controller alone.
+Every block is on transistors, with the bias held through the ring's start as in the ring run. The run starts in run mode in the model's settled state with the ring run's integrator and injection gated, and the controller switches injection on from the TDC as the chip does, on the third reference edge, once the delay line has run two cycles from the operating point. Its injection window is opened to 15 LSB for this run, and the reference is placed so that the divider, as the ring run's divider edges and the integrator's correction predict it, falls 100 ps late of the PFD's zero. The correction is counted from the ring's start, since the ring has run at the corrected code from there. The code lines are held at their presets through the operating point, so the delay line's gate lines start settled (doc/notes/loop-code-lines-at-op.md). The controller drives its first mask on the edge after, so the four cycles from there are the injection's step response. After them the reference moves 20 ps late, which puts the divider 20 ps early of the PFD's zero, and five cycles later it moves to 20 ps early of its first place, which puts the divider 20 ps late. The code seed is the first one under which every window fires at least three times in the ten measured cycles and some window fires in every cycle of the step, from a run of the controller alone.
 
 | Figure | Meaning |
 |---|---|
@@ -47,9 +47,9 @@ The ideal centre of a pulse lies after the reference edge that launched it by th
 The model is compared with the transistors on two steps, each well above a TDC LSB.
 
 - Off-mode step. The oscillator side (bias, dco, clkbuf into 200 fF, div2, div10 and pfd_tdc) runs closed by the controller in run mode with injection off, its integrator at the start run's value for 1.000 GHz. After three lead-in cycles the reference moves 160 ps late (held between three and five TDC LSB), and ten cycles are measured. This deck runs beside the ring run.
-- Injection step. The transistor run's five cycles from the edge where injection comes on, 100 ps late of the PFD's zero.
+- Injection step. The transistor run's four cycles from its first injecting cycle, which begins about 100 ps late of the PFD's zero.
 
-The model replays each from the run's first divider edge, with its controller fed the TDC values that the run recorded, so the two loops see the same codes and the sigma-delta's dither drops out. The off-mode replay takes its ring frequency from the ring over the step run's own lead-in and its divider delay from the start run, and the injection replay takes them from the ring run's injection-off cycles, with each window's path delay set so that its pulse lands at the centre measured in the transistor run. The off-mode trajectories are taken less their mean over the lead-in and compared over the ten measured cycles. The injection trajectories are taken less their last cycle before the first reference step and compared over the step's five cycles.
+The model replays each from the run's first divider edge, with its controller fed the TDC values that the run recorded, so the two loops see the same codes and the sigma-delta's dither drops out. The off-mode replay takes its ring frequency from the ring over the step run's own lead-in and its divider delay from the start run, and the injection replay takes them from the ring run's injection-off cycles, with each window's path delay set so that its pulse lands at the centre measured in the transistor run. The off-mode trajectories are taken less their mean over the lead-in and compared over the ten measured cycles. The injection trajectories are taken less their last cycle before the first reference step and compared over the step's four cycles.
 
 | Figure | Meaning |
 |---|---|
