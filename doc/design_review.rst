@@ -275,18 +275,18 @@ Review of the calibrated loop
      - Exists
    * - The loop bench's decks run at two accuracies, since ngspice forces trtol to 1 in decks with XSPICE devices
      - Every deck of the loop and model benches at trap, trtol 3 (xtrtol 3 where XSPICE devices are present) and a 15 ps maximum step
-     - loop bench, whose ring run prints its corrections (ring_integrator_correction, ring_divider_correction_ps, core_path_shift_ps); the half-step run of each kind of deck (make loop-convergence, doc/notes/loop-convergence.md)
-     - yes
+     - loop bench, whose ring run prints its corrections (ring_integrator_correction, ring_divider_correction_ps, core_path_shift_ps); the whole loop bench at half the step (make loop-convergence)
+     - the bench yes; the half-step run not made yet (loop_convergence on signoff/pending)
    * - The sign-off cannot hold its own rows within CI
      - Bench budgets of model 12, loop 50 a corner and block benches 75 in all; every bench prints bench_cpu_min
      - CI run's bench_cpu_min and wall time in the README's cost table (ci_time on signoff/pending while over)
      - yes
    * - The model's pull is weaker than the table it is fitted to
      - The offset held at the pulse's start and the tabled shift applied once over the pulse
-     - DCO-only model deck firing isolated pulses at tabled offsets (tests/)
-     - yes
+     - DCO-only model deck firing isolated pulses at tabled offsets (tests/test_model_pull.py)
+     - the test yes, as an expected failure: the held form stopped the detector values between the two co-simulations in the loop decks and is withdrawn (model_pull_hold on signoff/pending)
    * - model_agreement does not compare a step response
-     - A step of three to five TDC LSB in off mode on the oscillator side closed by the controller, and an injection step of 100 ps at the transistor run's start, each replayed by the model with the recorded TDC values; the decay area compared on its own row
+     - A step of three to five TDC LSB in off mode on the oscillator side closed by the controller, and an injection step from 100 ps late in the transistor run, each replayed by the model with the recorded TDC values; the decay area compared on its own row
      - loop bench model_error_pct, model_decay_error_pct; unit tests of measure.trajectory_gap and measure.decay_comparison (Kdco 20% off, pull 20% weak, equal trajectories)
      - yes
    * - No cold start locks at ff in the model, because its divider divides by 40

@@ -1,0 +1,23 @@
+# Model agreement on the two steps
+
+model_agreement compares the model with the transistors on two steps well above a TDC LSB: a reference step of 160 ps on the oscillator side closed by the controller with injection off, and the injection's step from 100 ps late in the transistor run. The model replays each with the recorded TDC values (doc/loop.md, Model agreement). Each attempt below is one run of the loop bench on the schematic, with the model fitted at the same corner.
+
+| Attempt | Run | Change | Off-mode step | Injection step | Decay area |
+|---|---|---|---|---|---|
+| 1 | sign-off run of 33233fd, tt, ss, ff | the old comparison, 20 ps steps under injection | | | |
+| 2 | loop bench at tt on a9100b8 | the two steps, injection on from the first edge | 48.5% | 40.1% | 31.8% |
+| 3 | sign-off run of this landing | injection switched on by the controller, the off-mode replay at its own ring frequency | see the README | see the README | see the README |
+
+Attempt 1 gave 113.3, 95.5 and 173.6% at tt, ss and ff, from the start placement and the lock point rather than loop dynamics, as the review of the calibrated loop found.
+
+## Off-mode step at tt, attempt 2
+
+The transistor ring and the model took the same codes, yet the transistor ring moved 21 and 12 ps early over the two cycles after the step, where the model moved 8 ps early and 4 ps late, and a later cycle at fine 63 moved 18 ps early against the model's 5 ps late. From the divider's steps at each code, the transistor ring ran about 1.05 MHz fast at fine 62, 0.6 to 0.9 MHz fast at 63 and 0.7 to 0.9 MHz slow at 64, so the step from 63 to 64, where all seven bits of the binary fine bank switch, is about 1.6 MHz, against 0.63 MHz a code on average between codes 32 and 96. The model's DCO is linear in the fine code, so it cannot follow the bank's carry, and the band search puts the lock near fine 64 at every corner. The lead-in also ran about 3 ps a cycle early, since the step run's ring at the start run's code for 1.000 GHz is not quite at 1.000 GHz, and the replay then took the start run's code as its own. Attempt 3 takes the replay's code for 1.000 GHz from the ring over the step run's own lead-in.
+
+The carry itself is a property of the DCO's fine bank, and the model would follow it with a weight for each fine bit, measured at the lock code. Neither is done yet.
+
+## Injection step at tt, attempt 2
+
+With injection on from the first reference edge, the transistor run went 102.2, 93.5, -70.6, -25.6 and -27.6 ps, and the model 100.0, 62.1, -19.2, -22.1 and -28.2 ps. The transistor ring hardly moved over the first cycle and overshot its lock point by 43 ps in the second, while the delay line ran its first cycles from the operating point. Attempt 3 lets the controller switch injection on at the third edge, as the settling run does, with its window opened to take the 100 ps, so the step starts on a line that has run two cycles.
+
+Every figure in this note comes from the schematic and the model fitted to it, in the runs it names.
