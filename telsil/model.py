@@ -826,8 +826,11 @@ def phase_edges(t, phase):
         raise measure.MeasureError("the phase needs two or more samples with a time each")
     if not np.all(np.isfinite(t)) or not np.all(np.isfinite(phase)):
         raise measure.MeasureError("a phase sample or its time is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise measure.MeasureError("the phase samples' times do not rise")
+    if np.any(np.diff(t) < 0):
+        raise measure.MeasureError("the phase samples' times go back")
+    # ngspice writes a breakpoint's time twice, so a repeated time keeps its first sample
+    kept = np.concatenate([[True], np.diff(t) > 0])
+    t, phase = t[kept], phase[kept]
     cycles = np.floor(phase)
     jumps = np.diff(cycles)
     if np.any(np.abs(jumps) > 1):

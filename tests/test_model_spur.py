@@ -104,6 +104,12 @@ def test_edges_agree_with_the_output_crossings():
     assert np.allclose(model.phase_edges(t, phase), crossings, rtol=0, atol=1e-15)
 
 
+def test_repeated_time_points_are_read_once():
+    t = np.array([0.0, 0.4e-9, 0.4e-9, 0.9e-9, 1.3e-9])
+    phase = np.array([0.6, 1.0 - 0.2, 1.0 - 0.2, 1.3, 1.7])
+    assert model.phase_edges(t, phase) == pytest.approx([0.4e-9 + 0.2 / 0.5 * 0.5e-9], abs=1e-18)
+
+
 @pytest.mark.parametrize("t, phase", [
     (np.array([0.0]), np.array([0.5])),
     (np.arange(4) * 1e-10, np.array([0.1, 0.6, np.nan, 1.6])),
