@@ -15,7 +15,7 @@ import numpy as np
 
 from telsil import measure, wrdata
 
-OSCILLATOR_PROBES = ["v(ring)", "v(div)", "v(inj)", "v(xdco.a)", "v(xdco.b)"]
+PULL_PROBES = ["v(ring)", "v(inj)", "v(xdco.a)", "v(xdco.b)"]
 LOOP_PROBES = ["v(ref)", "v(div)", "v(xcore.tap0)", "v(xcore.sel)", "v(xcore.inj)",
                "v(xcore.xdco.a)", "v(xcore.xdco.b)", "i(vdd)"]
 
@@ -48,7 +48,7 @@ def lock_transient(folder, vdd, out):
 def pull_curve(folder, vdd, out):
     points = []
     for path in sorted(folder.glob("pull[0-9].dat")):
-        t, v = wrdata.load(path, OSCILLATOR_PROBES, singlescale=True)
+        t, v = wrdata.load(path, PULL_PROBES, singlescale=True)
         crossings = measure.crossings(t, v["v(xdco.a)"] - v["v(xdco.b)"], 0.0, "fall")
         rises = measure.crossings(t, v["v(inj)"], vdd / 2, "rise")
         falls = measure.crossings(t, v["v(inj)"], vdd / 2, "fall")

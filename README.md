@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. The block figures come from single bench runs (`signoff sim signoff/telsil.toml BENCH --corner ...`) on the commits that end each block's work, recorded in the block notes in doc/notes/. The loop figures come from the sign-off run of .ci/run on a clean clone of commit 33233fd, and the model figures from the model bench on commit 03568ac at tt and 4e52ce1 at ss and ff. The model bench is part of the sign-off run at every corner (`signoff sim signoff/telsil.toml model --corner tt` runs it at one corner). The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit 5622963, except the model bench's at ss, which stopped there on a repeated time point in its spur runs; its ss figures come from `signoff sim signoff/telsil.toml model --corner ss` on commit 823b4ba, which mends that. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -31,27 +31,41 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | worst DLL tap error (ps) | at most 50 | 20.9 | 20.85 | 26.45 | 13.8 / 40.95 |
 | worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 6 of 20 missed, worst 75.5 | | | |
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
-| loop start error, settling run (ps) | 200 to 400 | 298.7 | 396.9 | 208.5 | |
-| loop settling error, last ten of 25 cycles (30 at ss) (ps) | at most 50 | 42.1 | 13.7 | 34.1 | |
-| loop phase error, ten transistor cycles (ps) | at most 50 | 38.0 | 38.7 | 42.5 | |
+| loop start error, settling run (ps) | 200 to 400 | 298.9 | 398.8 | 208.6 | |
+| loop settling error, last ten of 25 cycles (30 at ss) (ps) | at most 50 | 43.3 | 27.8 | 23.8 | |
+| loop phase error, ten transistor cycles (ps) | at most 50 | 42.5 | 41.4 | 44.4 | |
 | cycles without exactly 20 ring periods | 0 | 0 | 0 | 0 | |
-| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 3 early cycles) | no figure (1 late, no early cycle; missed) | 0 (1 late, 9 early cycles) | |
-| injection timing error, worst phase, reference time base (ps) | at most 50 | 15.2 | 12.9 | 45.5 | |
-| model against transistor loop, phase-step gap (% of the step; the model's replay against the schematic) | at most 20 | 113.3 (missed) | 95.5 (missed) | 173.6 (missed) | |
-| analog power in the transistor run (mW) | at most 18 | 6.21 | 5.45 | 7.25 | |
-| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 20.62 | no figure (missed) | |
-| chaotic reference spur (dBc, model) | at most -35 | -57.9 | -62.9 | -56.65 | |
-| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 7.25 (missed) | 10.15 | 9.56 (missed) | |
+| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 1 early cycle) | 0 (1 late, 9 early) | 0 (1 late, 9 early) | |
+| injection timing error, worst phase, reference time base (ps) | at most 50 | 23.2 | 17.1 | 29.5 | |
+| model against transistor loop, larger of the two step gaps (% of the step) | at most 20 | 22.8 (missed) | 88.9 (missed) | 39.5 (missed) | |
+| model against transistor loop, area of the injection step's decay (%, own row) | at most 20 | 69.8 (missed) | 21.0 (missed) | 10.7 | |
+| analog power in the transistor run (mW) | at most 18 | 6.25 | 5.47 | 7.29 | |
+| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 19.80 | 19.46 | |
+| chaotic reference spur (dBc, model) | at most -35 | -46.87 | -50.10 | -44.06 | |
+| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 0.67 (missed) | -4.16 (missed) | -7.98 (missed) | |
 | logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
 
-Each bench prints its CPU minutes as bench_cpu_min. In the sign-off run above the loop bench took 104.7 CPU minutes at tt, 96.0 at ss and 142.1 at ff (its ring run 13.5, 10.4 and 17.2, its transistor run 39.2, 32.3 and 46.8, the settling run 22.4, 24.4 and 27.0 beside it), the model bench 43.8 at tt, 50.7 at ss and 117 at ff (where no cold start locked within its 42 us), the dll bench 2.5 to 5.4 a run and the logic bench 1.4, so a whole sign-off run needs about 360 CPU minutes without the model bench and about 570 with it, over the plan's 320 and the 45-minute aim (ci_time on signoff/pending, doc/notes/ci-run-time.md).
+Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 4,671 s (78 minutes) on 8 cores, and its benches printed these CPU minutes:
+
+| Bench | Runs | CPU minutes | Budget |
+|---|---|---|---|
+| loop | 3 | 88.9 at tt, 93.3 at ss, 100.5 at ff | 50 a corner |
+| model | 3 | 32.8 at tt, 37.2 at ss until it stopped, 35.2 at ff (42.1 at ss in its own run) | 12 a corner |
+| dll | 25 | 72.4 (1.9 to 4.2 a run) | |
+| arbiter | 3 | 10.3 | |
+| dco | 5 | 9.8 | |
+| output | 25 | 2.5 | |
+| logic | 1 | 0.9 | |
+| all | | 483.9 | 360 with the faults, 60 minutes on 8 cores |
+
+In the loop bench the shared characterization takes about 22 CPU minutes a corner, the ring run 7.8 to 10.6, the off-mode step 6.6 to 8.4, the transistor run 25.3 to 32.5 and the settling run beside it 25.8 to 30.9. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
 
-Both plots are made by doc/make_plots.py from the loop bench's run folder at tt named above (schematic; the settling run's DCO and dividers are the model fitted there).
+Both plots are made by doc/make_plots.py from the loop bench's run folder at tt of the sign-off run named above (schematic; the settling run's DCO and dividers are the model fitted there).
 
 ## Use
 

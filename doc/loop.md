@@ -62,26 +62,26 @@ The largest gap of a geometric decay moves by only about 0.37 of a pull error, s
 
 ## Results
 
-The sign-off run of .ci/run on a clean clone of commit 33233fd (schematic; the settling run's DCO and dividers and the replay are the model fitted at the corner):
+The sign-off run of .ci/run on a clean clone of commit 5622963 (schematic; the settling run's DCO and dividers and the replays are the model fitted at the corner), with every deck at trap, trtol 3 and a 15 ps maximum step:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ring run integrator (oscillator run) | 63.23 (59.86) | 71.76 (69.58) | 59.41 (56.13) |
-| a/b crossing to divider, ring run (start run), ps | 48.3 (57.6) | 237.0 (242.5) | 909.2 (921.1) |
-| core_path_shift_ps, from 2 pulses | -10.3 | -12.2 | +19.2 |
-| trim from the model's calibration (path runs alone) | 139 (139) | 123 (122) | 105 (107) |
-| start_error_ps, settling run | 298.7 | 396.9 | 208.5 |
-| settle_error_ps, last ten cycles (25, 30 at ss) | 42.1 | 13.7 | 34.1 |
-| phase_error_ps, transistor run | 38.0 | 38.7 | 42.5 |
+| ring run integrator (start run) | 63.148 (62.633) | 72.180 (71.271) | 59.379 (59.237) |
+| a/b crossing to divider, ring run (start run), ps | 45.4 (46.0) | 234.8 (233.9) | 910.2 (910.7) |
+| core_path_shift_ps, from 2 pulses | -2.6 | +4.8 | +20.6 |
+| trim from the model's calibration (path runs alone) | 141 (140) | 121 (121) | 109 (109) |
+| start_error_ps, settling run | 298.9 | 398.8 | 208.6 |
+| settle_error_ps, last ten cycles (25, 30 at ss) | 43.3 | 27.8 | 23.8 |
+| phase_error_ps, transistor run | 42.5 | 41.4 | 44.4 |
 | count_errors | 0 | 0 | 0 |
-| correction_errors (late, early cycles counted) | 0 (1, 3) | none (1, 0) | 0 (1, 9) |
-| inj_error_ps (common part) | 15.2 (+0.6) | 12.9 (+8.3) | 45.5 (-27.6) |
-| model_error_pct | 113.3 | 95.5 | 173.6 |
-| power_mw | 6.21 | 5.45 | 7.25 |
-| CPU minutes: bench, ring run, transistor run, settling run | 104.7, 13.5, 39.2, 22.4 | 96.0, 10.4, 32.3, 24.4 | 142.1, 17.2, 46.8, 27.0 |
+| correction_errors (late, early cycles counted) | 0 (1, 1) | 0 (1, 9) | 0 (1, 9) |
+| inj_error_ps (common part) | 23.2 (+8.9) | 17.1 (-5.6) | 29.5 (-15.2) |
+| model_step_off_error_pct | 18.4 | 88.9 | 39.5 |
+| model_step_chaotic_error_pct | 22.8 | 27.9 | 6.8 |
+| model_decay_error_pct | 69.8 | 21.0 | 10.7 |
+| power_mw | 6.25 | 5.47 | 7.29 |
+| CPU minutes: bench, ring run, off-mode step, transistor run, settling run | 88.9, 8.5, 6.8, 28.2, 25.8 | 93.3, 7.8, 6.6, 25.3, 30.9 | 100.5, 10.6, 8.4, 32.5, 26.3 |
 
-Every lock row is met at tt and ff, and every one but lock_correction at ss. At ff the pulses land 27.6 ps early of their ideal centres (inj_error_ps 45.5): the ring run's core_path_shift_ps of +19.2 ps, taken from only two pulses, moved the trim the wrong way. At ss lock_correction has no figure: the transistor run began 33 ps late of the PFD's zero, since the reference was placed from the ring run's divider edges moved by the integrator's correction only from the first reference edge on, while the ring had run at the corrected code since its start 26 ns before. Injection pulled the ring to within a few ps of the zero while the first step came, so that step's cycle read -6.2 ps and no early cycle lay beyond 10 ps. At tt the same placement began 65 ps late, and the step's cycles still counted 1 late and 3 early. Counting the correction from the ring's start is the next step.
-
-model_error_pct misses at every corner (ff 173.6%, where the transistor ring holds 30 to 40 ps early and the model near 0 ps). The largest gaps come where injection is pulling the ring: over the lead-in at tt, where the transistor ring came in from its late start faster than the model's (38.4 against 57.1 ps on the last lead-in edge, so the two lead-in means differ), and on the second step's first cycle at ss (38.7 against 53.7 ps). The model's pull takes the ring in more slowly than the transistor switch does, by 15 to 23 ps of the 20 ps step.
+Every lock row is met at every corner. At the one accuracy the ring run moves the integrator by 0.5, 0.9 and 0.1 fine LSB and the divider delay by under 1 ps, but its pulses put the whole core 20.6 ps late of the path runs at ff, from only two pulses, so it stays. The model agreement misses at every corner, for the reasons in doc/notes/model-agreement-steps.md: at tt and ss the transistor ring does not follow the fine code as the model's linear bank does, and at tt the model's pull is weaker than the transistor switch's on the side that pulls a late ring in.
 
 The whole-core start faults found on the way (the ring's start kicking the shared bias, the ring's first 20 ns, the selector's mask bits left set at the operating point) are in doc/notes/loop-core-start.md and doc/notes/loop-two-run-attempts.md, and the runs with a faulty lead in doc/notes/loop-lead-faults.md.

@@ -47,3 +47,11 @@ Every figure in this note comes from simulations of the schematic (no layout is 
 The clean-clone run of .ci/run on commit 33233fd (8 cores, empty HOME, nothing else of note running) took about 98 minutes; its telsil sign-off took 5,815 s. The loop bench, now with a four-cycle ring run before the model's calibration, a one-period preroll in the whole-core runs and a 16-cycle transistor run, took 104.7 CPU minutes at tt, 96.0 at ss and 142.1 at ff (ring run 13.5, 10.4 and 17.2; transistor run 39.2, 32.3 and 46.8; settling run 22.4, 24.4 and 27.0 beside it). Its ff chain set the run's length, finishing about 95 minutes after the run began. That run ended SIGNOFF FAIL only because lock_correction, which had no figure at ss, was off signoff/pending; the commit after it puts that row back.
 
 Every figure in this section comes from that run, on the schematic.
+
+## At one accuracy, with the model bench
+
+The clean-clone run of .ci/run on commit 5622963 (8 cores, empty HOME, CI=true) took 4,671 s, with every deck of the loop and model benches at trtol 3 and a 15 ps maximum step and the model bench in the sign-off at every corner. Its benches printed 483.9 CPU minutes: loop 88.9, 93.3 and 100.5 at tt, ss and ff, model 32.8, 37.2 (to its stop at ss) and 35.2, dll 72.4 over 25 runs, arbiter 10.3, dco 9.8, output 2.5 and logic 0.9. The ff loop bench set the run's length again. Against the run of 33233fd the loop bench costs 10 to 30% less a corner, since its whole-core runs no longer run at trtol 1, and its shared characterization costs about 22 CPU minutes against 28. The model bench at about 35 CPU minutes a corner is still three times its budget (model_bench_cpu on signoff/pending), and the run as a whole is over both its 360 CPU minutes and its 60 minutes on 8 cores (ci_time).
+
+For most of the run's first 40 minutes the machine carried 12 to 20 ngspice processes, since the loop and model benches each run up to three decks at once inside one of signoff's eight slots, so the CPU minutes of that part are somewhat high.
+
+Every figure in this section comes from that run, on the schematic and the model fitted to it.

@@ -6,7 +6,9 @@ model_agreement compares the model with the transistors on two steps well above 
 |---|---|---|---|---|---|
 | 1 | sign-off run of 33233fd, tt, ss, ff | the old comparison, 20 ps steps under injection | | | |
 | 2 | loop bench at tt on a9100b8 | the two steps, injection on from the first edge | 48.5% | 40.1% | 31.8% |
-| 3 | sign-off run of this landing | injection switched on by the controller, the off-mode replay at its own ring frequency | see the README | see the README | see the README |
+| 3 | sign-off run of 5622963, tt | injection switched on by the controller at the third edge, the off-mode replay at its own ring frequency | 18.43% | 22.81% | 69.77% |
+| 3 | same run, ss | as above | 88.89% | 27.89% | 21.02% |
+| 3 | same run, ff | as above | 39.52% | 6.79% | 10.67% |
 
 Attempt 1 gave 113.3, 95.5 and 173.6% at tt, ss and ff, from the start placement and the lock point rather than loop dynamics, as the review of the calibrated loop found.
 
@@ -19,5 +21,11 @@ The carry itself is a property of the DCO's fine bank, and the model would follo
 ## Injection step at tt, attempt 2
 
 With injection on from the first reference edge, the transistor run went 102.2, 93.5, -70.6, -25.6 and -27.6 ps, and the model 100.0, 62.1, -19.2, -22.1 and -28.2 ps. The transistor ring hardly moved over the first cycle and overshot its lock point by 43 ps in the second, while the delay line ran its first cycles from the operating point. Attempt 3 lets the controller switch injection on at the third edge, as the settling run does, with its window opened to take the 100 ps, so the step starts on a line that has run two cycles.
+
+## Attempt 3
+
+At tt the off-mode step now agrees within 18.4%, once the replay runs at the step run's own ring frequency (code 62.992 for 1.000 GHz over the lead-in, against 62.633 from the start run). At ss the transistor ring drifted early through the whole record, from -211.6 to -310.3 ps, while the model under the same codes came back from -207.2 to -171.1 ps, so the transistor ring did not follow the integrator's rise from fine 71 to 73 as a linear bank would. At ff the transistor ring came back more slowly than the model, to -127 ps against -51 ps.
+
+The injection step at tt went 77.5, 31.7, 3.9 and 4.3 ps on transistors and 85.6, 57.2, 14.8 and 13.2 ps in the model. The cycle's two pulses removed 63% of the transistor ring's offset, about 0.39 a pulse as the pull table's early side gives, and 39% of the model's, so the decay's area after the first cycle was 45.6 ps in the model against 27.0 ps (model_decay 69.8%). This is the weak side of a pull table read at the live offset, which the held form would mend (doc/notes/model-pull-hold.md). At ff, with early and late betas of 0.39 and 0.35, the two agree within 6.8% and the areas within 10.7%.
 
 Every figure in this note comes from the schematic and the model fitted to it, in the runs it names.
