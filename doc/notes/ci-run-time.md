@@ -50,8 +50,8 @@ Every figure in this section comes from that run, on the schematic.
 
 ## At one accuracy, with the model bench
 
-The clean-clone run of .ci/run on commit 5622963 (8 cores, empty HOME, CI=true) took 4,671 s, with every deck of the loop and model benches at trtol 3 and a 15 ps maximum step and the model bench in the sign-off at every corner. Its benches printed 483.9 CPU minutes: loop 88.9, 93.3 and 100.5 at tt, ss and ff, model 32.8, 37.2 (to its stop at ss) and 35.2, dll 72.4 over 25 runs, arbiter 10.3, dco 9.8, output 2.5 and logic 0.9. The ff loop bench set the run's length again. Against the run of 33233fd the loop bench costs 10 to 30% less a corner, since its whole-core runs no longer run at trtol 1, and its shared characterization costs about 22 CPU minutes against 28. The model bench at about 35 CPU minutes a corner is still three times its budget (model_bench_cpu on signoff/pending), and the run as a whole is over both its 360 CPU minutes and its 60 minutes on 8 cores (ci_time).
+The clean-clone run of .ci/run on commit 5622963 (8 cores, empty HOME, CI=true) took 4,671 s, with every deck of the loop and model benches at trtol 3 and a 15 ps maximum step and the model bench in the sign-off at every corner. Its benches printed 483.9 CPU minutes: loop 88.9, 93.3 and 100.5 at tt, ss and ff, model 32.8, 37.2 (to its stop at ss) and 35.2, dll 72.4 over 25 runs, arbiter 10.3, dco 9.8, output 2.5 and logic 0.9. The ff loop bench set the run's length again. Against the run of 33233fd the loop bench costs 15, 3 and 29% less at tt, ss and ff, since its whole-core runs no longer run at trtol 1, and its shared characterization costs about 22 CPU minutes against 28. The model bench at about 35 CPU minutes a corner is still three times its budget (model_bench_cpu on signoff/pending), and the run as a whole is over both its 360 CPU minutes and its 60 minutes on 8 cores (ci_time).
 
-For most of the run's first 40 minutes the machine carried 12 to 20 ngspice processes, since the loop and model benches each run up to three decks at once inside one of signoff's eight slots, so the CPU minutes of that part are somewhat high.
+For much of the run's first 40 minutes the machine carried up to about 20 ngspice processes, since the loop and model benches each run up to three decks at once inside one of signoff's eight slots, so the CPU minutes of that part are somewhat high.
 
 Every figure in this section comes from that run, on the schematic and the model fitted to it.
