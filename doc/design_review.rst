@@ -276,7 +276,7 @@ Review of the calibrated loop
    * - The loop bench's decks run at two accuracies, since ngspice forces trtol to 1 in decks with XSPICE devices
      - Every deck of the loop and model benches at trap, trtol 3 (xtrtol 3 where XSPICE devices are present) and a 15 ps maximum step
      - loop bench, whose ring run prints its corrections (ring_integrator_correction, ring_divider_correction_ps, core_path_shift_ps); the whole loop bench at half the step (make loop-convergence)
-     - the bench yes; the half-step run not made yet (loop_convergence on signoff/pending)
+     - yes; the half-step run at tt moves the ring 0.05% and the divider delay, pull zero and TDC LSB 2.5 to 3.7 ps (loop_convergence on signoff/pending, doc/notes/loop-convergence.md)
    * - The sign-off cannot hold its own rows within CI
      - Bench budgets of model 12, loop 50 a corner and block benches 75 in all; every bench prints bench_cpu_min
      - CI run's bench_cpu_min and wall time in the README's cost table (ci_time on signoff/pending while over)
