@@ -20,3 +20,5 @@ We tried a step rule that bounds the step toward rising output edges only, since
 In the spur run the adc_bridge saw each of 3,888 rising edges at most 0.0502 ps after it with the new rule, against 0.0504 ps with the old. The cold start fails the check. Both runs took the same steps at the same times up to calibrate at 14.16 us, but at 14.80 us the TDC read -13 in one and -15 in the other, and calibration then ended 24 reference cycles later. The DCO edges reach the divider within 0.05 ps under both rules, while ref_d is taken at the first time point past the reference's mid-level, up to 3.5 ps late under edge_guard. The reference edges therefore move with the step rule, and a skew at a TDC code boundary reads differently. A breakpoint just past the reference's mid-level would fix ref_d to the rule, and the step rule should be compared again after it.
 
 The calibration and the spur above are not figures of a working loop. The calibration read -1 at every cycle and walked the trim to its rail, and the spur run's divider drifted 1.9 ns over its 193 cycles while the TDC read -1. A loop bench's tt fit, with its DLL line refitted through 12.14 ns at the walk's start code, gave the same rail under both rules. That loop bench run's own calibration deck settles near trim 137 with the DCO model it was built with, which had no held-offset pull. The same deck with the present DCO model, or with the one just before the edge margin, reads -1 throughout and rails. The model runs in the controller's wrapper therefore need their TDC path checked before any step rule is judged on calibration or spur figures.
+
+Those runs used the held-offset form of the pull, which is now withdrawn (doc/notes/model-pull-hold.md). The rising-edge rule has not been compared on the present form.
