@@ -74,27 +74,44 @@ cguard guard 0 3f
 .options klu
 
 .control
-* The code is first estimated from the delay of the first edge, then once more from a settled
-* edge, and then moved one fine step at a time on the arbiter's decisions. An edge counts only
-* once its tap 10 delay has moved less than settle_limit from the edge before it, because the
-* starve gate lines take several cycles to follow a large code step.
+* The code is first estimated from the delay of the first edge, then from settled edges, and then
+* moved one fine step at a time on the arbiter's decisions. The starve gate lines take several
+* cycles to follow a code step, so an edge counts as settled only once the move of tap 10 still to
+* come, taken as a geometric series of the last change, is under residual_limit. The series ratio
+* is measured on three edges at one code wherever the changes shrink, the largest such ratio
+* standing for the run, and is taken as 0.25 until then, which is a 3 ps limit on the change.
 let period = 20n
 let first_launch = 0.5n
 let coarse_in_fine = 171
 * code at which the line current would reach zero, in fine steps, and the ratio of the settled
 * delay to that of the first edge after the operating point
 let zero_code = 3450
-let first_cycle = 1.013
-let settle_limit = 3p
+let first_cycle = 1.0075
+let residual_limit = 1p
+let default_ratio = 0.25
+* the arbiter reads late until tap 10 is about 5 ps early (dll-tap-spread note)
+let flip_error = -5p
+* The arbiter's latch is read this long after tap 0 of the edge that closes its window, and the
+* code changes then. The early flop samples the same latch 2 ns later at tap 1, but waiting for
+* it would leave the next edge's first stage at the old code.
+let read_delay = 0.8n
 let coarse = 13
 let fine = 89
 
 * FIRST EDGE
 stop when time > 0.1n
-tran 50p 1u
+tran 20p 1u
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
-let until = first_launch + 20n
+let until = first_launch + 8n
+delete all
+stop when time > $&until
+resume
+meas tran edge_start when v(tap0)=$&half rise=1
+let tap0_delay = edge_start - first_launch
+
+* the estimate goes in just ahead of tap 0 of the second edge, so that edge runs at it
+let until = edge_start + period - 0.3n
 let risen = 0
 while risen = 0
   delete all
@@ -103,7 +120,7 @@ while risen = 0
   if vecmax(v(tap10)) > half
     let risen = 1
   else
-    let until = until + 1n
+    let until = until + 0.25n
     if until > first_launch + 80n
       let risen = 2
     end
@@ -113,7 +130,6 @@ if risen = 2
   echo "the first edge did not reach tap 10"
   quit
 end
-meas tran edge_start when v(tap0)=$&half rise=1
 meas tran edge_end when v(tap10)=$&half rise=1
 let first_delay = edge_end - edge_start
 
@@ -149,6 +165,9 @@ let grown_delay = 0
 let short_delay = 0
 let lock_fine = -1
 let failed = 0
+let learned_ratio = 0
+let latched = -1
+let latched_edge = -1
 let now = until
 let apply = 1
 while phase < 3
@@ -164,217 +183,326 @@ while phase < 3
       alter vcode$bit dc = $&level
       let bit_weight = bit_weight/2
     end
-    let first_full = ceil((now - first_launch)/period)
-    let edge = first_full - 1
-    let last_step_edge = edge
-    * the edge in flight joins the extrapolation only if it left within 2 ns of the step
-    let oldest = first_full
-    if now - first_launch - edge*period < 2n
-      let oldest = edge
-    end
+    * an edge whose tap 0 passed less than 1 ns before the step counts as run at the new code
+    let first_full = ceil((now - first_launch - tap0_delay - 1n)/period)
+    let edge = first_full
     let apply = 0
   end
 
+  * READ
   let launch = first_launch + edge*period
-  let now = launch + period + 6.5n
-  if phase = 1
-    let now = now + 4n
-  end
+  let now = launch + period + tap0_delay + read_delay
   delete all
   stop when time > $&now
   resume
-
+  * wait for tap 0 of the next edge and tap 10 of this one, both high while the latch holds
+  let waited = 0
+  let last = length(time) - 1
+  while v(tap0)[last] < half
+    let now = now + 0.5n
+    let waited = waited + 1
+    if waited > 20
+      echo "tap 0 of edge $&edge did not follow"
+      quit
+    end
+    delete all
+    stop when time > $&now
+    resume
+    let last = length(time) - 1
+  end
+  while v(tap10)[last] < half
+    let now = now + 0.5n
+    let waited = waited + 1
+    if waited > 20
+      echo "tap 10 of edge $&edge did not rise"
+      quit
+    end
+    delete all
+    stop when time > $&now
+    resume
+    let last = length(time) - 1
+  end
   meas tran edge_start when v(tap0)=$&half rise=1 td=$&launch
   let window = edge_start + 10n
   meas tran edge_end when v(tap10)=$&half rise=1 td=$&window
   let history[$&edge] = edge_end - edge_start
-  let last = length(time) - 1
-  let grow = 0
-  if v(early)[last] > half
-    let grow = 1
+  let tap0_delay = edge_start - launch
+  if abs(v(xline.xarbiter.hold_a)[last] - v(xline.xarbiter.hold_b)[last]) < half
+    echo "the arbiter has not resolved edge $&edge"
+    quit
   end
+  let early_now = 0
+  if v(early)[last] > half
+    let early_now = 1
+  end
+  if latched_edge = edge - 1
+    if early_now <> latched
+      echo "the early flop disagrees with the arbiter on edge $&latched_edge"
+      quit
+    end
+  end
+  let latched = 0
+  if v(xline.decision)[last] > half
+    let latched = 1
+  end
+  let latched_edge = edge
+  let grow = latched
   if v(guard)[last] < half
     let grow = 1
   end
+  let edge_delay = history[edge]
+  echo "edge $&edge coarse $&coarse fine $&fine tap10 $&edge_delay s grow $&grow at $&now s"
   let edge = edge + 1
-  if edge - 1 < first_full
-    continue
-  end
-  let change = abs(history[edge-1] - history[edge-2])
 
-  * second estimate, from a settled or extrapolated edge
-  if phase = 1
-    let settled_delay = 0
-    if change < settle_limit
-      let settled_delay = history[edge-1]
-    else
-      if edge - 3 >= oldest
-        let first_change = history[edge-2] - history[edge-3]
-        let second_change = history[edge-1] - history[edge-2]
-        let ratio = second_change/first_change
-        if ratio > 0
-          if ratio < 0.6
-            let settled_delay = history[edge-1] + second_change*ratio/(1 - ratio)
-          end
-        end
-        if settled_delay = 0
-          if edge - 3 > first_full + 2
-            let settled_delay = history[edge-1]
+  * SETTLING
+  let settled = 0
+  let from_estimate = 0
+  let settled_delay = 0
+  if edge - 2 >= first_full
+    let change = history[edge-1] - history[edge-2]
+    let ratio = default_ratio
+    let measured = 0
+    if learned_ratio > 0
+      let ratio = learned_ratio
+      let measured = 1
+    end
+    * a ratio of small changes is mostly the 0.1 ps rounding of the measures
+    if edge - 3 >= first_full
+      let first_change = history[edge-2] - history[edge-3]
+      if abs(first_change) > 10p
+        let edge_ratio = change/first_change
+        if edge_ratio > 0
+          if edge_ratio < 0.6
+            let ratio = edge_ratio
+            let measured = 1
+            if edge_ratio > learned_ratio
+              let learned_ratio = edge_ratio
+            end
           end
         end
       end
     end
-    if settled_delay > 0
-      let code_now = coarse*coarse_in_fine + fine
-      * secant on the last two settled codes where they lie apart, else the line model
-      let slope = -1/settled_delay/(zero_code - code_now)
-      if estimates > 0
-        if abs(code_now - code_before) >= 4
-          let slope = (1/settled_delay - 1/delay_before)/(code_now - code_before)
+    let residual = change*ratio/(1 - ratio)
+    if abs(residual) < residual_limit
+      let settled = 1
+    end
+    if settled + measured > 0
+      let settled_delay = history[edge-1] + residual
+    end
+    if edge - 3 > first_full + 2
+      let settled_delay = history[edge-1]
+    end
+  end
+  * An edge still moving toward the side it was decided on leaves the decision standing, since
+  * the gate lines settle without overshoot. Such a decision may move the code but not end the
+  * search, since the taps need a settled edge.
+  let conclusive = settled
+  if edge - 2 >= first_full
+    if grow = 1
+      if change < 0
+        let conclusive = 1
+      end
+    else
+      if change > 0
+        let conclusive = 1
+      end
+    end
+  end
+  let code_now = coarse*coarse_in_fine + fine
+
+  * settled or extrapolated estimate
+  if phase = 1
+    if settled_delay = 0
+      continue
+    end
+    * Secant on the last two settled codes where they lie apart, else the line model. The first
+    * edge, scaled to a settled one, stands in for a settled code where it is 30 to 200 fine steps
+    * away: nearer, its scale's spread over the samples outweighs the span, and further, the span
+    * crosses coarse steps that are not 171 fine steps at every corner.
+    let slope = -1/settled_delay/(zero_code - code_now)
+    if estimates = 0
+      let first_span = abs(code_now - code_a)
+      if first_span >= 30
+        if first_span <= 200
+          let slope = (1/settled_delay - 1/(first_delay*first_cycle))/(code_now - code_a)
         end
       end
-      let code_c = code_now + (1/period - 1/settled_delay)/slope
-      let target = code_c - coarse*coarse_in_fine
-      echo "settled estimate $&settled_delay s at coarse $&coarse fine $&fine, target fine $&target"
-      let estimates = estimates + 1
-      let code_before = code_now
-      let delay_before = settled_delay
-      if abs(code_c - code_now) <= 3
-        let phase = 2
+    end
+    if estimates > 0
+      if abs(code_now - code_before) >= 4
+        let slope = (1/settled_delay - 1/delay_before)/(code_now - code_before)
       end
-      if estimates >= 5
-        let phase = 2
-      end
-      let fine_before = fine
-      let coarse_before = coarse
-      let fine = ceil(target)
-      * a target off the fine range moves coarse and re-centres fine
-      if fine < 16
-        let coarse = floor((code_c - 128)/coarse_in_fine + 0.5)
-      end
-      if fine > 239
-        let coarse = floor((code_c - 128)/coarse_in_fine + 0.5)
-      end
-      if coarse < 0
-        let coarse = 0
-      end
-      if coarse > 15
-        let coarse = 15
-      end
-      let fine = ceil(code_c - coarse*coarse_in_fine)
-      if fine < 1
-        let fine = 1
-      end
-      if fine > 254
-        let fine = 254
-      end
+    end
+    let code_c = code_now + (1/(period + flip_error) - 1/settled_delay)/slope
+    let target = code_c - coarse*coarse_in_fine
+    echo "settled estimate $&settled_delay s at coarse $&coarse fine $&fine, target fine $&target"
+    let estimates = estimates + 1
+    let code_before = code_now
+    let delay_before = settled_delay
+    if abs(code_c - code_now) <= 3
+      let phase = 2
+    end
+    if estimates >= 5
+      let phase = 2
+    end
+    let fine_before = fine
+    let coarse_before = coarse
+    let fine = ceil(target)
+    * a target off the fine range moves coarse and re-centres fine
+    if fine < 16
+      let coarse = floor((code_c - 128)/coarse_in_fine + 0.5)
+    end
+    if fine > 239
+      let coarse = floor((code_c - 128)/coarse_in_fine + 0.5)
+    end
+    if coarse < 0
+      let coarse = 0
+    end
+    if coarse > 15
+      let coarse = 15
+    end
+    let fine = ceil(code_c - coarse*coarse_in_fine)
+    if fine < 1
+      let fine = 1
+    end
+    if fine > 254
+      let fine = 254
+    end
+    if coarse <> coarse_before
+      let phase = 1
+      let grown_at = -1
+      let short_at = 256
+      let apply = 1
+      continue
+    end
+    if conclusive = 0
       if fine <> fine_before
         let apply = 1
       end
-      if coarse <> coarse_before
-        let apply = 1
-        let phase = 1
-      end
+      continue
+    end
+    * a settled edge also carries a decision, which overrules a target on the wrong side of it
+    let fine_target = fine
+    let fine = fine_before
+    let from_estimate = 1
+  end
+
+  if conclusive = 0
+    if edge - first_full > 8
+      let failed = 1
+      let phase = 3
     end
     continue
   end
 
-  if change > settle_limit
-    continue
-  end
-
-  * arbiter decisions, one fine step at a time until they flip
-  if phase = 2
-    let decisions = decisions + 1
-    let decision_delay = history[edge-1]
-    echo "decision coarse $&coarse fine $&fine tap10 $&decision_delay s grow $&grow"
+  * ARBITER DECISIONS
+  if settled = 0
     if grow = 1
-      if fine > grown_at
-        let grown_at = fine
-        let grown_delay = decision_delay
+      if short_at - fine = 1
+        continue
       end
     else
-      if fine < short_at
-        let short_at = fine
-        let short_delay = decision_delay
+      if fine - grown_at = 1
+        continue
       end
     end
-    * Either code of the flipping pair is a lock point of the bang-bang loop, so the line stays
-    * at the code just decided and its settled edge is measured without another step.
-    if short_at - grown_at = 1
-      let lock_fine = fine
-      let measure_edge = edge - 1
-      let phase = 3
-      continue
+  end
+  let decisions = decisions + 1
+  let decision_delay = history[edge-1]
+  if settled_delay > 0
+    let decision_delay = settled_delay
+  end
+  echo "decision coarse $&coarse fine $&fine tap10 $&decision_delay s grow $&grow"
+  if grow = 1
+    if fine > grown_at
+      let grown_at = fine
+      let grown_delay = decision_delay
     end
-    if decisions > 12
-      let failed = 1
-      let phase = 3
-      continue
+  else
+    if fine < short_at
+      let short_at = fine
+      let short_delay = decision_delay
     end
-    if grow = 1
-      let fine = fine + 1
-    else
-      let fine = fine - 1
-    end
-    if fine < 0
-      let failed = 1
-      let phase = 3
-    end
-    if fine > 255
-      let failed = 1
-      let phase = 3
-    end
-    let apply = 1
+  end
+  * Either code of the flipping pair is a lock point of the bang-bang loop, so the line stays
+  * at the code just decided and the taps are measured on its settled edge.
+  if short_at - grown_at = 1
+    let lock_fine = fine
+    let measure_edge = edge - 1
+    let phase = 3
     continue
   end
+  if decisions > 12
+    let failed = 1
+    let phase = 3
+    continue
+  end
+  let fine_before = fine
+  if grow = 1
+    let fine = fine + 1
+  else
+    let fine = fine - 1
+  end
+  if from_estimate = 1
+    if grow = 1
+      if fine_target > fine
+        let fine = fine_target
+      end
+    else
+      if fine_target < fine
+        let fine = fine_target
+      end
+    end
+    if fine >= short_at
+      let fine = short_at - 1
+    end
+    if fine <= grown_at
+      let fine = grown_at + 1
+    end
+  end
+  if fine < 0
+    let failed = 1
+    let phase = 3
+    continue
+  end
+  if fine > 255
+    let failed = 1
+    let phase = 3
+    continue
+  end
+  let apply = 1
 end
 
 if failed = 1
   echo "no lock: the decisions did not flip within the fine range or the decision count"
+  let points = length(time)
+  echo "time points $&points"
   shell python3 -m telsil.cputime
   quit
 end
 
 * LOCKED TAPS
-* the settled edge at the lock code and the one after it
-let end_time = first_launch + (measure_edge + 2)*period + 6.5n
-delete all
-stop when time > $&end_time
-resume
-let tap_sum = vector(11)*0
-foreach cycle 0 1
-  let launch = first_launch + (measure_edge + $cycle)*period
-  meas tran start when v(tap0)=$&half rise=1 td=$&launch
-  foreach k 1 2 3 4 5 6 7 8 9 10
-    let window = start + $k*2n - 1n
-    meas tran tap_edge when v(tap$k)=$&half rise=1 td=$&window
-    let tap_sum[$k] = tap_sum[$k] + tap_edge - start - $k*2n
-  end
-  let index = measure_edge + $cycle
-  let history[$&index] = tap_edge - start
+* the settled edge at the lock code
+let end_time = now
+let launch = first_launch + measure_edge*period
+meas tran start when v(tap0)=$&half rise=1 td=$&launch
+let tap_offset_ps = vector(11)*0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let window = start + $k*2n - 1n
+  meas tran tap_edge when v(tap$k)=$&half rise=1 td=$&window
+  let tap_offset_ps[$k] = (tap_edge - start - $k*2n)*1e12
 end
 
-* tap 10 on every edge after the last code step
-let cycle = last_step_edge
-while cycle <= measure_edge + 1
-  let tap10_ps = (history[cycle] - period)*1e12
-  echo "edge $&cycle tap10 error $&tap10_ps ps"
-  let cycle = cycle + 1
-end
-
-let tap_offset_ps = tap_sum/2*1e12
 let tap_error_ps = vecmax(abs(tap_offset_ps))
 let tap10_error_ps = tap_offset_ps[10]
 let tap5_error_ps = tap_offset_ps[5]
-let window_start = first_launch + measure_edge*period
-let window_stop = window_start + 2*period
-meas tran line_current avg i(vline) from=$&window_start to=$&window_stop
+let window_start = end_time - period
+meas tran line_current avg i(vline) from=$&window_start to=$&end_time
 let dll_power_mw = -line_current*supply*1e3
 let dll_coarse = coarse
 let dll_fine = lock_fine
 let dll_decisions = decisions
-* tap 10 moves this much for the fine step at the lock, read on the two decision edges
+* tap 10 moves this much for the fine step at the lock, settled on the two decision edges
 let dll_lsb_ps = (short_delay - grown_delay)*1e12
 let dll_lock_ns = end_time*1e9
 print tap_offset_ps
@@ -387,6 +515,8 @@ print dll_decisions
 print dll_lsb_ps
 print dll_lock_ns
 print dll_power_mw
+let points = length(time)
+echo "time points $&points"
 shell python3 -m telsil.cputime
 .endc
 .end
