@@ -89,10 +89,6 @@ let zero_code = 3450
 let first_cycle = 1.0075
 let residual_limit = 1p
 let default_ratio = 0.25
-* An estimate may also come from two edges at a code, extrapolated with the learned ratio or, before
-* one is learned, with this one. The line's start from the operating point decays by 0.09 to 0.16
-* an edge at tt, ss, ff and on the tt samples (0.28 at ff 125 C 1.71 V).
-let estimate_ratio = 0.12
 * the arbiter reads late until tap 10 is about 5 ps early (dll-tap-spread note)
 let flip_error = -5p
 * The arbiter's latch is read this long after tap 0 of the edge that closes its window, and the
@@ -290,9 +286,8 @@ while phase < 3
     if abs(residual) < residual_limit
       let settled = 1
     end
-    let settled_delay = history[edge-1] + residual
-    if settled + measured = 0
-      let settled_delay = history[edge-1] + change*estimate_ratio/(1 - estimate_ratio)
+    if settled + measured > 0
+      let settled_delay = history[edge-1] + residual
     end
     if edge - 3 > first_full + 2
       let settled_delay = history[edge-1]
