@@ -89,7 +89,7 @@ let zero_code = 3450
 let first_cycle = 1.0075
 let residual_limit = 1p
 let default_ratio = 0.25
-* the arbiter reads late until tap 10 is about 5 ps early (dll-tap-spread note)
+* the arbiter flips with tap 10 between 3 and 10 ps early at the corners
 let flip_error = -5p
 * The arbiter's latch is read this long after tap 0 of the edge that closes its window, and the
 * code changes then. The early flop samples the same latch 2 ns later at tap 1, but waiting for
