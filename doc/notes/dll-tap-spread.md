@@ -18,7 +18,7 @@ Every sense output now drives two inverters (the guard takes tap 7 through two i
 | 10 | -12.5 | -10.1 | 19.9 | -7.0 | -20.8 |
 | peak to peak | 16.3 | 12.8 | 47.0 | 15.4 | 30.0 |
 
-At ff the lock rests on the later code of its pair, with tap 10 one 22.7 ps step late, so its column carries a ramp of about 2 ps a tap on top of the wave. The offsets repeat every five stages, which is 10 ns or half a reference period, at every condition. A fault in one stage's load would show as a single step, so the wave points at something that follows the reference edges, such as the gate-line disturbance of the input stage, whose first inverter sees the sharp reference edge instead of a starved ramp. We have not confirmed a source, and the spread misses the 8 ps that the line's budget allows at every condition. The wave is not numerical. A scratch run held at the tt lock code (13/102) for five cycles gives the same offsets with a 20 ps maximum step as with the bench's 50 ps, within 4.5 ps on taps 1 and 2 and under 3 ps elsewhere.
+At ff the lock rests on the later code of its pair, with tap 10 one 22.7 ps step late, so its column carries a ramp of about 2 ps a tap on top of the wave. The offsets repeat every five stages, which is 10 ns or half a reference period, at every condition. A fault in one stage's load would show as a single step, so the wave points at something that follows the reference edges, such as the gate-line disturbance of the input stage, whose first inverter sees the sharp reference edge instead of a starved ramp. We have not confirmed a source, and the spread misses the 8 ps that the line's budget allows at every condition. The wave is not numerical. A scratch run held at the tt lock code (13/102) for five cycles gives the same offsets with a 20 ps maximum step as with the bench's former 50 ps, within 4.5 ps on taps 1 and 2 and under 3 ps elsewhere. The table comes from the bench at 50 ps. At its present 20 ps step the ff lock rests on the earlier code of its pair (13/143, tap 10 20.8 ps early), and the other conditions move as the dll-bench-time note lists.
 
 Tap 10 also carries the arbiter's own offset. The bench reads "late" with tap 10 up to 3 ps early at ss and ss -40 C, and flips between 3 and 10 ps early.
 
