@@ -28,7 +28,7 @@ The tt run took 2.5 CPU minutes against 1.5 in the plan. The slow and fast condi
 
 ## At a 20 ps maximum step
 
-The plan asks for a maximum step of at most 20 ps. The former search at 20 ps cost 1.5 to 2.3 times its CPU time at 50 ps (4.59 against 2.29 CPU minutes at tt, with 13,569 time points against 5,642, and 7.28 against 3.62 on tt sample 3), so the search was cut down as described above. We compared the two in single runs at each condition, each one ngspice process with two others of ours and several of other work beside it (load 7 to 16 on 8 cores). The 50 ps runs use the deck of commit 379643c, and the 20 ps runs use this one. The mismatch samples are those of the sign-off run, and the figures at 50 ps are the same as in the clean-clone sign-off run of 379643c.
+The plan asks for a maximum step of at most 20 ps. The former search at 20 ps cost 1.5 to 2.3 times its CPU time at 50 ps (4.59 against 2.29 CPU minutes at tt, with 13,569 time points against 5,642, and 7.28 against 3.62 on tt sample 3), so the search was cut down as described above. We compared the two in single runs at each condition, each one ngspice process with two others of ours and several of other work beside it (load 7 to 16 on 8 cores). The 50 ps runs use the deck of commit 379643c, and the 20 ps runs the present one. The mismatch samples are those of the sign-off run, and the figures at 50 ps are the same as in the clean-clone sign-off run of 379643c.
 
 | Condition | Simulated time (ns) | Time points | CPU minutes (bench_cpu_min) |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The search ends on whichever code of the flipping pair it decides last. Aiming t
 
 ## Found on the way
 
-The ratio of 1.013 between a settled edge and the first one put the first estimate 3 to 17 fine steps low in all 21 tt runs of the sign-off run of 379643c. Those runs give 1.0075 with a spread of about 0.003 (with zero_code at 3450), and the bench now uses 1.0075. The first estimate then lands within two fine steps of the lock on the tt runs above. The ss, ff and hot and cold conditions need 0.95 to 1.06, which the secant takes up.
+The ratio of 1.013 between a settled edge and the first one put the first estimate 3 to 17 fine steps low in all 21 tt runs of the sign-off run of 379643c. Those runs give 1.0075 with a spread of about 0.003 (with zero_code at 3450), and the bench now uses 1.0075. The first estimate then lands one fine step from the lock at tt and up to five away on the samples above. The ss, ff and hot and cold conditions need 0.95 to 1.06, which the secant takes up.
 
 The first full edge after a one-step move still carries 35 to 90% of the step (6.2 of 16.6 ps from fine 103 to 102 at tt, 13.3 of 15 ps from 86 to 85 on sample 3), and a carry kicks it the other way by up to 46 ps (fine 144 to 143 at ff, 119 from 120 on sample 2). We first let that edge count when it landed within 3 ps of the delay that the last settled code and the slope predicted. In the first tt run it missed by 6 ps, and a carry moves it the other way, so the bench counts no first full edge as settled. A carry makes the next two changes look slower than the lines are, so such a step still costs four edges.
 
