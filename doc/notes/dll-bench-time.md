@@ -42,9 +42,11 @@ The plan asks for a maximum step of at most 20 ps. The former search at 20 ps co
 | tt sample 3 | 367 / 203 | 7,714 / 10,335 | 3.62 / 3.59 |
 | tt sample 4 | 347 / 203 | 7,330 / 10,350 | 3.43 / 3.69 |
 | tt sample 6 | 327 / 203 | 6,879 / 10,330 | 3.17 / 3.61 |
+| tt sample 10 | 267 / 223 | 5,615 / 11,360 | 2.61 / 3.76 |
 | tt sample 14 | 427 / 183 | 8,998 / 9,333 | 4.16 / 3.23 |
+| tt sample 16 | 267 / 163 | 5,613 / 8,301 | 2.66 / 3.08 |
 
-Each cell gives the 50 ps run first. The CPU minutes at 50 ps for samples 4, 6 and 14 come from the sign-off run of 379643c, with eight runs side by side, and the others from our own runs. A time point at 20 ps costs 19 to 25 ms of CPU against 24 to 38 ms at 50 ps, since each step needs fewer iterations, so a run breaks even at about 1.1 to 1.2 times the time points at tt and 1.5 times at ff. Over the eight runs with our own runs before, the CPU time is 30.1 minutes against 30.7, about the same, but single runs range from 23% less (ss -40 C 1.71 V) to 36% more (sample 2). Over all eleven the time points grow by 29%, and by 30% on the six samples, so a sign-off run, with its 20 samples, would cost about as much as before or up to a tenth more. Runs cost more where the search needs a third code, as at ff and on sample 2, where a carry kicks the first full edge (below), and at ff 125 C 1.71 V, where the line is far from linear in the code and the search takes three estimates. The budget of 1.5 CPU minutes a run is still missed at every condition.
+Each cell gives the 50 ps run first. The CPU minutes at 50 ps for samples 4, 6, 10, 14 and 16 come from the sign-off run of 379643c, with eight runs side by side, and the others from our own runs. A time point at 20 ps costs 19 to 25 ms of CPU against 24 to 38 ms at 50 ps, since each step needs fewer iterations, so a run breaks even at about 1.1 to 1.2 times the time points at tt and 1.5 times at ff. Over the eight runs with our own runs before, the CPU time is 30.1 minutes against 30.7, about the same, but single runs range from 23% less (ss -40 C 1.71 V) to 36% more (sample 2). Over all thirteen the time points grow by 35%, and by 39% on the eight samples, so a sign-off run, with its 20 samples, would cost about a tenth more than before. The samples that locked fastest at 50 ps (267 ns) gain least, and sample 10 doubles its time points, since its first step is a carry that settles over four edges. Runs cost more where the search needs a third code, as at ff and on sample 2, where a carry kicks the first full edge (below), and at ff 125 C 1.71 V, where the line is far from linear in the code and the search takes three estimates. The budget of 1.5 CPU minutes a run is still missed at every condition.
 
 | Condition | Lock (coarse/fine) | tap_error_ps | tap5_error_ps | tap10_error_ps | dll_lsb_ps | dll_power_mw | dll_decisions |
 |---|---|---|---|---|---|---|---|
@@ -58,13 +60,15 @@ Each cell gives the 50 ps run first. The CPU minutes at 50 ps for samples 4, 6 a
 | tt sample 3 | 13/84, 13/84 | 75.5, 73.9 | -37.6, -39.2 | -20.35, -19.1 | 11.5, 15.6 | 1.395, 1.393 | 3, 3 |
 | tt sample 4 | 12/166, 12/167 | 49.0, 46.1 | -18.0, -8.7 | -2.75, 13.7 | 18.0, 15.2 | 1.382, 1.376 | 2, 3 |
 | tt sample 6 | 12/228, 13/41 | 38.75, 32.2 | 8.0, 14.4 | -13.7, -10.9 | 14.4, 13.4 | 1.380, 1.380 | 2, 2 |
+| tt sample 10 | 13/74, 13/74 | 51.8, 54.3 | -17.8, -15.3 | -9.5, -7.2 | 19.4, 16.6 | 1.386, 1.387 | 2, 2 |
 | tt sample 14 | 12/202, 12/202 | 28.5, 34.0 | 10.35, 6.3 | -11.4, -14.6 | 9.7, 17.1 | 1.371, 1.370 | 3, 3 |
+| tt sample 16 | 13/138, 13/138 | 30.8, 35.3 | 30.8, 35.3 | -14.4, -6.9 | 21.3, 19.3 | 1.413, 1.410 | 2, 2 |
 
-The lock time (dll_lock_ns) is the simulated time of the first table. The rows on the worst tap move as follows: dll_taps_corners reads 23.6, 19.8 and 31.1 ps at tt, ss and ff (20.9, 20.85 and 26.45 before), dll_taps_slow_cold 12.3 ps (13.8) and dll_taps_fast_hot 39.4 ps (40.95), all within 50 ps. Of the samples run, 1 and 3 still miss dll_taps, by about as much as before, and sample 4 now passes it at 46.1 ps. The 20-sample rows dll_taps and dll_taps_3sigma were not run again.
+The lock time (dll_lock_ns) is the simulated time of the first table. The rows on the worst tap move as follows: dll_taps_corners reads 23.6, 19.8 and 31.1 ps at tt, ss and ff (20.9, 20.85 and 26.45 before), dll_taps_slow_cold 12.3 ps (13.8) and dll_taps_fast_hot 39.4 ps (40.95), all within 50 ps. Of the samples run, 1, 3 and 10 still miss dll_taps, by about as much as before, and sample 4 now passes it at 46.1 ps. The 20-sample rows dll_taps and dll_taps_3sigma were not run again.
 
 Most of the change is the time step, not the search. The former search at 20 ps gives tap_error_ps 23.9 at tt, 19.5 at ss, 31.15 at ff, 42.1 on sample 2 and 73.8 on sample 3, within 0.4 ps of the new search, with tap10_error_ps -12.0, -5.7, -20.85, -20.75 and -19.1 and the same lock codes. On sample 2 the step alone moves tap 10 by 8 ps and tap 5 by 7.6 ps. The lock moved by one code at ss and ff because one code of the pair settles within a few ps of the arbiter's flip, and both moved with the step. At ss, fine 170 settles 6.0 ps early and reads early at 20 ps, against 2.8 ps early and late at 50 ps. At ff, fine 144 settles 1.5 ps early and reads late at 20 ps, against 2.3 ps early and early at 50 ps. At ss -40 C 1.71 V the flipping pair moved from 71 and 72 to 72 and 73 the same way, and the search reached 73, the late code of the pair, from below, so tap 10 reads 0.8 ps late instead of 7 ps early. The fine step at the lock moves by up to 5 ps. The former search at 20 ps moved it from 14.9 to 16.7 ps at tt and from 22.7 to 18.6 ps at ff, so most of that is the step as well, and the bench now reads it on the settled values extrapolated for the two decision edges. The line power moves by under 0.005 mW. dll_decisions now also counts decisions taken on the settled edges of the estimate.
 
-The search ends on whichever code of the flipping pair it decides last. Aiming the estimate 5 ps early makes it reach the pair from below more often than before, as at ss -40 C 1.71 V and on sample 4, where the lock now rests on the late code and tap 10 moves by one fine step (-2.75 to 13.7 ps on sample 4). On sample 6 the first estimate falls on the other side of the half-way point between coarse 12 and 13, so the line locks at 13/41 instead of 12/228, with the same tap 10 within 3 ps. Sample 14 locks at the same code, with a worst tap 5.5 ps larger.
+The search ends on whichever code of the flipping pair it decides last. Aiming the estimate 5 ps early makes it reach the pair from below more often than before, as at ss -40 C 1.71 V and on sample 4, where the lock now rests on the late code and tap 10 moves by one fine step (-2.75 to 13.7 ps on sample 4). The flip on sample 4 lies within 1 ps of the settled tap 10 at fine 166, so the side it is reached from decides that code. The former search at 20 ps came from above, read 166 late at 0.8 ps early and locked at 165, and the new one came from below and read it early at 1.3 ps early. On sample 6 the first estimate falls on the other side of the half-way point between coarse 12 and 13, so the line locks at 13/41 instead of 12/228, with the same tap 10 within 3 ps. On sample 14 the former search at 20 ps gives a worst tap of 33.55 ps, so its 5.5 ps rise is the step.
 
 ## Found on the way
 
