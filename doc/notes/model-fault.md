@@ -28,7 +28,7 @@ The model bench ran at tt through signoff sim on a copy of commit 379643c with t
 Every cold start locked as before and the bench printed all its figures, so the row fails on its figure and not on a crash. The bench took 41.5 CPU minutes. We did not run the bench with the fault at ss or ff.
 
 ## Why one window late by 100 to 300 ps is not enough
-The pull table has a narrow late lobe. In the sign-off run of 379643c it peaks near +86 ps at -29.7 ps (tt), -18.3 ps (ss) and -36.8 ps (ff), and it is within 3 ps of zero beyond about 180 ps. A pulse far out on that side barely pulls the ring, so a late window kicks the ring by at most the lobe's peak, whatever its delay. We ran the model's calibration and chaotic spur run on the sign-off run's fitted parameters with the path delays of some windows moved (scratch runs of the model, one each).
+The pull table has a narrow late lobe. In the sign-off run of 379643c it peaks near +86 to +90 ps at -29.7 ps (tt), -18.3 ps (ss) and -36.8 ps (ff), and it is within 4 ps of zero beyond about 180 ps. A pulse far out on that side barely pulls the ring, so a late window kicks the ring by at most the lobe's peak, whatever its delay. We ran the model's calibration and chaotic spur run on the sign-off run's fitted parameters with the path delays of some windows moved (scratch runs of the model, one each).
 
 | Windows moved | Delay | tt | ss | ff |
 |---|---|---|---|---|
