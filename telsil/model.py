@@ -58,7 +58,8 @@ PARAMETERS = {
 REFERENCE_PERIOD = 20000.0
 FIRST_REFERENCE = 20000.0
 REFERENCE_EDGE = 50.0
-EDGE_STEP = 3.5
+REFERENCE_MARGIN = 0.05
+DCO_STEP = 1000.0
 COSIM_DELAY = 1.0
 ADC_DELAY = 1.0
 OBSERVE_RISE = 2.0
@@ -167,7 +168,7 @@ def start_state(p, start_error, controller=None):
 
 def build_osdi():
     subprocess.run(["make", "-s", "-f", "mk/model.mk", "model-osdi"], cwd=ROOT, check=True)
-    return BUILD / "dco_phase.osdi", BUILD / "edge_guard.osdi"
+    return BUILD / "dco_phase.osdi"
 
 
 def timing_header(p):
@@ -242,14 +243,19 @@ def bits(name, width):
 
 def reference_source(cycles, steps=()):
     """Reference as a PWL; each (cycle, shift) of steps moves every edge from that cycle on by
-    shift from its place on the grid."""
+    shift from its place on the grid. Each ramp has a corner REFERENCE_MARGIN past mid-level, a
+    breakpoint, so the adc_bridge takes every reference edge there whatever the step rule."""
     high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    past = REFERENCE_MARGIN / REFERENCE_EDGE
+    levels = (0, (0.5 + past) * VDD, VDD, VDD, (0.5 - past) * VDD, 0)
     lines = ["Vref ref 0 pwl(0 0"]
     for n in range(cycles):
         start = FIRST_REFERENCE - REFERENCE_EDGE / 2 + n * REFERENCE_PERIOD
         start += next((shift for cycle, shift in sorted(steps, reverse=True) if n >= cycle), 0.0)
-        corners = (start, start + REFERENCE_EDGE, start + REFERENCE_EDGE + high, start + 2 * REFERENCE_EDGE + high)
-        lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, (0, VDD, VDD, 0))))
+        fall = start + REFERENCE_EDGE + high
+        corners = (start, start + REFERENCE_EDGE / 2 + REFERENCE_MARGIN, start + REFERENCE_EDGE,
+                   fall, fall + REFERENCE_EDGE / 2 + REFERENCE_MARGIN, fall + REFERENCE_EDGE)
+        lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, levels)))
     lines[-1] += ")"
     return "\n".join(lines)
 
@@ -379,19 +385,15 @@ def written_vectors(saved, probes):
 
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
          probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None, saved=None):
-    dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
     return f"""telsil behavioural loop
 .control
-pre_osdi {dco_osdi}
-pre_osdi {guard_osdi}
+pre_osdi {osdi}
 .endc
 
 * REFERENCE
 {reference_source(math.ceil(stop), steps if step_cycle is None else ((step_cycle, step),))}
-Nguard ref edge_guard_model
-.model edge_guard_model edge_guard vdd={VDD} edge_step={EDGE_STEP}p
 
 * rst_n is unused, the presets load before the first reference edge
 Vrst rst_n 0 {VDD}
@@ -400,7 +402,7 @@ Vrst rst_n 0 {VDD}
 Ndco {bits('band', 5)} {bits('fine', 7)} inj pull out offset dco_model
 .model dco_model dco_phase f0={p['f0']} band_ref={p['band_ref']} fine_ref={p['fine_ref']}
 + kband={p['kband']} kdco={p['kdco']} fine_sign={p['fine_sign']} zero_phase={p['zero_phase']}
-+ pulse_width={p['pulse_width']}p phase0={float(phase0)!r} vdd={VDD} edge_step={EDGE_STEP}p
++ pulse_width={p['pulse_width']}p phase0={float(phase0)!r} vdd={VDD} idle_step={DCO_STEP}p
 
 * pull table, 1 V stands for 1 ps
 Bpull pull 0 V = pwl(V(offset), {pull})
@@ -436,10 +438,12 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 * ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise
 set xtrtol=3
 {'stop when v(held) > 0.5' if hold_cycles else ''}
-tran 100p {stop * period:.6e} 0 100p uic
+tran 100p {stop * period:.6e} 0 {DCO_STEP}p uic
 {written_vectors(saved, probes)}
 let time_points = length(time)
 print time_points
+* the deck's own CPU time, since runs side by side share the bench's count
+shell python3 -m telsil.cputime
 .endc
 .end
 """
