@@ -73,11 +73,11 @@ def stored_parameters(path):
 # MODEL RUNS
 
 def calibration(p, state, folder, timing):
-    trim, cycles, _ = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
-                                      folder / "calibration", timing=timing)
+    trim, cycles, cpu = model.calibrate(p, state["coarse"], state["dll_fine"], state["integral"],
+                                        folder / "calibration", timing=timing)
     residual = model.calibration_residual(p, trim, state["coarse"], state["dll_fine"])
     ideal = model.ideal_trim(p, state["coarse"], state["dll_fine"])
-    note(f"calibration: trim {trim} after {cycles} cycles, ideal {ideal:.2f}")
+    note(f"calibration: trim {trim} after {cycles} cycles, ideal {ideal:.2f}, {cpu:.1f} CPU seconds")
     return {"trim": trim, "cycles": cycles, "ideal": ideal, "residual_ps": residual}
 
 
@@ -85,14 +85,14 @@ def spur(p, state, trim, mode, folder, timing):
     result = model.spur_run(p, mode, trim, state["coarse"], state["dll_fine"], state["integral"],
                             folder / f"spur_{mode}", SPUR_LEAD_IN, SPUR_CYCLES, timing)
     note(f"spur {mode}: {result['spur_dbc']:.1f} dBc, peak phase {result['theta_rad'] * 1e3:.3f} mrad, "
-         f"divider within {result['phase_error_ps']:.1f} ps")
+         f"divider within {result['phase_error_ps']:.1f} ps, {result['cpu_s']:.1f} CPU seconds")
     return result
 
 
 def step(p, state, trim, mode, folder, timing):
-    response, _ = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
-                                    state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES, timing=timing)
-    note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}")
+    response, cpu = model.locked_step(p, mode, STEP_PS, trim, state["coarse"], state["dll_fine"],
+                                      state["integral"], folder / f"step_{mode}", cycles=STEP_CYCLES, timing=timing)
+    note(f"step {mode}: {' '.join(f'{value:.1f}' for value in response)}, {cpu:.1f} CPU seconds")
     return response, model.settling_cycles(response, STEP_PS)
 
 
@@ -106,11 +106,11 @@ def print_settling(mode, response, settling):
 
 
 def cold_start(p, index, folder, timing):
-    lock, log, _ = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES, timing=timing)
+    lock, log, cpu = model.cold_start(p, index, folder / f"cold_{index}", COLD_START_CYCLES, timing=timing)
     start, phase = model.start_position(index)
     steps = " ".join(f"{int(value)}@{time * 1e-3:.2f}" for value, time in first_times(log["step"], log["time_ns"]))
     note(f"cold start {index} (div2 {start}, DCO phase {phase:.2f}): "
-         f"{'no lock' if lock is None else f'locked at {lock:.2f} us'}, steps {steps}")
+         f"{'no lock' if lock is None else f'locked at {lock:.2f} us'}, steps {steps}, {cpu:.1f} CPU seconds")
     return lock
 
 

@@ -450,6 +450,13 @@ shell python3 -m telsil.cputime
 
 
 
+def deck_cpu(log, counted):
+    """CPU seconds that a deck printed for itself, or else the count of the bench's finished
+    children, which takes in every run that ended beside it."""
+    minutes = printed_values(log).get("bench_cpu_min")
+    return counted if minutes is None else minutes * 60
+
+
 # FIGURES
 
 def divider_offsets(t, vectors, grid=None):
@@ -559,7 +566,7 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340, timing=None):
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True,
                               saved=()))
-    _, cpu = run_deck(deck_path)
+    cpu = deck_cpu(*run_deck(deck_path))
     log = read_controller_log(folder / "ctrl_1.log")
     done = np.flatnonzero(log["step"] == STEP_RUN)
     if done.size == 0:
@@ -584,6 +591,7 @@ def simulate(p, mode, start_error, cycles, folder, step_cycle=None, step=0.0, dl
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, step_cycle, step))
     log, cpu = run_deck(deck_path)
+    cpu = deck_cpu(log, cpu)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
     run_figures = {
         "trim": trim,
@@ -795,7 +803,7 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     timing = timing or build_timing(p, folder)
     deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, divider_start, stop,
                               step_cycle, step, controller=True, saved=saved))
-    _, cpu = run_deck(deck_path)
+    cpu = deck_cpu(*run_deck(deck_path))
     t, vectors = wrdata.load(folder / "loop.txt", saved)
     return t, vectors, cpu, phase0
 
@@ -815,7 +823,7 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, build_timing(p, folder), build_osdi(), phase0, divider_start, stop,
                               controller=True, steps=steps, detector_file=detector.name))
-    _, cpu = run_deck(deck_path)
+    cpu = deck_cpu(*run_deck(deck_path))
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
     _, offsets = divider_offsets(t, vectors)
     return offsets, cpu
@@ -910,7 +918,7 @@ def cold_start(p, index, folder, cycles=2100, hold_cycles=64, timing=None):
     timing = timing or build_timing(p, folder)
     deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, half_start, stop,
                               controller=True, divider_reset=True, hold_cycles=hold_cycles, saved=()))
-    _, cpu = run_deck(deck_path)
+    cpu = deck_cpu(*run_deck(deck_path))
     log = read_controller_log(folder / "ctrl_1.log")
     return lock_time(log), log, cpu
 
