@@ -459,10 +459,28 @@ def deck_cpu(log, counted):
 
 # FIGURES
 
+def ramp_starts(t, wave, rise=OBSERVE_RISE * 1e-12):
+    """Start of each rising ramp of an observation DAC's output, the last sample at its low level
+    before the ramp passes mid-level. The DAC puts a breakpoint there but none at the ramp's end,
+    so a mid-level crossing interpolated across the ramp reads late by up to half the next step."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(wave)):
+        raise measure.MeasureError("the observed wave needs finite samples with a time each")
+    low = wave <= 1e-6 * VDD
+    starts = []
+    for k in np.flatnonzero((wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)):
+        before = np.flatnonzero(low[:k + 1])
+        if before.size == 0 or t[k] - t[before[-1]] > rise:
+            raise measure.MeasureError(f"the rising ramp before {t[k + 1] * 1e9:.3f} ns has no sample at its start")
+        starts.append(t[before[-1]])
+    return np.array(starts)
+
+
 def divider_offsets(t, vectors, grid=None):
     """Nearest divider edge minus each reference edge, or minus the reference grid when given, in ps."""
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
-    dividers = measure.crossings(t, vectors["v(div)"], VDD / 2, "rise") - 0.5 * OBSERVE_RISE * 1e-12
+    dividers = ramp_starts(t, vectors["v(div)"])
     if grid is not None:
         references = grid[:references.size]
     offsets = measure.edge_offsets(references, dividers) * 1e12
