@@ -70,3 +70,40 @@ The controller made the same decisions in all three runs. In the cold start only
 ## Time-out at ff
 
 The bench's sign-off entry allows 60 minutes a run. A cold start on an ff-like fit made by hand from the tt one (f0 1.15 GHz at the tt band and a 907 ps divider delay) locked at 19.12 us and took 1.85 CPU minutes. One that runs to the 42 us limit without locking would take about 3.8, so the eight at two at a time take about 15 minutes of wall time. If the characterization at ff takes about as long as at tt, the ff run stays within the time-out even when no cold start locks, as none did in the ff run on commit 4e52ce1.
+
+## Even steps to each DCO edge
+
+With the vectors cut, the bench's model runs still took about 16 CPU minutes at tt in the sign-off run of 379643c. We measured each run's time points on the fitted parameters of that run (model bench at tt), with the bench's runs driven by a development script that calls the bench's own run functions. A cold start took 742,000 to 760,000 time points, the calibration 289,000, each spur run 142,000 to 168,000 and each step run 89,000 to 98,000, 7.10 million in all. The eight cold starts were 85% of them.
+
+### Change
+
+- The DCO splits the time to its next output edge, rising or falling, into equal steps of at most 1 ns, and the last step ends 0.05 ps past the edge as before. The deck's maximum step is raised from 100 ps to the same 1 ns. ngspice rejects a step when the bound that the DCO computes at the new point is under about 0.9 of the step just taken, and an even split keeps the bound equal to the step taken, so almost no step is rejected. Away from pulses and breakpoints the model now takes two time points a DCO cycle, one just past each edge.
+- The edge guard on ref is gone. Each reference ramp has a PWL corner 0.05 ps past mid-level instead, a breakpoint, so ref_d is taken there whatever the DCO's steps are. Under the guard, ref_d came at the first time point past mid-level, 0 to 3.5 ps late, and where in that range depended on the steps before the edge. In the runs of 379643c below it came 1.9 to 2.7 ps late on average.
+- The figures take each divider edge at the sample where the observation DAC's ramp starts, which its breakpoint provides. The ramp's end has no breakpoint, and a mid-level crossing interpolated across the ramp read up to 1.4 ps late in the runs of 379643c and up to 8 ps late with the longer steps.
+- Each model deck prints its own CPU time, and the bench notes it for every run, since runs side by side share the bench's count of its children.
+
+### Tried and dropped
+
+- Even steps to the rising edges only, with the deck's maximum step kept at 100 ps and the guard kept. A cold start at tt took 320,000 time points and locked at the same time with the same steps. It was dropped for the rule above, which takes fewer points.
+- Even steps to both edges with the guard kept. The cold starts took about 205,000 time points, but start phase 1 locked at 18.94 us against 18.82 us. At 12.72 us, in acquire, the TDC read 1 where the run of 379643c read 3, and acquire ended six cycles later. The guard's ref_d had moved within its 0 to 3.5 ps, and the skew sat at a code boundary.
+- The loop bench's own fit, as stored, cannot run a cold start. Its straight DLL line gives negative tap delays at the walk's start code, the Verilator timing model stops on a fatal error in its active region, and its error handler waits on a mutex that it already holds, so ngspice hangs at no CPU until the time-out. The side-by-side runs therefore use the loop bench's fits with the DLL line of the model bench's fit at the same corner, which passes through the same lock code, as the earlier side-by-side run did.
+
+### The baseline's own spread
+
+The figures of a noiseless model run are not smooth in its time points, because a ps of timing at the PFD can change a TDC reading and with it the whole dither sequence that follows. To see how far the figures of 379643c move when nothing but its numerics change, we ran its locked runs and replays again with the guard's step at 3.0 ps instead of 3.5 ps (development copy, model bench fit at tt).
+
+| Figure | 379643c | guard at 3.0 ps | This change |
+|---|---|---|---|
+| calibration_trim | 141 | 141 | 141 |
+| spur_single_dbc | -52.42 | -52.52 | -52.93 |
+| spur_allphase_dbc | -41.30 | -41.43 | -41.30 |
+| spur_chaotic_dbc | -47.72 | -47.84 | -47.79 |
+| spur_advantage_db | -4.69 | -4.69 | -5.14 |
+| step_bandwidth_mhz | 1.062 | 1.088 | 1.086 |
+| step_off_settling_ns | 1180 | 1080 | 1180 |
+| largest move of the injection replay | | 2.3 ps | 3.4 ps |
+| largest move of the off-mode replay | | 0.4 ps | 1.3 ps |
+
+The replays are those of the loop bench run of 379643c at tt, made again through model.replay_run with its recorded TDC logs (ctrl_1.log and ctrl_6.log) and the same arguments, which gave the same decks and, on 379643c, the same offsets as that run. A 0.5 ps change in the guard's step moved the bandwidth by 2.4%, the off-mode settling time by five cycles and the injection replay by up to 2.3 ps.
+
+The off-mode replay runs on recorded TDC values and without pulses, so its divider follows the same codes in both versions. Read at the ramp's start in both, its offsets moved by 0.17 ps, and the rest of the 1.3 ps is the old reading's error after the step, where the divider is away from the reference edge. The injection replay moved by up to 3.4 ps from the first pulse on, because its pulses are launched from ref_d, which now comes 1.9 to 2.7 ps earlier on average and without the guard's spread. The limits that we set for this change (2% on the bandwidth, the same settling, 1 ps on the replays, 0.3 dB on the spur rows) are therefore at or below the spread of the baseline itself.
