@@ -449,7 +449,6 @@ shell python3 -m telsil.cputime
 """
 
 
-
 def deck_cpu(log, counted):
     """CPU seconds that a deck printed for itself, or else the count of the bench's finished
     children, which takes in every run that ended beside it."""
@@ -467,14 +466,14 @@ def ramp_starts(t, wave, rise=OBSERVE_RISE * 1e-12):
     wave = np.asarray(wave, dtype=float)
     if t.ndim != 1 or t.shape != wave.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(wave)):
         raise measure.MeasureError("the observed wave needs finite samples with a time each")
-    low = wave <= 1e-6 * VDD
-    starts = []
-    for k in np.flatnonzero((wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)):
-        before = np.flatnonzero(low[:k + 1])
-        if before.size == 0 or t[k] - t[before[-1]] > rise:
-            raise measure.MeasureError(f"the rising ramp before {t[k + 1] * 1e9:.3f} ns has no sample at its start")
-        starts.append(t[before[-1]])
-    return np.array(starts)
+    last_low = np.maximum.accumulate(np.where(wave <= 1e-6 * VDD, np.arange(wave.size), -1))
+    rising = np.flatnonzero((wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2))
+    starts = last_low[rising]
+    missing = (starts < 0) | (t[rising] - t[np.maximum(starts, 0)] > rise)
+    if np.any(missing):
+        when = t[rising[np.flatnonzero(missing)[0]] + 1]
+        raise measure.MeasureError(f"the rising ramp before {when * 1e9:.3f} ns has no sample at its start")
+    return t[starts]
 
 
 def divider_offsets(t, vectors, grid=None):
