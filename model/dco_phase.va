@@ -30,9 +30,9 @@ module dco_phase(band4, band3, band2, band1, band0,
   parameter real vdd = 1.8;
   parameter real code_high = 1.0 from (0:inf);
   parameter real steepness = 20;
+  parameter real edge_step = 3.5e-12 from (0:inf);
   parameter real edge_margin = 0.05e-12 from (0:inf);
   parameter real pulse_step = 10e-12 from (0:inf);
-  parameter real idle_step = 1e-9 from (0:inf);
 
   real band, fine, freq, rate, phase, half_cycles, to_edge;
 
@@ -57,15 +57,15 @@ module dco_phase(band4, band3, band2, band1, band0,
     V(offset) <+ 1e12/freq * (phase - zero_phase - floor(phase - zero_phase + 0.5));
 
     // Step control
-    // The steps split the time to the next output edge evenly, each at most idle_step, and the
-    // last one ends edge_margin past the edge, so the adc_bridge sees every edge within
-    // edge_margin. ngspice rejects a step when the bound at the new point falls well under it, and
-    // an even split keeps each bound equal to the step just taken, as long as the deck's maximum
-    // step is no shorter than idle_step. A pulse can stop or reverse the phase, so the speed
-    // toward the edge has a floor.
+    // Steps halve toward each output edge, and the last one ends just past it, so the
+    // adc_bridge sees the edge within edge_margin. A pulse can stop or reverse the phase, so the
+    // speed toward the edge has a floor.
     half_cycles = 2*phase;
-    to_edge = (floor(half_cycles) + 1 - half_cycles) / (2*max(f0 + rate, 0.1*freq)) + edge_margin;
-    $bound_step(to_edge / (floor(to_edge / idle_step) + 1));
+    to_edge = (floor(half_cycles) + 1 - half_cycles) / (2*max(f0 + rate, 0.1*freq));
+    if (to_edge < 2*edge_step)
+      $bound_step(to_edge + edge_margin);
+    else
+      $bound_step(0.5*to_edge);
     if (V(inj) > 0.05*code_high)
       $bound_step(pulse_step);
   end

@@ -58,8 +58,7 @@ PARAMETERS = {
 REFERENCE_PERIOD = 20000.0
 FIRST_REFERENCE = 20000.0
 REFERENCE_EDGE = 50.0
-REFERENCE_MARGIN = 0.05
-DCO_STEP = 1000.0
+EDGE_STEP = 3.5
 COSIM_DELAY = 1.0
 ADC_DELAY = 1.0
 OBSERVE_RISE = 2.0
@@ -168,7 +167,7 @@ def start_state(p, start_error, controller=None):
 
 def build_osdi():
     subprocess.run(["make", "-s", "-f", "mk/model.mk", "model-osdi"], cwd=ROOT, check=True)
-    return BUILD / "dco_phase.osdi"
+    return BUILD / "dco_phase.osdi", BUILD / "edge_guard.osdi"
 
 
 def timing_header(p):
@@ -243,19 +242,14 @@ def bits(name, width):
 
 def reference_source(cycles, steps=()):
     """Reference as a PWL; each (cycle, shift) of steps moves every edge from that cycle on by
-    shift from its place on the grid. Each ramp has a corner REFERENCE_MARGIN past mid-level, a
-    breakpoint, so the adc_bridge takes every reference edge there whatever the step rule."""
+    shift from its place on the grid."""
     high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
-    past = REFERENCE_MARGIN / REFERENCE_EDGE
-    levels = (0, (0.5 + past) * VDD, VDD, VDD, (0.5 - past) * VDD, 0)
     lines = ["Vref ref 0 pwl(0 0"]
     for n in range(cycles):
         start = FIRST_REFERENCE - REFERENCE_EDGE / 2 + n * REFERENCE_PERIOD
         start += next((shift for cycle, shift in sorted(steps, reverse=True) if n >= cycle), 0.0)
-        fall = start + REFERENCE_EDGE + high
-        corners = (start, start + REFERENCE_EDGE / 2 + REFERENCE_MARGIN, start + REFERENCE_EDGE,
-                   fall, fall + REFERENCE_EDGE / 2 + REFERENCE_MARGIN, fall + REFERENCE_EDGE)
-        lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, levels)))
+        corners = (start, start + REFERENCE_EDGE, start + REFERENCE_EDGE + high, start + 2 * REFERENCE_EDGE + high)
+        lines.append("+ " + " ".join(f"{when:.3f}p {level:g}" for when, level in zip(corners, (0, VDD, VDD, 0))))
     lines[-1] += ")"
     return "\n".join(lines)
 
@@ -385,15 +379,19 @@ def written_vectors(saved, probes):
 
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
          probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None, saved=None):
+    dco_osdi, guard_osdi = osdi
     pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
     return f"""telsil behavioural loop
 .control
-pre_osdi {osdi}
+pre_osdi {dco_osdi}
+pre_osdi {guard_osdi}
 .endc
 
 * REFERENCE
 {reference_source(math.ceil(stop), steps if step_cycle is None else ((step_cycle, step),))}
+Nguard ref edge_guard_model
+.model edge_guard_model edge_guard vdd={VDD} edge_step={EDGE_STEP}p
 
 * rst_n is unused, the presets load before the first reference edge
 Vrst rst_n 0 {VDD}
@@ -402,7 +400,7 @@ Vrst rst_n 0 {VDD}
 Ndco {bits('band', 5)} {bits('fine', 7)} inj pull out offset dco_model
 .model dco_model dco_phase f0={p['f0']} band_ref={p['band_ref']} fine_ref={p['fine_ref']}
 + kband={p['kband']} kdco={p['kdco']} fine_sign={p['fine_sign']} zero_phase={p['zero_phase']}
-+ pulse_width={p['pulse_width']}p phase0={float(phase0)!r} vdd={VDD} idle_step={DCO_STEP}p
++ pulse_width={p['pulse_width']}p phase0={float(phase0)!r} vdd={VDD} edge_step={EDGE_STEP}p
 
 * pull table, 1 V stands for 1 ps
 Bpull pull 0 V = pwl(V(offset), {pull})
@@ -438,7 +436,7 @@ Atiming [ref_d div_d {bits('mask_d', 10)} {bits('trim_d', 8)} {bits('dll_coarse_
 * ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise
 set xtrtol=3
 {'stop when v(held) > 0.5' if hold_cycles else ''}
-tran 100p {stop * period:.6e} 0 {DCO_STEP}p uic
+tran 100p {stop * period:.6e} 0 100p uic
 {written_vectors(saved, probes)}
 let time_points = length(time)
 print time_points
@@ -458,28 +456,10 @@ def deck_cpu(log, counted):
 
 # FIGURES
 
-def ramp_starts(t, wave, rise=OBSERVE_RISE * 1e-12):
-    """Start of each rising ramp of an observation DAC's output, the last sample at its low level
-    before the ramp passes mid-level. The DAC puts a breakpoint there but none at the ramp's end,
-    so a mid-level crossing interpolated across the ramp reads late by up to half the next step."""
-    t = np.asarray(t, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if t.ndim != 1 or t.shape != wave.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(wave)):
-        raise measure.MeasureError("the observed wave needs finite samples with a time each")
-    last_low = np.maximum.accumulate(np.where(wave <= 1e-6 * VDD, np.arange(wave.size), -1))
-    rising = np.flatnonzero((wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2))
-    starts = last_low[rising]
-    missing = (starts < 0) | (t[rising] - t[np.maximum(starts, 0)] > rise)
-    if np.any(missing):
-        when = t[rising[np.flatnonzero(missing)[0]] + 1]
-        raise measure.MeasureError(f"the rising ramp before {when * 1e9:.3f} ns has no sample at its start")
-    return t[starts]
-
-
 def divider_offsets(t, vectors, grid=None):
     """Nearest divider edge minus each reference edge, or minus the reference grid when given, in ps."""
     references = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
-    dividers = ramp_starts(t, vectors["v(div)"])
+    dividers = measure.crossings(t, vectors["v(div)"], VDD / 2, "rise") - 0.5 * OBSERVE_RISE * 1e-12
     if grid is not None:
         references = grid[:references.size]
     offsets = measure.edge_offsets(references, dividers) * 1e12

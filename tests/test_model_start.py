@@ -38,7 +38,8 @@ def first_offsets(p, folder, timing, aim, cycles=2):
     run_deck(deck)
     t, vectors = wrdata.load(folder / "loop.txt", model.VECTORS)
     references = measure.crossings(t, vectors["v(ref)"], model.VDD / 2, "rise")
-    return measure.edge_offsets(references, model.ramp_starts(t, vectors["v(div)"])) * 1e12
+    dividers = measure.crossings(t, vectors["v(div)"], model.VDD / 2, "rise") - 0.5 * model.OBSERVE_RISE * 1e-12
+    return measure.edge_offsets(references, dividers) * 1e12
 
 
 @pytest.mark.parametrize("case", CASES)

@@ -18,9 +18,7 @@ The ramp is kept out of the node because reltol on a phase of several thousand c
 
 ## Timing at the bridges
 
-Only two analog signals cross an adc_bridge, ref and the DCO output. The DCO splits the time to its next output edge, rising or falling, into equal steps of at most 1 ns and ends the last one 0.05 ps past the edge, so the adc_bridge sees every DCO edge within 0.05 ps. It holds 10 ps steps while a pulse is high. The deck's maximum step is the same 1 ns (DCO_STEP), because ngspice rejects a step when the bound at the new point falls well under it, and only an even split that no other limit cuts keeps each bound equal to the step just taken. Each reference ramp has a PWL corner 0.05 ps past mid-level, which is a breakpoint, so the adc_bridge takes every reference edge there whatever the DCO's steps are.
-
-Digital to analog paths are exact, because XSPICE places breakpoints at the event times. The observation DAC's 2 ps ramp gets a breakpoint at its start but none at its end, so the figures take each divider edge at the sample where the ramp starts rather than at an interpolated mid-level crossing. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
+Only two analog signals cross an adc_bridge, ref and the DCO output. The DCO halves its step toward its next output edge and ends the last step 0.05 ps past the edge, so the adc_bridge sees every DCO edge within 0.05 ps, and it holds 10 ps steps while a pulse is high. model/edge_guard.va bounds the step to 3.5 ps (a tenth of a TDC LSB) while ref is between 5% and 95% of vdd. Digital to analog paths are exact, because XSPICE places breakpoints at the event times. Each bridge and cosimulation output adds a fixed 1 ps, and the trim arithmetic includes it.
 
 ## Timing blocks
 
@@ -138,7 +136,7 @@ To check the spur's dependence on a known error, we ran the spur runs on the pla
 
 ## Cost
 
-d_cosim advances both cosimulations at every time point, so the model's cost follows its count of time points. The DCO takes even steps to each output edge and the reference edges are breakpoints, so a cold start that locks in 19 us and stops 64 cycles later takes about 190,000 time points, 9.4 a nanosecond, against 750,000 when the DCO halved its steps toward each edge. Pulses, with their 10 ps steps, and the steps after each breakpoint take most of what remains. In the side-by-side runs of the note Model bench run cost, on the model bench's fit at tt, the model runs took 1.87 million time points against 7.10 million and 4.2 CPU minutes on a loaded machine, and every cold start locked at the same time. The characterization's decks have been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note Characterization cost). The budget for the whole bench is 12 CPU minutes a corner, and the sign-off run's figures are in the README.
+The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. Each model deck prints its own CPU time, and the bench notes it for every run. Even steps to each DCO edge with the reference edges at breakpoints took a quarter of the time points, 4.2 CPU minutes for the model runs at tt, but the figures that ride on the TDC's dither moved by about the spread that the model's own numerics give them, so that rule is not in the model (note Model bench run cost, section Even steps to each DCO edge). The characterization's decks have been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note Characterization cost). The budget for the whole bench is 12 CPU minutes a corner, and the sign-off run's figures are in the README.
 
 ## Known gaps
 
