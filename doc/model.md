@@ -136,7 +136,7 @@ To check the spur's dependence on a known error, we ran the spur runs on the pla
 
 ## Cost
 
-The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. Each model deck prints its own CPU time, and the bench notes it for every run. Even steps to each DCO edge with the reference edges at breakpoints took a quarter of the time points, 4.2 CPU minutes for the model runs at tt, but the figures that ride on the TDC's dither moved by about the spread that the model's own numerics give them, so that rule is not in the model (note Model bench run cost, section Even steps to each DCO edge). The characterization's decks have been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note Characterization cost). The budget for the whole bench is 12 CPU minutes a corner, and the sign-off run's figures are in the README.
+The DCO bounds its step near each output edge, so the model takes about 42 time points a nanosecond, and d_cosim advances both cosimulations at each of them. A cold start that locks in 19 us and stops 64 cycles later took 2.3 CPU minutes when run alone. The runs now keep only the vectors that they read, and a cold start deck of each form, run side by side on a loaded machine, took 106 CPU seconds against 130 before, with the same time points and the same controller log. In the side-by-side run of the note Model bench run cost, on a loop bench run's fit at tt, the model runs and their builds took 17.3 CPU minutes against 20.2 before, with the same figures within 0.1 dB. Each model deck prints its own CPU time, and the bench notes it for every run. Even steps to each DCO edge with the reference edges at breakpoints took a quarter of the time points, 4.2 CPU minutes for the model runs at tt, but several figures moved past the limits set for the change, most by about the spread that the model's own numerics give them and the all-phase and chaotic spurs at ff by more than 3 dB, so that rule is not in the model (note Model bench run cost, section Even steps to each DCO edge). The characterization's decks have been cut to the blocks that each figure needs, and at tt it took 22.5 CPU minutes against 35.2 for the old decks, in runs beside other benches on a loaded machine (note Characterization cost). The budget for the whole bench is 12 CPU minutes a corner, and the sign-off run's figures are in the README.
 
 ## Known gaps
 
