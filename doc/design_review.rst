@@ -314,9 +314,9 @@ Review of the calibrated loop
      - dll bench supply sensitivity at every corner
      - no (signoff/pending)
    * - Minor: the dll bench runs with a 50 ps step
-     - A maximum step of at most 20 ps
-     - dll bench
-     - no (signoff/pending)
+     - A maximum step of 20 ps, with a search that needs fewer settling edges
+     - dll bench at every corner and sample (doc/notes/dll-bench-time.md)
+     - yes
    * - Minor: a settling figure printed the record length when the response never settled
      - No figure, and the bench says why; the settling run checks that it reached its last reference edge
      - model bench step figures; loop bench settling run
