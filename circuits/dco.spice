@@ -81,51 +81,71 @@ XCBC0 c cband0 sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 m=1 mult=1
 XMBC0 cband0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * FINE BANK
-* A fine bit of 1 adds load and lowers the frequency. Switches are about 0.125 um wide a gate load,
-* half the first cut, to keep their junctions off the ring when the bit is 0.
+* A fine bit of 1 adds load and lowers the frequency. Each gate load is a unit with its own minimum
+* switch to vss and minimum pull-up to vdd, repeated by m, so every bit weighs the same per load.
+* A bit of 0 holds the load's channel node at vdd. Left floating, as in the first cut, that node
+* drifted with the ring's swing and moved the frequency by up to 1.4 MHz over 200 ns after a code step.
 * fine bit 6: 64 gate loads spread over the nodes
 XMLA6 afine6 a afine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
-XMSA6 afine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.62 L=0.15 AD=0.7598 AS=0.7598 PD=5.82 PS=5.82
+XMSA6 afine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
+XMUA6 afine6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
 XMLB6 bfine6 b bfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
-XMSB6 bfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.62 L=0.15 AD=0.7598 AS=0.7598 PD=5.82 PS=5.82
+XMSB6 bfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
+XMUB6 bfine6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=21 mult=21
 XMLC6 cfine6 c cfine6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=22 mult=22
-XMSC6 cfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=2.75 L=0.15 AD=0.7975 AS=0.7975 PD=6.08 PS=6.08
+XMSC6 cfine6 fine6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=22 mult=22
+XMUC6 cfine6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=22 mult=22
 * fine bit 5: 32 gate loads spread over the nodes
 XMLA5 afine5 a afine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
-XMSA5 afine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.38 L=0.15 AD=0.4002 AS=0.4002 PD=3.34 PS=3.34
+XMSA5 afine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
+XMUA5 afine5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
 XMLB5 bfine5 b bfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
-XMSB5 bfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.38 L=0.15 AD=0.4002 AS=0.4002 PD=3.34 PS=3.34
+XMSB5 bfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
+XMUB5 bfine5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=11 mult=11
 XMLC5 cfine5 c cfine5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10 mult=10
-XMSC5 cfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.15 AD=0.3625 AS=0.3625 PD=3.08 PS=3.08
+XMSC5 cfine5 fine5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10 mult=10
+XMUC5 cfine5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=10 mult=10
 * fine bit 4: 16 gate loads spread over the nodes
 XMLA4 afine4 a afine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
-XMSA4 afine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 AD=0.1798 AS=0.1798 PD=1.82 PS=1.82
+XMSA4 afine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
+XMUA4 afine4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
 XMLB4 bfine4 b bfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
-XMSB4 bfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.62 L=0.15 AD=0.1798 AS=0.1798 PD=1.82 PS=1.82
+XMSB4 bfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
+XMUB4 bfine4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=5 mult=5
 XMLC4 cfine4 c cfine4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6 mult=6
-XMSC4 cfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 AD=0.2175 AS=0.2175 PD=2.08 PS=2.08
+XMSC4 cfine4 fine4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6 mult=6
+XMUC4 cfine4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=6 mult=6
 * fine bit 3: 8 gate loads spread over the nodes
 XMLA3 afine3 a afine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
-XMSA3 afine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMSA3 afine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
+XMUA3 afine3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
 XMLB3 bfine3 b bfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
-XMSB3 bfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMSB3 bfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
+XMUB3 bfine3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=3 mult=3
 XMLC3 cfine3 c cfine3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
-XMSC3 cfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMSC3 cfine3 fine3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
+XMUC3 cfine3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
 * fine bit 2: 4 gate loads spread over the nodes
 XMLA2 afine2 a afine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSA2 afine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMUA2 afine2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMLB2 bfine2 b bfine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSB2 bfine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMUB2 bfine2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMLC2 cfine2 c cfine2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
-XMSC2 cfine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMSC2 cfine2 fine2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
+XMUC2 cfine2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=2 mult=2
 * fine bit 1: 2 gate loads spread over the nodes
 XMLB1 bfine1 b bfine1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSB1 bfine1 fine1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMUB1 bfine1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMLC1 cfine1 c cfine1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSC1 cfine1 fine1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMUC1 cfine1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 * fine bit 0: one gate load
 XMLA0 afine0 a afine0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMSA0 afine0 fine0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMUA0 afine0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * OUTPUT BUFFER
 * first inverter trips near the middle of the ring swing
