@@ -162,7 +162,7 @@ def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
     The run also gives the a/b crossing to divider delay with the live PFD as load and the divider
     edges from which the transistor run places its reference. Once the controller injects, each
     pulse's centre after its reference edge less the path run's delay for its window gives how
-    much earlier or later the whole core puts its pulses than the path runs."""
+    much earlier or later the whole core puts its pulses than the path runs, which is printed."""
     # the reference is placed from the oscillator side's start run, which the preroll can move by up
     # to about 100 ps, so the injection window is opened wide enough to switch injection on
     parameters = dict(logic, START=1, LOG=4, KP_SHIFT=GAINS_OFF, KI_SHIFT=GAINS_OFF, INJECTION_WINDOW=INJECTION_WINDOW)
@@ -445,9 +445,9 @@ def main():
     first_divider = transistor_first_divider(core, ring["integral"], ring["gain"])
     oscillator = dict(ring)
     ring = dict(ring, integral=core["integral"], divider_delay=core["divider_delay"])
-    # the path runs' pulses moved by the whole core's common shift
-    line = dict(line, paths=[(low + core["path_shift"], latency_low, width),
-                             (high + core["path_shift"], latency_high, width)])
+    # The ring run's pulse shift is printed, not applied. Its two pulses land on a ring that the
+    # pulses have not pulled in yet, and at ff it read +20.6 and +22.9 ps where the locked transistor
+    # run, with the shift applied, put its pulses 15 and 26 ps early of the ideal centre.
 
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each
     # reference edge, modulo the ring period
