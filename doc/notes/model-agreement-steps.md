@@ -29,3 +29,17 @@ At tt the off-mode step now agrees within 18.4%, once the replay runs at the ste
 The injection step at tt went 77.5, 31.7, 3.9 and 4.3 ps on transistors and 85.6, 57.2, 14.8 and 13.2 ps in the model. The cycle's two pulses removed 63% of the transistor ring's offset, about 0.39 a pulse as the pull table's early side gives, and 39% of the model's, so the decay's area after the first cycle was 45.6 ps in the model against 27.0 ps (model_decay 69.8%). This is the weak side of a pull table read at the live offset, which the held form would mend (doc/notes/model-pull-hold.md). At ff, with early and late betas of 0.39 and 0.35, the two agree within 6.8% and the areas within 10.7%.
 
 Every figure in this note comes from the schematic and the model fitted to it, in the runs it names.
+
+## Attempt 4: the fine bank without floating nodes
+
+The ss miss of attempt 3 came from the DCO, not the model. Read cycle by cycle, the step run's ring at ss ran 0.15 MHz slow of the DCO's static frequency at its code in the first cycle and 1.92 MHz fast in the thirteenth, and at tt the ring crept up by about 0.6 MHz over the cycles after each code change. The fine bank's loads had floating channel nodes when their bit was 0, and the ring's swing pumped them over hundreds of nanoseconds (doc/notes/dco-fine-memory.md). The bank now holds those nodes, with a unit switch and pull-up for each load, so the ring follows the code at once, and at tt the static steps from code 62 to 65 lie within 0.03 MHz of the mean fine gain of 0.815 MHz a code.
+
+In the sign-off run of .ci/run on a clean clone of b2c9f52 (schematic against the model fitted at each corner), model_error_pct was 12.08% at tt, 25.61% at ss and 7.41% at ff:
+
+| Corner | Off-mode step | Injection step | Decay area |
+|---|---|---|---|
+| tt | 8.69% | 12.08% | 33.25% |
+| ss | 25.61% | 14.64% | 5.83% |
+| ff | 7.41% | 5.75% | 12.73% |
+
+At ss the transistor ring now comes back after the step instead of drifting away, from -181.2 to -93.9 ps over the ten measured cycles, but more slowly than the model under the same codes, which reached -36.8 ps. At tt the decay area is still 33% over the model's, since the model's pull after the injection's first cycle is weaker than the transistor switch's (model_pull_hold).
