@@ -17,11 +17,11 @@ A characterization that fails or gives a value that is not finite stops the benc
 Four cycles of the whole core at the codes of the oscillator side and the DLL search, with the loop's gains off, the trim that the path runs choose, and the controller in run mode with injection gated. The ring starts as in the other runs, but the divider is released a reference period later, since the ring runs some MHz off its settled frequency over its first 20 ns (doc/notes/loop-core-start.md). The bias nodes are held by 10 nF from the operating point until 4 ns, when the ring has started, since the DCO header's start otherwise kicks the bias that the delay line shares for over 100 ns.
 - Over the first two cycles injection is gated. Each cycle's ring frequency and the fine code the controller drove in it give the integrator for 1.000 GHz in the core, since the bias's other loads and the fine code's dither move the ring by a fine LSB or two from the oscillator run (doc/notes/loop-ring-in-core.md).
 - The run gives the a/b crossing to divider delay with the live PFD as load (48.3 ps at tt against 57.6 ps in the start run, whose PFD reference input is held low, in the sign-off run of 33233fd on the schematic) and the divider edges from which the transistor run places its reference.
-- The controller switches injection on at the third reference edge (its window opened wide, since the divider may sit up to about 100 ps off). Over the last two cycles each pulse's centre after its reference edge, less the path run's delay for its window at the same trim, gives how much earlier or later the whole core puts its pulses than the path runs. The mean of these, core_path_shift_ps, moves every path delay before the model is fitted.
+- The controller switches injection on at the third reference edge (its window opened wide, since the divider may sit up to about 100 ps off). Over the last two cycles each pulse's centre after its reference edge, less the path run's delay for its window at the same trim, gives how much earlier or later the whole core puts its pulses than the path runs. The mean of these is printed as core_path_shift_ps and not applied, since at ff it read about 21 ps late where the locked run's pulses then landed early (doc/notes/loop-ring-pulse-shift.md).
 
 ## Model and calibration
 
-fitted_model turns these into the parameters of telsil/model.py: the DCO's frequency against band and fine code (set so that the ring run's integrator gives 1.000 GHz), the pull table binned over one period, the ring run's divider delay, the TDC's LSB and zero, a DLL that is exactly 20 ns at its preset, and path delays folded so that each window's pulse lands in the model where the path run put it, moved by the ring run's core_path_shift_ps. The model then runs the controller's calibrate step (START 2 of the wrapper), started in lock with trim at mid-scale, and the trim it ends with goes into both closed loops. The trim that the path runs alone would choose is printed beside it as trim_characterized.
+fitted_model turns these into the parameters of telsil/model.py: the DCO's frequency against band and fine code (set so that the ring run's integrator gives 1.000 GHz), the pull table binned over one period, the ring run's divider delay, the TDC's LSB and zero, a DLL that is exactly 20 ns at its preset, and path delays folded so that each window's pulse lands in the model where the path run put it. The model then runs the controller's calibrate step (START 2 of the wrapper), started in lock with trim at mid-scale, and the trim it ends with goes into both closed loops. The trim that the path runs alone would choose is printed beside it as trim_characterized.
 
 ## Settling run
 

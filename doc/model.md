@@ -94,32 +94,30 @@ The controller starts from reset with the divider held by div_rst, and the seque
 
 A monitor stops each run 64 reference cycles after the mask first leaves all-phase, which is when calibration ends, so a run that locks costs about half of the 42 us that a run to the time limit would. A run that fails calibration or loses lock inside those 64 cycles ends unlocked, and lock_time_us is then not printed, so the row fails.
 
-## Results at tt
+## Results
 
-These figures come from one model bench run at tt through signoff sim (commit fee4775), with every block characterized on its schematic and the figures from the model fitted to it. That run printed 1200 for step_off_settling_ns, the record's length, and the bench now prints no figure for a response that ends outside the band. The run took 42.3 CPU minutes, of which the characterization's 21 transistor runs took 22.4 (the sum of the CPU time that each of their decks prints). A second run at commit 03568ac gave the same figures in 43.8 CPU minutes, 22.6 of them in the characterization.
+These figures come from the model bench in the sign-off run of .ci/run on a clean clone of commit b2c9f52, at each corner, with every block characterized on its schematic and the figures from the model fitted to it. The DCO's fine bank had just been changed to hold its load nodes (doc/notes/dco-fine-memory.md), so the fits differ from earlier runs.
 
-| Figure | Value | Limit |
-|---|---|---|
-| lock_time_us (worst of eight start phases) | 19.10 | at most 40 |
-| lock_time_best_us | 18.66 | |
-| calibration_trim (ideal 116.50) | 115 | |
-| calibration_residual_ps | -10.09 | budget 15 |
-| spur_off_dbc | -86.36 | |
-| spur_single_dbc | -50.66 | |
-| spur_allphase_dbc | -45.65 | |
-| spur_chaotic_dbc | -57.91 | at most -35 |
-| spur_advantage_db | 7.25 | stretch, at least 10 |
-| step_bandwidth_mhz | 1.104 | plan 1 |
-| step_off_settling_ns | none, still outside the band at the 60th cycle | |
-| step_chaotic_settling_ns | 60 | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lock_time_us (worst of eight start phases) | 19.44 | 19.60 | 19.38 | at most 40 |
+| lock_time_best_us | 18.92 | 18.76 | 19.00 | |
+| calibration_trim | 139 | 123 | 111 | |
+| calibration_ideal_trim | 139.62 | 4.07, one ring period under 122.7 | 112.08 | |
+| calibration_residual_ps | -4.25 | 2.81 | -6.29 | budget 15 |
+| spur_off_dbc | -74.82 | -80.53 | -83.44 | |
+| spur_single_dbc | -47.77 | -54.42 | -52.52 | |
+| spur_allphase_dbc | -43.03 | -43.17 | -47.47 | |
+| spur_chaotic_dbc | -46.22 | -49.59 | -43.72 | at most -35 |
+| spur_advantage_db | -1.55 | -4.83 | -8.80 | stretch, at least 10 |
+| step_bandwidth_mhz | 1.390 | 1.220 | 1.443 | plan 1 |
+| step_off_settling_ns | 240 | 1160 | 680 | |
+| step_chaotic_settling_ns | 60 | 120 | 40 | |
+| bench_cpu_min | 36.4 | 39.7 | 38.3 | 12 |
 
-The fit at tt had band 11, -0.612 MHz a fine LSB, -26.65 MHz a band, a TDC LSB of 39.5 ps with the PFD's zero at -2.0 ps, the DLL locked at coarse 10 and fine 79 with 14.19 ps a fine code, and 855 ps a coarse step over the walk from 12.14 ns at the walk's start code.
+The fits had band 10, 23 and 2 with -0.809, -0.637 and -1.047 MHz a fine LSB at tt, ff and ss, TDC LSBs of 40.7, 31.5 and 51.3 ps with the PFD's zero at -2.0 ps, and the DLL at coarse 13 fine 103, coarse 13 fine 143 and coarse 12 fine 171.
 
-Every start phase locked between 18.66 and 19.10 us. The sequence was the same in each run up to acquire: the DLL step from 1.04 us, the band search from 3.08 us and acquire from 12.20 us. Acquire took 2.1 to 2.5 us and calibration 4.4 us, so the start phase moves the lock time by the acquire alone.
-
-The off-mode step response rose by about 18 ps a cycle, crossed 200 ps after 18 cycles, peaked at 252 ps and was still about 40 ps (one TDC LSB) past the step at the end of the 60 cycles, so the integral path takes the overshoot back far more slowly than the proportional path acts. The tail is slow against a 1 MHz loop, so it changes the transform mainly near zero frequency. In chaotic mode the divider was within 20% of the step from the fourth cycle on.
-
-The chaotic spur meets the row by 23 dB, while the stretch row misses by 2.75 dB. The all-phase spur is 5 dB above the single-phase one. Single-phase mode fires one path only, so the per-phase errors that set the all-phase spur do not reach it.
+The chaotic spur meets its row by 8.7 dB or more at every corner, but it is not below the single-phase spur at any corner, so spur_advantage misses its stretch row by 11.5 to 18.8 dB. The per-phase errors of the injection path (phase_error_component_ps 4.8 to 5.7 ps) reach the chaotic mode, which fires every window, and not the single-phase mode, which fires one path only.
 
 ## Spur against the estimate
 
