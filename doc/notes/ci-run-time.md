@@ -55,3 +55,22 @@ The clean-clone run of .ci/run on commit 5622963 (8 cores, empty HOME, CI=true) 
 For much of the run's first 40 minutes the machine carried up to about 20 ngspice processes, since the loop and model benches each run up to three decks at once inside one of signoff's eight slots, so the CPU minutes of that part are somewhat high.
 
 Every figure in this section comes from that run, on the schematic and the model fitted to it.
+
+## With the circuit fault aimed at the model
+
+The clean-clone run of .ci/run on commit b2c9f52 (8 cores, empty HOME, CI=true) took 7,321 s, two minutes over CI's 120. Its spec check took 5,068 s and its faults check 2,149 s, since the fault quad_length reruns the model bench at all three corners after every other run has ended. For the last 35 minutes of the run we also ran two loop benches of our own beside it, so the faults check there is longer than it would be on a quiet machine, where three model benches side by side take about 18 minutes.
+
+| Bench | Runs | CPU minutes (bench_cpu_min) | Budget |
+|---|---|---|---|
+| loop | 3 | 97.7 at tt, 106.6 at ss, 109.4 at ff | 50 a corner |
+| model | 3 | 36.4 at tt, 39.7 at ss, 38.3 at ff | 12 a corner |
+| model under quad_length | 3 | about 115, from 41.5 at tt in a run of its own | |
+| dll | 25 | 93.6 at its 20 ps step (2.4 to 5.4 a run) | |
+| arbiter | 3 | 11.7 | |
+| dco | 5 | 11.4 | |
+| output | 25 | 4.6 | |
+| logic | 1 | 1.0 | |
+
+The benches printed 550.4 CPU minutes without the fault's reruns, about 665 with them, against 360. The dll bench at 20 ps cost 8% more than at 50 ps over the same 25 runs (86.4 in the run of 379643c). The loop bench's ff chain still sets the spec check's length. Its ring run now corrects less than the plan's one fine LSB or 5 ps at every corner (ring_run_rule on signoff/pending), and leaving it out would shorten that chain by about 10 minutes, once the transistor run places its reference without it.
+
+Every figure in this section comes from that run, on the schematic and the model fitted to it, except the fault's model runs, whose CPU minutes that run does not print.
