@@ -64,13 +64,13 @@ The clean-clone run of .ci/run on commit b2c9f52 (8 cores, empty HOME, CI=true) 
 |---|---|---|---|
 | loop | 3 | 97.7 at tt, 106.6 at ss, 109.4 at ff | 50 a corner |
 | model | 3 | 36.4 at tt, 39.7 at ss, 38.3 at ff | 12 a corner |
-| model under quad_length | 3 | about 115, from 41.5 at tt in a run of its own | |
+| model under quad_length | 3 | 42.0 at tt, 47.3 at ss, 45.4 at ff | |
 | dll | 25 | 93.6 at its 20 ps step (2.4 to 5.4 a run) | |
 | arbiter | 3 | 11.7 | |
 | dco | 5 | 11.4 | |
 | output | 25 | 4.6 | |
 | logic | 1 | 1.0 | |
 
-The benches printed 550.4 CPU minutes without the fault's reruns, about 665 with them, against 360. The dll bench at 20 ps cost 8% more than at 50 ps over the same 25 runs (86.4 in the run of 379643c). The loop bench's ff chain still sets the spec check's length. Its ring run now corrects less than the plan's one fine LSB or 5 ps at every corner (ring_run_rule on signoff/pending), and leaving it out would shorten that chain by about 10 minutes, once the transistor run places its reference without it.
+The benches printed 550.4 CPU minutes without the fault's reruns and 685.1 with them, against 360. Under the fault the chaotic spur read -30.09 dBc at tt, where the row fails as it should, and -38.32 and -35.77 dBc at ss and ff. The dll bench at 20 ps cost 8% more than at 50 ps over the same 25 runs (86.4 in the run of 379643c). The loop bench's ff chain still sets the spec check's length. Its ring run now corrects less than the plan's one fine LSB or 5 ps at every corner (ring_run_rule on signoff/pending), and leaving it out would shorten that chain by about 10 minutes, once the transistor run places its reference without it.
 
-Every figure in this section comes from that run, on the schematic and the model fitted to it, except the fault's model runs, whose CPU minutes that run does not print.
+Every figure in this section comes from that run, on the schematic and the model fitted to it; the fault's figures come from its run folder there.
