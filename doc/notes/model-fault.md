@@ -25,7 +25,9 @@ The model bench ran at tt through signoff sim on a copy of commit 379643c with t
 | calibration_trim (ideal) | 139 (139.51) | 135 (137.07) |
 | lock_time_us | 19.10 | 19.10 |
 
-Every cold start locked as before and the bench printed all its figures, so the row fails on its figure and not on a crash. The bench took 41.5 CPU minutes. We did not run the bench with the fault at ss or ff.
+Every cold start locked as before and the bench printed all its figures, so the row fails on its figure and not on a crash. The bench took 41.5 CPU minutes.
+
+In the sign-off run of .ci/run on a clean clone of b2c9f52, with the DCO's fine bank holding its load nodes, signoff planted the fault and reran the model bench at every corner. The chaotic spur read -30.09 dBc at tt, -38.32 at ss and -35.77 at ff, so the spur row failed at tt and the faults check passed. The three runs took 42.0, 47.3 and 45.4 CPU minutes.
 
 ## Why one window late by 100 to 300 ps is not enough
 The pull table has a narrow late lobe. In the sign-off run of 379643c it peaks near +86 to +90 ps at -29.7 ps (tt), -18.3 ps (ss) and -36.8 ps (ff), and it is within 4 ps of zero beyond about 180 ps. A pulse far out on that side barely pulls the ring, so a late window kicks the ring by at most the lobe's peak, whatever its delay. We ran the model's calibration and chaotic spur run on the sign-off run's fitted parameters with the path delays of some windows moved (scratch runs of the model, one each).
