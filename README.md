@@ -19,48 +19,50 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit 5622963, except the model bench's at ss, which stopped there on a repeated time point in its spur runs; its ss figures come from `signoff sim signoff/telsil.toml model --corner ss` on commit 823b4ba, which mends that. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
-| lowest band, slowest fine code (GHz) | at most 0.9 | 0.609 | 0.447 | 0.842 | 0.462 / 0.629 |
-| highest band, fastest fine code (GHz) | at least 1.1 | 1.408 | 1.111 | 1.804 | 1.225 / 1.307 |
-| least band overlap (% of fine range) | at least 20 | 52.5 | 40.3 | 57.7 | 30.1 / 68.9 |
-| smaller pull slope (own row) | at least 0.2 | 0.182 (missed) | 0.212 | 0.288 | 0.433 / 0.107 |
-| output duty into 200 fF, at half supply (%) | 47 to 53 | 50.42 | 50.95 | 50.37 | 48.64 / 51.74 |
-| worst DLL tap error (ps) | at most 50 | 20.9 | 20.85 | 26.45 | 13.8 / 40.95 |
-| worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 6 of 20 missed, worst 75.5 | | | |
+| lowest band, slowest fine code (GHz) | at most 0.9 | 0.608 | 0.446 | 0.841 | 0.462 / 0.629 |
+| highest band, fastest fine code (GHz) | at least 1.1 | 1.448 | 1.148 | 1.830 | 1.266 / 1.331 |
+| least band overlap (% of fine range) | at least 20 | 66.2 | 51.8 | 71.2 | 49.2 / 73.7 |
+| smaller pull slope (own row) | at least 0.2 | 0.223 | 0.338 | 0.314 | 0.309 / 0.146 |
+| output duty into 200 fF, at half supply (%) | 47 to 53 | 50.43 | 50.97 | 50.37 | 48.61 / 51.78 |
+| output duty, 20 mismatch samples at tt (%) | 47 to 53 | 48.71 to 52.13 | | | |
+| worst DLL tap error (ps) | at most 50 | 23.6 | 19.8 | 31.1 | 12.3 / 39.4 |
+| worst DLL tap error, 20 mismatch samples (ps) | at most 50 | 6 of 20 missed, worst 76.8 | | | |
 | arbiter decision point, early and lead (ps) | within 5 | 1, 1 | 1, 1 | 1, 1 | |
-| loop start error, settling run (ps) | 200 to 400 | 298.9 | 398.8 | 208.6 | |
-| loop settling error, last ten of 25 cycles (30 at ss) (ps) | at most 50 | 43.3 | 27.8 | 23.8 | |
-| loop phase error, ten transistor cycles (ps) | at most 50 | 42.5 | 41.4 | 44.4 | |
+| loop start error, settling run (ps) | 200 to 400 | 296.2 | 397.8 | 207.3 | |
+| loop settling error, last ten of 25 cycles (30 at ss) (ps) | at most 50 | 16.0 | 2.2 | 11.5 | |
+| loop phase error, ten transistor cycles (ps) | at most 50 | 34.7 | 42.7 | 29.6 | |
 | cycles without exactly 20 ring periods | 0 | 0 | 0 | 0 | |
-| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 1 early cycle) | 0 (1 late, 9 early) | 0 (1 late, 9 early) | |
-| injection timing error, worst phase, reference time base (ps) | at most 50 | 23.2 | 17.1 | 29.5 | |
-| model against transistor loop, larger of the two step gaps (% of the step) | at most 20 | 22.8 (missed) | 88.9 (missed) | 39.5 (missed) | |
-| model against transistor loop, area of the injection step's decay (%, own row) | at most 20 | 69.8 (missed) | 21.0 (missed) | 10.7 | |
-| analog power in the transistor run (mW) | at most 18 | 6.25 | 5.47 | 7.29 | |
-| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.10 | 19.80 | 19.46 | |
-| chaotic reference spur (dBc, model) | at most -35 | -46.87 | -50.10 | -44.06 | |
-| single-phase less chaotic spur (dB, model, stretch) | at least 10 | 0.67 (missed) | -4.16 (missed) | -7.98 (missed) | |
+| wrong integrator steps beyond 10 ps of the PFD's zero | 0 | 0 (1 late, 2 early cycles) | 0 (1 late, 1 early) | 0 (1 late, 6 early) | |
+| injection timing error, worst phase, reference time base (ps) | at most 50 | 15.6 | 20.6 | 16.2 | |
+| model against transistor loop, larger of the two step gaps (% of the step) | at most 20 | 12.1 | 25.6 (missed) | 11.0 | |
+| model against transistor loop, area of the injection step's decay (%, own row) | at most 20 | 33.3 (missed) | 5.8 | 4.0 | |
+| analog power in the transistor run (mW) | at most 18 | 6.25 | 5.48 | 7.29 | |
+| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.44 | 19.60 | 19.38 | |
+| chaotic reference spur (dBc, model) | at most -35 | -46.22 | -49.59 | -43.72 | |
+| single-phase less chaotic spur (dB, model, stretch) | at least 10 | -1.55 (missed) | -4.83 (missed) | -8.80 (missed) | |
 | logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
-Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts.
+Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts. The DCO's fine bank no longer leaves its load nodes floating (doc/notes/dco-fine-memory.md), which raised the fine gain by about 30% and moved most of these figures against the run before.
 
-Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 4,671 s (78 minutes) on 8 cores, and its benches printed these CPU minutes:
+Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 7,321 s (122 minutes, with two of our loop benches beside it for its last 35 minutes) on 8 cores, and its benches printed these CPU minutes:
 
 | Bench | Runs | CPU minutes | Budget |
 |---|---|---|---|
-| loop | 3 | 88.9 at tt, 93.3 at ss, 100.5 at ff | 50 a corner |
-| model | 3 | 32.8 at tt, 37.2 at ss until it stopped, 35.2 at ff (42.1 at ss in its own run) | 12 a corner |
-| dll | 25 | 72.4 (1.9 to 4.2 a run) | |
-| arbiter | 3 | 10.3 | |
-| dco | 5 | 9.8 | |
-| output | 25 | 2.5 | |
-| logic | 1 | 0.9 | |
-| all | | 483.9 | 360 with the faults, 60 minutes on 8 cores |
+| loop | 3 | 97.7 at tt, 106.6 at ss, 109.4 at ff | 50 a corner |
+| model | 3 | 36.4 at tt, 39.7 at ss, 38.3 at ff | 12 a corner |
+| model under the fault quad_length | 3 | 42.0 at tt, 47.3 at ss, 45.4 at ff | counted in the 360 |
+| dll | 25 | 93.6 (2.4 to 5.4 a run) | |
+| arbiter | 3 | 11.7 | |
+| dco | 5 | 11.4 | |
+| output | 25 | 4.6 | |
+| logic | 1 | 1.0 | |
+| all | | 685.1 | 360 with the faults, 60 minutes on 8 cores |
 
-In the loop bench the shared characterization takes about 22 CPU minutes a corner, the ring run 7.8 to 10.6, the off-mode step 6.6 to 8.4, the transistor run 25.3 to 32.5 and the settling run beside it 25.8 to 30.9. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md).
+In the loop bench the shared characterization takes about 22 to 27 CPU minutes a corner, the ring run 7.8 to 10.5, the off-mode step 6.7 to 8.6, the transistor run 28.9 to 35.1 and the settling run beside it 27.6 to 35.8. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
