@@ -62,7 +62,7 @@ Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 
 | logic | 1 | 1.0 | |
 | all | | 685.1 | 360 with the faults, 60 minutes on 8 cores |
 
-In the loop bench the shared characterization takes about 22 to 27 CPU minutes a corner, the ring run 7.8 to 10.5, the off-mode step 6.7 to 8.6, the transistor run 28.9 to 35.1 and the settling run beside it 27.6 to 35.8. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md).
+In the loop bench the shared characterization takes about 22 to 27 CPU minutes a corner, the ring run 7.8 to 10.5, the off-mode step 6.7 to 8.6, the transistor run 28.9 to 35.1 and the settling run beside it 27.6 to 35.8. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md). That run ended SIGNOFF FAIL, on lock_correction with no figure at ff, which the commit named above mends, and on the pending row of dco_pull_beta, under which nothing failed any more and which is removed. The commit that follows these figures has not had a whole sign-off run here.
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
