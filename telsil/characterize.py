@@ -10,7 +10,7 @@ import numpy as np
 
 from telsil import measure, model, wrdata
 from telsil.cosim import build_vvp
-from telsil.ngspice import SimulationError, printed_values, run_deck
+from telsil.ngspice import SimulationError, deck_cpu_minutes, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -241,9 +241,7 @@ def simulate(path, names):
     """Waveforms of a deck, and its own CPU minutes."""
     with SIMULATION_GATE:
         log, _ = run_deck(path)
-    minutes = printed_values(log).get("bench_cpu_min")
-    if minutes is None:
-        raise SimulationError(f"{path.name} printed no CPU time")
+    minutes = deck_cpu_minutes(log, path.name)
     return (*wrdata.load(path.with_suffix(".dat"), names, singlescale=True), minutes)
 
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from telsil import measure, wrdata
 from telsil.cosim import build_vvp
-from telsil.ngspice import printed_values, run_deck
+from telsil.ngspice import deck_cpu_minutes, printed_values, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
@@ -447,11 +447,9 @@ shell python3 -m telsil.cputime
 """
 
 
-def deck_cpu(log, counted):
-    """CPU seconds that a deck printed for itself, or else the count of the bench's finished
-    children, which takes in every run that ended beside it."""
-    minutes = printed_values(log).get("bench_cpu_min")
-    return counted if minutes is None else minutes * 60
+def deck_cpu(log, deck_path):
+    """CPU seconds that a deck printed for itself."""
+    return deck_cpu_minutes(log, Path(deck_path).name) * 60
 
 
 # FIGURES
@@ -563,7 +561,7 @@ def calibrate(p, coarse, fine, integral, folder, cycles=340, timing=None):
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, controller=True,
                               saved=()))
-    cpu = deck_cpu(*run_deck(deck_path))
+    cpu = deck_cpu(run_deck(deck_path)[0], deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     done = np.flatnonzero(log["step"] == STEP_RUN)
     if done.size == 0:
@@ -587,8 +585,8 @@ def simulate(p, mode, start_error, cycles, folder, step_cycle=None, step=0.0, dl
     deck_path = folder / "model_loop.sp"
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, timing, osdi, phase0, divider_start, stop, step_cycle, step))
-    log, cpu = run_deck(deck_path)
-    cpu = deck_cpu(log, cpu)
+    log, _ = run_deck(deck_path)
+    cpu = deck_cpu(log, deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
     run_figures = {
         "trim": trim,
@@ -800,7 +798,7 @@ def locked_run(p, mode, trim, coarse, fine, integral, cycles, folder, step_cycle
     timing = timing or build_timing(p, folder)
     deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, divider_start, stop,
                               step_cycle, step, controller=True, saved=saved))
-    cpu = deck_cpu(*run_deck(deck_path))
+    cpu = deck_cpu(run_deck(deck_path)[0], deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", saved)
     return t, vectors, cpu, phase0
 
@@ -820,7 +818,7 @@ def replay_run(p, settings, values, steps, cycles, folder, start_error=None):
     stop = cycles + FIRST_REFERENCE / REFERENCE_PERIOD + 0.5
     deck_path.write_text(deck(p, logic.name, build_timing(p, folder), build_osdi(), phase0, divider_start, stop,
                               controller=True, steps=steps, detector_file=detector.name))
-    cpu = deck_cpu(*run_deck(deck_path))
+    cpu = deck_cpu(run_deck(deck_path)[0], deck_path)
     t, vectors = wrdata.load(folder / "loop.txt", VECTORS)
     _, offsets = divider_offsets(t, vectors)
     return offsets, cpu
@@ -915,7 +913,7 @@ def cold_start(p, index, folder, cycles=2100, hold_cycles=64, timing=None):
     timing = timing or build_timing(p, folder)
     deck_path.write_text(deck(p, logic.name, timing, build_osdi(), phase0, half_start, stop,
                               controller=True, divider_reset=True, hold_cycles=hold_cycles, saved=()))
-    cpu = deck_cpu(*run_deck(deck_path))
+    cpu = deck_cpu(run_deck(deck_path)[0], deck_path)
     log = read_controller_log(folder / "ctrl_1.log")
     return lock_time(log), log, cpu
 

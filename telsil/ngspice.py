@@ -69,3 +69,12 @@ def printed_values(log):
         except ValueError:
             continue
     return values
+
+
+def deck_cpu_minutes(log, name):
+    """CPU minutes that a deck printed for itself through telsil.cputime. The bench's count of
+    finished children takes in every run that ended beside it, so a deck that printed none fails."""
+    minutes = printed_values(log).get("bench_cpu_min")
+    if minutes is None:
+        raise SimulationError(f"{name} printed no CPU time")
+    return minutes
