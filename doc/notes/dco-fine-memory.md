@@ -6,7 +6,7 @@ The off-mode step of the loop bench showed the transistor ring drifting away at 
 
 Each fine load is an nfet gate on a ring node with its source and drain on a node that a switch ties to vss when the bit is 1. When the bit is 0 the first cut left that node floating, to keep the switch's junction off the ring. The floating node is then pumped by the ring's swing through the load's gate and settles over hundreds of nanoseconds, and the load's capacitance follows it.
 
-A scratch deck of the DCO with its own loads (clkbuf into 200 fF, div2), with the fine code stepped at 40 ns and the frequency read in 10 ns windows, shows it directly:
+A scratch deck of the DCO with its own loads (schematic, at the headers of the sign-off run of 379643c; first cut from that commit, changed bank from 41eb72a) (clkbuf into 200 fF, div2), with the fine code stepped at 40 ns and the frequency read in 10 ns windows, shows it directly:
 
 | Run (schematic) | Step | Frequency after the step | Load node of bit 5 |
 |---|---|---|---|
@@ -28,7 +28,7 @@ At band 10 and tt the static steps from 62 to 65 are now 0.79, 0.82 and 0.80 MHz
 
 ## Effect on the dco and output benches
 
-From `signoff sim signoff/telsil.toml dco` and `output` on the changed schematic, against the sign-off run of 379643c:
+From `signoff sim signoff/telsil.toml dco` and `output` on commit 41eb72a (schematic), against the sign-off run of 379643c (schematic):
 
 | Condition | f_high (GHz) | overlap (%) | fine LSB (MHz) | duty (%) |
 |---|---|---|---|---|
@@ -38,4 +38,4 @@ From `signoff sim signoff/telsil.toml dco` and `output` on the changed schematic
 
 f_low is unchanged, since every load is on at the slowest code.
 
-The pull at tt moved with the lighter ring at the locking code: beta 0.369 early and 0.223 late against 0.476 and 0.182, zero at -8.7 ps against -4.0 ps, capture range 515 ps against 474 ps, one stable zero (dco bench at tt on the changed schematic, 2.70 CPU minutes). The pull at the other corners was not run before the sign-off run.
+The pull at tt moved with the lighter ring at the locking code: beta 0.369 early and 0.223 late against 0.476 and 0.182, zero at -8.7 ps against -4.0 ps, capture range 515 ps against 474 ps, one stable zero (dco bench at tt through signoff sim on commit 41eb72a, schematic, 2.70 CPU minutes). The pull at the other corners was not run before the sign-off run.
