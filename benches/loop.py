@@ -206,12 +206,17 @@ def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
             "path_shift": shift, "pulses": int(keep.sum()), "cpu": cpu}
 
 
+def moved_edge(edge, integral_from, integral_to, gain):
+    """A divider edge of a ring started at DCO_START, moved from one integrator to another, which
+    acts from the ring's start on."""
+    later_each_second = -(integral_to - integral_from) * gain / 1.0e9
+    return edge + (edge - DCO_START) * later_each_second
+
+
 def transistor_first_divider(core, integral_before, gain):
     """Where the transistor run's first divider edge falls: the ring run's first divider edge moved
-    by the integrator's correction, which acts from the ring's start on."""
-    later_each_second = -(core["integral"] - integral_before) * gain / 1.0e9
-    edge = core["divider_edges"][0]
-    return edge + (edge - DCO_START) * later_each_second - CORE_PREROLL
+    by the integrator's correction."""
+    return moved_edge(core["divider_edges"][0], integral_before, core["integral"], gain) - CORE_PREROLL
 
 
 def transistor_run(state, ideal, pfd_zero, sense):
@@ -435,7 +440,7 @@ def main():
     first_trim, _, _ = choose_trim(line["paths"], pfd_zero - ring["divider_delay"] + curve["zero"])
     ring_logic = model.controller_parameters(first_fit, 1, "chaotic", first_trim, line["coarse"], line["dll_fine"],
                                              ring["integral"])
-    (low, latency_low, width), (high, latency_high, _) = line["paths"]
+    (low, *_), (high, *_) = line["paths"]
     at_trim = low + (high - low) * (first_trim - PATH_TRIMS[0]) / (PATH_TRIMS[1] - PATH_TRIMS[0])
     off_logic = dict(ring_logic, MODE=MODES["off"])
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -443,6 +448,9 @@ def main():
         core = ring_run(ring_logic, ring["first_divider"], pfd_zero, ring["gain"], at_trim)
         off = off_step.result()
     first_divider = transistor_first_divider(core, ring["integral"], ring["gain"])
+    # where the oscillator side's start run alone would put that edge; the whole core's ring starts
+    # with its bias held and reaches its first divider edge some 20 ps earlier at tt and ss
+    from_start = moved_edge(ring["first_divider"], ring["fine"], core["integral"], ring["gain"])
     oscillator = dict(ring)
     ring = dict(ring, integral=core["integral"], divider_delay=core["divider_delay"])
     # The ring run's pulse shift is printed, not applied. Its two pulses land on a ring that the
@@ -488,6 +496,7 @@ def main():
     print(f"ring_trim = {first_trim}")
     print(f"ring_integrator_correction = {core['integral'] - oscillator['integral']:.3f}")
     print(f"ring_divider_correction_ps = {(core['divider_delay'] - oscillator['divider_delay']) * 1e12:.2f}")
+    print(f"ring_placement_correction_ps = {(first_divider - from_start) * 1e12:.2f}")
     print(f"off_step_ps = {off['step_ps']:.1f}")
     print(f"off_step_integrator = {off['integral']:.3f}")
     print(f"off_step_cpu_min = {off['cpu']:.2f}")

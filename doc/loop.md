@@ -16,7 +16,7 @@ A characterization that fails or gives a value that is not finite stops the benc
 
 Four cycles of the whole core at the codes of the oscillator side and the DLL search, with the loop's gains off, the trim that the path runs choose, and the controller in run mode with injection gated. The ring starts as in the other runs, but the divider is released a reference period later, since the ring runs some MHz off its settled frequency over its first 20 ns (doc/notes/loop-core-start.md). The bias nodes are held by 10 nF from the operating point until 4 ns, when the ring has started, since the DCO header's start otherwise kicks the bias that the delay line shares for over 100 ns.
 - Over the first two cycles injection is gated. Each cycle's ring frequency and the fine code the controller drove in it give the integrator for 1.000 GHz in the core, since the bias's other loads and the fine code's dither move the ring by a fine LSB or two from the oscillator run (doc/notes/loop-ring-in-core.md).
-- The run gives the a/b crossing to divider delay with the live PFD as load (48.3 ps at tt against 57.6 ps in the start run, whose PFD reference input is held low, in the sign-off run of 33233fd on the schematic) and the divider edges from which the transistor run places its reference.
+- The run gives the a/b crossing to divider delay with the live PFD as load and the divider edges from which the transistor run places its reference. The difference between that placement and the start run's own is printed as ring_placement_correction_ps.
 - The controller switches injection on at the third reference edge (its window opened wide, since the divider may sit up to about 100 ps off). Over the last two cycles each pulse's centre after its reference edge, less the path run's delay for its window at the same trim, gives how much earlier or later the whole core puts its pulses than the path runs. The mean of these is printed as core_path_shift_ps and not applied, since at ff it read about 21 ps late where the locked run's pulses then landed early (doc/notes/loop-ring-pulse-shift.md).
 
 ## Model and calibration
@@ -82,6 +82,6 @@ The tt and ss columns come from the sign-off run of .ci/run on a clean clone of 
 | power_mw | 6.25 | 5.48 | 7.29 |
 | CPU minutes: bench, ring run, off-mode step, transistor run, settling run | 97.7, 8.8, 7.8, 29.6, 27.6 | 106.6, 7.8, 6.7, 28.9, 35.8 | 115.2, 10.5, 8.6, 33.8, 28.0 |
 
-Every lock row is met at every corner. With the pulse shift applied, the sign-off run of b2c9f52 locked the ff transistor run about 33 ps early, with 9 early cycles and no late one, so lock_correction had no figure there (doc/notes/loop-ring-pulse-shift.md); the run above is the same corner without it. The ring run now corrects the integrator by -0.11 to -0.21 fine LSB and the divider delay by under 1 ps, under the plan's one fine LSB or 5 ps, but it still places the transistor run's reference (ring_run_rule on signoff/pending). The model agreement is met at tt and ff and misses at ss, where the transistor ring comes back from the off-mode step more slowly than the model, and model_decay misses at tt, where the model's pull after the first injecting cycle is weaker than the transistor switch's (doc/notes/model-agreement-steps.md).
+Every lock row is met at every corner. With the pulse shift applied, the sign-off run of b2c9f52 locked the ff transistor run about 33 ps early, with 9 early cycles and no late one, so lock_correction had no figure there (doc/notes/loop-ring-pulse-shift.md); the run above is the same corner without it. The ring run now corrects the integrator by -0.11 to -0.21 fine LSB and the divider delay by under 1 ps, under the plan's one fine LSB or 5 ps, but the reference placement it gives the transistor run is 19.7 and 14.6 ps earlier at tt and ss than the start run alone would put it, so it stays and prints that figure as ring_placement_correction_ps (doc/notes/loop-core-start.md). The model agreement is met at tt and ff and misses at ss, where the transistor ring comes back from the off-mode step more slowly than the model, and model_decay misses at tt, where the model's pull after the first injecting cycle is weaker than the transistor switch's (doc/notes/model-agreement-steps.md).
 
 The whole-core start faults found on the way (the ring's start kicking the shared bias, the ring's first 20 ns, the selector's mask bits left set at the operating point) are in doc/notes/loop-core-start.md and doc/notes/loop-two-run-attempts.md, and the runs with a faulty lead in doc/notes/loop-lead-faults.md.

@@ -23,3 +23,9 @@ Fix, in the loop bench:
 A first cut of this fix (bias held, ring run of three cycles skipping the first, injection on from the third edge, the divider released at the usual time) was run once at tt and ss. The transistor run at tt began 97 ps late: the ring ran fast through the first cycle and the controller's gains, active in the ring run, had moved that run's divider edges, so the placement missed by about 80 ps and injection took four cycles to pull the ring in (phase_error_ps 121.2). At ss it began 54 ps early and came in within 30 ps by the first step (phase_error_ps 42.4, inj_error_ps 15.2 with a common part of -8.1 ps).
 
 Every figure in this note comes from simulations of the schematic: the loop bench run named above, and scratch decks made from its ring and path decks.
+
+## The ring run's corrections at one accuracy
+
+At trap, trtol 3 and a 15 ps maximum step, with the fine bank holding its load nodes, the ring run corrects the integrator by -0.11, -0.21 and -0.21 fine LSB and the divider delay by 0.56, 0.07 and -0.67 ps at tt, ss and ff (sign-off run of .ci/run on a clean clone of b2c9f52, schematic). Both are under the plan's one fine LSB or 5 ps. The reference placement is the correction that keeps the run. We computed where the start run alone would put the transistor run's first divider edge, moved from its fine code to the ring run's integrator, from the start and ring decks of that same sign-off run. The whole core reaches that edge 19.7, 14.6 and 1.8 ps earlier at tt, ss and ff. This is the ring's fast first cycle in the whole core, which the start run, with its bias free and its divider released a reference period sooner, does not see.
+
+So the ring run stays, and the bench prints this figure as ring_placement_correction_ps beside its other corrections. The figures above were computed outside the bench from that run's waveforms, by the formula the bench now uses; the bench itself first prints them in the next sign-off run.
