@@ -9,6 +9,7 @@ from telsil.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1000.0
+WIDTH = 120.0
 
 # the table typed into dco_pull.sp, ps of offset against ps of advance
 TABLE = [(-500.0, 40.0), (-350.0, 150.0), (-150.0, 110.0), (0.0, 15.0), (100.0, -45.0), (300.0, -130.0),
@@ -23,9 +24,29 @@ DIVIDER_LINES = (
 )
 
 
-def pull_deck(folder, divider):
+def measured_table():
+    rows = [line.split() for line in (CASES / "pull_table_tt.txt").read_text().splitlines()
+            if line and not line.startswith("#")]
+    return [(float(x), float(y)) for x, y in rows]
+
+
+def pulse_source(table, offsets, first=10.0, spacing=30.0):
+    """Pulses 120 ps wide at half height whose centres land on the given offsets of the ring as
+    the table's shifts of the pulses before them move it (ns from the start, ring at 1 GHz)."""
+    table_x, table_y = zip(*table)
+    points, moved = ["0 0"], 0.0
+    for k, offset in enumerate(offsets):
+        centre = 1e3 * (first + spacing * k + 0.25) + offset - moved
+        points += [f"{centre - 65:.1f}p 0", f"{centre - 55:.1f}p 1", f"{centre + 55:.1f}p 1", f"{centre + 65:.1f}p 0"]
+        moved += float(np.interp(offset, table_x, table_y))
+    return "Vinj inj 0 pwl(" + " ".join(points) + ")", first + spacing * len(offsets)
+
+
+def pull_deck(folder, divider, table=None, offsets=None):
     """The case deck in a folder of its own with its OSDI file. The divider form swaps in
-    dco_divider at a ratio of one, whose output rises on the ring's a/b crossing."""
+    dco_divider at a ratio of one, whose output rises on the ring's a/b crossing. Given a table
+    and offsets, the model's corrected table replaces the typed one and the pulses are placed on
+    the offsets."""
     text = (CASES / "dco_pull.sp").read_text()
     name = "dco_divider" if divider else "dco_phase"
     if divider:
@@ -33,20 +54,30 @@ def pull_deck(folder, divider):
         end = text.index("\n\n", start)
         text = text[:start] + DIVIDER_LINES.rstrip("\n") + text[end:]
         text = text.replace("pre_osdi dco_phase.osdi", "pre_osdi dco_divider.osdi")
+    if table is not None:
+        start = text.index("Bpull ")
+        end = text.index("\n", start)
+        applied = ", ".join(f"{x:.3f}, {y:.4f}" for x, y in model.applied_pull(table, PERIOD, WIDTH))
+        text = text[:start] + f"Bpull pull 0 V = pwl(V(offset), {applied})" + text[end:]
+        start = text.index("Vinj ")
+        end = text.index("\n\n", start)
+        source, stop = pulse_source(table, offsets)
+        text = text[:start] + source + text[end:]
+        text = text.replace("tran 100p 265n 0 100p uic", f"tran 100p {stop + 10:.0f}n 0 100p uic")
     deck = folder / "dco_pull.sp"
     deck.write_text(text)
     shutil.copy(model.BUILD / f"{name}.osdi", folder)
     return deck
 
 
-def pulse_pulls(path, high, crossing_after_edge):
+def pulse_pulls(path, high, crossing_after_edge, count=len(OFFSETS)):
     """Centre offset of each pulse after the ring's a/b crossing, and the ring's advance over it,
     both in ps, from the rising edges either side."""
     t, vectors = wrdata.load(path, ["v(out)", "v(inj)", "v(offset)"])
     edges = measure.crossings(t, vectors["v(out)"], high / 2, "rise") * 1e12
     rises = measure.crossings(t, vectors["v(inj)"], 0.5, "rise") * 1e12
     falls = measure.crossings(t, vectors["v(inj)"], 0.5, "fall") * 1e12
-    assert rises.size == falls.size == len(OFFSETS)
+    assert rises.size == falls.size == count
 
     offsets, advances = [], []
     for rise, fall in zip(rises, falls):
@@ -67,9 +98,11 @@ def osdi():
     model.build_osdi()
 
 
-# Listed miss (model_pull_hold on signoff/pending): the model reads the pull table at the live offset,
-# since the held-offset form stopped the co-simulated detector values in the loop decks.
-@pytest.mark.xfail(strict=True, reason="the model's pull is read at the live offset (model_pull_hold on signoff/pending)")
+# Listed miss (model_pull_hold on signoff/pending): this deck's made-up table is typed as it is and
+# read at the live offset, which sweeps across the pulse, so the pulses miss it by 10 to 32 ps. The
+# model's correction is fitted to one period of a table, and this one is not periodic (40 ps at
+# -500 and -40 ps at +500), so it stays uncorrected here; the measured table's case runs corrected.
+@pytest.mark.xfail(strict=True, reason="a made-up table read at the live offset, uncorrected (model_pull_hold on signoff/pending)")
 @pytest.mark.parametrize("divider", [False, True], ids=["dco_phase", "dco_divider"])
 def test_isolated_pulses_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     deck = pull_deck(tmp_path, divider)
@@ -80,6 +113,38 @@ def test_isolated_pulses_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     assert offsets == pytest.approx(OFFSETS, abs=2.0)
     table_x, table_y = zip(*TABLE)
     assert advances == pytest.approx(np.interp(offsets, table_x, table_y), abs=1.0)
+
+
+@pytest.mark.parametrize("divider", [False, True], ids=["dco_phase", "dco_divider"])
+def test_pulses_at_measured_points_shift_the_ring_by_the_table(osdi, tmp_path, divider):
+    table = measured_table()
+    points = [x for x, _ in table if abs(x) < 470]
+    deck = pull_deck(tmp_path, divider, table, points)
+    run_deck(deck)
+    high, crossing = (1.0, 0.0) if divider else (1.8, 0.25 * PERIOD)
+    offsets, advances = pulse_pulls(tmp_path / "pull.txt", high, crossing, len(points))
+
+    assert offsets == pytest.approx(points, abs=2.0)
+    assert advances == pytest.approx([y for x, y in table if abs(x) < 470], abs=1.0)
+
+
+def test_uncorrected_table_misses_the_measured_points():
+    table = measured_table()
+    offsets = np.array([x for x, _ in table])
+    pulls = np.array([y for _, y in table])
+    inner = np.abs(offsets) < 470
+    misses = model.pulse_shifts(offsets, pulls, offsets[inner], WIDTH) - pulls[inner]
+    assert np.max(np.abs(misses)) > 3.0
+
+
+def test_corrected_table_rejects_a_table_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        model.applied_pull([(0.0, 1.0), (-10.0, 2.0), (10.0, 0.0)], PERIOD, WIDTH)
+
+
+def test_corrected_table_rejects_a_table_short_of_a_period():
+    with pytest.raises(measure.MeasureError):
+        model.applied_pull(TABLE, PERIOD, WIDTH)
 
 
 def test_pull_deck_table_matches_the_test():
