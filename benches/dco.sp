@@ -1,4 +1,4 @@
-dco band and fine sweep, injection pull against pulse offset from pulse_gen
+dco band and fine sweep, supply sensitivity at the lock code, injection pull against pulse offset from pulse_gen
 
 vdd vdd 0 {vdd}
 
@@ -120,6 +120,8 @@ let spacing = 0
 let first_select = 0
 let pull_stop = 0
 let pulse_count = 20
+let supply_low = 0
+let supply_high = 0
 
 op
 let supply = v(vdd)
@@ -311,6 +313,25 @@ let lock_ghz = 1e-9 / period
 meas tran dco_supply avg i(vdd_dco) from=$&period_start to=$&period_end
 let power_mw = -1e3 * dco_supply * supply
 print lock_ghz period power_mw
+destroy all
+
+* SUPPLY SENSITIVITY
+* Each supply has its own run from the operating point, since a step within one run would read the
+* bias's settling as well. The bias moves with the DCO's supply, as on the chip, and the code lines
+* stay at the nominal level, as their buffers have their own supply in the loop.
+let supply_low = supply - 0.01
+let supply_high = supply + 0.01
+alter vdd dc = $&supply_low
+alter vdd_dco dc = $&supply_low
+delete all
+tran 15p 18n
+wrdata supply_low.txt v(ring) v(vdd_dco)
+destroy all
+
+alter vdd dc = $&supply_high
+alter vdd_dco dc = $&supply_high
+tran 15p 18n
+wrdata supply_high.txt v(ring) v(vdd_dco)
 destroy all
 
 * PULL CIRCUIT

@@ -7,6 +7,9 @@ import numpy as np
 from telsil.measure import MeasureError, flat_span, pull_curve
 from telsil.wrdata import load
 
+# The ring's start kicks the bias, which holds the frequency about 2 MHz high over the first 6 ns.
+SUPPLY_WINDOW = (10e-9, 18e-9)
+
 
 def crossings(t, y, rising):
     """Times where y crosses zero in one direction, linearly interpolated."""
@@ -91,6 +94,50 @@ def capture_range(offsets, shifts, zero, period, floor=1e-12):
         else:
             raise MeasureError("the pull restores the ring over the whole period")
     return edges[0] - zero, edges[1] - zero
+
+
+def ring_frequency(t, ring, level, start, stop):
+    """Mean frequency over the largest even number of ring periods within [start, stop].
+
+    div2 loads the ring differently on alternate cycles, so an odd count would carry half an
+    alternation into the figure.
+    """
+    if t[-1] < stop:
+        raise MeasureError(f"the run ends at {t[-1]:g} s, before the window's end at {stop:g} s")
+    rises = crossings(t, ring - level, rising=True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    cycles = rises.size - 1 - (rises.size - 1) % 2
+    if cycles < 4:
+        raise MeasureError(f"{max(cycles, 0)} whole ring periods between {start:g} and {stop:g} s, need 4")
+    return cycles / (rises[cycles] - rises[0])
+
+
+def supply_sensitivity(runs, start, stop):
+    """Frequency change per volt between two runs, each given as (t, ring, supply).
+
+    Returns the slope in Hz/V and the (supply, frequency) of each run in supply order.
+    """
+    if len(runs) != 2:
+        raise MeasureError(f"the supply sensitivity needs two runs, got {len(runs)}")
+    points = []
+    for t, ring, supply in runs:
+        if np.ptp(supply) > 1e-6:
+            raise MeasureError(f"the supply moves by {np.ptp(supply):g} V within a run")
+        level = float(np.mean(supply))
+        points.append((level, ring_frequency(t, ring, level / 2, start, stop)))
+    points.sort()
+    (supply_low, frequency_low), (supply_high, frequency_high) = points
+    if supply_high - supply_low < 1e-3:
+        raise MeasureError(f"the runs' supplies differ by {supply_high - supply_low:g} V, need 1 mV")
+    return (frequency_high - frequency_low) / (supply_high - supply_low), points
+
+
+def supply_runs(folder):
+    runs = []
+    for name in ("supply_low", "supply_high"):
+        t, wave = load(Path(folder) / f"{name}.txt", ["ring", "vdd_dco"])
+        runs.append((t, wave["ring"], wave["vdd_dco"]))
+    return runs
 
 
 def main():
@@ -179,6 +226,13 @@ def main():
         "flat_ps": 1e12 * flat,
         "pull_peak_ps": 1e12 * float(np.max(np.abs(shifts))),
     }
+
+    # supply sensitivity at the lock code
+    sensitivity, points = supply_sensitivity(supply_runs(folder), *SUPPLY_WINDOW)
+    for supply, frequency in points:
+        print(f"supply {supply:.3f} V {1e-9 * frequency:.6f} GHz")
+    figures["dco_supply_mhz_per_mv"] = 1e-9 * sensitivity
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
