@@ -57,10 +57,6 @@ OFF_LEAD_IN = 3
 OFF_STEP = 160e-12
 OFF_STEP_LSB = (3, 5)
 
-# settling run: the transistor pulse's edges ramp over about 50 ps (40 ps from 10 to 90%), which
-# the model DCO's corrected pull table takes into account
-PULSE_RAMP = 50.0
-
 # settling run: behavioural DCO and dividers, fixed count of reference cycles; at ss the PI loop
 # at its run-mode gains closes about 24 ps a cycle, so the 400 ps start needs 16 cycles to reach
 # the injection window before the last ten are measured
@@ -382,7 +378,6 @@ def settling_run(state, p, start_error):
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
     phase0 = p["zero_phase"] + (divider_delay - first) * p["f0"]
-    pull = model.applied_pull(p["pull_table"], 1e12 / p["f0"], p["pulse_width"], PULSE_RAMP)
     body = sources(references, dco_start=1e-6) + cosim_controls(vvp.name, preset_codes(parameters)) + [
         *injection_path(),
         f"Xpulse vdd 0 en sel {bits('trim', 8)} inj pulse_gen",
@@ -399,7 +394,7 @@ def settling_run(state, p, start_error):
         f"+ zero_phase={p['zero_phase']} pulse_width={p['pulse_width'] * 1e-12:.4e} divider_delay={divider_delay:.4e}",
         f"+ phase0={phase0:.6f} vdd={VDD} code_high={VDD}",
         "* pull table, 1 V stands for 1 ps",
-        "Bpull pull 0 V = pwl(V(offset), " + ", ".join(f"{x:.3f}, {y:.4f}" for x, y in pull) + ")",
+        "Bpull pull 0 V = pwl(V(offset), " + ", ".join(f"{x:.2f}, {y:.3f}" for x, y in p["pull_table"]) + ")",
     ]
     body += [f"Vstate{bit} state{bit} 0 0" for bit in range(5)]
     stop = references[-1] + 1e-9

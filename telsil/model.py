@@ -1,6 +1,5 @@
 import argparse
 import csv
-import functools
 import hashlib
 import math
 import shutil
@@ -28,8 +27,8 @@ PARAMETERS = {
     "kdco": 1.0e6,
     "fine_sign": 1,
     "zero_phase": 0.25,
-    # pull against offset, ps to ps of advance per pulse, over three periods
-    "pull_table": [(float(x), round(-50.0 * math.sin(2 * math.pi * x / 1000.0), 3)) for x in range(-1500, 1501, 50)],
+    # pull against offset, ps to ps of advance per pulse
+    "pull_table": [(-500.0, 150.0), (0.0, 0.0), (500.0, -150.0)],
     # divider, PFD and TDC
     "divider_delay": 100.0,
     "tdc_lsb": 35.0,
@@ -381,7 +380,7 @@ def written_vectors(saved, probes):
 def deck(p, logic, timing, osdi, phase0, divider_start, stop, step_cycle=None, step=0.0, controller=False,
          probes=(), divider_reset=False, hold_cycles=None, steps=(), detector_file=None, saved=None):
     dco_osdi, guard_osdi = osdi
-    pull = ", ".join(f"{x:.3f}, {y:.4f}" for x, y in applied_pull(p["pull_table"], 1e12 / p["f0"], p["pulse_width"]))
+    pull = ", ".join(f"{x:g}, {y:g}" for x, y in p["pull_table"])
     period = REFERENCE_PERIOD * 1e-12
     return f"""telsil behavioural loop
 .control
@@ -663,117 +662,6 @@ def pull_zero(table, window=100.0):
     zero = min(zeros, key=abs)
     early, late = np.interp([zero - window, zero + window], offsets, pulls)
     return zero, (early - late) / (2 * window)
-
-
-# table the DCO reads: one period of the measured points, each interval split in four, fitted to
-# pulses centred at eight offsets an interval, with a light penalty on the table's curvature,
-# since pulses from neighbouring offsets sweep over the same points; a pulse centred on a
-# measured point must land within APPLIED_PULL_WORST ps of its measured shift
-APPLIED_PULL_SPLIT = 4
-APPLIED_PULL_STARTS = 8
-APPLIED_PULL_POINT_WEIGHT = 10.0
-APPLIED_PULL_SMOOTHING = 0.05
-APPLIED_PULL_ITERATIONS = 15
-APPLIED_PULL_WORST = 1.0
-PULSE_SUBSTEPS = 128
-
-
-def pulse_shifts(offsets, pulls, centres, width, rise=INJECTION_RISE, period=None):
-    """Shift of one pulse from each centre offset on a DCO that reads the table at its live offset
-    (all in ps). The live offset runs at one ps a ps across the pulse and moves by the shift
-    applied so far, so with h the pulse's height, ds/dt = h(t) / width * pull(centre + t + s), for
-    a pulse whose edges ramp linearly over rise. A table of one period is read periodically."""
-    half = 0.5 * (width + rise)
-    h = 2 * half / PULSE_SUBSTEPS
-
-    def slope(t, shift):
-        height = np.clip((half - abs(t)) / rise, 0.0, 1.0)
-        return height / width * np.interp(centres + t + shift, offsets, pulls, period=period)
-
-    shift = np.zeros_like(centres)
-    t = -half
-    for _ in range(PULSE_SUBSTEPS):
-        k1 = slope(t, shift)
-        k2 = slope(t + 0.5 * h, shift + 0.5 * h * k1)
-        k3 = slope(t + 0.5 * h, shift + 0.5 * h * k2)
-        k4 = slope(t + h, shift + h * k3)
-        shift = shift + h * (k1 + 2 * k2 + 2 * k3 + k4) / 6
-        t += h
-    return shift
-
-
-def split_intervals(offsets, parts):
-    fraction = np.arange(parts) / parts
-    return (offsets[:-1, None] + np.diff(offsets)[:, None] * fraction).ravel()
-
-
-@functools.lru_cache(maxsize=8)
-def corrected_pull(table, period, width, rise):
-    offsets = np.array([x for x, _ in table], dtype=float)
-    pulls = np.array([y for _, y in table], dtype=float)
-    if offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(pulls)):
-        raise measure.MeasureError("the pull table's offsets do not rise or its pulls are not finite")
-    if offsets[0] > -period / 2 - width or offsets[-1] < period / 2 + width:
-        raise measure.MeasureError("the pull table does not reach a pulse width past half a period")
-    base = offsets[(offsets >= -period / 2) & (offsets < period / 2)]
-    if base.size < 3:
-        raise measure.MeasureError("the pull table holds too few points within a period of its zero")
-    knots = np.append(base, base[0] + period)
-    grid = split_intervals(knots, APPLIED_PULL_SPLIT)
-    starts = split_intervals(knots, APPLIED_PULL_STARTS)
-    target = np.interp(starts, offsets, pulls)
-    weight = np.where(np.arange(starts.size) % APPLIED_PULL_STARTS == 0, APPLIED_PULL_POINT_WEIGHT, 1.0)
-    curvature = APPLIED_PULL_SMOOTHING * (np.roll(np.eye(grid.size), 1, axis=1) - 2 * np.eye(grid.size)
-                                          + np.roll(np.eye(grid.size), -1, axis=1))
-
-    def shifts_of(values):
-        return pulse_shifts(grid, values, starts, width, rise, period)
-
-    def cost_of(values, shifts):
-        return np.sum((weight * (target - shifts)) ** 2) + np.sum((curvature @ values) ** 2)
-
-    # Gauss-Newton on the shifts, a step that does not lower the cost halved
-    applied = np.interp(grid, offsets, pulls)
-    shifts = shifts_of(applied)
-    nudge = 1e-3
-    for _ in range(APPLIED_PULL_ITERATIONS):
-        cost = cost_of(applied, shifts)
-        jacobian = np.empty((starts.size, grid.size))
-        for k in range(grid.size):
-            nudged = applied.copy()
-            nudged[k] += nudge
-            jacobian[:, k] = (shifts_of(nudged) - shifts) / nudge
-        step = np.linalg.lstsq(np.vstack([weight[:, None] * jacobian, curvature]),
-                               np.concatenate([weight * (target - shifts), -curvature @ applied]), rcond=None)[0]
-        for _ in range(12):
-            trial = shifts_of(applied + step)
-            if cost_of(applied + step, trial) < cost:
-                break
-            step *= 0.5
-        else:
-            break
-        applied, shifts = applied + step, trial
-        if cost - cost_of(applied, shifts) < 1e-4 * cost:
-            break
-    worst = float(np.max(np.abs((target - shifts)[weight > 1])))
-    if worst > APPLIED_PULL_WORST:
-        raise measure.MeasureError(f"the corrected pull table leaves a pulse {worst:.2f} ps off its measured shift")
-
-    # the fitted period repeated over the measured table's span
-    first = math.floor((offsets[0] - grid[0]) / period)
-    last = math.ceil((offsets[-1] - grid[0]) / period)
-    tiled = [(float(x + k * period), float(y)) for k in range(first, last + 1) for x, y in zip(grid, applied)]
-    return tuple((x, y) for x, y in tiled if offsets[0] <= x <= offsets[-1])
-
-
-def applied_pull(table, period, width, rise=INJECTION_RISE):
-    """The pull table written into a deck. The DCO reads it at the live offset, which sweeps across
-    the pulse and which the pulse itself moves, so one period of the table (the locked ring's, ps)
-    is refitted until a pulse centred on each measured offset shifts the ring by the measured
-    amount, and repeated over the table's span (the pulse's width at half height and its edges'
-    ramp, ps)."""
-    return list(corrected_pull(tuple((float(x), float(y)) for x, y in table), float(period), float(width),
-                               float(rise)))
 
 
 def ideal_trim(p, coarse, fine):

@@ -9,7 +9,6 @@ from telsil.ngspice import run_deck
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1000.0
-WIDTH = 120.0
 
 # the table typed into dco_pull.sp, ps of offset against ps of advance
 TABLE = [(-500.0, 40.0), (-350.0, 150.0), (-150.0, 110.0), (0.0, 15.0), (100.0, -45.0), (300.0, -130.0),
@@ -45,8 +44,7 @@ def pulse_source(table, offsets, first=10.0, spacing=30.0):
 def pull_deck(folder, divider, table=None, offsets=None):
     """The case deck in a folder of its own with its OSDI file. The divider form swaps in
     dco_divider at a ratio of one, whose output rises on the ring's a/b crossing. Given a table
-    and offsets, the model's corrected table replaces the typed one and the pulses are placed on
-    the offsets."""
+    and offsets, the table replaces the typed one and the pulses are placed on the offsets."""
     text = (CASES / "dco_pull.sp").read_text()
     name = "dco_divider" if divider else "dco_phase"
     if divider:
@@ -57,7 +55,7 @@ def pull_deck(folder, divider, table=None, offsets=None):
     if table is not None:
         start = text.index("Bpull ")
         end = text.index("\n", start)
-        applied = ", ".join(f"{x:.3f}, {y:.4f}" for x, y in model.applied_pull(table, PERIOD, WIDTH))
+        applied = ", ".join(f"{x:.3f}, {y:.4f}" for x, y in table)
         text = text[:start] + f"Bpull pull 0 V = pwl(V(offset), {applied})" + text[end:]
         start = text.index("Vinj ")
         end = text.index("\n\n", start)
@@ -98,11 +96,11 @@ def osdi():
     model.build_osdi()
 
 
-# Listed miss (model_pull_hold on signoff/pending): this deck's made-up table is typed as it is and
-# read at the live offset, which sweeps across the pulse, so the pulses miss it by 10 to 32 ps. The
-# model's correction is fitted to one period of a table, and this one is not periodic (40 ps at
-# -500 and -40 ps at +500), so it stays uncorrected here; the measured table's case runs corrected.
-@pytest.mark.xfail(strict=True, reason="a made-up table read at the live offset, uncorrected (model_pull_hold on signoff/pending)")
+# Listed misses (model_pull_hold on signoff/pending): the model reads its table at the live offset,
+# which sweeps across the pulse and which the pulse itself moves, so a pulse centred on a tabled
+# offset does not shift the ring by the tabled amount (10 to 32 ps off on the made-up table, up to
+# 12.4 ps on the one fitted at tt).
+@pytest.mark.xfail(strict=True, reason="the model's pull is read at the live offset (model_pull_hold on signoff/pending)")
 @pytest.mark.parametrize("divider", [False, True], ids=["dco_phase", "dco_divider"])
 def test_isolated_pulses_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     deck = pull_deck(tmp_path, divider)
@@ -115,6 +113,7 @@ def test_isolated_pulses_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     assert advances == pytest.approx(np.interp(offsets, table_x, table_y), abs=1.0)
 
 
+@pytest.mark.xfail(strict=True, reason="the model's pull is read at the live offset (model_pull_hold on signoff/pending)")
 @pytest.mark.parametrize("divider", [False, True], ids=["dco_phase", "dco_divider"])
 def test_pulses_at_measured_points_shift_the_ring_by_the_table(osdi, tmp_path, divider):
     table = measured_table()
@@ -126,25 +125,6 @@ def test_pulses_at_measured_points_shift_the_ring_by_the_table(osdi, tmp_path, d
 
     assert offsets == pytest.approx(points, abs=2.0)
     assert advances == pytest.approx([y for x, y in table if abs(x) < 470], abs=1.0)
-
-
-def test_uncorrected_table_misses_the_measured_points():
-    table = measured_table()
-    offsets = np.array([x for x, _ in table])
-    pulls = np.array([y for _, y in table])
-    inner = np.abs(offsets) < 470
-    misses = model.pulse_shifts(offsets, pulls, offsets[inner], WIDTH) - pulls[inner]
-    assert np.max(np.abs(misses)) > 3.0
-
-
-def test_corrected_table_rejects_a_table_out_of_order():
-    with pytest.raises(measure.MeasureError):
-        model.applied_pull([(0.0, 1.0), (-10.0, 2.0), (10.0, 0.0)], PERIOD, WIDTH)
-
-
-def test_corrected_table_rejects_a_table_short_of_a_period():
-    with pytest.raises(measure.MeasureError):
-        model.applied_pull(TABLE, PERIOD, WIDTH)
 
 
 def test_pull_deck_table_matches_the_test():

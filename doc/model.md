@@ -14,7 +14,7 @@ The phase in cycles is a nominal ramp plus an excess phase that is solved as a n
 - offset = (phase - zero_phase, wrapped to half a cycle) / f
 - out = vdd/2 (1 + tanh(20 sin(2 pi phase)))
 
-The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. The table is read at the live offset and applied as a rate over the pulse. The live offset sweeps at one picosecond a picosecond across the pulse and moves by the shift applied so far, so the measured table written as it is would give a pulse centred on a measured point up to 12 to 13 ps less than its measured shift (the tables fitted at tt, ss and ff in the sign-off run of b2c9f52). The decks therefore carry a refitted table (applied_pull in telsil/model.py). One period of it, on a grid four times finer than the measured points, is fitted by Gauss-Newton until a pulse centred on each measured offset, integrated as the DCO does (ds/dt = h(t)/width pull(centre + t + s) for a pulse of height h with linear edges), lands within 1 ps of the measured shift, with a light curvature penalty since pulses from neighbouring offsets sweep over the same points. On the tables of that run the refit leaves the measured points within 0.1 ps. The fit assumes the timing model's 10 ps edges in the model decks and 50 ps edges for the transistor pulse that drives the settling run's model DCO. A form that holds the offset over the pulse in the Verilog-A stopped the detector values between the two co-simulations and is not used (doc/notes/model-pull-hold.md). The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
+The ramp is kept out of the node because reltol on a phase of several thousand cycles would allow picoseconds of error. The codes are read from the dac_bridge voltages as weighted sums, so a code change is a 20 ps ramp in frequency. The pull table is a B-source pwl of the offset voltage (1 V stands for 1 ps), so a fitted table of any length drops in without touching the Verilog-A. The table is read at the live offset and applied as a rate over the pulse, so a table entry is the shift of a pulse centred at that offset only when the table is linear across the pulse width, and a pulse that moves the ring reads the table at a moving offset. A form that holds the offset over the pulse reproduced the table within 0.05 ps on its own, but the loop decks stopped passing detector values between the two co-simulations with it, so it is withdrawn for now (doc/notes/model-pull-hold.md, model_pull_hold on signoff/pending). The live offset also sweeps at one picosecond a picosecond across the pulse, so on the table fitted at tt a pulse centred on a measured point misses its shift by up to 12.4 ps. Two forms that give the centred pulse its tabled shift, a refitted table and a hold of the offset in the deck, both made the model's calibration settle on the table's weak second stable zero, so neither is used yet. The DCO runs from time zero, and the controller's bias_en and dco_en are not modelled.
 
 ## Timing at the bridges
 

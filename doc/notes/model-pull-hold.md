@@ -20,12 +20,15 @@ What we tried on the calibration deck at the default parameters, with the held f
 
 In the failing runs the timing model's injection output never rises, so the ring is never pulled and the TDC rightly reads a divider within a few ps of the reference. The timing model's detectors do run, since early, guard, lead and therm toggle when observed. That the outcome turns on which unrelated digital nets carry an observer points at the event scheduling between the two co-simulations, not at the DCO.
 
-## A refitted table in place of the held form
+## The sweep across the pulse, and two forms that remove it
 
-We looked again at the live form on the isolated-pulse deck with the table fitted at tt in the sign-off run of b2c9f52 (tests/cases/pull_table_tt.txt). The offset that the DCO writes is not constant between pulses. It runs at one ps a ps through each period, so across a 120 ps pulse the table is read over 130 ps of offsets, and the shift applied so far moves it further. A Python integration of ds/dt = h(t)/width pull(centre + t + s) over the pulse reproduced the deck's shifts within 0.05 ps at all 19 measured points within 470 ps of the zero, and showed the live form missing the table by up to 12.4 ps there (10.5 and 13.4 ps on the ss and ff tables).
+We looked again at the live form on the isolated-pulse deck with the table fitted at tt in the sign-off run of b2c9f52 (tests/cases/pull_table_tt.txt). The offset that the DCO writes is not constant between pulses. It runs at one ps a ps through each period, so across a 120 ps pulse the table is read over 130 ps of offsets, and the shift applied so far moves it further. A Python integration of ds/dt = h(t)/width pull(centre + t + s) over the pulse reproduced the deck's shifts within 0.05 ps at all 19 measured points within 470 ps of the zero, and showed the live form missing the table by up to 12.4 ps there (10.5 and 13.4 ps on the ss and ff tables of that run). The isolated-pulse test on that table stays in tests/test_model_pull.py as a second expected failure.
 
-So the decks now carry a refitted table, one period on a grid four times finer than the measured points, fitted by Gauss-Newton until a pulse centred on each measured point lands within 1 ps of its measured shift, and repeated over the table's span so that the offset's wrap at half a period sees a periodic table. A pointwise update does not converge, since a pulse sweeps over several grid points, and fitting the grid points alone gives a table that zigzags between them. Pulses from eight offsets an interval, the measured points weighted ten times, and a light curvature penalty give a smooth table. On the tt, ss and ff tables of that run the refit leaves the measured points within 0.1 ps and any offset within 1.6 ps. The isolated-pulse deck with the refitted tt table gives every measured point within 1 ps for both Verilog-A models (tests/test_model_pull.py).
+Two forms gave a pulse centred on a measured point its measured shift.
 
-The deck's own made-up table is not periodic (40 ps at -500 ps and -40 ps at +500 ps), so it cannot be refitted over a period, and its case stays as written, read at the live offset, as the listed miss.
+- **A refitted table.** One period on a grid four times finer than the measured points, fitted by Gauss-Newton until the integrated shift at each measured point is within 1 ps, with pulses from eight offsets an interval and a light curvature penalty. It left the measured points within 0.1 ps and passed the isolated-pulse deck at tt within 1 ps for both Verilog-A models. The fitted table swings by up to 20 ps between the measured points where the measured one is within 1 ps of zero, since a pulse sweeping 130 ps cannot see a ripple of that period. Ties to the measured table and a band-limited form of six to eight harmonics left 3 to 7 ps of ripple there.
+- **A hold in the deck.** The cosine and sine of the offset are tracked by two switches onto 1 pF while inj is idle and held from the moment inj leaves zero, and the table is read at the held offset plus the sweep to the pulse's centre. Unlike the held form in the Verilog-A, this deck passed the detector values between the two co-simulations (the calibration deck at the tt fit read -3 and -5 on its first cycles).
 
-We replayed the injection step of the sign-off run of b2c9f52 with the refitted table, from that run's recorded TDC values, window centres and start offsets (a scratch script around the loop bench's replay, not a bench run). The chaotic gap and the decay error went from 12.0% and 33.0% to 1.9% and 3.0% at tt, and from 5.8% and 12.7% to 2.4% and 6.6% at ff. At ss they went from 14.6% and 5.8% to 39.8% and 43.9%. There the transistor's divider offset moved from 78.2 to 67.9 ps over the first injecting cycle, 7.7 ps of which is the ring's drift over the lead-in, and then to 6.6 ps over the second. The model with the refitted table moved from 82.3 to 43.1 and 11.7 ps with the same pulses. So at ss the transistor's first injecting cycle shows much less of its pulse at the next divider edge than its own pull table gives, and the second cycle more. The divider delay at ss is 234 ps, against 46 ps at tt, so a pulse late in the cycle acts close to the ring edge that launches the divider edge, which may be the reason, but we have not shown it.
+Replayed from the recorded TDC values of the injection step of the sign-off run of b2c9f52 (a scratch script around the loop bench's replay), the refitted table brought the chaotic gap and the decay error from 12.0% and 33.0% to 1.9% and 3.0% at tt and from 5.8% and 12.7% to 2.4% and 6.6% at ff, but from 14.6% and 5.8% to 39.8% and 43.9% at ss, where the transistor ring's divider offset moved only 2.6 ps beyond its drift over the first injecting cycle.
+
+Neither form went in. With either, the model's calibration at the tt fit of that run ended at trim 193 or 195 against an ideal 139.6 (the model bench at tt on 4644b33 with the refitted table, and the calibration deck alone with the hold), and two of the eight cold starts of that model bench run did not lock. The trims walk up in 32-code steps past the stable zero to about 380 ps beyond it, where the measured table has a weak second stable zero (0.78 ps at +326 ps, -0.11 ps at +375 ps). The live form's read across 130 ps of offsets blurs that weak zero away. The calibration should reject a zero whose pull is that weak before the model is given its full pull, and we have not built that yet.
