@@ -20,6 +20,7 @@ module telsil_calibrate #(
 
   localparam int COARSE_STEP  = 32;
   localparam int CONFIRM_STEP = 4;
+  localparam int CONFIRM_SUM  = 8;     // half LSB over the average, a quarter LSB a value
   localparam int RAIL_MARGIN  = 16;
   localparam int SHORT_BITS   = 8;     // 256 cycles a chaotic window
   localparam int LONG_BITS    = 12;    // 4096 cycles a periodic window
@@ -202,8 +203,11 @@ module telsil_calibrate #(
               trim <= half_step_trim;
             end
 
+          // Each confirmation needs a sum of at least a quarter LSB a value,
+          // so the dither of a ring that the pulses do not move cannot pass
+          // for a zero.
           CONFIRM_EARLY:
-            if (late) begin
+            if (sum_next > -11'(CONFIRM_SUM)) begin
               fail  <= 1'b1;
               trim  <= centre;
               phase <= IDLE;
@@ -215,7 +219,7 @@ module telsil_calibrate #(
           CONFIRM_LATE: begin
             trim  <= centre;
             phase <= IDLE;
-            if (late)
+            if (sum_next >= 11'(CONFIRM_SUM))
               done <= 1'b1;
             else
               fail <= 1'b1;
