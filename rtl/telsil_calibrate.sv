@@ -18,7 +18,10 @@ module telsil_calibrate #(
   output logic              near_rail
 );
 
-  localparam int COARSE_STEP  = 32;
+  // The ring follows a step only while the pulse stays inside the pull's
+  // restoring lobe, which ends about 190 ps late of the zero in the tt fit,
+  // so a coarse step is 16 codes: 110 ps at tt and 135 ps at ss.
+  localparam int COARSE_STEP  = 16;
   localparam int CONFIRM_STEP = 4;
   localparam int CONFIRM_SUM  = 8;     // half LSB over the average, a quarter LSB a value
   localparam int RAIL_MARGIN  = 16;
