@@ -82,6 +82,7 @@ module telsil_ctrl #(
   logic       band_rerun;
   logic [1:0] mode_before;
   logic       mode_changed;
+  logic       recalibrate;      // a change from mode off, trim stale
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -262,7 +263,7 @@ module telsil_ctrl #(
   always_comb begin
     if (step == STEP_CALIBRATE)
       applied_mode = MODE_ALL;
-    else if (step == STEP_RUN && injection_on && cal_done)
+    else if (step == STEP_RUN && injection_on && cal_done && !recalibrate)
       applied_mode = mode;
     else
       applied_mode = MODE_OFF;
@@ -320,6 +321,7 @@ module telsil_ctrl #(
   assign hop_up        = integral_code >= 7'(128 - HOP_MARGIN);
   assign hop_down      = integral_code < 7'(HOP_MARGIN);
   assign mode_changed  = (mode != mode_before);
+  assign recalibrate   = mode_changed && (mode_before == MODE_OFF);
   assign trim_track    = (step == STEP_RUN) && injection_on && cal_done && !mode_changed;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -405,15 +407,15 @@ module telsil_ctrl #(
 
       // Loss of DLL lock after the DLL step restarts from that step.
       if (dll_lost && step != STEP_START && step != STEP_DLL) begin
-        step         <= STEP_DLL;
-        dll_search   <= 1'b1;
-        div_rst      <= 1'b1;
-        dll_lock     <= 1'b0;
-        band_done    <= 1'b0;
-        pll_lock     <= 1'b0;
-        cal_done     <= 1'b0;
-        injection_on <= 1'b0;
-        filter_load  <= 1'b1;
+        step            <= STEP_DLL;
+        dll_search      <= 1'b1;
+        div_rst         <= 1'b1;
+        dll_lock        <= 1'b0;
+        band_done       <= 1'b0;
+        pll_lock        <= 1'b0;
+        cal_done        <= 1'b0;
+        injection_on    <= 1'b0;
+        filter_load     <= 1'b1;
         acquire_retried <= 1'b0;
         band_rerun      <= 1'b0;
       end else
@@ -443,9 +445,9 @@ module telsil_ctrl #(
             end
 
           // The divider runs for the count and is reset again at the end,
-          // so acquire can release it on a reference edge.
-          // A search that ends at an end band with its preset clamped sets
-          // band_fail, which holds until a restart, and runs again.
+          // so acquire can release it on a reference edge. A search that
+          // ends at an end band with its preset clamped sets band_fail,
+          // which holds until a restart, and runs again.
           STEP_BAND:
             if (band_finished && band_search_failed) begin
               band_fail  <= 1'b1;
@@ -547,6 +549,17 @@ module telsil_ctrl #(
               lock_lost    <= 1'b1;
               injection_on <= 1'b0;
 
+            // MODE OFF TO INJECTION
+            // The trim has not tracked through mode off, so a change from
+            // off to an injection mode recalibrates from the held trim
+            // before the new mode reaches the pulses. It goes ahead of a
+            // band hop, which waits a cycle, so the change is never missed.
+            end else if (recalibrate && cal_done && injection_on) begin
+              step            <= STEP_CALIBRATE;
+              calibrate_start <= 1'b1;
+              calibrate_from  <= loop_trim;
+              cal_done        <= 1'b0;
+
             // BAND HOP
             // Near a fine rail the band steps one code toward that side and
             // the integrator moves back by the measured band step, with the
@@ -585,16 +598,6 @@ module telsil_ctrl #(
               injection_on   <= 1'b0;
               rail_wait      <= 2'd3;
               calibrate_from <= 8'd128;
-
-            // MODE OFF TO INJECTION
-            // The trim has not tracked through mode off, so a change from
-            // off to an injection mode recalibrates from the held trim
-            // before the new mode reaches the pulses.
-            end else if (mode_changed && mode_before == MODE_OFF && cal_done && injection_on) begin
-              step            <= STEP_CALIBRATE;
-              calibrate_start <= 1'b1;
-              calibrate_from  <= loop_trim;
-              cal_done        <= 1'b0;
             end
           end
 

@@ -74,7 +74,7 @@ Each measurement skips 8 cycles after the trim step and sums the next 16 values.
 - With the injection on the integrator holds while the TDC is saturated. Sixteen saturated cycles in a row are a loss of lock: lock_lost is set, pll_lock drops, the injection goes off and the sequencer returns to acquire, which leads through calibrate back to run.
 - When the integrator comes within 16 codes of either end, the band steps one code that way and the integrator moves back by the measured band step, with the injection left on. The band change waits two edges so that it reaches the DCO with the new fine code. Hops are at least 64 cycles apart. A hop past band 0 or 31 runs the band search again.
 - The trim tracks on the covariance of the TDC value with the number of pulses ahead of the measured edge, summed over 256 cycles in chaotic mode and 4,096 in the periodic modes, which drop one pulse every 64 cycles to give the count some spread. A covariance beyond an eighth of the count's spread moves the trim one LSB. All-phase mode does not track in the logic bench's model (note "Trim tracking during a supply droop").
-- The covariance's two products, the value sum and the pulse sum times the pulse sum, are formed serially over the 16 cycles after a window, one pulse-sum bit a cycle, while the sums hold. A window then spans 256 or 4,096 cycles of sums and 17 of arithmetic. yosys (synth to generic cells) maps telsil_calibrate to 2,291 cells, against 5,189 with the two parallel multipliers, and telsil_ctrl to 7,793 against 10,646.
+- The covariance's two products, the value sum and the pulse sum times the pulse sum, are formed serially over the 16 cycles after a window, one pulse-sum bit a cycle, while the sums hold. A window then spans 256 or 4,096 cycles of sums and 17 of arithmetic. yosys (synth to generic cells) maps telsil_calibrate to 2,291 cells, against 5,189 with the two parallel multipliers, and telsil_ctrl to 7,812 against 10,646.
 - When the trim comes within 16 codes of a rail, the injection is masked for three cycles, the trim returns to mid-scale and the whole calibration runs again. Its 16-code steps find the nearest aligned zero whatever the trim LSB, which nothing measures. The move is more than the ring could follow, so it is made with no pulse in flight.
 - A change from mode off to an injection mode runs the calibration again from the held trim, since the trim does not track in mode off, and the new mode reaches the pulses when it ends. Any mode change clears the tracking sums.
 
