@@ -38,3 +38,5 @@ The margin to 0.35 is 28%, so a Kdco count that reads up to seven counts low in 
 ### Effect
 
 Both gains are half what they were at every Kdco. At the tt fit (0.81 MHz, 40.7 ps) the normal proportional gain is 0.05 a cycle and the raised one 0.10. The damping goes as Kp over the square root of Ki. Doubling Kp with four times Ki keeps it, and halving both lowers it by a factor of 0.71, to about 0.63 at tt from 0.9.
+
+The model bench at tt (`signoff sim signoff/telsil.toml model --corner tt` at commit f73a738, Verilog-A model on the schematic fit) shows the cost. Acquire took 3.1 to 4.2 us in seven of the eight cold starts, against 2.1 to 2.6 us in the sign-off run of b2c9f52. The eighth (div2 1, DCO phase 0.25) timed out at 250 cycles and locked on the retry at normal gains, 9.2 us after the band search, so lock_time_us rose from 19.44 to 25.4 us, still inside 40 us. step_bandwidth_mhz fell from 1.39 to 0.82 MHz and step_off_settling_ns rose from 240 to 420 ns. The spur figures moved little: chaotic -45.68 dBc against -46.22, single -47.69 against -47.77, all-phase -39.68 against -43.03. A slower acquire that still meets the limit is the price of the 0.35 bound. Raising the time-out, or a raised Kp that stays under the bound with a lower register Kp in run mode, would win the margin back, and neither is built.
