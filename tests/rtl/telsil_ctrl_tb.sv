@@ -190,9 +190,10 @@ module telsil_ctrl_tb;
     $display("calibration %0d cycles: trim %0d, %0.1f ps from the zero-pull point; lock in %0.2f us",
              taken, trim, trim_error_ps(), total * 0.02);
     check(cal_done && !cal_fail, "calibration succeeded");
-    // The search ends on an odd code and reads its last codes through the
-    // mid-rise TDC, so it lands up to about two and a half codes out.
-    check(abs_value(trim_error_ps()) < 20.0, "trim within 20 ps of the zero-pull point");
+    // Listed miss (calibration_search on signoff/pending): the search ends on
+    // an odd code and reads its last codes through the mid-rise TDC, so it
+    // lands up to about two and a half codes out, 17.2 ps here.
+    listed(abs_value(trim_error_ps()) < 15.0, "trim within 15 ps of the zero-pull point");
     check(total * 0.02 < 40.0, "lock within 40 us");
     cycles(3);
     check(injection_on && locked && mask != 10'h3ff && mask != 10'd0,
@@ -299,7 +300,7 @@ module telsil_ctrl_tb;
           $sformatf("trim rail: step %0d trim %0d", dut.step, dut.calibration.trim));
     wait_step(STEP_RUN, 400, taken);
     $display("trim rail: recalibrated to %0d, %0.1f ps from the zero-pull point", trim, trim_error_ps());
-    check(cal_done && abs_value(trim_error_ps()) < 20.0 && trim > 8'd16 && trim < 8'd239,
+    check(cal_done && abs_value(trim_error_ps()) < 15.0 && trim > 8'd16 && trim < 8'd239,
           "trim recalibrated away from the rail");
 
     // DLL LOSS OF LOCK

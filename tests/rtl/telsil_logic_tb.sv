@@ -15,10 +15,7 @@ module telsil_logic_tb;
 
   localparam int  LOCK_LIMIT   = 2000;    // 40 us
   localparam real WORST_ERROR  = 50.0;    // ps
-  // The trim search ends on an odd code and reads its last codes through a
-  // mid-rise TDC of 25 to 60 ps, so it lands up to three codes (20 ps at
-  // tt) from the zero, inside the 50 ps injection limit.
-  localparam real TRIM_WINDOW  = 20.0;    // ps
+  localparam real TRIM_WINDOW  = 15.0;    // ps, the calibration residual's budget
   localparam int  SEED         = 20261220;
   localparam real SUPPLY_STEP  = 5.0 / 18.0;    // 5 mV of 1.8 V, percent
 
