@@ -321,3 +321,11 @@ Review of the calibrated loop
      - No figure, and the bench says why; the settling run checks that it reached its last reference edge
      - model bench step figures; loop bench settling run
      - yes
+   * - Minor: telsil_calibrate maps to about 5,200 generic cells, mostly its tracking multipliers
+     - Serial shift-and-add products over 16 cycles after each tracking window
+     - make rtl-synth (yosys generic cells), the logic bench's tracking cases
+     - yes; 2,291 cells against 5,189, and telsil_ctrl 7,812 against 10,646
+   * - Minor: mode off to chaotic applies a stale trim, and the tracking count is not cleared on a mode change
+     - A change from mode off to an injection mode recalibrates from the held trim with no pulse at the stale trim, and any mode change clears the tracking sums
+     - logic bench mode_off_drift; telsil_ctrl_tb
+     - yes; mode_off_drift recalibrates 19.0 ps early, a listed miss (calibration_search on signoff/pending)
