@@ -493,6 +493,17 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   let tap_offset_ps[$k] = (tap_edge - start - $k*2n)*1e12
 end
 
+* STAGES
+let stage = 1
+while stage <= 10
+  let stage_ps = 2000 + tap_offset_ps[stage] - tap_offset_ps[stage-1]
+  echo "stage $&stage delay $&stage_ps ps"
+  let stage = stage + 1
+end
+* systematic spread, taken about the line from tap 0 to tap 10 so the lock's own error stays out
+let tap_line_ps = tap_offset_ps - tap_offset_ps[10]*vector(11)/10
+let tap_spread_ps = vecmax(tap_line_ps) - vecmin(tap_line_ps)
+
 let tap_error_ps = vecmax(abs(tap_offset_ps))
 let tap10_error_ps = tap_offset_ps[10]
 let tap5_error_ps = tap_offset_ps[5]
@@ -506,6 +517,7 @@ let dll_decisions = decisions
 let dll_lsb_ps = (short_delay - grown_delay)*1e12
 let dll_lock_ns = end_time*1e9
 print tap_offset_ps
+print tap_spread_ps
 print tap_error_ps
 print tap5_error_ps
 print tap10_error_ps

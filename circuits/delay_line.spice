@@ -201,11 +201,29 @@ Cw3 pgate vss 20f
 * wire
 Cw4 copy vss 2f
 
+* REPLICA GATE LINES
+* Stage 0 and the dummies run on a fifth of each gate-line mirror, so their edges stay off the
+* main lines, which then carry exactly the ten tap stages. The sharp reference edge through stage 0
+* and the overlap of the line's two ends kicked the shared lines and ran stages 1 and 6 fast.
+XM48 ngate_replica sum vdd vdd sky130_fd_pr__pfet_01v8 W=82 L=0.5 AD=23.78 AS=23.78 PD=164.58 PS=164.58
+XM49 ngate_replica ngate_replica vss vss sky130_fd_pr__nfet_01v8 W=6.06 L=4.5 AD=1.7574 AS=1.7574 PD=12.70 PS=12.70
+XM50 pgate_replica copy vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 AD=6.96 AS=6.96 PD=48.58 PS=48.58
+XM51 pgate_replica pgate_replica vdd vdd sky130_fd_pr__pfet_01v8 W=25.2 L=1 AD=7.308 AS=7.308 PD=50.98 PS=50.98
+* The replica lines carry a fifth of the gate area, so stage 0 kicks them five times as hard as a
+* tap stage kicks the main lines, and stage 1 ran 6 to 9 ps fast on the ramp that came out.
+* Gate capacitors bring each replica line to the main line's capacitance.
+XM52 vss ngate_replica vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58 mult=12 m=12
+XM53 vdd pgate_replica vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58 mult=20 m=20
+* wire
+Cw5 ngate_replica vss 4f
+* wire
+Cw6 pgate_replica vss 4f
+
 * INPUT STAGE
 Xref_first vdd vss ref ref_n delay_line_inverter
 Xref_second vdd vss ref_n ref_in delay_line_inverter
 * a starved stage ahead of tap 0 gives tap 0 the same ramp as every other tap
-Xstage0 vdd vss pgate ngate ref_in line_mid0 line0 delay_line_stage
+Xstage0 vdd vss pgate_replica ngate_replica ref_in line_mid0 line0 delay_line_stage
 
 * LINE
 Xstage1 vdd vss pgate ngate line0 line_mid1 line1 delay_line_stage
@@ -219,9 +237,9 @@ Xstage8 vdd vss pgate ngate line7 line_mid8 line8 delay_line_stage
 Xstage9 vdd vss pgate ngate line8 line_mid9 line9 delay_line_stage
 Xstage10 vdd vss pgate ngate line9 line_mid10 line10 delay_line_stage
 * dummy half stage loads tap 10 like the others and gives mid 11
-Xdummy vdd vss pgate ngate line10 line_mid11 delay_line_starved
+Xdummy vdd vss pgate_replica ngate_replica line10 line_mid11 delay_line_starved
 * stands in for the second inverter so mid 11 sees the load of every other mid
-Xdummy_load vdd vss pgate ngate line_mid11 line_end delay_line_starved
+Xdummy_load vdd vss pgate_replica ngate_replica line_mid11 line_end delay_line_starved
 
 * TAP BUFFERS
 Xtap_buffer0 vdd vss line0 tap0 sense0 delay_line_buffer
@@ -237,6 +255,8 @@ Xtap_buffer9 vdd vss line9 tap9 sense9 delay_line_buffer
 Xtap_buffer10 vdd vss line10 tap10 sense10 delay_line_buffer
 
 * MID BUFFERS
+* stage 0's mid carries one as well, so its second half gets the same ramp as every tap stage
+Xmid_buffer0 vdd vss line_mid0 mid0 sense_mid0 delay_line_buffer
 Xmid_buffer1 vdd vss line_mid1 mid1 sense_mid1 delay_line_buffer
 Xmid_buffer2 vdd vss line_mid2 mid2 sense_mid2 delay_line_buffer
 Xmid_buffer3 vdd vss line_mid3 mid3 sense_mid3 delay_line_buffer
