@@ -504,7 +504,21 @@ end
 let tap_line_ps = tap_offset_ps - tap_offset_ps[10]*vector(11)/10
 let tap_spread_ps = vecmax(tap_line_ps) - vecmin(tap_line_ps)
 
+* OTHER CODE OF THE PAIR
+* The bang-bang loop dithers between the two codes, so the worst tap is taken at both. Tap 10
+* moves by the step between the two settled decision edges, and every other tap by its share of
+* that step, since a fine step scales every stage's current alike.
+let tap10_pair_change_ps = (short_delay - grown_delay)*1e12
+if short_at = lock_fine
+  let tap10_pair_change_ps = (grown_delay - short_delay)*1e12
+end
+let other_offset_ps = tap_offset_ps + tap10_pair_change_ps*vector(11)/10
+let tap10_early_error_ps = (grown_delay - period)*1e12
+let tap10_late_error_ps = (short_delay - period)*1e12
 let tap_error_ps = vecmax(abs(tap_offset_ps))
+if vecmax(abs(other_offset_ps)) > tap_error_ps
+  let tap_error_ps = vecmax(abs(other_offset_ps))
+end
 let tap10_error_ps = tap_offset_ps[10]
 let tap5_error_ps = tap_offset_ps[5]
 let window_start = end_time - period
@@ -521,6 +535,8 @@ print tap_spread_ps
 print tap_error_ps
 print tap5_error_ps
 print tap10_error_ps
+print tap10_early_error_ps
+print tap10_late_error_ps
 print dll_coarse
 print dll_fine
 print dll_decisions
