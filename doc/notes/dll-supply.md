@@ -1,0 +1,19 @@
+# The line runs faster as the supply rises
+
+The dll bench held the line on an ideal supply. It now steps every supply and code level up by 10 mV at the lock code, reads tap 10 on the two full edges after the step, extrapolates the settling as its search does, and prints tap10_supply_ps_mv. An own row holds it within 3 ps/mV.
+
+On the replica gate lines, before the resize of the matching note, single runs of the dll bench gave:
+
+| Condition | tap10_supply_ps_mv |
+|---|---|
+| tt | -12.8 |
+| ss | -17.4 |
+| ff | -9.9 |
+| ss -40 C 1.71 V | -24.6 |
+| tt -40 C | -15.4 |
+
+Tap 10 gets shorter as the supply rises, so the starve current grows faster than the swing that it has to cover. A stage's swing does not follow the supply. The falling half runs from the supply down to where the next pfet switch opens, which sits a fixed gate drive below the supply, and the rising half runs from ground up to where the next nfet switch opens. A starve current made to track the supply would therefore make the line more sensitive, not less.
+
+Scratch transients at the tt lock code (13/102, shared gate lines) split the figure. With only the line's supply stepped by 5 mV, tap 10 moved -9.9 ps/mV, and with the bias on the same supply -12.9 ps/mV, so the bias adds about 3 ps/mV. In the operating point, a 5 mV step raises the ngate diode current by 0.20% and the pgate diode current by 0.23% (0.09% and 0.13% with the bias held), against the 0.32% that the delay moves. The rest comes from the starve devices themselves, whose drain voltage during each ramp follows the supply.
+
+Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the dll bench and in the scratch runs named above.
