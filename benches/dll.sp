@@ -503,6 +503,7 @@ end
 * systematic spread, taken about the line from tap 0 to tap 10 so the lock's own error stays out
 let tap_line_ps = tap_offset_ps - tap_offset_ps[10]*vector(11)/10
 let tap_spread_ps = vecmax(tap_line_ps) - vecmin(tap_line_ps)
+let tap5_line_ps = tap_line_ps[5]
 
 * OTHER CODE OF THE PAIR
 * The bang-bang loop dithers between the two codes, so the worst tap is taken at both. Tap 10
@@ -578,6 +579,7 @@ print tap_offset_ps
 print tap_spread_ps
 print tap_error_ps
 print tap5_error_ps
+print tap5_line_ps
 print tap10_error_ps
 print tap10_early_error_ps
 print tap10_late_error_ps
