@@ -25,7 +25,7 @@ The line draws 1.40 mW at the tt lock (dll bench, averaged over the two measured
 
 ## After the matching resize
 
-The resize of the dll-random-error note puts 1.6 times the starve gate area on each line, and the replica gate lines of the dll-tap-spread note take stage 0 and the dummies off them. With diodes of 3.5 starve units on ngate and 1.8 on pgate, the code-step bench at ss (coarse 13) reads:
+The resize in the random tap error note (section Wide switches at L 0.5 um) puts 1.6 times the starve gate area on each line, and the replica gate lines of the tap spread note (section Replica gate lines) take stage 0 and the dummies off them. With diodes of 3.5 starve units on ngate and 1.8 on pgate, the code-step bench at ss (coarse 13) reads:
 
 | Edge after the step | ss (coarse 13) |
 |---|---|

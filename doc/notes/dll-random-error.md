@@ -30,7 +30,7 @@ A later reading found that one device sets most of the error. The second-half pf
 | DAC, sum, copy and dump devices | | 1.6 times the width |
 | gate-line diodes and their mirrors | 5 and 2.6 starve units | 3.5 and 1.8 starve units |
 
-The larger switch and buffer gates replace the MIM load, and 1.6 times the current keeps the delay near 20 ns at the former lock codes (13/96 at tt against 13/102). With 1.65 times the current and gate-line diodes 1.3 times stronger, the line drew 3.1 mW at tt. With the diodes at their former strength it drew 2.55 mW at tt and 3.3 mW at ss -40 C (code 8/73), and a code step at ss settled with a time constant of 5.8 ns. Most of the power is the diodes' standing current. They now have 0.7 times their former strength relative to the starve devices, which gives 8.7 ns at ss (dll-gate-line-settling note) for 2.07 mW at tt.
+The larger switch and buffer gates replace the MIM load, and 1.6 times the current keeps the delay near 20 ns at the former lock codes (13/96 at tt against 13/102). With 1.65 times the current and gate-line diodes 1.3 times stronger, the line drew 3.1 mW at tt. With the diodes at their former strength it drew 2.55 mW at tt and 3.3 mW at ss -40 C (code 8/73), and a code step at ss settled with a time constant of 5.8 ns. Most of the power is the diodes' standing current. They now have 0.7 times their former strength relative to the starve devices, which gives 8.7 ns at ss (the gate-line settling note, section After the matching resize) for 2.07 mW at tt.
 
 We took each device's sensitivity from scratch transients at the tt lock code (13/96). Each run offsets the gate of one device type by 5 mV in a different stage, and each stage's delay on the rising tap edge is compared with a run without offsets. The threshold spread uses the kit's matching constants as above (3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8).
 

@@ -2,7 +2,7 @@
 
 The dll bench held the line on an ideal supply. It now steps every supply and code level up by 10 mV at the lock code, reads tap 10 on the two full edges after the step, extrapolates the settling as its search does, and prints tap10_supply_ps_mv. An own row holds it within 3 ps/mV.
 
-On the replica gate lines, before the resize of the matching note, single runs of the dll bench gave:
+On the replica gate lines, before the resize in the random tap error note, single runs of the dll bench gave:
 
 | Condition | tap10_supply_ps_mv |
 |---|---|
@@ -18,7 +18,7 @@ Scratch transients at the tt lock code (13/102, shared gate lines) split the fig
 
 ## After the matching resize
 
-The resize of the dll-random-error note removed the MIM loads and scaled the starve devices and the DAC, and the figure improved a little but misses its row at every condition. Single runs of the dll bench on commit 67bafa5 give:
+The resize in the random tap error note (section Wide switches at L 0.5 um) removed the MIM loads and scaled the starve devices and the DAC, and the figure improved a little but misses its row at every condition. Single runs of the dll bench on commit 67bafa5 give:
 
 | Condition | Lock (coarse/fine) | tap10_supply_ps_mv |
 |---|---|---|
