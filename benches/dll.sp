@@ -500,6 +500,7 @@ while stage <= 10
   echo "stage $&stage delay $&stage_ps ps"
   let stage = stage + 1
 end
+
 * systematic spread, taken about the line from tap 0 to tap 10 so the lock's own error stays out
 let tap_line_ps = tap_offset_ps - tap_offset_ps[10]*vector(11)/10
 let tap_spread_ps = vecmax(tap_line_ps) - vecmin(tap_line_ps)
