@@ -82,5 +82,5 @@ Every figure in this note comes from simulations of the schematic (no layout is 
 
 ## With the supply step and the resized line
 
-The bench now steps the supply by 10 mV after the lock and reads two more full edges, which adds about 60 ns of simulated time to each run. The resized line of the random tap error note also starts further from its lock at the fixed start code, so the search takes 163 to 263 ns at tt (123 to 263 ns before). The sign-off run of b2c9f52 printed 93.6 CPU minutes over its 25 runs (71.6 on the 20 samples). The runs of commit 67bafa5 printed 80.4 CPU minutes on the 20 tt samples (3.3 to 4.6 a run, three side by side), and 3.3 at tt, 4.5 at ss, 4.2 at ff, 4.6 at ss -40 C 1.71 V and 4.5 at ff 125 C 1.71 V, one to three side by side. That is 101.4 CPU minutes over 25 runs, about 8% more, with the machine at a load of 8 to 10 on 8 cores. These are single runs of signoff sim, except tt and sample 20, whose decks from the 20-sample run were run again on their own.
+The bench now steps the supply by 10 mV after the lock and reads two more full edges, which adds about 60 ns of simulated time to each run. The resized line of the random tap error note also starts further from its lock at the fixed start code, so the search takes 163 to 263 ns at tt (123 to 263 ns before). The sign-off run of b2c9f52 printed 93.6 CPU minutes over its 25 runs (71.6 on the 20 samples). The 20-sample run on commit 5d9e659 printed 83.2 CPU minutes on its samples (3.5 to 5.6 a run, three side by side) and 4.0 at tt, and single runs on the same line printed 4.5 at ss, 4.2 at ff, 4.6 at ss -40 C 1.71 V and 4.5 at ff 125 C 1.71 V, one to three side by side. That is 104.9 CPU minutes over 25 runs, about 12% more, with the machine at a load of 8 to 10 on 8 cores.
 

@@ -53,16 +53,16 @@ The bench now also prints tap5_line_ps, tap 5's offset about the straight line f
 
 | Figure | Sign-off run of b2c9f52 | Now |
 |---|---|---|
-| tap 5 about the line, standard deviation | 25.9 ps | 8.5 ps (estimate 9.3 ps) |
-| tap 5 error, mean | -8.4 ps | -3.4 ps |
+| tap 5 about the line, standard deviation | 25.9 ps | 8.6 ps (estimate 9.3 ps) |
+| tap 5 error, mean | -8.4 ps | -3.3 ps |
 | tap 5 error, standard deviation | 26.1 ps | 10.0 ps |
-| tap 10 error, standard deviation | 8.6 ps | 12.3 ps |
+| tap 10 error, standard deviation | 8.6 ps | 12.4 ps |
 | worst tap, worst sample | 76.8 ps | 25.5 ps (sample 1) |
 | samples over 50 ps | 6 of 20 | none |
-| worst tap, mean plus three sigma | 88.6 ps | 31.6 ps |
+| worst tap, mean plus three sigma | 88.6 ps | 30.8 ps |
 | line power | 1.37 to 1.45 mW | 2.03 to 2.13 mW |
 
-Samples 1 to 19 come from one signoff sim run of the bench (commit 67bafa5), and sample 20 is the same run's deck for that sample run again on its own, after the first run was stopped. That deck did not yet print tap5_line_ps, so both columns of its row are taken from the printed tap offsets as tap 5 less half of tap 10.
+The figures come from one signoff sim run of the bench on commit 5d9e659. The column before is the clean-clone sign-off run of b2c9f52, whose deck did not print tap5_line_ps, so its row is taken from the printed tap offsets as tap 5 less half of tap 10.
 
 Tap 10 now spreads more than before, since it lands a whole fine step to either side of the arbiter's flip depending on which code of the pair the search decides last (tap10_early_error_ps and tap10_late_error_ps), and half of that reaches tap 5. The worst tap figure takes the worse of the two codes.
 
