@@ -18,7 +18,7 @@ Scratch transients at the tt lock code (13/102, shared gate lines) split the fig
 
 ## After the matching resize
 
-The resize in the random tap error note (section Wide switches at L 0.5 um) removed the MIM loads and scaled the starve devices and the DAC, and the figure improved a little but misses its row at every condition. Single runs of the dll bench on commit 67bafa5 give:
+The resize in the random tap error note (section Wide switches at L 0.5 um) removed the MIM loads and scaled the starve devices and the DAC, and the figure improved a little but misses its row at every condition. Single runs of the dll bench on the line of commit 67bafa5 give:
 
 | Condition | Lock (coarse/fine) | tap10_supply_ps_mv |
 |---|---|---|

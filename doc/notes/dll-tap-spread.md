@@ -40,4 +40,6 @@ The dll bench now prints each stage's delay and tap_spread_ps, the peak-to-peak 
 
 These come from scratch transients of the line with the dll bench's sources and loads, held at the code named, and read on the fourth edge. In single runs of the dll bench with the replica lines and their capacitors but before the mid 0 buffer, tap_spread_ps read 1.98 ps at tt, 4.75 ps at ss, 1.99 ps at ff, 2.4 ps at ss -40 C 1.71 V and 2.05 ps at tt -40 C. The replica lines add about 0.16 mW (1.565 against 1.401 mW at tt).
 
+After the resize in the random tap error note (section Wide switches at L 0.5 um), single runs of the dll bench on the line of commit 67bafa5 give tap_spread_ps of 1.72 ps at tt, 3.14 ps at ss, 1.75 ps at ff, 1.32 ps at ss -40 C 1.71 V and 3.10 ps at ff 125 C 1.71 V. The same measure taken from the printed tap offsets of the sign-off run of b2c9f52 gives 26.1, 18.6, 30.0, 20.7 and 32.1 ps.
+
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the dll bench at the condition named and in the scratch runs named above.
