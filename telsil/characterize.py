@@ -460,14 +460,22 @@ def path_deck(title, codes, cycles, probes, longest=24e-9):
     return t, v
 
 
+# the secant's second code lies 96 fine codes above its start, about 4 ns longer at ff
+SEARCH_LONGEST = 28e-9
+
+
 def tap_delays(coarse, fine):
-    """Tap delays after the reference edge of the settled cycle."""
+    """Tap delays after the reference edge of the settled cycle. A tap whose nearest edge lies more
+    than half a reference period from its place is an edge of another cycle, and fails."""
     probes = [f"v(tap{k})" for k in range(11)]
     codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
-    t, v = path_deck(f"dll_c{coarse}_f{fine}", codes, SETTLED_EDGE + 1, probes)
+    t, v = path_deck(f"dll_c{coarse}_f{fine}", codes, SETTLED_EDGE + 1, probes, longest=SEARCH_LONGEST)
     taps = [edges(t, v, probe) for probe in probes]
     first = taps[0][SETTLED_EDGE]
-    return np.array([tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for k, tap in enumerate(taps)])
+    delays = np.array([tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for k, tap in enumerate(taps)])
+    if np.any(np.abs(delays - np.arange(11) * TAP_STEP) > REF_PERIOD / 2):
+        raise SimulationError(f"a tap at coarse {coarse}, fine {fine} has no edge of the settled cycle")
+    return delays
 
 
 # one coarse step of the delay line's DAC in fine codes (the fine range is 1.5 coarse steps)
