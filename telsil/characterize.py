@@ -506,8 +506,11 @@ def characterize_delay_line(start=(13, 110)):
         target = float(np.clip(round(target), 0, 15 * COARSE_IN_FINE + 255))
         if split(target) == split(codes[-1]):
             break
+        # one coarse step is only near COARSE_IN_FINE fine codes, so a code is taken without a run
+        # only when it and the last two share a coarse code
         low, high = min(codes[-2:]), max(codes[-2:])
-        if high - low <= SECANT_SPAN and low - SECANT_REACH <= target <= high + SECANT_REACH:
+        same_coarse = len({split(code)[0] for code in (codes[-2], codes[-1], target)}) == 1
+        if same_coarse and high - low <= SECANT_SPAN and low - SECANT_REACH <= target <= high + SECANT_REACH:
             lock = target
             break
         codes.append(target)
