@@ -3,14 +3,15 @@
 * The starve devices get their matching from overdrive more than from area. Each holds a channel
 * charge that the output shares when the switch closes, and at four times the first cut's area
 * that charge set the delay instead of the starve current.
-* at 1.5 times the nfet current, so the rising half takes less of the delay
-XM1 source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=76.8 L=1 AD=22.272 AS=22.272 PD=154.18 PS=154.18
-* W/L of 2.1 for an overdrive near 0.6 V, gm/Id about 3
-XM4 source_n ngate vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=4.5 AD=2.784 AS=2.784 PD=19.78 PS=19.78
-* Wide switches at L=0.5, since their threshold mismatch lands directly on the ramp of the stage
-* before. At W=4 L=0.3 the pfet one set most of a stage's random error.
-XM2 out in source_p vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-XM3 out in source_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* twice the first cut's area, at 1.5 times the nfet current so the rising half takes less of the delay
+XM1 source_p pgate vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 AD=13.92 AS=13.92 PD=96.58 PS=96.58
+* W/L of 1.3 for an overdrive near 0.6 V, gm/Id about 3
+XM4 source_n ngate vss vss sky130_fd_pr__nfet_01v8 W=6 L=4.5 AD=1.74 AS=1.74 PD=12.58 PS=12.58
+* switches sized by area, their threshold mismatch lands directly on a 1 ns ramp
+XM2 out in source_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM3 out in source_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* linear share of the load, large enough that the shared starve charge moves the output little
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 * wire
 Cw1 out vss 2f
 .ends delay_line_starved
@@ -24,9 +25,9 @@ XM2 out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS
 
 * OUTPUT BUFFER
 .subckt delay_line_buffer vdd vss in out sense
-* first inverter sees the starved ramp, so it is sized and matched like the switches
-XM1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XM2 inverted in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* first inverter sees the starved ramp, so it matches the switch area
+XM1 inverted in vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM2 inverted in vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * wire
 Cw1 inverted vss 1f
 Xdrive vdd vss inverted out delay_line_inverter
@@ -86,12 +87,12 @@ Xdummy vdd vss hold_b spare delay_line_inverter
 
 * CURRENT STEERING
 .subckt delay_line_steer vdd vss bit bit_n tail sum dump
-* small switches, the largest tail carries about 60 uA
-XM1 sum bit_n tail vss sky130_fd_pr__nfet_01v8 W=2.016 L=0.15 AD=0.5846 AS=0.5846 PD=4.612 PS=4.612
-XM2 dump bit tail vss sky130_fd_pr__nfet_01v8 W=2.016 L=0.15 AD=0.5846 AS=0.5846 PD=4.612 PS=4.612
+* small switches, the largest tail carries about 38 uA
+XM1 sum bit_n tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+XM2 dump bit tail vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 * Shorted dummy at a third of the switch width, on the opposite phase. It cancels the channel
 * charge the sum switch takes from sum or returns to it, which kicked the delay for cycles.
-XM3 sum bit sum vss sky130_fd_pr__nfet_01v8 W=0.672 L=0.15 AD=0.1949 AS=0.1949 PD=1.924 PS=1.924
+XM3 sum bit sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 .ends delay_line_steer
 
 .subckt delay_line vdd vss nbias ref coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
@@ -115,12 +116,12 @@ Xfine_n0 vdd vss fine0 fine_n0 delay_line_inverter
 
 * BASE AND COARSE DAC
 * base sets the longest delay, small enough for 24 ns at ff 125 C 1.71 V
-XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=1.92 L=2 AD=0.5568 AS=0.5568 PD=4.42 PS=4.42
+XM1 sum nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 AD=0.348 AS=0.348 PD=2.98 PS=2.98
 * parallel copies of one W=2 L=11 unit, since the models bin by device width
-XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=11 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=2 m=2
-XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=11 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=4 m=4
-XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=11 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=8 m=8
-XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=11 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=16 m=16
+XM2 coarse_tail0 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
+XM3 coarse_tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
+XM4 coarse_tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
+XM5 coarse_tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=11 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=16 m=16
 Xsteer_coarse0 vdd vss coarse0 coarse_n0 coarse_tail0 sum dump delay_line_steer
 Xsteer_coarse1 vdd vss coarse1 coarse_n1 coarse_tail1 sum dump delay_line_steer
 Xsteer_coarse2 vdd vss coarse2 coarse_n2 coarse_tail2 sum dump delay_line_steer
@@ -128,35 +129,35 @@ Xsteer_coarse3 vdd vss coarse3 coarse_n3 coarse_tail3 sum dump delay_line_steer
 
 * FINE REFERENCE
 * half of nbias into the fine mirror
-XM10 fine_mirror nbias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 AD=0.464 AS=0.464 PD=3.78 PS=3.78
+XM10 fine_mirror nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 * matched pair at L=2 for a 1:1 copy
-XM11 fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=6.4 L=2 AD=1.856 AS=1.856 PD=13.38 PS=13.38
-XM12 fine_gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=6.4 L=2 AD=1.856 AS=1.856 PD=13.38 PS=13.38
+XM11 fine_mirror fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM12 fine_gate fine_mirror vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * 21 units set the fine range to 1.5 coarse steps
-XM13 fine_gate fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=8 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=21 m=21
+XM13 fine_gate fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=21 m=21
 
 * FINE DAC
 * upper half by copies of the W=2 L=8 unit, lower half by stacks of W=2 L=16
 * each tail is steered between sum and dump and never switched off, because the long stacks take microseconds to recharge
-XM14 fine_tail7 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=8 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=8 m=8
-XM15 fine_tail6 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=8 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=4 m=4
-XM16 fine_tail5 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=8 AD=0.928 AS=0.928 PD=6.98 PS=6.98 mult=2 m=2
-XM17 fine_tail4 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=8 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM18 fine_tail3 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM19 fine_tail2 fine_gate fine_stack0 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM20 fine_stack0 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM21 fine_tail1 fine_gate fine_stack1 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM22 fine_stack1 fine_gate fine_stack2 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM23 fine_stack2 fine_gate fine_stack3 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM24 fine_stack3 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM25 fine_tail0 fine_gate fine_stack4 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM26 fine_stack4 fine_gate fine_stack5 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM27 fine_stack5 fine_gate fine_stack6 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM28 fine_stack6 fine_gate fine_stack7 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM29 fine_stack7 fine_gate fine_stack8 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM30 fine_stack8 fine_gate fine_stack9 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM31 fine_stack9 fine_gate fine_stack10 vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
-XM32 fine_stack10 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=16 AD=0.928 AS=0.928 PD=6.98 PS=6.98
+XM14 fine_tail7 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=8 m=8
+XM15 fine_tail6 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=4 m=4
+XM16 fine_tail5 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=2 m=2
+XM17 fine_tail4 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM18 fine_tail3 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM19 fine_tail2 fine_gate fine_stack0 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM20 fine_stack0 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM21 fine_tail1 fine_gate fine_stack1 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM22 fine_stack1 fine_gate fine_stack2 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM23 fine_stack2 fine_gate fine_stack3 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM24 fine_stack3 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM25 fine_tail0 fine_gate fine_stack4 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM26 fine_stack4 fine_gate fine_stack5 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM27 fine_stack5 fine_gate fine_stack6 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM28 fine_stack6 fine_gate fine_stack7 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM29 fine_stack7 fine_gate fine_stack8 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM30 fine_stack8 fine_gate fine_stack9 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM31 fine_stack9 fine_gate fine_stack10 vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM32 fine_stack10 fine_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 Xsteer_fine7 vdd vss fine7 fine_n7 fine_tail7 sum dump delay_line_steer
 Xsteer_fine6 vdd vss fine6 fine_n6 fine_tail6 sum dump delay_line_steer
 Xsteer_fine5 vdd vss fine5 fine_n5 fine_tail5 sum dump delay_line_steer
@@ -168,30 +169,29 @@ Xsteer_fine0 vdd vss fine0 fine_n0 fine_tail0 sum dump delay_line_steer
 
 * DUMP
 * same diode as sum, so a steered tail keeps about the same drain voltage
-XM54 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=51.2 L=0.5 AD=14.848 AS=14.848 PD=102.98 PS=102.98
+XM54 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58
 * a copy of the base keeps dump near sum at every code
-XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.92 L=2 AD=0.5568 AS=0.5568 PD=4.42 PS=4.42
+XM55 dump nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 AD=0.348 AS=0.348 PD=2.98 PS=2.98
 
 * STARVE GATES
-* The gate lines carry about 8 pF (ngate) and 13 pF (pgate) of starve gates. Each diode runs at
-* 1.8 to 3.5 times the current of its starve devices, so a code step settles with a time constant
-* of about 9 ns at ss, and the diodes take most of the line's power. The mirrors from sum are
-* short, since their mismatch scales every stage alike.
+* The gate lines carry about 6 pF (ngate) and 10 pF (pgate) of starve gates. Each diode runs at
+* 2.6 to 5 times the current of its starve devices, so a code step settles with a time constant
+* under 15 ns at ss. The mirrors from sum are short, since their mismatch scales every stage alike.
 * wide and short, so sum stays high enough for the DAC tails at ss -40 C, and its pole stays fast
-XM41 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=51.2 L=0.5 AD=14.848 AS=14.848 PD=102.98 PS=102.98
-* 9 times sum, the ngate diode current
-XM42 ngate sum vdd vdd sky130_fd_pr__pfet_01v8 W=459.2 L=0.5 AD=133.168 AS=133.168 PD=918.98 PS=918.98
-* 3.5 starve units
-XM43 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=33.936 L=4.5 AD=9.8414 AS=9.8414 PD=68.452 PS=68.452
+XM41 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.5 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+* 12.8 times sum, the ngate diode current
+XM42 ngate sum vdd vdd sky130_fd_pr__pfet_01v8 W=410 L=0.5 AD=118.9 AS=118.9 PD=820.58 PS=820.58
+* five starve units, so the starve nfet carries a fifth of the diode current
+XM43 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=30.3 L=4.5 AD=8.787 AS=8.787 PD=61.18 PS=61.18
 * half the sum current into a light copy that drives the pgate sink
-XM46 copy sum vdd vdd sky130_fd_pr__pfet_01v8 W=25.6 L=0.5 AD=7.424 AS=7.424 PD=51.78 PS=51.78
+XM46 copy sum vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 * wide for a low overdrive, so XM44 stays saturated with pgate near 0.25 V at ss -40 C
-XM47 copy copy vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=1 AD=2.784 AS=2.784 PD=19.78 PS=19.78
+XM47 copy copy vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 * Pgate hangs off the copy rather than ngate, so its pole runs beside the ngate pole instead of
-* behind it. 14 copy units give seven times the sum current.
-XM44 pgate copy vss vss sky130_fd_pr__nfet_01v8 W=134.4 L=1 AD=38.976 AS=38.976 PD=269.38 PS=269.38
-* 1.8 starve units, so the pfet starve current is 1.5 times the nfet one
-XM45 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=141.12 L=1 AD=40.9248 AS=40.9248 PD=282.82 PS=282.82
+* behind it. 20 copy units give ten times the sum current.
+XM44 pgate copy vss vss sky130_fd_pr__nfet_01v8 W=120 L=1 AD=34.8 AS=34.8 PD=240.58 PS=240.58
+* 2.6 starve units, so the pfet starve current is 1.5 times the nfet one
+XM45 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=126 L=1 AD=36.54 AS=36.54 PD=252.58 PS=252.58
 * wire
 Cw1 sum vss 5f
 * wire
@@ -201,29 +201,11 @@ Cw3 pgate vss 20f
 * wire
 Cw4 copy vss 2f
 
-* REPLICA GATE LINES
-* Stage 0 and the dummies run on a fifth of each gate-line mirror, so their edges stay off the
-* main lines, which then carry exactly the ten tap stages. The sharp reference edge through stage 0
-* and the overlap of the line's two ends kicked the shared lines and ran stages 1 and 6 fast.
-XM48 ngate_replica sum vdd vdd sky130_fd_pr__pfet_01v8 W=91.84 L=0.5 AD=26.6336 AS=26.6336 PD=184.26 PS=184.26
-XM49 ngate_replica ngate_replica vss vss sky130_fd_pr__nfet_01v8 W=6.7872 L=4.5 AD=1.9683 AS=1.9683 PD=14.1544 PS=14.1544
-XM50 pgate_replica copy vss vss sky130_fd_pr__nfet_01v8 W=26.88 L=1 AD=7.7952 AS=7.7952 PD=54.34 PS=54.34
-XM51 pgate_replica pgate_replica vdd vdd sky130_fd_pr__pfet_01v8 W=28.224 L=1 AD=8.185 AS=8.185 PD=57.028 PS=57.028
-* The replica lines carry a fifth of the gate area, so stage 0 kicks them five times as hard as a
-* tap stage kicks the main lines, and stage 1 ran 6 to 9 ps fast on the ramp that came out.
-* Gate capacitors bring each replica line to the main line's capacitance.
-XM52 vss ngate_replica vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58 mult=19 m=19
-XM53 vdd pgate_replica vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.58 PS=20.58 mult=32 m=32
-* wire
-Cw5 ngate_replica vss 4f
-* wire
-Cw6 pgate_replica vss 4f
-
 * INPUT STAGE
 Xref_first vdd vss ref ref_n delay_line_inverter
 Xref_second vdd vss ref_n ref_in delay_line_inverter
 * a starved stage ahead of tap 0 gives tap 0 the same ramp as every other tap
-Xstage0 vdd vss pgate_replica ngate_replica ref_in line_mid0 line0 delay_line_stage
+Xstage0 vdd vss pgate ngate ref_in line_mid0 line0 delay_line_stage
 
 * LINE
 Xstage1 vdd vss pgate ngate line0 line_mid1 line1 delay_line_stage
@@ -237,9 +219,9 @@ Xstage8 vdd vss pgate ngate line7 line_mid8 line8 delay_line_stage
 Xstage9 vdd vss pgate ngate line8 line_mid9 line9 delay_line_stage
 Xstage10 vdd vss pgate ngate line9 line_mid10 line10 delay_line_stage
 * dummy half stage loads tap 10 like the others and gives mid 11
-Xdummy vdd vss pgate_replica ngate_replica line10 line_mid11 delay_line_starved
+Xdummy vdd vss pgate ngate line10 line_mid11 delay_line_starved
 * stands in for the second inverter so mid 11 sees the load of every other mid
-Xdummy_load vdd vss pgate_replica ngate_replica line_mid11 line_end delay_line_starved
+Xdummy_load vdd vss pgate ngate line_mid11 line_end delay_line_starved
 
 * TAP BUFFERS
 Xtap_buffer0 vdd vss line0 tap0 sense0 delay_line_buffer
@@ -255,8 +237,6 @@ Xtap_buffer9 vdd vss line9 tap9 sense9 delay_line_buffer
 Xtap_buffer10 vdd vss line10 tap10 sense10 delay_line_buffer
 
 * MID BUFFERS
-* stage 0's mid carries one as well, so its second half gets the same ramp as every tap stage
-Xmid_buffer0 vdd vss line_mid0 mid0 sense_mid0 delay_line_buffer
 Xmid_buffer1 vdd vss line_mid1 mid1 sense_mid1 delay_line_buffer
 Xmid_buffer2 vdd vss line_mid2 mid2 sense_mid2 delay_line_buffer
 Xmid_buffer3 vdd vss line_mid3 mid3 sense_mid3 delay_line_buffer

@@ -302,13 +302,13 @@ Review of the calibrated loop
      - logic bench drift ramps into the rail at a 5.9 ps and a 10 ps LSB; telsil_ctrl_tb trim rail case
      - yes; both logic bench ramps settle on the weak second zero and are listed misses (calibration_second_zero on signoff/pending)
    * - The delay line's five-stage wave comes from the line's length on shared gate lines
-     - Stage 0 and the dummies on their own replica gate lines, loaded to the main lines' capacitance, and a buffer on mid 0
-     - dll bench, each stage's delay and tap_spread_ps printed, own row dll_tap_spread at 5 ps at every corner
-     - yes; 1.3 to 3.1 ps peak to peak in the 20-sample dll run on 5d9e659 and its corner runs
+     - Stage 0 and the dummies on their own replica gate lines
+     - dll bench, each stage's delay printed
+     - the bench yes; the replica lines were built on a resized line that moves tap 0 about 530 ps and is not in the product yet (dll_resized_line and dll_tap_spread on signoff/pending, doc/notes/dll-resized-line.md)
    * - The random tap error is set by the second-half pfet switch
-     - Switches at W 16 and 4 um and buffer inputs at 8 and 4 um with L 0.5 um, the MIM loads removed, starve devices and DAC chain 1.6 times, gate-line diodes 0.7 times
-     - 20-sample dll run: dll_taps, own rows dll_tap5_sigma (tap 5's error) and dll_tap5_line_sigma (about the tap 0 to tap 10 line, beside the 9.3 ps device estimate)
-     - yes; 10.0 ps rms at tap 5 and 8.6 ps about the line, every sample within 50 ps (worst 25.5 ps), line power 2.0 to 2.2 mW
+     - Switches and buffer inputs resized at L 0.5 um, bias chain scaled
+     - 20-sample dll run with tap 5's rms beside the estimate
+     - no; the resized line gave 10.0 ps rms at tap 5 and every sample within 50 ps, but is not in the product yet (dll_resized_line, dll_random_error and telsil:spec:dll_taps on signoff/pending)
    * - The delay line moves 11.7 ps a millivolt of supply
      - A starve current that tracks the supply, or a regulated line supply
      - dll bench tap10_supply_ps_mv at every corner with its own row dll_supply; dco bench dco_supply_mhz_per_mv for the datasheet

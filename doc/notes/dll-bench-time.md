@@ -79,8 +79,3 @@ The first full edge after a one-step move still carries 35 to 90% of the step (6
 Estimating from two edges with a decay ratio of 0.12 before one was measured saved one edge at ff and on samples 2 and 3, but cost one at ss. At ff 125 C 1.71 V, where the line's start decays by 0.28 an edge, the estimates overshot to fine 190 and back, and the run needed 583 ns and eight decisions. The bench estimates from two edges only with a measured ratio.
 
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet). Those of the last two sections come from the single runs named there. The tt run at 20 ps is a signoff sim run of the bench, and the others ran the same deck under the header and cells of the sign-off run's decks.
-
-## With the supply step and the resized line
-
-The bench now steps the supply by 10 mV after the lock and reads two more full edges, which adds about 60 ns of simulated time to each run. The resized line of the random tap error note also starts further from its lock at the fixed start code, so the search takes 163 to 263 ns at tt (123 to 263 ns before). The sign-off run of b2c9f52 printed 93.6 CPU minutes over its 25 runs (71.6 on the 20 samples). The 20-sample run on commit 5d9e659 printed 83.2 CPU minutes on its samples (3.5 to 5.6 a run, three side by side) and 4.0 at tt, and single runs on the same line printed 4.5 at ss, 4.2 at ff, 4.6 at ss -40 C 1.71 V and 4.5 at ff 125 C 1.71 V, one to three side by side. That is 104.9 CPU minutes over 25 runs, about 12% more, with the machine at a load of 8 to 10 on 8 cores.
-

@@ -15,8 +15,4 @@ The range sets the other side. Code 0 must stay under 16 ns at ss -40 C and the 
 
 A fine step of 10 ps at every condition needs a fine DAC whose step follows the line current, for example a fine reference taken from the base and coarse current instead of from nbias, or a bias whose current spread over the corners is smaller. Neither is built. The tap figures are not limited by the step, since the lock sits within one step of the arbiter's point, but tap 10 can sit a whole step early or late, and the bang-bang dither in run mode moves tap 10 by one step.
 
-## Both codes of the pair
-
-The bench used to give tap 10's error at the code it decided last, which is either code of the flipping pair. It now also prints tap10_early_error_ps and tap10_late_error_ps, the settled tap 10 error at the lower and the upper code, and tap_error_ps takes the worse of the two codes. At the other code every tap k moves by k/10 of the fine step at tap 10, since a fine step scales every stage's current alike. In a single tt run on the replica gate lines (lock 13/102, the lower code), tap 10 read -11.3 ps at fine 102 and +5.3 ps at fine 103, and the worst tap stayed at 10.6 ps.
-
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the dll bench at the condition named and in its 20-sample tt run.

@@ -23,18 +23,4 @@ The first full edge at ss is still 31.5 ps from its final value, against the 5 p
 
 The line draws 1.40 mW at the tt lock (dll bench, averaged over the two measured cycles), 1.55 mW at ss, 1.36 mW at ff, 1.74 mW at ss -40 C and 1.20 mW at ff 125 C 1.71 V.
 
-## After the matching resize
-
-The resize in the random tap error note (section Wide switches at L 0.5 um) puts 1.6 times the starve gate area on each line, and the replica gate lines of the tap spread note (section Replica gate lines) take stage 0 and the dummies off them. With diodes of 3.5 starve units on ngate and 1.8 on pgate, the code-step bench at ss (coarse 13) reads:
-
-| Edge after the step | ss (coarse 13) |
-|---|---|
-| in flight | 405.7 ps |
-| first full | 66.0 ps |
-| second full | 6.7 ps |
-| third full | 5.0 ps |
-| size of the step | 730.2 ps |
-
-The first and second full edges give a time constant of 8.7 ns. A tail of about 5 ps decays more slowly than the rest. With the diodes at 5 and 2.6 starve units, as before, the time constant was 5.8 ns (first full edge 56.0 ps, second 1.8 ps), for about 0.5 mW more at tt.
-
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in single runs of the dll_step and dll benches at the condition named.

@@ -19,8 +19,4 @@ The range now holds at both ends (scratch transients of the line with the dll be
 
 The margin at the short end is small (0.4 ns at ss -40 C). Widening it further would move every lock to a lower current, which makes the fine step larger (see the dll-fine-step note).
 
-## After the matching resize
-
-The resize in the random tap error note (section Wide switches at L 0.5 um) replaced the MIM loads by larger switch and buffer gates and scaled the starve devices and the DAC by 1.6. Scratch transients of the line with the dll bench's sources and loads, three cycles at a fixed code, give 13.25 ns at code 0 at ss -40 C 1.71 V and 32.9 ns at the longest code at ff 125 C 1.71 V, so the range now holds with more margin at both ends than before.
-
 Every figure in this note comes from simulations of the schematic (no layout is drawn yet), in the scratch runs named above.
