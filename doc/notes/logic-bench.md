@@ -27,26 +27,26 @@ The conditions of the ramp cases use our own coefficients, since the model has n
 
 | Case | Condition | Checks |
 |---|---|---|
-| cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values, chaotic mode written at once | every step reached, locked and calibrated within 40 us in the first acquire, calibration within 20 ps, injection error within 50 ps 200 cycles later |
+| cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values, chaotic mode written at once | every step reached, locked and calibrated within 40 us in the first acquire, calibration within 15 ps, injection error within 50 ps 200 cycles later |
 | cold_start | ring 23 MHz fast | as the corner cold starts, retries allowed |
 | calibration_fail | pull scaled to zero | cal_fail, no mask and no injection for 100 cycles, TDC within 2 LSB in all of them |
 | offset_300ps to offset_1200ps | pulse path 300 ps late, then 100 ps more in each of nine further cases | as cold_start |
 | kdco_340khz_tdc_25ps to kdco_1370khz_tdc_60ps | the top of each gain bin, Kdco 0.34, 0.68 and 1.37 MHz, with TDC LSB 25 and 60 ps | as the corner cold starts |
 | band_unreachable_slow, band_unreachable_fast | ring 500 MHz slow and 800 MHz fast | band_fail at the end band of the first search, loop open and the search running again for 20 us |
 | dll_too_short | line a quarter short, 18.4 ns at its longest code | dll_fail, the DLL step kept for 20 us, no band search |
-| trim_rail_5p9ps, trim_rail_10p0ps | trim LSB 5.9 and 10 ps, the pulse path drifting half a code every 300 cycles toward the nearer rail | the recovery calibrates from mid-scale, then locked and calibrated within 20 ps with no loss of lock |
+| trim_rail_5p9ps, trim_rail_10p0ps | trim LSB 5.9 and 10 ps, the pulse path drifting half a code every 300 cycles toward the nearer rail | the recovery calibrates from mid-scale, then locked and calibrated within 15 ps with no loss of lock |
 | dll_coarse_hop | line shortened by 10% over 20,000 cycles | at least one coarse hop, dll_lock held throughout, tap 10 within 50 ps, lock held |
 | supply_step_5mv | supply step of 5 mV (line about 56 ps, ring about 7 MHz) | dll_lock held for 3,000 cycles, tap 10 within 50 ps at the end; the PLL's lock is printed |
-| mode_off_drift | mode off, pulse path 40 ps late, mode chaotic again | recalibration with the tracking sums cleared, then within 20 ps |
+| mode_off_drift | mode off, pulse path 40 ps late, mode chaotic again | recalibration with the tracking sums cleared, then within 15 ps |
 | band_edge_high, band_edge_low | ring half a band step plus 0.3 MHz fast and less 0.2 MHz slow | as cold_start |
 | duty_40, duty_60 | reference duty 40% and 60% | as cold_start |
 | ramps | +40 K over 400 us, then the supply to +5% over 160 us and to -5% over 320 us, chaotic | DLL fine never on a rail, tap 10 within 50 ps of 20 ns |
 | dll_rail | DLL fine forced to 0 until dll_lock drops | lock dropped after 64 cycles, relocked within 40 us with tap 10 within 50 ps |
 | droop_chaotic | supply -2.5% over 500 us, chaotic | lock held, no band search, injection error within 50 ps |
-| tracking_single | single-phase mode, pulse path 40 ps late after lock | locked, calibration error within 20 ps after eight 4,096-cycle windows |
+| tracking_single | single-phase mode, pulse path 40 ps late after lock | locked, calibration error within 15 ps after eight 4,096-cycle windows |
 | mode_writes | 40 register writes at seeded random cycles, undefined values among them | outputs known, lock held, undefined values dropped, mask as the mode in the run step and all-phase in a recalibration |
 
-The calibration window is 20 ps. The trim search ends on an odd code and reads its last codes through a mid-rise TDC of 25 to 60 ps, so it lands up to three codes, 20 ps at tt, from the zero, inside the 50 ps injection limit.
+The calibration window is the 15 ps that the plan's injection budget gives the calibration residual. The trim search ends on an odd code and reads its last codes through a mid-rise TDC of 25 to 60 ps, so it lands up to three codes, about 20 ps at tt, from the zero. The cases where it lands outside 15 ps (at trim 139, 18.1 ps early on the tt fit, in kdco_340khz_tdc_60ps, kdco_680khz_tdc_25ps, kdco_1370khz_tdc_25ps, duty_60 and ramps, and at 19.0 ps in mode_off_drift) are listed misses, with calibration_search on signoff/pending.
 
 ## Results
 
