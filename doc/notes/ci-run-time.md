@@ -74,3 +74,9 @@ The clean-clone run of .ci/run on commit b2c9f52 (8 cores, empty HOME, CI=true) 
 The benches printed 550.4 CPU minutes without the fault's reruns and 685.1 with them, against 360. Under the fault the chaotic spur read -30.09 dBc at tt, where the row fails as it should, and -38.32 and -35.77 dBc at ss and ff. The dll bench at 20 ps cost 8% more than at 50 ps over the same 25 runs (86.4 in the run of 379643c). The loop bench's ff chain still sets the spec check's length. Its ring run now corrects less than the plan's one fine LSB or 5 ps at every corner (ring_run_rule on signoff/pending), and leaving it out would shorten that chain by about 10 minutes, once the transistor run places its reference without it.
 
 Every figure in this section comes from that run, on the schematic and the model fitted to it; the fault's figures come from its run folder there.
+
+## Sign-off run of 8735b16
+
+The clean-clone run of .ci/run on 8735b16 took 6,173 s (103 minutes; spec check 4,854 s, faults check 1,268 s) on 8 cores, with nothing else on the machine after its first minutes. Its verdict was SIGNOFF FAIL on lock_settle at tt and ss and lock_correction at ss, every other miss on signoff/pending: it carried a controller whose halved loop gains failed lock_settle at tt and ss and lock_correction at ss, and which is out of the product again (doc/notes/rtl-failure-paths.md). The fault quad_length reran the model bench at tt alone (37.6 CPU minutes), where the run of b2c9f52 reran it at every corner for 134.7. Its benches printed 573.5 CPU minutes in all (loop 90.6, 98.0 and 104.7 at tt, ss and ff; model 38.6, 40.4 and 40.6; dll 96.7 over 25 runs; arbiter 11.4; dco 9.7; output 3.1; logic 2.1).
+
+Every figure in this section comes from that run, on the schematic and the model fitted to it.
