@@ -64,7 +64,7 @@ Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 
 
 In the loop bench the shared characterization takes about 22 to 27 CPU minutes a corner, the ring run 7.8 to 10.5, the off-mode step 6.7 to 8.6, the transistor run 28.9 to 35.1 and the settling run beside it 27.6 to 35.8. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md). That run ended SIGNOFF FAIL, on lock_correction with no figure at ff, which the commit named above mends, and on the pending row of dco_pull_beta, under which nothing failed any more and which is removed. The commit that follows these figures has not had a whole sign-off run here.
 
-The clean-clone sign-off run of 8735b16 carried the controller's failure paths, whose halved loop gains left the loop's settling run 111.7 and 100.3 ps off at tt and ss against 50 ps and counted three wrong integrator steps at ss. That controller is out of the product again (controller_failure_paths on signoff/pending, doc/notes/rtl-failure-paths.md), so the figures above still describe the product. The same run's dll bench printed the line's tap 10 supply sensitivity, -12.56, -17.22 and -9.70 ps/mV at tt, ss and ff, against 3 ps/mV (telsil:spec:dll_supply on signoff/pending), and its benches printed 535.9 CPU minutes before the faults check (loop 90.6, 98.0 and 104.7, model 38.6, 40.4 and 40.6, dll 96.7, arbiter 11.4, dco 9.7, output 3.1, logic 2.1). The fault quad_length now reruns the model bench at tt alone (spur_typical), where it read -31.0 dBc for 37.6 CPU minutes, so the run printed 573.5 CPU minutes in all and took 6,173 s on 8 cores (ci_time on signoff/pending).
+The clean-clone sign-off run of 8735b16 (schematic, and the model fitted to it for the model's figures) carried the controller's failure paths, whose halved loop gains left the loop's settling run 111.7 and 100.3 ps off at tt and ss against 50 ps and counted three wrong integrator steps at ss. That controller is out of the product again (controller_failure_paths on signoff/pending, doc/notes/rtl-failure-paths.md), so the figures above still describe the product. The same run's dll bench printed the line's tap 10 supply sensitivity, -12.56, -17.22 and -9.70 ps/mV at tt, ss and ff, against 3 ps/mV (telsil:spec:dll_supply on signoff/pending), and its benches printed 535.9 CPU minutes before the faults check (loop 90.6, 98.0 and 104.7, model 38.6, 40.4 and 40.6, dll 96.7, arbiter 11.4, dco 9.7, output 3.1, logic 2.1). The fault quad_length now reruns the model bench at tt alone (spur_typical), where it read -31.0 dBc for 37.6 CPU minutes, so the run printed 573.5 CPU minutes in all and took 6,173 s on 8 cores (ci_time on signoff/pending).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)

@@ -46,4 +46,4 @@ The pull table has a narrow late lobe. In the sign-off run of 379643c it peaks n
 
 These scratch runs take the DLL code from the fitted line (coarse 12, fine 137), where the bench takes the search's (13, 103), and the one without a moved window gives -47.7 dBc against the bench's -46.87 dBc. One window misses the row by 1.2 dB at best, so we moved to a device that two windows share. The scratch run with windows 7 and 8 at the L=0.5 shift gave -30.6 dBc at tt against -30.45 dBc in the bench. At ss the shift of 136 ps lies past the lobe and at ff the 56 ps shift is short of it, so by these scratch runs the row's ss and ff items still pass with this fault and only tt catches it. L=0.7 would put ff inside the lobe as well (-31.1 dBc in the scratch run), but it has had no bench run.
 
-Since the fault moves the spur past its limit at tt only, the fault now names an own row, spur_typical, which holds the spur row's limit at the typical corner alone, so that signoff reruns the model bench once under the fault and not at every corner. The spur row itself still holds every corner in the spec check. With the change, `signoff run signoff/telsil.toml --only faults` on commit 502a359 reran the model bench at tt alone under the fault, which read -30.09 dBc there again (33.6 CPU minutes); that run then began the whole spec check on a clean copy, since no spec check had run before it in the same call, and we stopped it.
+Since the fault moves the spur past its limit at tt only, the fault now names an own row, spur_typical, which holds the spur row's limit at the typical corner alone, so that signoff reruns the model bench once under the fault and not at every corner. The spur row itself still holds every corner in the spec check. With the change, `signoff run signoff/telsil.toml --only faults` on commit 502a359 reran the model bench at tt alone under the fault, whose model, fitted to the schematic, read -30.09 dBc there again (33.6 CPU minutes); that run then began the whole spec check on a clean copy, since no spec check had run before it in the same call, and we stopped it.
