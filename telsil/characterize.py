@@ -10,7 +10,7 @@ import numpy as np
 
 from telsil import measure, model, wrdata
 from telsil.cosim import build_vvp
-from telsil.ngspice import SimulationError, deck_cpu_minutes, run_deck
+from telsil.ngspice import CoreGate, SimulationError, deck_cpu_minutes, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -55,9 +55,9 @@ COSIM_IN = ["therm0", "therm1", "therm2", "therm3", "therm4", "therm5", "therm6"
 COSIM_UNUSED = ["div_rst", "dco_en", "bias_en"]
 IDLE_CODES = {"band": 16, "fine": 64, "dll_coarse": 8, "dll_fine": 128, "mask": 0, "trim": 128}
 
-# ngspice runs of the characterization at once, since the cores are shared
-SIMULATIONS_AT_ONCE = 3
-SIMULATION_GATE = threading.Semaphore(SIMULATIONS_AT_ONCE)
+# ngspice runs of the characterization at once, fewer while the machine's cores are busy
+SIMULATIONS_AT_ONCE = 4
+SIMULATION_GATE = CoreGate(SIMULATIONS_AT_ONCE)
 
 ERRORS = (SimulationError, measure.MeasureError, RuntimeError, OSError, ValueError, KeyError, IndexError,
           TypeError, ZeroDivisionError)
@@ -237,10 +237,14 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()
     return path
 
 
-def simulate(path, names):
-    """Waveforms of a deck, and its own CPU minutes."""
-    with SIMULATION_GATE:
-        log, _ = run_deck(path)
+def simulate(path, names, priority=0, chain=False):
+    """Waveforms of a deck, and its own CPU minutes. A deck on the loop bench's chain, which sets
+    the length of the whole sign-off, starts at once."""
+    if chain:
+        log, _ = run_deck(path, priority=priority)
+    else:
+        with SIMULATION_GATE:
+            log, _ = run_deck(path, priority=priority)
     minutes = deck_cpu_minutes(log, path.name)
     return (*wrdata.load(path.with_suffix(".dat"), names, singlescale=True), minutes)
 

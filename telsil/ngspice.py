@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 
@@ -32,8 +33,65 @@ def write_spiceinit(folder):
     return path
 
 
-def run_deck(deck_path, log_path=None, timeout=3600):
-    """Run one deck in batch mode in its own folder; return (log text, CPU seconds)."""
+# nice level of decks that the loop bench's chain does not wait for
+BACKGROUND = 10
+
+
+def running_tasks(path=Path("/proc/loadavg")):
+    """Tasks running on the machine now, from the kernel's snapshot, less the one reading it."""
+    try:
+        fields = Path(path).read_text().split()
+        running = int(fields[3].split("/")[0])
+    except (OSError, IndexError, ValueError) as error:
+        raise SimulationError(f"cannot read the running task count from {path}: {error}") from error
+    return max(running - 1, 0)
+
+
+def machine_cores():
+    return len(os.sched_getaffinity(0))
+
+
+class CoreGate:
+    """Starts a bench's decks while the machine has a free core, at most `most` at once. A bench
+    with none of its own decks running always starts one, so it never waits on the others."""
+
+    # a deck just started may not be running yet in the kernel's count
+    START_SPACING = 2.0
+    POLL = 1.0
+
+    def __init__(self, most, cores=None, tasks=running_tasks):
+        self.most = most
+        self.cores = cores or machine_cores()
+        self.tasks = tasks
+        self.running = 0
+        self.last_start = -self.START_SPACING
+        self.condition = threading.Condition()
+
+    def may_start(self):
+        if self.running == 0:
+            return True
+        if self.running >= self.most or time.monotonic() - self.last_start < self.START_SPACING:
+            return False
+        return self.tasks() < self.cores
+
+    def __enter__(self):
+        with self.condition:
+            while not self.may_start():
+                self.condition.wait(self.POLL)
+            self.running += 1
+            self.last_start = time.monotonic()
+        return self
+
+    def __exit__(self, *exception):
+        with self.condition:
+            self.running -= 1
+            self.condition.notify_all()
+        return False
+
+
+def run_deck(deck_path, log_path=None, timeout=3600, priority=0):
+    """Run one deck in batch mode in its own folder, `priority` nice levels down; return (log text,
+    CPU seconds)."""
     deck_path = Path(deck_path)
     folder = deck_path.parent
     write_spiceinit(folder)
@@ -42,7 +100,7 @@ def run_deck(deck_path, log_path=None, timeout=3600):
     usage_before = os.times()
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
+            ["nice", "-n", str(priority), "ngspice", "-b", deck_path.name],
             cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment,
         )
     except subprocess.TimeoutExpired as error:
