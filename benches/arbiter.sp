@@ -32,6 +32,8 @@ xdetector vdd 0 0 0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 dete
 .option method=trap
 
 .control
+* lower priority, the braces keep PPID from ngspice for sh
+shell renice -n 10 -p ${PPID}
 tran 2p 84n 0 10p
 let supply = v(vdd)[length(v(vdd))-1]
 let early_flip = 1000

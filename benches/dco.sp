@@ -74,6 +74,8 @@ chalf half 0 5f
 if $?pull_circuit
   echo "pull circuit loaded"
 else
+* lower priority, the braces keep PPID from ngspice for sh
+shell renice -n 10 -p ${PPID}
 set wr_singlescale
 set wr_vecnames
 

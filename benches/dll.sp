@@ -74,6 +74,8 @@ cguard guard 0 3f
 .options klu
 
 .control
+* lower priority, the braces keep PPID from ngspice for sh
+shell renice -n 10 -p ${PPID}
 * The code is first estimated from the delay of the first edge, then from settled edges, and then
 * moved one fine step at a time on the arbiter's decisions. The starve gate lines take several
 * cycles to follow a code step, so an edge counts as settled only once the move of tap 10 still to

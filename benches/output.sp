@@ -52,6 +52,8 @@ cserializer clk_out 0 200f
 .tran 5p 22n
 
 .control
+* lower priority, the braces keep PPID from ngspice for sh
+shell renice -n 10 -p ${PPID}
 run
 let half = v(vdd)[0] / 2
 
