@@ -63,6 +63,10 @@ rmask0 mask0 0 1k
 xselect vdd 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11
 + mask9 mask8 mask7 mask6 mask5 mask4 mask3 mask2 mask1 mask0 sel phase_select
 
+* MISMATCH FLAG
+* the kit's mismatch switch, 1 in a mismatch sample and 0 at a corner
+vmismatch mismatch 0 {MC_MM_SWITCH}
+
 * LOADS
 * pulse_gen sel input, a minimum inverter, and its wire
 csel sel 0 3f
@@ -537,47 +541,51 @@ let dll_lock_ns = end_time*1e9
 
 * SUPPLY STEP
 * Every supply and code level steps up by supply_step at the lock code, and tap 10 is read on the
-* two full edges after it, extrapolated as the settling above.
-let supply_step = 10m
-let stepped = supply + supply_step
-alter vdd dc = $&stepped
-alter vline dc = $&stepped
-alter vbias_en dc = $&stepped
-let rest = coarse*256 + lock_fine
-let bit_weight = 2048
-foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
-  let level = 0
-  if rest >= bit_weight
-    let level = stepped
-    let rest = rest - bit_weight
+* two full edges after it, extrapolated as the settling above. The step runs at the corners only,
+* since no row with mismatch samples reads it.
+let mismatch_sample = v(mismatch)[length(v(mismatch))-1]
+if mismatch_sample < 0.5
+  let supply_step = 10m
+  let stepped = supply + supply_step
+  alter vdd dc = $&stepped
+  alter vline dc = $&stepped
+  alter vbias_en dc = $&stepped
+  let rest = coarse*256 + lock_fine
+  let bit_weight = 2048
+  foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
+    let level = 0
+    if rest >= bit_weight
+      let level = stepped
+      let rest = rest - bit_weight
+    end
+    alter vcode$bit dc = $&level
+    let bit_weight = bit_weight/2
   end
-  alter vcode$bit dc = $&level
-  let bit_weight = bit_weight/2
+  let stepped_half = stepped/2
+  let until = first_launch + (measure_edge + 4)*period + tap0_delay + 1n
+  delete all
+  stop when time > $&until
+  resume
+  let stepped_delays = vector(2)*0
+  foreach k 0 1
+    let launch = first_launch + (measure_edge + 2 + $k)*period
+    meas tran stepped_start when v(tap0)=$&stepped_half rise=1 td=$&launch
+    let window = stepped_start + 10n
+    meas tran stepped_end when v(tap10)=$&stepped_half rise=1 td=$&window
+    let stepped_delays[$k] = stepped_end - stepped_start
+  end
+  let ratio = default_ratio
+  if learned_ratio > 0
+    let ratio = learned_ratio
+  end
+  let stepped_settled = stepped_delays[1] + (stepped_delays[1] - stepped_delays[0])*ratio/(1 - ratio)
+  foreach k 1 2
+    let index = $k - 1
+    let moved_ps = (stepped_delays[index] - history[measure_edge])*1e12
+    echo "full edge $k after the supply step: tap 10 moved $&moved_ps ps"
+  end
+  let tap10_supply_ps_mv = (stepped_settled - history[measure_edge])*1e12/(supply_step*1e3)
 end
-let stepped_half = stepped/2
-let until = first_launch + (measure_edge + 4)*period + tap0_delay + 1n
-delete all
-stop when time > $&until
-resume
-let stepped_delays = vector(2)*0
-foreach k 0 1
-  let launch = first_launch + (measure_edge + 2 + $k)*period
-  meas tran stepped_start when v(tap0)=$&stepped_half rise=1 td=$&launch
-  let window = stepped_start + 10n
-  meas tran stepped_end when v(tap10)=$&stepped_half rise=1 td=$&window
-  let stepped_delays[$k] = stepped_end - stepped_start
-end
-let ratio = default_ratio
-if learned_ratio > 0
-  let ratio = learned_ratio
-end
-let stepped_settled = stepped_delays[1] + (stepped_delays[1] - stepped_delays[0])*ratio/(1 - ratio)
-foreach k 1 2
-  let index = $k - 1
-  let moved_ps = (stepped_delays[index] - history[measure_edge])*1e12
-  echo "full edge $k after the supply step: tap 10 moved $&moved_ps ps"
-end
-let tap10_supply_ps_mv = (stepped_settled - history[measure_edge])*1e12/(supply_step*1e3)
 print tap_offset_ps
 print tap_spread_ps
 print tap_error_ps
@@ -592,7 +600,9 @@ print dll_decisions
 print dll_lsb_ps
 print dll_lock_ns
 print dll_power_mw
-print tap10_supply_ps_mv
+if mismatch_sample < 0.5
+  print tap10_supply_ps_mv
+end
 let points = length(time)
 echo "time points $&points"
 shell python3 -m telsil.cputime
