@@ -21,8 +21,8 @@ cearly early 0 3f
 clead lead 0 2f
 
 * PARENT CELLS
-* Idle, with every input low. The arbiters are inner subcircuits, so the bench holds their
-* parent cells to bring their netlists into the run.
+* Idle, with every input low. The arbiters are inner subcircuits, and signoff brings in the
+* netlist of a cell only when the deck instances that cell at its top level.
 xline vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + line_tap0 line_tap1 line_tap2 line_tap3 line_tap4 line_tap5 line_tap6 line_tap7 line_tap8 line_tap9 line_tap10
 + line_mid1 line_mid2 line_mid3 line_mid4 line_mid5 line_mid6 line_mid7 line_mid8 line_mid9 line_mid10 line_mid11
@@ -30,6 +30,8 @@ xline vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 xdetector vdd 0 0 0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 detector_lead pfd_tdc
 
 .option method=trap
+* the idle parents are most of the matrix, which KLU solves faster
+.options klu
 
 .control
 * lower priority, the braces keep PPID from ngspice for sh
