@@ -469,10 +469,8 @@ SEARCH_LONGEST = 28e-9
 
 
 def tap_delays(coarse, fine):
-    """Delays of taps 0 to 10 after the settled cycle's reference edge, taken at the source's
-    nominal crossing, since only their changes from code to code are used. A tap whose nearest
-    edge lies more than half a reference period from its place is an edge of another cycle, and
-    fails."""
+    """Tap delays after the reference edge of the settled cycle. A tap whose nearest edge lies more
+    than half a reference period from its place is an edge of another cycle, and fails."""
     probes = [f"v(tap{k})" for k in range(11)]
     codes = dict(IDLE_CODES, dll_coarse=coarse, dll_fine=fine)
     t, v = path_deck(f"dll_c{coarse}_f{fine}", codes, SETTLED_EDGE + 1, probes, longest=SEARCH_LONGEST)
@@ -481,32 +479,24 @@ def tap_delays(coarse, fine):
     delays = np.array([tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for k, tap in enumerate(taps)])
     if np.any(np.abs(delays - np.arange(11) * TAP_STEP) > REF_PERIOD / 2):
         raise SimulationError(f"a tap at coarse {coarse}, fine {fine} has no edge of the settled cycle")
-    reference = periodic_edges(2e-9 + REF_CROSSING, SETTLED_EDGE + 1)[SETTLED_EDGE]
-    return first - reference + delays
+    return delays
 
 
 # one coarse step of the delay line's DAC in fine codes (the fine range is 1.5 coarse steps)
 COARSE_IN_FINE = 171
 
 
-# the secant's first code (coarse, fine), where the path runs start beside the search
-SEARCH_START = (13, 110)
-
-
-def characterize_delay_line(start=SEARCH_START, taps=None):
+def characterize_delay_line(start=(13, 110)):
     """Secant search on the combined code, taking the line's current as linear in the code,
     so the reciprocal of the delay is too. Near its last two codes the secant is within a
-    fraction of a code, so a code it lands that close to is taken without a run of its own.
-    The tap delays of every code run go into `taps` by (coarse, fine) where it is given."""
+    fraction of a code, so a code it lands that close to is taken without a run of its own."""
     def split(code):
         coarse = int(np.clip(round((code - 128) / COARSE_IN_FINE), 0, 15))
         return coarse, int(np.clip(round(code - coarse * COARSE_IN_FINE), 0, 255))
 
     def delay(code):
-        measured = tap_delays(*split(code))
-        if taps is not None:
-            taps[split(code)] = measured
-        return measured[10] - measured[0]
+        coarse, fine = split(code)
+        return tap_delays(coarse, fine)[10]
 
     codes = [start[0] * COARSE_IN_FINE + start[1]]
     codes.append(codes[0] + 96)
@@ -573,27 +563,11 @@ def tap0_delay(taps, references):
     return float(np.median(taps[:count] - references[:count]))
 
 
-def tap_offsets(taps, first_taps):
-    """Median delay of taps 1 to 10 after tap 0, each edge taken nearest its place on the 2 ns grid
-    and left out where that is an edge of another cycle (the run ends before the last cycle's)."""
-    offsets = [0.0]
-    for k, tap in enumerate(taps, start=1):
-        nearest = [tap[np.argmin(np.abs(tap - first - k * TAP_STEP))] - first for first in first_taps if tap.size]
-        nearest = [delay for delay in nearest if abs(delay - k * TAP_STEP) < REF_PERIOD / 2]
-        if not nearest:
-            raise SimulationError(f"tap {k} has no edge in the path run")
-        offsets.append(float(np.median(nearest)))
-    return np.array(offsets)
-
-
-def assign_windows(centres, references, tap0_delay, masks, taps=None):
+def assign_windows(centres, references, tap0_delay, masks):
     """Window and launching cycle of each pulse, from the controller's masks. The select to
     pulse latency is the one that pairs the most pulses with a firing window; a wrong one by a
-    window's 2 ns pairs few, since the chaotic masks leave gaps. Given the taps' delays after
-    tap 0, a window's place is its own tap, else the 2 ns grid, which a line away from its lock
-    code leaves by up to a nanosecond at tap 10."""
-    places = np.arange(11) * TAP_STEP if taps is None else np.asarray(taps)
-    expected = [(cycle, window, references[cycle] + tap0_delay + places[window])
+    window's 2 ns pairs few, since the chaotic masks leave gaps."""
+    expected = [(cycle, window, references[cycle] + tap0_delay + window * TAP_STEP)
                 for cycle in range(references.size) for window in firing_windows(masks, cycle)]
     if not expected:
         raise SimulationError("no window fired in the run")
@@ -649,19 +623,18 @@ def pulse_delays(logic, trims=PATH_TRIMS):
         level = supply() if (second >> bit) & 1 else 0.0
         body += [f"Vsecond{bit}_in second{bit}_in 0 {level}",
                  f"Xsecond{bit}_buf second{bit}_in 0 0 vddl vddl second{bit} sky130_fd_sc_hd__buf_1"]
-    probes = ["v(ref)", "v(sel)", "v(inj)", "v(inj_second)"] + [f"v(tap{k})" for k in range(11)]
+    probes = ["v(ref)", "v(sel)", "v(inj)", "v(inj_second)", "v(tap0)"]
     stop = references[-2] + REF_PERIOD + 9e-9
     t, v, _ = simulate(write_deck(f"path_t{first}_t{second}", body, stop, probes), probes)
     reference = edges(t, v, "v(ref)")
     taps = edges(t, v, "v(tap0)")
-    offsets = tap_offsets([edges(t, v, f"v(tap{k})") for k in range(1, 11)], taps)
     masks = model.read_controller_log(run_folder() / f"ctrl_{first}.log")["mask"].astype(int)
 
     results = []
     for trim, probe in ((first, "v(inj)"), (second, "v(inj_second)")):
         centres, widths = pulse_centres(t, v, probe)
         paired, cycles, windows, latency = assign_windows(centres, reference, tap0_delay(taps, reference),
-                                                          masks, offsets)
+                                                          masks)
         delays = {k: [] for k in range(1, 11)}
         for window, cycle, centre in zip(windows[paired], cycles[paired], centres[paired]):
             if PATH_FIRST_CYCLE <= cycle < PATH_FIRST_CYCLE + PATH_CYCLES:
@@ -729,30 +702,10 @@ def oscillator_side():
                 pull_offsets=offsets, pull_shifts=shifts)
 
 
-def carried_paths(paths, start_taps, lock_taps):
-    """Path run results moved from the code they ran at to the lock code. Window k's pulse
-    launches from tap k, so its delay after the reference moves by that tap's change."""
-    start_taps, lock_taps = (np.asarray(taps, dtype=float) for taps in (start_taps, lock_taps))
-    if start_taps.shape != (11,) or lock_taps.shape != (11,) \
-            or not np.all(np.isfinite(start_taps)) or not np.all(np.isfinite(lock_taps)):
-        raise ValueError("carrying the path runs needs the delays of taps 0 to 10 at both codes")
-    shift = lock_taps[1:] - start_taps[1:]
-    return [(delays + shift, latency, width) for delays, latency, width in paths]
-
-
 def delay_line_side():
-    """The DLL search, and beside it from the start the path runs at the search's first code,
-    which the loop bench's chain would otherwise wait for after the search."""
-    taps = {}
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        early = pool.submit(lambda: pulse_delays(path_logic(*SEARCH_START), PATH_TRIMS))
-        coarse, fine, fine_step = characterize_delay_line(SEARCH_START, taps)
-        if (coarse, fine) not in taps:
-            taps[coarse, fine] = tap_delays(coarse, fine)
-        paths = carried_paths(early.result(), taps[SEARCH_START], taps[coarse, fine])
-    shift = taps[coarse, fine] - taps[SEARCH_START]
-    note(f"path runs at coarse {SEARCH_START[0]}, fine {SEARCH_START[1]}, carried to the lock code by "
-         f"{shift[1] * 1e12:+.1f} to {shift[10] * 1e12:+.1f} ps from tap 1 to tap 10")
+    coarse, fine, fine_step = characterize_delay_line()
+    logic = path_logic(coarse, fine)
+    paths = pulse_delays(logic, PATH_TRIMS)
     return dict(coarse=coarse, dll_fine=fine, fine_step=fine_step, paths=paths)
 
 
