@@ -115,6 +115,11 @@ def run_deck(deck_path, log_path=None, timeout=3600, priority=0):
     fatal = re.search(r"^(Error|ERROR)\b.*$", log, re.MULTILINE)
     if fatal and "measure" not in fatal.group(0).lower():
         raise SimulationError(f"{deck_path.name}: {fatal.group(0)} (see {log_path})")
+
+    # ngspice runs on with a d_cosim instance whose library did not load, its outputs held low
+    unloaded = re.search(r"^.*failed to load simulation binary.*$", log, re.MULTILINE)
+    if unloaded:
+        raise SimulationError(f"{deck_path.name}: {unloaded.group(0).strip()} (see {log_path})")
     return log, cpu
 
 

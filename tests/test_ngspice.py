@@ -1,5 +1,8 @@
+import subprocess
+
 import pytest
 
+from telsil import ngspice
 from telsil.ngspice import CoreGate, SimulationError, running_tasks
 
 
@@ -56,3 +59,26 @@ def test_running_tasks_fails_on_a_garbled_file(tmp_path, text):
 def test_running_tasks_fails_on_a_missing_file(tmp_path):
     with pytest.raises(SimulationError):
         running_tasks(tmp_path / "none")
+
+
+def fake_ngspice(monkeypatch, output):
+    monkeypatch.setattr(ngspice.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, output, ""))
+
+
+def test_deck_whose_cosimulation_did_not_load_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Cannot open shared library missing/telsil_timing.so\n"
+                              "Instance: atiming   Message: d_cosim failed to load simulation binary "
+                              "missing/telsil_timing.so.\nbench_cpu_min = 0.1\n")
+    deck = tmp_path / "model_cold.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(SimulationError, match="failed to load simulation binary"):
+        ngspice.run_deck(deck)
+
+
+def test_deck_that_ran_returns_its_log(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "time_points = 12\nbench_cpu_min = 0.1\n")
+    deck = tmp_path / "model_cold.sp"
+    deck.write_text("* deck\n")
+    log, _ = ngspice.run_deck(deck)
+    assert "time_points = 12" in log
