@@ -2,7 +2,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 # every configuration, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RUN_CONFIGS = status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done
+# The whole design's configuration prints as it runs. The cell configurations run beside it, each
+# in its own build folder, and their output is printed once it has ended.
+MAIN_CONFIG := signoff/telsil.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+RUN_CONFIGS = status=0; mkdir -p build/signoff; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff/$$name.out build/signoff/$$name.status; \
+	  { $(SIGNOFF) run $$config > build/signoff/$$name.out 2>&1; echo $$? > build/signoff/$$name.status; } & \
+	done; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/signoff/$$name.out; \
+	  [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done
 
 .PHONY: all setup build test pytest signoff pending clean
 

@@ -1,6 +1,6 @@
 import json
+import math
 import os
-import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from telsil import characterize, measure, model
-from telsil.characterize import (CONTROLS, DCO_START, DIVIDER_RELEASE, PATH_TRIMS, REF_CROSSING, REF_PERIOD,
-                                 TAP_STEP, assign_windows, bits, cosim_controls, edges, fitted_model,
-                                 injection_path, periodic_edges, preset_codes, pulse_centres, ring_crossings,
-                                 simulate, sources, tap0_delay, write_deck)
+from telsil.characterize import (CONTROLS, CORE_PREROLL, DCO_START, DIVIDER_RELEASE, PATH_TRIMS, REF_CROSSING,
+                                 REF_PERIOD, TAP_STEP, assign_windows, bits, core_start_sources, cosim_controls,
+                                 edges, fitted_model, injection_path, periodic_edges, preset_codes, pulse_centres,
+                                 ring_crossings, simulate, sources, tap0_delay, write_deck)
 from telsil.cosim import build_vvp
-from telsil.ngspice import SimulationError
+from telsil.ngspice import BACKGROUND, SimulationError
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -22,20 +22,6 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
 OUT_PERIOD = 1e-9
-
-# whole-core runs: the bias nodes are held by large capacitors until the ring has started, so the
-# ring's start does not kick the bias that the delay line and the DCO share (the bench starts from
-# a settled bias, as the chip does long after bias_en)
-BIAS_HOLD = 4e-9
-# whole-core runs: the divider is released one reference period later than in the oscillator
-# side's runs, so the ring has run through its start before the first reference edge (the ring
-# runs some MHz off its settled frequency over its first 20 ns)
-CORE_PREROLL = REF_PERIOD
-# ring run: the ring's frequency over two cycles with injection gated, then two cycles with the
-# controller injecting, which time the pulses in the whole core; the loop's gains are off
-RING_CYCLES = 2
-RING_PULSE_CYCLES = 2
-GAINS_OFF = 15
 
 # transistor run: the controller switches injection on at the third reference edge (INJECTION_EDGE),
 # once the delay line has run two cycles from the operating point, with its window opened wide and the
@@ -57,11 +43,14 @@ OFF_LEAD_IN = 3
 OFF_STEP = 160e-12
 OFF_STEP_LSB = (3, 5)
 
-# settling run: behavioural DCO and dividers, fixed count of reference cycles; at ss the PI loop
-# at its run-mode gains closes about 24 ps a cycle, so the 400 ps start needs 16 cycles to reach
-# the injection window before the last ten are measured
-SETTLING_CYCLES = {"ss": 30}
-SETTLING_CYCLES_DEFAULT = 25
+# settling run: behavioural DCO and dividers, stopped once injection has been on for twelve cycles,
+# so its last ten cycles start two cycles after the first pulse; it fails at twice the count that
+# the fitted gains need
+INJECTED_CYCLES = 12
+# a capture takes about three cycles, and the controller switches injection on once the TDC reads
+# under two LSB
+CAPTURE_CYCLES = 3
+WINDOW_LSB = 2
 # the plan's 300, 400 and 200 ps; the first divider edge lands a ps or two short of its aim, so ff
 # aims 10 ps above the row's 200 ps floor
 START_ERRORS = {"tt": 300e-12, "ss": 400e-12, "ff": 210e-12}
@@ -132,16 +121,6 @@ def integrator_steps(offset_edges, log_times, integrals):
     return np.array(steps)
 
 
-def bias_hold():
-    return [
-        "* BENCH START: the bias nodes held by 10 nF from the operating point until the ring has started",
-        "Shold_n xcore.nbias nbias_hold hold 0 hold_switch", "Chold_n nbias_hold 0 10n",
-        "Shold_p xcore.pbias pbias_hold hold 0 hold_switch", "Chold_p pbias_hold 0 10n",
-        f"Vhold hold 0 PWL(0 1 {BIAS_HOLD:.3e} 1 {BIAS_HOLD + 100e-12:.3e} 0)",
-        ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
-    ]
-
-
 def selector_cleared(prefix):
     """The phase selector's retimed mask starts cleared, as the controller's mask of zero leaves it
     once the line has run; the operating point otherwise leaves its flops in any state, and the
@@ -151,59 +130,7 @@ def selector_cleared(prefix):
 
 
 def core_sources(references):
-    return (sources(references, divider_release=DIVIDER_RELEASE + CORE_PREROLL) + bias_hold()
-            + selector_cleared("xcore.xsel."))
-
-
-def ring_run(logic, first_divider, pfd_zero, gain, path_delays):
-    """The whole core at the settled codes with the loop's gains off. Over the first cycles the
-    controller gates injection, and the integrator is corrected by the ring's own frequency there,
-    which the bias's other loads and the fine code's dither set apart from the oscillator run's.
-    The run also gives the a/b crossing to divider delay with the live PFD as load and the divider
-    edges from which the transistor run places its reference. Once the controller injects, each
-    pulse's centre after its reference edge less the path run's delay for its window gives how
-    much earlier or later the whole core puts its pulses than the path runs, which is printed."""
-    # the reference is placed from the oscillator side's start run, which the preroll can move by up
-    # to about 100 ps, so the injection window is opened wide enough to switch injection on
-    parameters = dict(logic, START=1, LOG=4, KP_SHIFT=GAINS_OFF, KI_SHIFT=GAINS_OFF, INJECTION_WINDOW=INJECTION_WINDOW)
-    vvp = build_vvp(RUN / "ring.vvp", parameters, wrapper=model.CONTROLLER)
-    cycles = RING_CYCLES + RING_PULSE_CYCLES
-    references = periodic_edges(first_divider + CORE_PREROLL - pfd_zero, cycles + 1)
-    body = core_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
-    # the last window of the last cycle ends about 5 ns after the next reference edge
-    stop = references[-1] + 6e-9
-    t, v, cpu = simulate(write_deck("ring", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
-    crossings = ring_crossings(t, v, "xcore.xdco.")
-    log = model.read_controller_log(RUN / "ctrl_4.log")
-    reference = edges(t, v, "v(ref)")
-    divider = edges(t, v, "v(div)")
-    divider = divider[divider > DIVIDER_RELEASE + CORE_PREROLL]
-    if reference.size < cycles + 1 or divider.size < RING_CYCLES + 1:
-        raise SimulationError("the ring run holds too few reference or divider edges")
-    if log["injection"][:RING_CYCLES].any():
-        raise SimulationError("the controller injected during the ring run's frequency cycles")
-    estimates = []
-    for cycle in range(RING_CYCLES):
-        inside = crossings[(crossings > reference[cycle] + 1e-9) & (crossings < reference[cycle + 1])]
-        frequency = (inside.size - 1) / (inside[-1] - inside[0])
-        estimates.append(log["fine"][cycle] + (1.0e9 - frequency) / gain)
-    integral = float(np.mean(estimates))
-    delay = float(np.median([edge - crossings[crossings < edge][-1] for edge in divider[:RING_CYCLES + 1]]))
-
-    centres, _ = pulse_centres(t, v, "v(xcore.inj)")
-    taps = edges(t, v, "v(xcore.tap0)")
-    paired, launches, windows, _ = assign_windows(centres, reference, tap0_delay(taps, reference),
-                                                  log["mask"].astype(int))
-    keep = paired & (launches >= RING_CYCLES) & (launches < cycles)
-    if not keep.any():
-        raise SimulationError("no pulse of the ring run's injecting cycles paired with a window")
-    shifts = centres[keep] - reference[launches[keep]] - path_delays[windows[keep] - 1]
-    shift = float(np.mean(measure.wrap(shifts, OUT_PERIOD)))
-    note(f"ring run: integrator {integral:.3f} for 1.000 GHz in the whole core (cycles "
-         f"{' '.join(f'{value:.2f}' for value in estimates)}), a/b crossing to divider {delay * 1e12:.1f} ps, "
-         f"{int(keep.sum())} pulses {shift * 1e12:+.1f} ps from the path runs, {cpu:.2f} CPU minutes")
-    return {"integral": integral, "divider_delay": delay, "divider_edges": divider[:RING_CYCLES + 1],
-            "path_shift": shift, "pulses": int(keep.sum()), "cpu": cpu}
+    return core_start_sources(references, "xcore.") + selector_cleared("xcore.xsel.")
 
 
 def moved_edge(edge, integral_from, integral_to, gain):
@@ -213,12 +140,6 @@ def moved_edge(edge, integral_from, integral_to, gain):
     return edge + (edge - DCO_START) * later_each_second
 
 
-def transistor_first_divider(core, integral_before, gain):
-    """Where the transistor run's first divider edge falls: the ring run's first divider edge moved
-    by the integrator's correction."""
-    return moved_edge(core["divider_edges"][0], integral_before, core["integral"], gain) - CORE_PREROLL
-
-
 def transistor_run(state, ideal, pfd_zero, sense):
     """Every block on transistors from the locked state with injection on, the reference stepped
     to either side of the PFD's zero after the lead-in."""
@@ -226,14 +147,17 @@ def transistor_run(state, ideal, pfd_zero, sense):
     vvp = build_vvp(RUN / "transistor.vvp", parameters, wrapper=model.CONTROLLER)
     # two edges past the measured cycles, where the integrator answers the last of them
     cycles = LEAD_IN_CYCLES + MEASURE_CYCLES + 2
-    first = state["first_divider"] + CORE_PREROLL - pfd_zero - START_OFFSET
+    first = state["first_divider"] - pfd_zero - START_OFFSET
     references = periodic_edges(first, cycles, REF_STEPS)
     body = core_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [core_instance()]
     stop = references[-1] + 1e-9
-    t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES)
+    t, v, cpu = simulate(write_deck("transistor", body, stop, LOOP_PROBES, core=True), LOOP_PROBES, chain=True)
 
     reference = edges(t, v, "v(ref)")
     divider = edges(t, v, "v(div)")
+    released = divider[divider > DIVIDER_RELEASE + CORE_PREROLL]
+    if released.size == 0:
+        raise SimulationError("the transistor run's divider gave no edge after its reset was released")
     offsets = measure.edge_offsets(reference, divider)
     measured = slice(LEAD_IN_CYCLES, LEAD_IN_CYCLES + MEASURE_CYCLES)
     if np.any(np.isnan(offsets[measured])):
@@ -259,6 +183,7 @@ def transistor_run(state, ideal, pfd_zero, sense):
     window = (t >= reference[LEAD_IN_CYCLES]) & (t <= reference[LEAD_IN_CYCLES + MEASURE_CYCLES])
     current = -np.trapezoid(v["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0])
     return {
+        "start_placement_error_ps": (released[0] - state["first_divider"]) * 1e12,
         "phase_error_ps": float(np.max(np.abs(offsets[measured]))) * 1e12,
         "phase_offsets_ps": offsets[measured] * 1e12,
         "run_offsets_ps": offsets * 1e12,
@@ -320,17 +245,18 @@ def model_agreement(p, logic, locked, off):
             "model_cpu_min": (chaotic_cpu + off_cpu) / 60}
 
 
-def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
+def off_mode_step(ring, first_divider, pfd_zero, tdc_lsb, logic):
     """The oscillator side closed by the controller in run mode with injection off, the integrator
-    at the start run's value for 1.000 GHz, and the reference stepped after the lead-in. The ring's
-    own frequency over the lead-in gives the model's replay its code for 1.000 GHz."""
+    at the start run's value for 1.000 GHz, and the reference stepped after the lead-in. It starts
+    as the start run and the whole core do. The ring's own frequency over the lead-in gives the
+    model's replay its code for 1.000 GHz."""
     parameters = dict(logic, LOG=6)
     vvp = build_vvp(RUN / "off_step.vvp", parameters, wrapper=model.CONTROLLER)
     step = float(np.clip(OFF_STEP, OFF_STEP_LSB[0] * tdc_lsb, OFF_STEP_LSB[1] * tdc_lsb))
     steps = ((OFF_LEAD_IN, step),)
     cycles = OFF_LEAD_IN + MEASURE_CYCLES + 2
-    references = periodic_edges(ring["first_divider"] - pfd_zero, cycles, steps)
-    body = sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [
+    references = periodic_edges(first_divider - pfd_zero, cycles, steps)
+    body = core_start_sources(references) + cosim_controls(vvp.name, preset_codes(parameters)) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "Xbuf vdd 0 ring clk_out clkbuf",
@@ -343,7 +269,7 @@ def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
     ]
     probes = ["v(ref)", "v(div)", "v(xdco.a)", "v(xdco.b)"]
     stop = references[-1] + 1e-9
-    t, v, cpu = simulate(write_deck("off_step", body, stop, probes), probes)
+    t, v, cpu = simulate(write_deck("off_step", body, stop, probes), probes, priority=BACKGROUND)
     reference = edges(t, v, "v(ref)")
     divider = edges(t, v, "v(div)")
     if reference.size < cycles:
@@ -367,13 +293,45 @@ def off_mode_step(ring, pfd_zero, tdc_lsb, logic):
             "logic": parameters, "integral": integral, "divider_delay": ring["divider_delay"], "cpu": cpu}
 
 
+def settling_count(p, start_error):
+    """Reference cycles that the fitted gains need from the start error to twelve cycles of
+    injection: the proportional path takes out a share g of the offset each cycle until the TDC
+    reads inside the injection window."""
+    share = 2 * p["kdco"] * 2.0 ** -p["kp_shift"] * REF_PERIOD / (p["f0"] * p["tdc_lsb"] * 1e-12)
+    if share <= 0:
+        raise SimulationError(f"the fitted proportional gain is {share:.3f} a cycle")
+    window = WINDOW_LSB * p["tdc_lsb"] * 1e-12
+    approach = max(1.0 - window / start_error, 0.0) / share
+    return CAPTURE_CYCLES + math.ceil(approach) + INJECTED_CYCLES
+
+
+def stop_after_injection(first_reference, injected_cycles):
+    """Control lines that stop the run at the reference edge that ends the given count of cycles
+    from the one in which the first injection pulse lands. A run in which no pulse lands goes on
+    to its own stop."""
+    return [
+        f"stop when v(inj) > {VDD / 2:.4f}",
+        "run",
+        "let first_pulse = time[length(time) - 1]",
+        f"let first_cycle = floor((first_pulse - {first_reference:.6e}) / {REF_PERIOD:.6e})",
+        f"let until = {first_reference:.6e} + (first_cycle + {injected_cycles}) * {REF_PERIOD:.6e} + 1n",
+        "if first_pulse < until",
+        "  delete all",
+        "  stop when time > $&until",
+        "  resume",
+        "end",
+    ]
+
+
 def settling_run(state, p, start_error):
     """Behavioural DCO and dividers fitted at the corner, every other block on transistors, from
-    the settled state with the divider start_error late of the PFD's zero."""
+    the settled state with the divider start_error late of the PFD's zero, until injection has
+    been on for twelve cycles."""
     parameters = dict(state["logic"], LOG=2)
     vvp = build_vvp(RUN / "settling.vvp", parameters, wrapper=model.CONTROLLER)
-    cycles = SETTLING_CYCLES.get(CORNER, SETTLING_CYCLES_DEFAULT)
-    references = periodic_edges(4e-9 + REF_CROSSING, cycles)
+    needed = settling_count(p, start_error)
+    timeout = 2 * needed
+    references = periodic_edges(4e-9 + REF_CROSSING, timeout)
     pfd_zero = p["tdc_zero"] * 1e-12
     divider_delay = (p["divider_delay"] + model.ADC_DELAY) * 1e-12
     first = references[0] + pfd_zero + start_error
@@ -399,13 +357,21 @@ def settling_run(state, p, start_error):
     body += [f"Vstate{bit} state{bit} 0 0" for bit in range(5)]
     stop = references[-1] + 1e-9
     osdi = [ROOT / "build/model/dco_divider.osdi"]
-    t, v, cpu = simulate(write_deck("settling", body, stop, SETTLING_PROBES, osdi=osdi),
-                         SETTLING_PROBES)
+    control = stop_after_injection(references[0], INJECTED_CYCLES)
+    t, v, cpu = simulate(write_deck("settling", body, stop, SETTLING_PROBES, osdi=osdi, run=control),
+                         SETTLING_PROBES, priority=BACKGROUND)
 
+    pulses = edges(t, v, "v(inj)")
+    if pulses.size == 0:
+        raise SimulationError(f"no injection pulse in the settling run's {timeout} cycles, twice the "
+                              f"{needed} that the fitted gains need")
+    cycles = int((pulses[0] - references[0]) // REF_PERIOD) + INJECTED_CYCLES + 1
     reference = edges(t, v, "v(ref)")
+    if cycles > timeout or reference.size < cycles:
+        raise SimulationError(f"the settling run reached {reference.size} reference edges, and injection had "
+                              f"not been on for {INJECTED_CYCLES} cycles by its time-out at {timeout}")
+    reference = reference[:cycles]
     divider = edges(t, v, "v(div)")
-    if reference.size < cycles:
-        raise SimulationError(f"the settling run reached {reference.size} of its {cycles} reference edges")
     offsets = measure.edge_offsets(reference, divider)
     if np.any(np.isnan(offsets)):
         raise SimulationError("a settling run reference edge has no divider edge within half a period")
@@ -416,6 +382,7 @@ def settling_run(state, p, start_error):
         "settle_offsets_ps": offsets * 1e12,
         "settle_integrator_move": float(integrals[-1] - integrals[0]),
         "settling_cycles": cycles,
+        "settling_cycles_needed": needed,
         "settling_cpu_min": cpu,
     }
 
@@ -431,77 +398,58 @@ def choose_seed(parameters, first=LEAD_IN_CYCLES, cycles=MEASURE_CYCLES, fewest=
 def main():
     # CHARACTERIZATION
     ring, line, pfd_zero, tdc_lsb, _ = characterize.blocks()
-    with open(RUN / "characterization.pkl", "wb") as handle:
-        pickle.dump((ring, line, pfd_zero, tdc_lsb), handle)
     curve = ring["curve"]
-
-    # RING RUN: the whole core at the codes of the model fitted so far and the path runs' trim
-    first_fit = fitted_model(ring, line, pfd_zero, tdc_lsb)
-    first_trim, _, _ = choose_trim(line["paths"], pfd_zero - ring["divider_delay"] + curve["zero"])
-    ring_logic = model.controller_parameters(first_fit, 1, "chaotic", first_trim, line["coarse"], line["dll_fine"],
-                                             ring["integral"])
-    (low, *_), (high, *_) = line["paths"]
-    at_trim = low + (high - low) * (first_trim - PATH_TRIMS[0]) / (PATH_TRIMS[1] - PATH_TRIMS[0])
-    off_logic = dict(ring_logic, MODE=MODES["off"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        off_step = pool.submit(off_mode_step, ring, pfd_zero, tdc_lsb, off_logic)
-        core = ring_run(ring_logic, ring["first_divider"], pfd_zero, ring["gain"], at_trim)
-        off = off_step.result()
-    first_divider = transistor_first_divider(core, ring["integral"], ring["gain"])
-    # where the oscillator side's start run alone would put that edge; the whole core's ring starts
-    # with its bias held and reaches its first divider edge some 20 ps earlier at tt and ss
-    from_start = moved_edge(ring["first_divider"], ring["fine"], core["integral"], ring["gain"])
-    oscillator = dict(ring)
-    ring = dict(ring, integral=core["integral"], divider_delay=core["divider_delay"])
-    # The ring run's pulse shift is printed, not applied. Its two pulses land on a ring that the
-    # pulses have not pulled in yet, and at ff it read +20.6 and +22.9 ps where the locked transistor
-    # run, with the shift applied, put its pulses 15 and 26 ps early of the ideal centre.
+    p = fitted_model(ring, line, pfd_zero, tdc_lsb)
+    (RUN / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
+    # The start run starts as the whole core does, and its first divider edge places the reference of
+    # the runs that start from the integrator. Until the first reference edge clocks the controller,
+    # its fine code holds the integrator's whole part, not the dithered mean, so the edge is moved to
+    # that code (about 20 ps at tt).
+    preset = model.controller_parameters(p, 1, "off", 128, line["coarse"], line["dll_fine"], ring["integral"])
+    preset_fine = preset_codes(preset)["fine"]
+    first_divider = moved_edge(ring["first_divider"], ring["fine"], preset_fine, ring["gain"])
 
     # a ring whose divider edge sits at the PFD's zero has its zero-pull points here after each
     # reference edge, modulo the ring period
     ideal = pfd_zero - ring["divider_delay"] + curve["zero"]
     characterized_trim, step, _ = choose_trim(line["paths"], ideal)
 
-    # CALIBRATION IN THE MODEL, fitted with the whole core's integrator and divider delay
-    p = fitted_model(ring, line, pfd_zero, tdc_lsb)
-    (RUN / "model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
-    trim, calibration_cycles, calibration_cpu = model.calibrate(
-        p, line["coarse"], line["dll_fine"], ring["integral"], RUN / "model_calibration")
-    note(f"model calibration: trim {trim} after {calibration_cycles} cycles and {calibration_cpu / 60:.2f} CPU minutes, "
-         f"{characterized_trim} from the path runs")
+    # OFF-MODE STEP, beside the chain of calibration and transistor run
+    off_logic = model.controller_parameters(p, 1, "off", characterized_trim, line["coarse"], line["dll_fine"],
+                                            ring["integral"])
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        off_step = pool.submit(off_mode_step, ring, first_divider, pfd_zero, tdc_lsb, off_logic)
 
-    # both runs switch injection on from the TDC, the transistor run with its window opened to take
-    # the injection's step
-    logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"], ring["integral"])
-    injecting = dict(logic, INJECTION_WINDOW=INJECTION_WINDOW)
-    injecting["SEED"] = logic["SEED"] = choose_seed(injecting)
-    state = {"logic": logic, "first_divider": first_divider}
-    sense = 1 if ring["gain"] > 0 else -1
-    start_error = START_ERRORS.get(CORNER, 300e-12)
+        # CALIBRATION IN THE MODEL
+        trim, calibration_cycles, calibration_cpu = model.calibrate(
+            p, line["coarse"], line["dll_fine"], ring["integral"], RUN / "model_calibration")
+        note(f"model calibration: trim {trim} after {calibration_cycles} cycles and {calibration_cpu / 60:.2f} "
+             f"CPU minutes, {characterized_trim} from the path runs")
 
-    def transistor_then_model():
-        result = transistor_run(dict(state, logic=injecting), ideal, pfd_zero, sense)
-        return dict(result, **model_agreement(p, injecting, result, off))
+        # both runs switch injection on from the TDC, the transistor run with its window opened to
+        # take the injection's step
+        logic = model.controller_parameters(p, 1, "chaotic", trim, line["coarse"], line["dll_fine"],
+                                            ring["integral"])
+        injecting = dict(logic, INJECTION_WINDOW=INJECTION_WINDOW)
+        injecting["SEED"] = logic["SEED"] = choose_seed(injecting)
+        state = {"logic": logic, "first_divider": first_divider}
+        sense = 1 if ring["gain"] > 0 else -1
+        start_error = START_ERRORS.get(CORNER, 300e-12)
 
-    # TWO RUNS SIDE BY SIDE
-    with ThreadPoolExecutor(max_workers=2) as pool:
+        def transistor_then_model():
+            result = transistor_run(dict(state, logic=injecting), ideal, pfd_zero, sense)
+            return dict(result, **model_agreement(p, injecting, result, off_step.result()))
+
+        # TWO RUNS SIDE BY SIDE
         settling = pool.submit(settling_run, state, p, start_error)
         transistor = pool.submit(transistor_then_model)
-        settled, locked = settling.result(), transistor.result()
+        settled, locked, off = settling.result(), transistor.result(), off_step.result()
 
     print(f"dco_band = {ring['band']}")
-    print(f"dco_integrator = {oscillator['integral']:.4f}")
-    print(f"transistor_integrator = {core['integral']:.2f}")
-    print(f"ring_cpu_min = {core['cpu']:.2f}")
-    print(f"ring_trim = {first_trim}")
-    print(f"ring_integrator_correction = {core['integral'] - oscillator['integral']:.3f}")
-    print(f"ring_divider_correction_ps = {(core['divider_delay'] - oscillator['divider_delay']) * 1e12:.2f}")
-    print(f"ring_placement_correction_ps = {(first_divider - from_start) * 1e12:.2f}")
+    print(f"dco_integrator = {ring['integral']:.4f}")
     print(f"off_step_ps = {off['step_ps']:.1f}")
     print(f"off_step_integrator = {off['integral']:.3f}")
     print(f"off_step_cpu_min = {off['cpu']:.2f}")
-    print(f"core_path_shift_ps = {core['path_shift'] * 1e12:.2f}")
-    print(f"core_path_pulses = {core['pulses']}")
     print(f"kdco_mhz = {ring['gain'] / 1e6:.4f}")
     print(f"dll_coarse = {line['coarse']}")
     print(f"dll_fine = {line['dll_fine']}")
@@ -512,7 +460,6 @@ def main():
     print(f"pfd_zero_ps = {pfd_zero * 1e12:.2f}")
     print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
     print(f"divider_delay_ps = {ring['divider_delay'] * 1e12:.2f}")
-    print(f"divider_delay_oscillator_ps = {oscillator['divider_delay'] * 1e12:.2f}")
     print(f"pull_zero_ps = {curve['zero'] * 1e12:.2f}")
     print(f"pull_beta_early = {curve['beta_early']:.3f}")
     print(f"pull_beta_late = {curve['beta_late']:.3f}")

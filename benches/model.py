@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,13 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from telsil import measure, model  # noqa: E402
 from telsil.characterize import CharacterizationError, characterize, finite  # noqa: E402
-from telsil.ngspice import SimulationError  # noqa: E402
+from telsil.ngspice import BACKGROUND, CoreGate, SimulationError  # noqa: E402
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
-# The cores are shared with other benches, so at most two ngspice runs go at once.
-SIMULATIONS_AT_ONCE = 2
-SIMULATION_GATE = threading.Semaphore(SIMULATIONS_AT_ONCE)
+# decks start while the machine has a free core
+SIMULATIONS_AT_ONCE = 8
+SIMULATION_GATE = CoreGate(SIMULATIONS_AT_ONCE)
 
 SPUR_MODES = ("off", "single", "allphase", "chaotic")
 SPUR_LEAD_IN = 64
@@ -126,6 +125,11 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args(argv)
 
+    # BACKGROUND PRIORITY
+    # The loop bench's chain waits on no model bench deck, so every deck of this bench, the
+    # characterization's too, runs at a lower priority.
+    os.nice(BACKGROUND)
+
     run_folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.folder or ROOT / "build" / "model" / "bench")
     run_folder.mkdir(parents=True, exist_ok=True)
     model.run_deck = gated(model.run_deck)
@@ -158,6 +162,7 @@ def main(argv=None):
     for mode in SPUR_MODES:
         print(f"spur_{mode}_dbc = {spurs[mode]['spur_dbc']:.2f}")
     print(f"spur_advantage_db = {spurs['single']['spur_dbc'] - spurs['chaotic']['spur_dbc']:.2f}")
+    print(f"spur_advantage_allphase_db = {spurs['allphase']['spur_dbc'] - spurs['chaotic']['spur_dbc']:.2f}")
     for mode, density in (("allphase", 1.0), ("chaotic", p["density"] / 256)):
         estimate, component, _ = model.spur_estimate(p, density)
         print(f"spur_{mode}_estimate_dbc = {estimate:.2f}")

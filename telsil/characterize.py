@@ -194,6 +194,33 @@ def sources(reference_edges=(), dco_start=DCO_START, divider_release=DIVIDER_REL
     ]
 
 
+# WHOLE-CORE START
+# The bias nodes are held by large capacitors until the ring has started, so the ring's start does not
+# kick the bias that the delay line and the DCO share (the chip starts from a settled bias, long
+# after bias_en).
+BIAS_HOLD = 4e-9
+# The divider is released one reference period later than in the block runs, so the ring has run
+# through its start before the first reference edge (it runs some MHz off its settled frequency over
+# its first 20 ns).
+CORE_PREROLL = REF_PERIOD
+
+
+def bias_hold(prefix=""):
+    return [
+        "* BENCH START: the bias nodes held by 10 nF from the operating point until the ring has started",
+        f"Shold_n {prefix}nbias nbias_hold hold 0 hold_switch", "Chold_n nbias_hold 0 10n",
+        f"Shold_p {prefix}pbias pbias_hold hold 0 hold_switch", "Chold_p pbias_hold 0 10n",
+        f"Vhold hold 0 PWL(0 1 {BIAS_HOLD:.3e} 1 {BIAS_HOLD + 100e-12:.3e} 0)",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+    ]
+
+
+def core_start_sources(references=(), prefix=""):
+    """Sources of a run that starts as the whole core does: the bias held and the divider released
+    one period late."""
+    return sources(references, divider_release=DIVIDER_RELEASE + CORE_PREROLL) + bias_hold(prefix)
+
+
 def periodic_edges(first, cycles, steps=()):
     """Reference edges every period from first, each (edge, shift) moving the edges from that one on."""
     edges = first + REF_PERIOD * np.arange(cycles)
@@ -202,7 +229,7 @@ def periodic_edges(first, cycles, steps=()):
     return edges
 
 
-def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()):
+def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=(), run=("run",)):
     lines = [f"telsil bench: {title}"]
     if osdi:
         lines += [".control"] + [f"pre_osdi {path}" for path in osdi] + [".endc"]
@@ -223,7 +250,7 @@ def write_deck(title, body, stop, probes, max_step=MAX_STEP, core=False, osdi=()
         "set norefvalue",
         "* ngspice lowers trtol to 1 in a deck with XSPICE devices unless told otherwise",
         f"set xtrtol={TRTOL}",
-        "run",
+        *run,
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {title}.dat {' '.join(probes)}",
@@ -277,11 +304,11 @@ def run_side_by_side(evaluate, arguments):
 
 # OSCILLATOR AND DIVIDERS
 
-def oscillator_deck(title, codes, stop, pulses=None, divider=True):
+def oscillator_deck(title, codes, stop, pulses=None, divider=True, core_start=False):
     """The ring with its own loads, clkbuf into 200 fF and div2, and div10 with the detector as its
     load where the divider is measured."""
     names = ("band", "fine") if pulses is None else ("band", "fine", "trim")
-    body = sources() + static_controls({name: codes[name] for name in names}) + [
+    body = (core_start_sources() if core_start else sources()) + static_controls({name: codes[name] for name in names}) + [
         "Xbias vdd 0 en nbias pbias bias",
         f"Xdco vdd 0 pbias dco_en {bits('band', 5)} {bits('fine', 7)} inj ring dco",
         "Xbuf vdd 0 ring clk_out clkbuf",
@@ -334,13 +361,15 @@ def characterize_oscillator():
 
 
 def characterize_start(band, fine, gain):
-    """The two-cycle run with injection off at the loop's codes: first divider edge after reset,
-    the a/b crossing to divider delay with the detector as load, and the ring's own frequency,
-    from which the integrator takes its fractional preset."""
+    """The two-cycle run with injection off at the loop's codes, started as the whole core starts:
+    first divider edge after reset, which places the transistor run's reference, the a/b crossing
+    to divider delay with the detector as load, and the ring's own frequency, from which the
+    integrator takes its fractional preset."""
     codes = dict(IDLE_CODES, band=band, fine=fine)
-    t, v = oscillator_deck("start", codes, DIVIDER_RELEASE + 2 * REF_PERIOD)
+    release = DIVIDER_RELEASE + CORE_PREROLL
+    t, v = oscillator_deck("start", codes, release + 2 * REF_PERIOD, core_start=True)
     divider = edges(t, v, "v(div)")
-    divider = divider[divider > DIVIDER_RELEASE]
+    divider = divider[divider > release]
     crossings = ring_crossings(t, v, "xdco.")
     if divider.size < 2:
         raise SimulationError("the divider gave fewer than two edges after its reset was released")

@@ -46,7 +46,7 @@ The bench is part of the sign-off run (signoff/telsil.toml) and runs at each cor
 
 1. The blocks are characterized on transistors by telsil/characterize.py, as in the loop bench (DCO band and fine gain, divider delay and integrator preset, pull table with pulse_gen driving the switch, delay line code for 20 ns, path delays at trims 96 and 160 with the controller firing its chaotic patterns, PFD zero and TDC LSB), and the delay line once more at the walk's start code. A characterization that fails or gives a value that is not finite stops the bench with an error that names the blocks and the corner.
 2. The fit is written to model_parameters.json in the run folder, and the OSDI files and the timing model's Verilator library are built. The library goes into the run folder, so two benches at the same corner never build into one folder, and every model run of the bench reads that one library.
-3. The model runs follow, at most two ngspice processes at a time, because the cores are shared with the other benches. Each run keeps only the vectors that its figures read: the cold starts and the calibration read the controller's cycle log alone, the step runs the reference and divider, and the spur runs the DCO's excess phase besides.
+3. The model runs follow, up to eight ngspice processes at a time while the machine has a free core, at nice level 10, since the loop bench's chain waits on none of them. Each run keeps only the vectors that its figures read: the cold starts and the calibration read the controller's cycle log alone, the step runs the reference and divider, and the spur runs the DCO's excess phase besides.
 
 | Run | Start | Length | Figures |
 |---|---|---|---|
