@@ -54,7 +54,7 @@ First review, serious findings
    * - The transistor loop's injection error is the model's calibration error
      - serious
      - Delays fitted with each block driven and loaded by its real neighbours; the loop bench prints the common part of the per-phase error apart
-     - loop bench inj_common_ps; the ring run times the whole core's pulses against the path runs (core_path_shift_ps) before the model's calibration; zero-pull point with pulse_gen in the dco and loop benches
+     - loop bench inj_common_ps; zero-pull point with pulse_gen in the dco and loop benches; the ring run that timed the whole core's pulses against the path runs (core_path_shift_ps) is out of the bench, since the shift was printed and not applied
      - yes
    * - The locked corners are not the delay extremes, so ranges sized there fail at the crossings
      - serious
@@ -275,7 +275,7 @@ Review of the calibrated loop
      - Exists
    * - The loop bench's decks run at two accuracies, since ngspice forces trtol to 1 in decks with XSPICE devices
      - Every deck of the loop and model benches at trap, trtol 3 (xtrtol 3 where XSPICE devices are present) and a 15 ps maximum step
-     - loop bench, whose ring run prints its corrections (ring_integrator_correction, ring_divider_correction_ps, core_path_shift_ps); the whole loop bench at half the step (make loop-convergence)
+     - loop bench; the ring run's corrections stayed under one fine LSB and 5 ps at every corner, and the ring run is out (doc/notes/loop-core-start.md); the whole loop bench at half the step (make loop-convergence)
      - yes; the half-step run at tt moves the ring 0.05% and the divider delay, pull zero and TDC LSB 2.5 to 3.7 ps (loop_convergence on signoff/pending, doc/notes/loop-convergence.md)
    * - The sign-off cannot hold its own rows within CI
      - Bench budgets of model 12, loop 50 a corner and block benches 75 in all; every bench prints bench_cpu_min
@@ -332,4 +332,30 @@ Review of the calibrated loop
    * - Minor: the fine step is reported at the upper of the two bang-bang codes only
      - Tap 10's error printed at both codes of the pair, and the worst tap taken at the worse one
      - dll bench tap10_early_error_ps and tap10_late_error_ps at every corner
+     - yes
+
+Review of the matched line, the failure paths and the step comparison
+---------------------------------------------------------------------
+
+Findings 1 to 3 and 5 to 9 of this review are covered with the loop gain, the calibration, the delay line and the band bank, which are not built yet. The rows below are the settling run's count and the sign-off's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 30 12
+
+   * - Finding
+     - Fix
+     - Covered by
+     - Exists
+   * - The sign-off has no room for the layout, the noise budget and the flow
+     - Loop and model rows first; the ring run out, the start run starting as the core does and placing the transistor run; the supply step at the corners only; decks off the loop's chain at nice 10 and parallel decks sized to the free cores; the configurations side by side
+     - the CI run's wall time and bench_cpu_min, the README's cost table (doc/notes/ci-run-time.md); loop bench start_placement_error_ps with its own row loop_start_placement
+     - partly; the arbiters alone, the cold starts from a shared state and the path run at the search's first code were tried and are not in (arbiter_bench_alone, model_cold_start_share, path_run_first_code on signoff/pending); the placement misses by 0.9 ps at ss
+   * - The settling run's count does not follow the loop it measures
+     - The run stops once injection has been on for twelve cycles, with a time-out at twice the count that the fitted gains need
+     - loop bench settling_cycles and settling_cycles_needed
+     - yes
+   * - Minor: the loop bench writes characterization.pkl, which nothing reads
+     - The file is no longer written
+     - loop bench run folder
      - yes

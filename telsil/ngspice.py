@@ -37,14 +37,32 @@ def write_spiceinit(folder):
 BACKGROUND = 10
 
 
-def running_tasks(path=Path("/proc/loadavg")):
-    """Tasks running on the machine now, from the kernel's snapshot, less the one reading it."""
+def competing_tasks(nice, proc=Path("/proc"), own=None):
+    """Processes running now at nice level `nice` or below, which a new deck at that level would
+    share the cores with; niced work yields to it and is not counted. A process that ends during
+    the scan is passed over."""
+    own = os.getpid() if own is None else own
     try:
-        fields = Path(path).read_text().split()
-        running = int(fields[3].split("/")[0])
-    except (OSError, IndexError, ValueError) as error:
-        raise SimulationError(f"cannot read the running task count from {path}: {error}") from error
-    return max(running - 1, 0)
+        entries = [entry for entry in Path(proc).iterdir() if entry.name.isdigit()]
+    except OSError as error:
+        raise SimulationError(f"cannot list the processes in {proc}: {error}") from error
+    count, read = 0, 0
+    for entry in entries:
+        try:
+            text = (entry / "stat").read_text()
+        except OSError:
+            continue
+        fields = text[text.rfind(")") + 1:].split()
+        try:
+            state, level = fields[0], int(fields[16])
+        except (IndexError, ValueError) as error:
+            raise SimulationError(f"{entry / 'stat'} is garbled: {error}") from error
+        read += 1
+        if state == "R" and level <= nice and int(entry.name) != own:
+            count += 1
+    if read == 0:
+        raise SimulationError(f"no process status could be read in {proc}")
+    return count
 
 
 def machine_cores():
@@ -59,7 +77,7 @@ class CoreGate:
     START_SPACING = 2.0
     POLL = 1.0
 
-    def __init__(self, most, cores=None, tasks=running_tasks):
+    def __init__(self, most, cores=None, tasks=competing_tasks):
         self.most = most
         self.cores = cores or machine_cores()
         self.tasks = tasks
@@ -72,7 +90,7 @@ class CoreGate:
             return True
         if self.running >= self.most or time.monotonic() - self.last_start < self.START_SPACING:
             return False
-        return self.tasks() < self.cores
+        return self.tasks(os.getpriority(os.PRIO_PROCESS, 0)) < self.cores
 
     def __enter__(self):
         with self.condition:

@@ -3,11 +3,11 @@ import subprocess
 import pytest
 
 from telsil import ngspice
-from telsil.ngspice import CoreGate, SimulationError, running_tasks
+from telsil.ngspice import CoreGate, SimulationError, competing_tasks
 
 
 def gate(most, cores, load):
-    result = CoreGate(most, cores=cores, tasks=lambda: load[0])
+    result = CoreGate(most, cores=cores, tasks=lambda nice: load[0])
     result.START_SPACING = 0.0
     return result
 
@@ -35,32 +35,51 @@ def test_gate_holds_its_own_limit_on_an_idle_machine():
 
 def test_start_spacing_waits_for_the_kernel_count():
     load = [0]
-    spaced = CoreGate(3, cores=8, tasks=lambda: load[0])
+    spaced = CoreGate(3, cores=8, tasks=lambda nice: load[0])
     with spaced:
         assert not spaced.may_start()
 
 
-def test_running_tasks_reads_the_snapshot(tmp_path):
-    path = tmp_path / "loadavg"
-    path.write_text("3.10 2.50 1.20 5/812 4242\n")
-    assert running_tasks(path) == 4
-    path.write_text("0.00 0.00 0.00 1/90 17\n")
-    assert running_tasks(path) == 0
+def write_stat(proc, pid, name, state, nice):
+    folder = proc / str(pid)
+    folder.mkdir()
+    fields = [state, 1] + [0] * 14 + [nice] + [0] * 20
+    (folder / "stat").write_text(f"{pid} ({name}) " + " ".join(str(field) for field in fields) + "\n")
 
 
-@pytest.mark.parametrize("text", ["", "3.10 2.50 1.20\n", "3.10 2.50 1.20 x/812 4242\n"])
-def test_running_tasks_fails_on_a_garbled_file(tmp_path, text):
-    path = tmp_path / "loadavg"
-    path.write_text(text)
+@pytest.fixture
+def proc(tmp_path):
+    write_stat(tmp_path, 1, "init", "S", -10)
+    write_stat(tmp_path, 40, "ngspice", "R", 0)
+    write_stat(tmp_path, 41, "ngspice", "R", 10)
+    write_stat(tmp_path, 42, "ngspice (two)", "R", 0)
+    write_stat(tmp_path, 43, "python3", "S", 0)
+    write_stat(tmp_path, 44, "python3", "R", 0)
+    (tmp_path / "self").mkdir()
+    return tmp_path
+
+
+def test_niced_tasks_yield_to_a_foreground_deck(proc):
+    assert competing_tasks(0, proc, own=44) == 2
+    assert competing_tasks(10, proc, own=44) == 3
+    assert competing_tasks(-5, proc, own=44) == 0
+
+
+def test_own_process_is_not_counted(proc):
+    assert competing_tasks(0, proc, own=99) == 3
+
+
+def test_garbled_status_fails(proc):
+    (proc / "40" / "stat").write_text("40 (ngspice) R 1 2\n")
     with pytest.raises(SimulationError):
-        running_tasks(path)
+        competing_tasks(0, proc, own=44)
 
 
-def test_running_tasks_fails_on_a_missing_file(tmp_path):
+def test_no_readable_status_fails(tmp_path):
     with pytest.raises(SimulationError):
-        running_tasks(tmp_path / "none")
-
-
+        competing_tasks(0, tmp_path)
+    with pytest.raises(SimulationError):
+        competing_tasks(0, tmp_path / "none")
 def fake_ngspice(monkeypatch, output):
     monkeypatch.setattr(ngspice.subprocess, "run",
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, output, ""))

@@ -4,7 +4,7 @@ The loop bench (benches/loop.py, bench `loop` of signoff/telsil.toml) characteri
 
 ## Characterization
 
-The characterization lives in telsil/characterize.py, which the loop and model benches both call. Each run works at its own corner, from the netlists, header and supply that signoff hands the bench, in the bench's own folder, with at most four ngspice runs at once and fewer while the machine has no free core (telsil.ngspice.CoreGate). Every deck holds only the blocks that its figure needs and the kit buffers of the code lines those blocks read. Three groups of runs go side by side.
+The characterization lives in telsil/characterize.py, which the loop and model benches both call. Each run works at its own corner, from the netlists, header and supply that signoff hands the bench, in the bench's own folder, with at most four ngspice runs at once, and fewer while the cores are taken by runs at its own priority or above (telsil.ngspice.CoreGate), since niced work yields to it. Every deck holds only the blocks that its figure needs and the kit buffers of the code lines those blocks read. Three groups of runs go side by side.
 
 - Oscillator. A search of the band at fine code 64 (the two end bands, then the predicted band and its neighbours) and two fine codes, in 20 ns runs of the DCO with its own loads, clkbuf into 200 fF and div2. Then a two-cycle run with injection off at the chosen codes adds div10 with the PFD as the divider's load. This start run starts as the whole core does (doc/notes/loop-core-start.md): the bias nodes are held by 10 nF from the operating point until 4 ns, when the ring has started, since the DCO header's start otherwise kicks the bias that the delay line shares for over 100 ns, and the divider is released a reference period later than in the other block runs, since the ring runs some MHz off its settled frequency over its first 20 ns. It gives the first divider edge after reset, the delay from an a/b crossing of the ring to the divider edge, and the ring's own frequency, from which the integrator takes its fractional preset. The pull of the switch is then measured with pulse_gen driving it, in four runs of nine pulses on the DCO with its own loads. Each pulse lands 100 ps later (or earlier) on the measured ring than the one before, more than the pull can take back, and the two runs of each direction start half a walk apart.
 - Injection path. A secant search on the delay line's combined code (phase_select as load) finds the code that puts tap 10 at 20.0 ns, read on the fourth reference edge so that the gate lines have settled. Where the secant lands within 24 codes of its last two runs, no more than 128 codes apart, its code is taken without a run of its own. One run of delay_line, phase_select and pulse_gen then gives, at trims 96 and 160, each window's mean pulse centre after the reference edge that launched it, the trim step and the pulse width. The second trim's pulse_gen, with its own stopped ring as load, takes an ideal copy of the selector's output and of pbias, so the selector and the bias are loaded as in the core. In this run the controller drives the mask in chaotic mode with its detectors held at zero, because a train of every window lands about 40 ps later than the loop's sparse patterns (doc/notes/loop-pulse-pattern.md). Each pulse takes its window and cycle from the masks in the controller's log.

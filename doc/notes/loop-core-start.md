@@ -29,3 +29,19 @@ Every figure in this note comes from simulations of the schematic: the loop benc
 At trap, trtol 3 and a 15 ps maximum step, with the fine bank holding its load nodes, the ring run corrects the integrator by -0.11, -0.21 and -0.21 fine LSB and the divider delay by 0.56, 0.07 and -0.67 ps at tt, ss and ff (sign-off run of .ci/run on a clean clone of b2c9f52, schematic). Both are under the plan's one fine LSB or 5 ps. The reference placement is the correction that keeps the run. We computed where the start run alone would put the transistor run's first divider edge, moved from its fine code to the ring run's integrator, from the start and ring decks of that same sign-off run. The whole core reaches that edge 19.7, 14.6 and 1.8 ps earlier at tt, ss and ff. This is the ring's fast first cycle in the whole core, which the start run, with its bias free and its divider released a reference period sooner, does not see.
 
 So the ring run stays, and the bench prints this figure as ring_placement_correction_ps beside its other corrections. The figures above were computed outside the bench from that run's waveforms, by the formula the bench now uses; the bench itself first prints them in the next sign-off run.
+
+## The start run in place of the ring run
+
+The ring run is out of the loop bench. The characterization's start run now starts as the whole core does, with the bias held until 4 ns and the divider released a reference period late, and its first divider edge places the transistor run's reference. The bench prints where the transistor run's first divider edge lands against that placement as start_placement_error_ps, with an own row at 5 ps (loop_start_placement).
+
+The first run of this form at tt (signoff sim of the loop bench, schematic) put the transistor run's first divider edge 18.25 ps early, about the 19.7 ps that the ring run had been correcting. The cause is not the whole core's ring. Until the first reference edge clocks the controller, its fine code holds the preset integrator's whole part (72 at tt), not the dithered mean (72.904) that the placement had moved the start run's edge to, and 0.9 LSB of -0.81 MHz over the 27 ns from the ring's start to that edge is about 20 ps. The ring run had run at that same whole code, so its placement took this in, and the notes above put it down to the ring's first cycle. The placement now moves the start run's edge from its own fine code to the preset's whole code. The off-mode step, which starts from the same preset, takes its reference from the same edge.
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| start_placement_error_ps | 1.94 | 5.89 | 0.73 |
+| core ring against the start run at the same code, 16 to 27 ns (fine LSB) | -0.03 | -0.07 | +0.02 |
+| a/b crossing to first divider edge, core (start run), ps | 46.1 (45.3) | 237.8 (235.1) | 909.0 (909.7) |
+
+At ss the core's ring runs 0.07 fine LSB slower than the start run's at the same code, about 2 ps by the first edge, which is the bias's other loads that the ring run's integrator correction (-0.21 LSB at ss) used to take in, and its divider's first edge comes 2.7 ps later after its a/b crossing. The ss figure misses the 5 ps row by 0.9 ps, and the row stands on signoff/pending with this as its first attempt. The transistor run starts 100 ps late of the PFD's zero by design, so a placement 6 ps off moves only that start.
+
+The figures in this section come from signoff sim of the loop bench at each corner on commit 71ffe98 (schematic), and the comparisons from that run's start and transistor waveforms.
