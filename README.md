@@ -19,6 +19,8 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
+The latest whole sign-off run is the clean-clone run of .ci/run on f008333 (schematic, and the model fitted at each corner for the model's rows). It took 42 minutes on 8 cores and its benches printed 281.9 CPU minutes, faults included (doc/notes/ci-run-time.md, which has the cost table). Its verdict was SIGNOFF OPEN. Its loop figures: phase error 47.02, 42.80 and 29.71 ps, settling error 10.69, 7.83 and 9.11 ps, injection error 27.16, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt; model lock time 19.60, 19.52 and 19.36 us, chaotic spur -46.99, -49.92 and -43.79 dBc, loop bandwidth 1.449, 1.299 and 1.324 MHz at the preset gains. The table below is of the earlier run it names.
+
 Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |

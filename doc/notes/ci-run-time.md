@@ -80,3 +80,23 @@ Every figure in this section comes from that run, on the schematic and the model
 The clean-clone run of .ci/run on 8735b16 took 6,173 s (103 minutes; spec check 4,854 s, faults check 1,268 s) on 8 cores, with nothing else on the machine after its first minutes. Its verdict was SIGNOFF FAIL on lock_settle at tt and ss and lock_correction at ss, every other miss on signoff/pending: it carried a controller whose halved loop gains failed lock_settle at tt and ss and lock_correction at ss, and which is out of the product again (doc/notes/rtl-failure-paths.md). The fault quad_length reran the model bench at tt alone (37.6 CPU minutes), where the run of b2c9f52 reran it at every corner for 134.7. Its benches printed 573.5 CPU minutes in all (loop 90.6, 98.0 and 104.7 at tt, ss and ff; model 38.6, 40.4 and 40.6; dll 96.7 over 25 runs; arbiter 11.4; dco 9.7; output 3.1; logic 2.1).
 
 Every figure in this section comes from that run, on the schematic and the model fitted to it.
+
+## Sign-off run of f008333, within the hour
+
+The clean-clone run of .ci/run on f008333 (8 cores, empty HOME, CI=true, nothing else running) took 2,539 s (42 minutes): spec check 2,030 s, faults check 446 s. Its verdict was SIGNOFF OPEN, every failure on signoff/pending, exit 0. The changes against the run of 8735b16: the loop and model rows first in the locked limits, the ring run out, the settling run stopped twelve cycles after injection comes on, the dll supply step at the corners only, the block decks and the model bench at nice 10, parallel decks sized to the cores not taken by work at the same priority, and the configurations side by side.
+
+| Bench | Runs | CPU minutes (bench_cpu_min) |
+|---|---|---|
+| loop | 3 | 47.9 at tt, 48.0 at ss, 53.5 at ff |
+| model | 3 | 19.5 at tt, 21.3 at ss, 20.9 at ff |
+| model under quad_length | 1 | 18.2 (spur -30.09 dBc at tt, caught) |
+| dll | 25 | 41.6 |
+| dco | 5 | 4.7 |
+| arbiter | 3 | 4.0 |
+| output | 25 | 1.8 |
+| logic | 1 | 0.6 |
+| all | | 281.9 |
+
+Against 360 CPU minutes and 60 minutes on 8 cores both are met. This machine runs the same decks faster than the one of 8735b16 (the run of dea5e64 here took 48 minutes for its spec check and 315 CPU minutes), so the figures compare within this run only. The settling run at nice 10 ended about 15 minutes after the transistor run beside it, since the model benches and the dll samples held the cores, so it now sets the end of the loop bench's chain; running it at the chain's priority is the next step.
+
+The model bench's fit moved with the start run, which now starts as the core does: its calibration ends at trim 141 at tt against 139 before, and the chaotic spur reads -46.99 dBc against -46.22. The loop bench's calibration also ends at 141 at tt, which puts the transistor run's pulses 12.7 ps late of the ideal centre (inj_error_ps 27.16, phase_error_ps 47.02, against 15.6 and 34.7 in the run of b2c9f52); the calibration's landing moves by two codes with a fit change of under 1 ps, which the calibration's rework is to settle. At ss the off-mode step's gap grew to 33.8% (25.6% before), with the run starting 20 ns later on the band bank whose off nodes float. Every figure in this section comes from that run, on the schematic and the model fitted to it.
