@@ -25,7 +25,7 @@ SPUR_MODES = ("off", "single", "allphase", "chaotic")
 SPUR_LEAD_IN = 64
 SPUR_CYCLES = 128
 STEP_PS = 200.0
-STEP_CYCLES = 60
+STEP_CYCLES = 120
 COLD_START_CYCLES = 2100
 
 PARAMETER_KEYS = ("f0", "band_ref", "fine_ref", "kband", "kdco", "fine_sign", "zero_phase", "pull_table",

@@ -294,13 +294,13 @@ Review of the calibrated loop
      - model deck counting divider edges at 1.2 GHz with a 908 ps delay (tests/); model bench cold starts at every corner
      - yes
    * - The controller can loop for ever without a flag
-     - band_fail and dll_fail, a 250-cycle acquire time-out with one retry, raised gains for at most 64 cycles
-     - logic bench cold starts at each corner's fitted values and at the bin edges; unreachable band case
-     - no; built and run through the sign-off, then kept out since the halved gains it needs failed the loop's settling and correction rows (controller_failure_paths on signoff/pending, doc/notes/rtl-failure-paths.md)
+     - band_fail and dll_fail, a 250-cycle acquire time-out with one retry, Kp doubled and Ki quadrupled for at most 64 cycles with both gains referred to 0.5 MHz a code, the DLL walk at fine 192, loss of DLL lock on 64 one-way windows
+     - logic bench cold starts at the tt, ss and ff fits of the sign-off run of b2c9f52 and at the six bin edges, unreachable band and too short a line, coarse hop and 5 mV supply step; telsil_ctrl_tb, telsil_dll_ctrl_tb with targets over a whole coarse step, and the Icarus reset test
+     - yes; the calibration's search time and residual and its capture by the pull's weak second zero stay listed misses (calibration_search and calibration_second_zero on signoff/pending)
    * - The trim rail recovery moves a fixed 125 codes
-     - At a rail, trim to mid-scale and the whole calibration rerun
-     - logic bench drift ramp into the rail at a 5.9 ps and a 10 ps LSB
-     - no; built with the failure paths and kept out with them (controller_failure_paths on signoff/pending)
+     - At a rail, injection masked, trim to mid-scale and the whole calibration rerun
+     - logic bench drift ramps into the rail at a 5.9 ps and a 10 ps LSB; telsil_ctrl_tb trim rail case
+     - yes; both logic bench ramps settle on the weak second zero and are listed misses (calibration_second_zero on signoff/pending)
    * - The delay line's five-stage wave comes from the line's length on shared gate lines
      - Stage 0 and the dummies on their own replica gate lines
      - dll bench, each stage's delay printed
@@ -323,12 +323,12 @@ Review of the calibrated loop
      - yes
    * - Minor: telsil_calibrate maps to about 5,200 generic cells, mostly its tracking multipliers
      - Serial shift-and-add products over 16 cycles after each tracking window
-     - make rtl-synth (yosys generic cells)
-     - no; built with the failure paths (2,291 cells) and kept out with them (controller_failure_paths on signoff/pending)
+     - make rtl-synth (yosys generic cells), the logic bench's tracking cases
+     - yes; 2,291 cells against 5,189, and telsil_ctrl 7,812 against 10,646
    * - Minor: mode off to chaotic applies a stale trim, and the tracking count is not cleared on a mode change
-     - Recalibration after mode off, and the tracking sums cleared on any mode change
-     - logic bench mode_off_drift
-     - no; built with the failure paths and kept out with them (controller_failure_paths on signoff/pending)
+     - A change from mode off to an injection mode recalibrates from the held trim with no pulse at the stale trim, and any mode change clears the tracking sums
+     - logic bench mode_off_drift; telsil_ctrl_tb
+     - yes; mode_off_drift recalibrates 19.0 ps early, a listed miss (calibration_search on signoff/pending)
    * - Minor: the fine step is reported at the upper of the two bang-bang codes only
      - Tap 10's error printed at both codes of the pair, and the worst tap taken at the worse one
      - dll bench tap10_early_error_ps and tap10_late_error_ps at every corner

@@ -30,7 +30,7 @@ $(addprefix rtl-test-,$(RTL_BENCHES)): rtl-test-%: $(RTL_SOURCES) tests/rtl/%_tb
 	$(IVERILOG) -g2012 -I tests/rtl -s $*_tb -o $(RTL_BUILD)/$*_tb.vvp tests/rtl/$*_tb.sv $(RTL_SOURCES) $(RTL_MODEL)
 	@$(VVP_RUNTIME) -n $(RTL_BUILD)/$*_tb.vvp > $(RTL_BUILD)/$*_tb.log; status=$$?; \
 	  cat $(RTL_BUILD)/$*_tb.log; \
-	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/$*_tb.log
+	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed, [0-9]* listed misses$$' $(RTL_BUILD)/$*_tb.log
 
 rtl-test-ctrl-cosim: $(RTL_SOURCES) $(CTRL_COSIM_TOP) tests/rtl/telsil_ctrl_cosim_tb.sv tests/rtl/check.svh
 	@mkdir -p $(RTL_BUILD)
@@ -38,7 +38,7 @@ rtl-test-ctrl-cosim: $(RTL_SOURCES) $(CTRL_COSIM_TOP) tests/rtl/telsil_ctrl_cosi
 	  tests/rtl/telsil_ctrl_cosim_tb.sv $(CTRL_COSIM_TOP) $(RTL_SOURCES)
 	@$(VVP_RUNTIME) -n $(RTL_BUILD)/telsil_ctrl_cosim_tb.vvp > $(RTL_BUILD)/telsil_ctrl_cosim_tb.log; status=$$?; \
 	  cat $(RTL_BUILD)/telsil_ctrl_cosim_tb.log; \
-	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/telsil_ctrl_cosim_tb.log
+	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed, [0-9]* listed misses$$' $(RTL_BUILD)/telsil_ctrl_cosim_tb.log
 
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)

@@ -13,7 +13,8 @@ module telsil_band_search #(
   output logic              done,             // one cycle
   output logic [14:0]       preset,           // fine code, 8 fractional bits
   output logic signed [2:0] gain_adjust,      // added to both gain shifts
-  output logic [15:0]       band_step         // fine codes in one band, 8 fractional bits
+  output logic [15:0]       band_step,        // fine codes in one band, 8 fractional bits
+  output logic              failed            // with done: an end band with its preset clamped
 );
 
   localparam int WINDOW         = 64;    // reference cycles a count
@@ -140,6 +141,7 @@ module telsil_band_search #(
   logic [10:0]         band_counts;      // counts in one band step
   logic [10:0]         best_magnitude;
   logic [10:0]         error_magnitude;
+  logic                slowest_counted;
 
   function automatic logic [4:0] band_code(input logic [4:0] code);
     return SPEEDS_UP_WITH_CODE ? code : 5'd31 - code;
@@ -166,8 +168,11 @@ module telsil_band_search #(
 
   // PRESET AND GAINS
   // The preset moves fine from 64 by the residual over Kdco, toward the
-  // target. Kdco is compared with 1 MHz a code, which is 20.5 counts over
+  // target. Kdco is compared with 0.5 MHz a code, which is 10.2 counts over
   // 32 codes, and each factor of two away moves both gain shifts by one.
+  // The 0.5 MHz reference halves both gains against the register's, so the
+  // doubled proportional gain of acquire stays under 0.35 a cycle at
+  // 1.37 MHz a code and a 25 ps TDC LSB.
   logic [10:0]         kdco_magnitude;
   logic                preset_down;      // fine speed code moves down
   logic signed [16:0]  preset_work;
@@ -201,6 +206,8 @@ module telsil_band_search #(
       dividing       <= 1'b0;
       preset_down    <= 1'b0;
       preset_work    <= '0;
+      slowest_counted <= 1'b0;
+      failed         <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -213,6 +220,8 @@ module telsil_band_search #(
         band       <= band_code(5'd16);
         fine       <= fine_code(7'(KDCO_LOW_FINE));
         busy       <= 1'b1;
+        failed     <= 1'b0;
+        slowest_counted <= 1'b0;
       end else if (phase == SEARCH || phase == KDCO) begin
         timer <= measured ? '0 : timer + 1'b1;
         if (timer == 7'(SETTLE))
@@ -229,6 +238,16 @@ module telsil_band_search #(
             speed      <= error[10] ? speed + 5'(speed_step) : speed - 5'(speed_step);
             band       <= band_code(error[10] ? speed + 5'(speed_step) : speed - 5'(speed_step));
             speed_step <= speed_step >> 1;
+          end else if (speed == 5'd1 && error > 0 && !slowest_counted) begin
+            // The halving reaches speed 1 at the lowest, so a DCO still fast
+            // there is counted once more at speed 0.
+            if (error_magnitude < best_magnitude) begin
+              best_error <= error;
+              best_speed <= speed;
+            end
+            slowest_counted <= 1'b1;
+            speed           <= 5'd0;
+            band            <= band_code(5'd0);
           end else begin
             // The last two counts are one band apart and give the band step.
             if (error_magnitude < best_magnitude) begin
@@ -281,6 +300,8 @@ module telsil_band_search #(
           phase       <= STEP;
         end else begin
           band_step <= (quotient > 24'hffff) ? 16'hffff : quotient[15:0];
+          failed <= (best_speed == 5'd0 || best_speed == 5'd31) &&
+                    (preset_work < 0 || preset_work > 17'sd32767);
           // fine speed code to the DAC code, clamped to the fine range
           if (preset_work < 0)
             preset <= SPEEDS_UP_WITH_CODE ? 15'd0 : 15'h7fff;
@@ -289,15 +310,15 @@ module telsil_band_search #(
           else
             preset <= SPEEDS_UP_WITH_CODE ? preset_work[14:0] : 15'h7f00 - preset_work[14:0];
           if (kdco_magnitude >= 11'd58)
-            gain_adjust <= 3'sd2;
+            gain_adjust <= 3'sd3;
           else if (kdco_magnitude >= 11'd29)
-            gain_adjust <= 3'sd1;
+            gain_adjust <= 3'sd2;
           else if (kdco_magnitude <= 11'd7)
-            gain_adjust <= -3'sd2;
-          else if (kdco_magnitude <= 11'd14)
             gain_adjust <= -3'sd1;
-          else
+          else if (kdco_magnitude <= 11'd14)
             gain_adjust <= 3'sd0;
+          else
+            gain_adjust <= 3'sd1;
           phase <= IDLE;
           busy  <= 1'b0;
           done  <= 1'b1;

@@ -18,8 +18,12 @@ module telsil_calibrate #(
   output logic              near_rail
 );
 
-  localparam int COARSE_STEP  = 32;
+  // The ring follows a step only while the pulse stays inside the pull's
+  // restoring lobe, which ends about 190 ps late of the zero in the tt fit,
+  // so a coarse step is 16 codes: 110 ps at tt and 135 ps at ss.
+  localparam int COARSE_STEP  = 16;
   localparam int CONFIRM_STEP = 4;
+  localparam int CONFIRM_SUM  = 8;     // half LSB over the average, a quarter LSB a value
   localparam int RAIL_MARGIN  = 16;
   localparam int SHORT_BITS   = 8;     // 256 cycles a chaotic window
   localparam int LONG_BITS    = 12;    // 4096 cycles a periodic window
@@ -87,24 +91,41 @@ module telsil_calibrate #(
   logic signed [17:0]  sum_value;
   logic [15:0]         sum_pulses;
   logic [18:0]         sum_squares;
-  logic signed [33:0]  sum_cross;
-  logic [31:0]         pulses_squared;
+  logic                track_end;
+
+  assign track_end = long_window ? (track_count == 12'((1 << LONG_BITS) - 1))
+                                 : (track_count == 12'((1 << SHORT_BITS) - 1));
+
+  // SERIAL PRODUCTS
+  // At the end of a window the sums hold while the products of the value
+  // sum and of the pulse sum with the pulse sum are formed by shift and
+  // add over 16 cycles, one pulse-sum bit a cycle from the bottom. Each
+  // product register takes the multiplier in its low half and the
+  // accumulated partial product in its high half.
+  logic                multiplying;
+  logic [4:0]          multiply_count;
+  logic signed [34:0]  value_product;    // sum_value times sum_pulses
+  logic [32:0]         pulse_product;    // sum_pulses squared
+  logic signed [18:0]  value_partial;
+  logic [16:0]         pulse_partial;
+  logic                products_ready;
+
+  assign value_partial  = value_product[34:16] + (value_product[0] ? 19'(sum_value) : 19'sd0);
+  assign pulse_partial  = pulse_product[32:16] + (pulse_product[0] ? 17'(sum_pulses) : 17'd0);
+  assign products_ready = multiplying && (multiply_count == 5'd16);
+
+  // DECISION
   logic signed [21:0]  covariance;
   logic signed [21:0]  spread;
   logic signed [21:0]  limit;
-  logic                track_end;
 
   always_comb begin
-    sum_cross      = 34'(sum_value) * 34'(signed'({1'b0, sum_pulses}));
-    pulses_squared = 32'(sum_pulses) * 32'(sum_pulses);
     if (long_window) begin
-      covariance = 22'(sum_product) - 22'(sum_cross >>> LONG_BITS);
-      spread     = 22'(sum_squares) - 22'(pulses_squared >> LONG_BITS);
-      track_end  = (track_count == 12'((1 << LONG_BITS) - 1));
+      covariance = 22'(sum_product) - 22'(value_product >>> LONG_BITS);
+      spread     = 22'(sum_squares) - 22'(pulse_product >> LONG_BITS);
     end else begin
-      covariance = 22'(sum_product) - 22'(sum_cross >>> SHORT_BITS);
-      spread     = 22'(sum_squares) - 22'(pulses_squared >> SHORT_BITS);
-      track_end  = (track_count == 12'((1 << SHORT_BITS) - 1));
+      covariance = 22'(sum_product) - 22'(value_product >>> SHORT_BITS);
+      spread     = 22'(sum_squares) - 22'(pulse_product >> SHORT_BITS);
     end
     limit = spread >>> 3;
   end
@@ -128,6 +149,10 @@ module telsil_calibrate #(
       sum_value   <= '0;
       sum_pulses  <= '0;
       sum_squares <= '0;
+      multiplying    <= 1'b0;
+      multiply_count <= '0;
+      value_product  <= '0;
+      pulse_product  <= '0;
     end else if (start) begin
       phase       <= FIRST;
       count       <= '0;
@@ -141,6 +166,7 @@ module telsil_calibrate #(
       sum_value   <= '0;
       sum_pulses  <= '0;
       sum_squares <= '0;
+      multiplying <= 1'b0;
     end else if (phase == IDLE) begin
       if (!track) begin
         track_count <= '0;
@@ -148,16 +174,27 @@ module telsil_calibrate #(
         sum_value   <= '0;
         sum_pulses  <= '0;
         sum_squares <= '0;
-      end else if (track_end) begin
+        multiplying <= 1'b0;
+      end else if (products_ready) begin
         track_count <= '0;
         sum_product <= '0;
         sum_value   <= '0;
         sum_pulses  <= '0;
         sum_squares <= '0;
+        multiplying <= 1'b0;
         if (spread >= 22'(LEAST_SPREAD) && covariance > limit && trim != 8'd0)
           trim <= trim - 1'b1;
         else if (spread >= 22'(LEAST_SPREAD) && covariance < -limit && trim != 8'd255)
           trim <= trim + 1'b1;
+      end else if (multiplying) begin
+        multiply_count <= multiply_count + 1'b1;
+        value_product  <= {value_partial[18], value_partial, value_product[15:1]};
+        pulse_product  <= {1'b0, pulse_partial, pulse_product[15:1]};
+      end else if (track_end) begin
+        multiplying    <= 1'b1;
+        multiply_count <= '0;
+        value_product  <= {19'sd0, sum_pulses};
+        pulse_product  <= {17'd0, sum_pulses};
       end else begin
         track_count <= track_count + 1'b1;
         sum_product <= sum_product + 21'(value * signed'({1'b0, pulses}));
@@ -202,8 +239,11 @@ module telsil_calibrate #(
               trim <= half_step_trim;
             end
 
+          // Each confirmation needs a sum of at least a quarter LSB a value,
+          // so the dither of a ring that the pulses do not move cannot pass
+          // for a zero.
           CONFIRM_EARLY:
-            if (late) begin
+            if (sum_next > -11'(CONFIRM_SUM)) begin
               fail  <= 1'b1;
               trim  <= centre;
               phase <= IDLE;
@@ -215,7 +255,7 @@ module telsil_calibrate #(
           CONFIRM_LATE: begin
             trim  <= centre;
             phase <= IDLE;
-            if (late)
+            if (sum_next >= 11'(CONFIRM_SUM))
               done <= 1'b1;
             else
               fail <= 1'b1;

@@ -36,7 +36,9 @@ module telsil_ctrl #(
 
   // STATUS
   output logic       dll_lock,
+  output logic       dll_fail,
   output logic       band_done,
+  output logic       band_fail,
   output logic       pll_lock,
   output logic       cal_done,
   output logic       cal_fail,
@@ -57,8 +59,9 @@ module telsil_ctrl #(
 
   localparam int START_CYCLES    = 50;    // bias settling, 1 us
   localparam int RANGE_CYCLES    = 16;    // in range before the gains drop
+  localparam int RAISED_CYCLES   = 64;    // longest run of raised gains
   localparam int LOCK_CYCLES     = 64;
-  localparam int ACQUIRE_TIMEOUT = 512;
+  localparam int ACQUIRE_TIMEOUT = 250;
   localparam int LOSS_CYCLES     = 16;    // saturated cycles that count as loss of lock
   localparam int LOCK_VALUE      = 3;     // half LSB, so within 2 LSB
 
@@ -74,7 +77,12 @@ module telsil_ctrl #(
   logic       hop_down;
   logic [1:0] band_move;      // band step waiting for the integrator
   logic       band_move_up;
-  logic [1:0] rail_wait;      // injection masked before a trim move
+  logic [1:0] rail_wait;      // injection masked before the trim returns to mid-scale
+  logic       acquire_retried;
+  logic       band_rerun;
+  logic [1:0] mode_before;
+  logic       mode_changed;
+  logic       recalibrate;      // a change from mode off, trim stale
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -107,7 +115,6 @@ module telsil_ctrl #(
   logic [3:0] dll_coarse_value;
   logic [7:0] dll_fine_value;
   logic [7:0] trim_value;
-  logic [7:0] trim_period;
   logic [2:0] step;
 
   telsil_regs registers (
@@ -115,8 +122,9 @@ module telsil_ctrl #(
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .enable, .mode, .restart, .phase_index, .density, .seed, .seed_load,
     .kp_shift, .ki_shift, .window, .clear_lock_lost, .override,
-    .band_value, .fine_value, .dll_coarse_value, .dll_fine_value, .trim_value, .trim_period,
-    .status ({locked, injection_on, lock_lost, cal_fail, cal_done, pll_lock, band_done, dll_lock}),
+    .band_value, .fine_value, .dll_coarse_value, .dll_fine_value, .trim_value,
+    .status ({lock_lost, cal_fail, cal_done, pll_lock, band_fail, band_done, dll_fail, dll_lock}),
+    .injection_on, .locked,
     .step, .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .trim
   );
 
@@ -138,11 +146,12 @@ module telsil_ctrl #(
   assign tdc_locked    = tdc_valid && tdc_magnitude <= 6'(LOCK_VALUE);
 
   // PI FILTER
-  // Acquire doubles the proportional gain and raises the integral gain
-  // four times until the TDC has stayed in range, and keeps integrating
-  // while it is saturated so a large residual is still pulled in. A larger
-  // proportional gain rings against the three cycles of loop latency. Both
-  // shifts also take the adjustment from the Kdco measured in the band
+  // Acquire doubles the proportional gain and quadruples the integral gain
+  // together, so the damping holds, until the TDC has stayed in range for
+  // 16 cycles or for at most 64 cycles. It keeps integrating while the TDC
+  // is saturated so a large residual is still pulled in. A raised integral
+  // gain alone rings against the cycle between the TDC read and the PI.
+  // Both shifts also take the adjustment from the Kdco measured in the band
   // search.
   logic               filter_load;
   logic [14:0]        filter_preset;
@@ -193,6 +202,7 @@ module telsil_ctrl #(
   logic       dll_lost;
   logic [7:0] dll_measured_step;
   logic       dll_step_measured;
+  logic       dll_search_failed;
 
   telsil_dll_ctrl #(
     .FINE_GROWS_DELAY (FINE_GROWS_DELAY)
@@ -201,7 +211,7 @@ module telsil_ctrl #(
     .preset_coarse(4'd0), .preset_fine(8'd128), .coarse_step_fine,
     .coarse(loop_dll_coarse), .fine(loop_dll_fine), .searching(dll_searching),
     .locked(dll_tracking_locked), .lost(dll_lost), .measured_step(dll_measured_step),
-    .step_measured(dll_step_measured)
+    .step_measured(dll_step_measured), .failed(dll_search_failed)
   );
 
   // BAND SEARCH
@@ -213,13 +223,14 @@ module telsil_ctrl #(
   logic [14:0] band_preset;
   logic signed [2:0] band_gain_adjust;
   logic [15:0] band_step;
+  logic        band_search_failed;
 
   telsil_band_search #(
     .SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE)
   ) band_search (
     .clk, .rst_n(reset_n), .div_clock, .div_state, .start(band_start),
     .band(search_band), .fine(search_fine), .busy(band_busy), .done(band_finished),
-    .preset(band_preset), .gain_adjust(band_gain_adjust), .band_step
+    .preset(band_preset), .gain_adjust(band_gain_adjust), .band_step, .failed(band_search_failed)
   );
 
   // CALIBRATION AND TRIM TRACKING
@@ -252,7 +263,7 @@ module telsil_ctrl #(
   always_comb begin
     if (step == STEP_CALIBRATE)
       applied_mode = MODE_ALL;
-    else if (step == STEP_RUN && injection_on && cal_done)
+    else if (step == STEP_RUN && injection_on && cal_done && !recalibrate)
       applied_mode = mode;
     else
       applied_mode = MODE_OFF;
@@ -309,7 +320,9 @@ module telsil_ctrl #(
   assign integral_code = filter.integral[22:16];
   assign hop_up        = integral_code >= 7'(128 - HOP_MARGIN);
   assign hop_down      = integral_code < 7'(HOP_MARGIN);
-  assign trim_track    = (step == STEP_RUN) && injection_on && cal_done;
+  assign mode_changed  = (mode != mode_before);
+  assign recalibrate   = mode_changed && (mode_before == MODE_OFF);
+  assign trim_track    = (step == STEP_RUN) && injection_on && cal_done && !mode_changed;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -322,8 +335,11 @@ module telsil_ctrl #(
       band_move        <= '0;
       band_move_up     <= 1'b0;
       rail_wait        <= '0;
+      acquire_retried  <= 1'b0;
+      band_rerun       <= 1'b0;
+      mode_before      <= 2'd0;
       gains_raised     <= 1'b0;
-      gain_adjust      <= '0;
+      gain_adjust      <= 3'sd1;
       filter_load      <= 1'b1;
       filter_preset    <= {7'd64, 8'd0};
       hop              <= 1'b0;
@@ -338,7 +354,9 @@ module telsil_ctrl #(
       dco_en           <= 1'b0;
       div_rst          <= 1'b1;
       dll_lock         <= 1'b0;
+      dll_fail         <= 1'b0;
       band_done        <= 1'b0;
+      band_fail        <= 1'b0;
       pll_lock         <= 1'b0;
       cal_done         <= 1'b0;
       cal_fail         <= 1'b0;
@@ -356,8 +374,13 @@ module telsil_ctrl #(
       bias_en         <= 1'b0;
       dco_en          <= 1'b0;
       div_rst         <= 1'b1;
+      rail_wait       <= '0;
+      acquire_retried <= 1'b0;
+      band_rerun      <= 1'b0;
       dll_lock        <= 1'b0;
+      dll_fail        <= 1'b0;
       band_done       <= 1'b0;
+      band_fail       <= 1'b0;
       pll_lock        <= 1'b0;
       cal_done        <= 1'b0;
       cal_fail        <= 1'b0;
@@ -369,6 +392,7 @@ module telsil_ctrl #(
       band_start      <= 1'b0;
       calibrate_start <= 1'b0;
       timer           <= timer + 1'b1;
+      mode_before     <= mode;
       if (clear_lock_lost)
         lock_lost <= 1'b0;
       if (dll_step_measured)
@@ -383,15 +407,17 @@ module telsil_ctrl #(
 
       // Loss of DLL lock after the DLL step restarts from that step.
       if (dll_lost && step != STEP_START && step != STEP_DLL) begin
-        step         <= STEP_DLL;
-        dll_search   <= 1'b1;
-        div_rst      <= 1'b1;
-        dll_lock     <= 1'b0;
-        band_done    <= 1'b0;
-        pll_lock     <= 1'b0;
-        cal_done     <= 1'b0;
-        injection_on <= 1'b0;
-        filter_load  <= 1'b1;
+        step            <= STEP_DLL;
+        dll_search      <= 1'b1;
+        div_rst         <= 1'b1;
+        dll_lock        <= 1'b0;
+        band_done       <= 1'b0;
+        pll_lock        <= 1'b0;
+        cal_done        <= 1'b0;
+        injection_on    <= 1'b0;
+        filter_load     <= 1'b1;
+        acquire_retried <= 1'b0;
+        band_rerun      <= 1'b0;
       end else
         case (step)
           // Bias and ring start, divider held.
@@ -405,8 +431,13 @@ module telsil_ctrl #(
             end
           end
 
+          // A DLL search that ends near a fine rail twice sets dll_fail,
+          // which holds until a restart, and the search runs again.
           STEP_DLL:
-            if (!dll_search && !dll_searching && dll_tracking_locked) begin
+            if (!dll_search && !dll_searching && dll_search_failed) begin
+              dll_fail   <= 1'b1;
+              dll_search <= 1'b1;
+            end else if (!dll_search && !dll_searching && dll_tracking_locked) begin
               step       <= STEP_BAND;
               dll_lock   <= 1'b1;
               band_start <= 1'b1;
@@ -414,9 +445,14 @@ module telsil_ctrl #(
             end
 
           // The divider runs for the count and is reset again at the end,
-          // so acquire can release it on a reference edge.
+          // so acquire can release it on a reference edge. A search that
+          // ends at an end band with its preset clamped sets band_fail,
+          // which holds until a restart, and runs again.
           STEP_BAND:
-            if (band_finished) begin
+            if (band_finished && band_search_failed) begin
+              band_fail  <= 1'b1;
+              band_start <= 1'b1;
+            end else if (band_finished) begin
               step          <= STEP_ACQUIRE;
               band          <= search_band;
               band_done     <= 1'b1;
@@ -440,7 +476,7 @@ module telsil_ctrl #(
               range_count <= '0;
             else if (range_count != 5'(RANGE_CYCLES))
               range_count <= range_count + 1'b1;
-            if (range_count == 5'(RANGE_CYCLES))
+            if (range_count == 5'(RANGE_CYCLES) || (!div_rst && timer == 10'(RAISED_CYCLES - 1)))
               gains_raised <= 1'b0;
 
             lock_count <= (tdc_locked && !gains_raised) ? lock_count + 1'b1 : '0;
@@ -453,10 +489,32 @@ module telsil_ctrl #(
               injection_on    <= 1'b1;
               calibrate_start <= 1'b1;
               calibrate_from  <= 8'd128;
-            end else if (timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
-              step       <= STEP_BAND;
-              band_start <= 1'b1;
-              band_done  <= 1'b0;
+              acquire_retried <= 1'b0;
+              band_rerun      <= 1'b0;
+
+            // ACQUIRE TIME-OUT
+            // The first time-out retries at normal gains from the reloaded
+            // preset with the divider released again, and the second reruns
+            // the band search. A time-out after both sets band_fail and runs
+            // the band search again, so a ring that comes back into range,
+            // as after a fast supply ramp, still locks.
+            end else if (!div_rst && timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
+              if (!acquire_retried) begin
+                acquire_retried <= 1'b1;
+                filter_load     <= 1'b1;
+                div_rst         <= 1'b1;
+                range_count     <= '0;
+                lock_count      <= '0;
+                gains_raised    <= 1'b0;
+              end else begin
+                step            <= STEP_BAND;
+                band_start      <= 1'b1;
+                band_done       <= 1'b0;
+                acquire_retried <= 1'b0;
+                band_rerun      <= 1'b1;
+                if (band_rerun)
+                  band_fail <= 1'b1;
+              end
             end
           end
 
@@ -491,6 +549,17 @@ module telsil_ctrl #(
               lock_lost    <= 1'b1;
               injection_on <= 1'b0;
 
+            // MODE OFF TO INJECTION
+            // The trim has not tracked through mode off, so a change from
+            // off to an injection mode recalibrates from the held trim
+            // before the new mode reaches the pulses. It goes ahead of a
+            // band hop, which waits a cycle, so the change is never missed.
+            end else if (recalibrate && cal_done && injection_on) begin
+              step            <= STEP_CALIBRATE;
+              calibrate_start <= 1'b1;
+              calibrate_from  <= loop_trim;
+              cal_done        <= 1'b0;
+
             // BAND HOP
             // Near a fine rail the band steps one code toward that side and
             // the integrator moves back by the measured band step, with the
@@ -513,9 +582,10 @@ module telsil_ctrl #(
 
             // TRIM RAIL
             // Tracking near a trim rail: the injection is masked for three
-            // cycles, and the calibration then starts one DCO period toward
-            // the other end. The move is larger than the ring could follow,
-            // so it is made with no pulse in flight.
+            // cycles, the trim returns to mid-scale and the whole
+            // calibration reruns. Its 16-code steps find the nearest aligned
+            // zero whatever the trim LSB. The move is larger than the ring
+            // could follow, so it is made with no pulse in flight.
             end else if (rail_wait != 2'd0) begin
               rail_wait <= rail_wait - 1'b1;
               if (rail_wait == 2'd1) begin
@@ -527,7 +597,7 @@ module telsil_ctrl #(
             end else if (trim_near_rail && cal_done && injection_on) begin
               injection_on   <= 1'b0;
               rail_wait      <= 2'd3;
-              calibrate_from <= (loop_trim < 8'd128) ? loop_trim + trim_period : loop_trim - trim_period;
+              calibrate_from <= 8'd128;
             end
           end
 

@@ -17,7 +17,8 @@ module telsil_dll_ctrl #(
   output logic       locked,
   output logic       lost,              // one cycle
   output logic [7:0] measured_step,
-  output logic       step_measured      // one cycle, measured_step is new
+  output logic       step_measured,     // one cycle, measured_step is new
+  output logic       failed             // second search ended near a fine rail
 );
 
   localparam int WINDOW      = 32;
@@ -25,6 +26,9 @@ module telsil_dll_ctrl #(
   localparam int RAIL_MARGIN = 16;
   localparam int COUNT_BITS  = $clog2(WINDOW);
   localparam int LOSS_COUNT  = 64;
+  localparam int WALK_FINE   = 192;   // delay code, three quarters of the range
+  localparam int FINE_LOW    = 16;    // search results outside 16 to 239 fail
+  localparam int FINE_HIGH   = 239;
 
   // FALLING-EDGE CAPTURE
   logic early_fall;
@@ -84,12 +88,14 @@ module telsil_dll_ctrl #(
   // ACQUISITION
   // Codes are handled as delay codes here, larger meaning more delay, and
   // mapped to the DAC's sense on the way out. Coarse is walked up from the
-  // shortest delay with fine at mid-scale until the line is too long, then
-  // fine is searched by halving at that coarse code and at the one below.
-  // The pair nearer mid-scale is kept, and where neither search ends at a
-  // rail their difference is the measured coarse step. Each decision is
-  // taken on the fourth cycle after a code change, so the gate lines have
-  // settled.
+  // shortest delay with fine at code 192 until the line is too long, so the
+  // target lies below 192 at that coarse code even when a coarse step spans
+  // 171 fine codes. Fine is then searched by halving at that coarse code
+  // and at the one below. The pair nearer mid-scale is kept, and where
+  // neither search ends at a rail their difference is the measured coarse
+  // step. Each decision is taken on the fourth cycle after a code change,
+  // so the gate lines have settled. A result outside 16 to 239 runs the
+  // whole search once more, and a second one sets failed.
   localparam logic [2:0] TRACK       = 3'd0;
   localparam logic [2:0] WALK        = 3'd1;
   localparam logic [2:0] SEARCH_HIGH = 3'd2;
@@ -104,6 +110,10 @@ module telsil_dll_ctrl #(
   logic       decide;
   logic [7:0] fine_next_delay;
   logic       search_end;
+  logic       retried;
+  logic       keep_high;
+  logic [7:0] result_delay;
+  logic       result_bad;
 
   function automatic logic [3:0] coarse_code(input logic [3:0] code);
     return FINE_GROWS_DELAY ? code : 4'd15 - code;
@@ -120,6 +130,13 @@ module telsil_dll_ctrl #(
   assign decide          = (settle == 2'd3);
   assign fine_next_delay = grow ? fine_delay + 8'(search_step) : fine_delay - 8'(search_step);
   assign search_end      = (search_step == 7'd1);
+
+  // SEARCH RESULT
+  always_comb begin
+    keep_high    = (phase == SEARCH_LOW) && (distance_to_mid(fine_high) <= distance_to_mid(fine_next_delay));
+    result_delay = keep_high ? fine_high : fine_next_delay;
+    result_bad   = (result_delay < 8'(FINE_LOW)) || (result_delay > 8'(FINE_HIGH));
+  end
 
   // LOCK MONITOR
   // Loss of lock is fine resting on a rail, or one direction for 64 windows
@@ -153,6 +170,8 @@ module telsil_dll_ctrl #(
       rail_count    <= '0;
       move_count    <= '0;
       last_up       <= 1'b0;
+      retried       <= 1'b0;
+      failed        <= 1'b0;
     end else if (load) begin
       count      <= '0;
       sum        <= '0;
@@ -164,16 +183,19 @@ module telsil_dll_ctrl #(
       lost       <= 1'b0;
       rail_count <= '0;
       move_count <= '0;
+      failed     <= 1'b0;
     end else if (search) begin
       phase        <= WALK;
       settle       <= '0;
       coarse_delay <= 4'd0;
-      fine_delay   <= 8'd128;
+      fine_delay   <= 8'(WALK_FINE);
       coarse       <= coarse_code(4'd0);
-      fine         <= fine_code(8'd128);
+      fine         <= fine_code(8'(WALK_FINE));
       searching    <= 1'b1;
       locked       <= 1'b0;
       lost         <= 1'b0;
+      retried      <= 1'b0;
+      failed       <= 1'b0;
     end else if (phase != TRACK) begin
       settle        <= settle + 1'b1;
       step_measured <= 1'b0;
@@ -203,13 +225,21 @@ module telsil_dll_ctrl #(
               coarse       <= coarse_code(coarse_delay - 1'b1);
               fine_delay   <= 8'd128;
               fine         <= fine_code(8'd128);
+            end else if (result_bad && !retried) begin
+              retried      <= 1'b1;
+              phase        <= WALK;
+              coarse_delay <= 4'd0;
+              fine_delay   <= 8'(WALK_FINE);
+              coarse       <= coarse_code(4'd0);
+              fine         <= fine_code(8'(WALK_FINE));
             end else begin
               fine      <= fine_code(fine_next_delay);
               phase     <= TRACK;
               count     <= '0;
               sum       <= '0;
               searching <= 1'b0;
-              locked    <= 1'b1;
+              locked    <= !result_bad;
+              failed    <= result_bad;
             end
 
           SEARCH_LOW:
@@ -222,16 +252,24 @@ module telsil_dll_ctrl #(
                 measured_step <= fine_next_delay - fine_high;
                 step_measured <= 1'b1;
               end
-              if (distance_to_mid(fine_high) <= distance_to_mid(fine_next_delay)) begin
-                coarse <= coarse_code(coarse_delay + 1'b1);
-                fine   <= fine_code(fine_high);
-              end else
-                fine <= fine_code(fine_next_delay);
-              phase     <= TRACK;
-              count     <= '0;
-              sum       <= '0;
-              searching <= 1'b0;
-              locked    <= 1'b1;
+              if (result_bad && !retried) begin
+                retried      <= 1'b1;
+                phase        <= WALK;
+                coarse_delay <= 4'd0;
+                fine_delay   <= 8'(WALK_FINE);
+                coarse       <= coarse_code(4'd0);
+                fine         <= fine_code(8'(WALK_FINE));
+              end else begin
+                if (keep_high)
+                  coarse <= coarse_code(coarse_delay + 1'b1);
+                fine      <= fine_code(result_delay);
+                phase     <= TRACK;
+                count     <= '0;
+                sum       <= '0;
+                searching <= 1'b0;
+                locked    <= !result_bad;
+                failed    <= result_bad;
+              end
             end
 
           default:

@@ -30,10 +30,11 @@ module telsil_regs (
   output logic [3:0] dll_coarse_value,
   output logic [7:0] dll_fine_value,
   output logic [7:0] trim_value,
-  output logic [7:0] trim_period,      // trim codes in one DCO period
 
   // READ-BACK
   input  logic [7:0] status,
+  input  logic       injection_on,
+  input  logic       locked,
   input  logic [2:0] step,
   input  logic [4:0] band,
   input  logic [6:0] fine,
@@ -56,7 +57,6 @@ module telsil_regs (
   localparam logic [3:0] DLL_FINE   = 4'hb;
   localparam logic [3:0] TRIM       = 4'hc;
   localparam logic [3:0] OVERRIDE   = 4'hd;
-  localparam logic [3:0] PERIOD     = 4'he;
 
   logic write;
 
@@ -65,8 +65,8 @@ module telsil_regs (
 
   // WRITES
   // Values that would leave the controller undefined (a mode above 3, a
-  // phase above 9, a zero density, window or period) are dropped and the field
-  // keeps its value.
+  // phase above 9, a zero density or window) are dropped and the field keeps
+  // its value.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable           <= 1'b1;
@@ -86,11 +86,10 @@ module telsil_regs (
       dll_coarse_value <= 4'd8;
       dll_fine_value   <= 8'd128;
       trim_value       <= 8'd128;
-      trim_period      <= 8'd125;
     end else begin
       restart         <= write && paddr == CONTROL && pwdata[4];
       seed_load       <= write && paddr == SEED;
-      clear_lock_lost <= write && paddr == STATUS && pwdata[5];
+      clear_lock_lost <= write && paddr == STATUS && pwdata[7];
 
       if (write)
         case (paddr)
@@ -120,9 +119,6 @@ module telsil_regs (
           DLL_FINE:   dll_fine_value   <= pwdata;
           TRIM:       trim_value       <= pwdata;
           OVERRIDE:   override         <= pwdata[3:0];
-          PERIOD:
-            if (pwdata != 8'd0)
-              trim_period <= pwdata;
           default: ;
         endcase
     end
@@ -138,14 +134,13 @@ module telsil_regs (
       GAIN:       prdata = {ki_shift, kp_shift};
       WINDOW:     prdata = {4'd0, window};
       STATUS:     prdata = status;
-      STEP:       prdata = {5'd0, step};
+      STEP:       prdata = {3'd0, locked, injection_on, step};
       BAND:       prdata = {3'd0, band};
       FINE:       prdata = {1'b0, fine};
       DLL_COARSE: prdata = {4'd0, dll_coarse};
       DLL_FINE:   prdata = dll_fine;
       TRIM:       prdata = trim;
       OVERRIDE:   prdata = {4'd0, override};
-      PERIOD:     prdata = trim_period;
       default:    prdata = 8'd0;
     endcase
   end

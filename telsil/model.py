@@ -520,15 +520,29 @@ def step_response(t, vectors, step_cycle, step):
 
 # RUNS
 
+# the band search's Kdco bins, in counts over 32 fine codes (20.48 counts for 1 MHz a code), and the
+# gain adjustment each sets; above the last bin the adjustment is 3
+GAIN_BINS = ((7, -1), (14, 0), (28, 1), (57, 2))
+KDCO_COUNTS_PER_MHZ = 20.48
+
+
+def gain_adjust(kdco):
+    """The gain adjustment that the band search sets for a DCO gain in Hz a fine code."""
+    counts = math.floor(abs(kdco) / 1e6 * KDCO_COUNTS_PER_MHZ)
+    return next((adjust for top, adjust in GAIN_BINS if counts <= top), 3)
+
+
 def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):
-    """Settings of the controller's wrapper for a preset start."""
+    """Settings of the controller's wrapper for a preset start, with the gain adjustment that the
+    band search would have set."""
     return {
         "START": start, "BAND": round(p["band_ref"]), "INTEGRAL": round(integral * 2 ** 16), "RESIDUE": 0,
         "DLL_COARSE": coarse, "DLL_FINE": fine, "TRIM": trim, "MODE": MODES[mode],
         "DENSITY": p["density"], "SEED": p["seed"], "KP_SHIFT": p["kp_shift"], "KI_SHIFT": p["ki_shift"],
         "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
         "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
-        "COARSE_STEP_FINE": round(p["dll_coarse_step"] / p["dll_fine_step"]), "LOG": log,
+        "COARSE_STEP_FINE": round(p["dll_coarse_step"] / p["dll_fine_step"]), "GAIN_ADJUST": gain_adjust(p["kdco"]),
+        "LOG": log,
     }
 
 

@@ -19,6 +19,7 @@ module telsil_ctrl_cosim #(
   parameter int FINE_SPEEDS_UP_WITH_CODE = 0,
   parameter int FINE_GROWS_DELAY         = 0,
   parameter int COARSE_STEP_FINE         = 170,
+  parameter int GAIN_ADJUST              = 1,        // the band search's Kdco bin
   parameter int LOG                      = 0         // writes ctrl_<LOG>.log when not 0
 ) (
   input  wire [18:0] din,
@@ -177,6 +178,7 @@ module telsil_ctrl_cosim #(
     ctrl.dll.fine         = 8'(DLL_FINE);
     ctrl.dll.locked       = 1'b1;
     ctrl.coarse_step_fine = 8'(COARSE_STEP_FINE);
+    ctrl.gain_adjust      = 3'(GAIN_ADJUST);
     ctrl.calibration.trim = 8'(TRIM);
 
     ctrl.bias_en   = 1'b1;
@@ -194,7 +196,7 @@ module telsil_ctrl_cosim #(
       ctrl.step                  = ctrl.STEP_CALIBRATE;
       ctrl.injection_on          = 1'b1;
       ctrl.calibration.phase     = ctrl.calibration.FIRST;
-      ctrl.calibration.step      = 6'd32;
+      ctrl.calibration.step      = 6'(ctrl.calibration.COARSE_STEP);
     end
   end
 

@@ -30,7 +30,8 @@ module telsil_ctrl_reset_tb;
   wire [9:0] mask;
   wire [7:0] trim;
   wire       bias_en, dco_en, div_rst;
-  wire       dll_lock, band_done, pll_lock, cal_done, cal_fail, lock_lost, injection_on, locked;
+  wire       dll_lock, dll_fail, band_done, band_fail, pll_lock, cal_done, cal_fail, lock_lost;
+  wire       injection_on, locked;
 
   telsil_ctrl dut (.*);
 
@@ -50,13 +51,13 @@ module telsil_ctrl_reset_tb;
     early = ~early;
   end
 
-  wire [79:0] outputs = {prdata, pready, dco_band, dco_fine, dll_coarse, dll_fine, mask, trim,
-                         bias_en, dco_en, div_rst, dll_lock, band_done, pll_lock, cal_done,
-                         cal_fail, lock_lost, injection_on, locked};
+  wire [81:0] outputs = {prdata, pready, dco_band, dco_fine, dll_coarse, dll_fine, mask, trim,
+                         bias_en, dco_en, div_rst, dll_lock, dll_fail, band_done, band_fail,
+                         pll_lock, cal_done, cal_fail, lock_lost, injection_on, locked};
 
-  function automatic int unknown_bits(input logic [79:0] bits);
+  function automatic int unknown_bits(input logic [81:0] bits);
     int count = 0;
-    for (int i = 0; i < 80; i++)
+    for (int i = 0; i < 82; i++)
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
         count++;
     return count;

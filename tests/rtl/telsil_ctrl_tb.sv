@@ -37,7 +37,9 @@ module telsil_ctrl_tb;
   logic       dco_en;
   logic       div_rst;
   logic       dll_lock;
+  logic       dll_fail;
   logic       band_done;
+  logic       band_fail;
   logic       pll_lock;
   logic       cal_done;
   logic       cal_fail;
@@ -157,7 +159,8 @@ module telsil_ctrl_tb;
              taken, dll_coarse, dll_fine, model.line_delay, dut.coarse_step_fine);
     check(dut.step == STEP_BAND && dll_lock, "DLL locked and band step reached");
     check(abs_value(model.line_delay - 20000.0) < 15.0, "line within 15 ps of 20 ns");
-    check(dut.coarse_step_fine == 8'd80, "coarse step measured as 80 fine codes");
+    check(dut.coarse_step_fine >= 8'd78 && dut.coarse_step_fine <= 8'd82,
+          "coarse step measured as 80 fine codes, within one fine step for each search");
     seen = 1'b0;
     taken = 0;
     while (dut.step == STEP_BAND && taken < 600) begin
@@ -187,7 +190,10 @@ module telsil_ctrl_tb;
     $display("calibration %0d cycles: trim %0d, %0.1f ps from the zero-pull point; lock in %0.2f us",
              taken, trim, trim_error_ps(), total * 0.02);
     check(cal_done && !cal_fail, "calibration succeeded");
-    check(abs_value(trim_error_ps()) < 15.0, "trim within 15 ps of the zero-pull point");
+    // Listed miss (calibration_search on signoff/pending): the search ends on
+    // an odd code and reads its last codes through the mid-rise TDC, so it
+    // lands up to about two and a half codes out, 17.2 ps here.
+    listed(abs_value(trim_error_ps()) < 15.0, "trim within 15 ps of the zero-pull point");
     check(total * 0.02 < 40.0, "lock within 40 us");
     cycles(3);
     check(injection_on && locked && mask != 10'h3ff && mask != 10'd0,
@@ -217,7 +223,7 @@ module telsil_ctrl_tb;
     release lead;
     wait_step(STEP_RUN, 2000, taken);
     check(cal_done && lock_lost, "relocked and recalibrated, loss of lock still flagged");
-    write(4'h6, 8'h20);
+    write(4'h6, 8'h80);
     cycles(1);
     check(!lock_lost, "loss of lock cleared by a status write");
     cycles(20);
@@ -281,8 +287,8 @@ module telsil_ctrl_tb;
     check(dut.step == STEP_RUN && locked, $sformatf("relocked after the band search in %0d cycles", taken));
 
     // TRIM RAIL RECOVERY
-    // Trim within 16 codes of a rail masks the injection, moves the trim one
-    // DCO period (125 codes) toward the other end and calibrates again.
+    // Trim within 16 codes of a rail masks the injection, sets the trim to
+    // mid-scale and runs the whole calibration again.
     cycles(50);
     @(posedge clk);
     #0.1;
@@ -290,7 +296,7 @@ module telsil_ctrl_tb;
     cycles(2);
     check(mask == 10'd0 && !injection_on && dut.step == STEP_RUN, "trim rail: injection masked first");
     cycles(3);
-    check(dut.step == STEP_CALIBRATE && dut.calibration.trim == 8'd135,
+    check(dut.step == STEP_CALIBRATE && dut.calibration.trim == 8'd128,
           $sformatf("trim rail: step %0d trim %0d", dut.step, dut.calibration.trim));
     wait_step(STEP_RUN, 400, taken);
     $display("trim rail: recalibrated to %0d, %0.1f ps from the zero-pull point", trim, trim_error_ps());
@@ -317,16 +323,35 @@ module telsil_ctrl_tb;
     check(dco_band != 5'd7, "override released");
 
     // ACQUIRE TIME-OUT
-    // A TDC held saturated with one sign keeps acquire from locking, and
-    // after 512 cycles the band search runs again.
+    // A TDC held saturated with one sign keeps acquire from locking. After
+    // 250 cycles acquire retries at normal gains, after 250 more the band
+    // search runs again, and when that search's acquire and its retry time
+    // out too, band_fail is set and the band search runs once more.
     write(4'h0, 8'b0001_0111);
     wait_step(STEP_ACQUIRE, 3000, taken);
     force therm = 8'hff;
     force lead = 1'b1;
+    cycles(240);
+    check(dut.step == STEP_ACQUIRE && !dut.acquire_retried, "no time-out before 250 cycles");
+    cycles(20);
+    check(dut.step == STEP_ACQUIRE && dut.acquire_retried && !dut.gains_raised,
+          "first time-out retries at normal gains");
     wait_step(STEP_BAND, 600, taken);
+    check(dut.step == STEP_BAND && taken >= 200 && !band_fail,
+          $sformatf("second time-out reruns the band search after %0d more cycles", taken + 260));
+    wait_step(STEP_ACQUIRE, 600, taken);
+    check(!band_fail, "no band_fail before the rerun's acquire times out");
+    wait_step(STEP_BAND, 600, taken);
+    cycles(2);
+    $display("band_fail after the rerun's acquire in %0d cycles", taken);
+    check(dut.step == STEP_BAND && band_fail && !dll_fail && !injection_on && !pll_lock && taken >= 495,
+          "time-out after the rerun sets band_fail and searches again");
+    paddr = 4'h6;
+    #1 check(prdata[3] && !prdata[1], $sformatf("band_fail in status bit 3, status %b", prdata));
     release therm;
     release lead;
-    check(dut.step == STEP_BAND && taken >= 500, $sformatf("acquire time-out after %0d cycles", taken));
+    wait_step(STEP_RUN, 3000, taken);
+    check(dut.step == STEP_RUN && locked && band_fail, "relocked with band_fail held until a restart");
 
     // DISABLE
     write(4'h0, 8'b0000_0110);

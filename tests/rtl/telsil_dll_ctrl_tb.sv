@@ -26,13 +26,13 @@ module telsil_dll_ctrl_tb;
   telsil_dll_ctrl #(.FINE_GROWS_DELAY(1'b0)) current (
     .clk, .rst_n, .early, .guard, .load, .search(1'b0), .preset_coarse, .preset_fine,
     .coarse_step_fine, .coarse(coarse_current), .fine(fine_current), .searching(),
-    .locked(locked_current), .lost(lost_current), .measured_step(), .step_measured()
+    .locked(locked_current), .lost(lost_current), .measured_step(), .step_measured(), .failed()
   );
 
   telsil_dll_ctrl #(.FINE_GROWS_DELAY(1'b1)) delay (
     .clk, .rst_n, .early, .guard, .load, .search(1'b0), .preset_coarse, .preset_fine,
     .coarse_step_fine, .coarse(coarse_delay), .fine(fine_delay), .searching(), .locked(),
-    .lost(), .measured_step(), .step_measured()
+    .lost(), .measured_step(), .step_measured(), .failed()
   );
 
   // LINES FOR THE SEARCH
@@ -50,6 +50,7 @@ module telsil_dll_ctrl_tb;
   logic       line_locked [2];
   logic [7:0] line_step [2];
   logic       line_step_measured [2];
+  logic       line_failed [2];
   real        line_offset = 0.0;
   real        line_delay [2];
   real        line_history [2][2];
@@ -60,7 +61,7 @@ module telsil_dll_ctrl_tb;
       .preset_coarse(4'd0), .preset_fine(8'd0), .coarse_step_fine(8'd170),
       .coarse(line_coarse[sense]), .fine(line_fine[sense]), .searching(line_searching[sense]),
       .locked(line_locked[sense]), .lost(), .measured_step(line_step[sense]),
-      .step_measured(line_step_measured[sense])
+      .step_measured(line_step_measured[sense]), .failed(line_failed[sense])
     );
 
     real coarse_delay_code;
@@ -108,6 +109,23 @@ module telsil_dll_ctrl_tb;
   endtask
 
   real line_offset_list [5] = '{0.0, -1333.0, 2222.0, -3900.0, 411.0};
+
+  task automatic run_search();
+    @(posedge clk);
+    #1 search = 1'b1;
+    @(posedge clk);
+    #1 search = 1'b0;
+    search_cycles = 1;
+    while ((line_searching[0] || line_searching[1]) && search_cycles < 400) begin
+      @(posedge clk);
+      #1 search_cycles++;
+    end
+    repeat (3) @(posedge clk);
+    #3;
+  endtask
+
+  int  fine_lowest;
+  int  fine_highest;
 
   initial begin
     // RESET
@@ -215,17 +233,7 @@ module telsil_dll_ctrl_tb;
     // within one fine step of 20 ns with the coarse step measured as 170.
     foreach (line_offset_list[i]) begin
       line_offset = line_offset_list[i];
-      @(posedge clk);
-      #1 search = 1'b1;
-      @(posedge clk);
-      #1 search = 1'b0;
-      search_cycles = 1;
-      while ((line_searching[0] || line_searching[1]) && search_cycles < 400) begin
-        @(posedge clk);
-        #1 search_cycles++;
-      end
-      repeat (3) @(posedge clk);
-      #3;
+      run_search();
       for (int sense = 0; sense < 2; sense++) begin
         line_error = line_delay[sense] - 20000.0;
         $display("offset %0.0f ps, sense %0d: coarse %0d fine %0d, error %0.1f ps, step %0d, %0d cycles",
@@ -240,6 +248,44 @@ module telsil_dll_ctrl_tb;
     end
     check(line_step[0] >= 8'd169 && line_step[0] <= 8'd171 && line_step[1] >= 8'd169 &&
           line_step[1] <= 8'd171, "coarse step measured");
+
+    // TARGETS OVER A WHOLE COARSE STEP
+    // Seventeen line offsets 50 ps apart cover one 800 ps coarse step. With
+    // the walk at fine 192 every search must end between fine 16 and 239,
+    // within one fine step of 20 ns, in one pass.
+    fine_lowest = 255;
+    fine_highest = 0;
+    for (int k = 0; k <= 16; k++) begin
+      line_offset = 50.0 * k;
+      run_search();
+      for (int sense = 0; sense < 2; sense++) begin
+        line_error = line_delay[sense] - 20000.0;
+        if (int'(sense ? line_fine[sense] : 255 - line_fine[sense]) < fine_lowest)
+          fine_lowest = sense ? line_fine[sense] : 255 - line_fine[sense];
+        if (int'(sense ? line_fine[sense] : 255 - line_fine[sense]) > fine_highest)
+          fine_highest = sense ? line_fine[sense] : 255 - line_fine[sense];
+        check(line_locked[sense] && !line_failed[sense] && line_error > -1.01 * FINE_PS &&
+              line_error < 1.01 * FINE_PS && line_fine[sense] >= 8'd16 && line_fine[sense] <= 8'd239,
+              $sformatf("offset %0.0f ps, sense %0d: fine %0d, %0.1f ps from 20 ns", line_offset, sense,
+                        line_fine[sense], line_error));
+      end
+      check(search_cycles <= 175, $sformatf("offset %0.0f ps: search took %0d cycles", line_offset, search_cycles));
+    end
+    $display("targets over a coarse step: fine delay codes %0d to %0d", fine_lowest, fine_highest);
+
+    // LINE THAT CANNOT REACH 20 NS
+    // At its longest code the line gives 19.2 ns, so both searches end at
+    // the fine rail and the second sets failed.
+    line_offset = -10000.0;
+    run_search();
+    $display("short line: coarse %0d fine %0d, failed %0d and %0d, %0d cycles", line_coarse[1], line_fine[1],
+             line_failed[0], line_failed[1], search_cycles);
+    check(line_failed[0] && line_failed[1] && !line_locked[0] && !line_locked[1],
+          "a line short of 20 ns sets failed");
+    check(search_cycles > 175 && search_cycles <= 350, $sformatf("two searches took %0d cycles", search_cycles));
+    line_offset = 0.0;
+    run_search();
+    check(!line_failed[0] && !line_failed[1] && line_locked[0] && line_locked[1], "a new search clears failed");
 
     // RESET AGAIN
     #3 rst_n = 1'b0;

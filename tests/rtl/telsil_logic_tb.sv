@@ -15,8 +15,9 @@ module telsil_logic_tb;
 
   localparam int  LOCK_LIMIT   = 2000;    // 40 us
   localparam real WORST_ERROR  = 50.0;    // ps
-  localparam real TRIM_WINDOW  = 15.0;    // ps
+  localparam real TRIM_WINDOW  = 15.0;    // ps, the calibration residual's budget
   localparam int  SEED         = 20261220;
+  localparam real SUPPLY_STEP  = 5.0 / 18.0;    // 5 mV of 1.8 V, percent
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -43,7 +44,9 @@ module telsil_logic_tb;
   logic       dco_en;
   logic       div_rst;
   logic       dll_lock;
+  logic       dll_fail;
   logic       band_done;
+  logic       band_fail;
   logic       pll_lock;
   logic       cal_done;
   logic       cal_fail;
@@ -118,12 +121,13 @@ module telsil_logic_tb;
   real supply = 0.0;
   real base_shift = 0.0;
   real base_pulse = 0.0;
+  real base_line = 0.0;
 
   task automatic set_conditions(input real kelvin, input real percent);
     temperature = kelvin;
     supply = percent;
     model.frequency_shift = base_shift - 1.0e6 * kelvin + 25.0e6 * percent;
-    model.line_scale = (66.0 * kelvin - 200.0 * percent) / 20000.0;
+    model.line_scale = base_line + (66.0 * kelvin - 200.0 * percent) / 20000.0;
     model.pulse_shift = base_pulse + 0.5 * kelvin - 15.0 * percent;
     model.retune();
   endtask
@@ -139,7 +143,7 @@ module telsil_logic_tb;
     real error;
     period = 1.0e12 / (20.0 * 50.0e6);
     centre = TAP0_DELAY + k * model.line_delay / 10.0 + tap_error(k) + path_delay(k) + PULSE_DELAY
-             + model.pulse_shift + real'(trim) * TRIM_LSB + 0.5 * PULSE_WIDTH;
+             + model.pulse_shift + real'(trim) * model.trim_lsb + 0.5 * PULSE_WIDTH;
     zero = ZERO_PHASE * period - DIVIDER_DELAY;
     error = centre - zero;
     return error - period * $floor(error / period + 0.5);
@@ -181,20 +185,37 @@ module telsil_logic_tb;
   endtask
 
   // COLD START
-  // Resets the controller, sets the registers and runs to the run step,
-  // noting each step reached and the cycles taken.
+  // Resets the controller, sets the registers and runs to the run step or
+  // a failure flag, noting each step reached, the cycles taken, the band searches,
+  // the acquire retries and the cycles spent in acquire.
   logic [5:0] steps_seen;
   int         start_cycles;
+  int         start_searches;
+  int         start_retries;
+  int         acquire_cycles;
 
   task automatic cold_start(input logic [1:0] mode);
+    logic [2:0] last_step;
+    logic       last_retried;
     #3 rst_n = 1'b0;
     #20 rst_n = 1'b1;
     write(4'h2, 8'd51);
     write(4'h0, {5'd0, mode, 1'b1});
     steps_seen = '0;
     start_cycles = 6;
-    while (!(dut.step == STEP_RUN && (cal_done || cal_fail)) && start_cycles < 3 * LOCK_LIMIT) begin
+    start_searches = 0;
+    start_retries = 0;
+    acquire_cycles = 0;
+    last_step = dut.step;
+    last_retried = 1'b0;
+    while (!(dut.step == STEP_RUN && (cal_done || cal_fail)) && !band_fail && !dll_fail &&
+           start_cycles < 3 * LOCK_LIMIT) begin
       steps_seen[dut.step] = 1'b1;
+      start_searches += (dut.step == STEP_BAND && last_step != STEP_BAND);
+      start_retries += (dut.acquire_retried && !last_retried);
+      acquire_cycles += (dut.step == STEP_ACQUIRE);
+      last_step = dut.step;
+      last_retried = dut.acquire_retried;
       cycles(1);
       start_cycles++;
     end
@@ -202,8 +223,9 @@ module telsil_logic_tb;
   endtask
 
   task automatic expect_lock(input string what);
-    $display("  %s: %0.2f us to run, steps %b, trim %0d, mean error %0.1f ps, worst %0.1f ps",
-             what, start_cycles * 0.02, steps_seen, trim, mean_error(), injection_error());
+    $display("  %s: %0.2f us to run, steps %b, acquire %0d cycles, band searches %0d, retries %0d, trim %0d, mean error %0.1f ps, worst %0.1f ps",
+             what, start_cycles * 0.02, steps_seen, acquire_cycles, start_searches, start_retries, trim,
+             mean_error(), injection_error());
     check(steps_seen == 6'b111111, $sformatf("%s: steps reached %b", what, steps_seen));
     check(locked && cal_done && !cal_fail, $sformatf("%s: not locked and calibrated", what));
     check(start_cycles <= LOCK_LIMIT, $sformatf("%s: lock took %0.2f us", what, start_cycles * 0.02));
@@ -211,15 +233,73 @@ module telsil_logic_tb;
           $sformatf("%s: calibration %0.1f ps from the zero-pull point", what, mean_error()));
   endtask
 
+  // A cold start that must lock within the first acquire's time-out.
+  task automatic expect_first_acquire(input string what);
+    expect_lock(what);
+    check(start_searches == 1 && start_retries == 0,
+          $sformatf("%s: %0d band searches and %0d acquire retries", what, start_searches, start_retries));
+  endtask
+
   task automatic restore();
     duty = 0.5;
     model.duty = 0.5;
     model.kdco = KDCO;
     model.tdc_lsb = TDC_LSB;
+    model.trim_lsb = TRIM_LSB;
     model.pull_scale = 1.0;
     base_shift = 0.0;
     base_pulse = 0.0;
+    base_line = 0.0;
     set_conditions(0.0, 0.0);
+  endtask
+
+  // DRIFT RAMP INTO A TRIM RAIL
+  // The pulse path drifts at half a trim code every 300 cycles, slower
+  // than the tracking's one code a window, toward the nearer trim rail,
+  // until the controller returns the trim to mid-scale and recalibrates.
+  task automatic trim_rail_ramp(input real lsb);
+    real        direction;
+    real        rate;
+    int         ramp_cycles;
+    int         settle_cycles;
+    logic [7:0] trim_before;
+    logic [7:0] trim_restart;
+    begin_case($sformatf("trim_rail_%0dp%0dps", int'($floor(lsb)), int'($floor(lsb * 10.0 + 0.5)) % 10));
+    restore();
+    model.trim_lsb = lsb;
+    cold_start(2'd3);
+    expect_lock($sformatf("trim LSB %0.1f ps", lsb));
+    write(4'h6, 8'h80);
+    direction = (trim < 8'd128) ? 1.0 : -1.0;
+    rate = direction * lsb / 600.0;
+    ramp_cycles = 0;
+    trim_before = trim;
+    while (!(dut.step == STEP_CALIBRATE && dut.calibrate_start) && ramp_cycles < 150000) begin
+      base_pulse += rate;
+      set_conditions(0.0, 0.0);
+      trim_before = trim;
+      cycles(1);
+      ramp_cycles++;
+    end
+    cycles(1);
+    trim_restart = dut.calibration.trim;
+    $display("  trim LSB %0.1f ps: rail recovery after %0d cycles from trim %0d, calibration from %0d",
+             lsb, ramp_cycles, trim_before, trim_restart);
+    check(dut.step == STEP_CALIBRATE && trim_restart == 8'd128,
+          $sformatf("trim LSB %0.1f ps: no recalibration from mid-scale", lsb));
+    settle_cycles = 0;
+    while (!(dut.step == STEP_RUN && (cal_done || cal_fail)) && settle_cycles < 1000) begin
+      cycles(1);
+      settle_cycles++;
+    end
+    cycles(500);
+    $display("  trim LSB %0.1f ps: recalibrated in %0d cycles to trim %0d, mean error %0.1f ps, lock lost %0d",
+             lsb, settle_cycles, trim, mean_error(), lock_lost);
+    check(locked && cal_done && !cal_fail && !lock_lost,
+          $sformatf("trim LSB %0.1f ps: not locked and calibrated after the recovery", lsb));
+    check(trim >= 8'd16 && trim <= 8'd239 && magnitude(mean_error()) <= TRIM_WINDOW,
+          $sformatf("trim LSB %0.1f ps: trim %0d, %0.1f ps from the zero-pull point", lsb, trim, mean_error()));
+    end_case();
   endtask
 
   // CASE STATE
@@ -238,8 +318,37 @@ module telsil_logic_tb;
   int         action;
   int         wait_cycles;
 
+  string corner;
+  int    dll_drops;
+  int    hops;
+  int    recalibrations;
+  logic [3:0] coarse_before;
+  real   kdco_edges [3] = '{0.34e6, 0.68e6, 1.37e6};
+  real   lsb_edges [2] = '{25.0, 60.0};
+
   initial begin
     seed_state = SEED;
+    if (!$value$plusargs("corner=%s", corner))
+      corner = "tt";
+
+    // COLD START AT THE CORNER'S FITTED VALUES
+    begin_case({"cold_start_", corner});
+    restore();
+    cold_start(2'd3);
+    expect_first_acquire({"cold start at ", corner});
+    cycles(200);
+    check(locked && !lock_lost && injection_error() <= WORST_ERROR,
+          $sformatf("cold start: chaotic run error %0.1f ps", injection_error()));
+    end_case();
+
+    if ($test$plusargs("corner_only")) begin
+      if (failed_cases == 0)
+        failed_list = " none";
+      $display("failed cases:%s", failed_list);
+      $display("checks passed %0d, failed %0d", passed, failed);
+      $display("failures = %0d", failed_cases);
+      $finish;
+    end
 
     // NORMAL COLD START
     begin_case("cold_start");
@@ -284,16 +393,158 @@ module telsil_logic_tb;
       end_case();
     end
 
-    // SLOW KDCO AND A COARSE TDC
-    begin_case("kdco_0p3_tdc_60ps");
+    // KDCO AND TDC BIN EDGES
+    // The fastest Kdco of each gain bin with the finest and the coarsest
+    // TDC LSB must lock within the first acquire's time-out.
+    foreach (kdco_edges[i])
+      foreach (lsb_edges[j]) begin
+        begin_case($sformatf("kdco_%0dkhz_tdc_%0dps", int'(kdco_edges[i] / 1.0e3), int'(lsb_edges[j])));
+        restore();
+        model.kdco = kdco_edges[i];
+        model.tdc_lsb = lsb_edges[j];
+        cold_start(2'd3);
+        $display("  gain adjust %0d", dut.gain_adjust);
+        expect_first_acquire($sformatf("Kdco %0.2f MHz, TDC %0.0f ps", kdco_edges[i] / 1.0e6, lsb_edges[j]));
+        end_case();
+      end
+
+    // UNREACHABLE BANDS
+    // A ring too slow even at the fastest band and fine code, and one too
+    // fast at the slowest, must set band_fail at the end of the first
+    // search, at the end band, and keep the loop open while it searches.
+    for (int k = 0; k < 2; k++) begin
+      begin_case(k == 0 ? "band_unreachable_slow" : "band_unreachable_fast");
+      restore();
+      base_shift = (k == 0) ? -0.5e9 : 0.8e9;
+      set_conditions(0.0, 0.0);
+      cold_start(2'd3);
+      band_searches = start_searches;
+      data = FINE_SPEEDS_UP ? {3'd0, dut.band_search.best_speed} : 8'd31 - {3'd0, dut.band_search.best_speed};
+      seen = 1'b0;
+      step_before = dut.step;
+      for (int i = 0; i < 1000; i++) begin
+        cycles(1);
+        seen |= pll_lock || injection_on || mask != 10'd0 || dut.step > STEP_BAND;
+        band_searches += (dut.step == STEP_BAND && dut.band_start);
+      end
+      $display("  ring %0.0f MHz off: band_fail %0d after %0.2f us at band %0d, dll_fail %0d, %0d searches in 20 us more",
+               base_shift / 1.0e6, band_fail, start_cycles * 0.02, data, dll_fail, band_searches - start_searches);
+      check(band_fail && !dll_fail && start_searches == 1 && data == ((k == 0) ? 8'd0 : 8'd31),
+            "unreachable band: band_fail not set at the end band of the first search");
+      check(!seen && band_searches > start_searches, "unreachable band: the loop closed or the search stopped");
+      read(4'h6, data);
+      check(data[3] && !data[1] && !data[4], $sformatf("unreachable band: status %b", data));
+      end_case();
+    end
+
+    // UNREACHABLE DELAY LINE
+    // A line a quarter short, too short at its longest code, must set
+    // dll_fail after two searches and search again with no band search.
+    begin_case("dll_too_short");
     restore();
-    model.kdco = 0.3e6;
-    model.tdc_lsb = 60.0;
-    base_shift = -8.0e6;
+    base_line = -0.25;
     set_conditions(0.0, 0.0);
     cold_start(2'd3);
-    $display("  gain adjust %0d", dut.gain_adjust);
-    expect_lock("Kdco 0.3 MHz, TDC 60 ps");
+    seen = 1'b0;
+    for (int i = 0; i < 1000; i++) begin
+      cycles(1);
+      seen |= dll_lock || dut.step != STEP_DLL || injection_on;
+    end
+    $display("  line %0.1f ps at the end: step %0d, DLL code %0d/%0d, dll_fail %0d after %0.2f us, band searches %0d",
+             model.line_delay, dut.step, dll_coarse, dll_fine, dll_fail, start_cycles * 0.02, start_searches);
+    check(dll_fail && !seen && !band_fail && start_searches == 0,
+          "unreachable line: dll_fail not set, or the sequence went past the DLL step");
+    read(4'h6, data);
+    check(data[1] && !data[0], $sformatf("unreachable line: status %b", data));
+    end_case();
+
+    // TRIM RAIL RECOVERY
+    trim_rail_ramp(5.9);
+    trim_rail_ramp(10.0);
+
+    // COARSE HOP
+    // The line shrinks by 10% over 20,000 cycles, so DLL fine reaches the
+    // hop margin and coarse steps up with fine re-centred. dll_lock must
+    // hold and tap 10 stay within 50 ps of 20 ns.
+    begin_case("dll_coarse_hop");
+    restore();
+    cold_start(2'd3);
+    expect_lock("before the coarse hop");
+    write(4'h6, 8'h80);
+    coarse_before = dll_coarse;
+    dll_drops = 0;
+    hops = 0;
+    line_worst = 0.0;
+    for (int i = 1; i <= 22000; i++) begin
+      if (i <= 20000)
+        base_line = -0.10 * i / 20000.0;
+      set_conditions(0.0, 0.0);
+      cycles(1);
+      dll_drops += !dll_lock;
+      hops += (dll_coarse != coarse_before);
+      coarse_before = dll_coarse;
+      if (magnitude(model.line_delay - 20000.0) > line_worst)
+        line_worst = magnitude(model.line_delay - 20000.0);
+    end
+    $display("  coarse hop: %0d hops, DLL code %0d/%0d, coarse step %0d, worst tap 10 error %0.1f ps, unlocked cycles %0d, lock lost %0d",
+             hops, dll_coarse, dll_fine, dut.coarse_step_fine, line_worst, dll_drops, lock_lost);
+    check(hops >= 1 && dll_drops == 0 && locked && !lock_lost, "coarse hop: dll_lock or the lock not held");
+    check(line_worst <= WORST_ERROR, $sformatf("coarse hop: tap 10 %0.1f ps from 20 ns", line_worst));
+    end_case();
+
+    // SUPPLY STEP
+    // A 5 mV step moves the line by about 56 ps and the ring by about
+    // 7 MHz. dll_lock must hold and tap 10 return within 50 ps. The PLL's
+    // own lock is printed.
+    begin_case("supply_step_5mv");
+    restore();
+    cold_start(2'd3);
+    expect_lock("before the supply step");
+    write(4'h6, 8'h80);
+    set_conditions(0.0, SUPPLY_STEP);
+    dll_drops = 0;
+    worst = 0.0;
+    for (int i = 1; i <= 3000; i++) begin
+      cycles(1);
+      dll_drops += !dll_lock;
+      if (injection_error() > worst)
+        worst = injection_error();
+    end
+    $display("  supply step: DLL code %0d/%0d, tap 10 error %0.1f ps, worst injection error %0.1f ps, unlocked cycles %0d, lock lost %0d",
+             dll_coarse, dll_fine, model.line_delay - 20000.0, worst, dll_drops, lock_lost);
+    check(dll_drops == 0, "supply step: dll_lock not held");
+    check(magnitude(model.line_delay - 20000.0) <= WORST_ERROR,
+          $sformatf("supply step: tap 10 %0.1f ps from 20 ns", model.line_delay - 20000.0));
+    end_case();
+
+    // DRIFT THROUGH MODE OFF
+    // The pulse path moves 40 ps late while the mode is off, where the trim
+    // cannot track. The change back to chaotic must recalibrate before the
+    // pulses return, with the tracking sums cleared.
+    begin_case("mode_off_drift");
+    restore();
+    cold_start(2'd3);
+    expect_lock("before mode off");
+    write(4'h0, {5'd0, 2'd0, 1'b1});
+    cycles(300);
+    base_pulse = 40.0;
+    set_conditions(0.0, 0.0);
+    cycles(300);
+    $display("  mode off: trim %0d, %0.1f ps from the zero-pull point", trim, mean_error());
+    write(4'h0, {5'd0, 2'd3, 1'b1});
+    cycles(1);
+    check(dut.step == STEP_CALIBRATE && dut.calibration.track_count == 12'd0,
+          "mode off to chaotic: no recalibration or tracking sums left");
+    count = 0;
+    while (!(dut.step == STEP_RUN && (cal_done || cal_fail)) && count < 1000) begin
+      cycles(1);
+      count++;
+    end
+    cycles(50);
+    $display("  back to chaotic: recalibrated in %0d cycles, trim %0d, mean error %0.1f ps", count, trim,
+             mean_error());
+    check(locked && cal_done && !lock_lost && magnitude(mean_error()) <= TRIM_WINDOW,
+          $sformatf("mode off to chaotic: %0.1f ps from the zero-pull point", mean_error()));
     end_case();
 
     // BAND EDGES
@@ -301,18 +552,18 @@ module telsil_logic_tb;
     // edge, on both sides.
     begin_case("band_edge_high");
     restore();
-    base_shift = 6.3e6;
+    base_shift = 0.5 * magnitude(KBAND) + 0.3e6;
     set_conditions(0.0, 0.0);
     cold_start(2'd3);
-    expect_lock("band edge, +6.3 MHz");
+    expect_lock($sformatf("band edge, %0.1f MHz", base_shift / 1.0e6));
     end_case();
 
     begin_case("band_edge_low");
     restore();
-    base_shift = -5.8e6;
+    base_shift = -0.5 * magnitude(KBAND) + 0.2e6;
     set_conditions(0.0, 0.0);
     cold_start(2'd3);
-    expect_lock("band edge, -5.8 MHz");
+    expect_lock($sformatf("band edge, %0.1f MHz", base_shift / 1.0e6));
     end_case();
 
     // REFERENCE DUTY
@@ -392,7 +643,7 @@ module telsil_logic_tb;
     cold_start(2'd3);
     expect_lock("before the droop");
     cycles(300);
-    write(4'h6, 8'h20);
+    write(4'h6, 8'h80);
     worst = 0.0;
     band_searches = 0;
     step_before = dut.step;
@@ -434,11 +685,14 @@ module telsil_logic_tb;
 
     // MODE CHANGES AND REGISTER WRITES
     // Writes at seeded random cycles, undefined values among them. Every
-    // output stays known, the lock holds, and the mask follows the mode.
+    // output stays known, the lock holds, and in the run step the mask
+    // follows the mode. A change from off to an injection mode runs the
+    // calibration again, with all-phase pulses.
     begin_case("mode_writes");
     restore();
     cold_start(2'd3);
     seen = 1'b0;
+    recalibrations = 0;
     for (int i = 0; i < 40; i++) begin
       wait_cycles = $urandom(seed_state) % 50;
       cycles(wait_cycles);
@@ -454,9 +708,12 @@ module telsil_logic_tb;
       cycles(3);
       seen |= !is_known({dco_band, dco_fine, dll_coarse, dll_fine, mask, trim, prdata});
       mode_now = dut.registers.mode;
+      recalibrations += (dut.step == STEP_CALIBRATE);
       check(dut.registers.density != 8'd0 && dut.registers.phase_index <= 4'd9 &&
             dut.registers.window != 4'd0, "writes: undefined value taken");
-      if (mode_now == 2'd0)
+      if (dut.step == STEP_CALIBRATE)
+        check(mask == 10'h3ff || mask == 10'd0, "writes: calibration mask not all-phase");
+      else if (mode_now == 2'd0)
         check(mask == 10'd0, "writes: mask not off in mode off");
       else if (mode_now == 2'd2)
         check(mask == 10'h3ff || $countones(mask) == 9, "writes: all-phase mask wrong");
@@ -464,6 +721,12 @@ module telsil_logic_tb;
         check(mask == (10'd1 << dut.registers.phase_index) || mask == 10'd0,
               "writes: single-phase mask wrong");
     end
+    count = 0;
+    while (!(dut.step == STEP_RUN && cal_done) && count < 1000) begin
+      cycles(1);
+      count++;
+    end
+    $display("  writes: %0d checks inside a recalibration, step %0d at the end", recalibrations, dut.step);
     check(!seen, "writes: unknown output");
     check(locked && !lock_lost, "writes: lock lost");
     end_case();

@@ -28,6 +28,7 @@ module telsil_loop_model (
   real kdco            = KDCO;
   real kband           = KBAND;
   real tdc_lsb         = TDC_LSB;
+  real trim_lsb        = TRIM_LSB;
   real frequency_shift = 0.0;    // Hz, supply and temperature on the ring
   real line_scale      = 0.0;    // relative change of the line's delay
   real pulse_shift     = 0.0;    // ps added to the pulse path
@@ -71,16 +72,36 @@ module telsil_loop_model (
     return cycles - $floor(cycles + 0.5);
   endfunction
 
+  // The table is copied into arrays once and searched by halving, since
+  // the header's case functions cost a comparison a point on every call.
+  real table_offset [PULL_POINTS];
+  real table_shift [PULL_POINTS];
+
+  initial
+    for (int k = 0; k < PULL_POINTS; k++) begin
+      table_offset[k] = pull_offset(k);
+      table_shift[k] = pull_shift(k);
+    end
+
   function automatic real pull_at(input real offset);
-    real result;
-    result = pull_shift(0);
-    for (int k = 0; k < PULL_POINTS - 1; k++)
-      if (offset >= pull_offset(k))
-        result = pull_shift(k) + (pull_shift(k + 1) - pull_shift(k))
-                 * (offset - pull_offset(k)) / (pull_offset(k + 1) - pull_offset(k));
-    if (offset >= pull_offset(PULL_POINTS - 1))
-      result = pull_shift(PULL_POINTS - 1);
-    return result;
+    int low;
+    int high;
+    int middle;
+    if (offset <= table_offset[0])
+      return table_shift[0];
+    if (offset >= table_offset[PULL_POINTS - 1])
+      return table_shift[PULL_POINTS - 1];
+    low = 0;
+    high = PULL_POINTS - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (offset >= table_offset[middle])
+        low = middle;
+      else
+        high = middle;
+    end
+    return table_shift[low] + (table_shift[high] - table_shift[low])
+           * (offset - table_offset[low]) / (table_offset[high] - table_offset[low]);
   endfunction
 
   real pulse_offset_last;    // ps, offset of the last pulse, for the bench
@@ -230,7 +251,7 @@ module telsil_loop_model (
 
   task automatic fire(input real tap, input int window);
     real centre;
-    centre = tap + (path_delay(window) + PULSE_DELAY + pulse_shift + real'(trim) * TRIM_LSB
+    centre = tap + (path_delay(window) + PULSE_DELAY + pulse_shift + real'(trim) * trim_lsb
                     + 0.5 * PULSE_WIDTH) * PS;
     fork
       begin

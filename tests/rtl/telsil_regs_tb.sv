@@ -31,8 +31,9 @@ module telsil_regs_tb;
   logic [3:0] dll_coarse_value;
   logic [7:0] dll_fine_value;
   logic [7:0] trim_value;
-  logic [7:0] trim_period;
   logic [7:0] status = 8'ha5;
+  logic       injection_on = 1'b1;
+  logic       locked = 1'b0;
   logic [2:0] step = 3'd5;
   logic [4:0] band = 5'd19;
   logic [6:0] fine = 7'd77;
@@ -121,18 +122,13 @@ module telsil_regs_tb;
     write(4'h5, 8'd0);
     check(window == 4'd3, "window 0 dropped");
 
-    // TRIM PERIOD
-    check(trim_period == 8'd125, "trim period reset value");
-    write(4'he, 8'd0);
-    check(trim_period == 8'd125, "trim period 0 dropped");
-    write(4'he, 8'd90);
-    read(4'he, data);
-    check(trim_period == 8'd90 && data == 8'd90, "trim period written and read");
-
-    // UNDEFINED ADDRESS
+    // UNDEFINED ADDRESSES
+    write(4'he, 8'h5a);
     write(4'hf, 8'hff);
     check(enable == 1'b0 && mode == 2'd2 && phase_index == 4'd7 && density == 8'd26 &&
-          seed == 8'd9 && override == 4'd0 && trim_period == 8'd90, "a write to 0xf changes nothing");
+          seed == 8'd9 && override == 4'd0, "writes to 0xe and 0xf change nothing");
+    read(4'he, data);
+    check(data == 8'd0, "0xe reads 0");
     read(4'hf, data);
     check(data == 8'd0, "0xf reads 0");
 
@@ -142,10 +138,10 @@ module telsil_regs_tb;
     check(restart_cycles == 1, $sformatf("restart lasted %0d cycles", restart_cycles));
     check(enable, "restart write sets enable too");
     fork
-      write(4'h6, 8'h20);
+      write(4'h6, 8'h80);
       begin
         repeat (3) @(posedge clk);
-        #2 check(clear_lock_lost === 1'b1, "status write of bit 5 clears lock_lost");
+        #2 check(clear_lock_lost === 1'b1, "status write of bit 7 clears lock_lost");
       end
     join
 
@@ -153,7 +149,7 @@ module telsil_regs_tb;
     read(4'h6, data);
     check(data == 8'ha5, "status read");
     read(4'h7, data);
-    check(data == 8'd5, "step read");
+    check(data == 8'h0d, "step read with injection on");
     read(4'h8, data);
     check(data == 8'd19, "band read");
     read(4'h9, data);

@@ -18,24 +18,25 @@ The controller starts itself from reset with the values below, so the chip locks
 | | | 7:4 | RW | 8 | ki_shift, integral gain 2^(1-shift) fine LSB per TDC LSB a cycle |
 | 0x5 | WINDOW | 3:0 | RW | 2 | injection window in TDC LSB; 0 is dropped |
 | 0x6 | STATUS | 0 | R | 0 | dll_lock |
-| | | 1 | R | 0 | band_done |
-| | | 2 | R | 0 | pll_lock |
-| | | 3 | R | 0 | cal_done |
-| | | 4 | R | 0 | cal_fail |
-| | | 5 | R, W1C | 0 | lock_lost, sticky, cleared by writing 1 |
-| | | 6 | R | 0 | injection on |
-| | | 7 | R | 0 | locked (run step, PLL and DLL locked) |
+| | | 1 | R | 0 | dll_fail: the DLL search ended with fine outside 16 to 239 twice; held until a restart while the search runs again |
+| | | 2 | R | 0 | band_done |
+| | | 3 | R | 0 | band_fail: the band search ended at an end band with its preset clamped, or acquire timed out after its retry and the one rerun of the band search; held until a restart while the band search runs again |
+| | | 4 | R | 0 | pll_lock |
+| | | 5 | R | 0 | cal_done |
+| | | 6 | R | 0 | cal_fail |
+| | | 7 | R, W1C | 0 | lock_lost, sticky, cleared by writing 1 |
 | 0x7 | STEP | 2:0 | R | 0 | sequencer step: 0 start, 1 DLL, 2 band, 3 acquire, 4 calibrate, 5 run |
+| | | 3 | R | 0 | injection on |
+| | | 4 | R | 0 | locked (run step, PLL and DLL locked) |
 | 0x8 | BAND | 4:0 | RW | 16 | reads the applied DCO band, writes the override value |
 | 0x9 | FINE | 6:0 | RW | 64 | reads the applied DCO fine code, writes the override value |
 | 0xa | DLL_COARSE | 3:0 | RW | 8 | reads the applied DLL coarse code, writes the override value |
 | 0xb | DLL_FINE | 7:0 | RW | 128 | reads the applied DLL fine code, writes the override value |
 | 0xc | TRIM | 7:0 | RW | 128 | reads the applied pulse trim, writes the override value |
 | 0xd | OVERRIDE | 3:0 | RW | 0 | each bit puts a written value on the output in place of the loop's: 0 band, 1 fine, 2 DLL code, 3 trim |
-| 0xe | PERIOD | 7:0 | RW | 125 | trim codes in one DCO period, used when the trim leaves a rail; 0 is dropped |
-| 0xf | | 7:0 | | 0 | not defined: reads 0, writes are dropped |
+| 0xe, 0xf | | 7:0 | | 0 | not defined: read 0, writes are dropped |
 
-The gain shifts are those of the nominal 1 MHz per fine code. The band search measures Kdco and moves both shifts by up to two either way, one for each factor of two, without changing the registers. While the DCO fine override is set the PI filter keeps running on the TDC, so the loop takes over smoothly when the bit is cleared.
+The gain shifts are those of a DCO at 0.5 MHz per fine code. The band search measures Kdco and moves both shifts, one for each factor of two from 0.5 MHz, by at most one down and three up, without changing the registers. At the design's 0.6 to 1.1 MHz per code both gains are half the registers' values. Acquire doubles the proportional gain and quadruples the integral gain for at most 64 cycles. While the DCO fine override is set the PI filter keeps running on the TDC, so the loop takes over smoothly when the bit is cleared.
 
 ## Undefined writes
 
@@ -47,10 +48,9 @@ Every write that would leave a field undefined is dropped, as the map shows, and
 | PHASE above 9, or with any of bits 7:4 set | dropped |
 | DENSITY of 0 | dropped |
 | WINDOW of 0 | dropped |
-| PERIOD of 0 | dropped |
-| any address 0xf | dropped, and 0xf reads 0 |
+| any address 0xe or 0xf | dropped, and both read 0 |
 | read-only bits of STATUS and STEP | ignored, except lock_lost as above |
 
 ## Mode changes
 
-A mode written while the controller is in run mode with a good calibration reaches the mask register at the next reference edge, which is the retime register of the injection path. A mode written earlier, or after a failed calibration, waits: the calibration always runs all-phase, and after a failure the mode stays off until the next restart. In the periodic modes one pulse is dropped every 64 cycles so that the trim tracking sees the pulse count change.
+A mode written while the controller is in run mode with a good calibration reaches the mask register at the next reference edge, which is the retime register of the injection path. A mode written earlier, or after a failed calibration, waits: the calibration always runs all-phase, and after a failure the mode stays off until the next restart. A change from off to an injection mode also waits, because the trim does not track in mode off: the calibration runs again from the held trim, and the new mode reaches the pulses when it ends. Every mode change clears the trim tracking's sums, so a window never mixes two modes. In the periodic modes one pulse is dropped every 64 cycles so that the trim tracking sees the pulse count change.

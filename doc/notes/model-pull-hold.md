@@ -33,4 +33,4 @@ Replayed from the recorded TDC values of the injection step of the sign-off run 
 
 Neither form went in. With either, the model's calibration at the tt fit of that run ended at trim 193 or 195 against an ideal 139.6 (the model bench at tt on 10ce521 with the refitted table, and the calibration deck alone with the hold), and two of the eight cold starts of that model bench run did not lock. The trims walk up in 32-code steps past the stable zero to about 380 ps beyond it, where the measured table has a weak second stable zero (0.78 ps at +326 ps, -0.11 ps at +375 ps). The live form's read across 130 ps of offsets blurs that weak zero away. The calibration should reject a zero whose pull is that weak before the model is given its full pull, and we have not built that yet.
 
-With the calibration's coarse step at 16 codes, a change that is built but not in the product (doc/notes/rtl-failure-paths.md), the calibration deck at the same tt fit ends at trim 141 with the deck hold at 0.1 ohm, 143 at 10 ohm and 141 at 50 ohm (the lag of the tracking compensated), against 139 with the live form. The hold raises that deck's cost from 31 to 48 to 68 CPU seconds, so the model bench would cost about half as much again. We keep the live form until the hold is cheaper or the ss first injecting cycle is understood.
+With the calibration's coarse step at 16 codes (doc/notes/rtl-calibration-step.md), the calibration deck at the same tt fit ends at trim 141 with the deck hold at 0.1 ohm, 143 at 10 ohm and 141 at 50 ohm (the lag of the tracking compensated), against 139 with the live form. The hold raises that deck's cost from 31 to 48 to 68 CPU seconds, so the model bench would cost about half as much again. We keep the live form until the hold is cheaper or the ss first injecting cycle is understood.

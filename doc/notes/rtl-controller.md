@@ -15,7 +15,8 @@ telsil_ctrl (rtl/telsil_ctrl.sv) is the logic top of the chip, clocked by the re
 | dll_coarse[3:0], dll_fine[7:0] | out | DLL codes |
 | mask[9:0], trim[7:0] | out | injection mask (bit k-1 enables window k) and pulse trim |
 | bias_en, dco_en, div_rst | out | core enables, div_rst high holds div10 |
-| dll_lock, band_done, pll_lock, cal_done, cal_fail, lock_lost, injection_on, locked | out | status, as in the STATUS register |
+| dll_lock, dll_fail, band_done, band_fail, pll_lock, cal_done, cal_fail, lock_lost | out | status, as in the STATUS register |
+| injection_on, locked | out | as in the STEP register |
 
 FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine bank and of the DLL current DAC. The band bank is taken to share the fine bank's sense, and coarse the DLL fine code's sense.
 
@@ -24,29 +25,35 @@ FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine ban
 | Step | Code | Action | Leaves when | Cycles in the unit bench |
 |---|---|---|---|---|
 | start | 0 | bias_en and dco_en high, divider held | 50 cycles (1 us) | 50 |
-| DLL | 1 | coarse walk from the shortest delay with fine at mid-scale, then fine searched by halving at two coarse codes | search done | 78 |
+| DLL | 1 | coarse walk from the shortest delay with fine at code 192, then fine searched by halving at two coarse codes | search done | 74 |
 | band | 2 | divider running, loop open, band searched by halving on 64-cycle counts, then Kdco and the preset | search done | 456 |
-| acquire | 3 | divider released on a reference edge, PI with raised gains | within 2 LSB for 64 cycles | 116 |
-| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 239 |
-| run | 5 | register mode, injection gate, tracking and monitors | a loss of lock | |
+| acquire | 3 | divider released on a reference edge, PI with raised gains for at most 64 cycles | within 2 LSB for 64 cycles, or a time-out | 110 |
+| calibrate | 4 | integrator held, all-phase injection, trim search | search done or failed | 287 |
+| run | 5 | register mode, injection gate, tracking and monitors | a loss of lock, a trim rail or a change from mode off | |
 
-The cycles are those of telsil_ctrl_tb in make rtl-test at commit 63cb7c9 (RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 18.8 us with the trim 4 ps from the zero-pull point. The band step takes 9.1 us against the 8 us of the Logic section of "telsil architecture", because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us given there, and well inside the specification's 40 us.
+The cycles are those of telsil_ctrl_tb in make rtl-test on the branch that added the failure paths (RTL around the behavioural loop model with its default parameters and the ring 37 MHz fast), which reaches run mode at 19.6 us with the trim 17 ps from the zero-pull point. The band step takes 9.1 us against the 8 us of the Logic section of "telsil architecture", because six counts of 66 cycles and two 26-cycle divisions do not fit in 400 cycles. The whole sequence stays inside the 24 us given there, and well inside the specification's 40 us.
 
 ### DLL
 
-The walk and the search handle delay codes, larger meaning more delay, and map them to the DAC's sense. Each decision is taken on the fourth cycle after a code change, so the gate lines have settled. Coarse rises from the shortest delay with fine at 128 until the line is too long, then fine is searched with steps of 64 down to 1 at that coarse code and at the one below. The pair nearer mid-scale is kept. Where neither search ends at a rail, the difference of the two fine results is the coarse step in fine codes, which the tracking uses for its hops. The unit bench measures 80 codes for the model's 800 ps coarse and 10 ps fine steps.
+The walk and the search handle delay codes, larger meaning more delay, and map them to the DAC's sense. Each decision is taken on the fourth cycle after a code change, so the gate lines have settled. Coarse rises from the shortest delay with fine at 192 until the line is too long. The walk stops at the first coarse code that reaches 20 ns, so the target can lie a whole coarse step below that code's walk point, and with fine at 192 it still lies above code 21 when a coarse step spans 171 fine codes. Fine is then searched with steps of 64 down to 1 at that coarse code and at the one below. The pair nearer mid-scale is kept. Where neither search ends at a rail, the difference of the two fine results is the coarse step in fine codes, which the tracking uses for its hops. The unit bench measures 82 codes for the model's 800 ps coarse and 10 ps fine steps, within one fine step for each of the two searches.
 
-Tracking is that of the run-mode note. Loss of DLL lock is fine on a rail (0 or 255) for 64 cycles, or 64 windows in a row that all move the code the same way. A 0.25% supply step moves tap 10 by 50 ps, five fine codes, which five windows take up, so it does not trip the monitor. A loss stops the injection and restarts the sequence from the DLL step.
+A result outside fine codes 16 to 239 runs the whole walk and search once more. A second one sets dll_fail, which holds until a restart, and the walk and search run again, so the sequence never goes on with a line that cannot reach 20 ns and never loops without a flag. telsil_dll_ctrl_tb places the target at 17 points over one coarse step and checks that every search ends between 16 and 239, and a line that cannot reach 20 ns fails after two searches.
+
+Tracking is that of the run-mode note. Loss of DLL lock is fine on a rail (0 or 255) for 64 cycles, or 64 windows of 32 decisions in a row that all move the code the same way. Equal decisions are never counted, since a correction of two codes alone takes 64 of them. A 0.25% supply step moves tap 10 by 50 ps, five fine codes, which five windows take up, so it does not trip the monitor. A loss stops the injection and restarts the sequence from the DLL step.
 
 ### Band search
 
 The divider domain holds two Gray copies of its edge count, one taken on the rising and one on the falling divider edge. The reference domain reads both and the Johnson state through two-flop synchronizers, and takes the copy that the Johnson position shows is not changing (the rising copy for positions 3 to 7, the falling copy otherwise, one lower for positions 1 and 2). The count in div2 cycles is ten times the edge count plus the position, so a 64-cycle window resolves 1.5625 MHz. A ring at 1 GHz gives 640.
 
-The band is searched with steps of 8 down to 1 at fine 64, and the count nearest 640 wins. The last two counts are one band apart and give the band step. A count at fine 96 gives Kdco over 32 codes. The integrator preset moves fine from 64 by the residual over Kdco, and the band step in fine codes is the band's count step over Kdco, both by a sequential divider. Kdco is compared with 1 MHz a code (20.5 counts over 32 codes), and each factor of two away moves both gain shifts by one, up to two. telsil_band_search_tb leaves every preset within 1 MHz of the target over seven cases, including targets 0.2 MHz from a band edge, a Kdco of 0.3 MHz (shift adjustment -2) and of 2 MHz (+1). The band step is known only to about a quarter of a step, because one count is an eighth of it.
+The band is searched with steps of 8 down to 1 at fine 64, and the count nearest 640 wins. The halving from speed 16 reaches speed 1 at the lowest, so a DCO still fast at speed 1 is counted once more at speed 0, and both end bands can be reached. The last two counts are one band apart and give the band step. A count at fine 96 gives Kdco over 32 codes. The integrator preset moves fine from 64 by the residual over Kdco, and the band step in fine codes is the band's count step over Kdco, both by a sequential divider. Kdco is compared with 0.5 MHz a code (10.2 counts over 32 codes), and each factor of two away moves both gain shifts by one, from -1 to +3 (note "Acquire gains ringing against the loop latency"). The adjustment is +1 from reset, the bin of the design's Kdco, so a preset start runs the gains of a cold start. telsil_band_search_tb leaves every preset within 1 MHz of the target over seven cases, including targets 0.2 MHz from a band edge, a Kdco of 0.3 MHz (shift adjustment -1) and of 2 MHz (+2).
+
+A search that ends at band speed 0 or 31 with its preset clamped to the fine range sets band_fail, which holds until a restart, and the search runs again. The band step is known only to about a quarter of a step, because one count is an eighth of it.
 
 ### Acquire
 
-div_rst is raised for one cycle at the end of the band search and released on the next reference edge. The integrator starts from the preset and holds for three cycles while the first valid value comes through. The proportional gain is doubled and the integral gain raised four times until the TDC reads unsaturated values for 16 cycles in a row (the note "Acquire gains ringing against the loop latency" gives the reason the proportional gain is not raised further). A saturated TDC is integrated at its clamped value. Lock is 64 cycles within 2 LSB at normal gains, and a time-out after 512 cycles runs the band search again.
+div_rst is raised for one cycle at the end of the band search and released on the next reference edge. The integrator starts from the preset and holds for three cycles while the first valid value comes through. The proportional gain is doubled and the integral gain quadrupled together until the TDC reads unsaturated values for 16 cycles in a row, or for 64 cycles at most (the note "Acquire gains ringing against the loop latency" gives the limits). A saturated TDC is integrated at its clamped value. Lock is 64 cycles within 2 LSB at normal gains.
+
+A time-out 250 cycles after the divider's release retries once at normal gains, with the preset reloaded and the divider released again. A second time-out runs the band search again, and its acquire has its own retry. A time-out after both sets band_fail and runs the band search once more, and so on, so a ring that comes back into range, as after the fast supply ramp of the logic bench's ramps case, still locks with the flag set. A lock clears both counts, so a later loss of lock starts afresh.
 
 ### Calibration
 
@@ -55,11 +62,11 @@ telsil_calibrate moves the trim on the sign of the summed TDC value while the in
 | Phase | Action |
 |---|---|
 | first | measure at the start trim (128) and note the sign |
-| coarse | 32-LSB steps while the sign holds; a rail with no change fails |
-| halving | steps of 16, 8, 4, 2 and 1 in the direction of each sign |
-| confirm | the sign must read early 4 LSB below the result and late 4 LSB above |
+| coarse | 16-LSB steps while the sign holds; a rail with no change fails |
+| halving | steps of 8, 4, 2 and 1 in the direction of each sign |
+| confirm | the sum must read early by at least 8 half LSB 4 LSB below the result and late by as much 4 LSB above |
 
-Each measurement skips 8 cycles after the trim step and sums the next 16 values. The skip covers the ring following the pulses and the two registers ahead of the value. Sixteen values put the sum's resolution at a sixteenth of an LSB against a dither of about one LSB, and the worst search (4 coarse steps, 5 halving steps, 2 confirmations and the first reading, 12 measurements of 24 cycles) takes 288 cycles, 5.8 us against the 6 us line. The result is within one trim LSB of the sign change. A failure sets cal_fail, keeps the mode off until a restart and lets the integer-N loop run on.
+Each measurement skips 8 cycles after the trim step and sums the next 16 values. The skip covers the ring following the pulses and the two registers ahead of the value. Sixteen values put the sum's resolution at a sixteenth of an LSB against a dither of about one LSB. The coarse step keeps the pulse inside the pull's restoring lobe (note "Calibration step out of the pull lobe"), and the confirmation's margin keeps dither from passing for a zero (note "Calibration confirmed on dither"). The nearest aligned zero lies within half a DCO period of the start, 85 codes at a 5.9 ps LSB, so the worst search (6 coarse steps, 4 halving steps, 2 confirmations and the first reading, 13 measurements of 24 cycles) takes 312 cycles, 6.2 us against the 6 us line. The result is within one trim LSB of the sign change. A failure sets cal_fail, keeps the mode off until a restart and lets the integer-N loop run on.
 
 ## Run mode
 
@@ -67,7 +74,9 @@ Each measurement skips 8 cycles after the trim step and sums the next 16 values.
 - With the injection on the integrator holds while the TDC is saturated. Sixteen saturated cycles in a row are a loss of lock: lock_lost is set, pll_lock drops, the injection goes off and the sequencer returns to acquire, which leads through calibrate back to run.
 - When the integrator comes within 16 codes of either end, the band steps one code that way and the integrator moves back by the measured band step, with the injection left on. The band change waits two edges so that it reaches the DCO with the new fine code. Hops are at least 64 cycles apart. A hop past band 0 or 31 runs the band search again.
 - The trim tracks on the covariance of the TDC value with the number of pulses ahead of the measured edge, summed over 256 cycles in chaotic mode and 4,096 in the periodic modes, which drop one pulse every 64 cycles to give the count some spread. A covariance beyond an eighth of the count's spread moves the trim one LSB. All-phase mode does not track in the logic bench's model (note "Trim tracking during a supply droop").
-- When the trim comes within 16 codes of a rail, the injection is masked for three cycles and the calibration then starts PERIOD codes toward the other end. A move of one DCO period is more than the ring could follow, so it is made with no pulse in flight.
+- The covariance's two products, the value sum and the pulse sum times the pulse sum, are formed serially over the 16 cycles after a window, one pulse-sum bit a cycle, while the sums hold. A window then spans 256 or 4,096 cycles of sums and 17 of arithmetic. yosys (synth to generic cells) maps telsil_calibrate to 2,291 cells, against 5,189 with the two parallel multipliers, and telsil_ctrl to 7,812 against 10,646.
+- When the trim comes within 16 codes of a rail, the injection is masked for three cycles, the trim returns to mid-scale and the whole calibration runs again. Its 16-code steps find the nearest aligned zero whatever the trim LSB, which nothing measures. The move is more than the ring could follow, so it is made with no pulse in flight.
+- A change from mode off to an injection mode runs the calibration again from the held trim, since the trim does not track in mode off, and the new mode reaches the pulses when it ends. Any mode change clears the tracking sums.
 
 ## Cosimulation wrapper
 
