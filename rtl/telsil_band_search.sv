@@ -168,11 +168,10 @@ module telsil_band_search #(
 
   // PRESET AND GAINS
   // The preset moves fine from 64 by the residual over Kdco, toward the
-  // target. Kdco is compared with 0.5 MHz a code, which is 10.2 counts over
+  // target. Kdco is compared with 1 MHz a code, which is 20.5 counts over
   // 32 codes, and each factor of two away moves both gain shifts by one.
-  // The 0.5 MHz reference halves both gains against the register's, so the
-  // doubled proportional gain of acquire stays under 0.35 a cycle at
-  // 1.37 MHz a code and a 25 ps TDC LSB.
+  // These gains hold only until the controller's gain step measures the
+  // whole loop gain, since the TDC LSB follows the same drive as Kdco.
   logic [10:0]         kdco_magnitude;
   logic                preset_down;      // fine speed code moves down
   logic signed [16:0]  preset_work;
@@ -310,15 +309,15 @@ module telsil_band_search #(
           else
             preset <= SPEEDS_UP_WITH_CODE ? preset_work[14:0] : 15'h7f00 - preset_work[14:0];
           if (kdco_magnitude >= 11'd58)
-            gain_adjust <= 3'sd3;
-          else if (kdco_magnitude >= 11'd29)
             gain_adjust <= 3'sd2;
-          else if (kdco_magnitude <= 11'd7)
-            gain_adjust <= -3'sd1;
-          else if (kdco_magnitude <= 11'd14)
-            gain_adjust <= 3'sd0;
-          else
+          else if (kdco_magnitude >= 11'd29)
             gain_adjust <= 3'sd1;
+          else if (kdco_magnitude <= 11'd7)
+            gain_adjust <= -3'sd2;
+          else if (kdco_magnitude <= 11'd14)
+            gain_adjust <= -3'sd1;
+          else
+            gain_adjust <= 3'sd0;
           phase <= IDLE;
           busy  <= 1'b0;
           done  <= 1'b1;

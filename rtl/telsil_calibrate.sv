@@ -24,6 +24,21 @@ module telsil_calibrate #(
   localparam int COARSE_STEP  = 16;
   localparam int CONFIRM_STEP = 4;
   localparam int CONFIRM_SUM  = 8;     // half LSB over the average, a quarter LSB a value
+  localparam int RESTART_STEP = 64;
+  localparam int RESTARTS     = 2;
+
+  // STIFFNESS CHECK
+  // The trim toggles 8 codes either side of the result every cycle and the
+  // TDC value is summed against the toggle three edges before it. At the
+  // strong zero the ring follows the pulses within the cycle and the sum
+  // averages 1 to 1.5 LSB a cycle; at the weak zero it follows about a tenth
+  // of the step, and the mid-rise TDC's half LSB, which a sign that merely
+  // follows the toggle reaches, stays under the 0.75 LSB asked for.
+  localparam int TOGGLE_STEP   = 8;
+  localparam int TOGGLE_LAG    = 3;
+  localparam int TOGGLE_SETTLE = 2;
+  localparam int TOGGLE_CYCLES = 32;
+  localparam int STIFF_SUM     = 48;   // half LSB over the 32 cycles, 0.75 LSB a cycle
   localparam int RAIL_MARGIN  = 16;
   localparam int SHORT_BITS   = 8;     // 256 cycles a chaotic window
   localparam int LONG_BITS    = 12;    // 4096 cycles a periodic window
@@ -36,8 +51,10 @@ module telsil_calibrate #(
   localparam logic [2:0] HALVING       = 3'd3;
   localparam logic [2:0] CONFIRM_EARLY = 3'd4;
   localparam logic [2:0] CONFIRM_LATE  = 3'd5;
+  localparam logic [2:0] STIFFNESS     = 3'd6;
 
   logic [2:0] phase;
+  logic [1:0] restarts;
 
   // AVERAGED SIGN
   // The first SETTLE cycles after a step are skipped, which covers the
@@ -132,10 +149,28 @@ module telsil_calibrate #(
 
   assign near_rail = (trim < 8'(RAIL_MARGIN)) || (trim > 8'(255 - RAIL_MARGIN));
 
+  // RESTART
+  // A search that fails starts again 64 codes toward mid-scale from where
+  // it ended, at most twice, before cal_fail.
+  logic [7:0]             restart_from;
+  logic                   restart;
+  logic [TOGGLE_LAG:0]    toggle_history;
+  logic [5:0]             toggle_count;
+  logic signed [11:0]     stiff_sum;
+  logic [7:0]             failed_at;
+
+  assign failed_at    = (phase == COARSE) ? trim : centre;
+  assign restart_from = (failed_at < 8'd128) ? failed_at + 8'(RESTART_STEP) : failed_at - 8'(RESTART_STEP);
+  assign restart      = (restarts != 2'(RESTARTS));
+
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= IDLE;
+      restarts    <= '0;
+      toggle_history <= '0;
+      toggle_count   <= '0;
+      stiff_sum      <= '0;
       count       <= '0;
       sum         <= '0;
       step        <= 6'(COARSE_STEP);
@@ -155,6 +190,7 @@ module telsil_calibrate #(
       pulse_product  <= '0;
     end else if (start) begin
       phase       <= FIRST;
+      restarts    <= '0;
       count       <= '0;
       sum         <= '0;
       step        <= 6'(COARSE_STEP);
@@ -202,6 +238,30 @@ module telsil_calibrate #(
         sum_pulses  <= sum_pulses + 16'(pulses);
         sum_squares <= sum_squares + 19'(pulses * pulses);
       end
+    end else if (phase == STIFFNESS) begin
+      toggle_history <= {toggle_history[TOGGLE_LAG-1:0], !toggle_history[0]};
+      toggle_count   <= toggle_count + 1'b1;
+      trim           <= toggle_history[0] ? clamp(10'(centre) - 10'(TOGGLE_STEP))
+                                          : clamp(10'(centre) + 10'(TOGGLE_STEP));
+      if (toggle_count >= 6'(TOGGLE_SETTLE))
+        stiff_sum <= toggle_history[TOGGLE_LAG] ? stiff_sum + 12'(value) : stiff_sum - 12'(value);
+      if (toggle_count == 6'(TOGGLE_SETTLE + TOGGLE_CYCLES)) begin
+        trim <= centre;
+        if (stiff_sum >= signed'(12'(STIFF_SUM))) begin
+          done  <= 1'b1;
+          phase <= IDLE;
+        end else if (restart) begin
+          restarts <= restarts + 1'b1;
+          trim     <= restart_from;
+          step     <= 6'(COARSE_STEP);
+          count    <= '0;
+          sum      <= '0;
+          phase    <= FIRST;
+        end else begin
+          fail  <= 1'b1;
+          phase <= IDLE;
+        end
+      end
     end else begin
       count <= measured ? '0 : count + 1'b1;
       sum   <= measured ? '0 : sum_next;
@@ -218,7 +278,12 @@ module telsil_calibrate #(
           // with no sign change is a failure.
           COARSE:
             if (late == first_late) begin
-              if (at_rail) begin
+              if (at_rail && restart) begin
+                restarts <= restarts + 1'b1;
+                trim     <= restart_from;
+                step     <= 6'(COARSE_STEP);
+                phase    <= FIRST;
+              end else if (at_rail) begin
                 fail  <= 1'b1;
                 phase <= IDLE;
               end else
@@ -243,7 +308,12 @@ module telsil_calibrate #(
           // so the dither of a ring that the pulses do not move cannot pass
           // for a zero.
           CONFIRM_EARLY:
-            if (sum_next > -11'(CONFIRM_SUM)) begin
+            if (sum_next > -11'(CONFIRM_SUM) && restart) begin
+              restarts <= restarts + 1'b1;
+              trim     <= restart_from;
+              step     <= 6'(COARSE_STEP);
+              phase    <= FIRST;
+            end else if (sum_next > -11'(CONFIRM_SUM)) begin
               fail  <= 1'b1;
               trim  <= centre;
               phase <= IDLE;
@@ -252,14 +322,23 @@ module telsil_calibrate #(
               phase <= CONFIRM_LATE;
             end
 
-          CONFIRM_LATE: begin
-            trim  <= centre;
-            phase <= IDLE;
-            if (sum_next >= 11'(CONFIRM_SUM))
-              done <= 1'b1;
-            else
-              fail <= 1'b1;
-          end
+          CONFIRM_LATE:
+            if (sum_next >= 11'(CONFIRM_SUM)) begin
+              trim           <= clamp(10'(centre) + 10'(TOGGLE_STEP));
+              toggle_history <= (TOGGLE_LAG + 1)'(1);
+              toggle_count   <= '0;
+              stiff_sum      <= '0;
+              phase          <= STIFFNESS;
+            end else if (restart) begin
+              restarts <= restarts + 1'b1;
+              trim     <= restart_from;
+              step     <= 6'(COARSE_STEP);
+              phase    <= FIRST;
+            end else begin
+              trim  <= centre;
+              fail  <= 1'b1;
+              phase <= IDLE;
+            end
 
           default:
             phase <= IDLE;

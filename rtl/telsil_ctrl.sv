@@ -53,13 +53,13 @@ module telsil_ctrl #(
   localparam logic [2:0] STEP_ACQUIRE   = 3'd3;
   localparam logic [2:0] STEP_CALIBRATE = 3'd4;
   localparam logic [2:0] STEP_RUN       = 3'd5;
+  localparam logic [2:0] STEP_GAIN      = 3'd6;
 
   localparam logic [1:0] MODE_OFF = 2'd0;
   localparam logic [1:0] MODE_ALL = 2'd2;
 
   localparam int START_CYCLES    = 50;    // bias settling, 1 us
-  localparam int RANGE_CYCLES    = 16;    // in range before the gains drop
-  localparam int RAISED_CYCLES   = 64;    // longest run of raised gains
+  localparam int RAISED_CYCLES   = 64;    // raised gains in all, each acquire
   localparam int LOCK_CYCLES     = 64;
   localparam int ACQUIRE_TIMEOUT = 250;
   localparam int LOSS_CYCLES     = 16;    // saturated cycles that count as loss of lock
@@ -67,7 +67,7 @@ module telsil_ctrl #(
 
   // SEQUENCER STATE
   logic [9:0] timer;
-  logic [4:0] range_count;
+  logic [6:0] raised_count;
   logic [6:0] lock_count;
   logic [4:0] loss_count;
   logic [6:0] hop_wait;
@@ -83,6 +83,17 @@ module telsil_ctrl #(
   logic [1:0] mode_before;
   logic       mode_changed;
   logic       recalibrate;      // a change from mode off, trim stale
+
+  // LOOP GAIN
+  logic              gain_start;
+  logic signed [9:0] gain_offset;
+  logic              gain_busy;
+  logic              gain_done;
+  logic              gain_fallback;
+  logic [2:0]        kp_mantissa;
+  logic [3:0]        kp_set_shift;
+  logic [8:0]        gain_cycles;
+  logic              gain_measured;
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -125,7 +136,9 @@ module telsil_ctrl #(
     .band_value, .fine_value, .dll_coarse_value, .dll_fine_value, .trim_value,
     .status ({lock_lost, cal_fail, cal_done, pll_lock, band_fail, band_done, dll_fail, dll_lock}),
     .injection_on, .locked,
-    .step, .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .trim
+    .step, .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .trim,
+    .loop_gain(gain_cycles[8] ? 8'hff : gain_cycles[7:0]),
+    .kp_set({gain_fallback, kp_mantissa, kp_set_shift})
   );
 
   // TDC VALUE
@@ -145,23 +158,33 @@ module telsil_ctrl #(
   assign tdc_near      = tdc_valid && tdc_magnitude < {1'b0, window, 1'b0};
   assign tdc_locked    = tdc_valid && tdc_magnitude <= 6'(LOCK_VALUE);
 
+  // LOOP GAIN STEP
+  telsil_gain gain (
+    .clk, .rst_n(reset_n), .start(gain_start), .value(tdc_value), .valid(tdc_valid),
+    .offset(gain_offset), .busy(gain_busy), .done(gain_done), .fallback(gain_fallback),
+    .mantissa(kp_mantissa), .shift(kp_set_shift), .cycles(gain_cycles)
+  );
+
   // PI FILTER
-  // Acquire doubles the proportional gain and quadruples the integral gain
-  // together, so the damping holds, until the TDC has stayed in range for
-  // 16 cycles or for at most 64 cycles. It keeps integrating while the TDC
-  // is saturated so a large residual is still pulled in. A raised integral
-  // gain alone rings against the cycle between the TDC read and the PI.
-  // Both shifts also take the adjustment from the Kdco measured in the band
-  // search.
+  // Until the gain step the Kdco bin's adjustment moves both register
+  // shifts, and after it the measured Kp acts with Ki at Kp/32. The plan's
+  // Kp/16 puts the phase-step bandwidth at about 1.67 MHz at 0.10 a cycle,
+  // over the 1.6 MHz limit. Only while the TDC is saturated, for at most 64
+  // cycles an acquire, are Kp doubled and Ki quadrupled, so no raised gain
+  // ever closes the loop.
+  localparam int KI_RATIO = 5;
+
   logic               filter_load;
   logic [14:0]        filter_preset;
   logic               filter_hold;
   logic               gains_raised;
+  logic               gains_measured;
   logic signed [2:0]  gain_adjust;
   logic signed [5:0]  kp_scaled;
   logic signed [5:0]  ki_scaled;
   logic [3:0]         kp_applied;
   logic [3:0]         ki_applied;
+  logic [2:0]         mantissa_applied;
   logic [6:0]         loop_fine;
   logic               hop;
   logic signed [16:0] hop_step;
@@ -171,25 +194,35 @@ module telsil_ctrl #(
   endfunction
 
   always_comb begin
-    kp_scaled = 6'(kp_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd1 : 6'sd0);
-    ki_scaled = 6'(ki_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd2 : 6'sd0);
-    kp_applied = shift_clamp(kp_scaled);
-    ki_applied = shift_clamp(ki_scaled);
+    gains_raised   = (step == STEP_ACQUIRE) && !div_rst && tdc_saturated &&
+                     raised_count != 7'(RAISED_CYCLES);
+    gains_measured = gain_measured && !gain_fallback;
+    if (gains_measured) begin
+      kp_scaled = 6'(kp_set_shift) - (gains_raised ? 6'sd1 : 6'sd0);
+      ki_scaled = 6'(kp_set_shift) + 6'(KI_RATIO) - (gains_raised ? 6'sd2 : 6'sd0);
+    end else begin
+      kp_scaled = 6'(kp_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd1 : 6'sd0);
+      ki_scaled = 6'(ki_shift) + 6'(gain_adjust) - (gains_raised ? 6'sd2 : 6'sd0);
+    end
+    kp_applied       = shift_clamp(kp_scaled);
+    ki_applied       = shift_clamp(ki_scaled);
+    mantissa_applied = gains_measured ? kp_mantissa : 3'd0;
   end
 
   // The integrator also holds until the first value after the divider's
-  // release, and through the calibration.
+  // release, and through the gain step and the calibration.
   assign filter_hold = (step == STEP_CALIBRATE) || (step == STEP_BAND) || (step == STEP_DLL) ||
-                       (step == STEP_START) ||
+                       (step == STEP_START) || (step == STEP_GAIN) ||
                        (step == STEP_ACQUIRE && (div_rst || timer < 10'd3)) ||
                        (step == STEP_RUN && injection_on && tdc_saturated);
 
   telsil_pi_filter #(
     .FINE_SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE)
   ) filter (
-    .clk, .rst_n(reset_n), .value(tdc_value), .kp_shift(kp_applied), .ki_shift(ki_applied),
-    .hold(filter_hold), .load(filter_load), .preset(filter_preset), .hop, .hop_step,
-    .fine(loop_fine)
+    .clk, .rst_n(reset_n), .value(tdc_value), .mantissa(mantissa_applied),
+    .kp_shift(kp_applied), .ki_shift(ki_applied), .hold(filter_hold),
+    .proportional_off(step == STEP_GAIN), .offset(step == STEP_GAIN ? gain_offset : 10'sd0),
+    .load(filter_load), .preset(filter_preset), .hop, .hop_step, .fine(loop_fine)
   );
 
   // DLL
@@ -328,7 +361,7 @@ module telsil_ctrl #(
     if (!reset_n) begin
       step             <= STEP_START;
       timer            <= '0;
-      range_count      <= '0;
+      raised_count     <= '0;
       lock_count       <= '0;
       loss_count       <= '0;
       hop_wait         <= '0;
@@ -338,8 +371,9 @@ module telsil_ctrl #(
       acquire_retried  <= 1'b0;
       band_rerun       <= 1'b0;
       mode_before      <= 2'd0;
-      gains_raised     <= 1'b0;
-      gain_adjust      <= 3'sd1;
+      gain_adjust      <= 3'sd0;
+      gain_measured    <= 1'b0;
+      gain_start       <= 1'b0;
       filter_load      <= 1'b1;
       filter_preset    <= {7'd64, 8'd0};
       hop              <= 1'b0;
@@ -371,6 +405,8 @@ module telsil_ctrl #(
       dll_search      <= 1'b0;
       band_start      <= 1'b0;
       calibrate_start <= 1'b0;
+      gain_start      <= 1'b0;
+      gain_measured   <= 1'b0;
       bias_en         <= 1'b0;
       dco_en          <= 1'b0;
       div_rst         <= 1'b1;
@@ -391,6 +427,7 @@ module telsil_ctrl #(
       dll_search      <= 1'b0;
       band_start      <= 1'b0;
       calibrate_start <= 1'b0;
+      gain_start      <= 1'b0;
       timer           <= timer + 1'b1;
       mode_before     <= mode;
       if (clear_lock_lost)
@@ -461,9 +498,9 @@ module telsil_ctrl #(
               filter_load   <= 1'b1;
               div_rst       <= 1'b1;
               timer         <= '0;
-              range_count   <= '0;
+              raised_count  <= '0;
               lock_count    <= '0;
-              gains_raised  <= 1'b1;
+              gain_measured <= 1'b0;
             end
 
           STEP_ACQUIRE: begin
@@ -472,16 +509,18 @@ module telsil_ctrl #(
               timer   <= '0;
             end
 
-            if (!tdc_valid || tdc_saturated || div_rst || timer < 10'd3)
-              range_count <= '0;
-            else if (range_count != 5'(RANGE_CYCLES))
-              range_count <= range_count + 1'b1;
-            if (range_count == 5'(RANGE_CYCLES) || (!div_rst && timer == 10'(RAISED_CYCLES - 1)))
-              gains_raised <= 1'b0;
+            if (gains_raised)
+              raised_count <= raised_count + 1'b1;
 
-            lock_count <= (tdc_locked && !gains_raised) ? lock_count + 1'b1 : '0;
+            lock_count <= tdc_locked ? lock_count + 1'b1 : '0;
 
-            if (lock_count == 7'(LOCK_CYCLES - 1) && tdc_locked) begin
+            // The first lock after a band search measures the loop gain,
+            // and the loop then locks again at the gains it set.
+            if (lock_count == 7'(LOCK_CYCLES - 1) && tdc_locked && !gain_measured) begin
+              step       <= STEP_GAIN;
+              gain_start <= 1'b1;
+              pll_lock   <= 1'b1;
+            end else if (lock_count == 7'(LOCK_CYCLES - 1) && tdc_locked) begin
               step            <= STEP_CALIBRATE;
               pll_lock        <= 1'b1;
               cal_done        <= 1'b0;
@@ -503,9 +542,7 @@ module telsil_ctrl #(
                 acquire_retried <= 1'b1;
                 filter_load     <= 1'b1;
                 div_rst         <= 1'b1;
-                range_count     <= '0;
                 lock_count      <= '0;
-                gains_raised    <= 1'b0;
               end else begin
                 step            <= STEP_BAND;
                 band_start      <= 1'b1;
@@ -517,6 +554,15 @@ module telsil_ctrl #(
               end
             end
           end
+
+          STEP_GAIN:
+            if (gain_done) begin
+              step          <= STEP_ACQUIRE;
+              gain_measured <= 1'b1;
+              timer         <= '0;
+              lock_count    <= '0;
+              raised_count  <= '0;
+            end
 
           // A failed calibration leaves the integer-N loop running with the
           // injection off.
@@ -542,9 +588,8 @@ module telsil_ctrl #(
             if (tdc_saturated && loss_count == 5'(LOSS_CYCLES - 1)) begin
               step         <= STEP_ACQUIRE;
               timer        <= '0;
-              range_count  <= '0;
+              raised_count <= '0;
               lock_count   <= '0;
-              gains_raised <= 1'b1;
               pll_lock     <= 1'b0;
               lock_lost    <= 1'b1;
               injection_on <= 1'b0;

@@ -40,7 +40,9 @@ module telsil_regs (
   input  logic [6:0] fine,
   input  logic [3:0] dll_coarse,
   input  logic [7:0] dll_fine,
-  input  logic [7:0] trim
+  input  logic [7:0] trim,
+  input  logic [7:0] loop_gain,        // averaged gain-step cycles
+  input  logic [7:0] kp_set            // gain_fallback, Kp mantissa, Kp shift
 );
 
   localparam logic [3:0] CONTROL    = 4'h0;
@@ -57,6 +59,8 @@ module telsil_regs (
   localparam logic [3:0] DLL_FINE   = 4'hb;
   localparam logic [3:0] TRIM       = 4'hc;
   localparam logic [3:0] OVERRIDE   = 4'hd;
+  localparam logic [3:0] LOOP_GAIN  = 4'he;
+  localparam logic [3:0] KP_SET     = 4'hf;
 
   logic write;
 
@@ -141,6 +145,8 @@ module telsil_regs (
       DLL_FINE:   prdata = dll_fine;
       TRIM:       prdata = trim;
       OVERRIDE:   prdata = {4'd0, override};
+      LOOP_GAIN:  prdata = loop_gain;
+      KP_SET:     prdata = kp_set;
       default:    prdata = 8'd0;
     endcase
   end

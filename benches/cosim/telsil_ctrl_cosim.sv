@@ -19,7 +19,9 @@ module telsil_ctrl_cosim #(
   parameter int FINE_SPEEDS_UP_WITH_CODE = 0,
   parameter int FINE_GROWS_DELAY         = 0,
   parameter int COARSE_STEP_FINE         = 170,
-  parameter int GAIN_ADJUST              = 1,        // the band search's Kdco bin
+  parameter int GAIN_ADJUST              = 0,        // the band search's Kdco bin
+  parameter int KP_MANTISSA              = 0,        // the gain step's Kp, 1 + KP_MANTISSA/8
+  parameter int KP_SET_SHIFT             = 3,        // over 2^KP_SET_SHIFT
   parameter int LOG                      = 0         // writes ctrl_<LOG>.log when not 0
 ) (
   input  wire [18:0] din,
@@ -179,6 +181,10 @@ module telsil_ctrl_cosim #(
     ctrl.dll.locked       = 1'b1;
     ctrl.coarse_step_fine = 8'(COARSE_STEP_FINE);
     ctrl.gain_adjust      = 3'(GAIN_ADJUST);
+    ctrl.gain_measured    = 1'b1;
+    ctrl.gain.fallback    = 1'b0;
+    ctrl.gain.mantissa    = 3'(KP_MANTISSA);
+    ctrl.gain.shift       = 4'(KP_SET_SHIFT);
     ctrl.calibration.trim = 8'(TRIM);
 
     ctrl.bias_en   = 1'b1;

@@ -111,13 +111,13 @@ module telsil_band_search_tb;
     // TARGETS
     // A target at a band centre, near a band edge, inside one count of an
     // edge, far off in both directions, and with a slow Kdco.
-    search(0.0, 12.0e6, 1.0e6, 1);
-    search(6.1e6, 12.0e6, 1.0e6, 1);
-    search(-5.9e6, 12.0e6, 1.0e6, 1);
-    search(150.3e6, 12.0e6, 1.0e6, 1);
-    search(-170.7e6, 12.0e6, 1.0e6, 1);
-    search(23.0e6, 9.0e6, 0.3e6, -1);
-    search(-41.0e6, 20.0e6, 2.0e6, 2);
+    search(0.0, 12.0e6, 1.0e6, 0);
+    search(6.1e6, 12.0e6, 1.0e6, 0);
+    search(-5.9e6, 12.0e6, 1.0e6, 0);
+    search(150.3e6, 12.0e6, 1.0e6, 0);
+    search(-170.7e6, 12.0e6, 1.0e6, 0);
+    search(23.0e6, 9.0e6, 0.3e6, -2);
+    search(-41.0e6, 20.0e6, 2.0e6, 1);
 
     finish_bench();
   end

@@ -33,6 +33,8 @@ module telsil_calibrate_tb;
   // of up to one TDC LSB stands for the sigma-delta and the pulse pattern.
   real               zero_trim = 100.0;
   real               sense = 1.0;        // -1 for a ring that moves the wrong way
+  real               follow = 1.0;       // share of the pulses' move the ring makes a cycle
+  real               ring = 0.0;
   bit                never_flips = 1'b0;
   int                dither_seed = 11;
   logic signed [5:0] pipe [2];
@@ -69,8 +71,10 @@ module telsil_calibrate_tb;
     pulses <= 4'(pulse_history[2]);
     if (track)
       offset = (real'(pulse_count) - (long_window ? 1.0 : 2.0)) * 0.3 * (real'(trim) - zero_trim) * TRIM_LSB;
-    else
-      offset = never_flips ? 400.0 : sense * (real'(trim) - zero_trim) * TRIM_LSB;
+    else begin
+      ring   = ring + follow * (sense * (real'(trim) - zero_trim) * TRIM_LSB - ring);
+      offset = never_flips ? 400.0 : ring;
+    end
     offset += real'($urandom(dither_seed) % 71) - 35.0;
     dither_seed++;
     pipe[1] <= pipe[0];
@@ -100,7 +104,7 @@ module telsil_calibrate_tb;
     #1 start = 1'b1;
     @(posedge clk);
     #1 start = 1'b0;
-    largest_step = 0;
+    #1 largest_step = 0;
     cycles_taken = 1;
     while (busy && cycles_taken < 1000) begin
       @(posedge clk);
@@ -112,11 +116,11 @@ module telsil_calibrate_tb;
   // smallest trim LSB of 5.9 ps, the farthest that an aligned zero can be.
   real zero_list [8] = '{100.0, 77.3, 128.0, 160.6, 20.2, 231.5, 43.2, 212.8};
 
-  // Listed misses (calibration_search on signoff/pending): with 16-code steps
-  // the zeros 108 codes out take 337 cycles and those 85 codes out 312, over
-  // the plan's 300, and the one-LSB dither leaves zero 77.3 at 79.
+  // Listed misses: with 16-code steps and the stiffness check the zeros 108
+  // codes out take 372 cycles and those 85 codes out 348, over 300, and the
+  // one-LSB dither leaves zero 160.6 at 159.
   bit slow_zero [8] = '{0, 0, 0, 0, 1, 1, 1, 1};
-  bit wide_zero [8] = '{0, 1, 0, 0, 0, 0, 0, 0};
+  bit wide_zero [8] = '{0, 0, 0, 1, 0, 0, 0, 0};
 
   initial begin
     // RESET
@@ -156,6 +160,17 @@ module telsil_calibrate_tb;
     calibrate(140.0, -1.0, 1'b0);
     $display("wrong sense: trim %0d in %0d cycles", trim, cycles_taken);
     check(fail && !done, "a ring moving the wrong way sets fail");
+
+    // WEAK ZERO
+    // A ring that follows a tenth of the pulses' move a cycle settles with
+    // the right sign on both sides, and the stiffness check must refuse it
+    // at every restart.
+    follow = 0.1;
+    calibrate(100.0, 1.0, 1'b0);
+    $display("weak zero: trim %0d in %0d cycles", trim, cycles_taken);
+    check(fail && !done, "a weak zero is never accepted");
+    check(cycles_taken > 3 * 34, "the weak zero took its two restarts");
+    follow = 1.0;
 
     // RESTART AFTER FAILURE
     calibrate(90.0, 1.0, 1'b0);

@@ -11,6 +11,7 @@ module telsil_ctrl_tb;
   localparam logic [2:0] STEP_ACQUIRE   = 3'd3;
   localparam logic [2:0] STEP_CALIBRATE = 3'd4;
   localparam logic [2:0] STEP_RUN       = 3'd5;
+  localparam logic [2:0] STEP_GAIN      = 3'd6;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -123,6 +124,7 @@ module telsil_ctrl_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
+  real      set_gain;
   int       taken;
   int       total;
   int       integral_before;
@@ -182,10 +184,29 @@ module telsil_ctrl_tb;
     end
     total += taken;
     $display("acquire %0d cycles", taken);
-    check(dut.step == STEP_CALIBRATE && pll_lock && !mask_early, "acquired with no injection");
+    check(dut.step == STEP_GAIN && pll_lock && !mask_early, "acquired with no injection");
+
+    // GAIN STEP
+    // The set proportional gain must land within 15% of 0.10 a cycle.
+    taken = 0;
+    while (dut.step == STEP_GAIN && taken < 600) begin
+      mask_early |= (mask != 10'd0);
+      cycles(1);
+      taken++;
+    end
+    total += taken;
+    set_gain = 2.0 * (1.0 + dut.kp_mantissa / 8.0) / real'(1 << dut.kp_set_shift) *
+               model.kdco * 20.0e-9 / (model.F0 * model.tdc_lsb * 1.0e-12);
+    $display("gain step %0d cycles: %0d cycles a direction, Kp mantissa %0d shift %0d, set gain %0.3f",
+             taken, dut.gain_cycles, dut.kp_mantissa, dut.kp_set_shift, set_gain);
+    check(dut.step == STEP_ACQUIRE && !dut.gain_fallback && !mask_early, "gain measured with no injection");
+    check(set_gain > 0.085 && set_gain < 0.115, $sformatf("set gain %0.3f within 15%% of 0.10", set_gain));
+    wait_step(STEP_CALIBRATE, 600, taken);
+    total += taken;
+    check(dut.step == STEP_CALIBRATE, "locked again at the set gains");
     cycles(3);
     check(mask == 10'h3ff, "all-phase injection during calibration");
-    wait_step(STEP_RUN, 400, taken);
+    wait_step(STEP_RUN, 600, taken);
     total += taken;
     $display("calibration %0d cycles: trim %0d, %0.1f ps from the zero-pull point; lock in %0.2f us",
              taken, trim, trim_error_ps(), total * 0.02);
@@ -366,7 +387,7 @@ module telsil_ctrl_tb;
     write(4'h0, 8'b0001_0111);
     wait_step(STEP_CALIBRATE, 3000, taken);
     check(dut.step == STEP_CALIBRATE, "calibrate reached after restart");
-    wait_step(STEP_RUN, 400, taken);
+    wait_step(STEP_RUN, 1200, taken);
     cycles(1);
     check(cal_fail && !cal_done, "calibration failure flagged");
     seen = 1'b0;

@@ -10,9 +10,12 @@ module telsil_pi_filter_tb;
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
   logic signed [5:0] value = '0;
+  logic [2:0]        mantissa = 3'd0;
   logic [3:0]        kp_shift = 4'd3;
   logic [3:0]        ki_shift = 4'd8;
   logic              hold = 1'b0;
+  logic              proportional_off = 1'b0;
+  logic signed [9:0] offset = '0;
   logic              load = 1'b0;
   logic [14:0]       preset = {7'd64, 8'd0};
   logic              hop = 1'b0;
@@ -23,13 +26,13 @@ module telsil_pi_filter_tb;
   always #10 clk = ~clk;
 
   telsil_pi_filter #(.FINE_SPEEDS_UP_WITH_CODE(1'b1)) faster (
-    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .hop,
-    .hop_step, .fine(fine_faster)
+    .clk, .rst_n, .value, .mantissa, .kp_shift, .ki_shift, .hold, .proportional_off, .offset,
+    .load, .preset, .hop, .hop_step, .fine(fine_faster)
   );
 
   telsil_pi_filter #(.FINE_SPEEDS_UP_WITH_CODE(1'b0)) slower (
-    .clk, .rst_n, .value, .kp_shift, .ki_shift, .hold, .load, .preset, .hop,
-    .hop_step, .fine(fine_slower)
+    .clk, .rst_n, .value, .mantissa, .kp_shift, .ki_shift, .hold, .proportional_off, .offset,
+    .load, .preset, .hop, .hop_step, .fine(fine_slower)
   );
 
   task automatic cycles(input int count);
@@ -83,6 +86,32 @@ module telsil_pi_filter_tb;
     cycles(1);
     check(fine_faster == 7'd65, $sformatf("proportional step gave %0d", fine_faster));
     check(fine_slower == 7'd62, $sformatf("negated proportional step gave %0d", fine_slower));
+
+    // MANTISSA
+    // Value 9 at kp_shift 3 and mantissa 7 adds 9 x 15/64, so the first code is 66.
+    start({7'd64, 8'd0});
+    mantissa = 3'd7;
+    value = 6'sd9;
+    cycles(1);
+    check(fine_faster == 7'd66, $sformatf("proportional step with mantissa 7 gave %0d", fine_faster));
+    mantissa = 3'd0;
+
+    // GAIN STEP OFFSET
+    // With the proportional path off, a quarter-code offset moves the
+    // sigma-delta's mean by a quarter code whatever the value.
+    proportional_off = 1'b1;
+    offset = 10'sd64;
+    start({7'd64, 8'd0});
+    value = 6'sd9;
+    sum = 0.0;
+    for (int i = 0; i < 64; i++) begin
+      cycles(1);
+      sum += fine_faster;
+    end
+    check(sum / 64.0 > 64.25 - 1.0 / 64.0 && sum / 64.0 < 64.25 + 1.0 / 64.0,
+          $sformatf("offset mean %f against 64.25", sum / 64.0));
+    proportional_off = 1'b0;
+    offset = '0;
 
     // INTEGRATOR STEP
     // Sixteen cycles of value 1 at ki_shift 4 add exactly one code.

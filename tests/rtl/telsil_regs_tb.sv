@@ -40,6 +40,8 @@ module telsil_regs_tb;
   logic [3:0] dll_coarse = 4'd6;
   logic [7:0] dll_fine = 8'd140;
   logic [7:0] trim = 8'd99;
+  logic [7:0] loop_gain = 8'd31;
+  logic [7:0] kp_set = 8'h93;
 
   always #10 clk = ~clk;
 
@@ -122,15 +124,15 @@ module telsil_regs_tb;
     write(4'h5, 8'd0);
     check(window == 4'd3, "window 0 dropped");
 
-    // UNDEFINED ADDRESSES
+    // READ-ONLY GAIN REGISTERS
     write(4'he, 8'h5a);
     write(4'hf, 8'hff);
     check(enable == 1'b0 && mode == 2'd2 && phase_index == 4'd7 && density == 8'd26 &&
           seed == 8'd9 && override == 4'd0, "writes to 0xe and 0xf change nothing");
     read(4'he, data);
-    check(data == 8'd0, "0xe reads 0");
+    check(data == 8'd31, "0xe reads the measured loop gain");
     read(4'hf, data);
-    check(data == 8'd0, "0xf reads 0");
+    check(data == 8'h93, "0xf reads the set Kp and gain_fallback");
 
     // STROBES
     write(4'h0, 8'b0001_0001);
