@@ -294,10 +294,10 @@ def off_mode_step(ring, first_divider, pfd_zero, tdc_lsb, logic):
 
 
 def settling_count(p, start_error):
-    """Reference cycles that the fitted gains need from the start error to twelve cycles of
-    injection: the proportional path takes out a share g of the offset each cycle until the TDC
-    reads inside the injection window."""
-    share = 2 * p["kdco"] * 2.0 ** -p["kp_shift"] * REF_PERIOD / (p["f0"] * p["tdc_lsb"] * 1e-12)
+    """Reference cycles that the controller's gains on the fitted loop need from the start error to
+    twelve cycles of injection: the proportional path takes out a share g of the offset each cycle
+    until the TDC reads inside the injection window."""
+    share = model.proportional_gain(p)
     if share <= 0:
         raise SimulationError(f"the fitted proportional gain is {share:.3f} a cycle")
     window = WINDOW_LSB * p["tdc_lsb"] * 1e-12

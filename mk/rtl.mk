@@ -5,7 +5,7 @@ NGSPICE     ?= ngspice
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BENCHES := telsil_tdc_value telsil_pi_filter telsil_dll_ctrl telsil_code_gen telsil_loop \
-               telsil_calibrate telsil_regs telsil_band_search telsil_ctrl telsil_ctrl_reset
+               telsil_calibrate telsil_gain telsil_regs telsil_band_search telsil_ctrl telsil_ctrl_reset
 RTL_BUILD   := build/rtl
 RTL_MODEL   := tests/rtl/telsil_loop_model.sv
 COSIM_TOP   := benches/cosim/telsil_loop_cosim.sv

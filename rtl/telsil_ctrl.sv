@@ -94,6 +94,7 @@ module telsil_ctrl #(
   logic [3:0]        kp_set_shift;
   logic [8:0]        gain_cycles;
   logic              gain_measured;
+  logic signed [2:0] gain_adjust;
 
   // RESET SYNCHRONIZER
   logic [1:0] reset_sync;
@@ -160,7 +161,7 @@ module telsil_ctrl #(
 
   // LOOP GAIN STEP
   telsil_gain gain (
-    .clk, .rst_n(reset_n), .start(gain_start), .value(tdc_value), .valid(tdc_valid),
+    .clk, .rst_n(reset_n), .start(gain_start), .value(tdc_value), .valid(tdc_valid), .gain_adjust,
     .offset(gain_offset), .busy(gain_busy), .done(gain_done), .fallback(gain_fallback),
     .mantissa(kp_mantissa), .shift(kp_set_shift), .cycles(gain_cycles)
   );
@@ -179,7 +180,6 @@ module telsil_ctrl #(
   logic               filter_hold;
   logic               gains_raised;
   logic               gains_measured;
-  logic signed [2:0]  gain_adjust;
   logic signed [5:0]  kp_scaled;
   logic signed [5:0]  ki_scaled;
   logic [3:0]         kp_applied;

@@ -5,6 +5,7 @@ module telsil_gain (
   input  logic              start,
   input  logic signed [5:0] value,       // half TDC LSB
   input  logic              valid,
+  input  logic signed [2:0] gain_adjust, // the Kdco bin, -2 to 2
   output logic signed [9:0] offset,      // fine codes, 8 fractional bits
   output logic              busy,
   output logic              done,        // one cycle
@@ -14,7 +15,7 @@ module telsil_gain (
   output logic [8:0]        cycles       // mean of the two directions
 );
 
-  localparam int OFFSET     = 64;     // a quarter fine code
+  localparam int OFFSET     = 64;     // a quarter fine code in the 1 MHz bin
   localparam int LOW_COUNT  = 2;
   localparam int HIGH_COUNT = 5;
   localparam int TIMEOUT    = 256;
@@ -23,7 +24,23 @@ module telsil_gain (
   // A quarter code over 3 LSB gives Kp = 0.05 D N / 3 = N / 240 fine codes
   // a half LSB for 0.10 a cycle, with N the harmonic mean of the two counts,
   // so the rate's mean cancels a frequency error left by the held integrator.
+  // Each Kdco bin below 1 MHz doubles the offset and each bin above halves
+  // it, which keeps the counts at 10 to 60 over the bins and TDC LSBs of 25
+  // to 60 ps, and the shift moves with it.
   localparam int DIVISOR_SCALE = 120;
+
+  function automatic logic signed [9:0] adjust_offset(input logic signed [2:0] bin);
+    return bin[2] ? 10'(OFFSET) <<< (-bin) : 10'(OFFSET) >>> bin;
+  endfunction
+
+  function automatic logic [3:0] shift_clamp(input logic signed [5:0] value);
+    return (value < 0) ? 4'd0 : (value > 6'sd15) ? 4'd15 : value[3:0];
+  endfunction
+
+  logic signed [9:0] step_offset;
+  logic signed [2:0] adjust;
+
+  assign step_offset = adjust_offset(adjust);
 
   localparam logic [2:0] IDLE      = 3'd0;
   localparam logic [2:0] RISE      = 3'd1;
@@ -72,7 +89,7 @@ module telsil_gain (
   logic [4:0]  leading;
   logic [20:0] normalized;
   logic [3:0]  rounded;
-  logic [4:0]  shift_raw;
+  logic signed [5:0] shift_raw;
 
   always_comb begin
     leading = '0;
@@ -81,7 +98,7 @@ module telsil_gain (
         leading = 5'(k);
     normalized = 21'(quotient) << (5'd17 - leading);
     rounded    = {1'b0, normalized[16:14]} + 4'(normalized[13]);
-    shift_raw  = (leading > 5'd16) ? 5'd0 : 5'd16 - leading;
+    shift_raw  = 6'sd16 - 6'(leading) + 6'(adjust);
   end
 
   // SEQUENCE
@@ -94,6 +111,7 @@ module telsil_gain (
       rise_cycles  <= '0;
       fall_cycles  <= '0;
       second_pair  <= 1'b0;
+      adjust       <= '0;
       offset       <= '0;
       done         <= 1'b0;
       fallback     <= 1'b0;
@@ -113,7 +131,8 @@ module telsil_gain (
         timer       <= '0;
         marked      <= 1'b0;
         second_pair <= 1'b0;
-        offset      <= 10'(OFFSET);
+        adjust      <= gain_adjust;
+        offset      <= adjust_offset(gain_adjust);
         fallback    <= 1'b0;
       end else
         case (phase)
@@ -129,7 +148,7 @@ module telsil_gain (
               phase       <= FALL;
               timer       <= '0;
               marked      <= 1'b0;
-              offset      <= -10'(OFFSET);
+              offset      <= -step_offset;
             end
             if (timer == 9'(TIMEOUT - 1)) begin
               fallback <= 1'b1;
@@ -167,7 +186,7 @@ module telsil_gain (
                 second_pair <= 1'b1;
                 phase       <= RISE;
                 timer       <= '0;
-                offset      <= 10'(OFFSET);
+                offset      <= step_offset;
               end else begin
                 cycles       <= pair_sum >> 1;
                 dividend     <= {16'(rise_cycles) * 16'(fall_cycles), 16'd0};
@@ -196,10 +215,10 @@ module telsil_gain (
               shift    <= 4'd15;
             end else if (rounded[3]) begin
               mantissa <= '0;
-              shift    <= (shift_raw == 5'd0) ? 4'd0 : 4'(shift_raw - 1'b1);
+              shift    <= shift_clamp(shift_raw - 6'sd1);
             end else begin
               mantissa <= rounded[2:0];
-              shift    <= (shift_raw > 5'd15) ? 4'd15 : 4'(shift_raw);
+              shift    <= shift_clamp(shift_raw);
             end
             done  <= 1'b1;
             phase <= IDLE;

@@ -521,20 +521,63 @@ def step_response(t, vectors, step_cycle, step):
 # RUNS
 
 # the band search's Kdco bins, in counts over 32 fine codes (20.48 counts for 1 MHz a code), and the
-# gain adjustment each sets; above the last bin the adjustment is 3
-GAIN_BINS = ((7, -1), (14, 0), (28, 1), (57, 2))
+# gain adjustment each sets; above the last bin the adjustment is 2
+GAIN_BINS = ((7, -2), (14, -1), (28, 0), (57, 1))
 KDCO_COUNTS_PER_MHZ = 20.48
+
+# the controller's gain step: a quarter fine code each way in the 1 MHz bin, doubled for each bin
+# below and halved for each above, the cycles N from TDC count 2 to count 5, and Kp = N / 240 fine
+# codes a half LSB for 0.10 a cycle at a quarter code, as the quotient N^2 2^16 / (120 2N)
+GAIN_OFFSET = 0.25
+GAIN_COUNTS = 3
+GAIN_DIVISOR = 120
+GAIN_TIMEOUT = 256
 
 
 def gain_adjust(kdco):
     """The gain adjustment that the band search sets for a DCO gain in Hz a fine code."""
     counts = math.floor(abs(kdco) / 1e6 * KDCO_COUNTS_PER_MHZ)
-    return next((adjust for top, adjust in GAIN_BINS if counts <= top), 3)
+    return next((adjust for top, adjust in GAIN_BINS if counts <= top), 2)
+
+
+def gain_step_cycles(p):
+    """Cycles from TDC count 2 to count 5 that the gain step counts on the fitted loop, on average
+    over the start phase, or None where count 5 comes after the step's time-out."""
+    offset = GAIN_OFFSET * 2.0 ** -gain_adjust(p["kdco"])
+    drift = abs(p["kdco"]) * REFERENCE_PERIOD / p["f0"] / p["tdc_lsb"] * offset
+    if drift * GAIN_TIMEOUT <= 5:
+        return None
+    return GAIN_COUNTS / drift
+
+
+def loop_gain_setting(p):
+    """Kp mantissa and shift that the controller sets from its gain step on the fitted loop, by the
+    RTL's own arithmetic on the mean count; after a time-out the Kdco bin's."""
+    cycles = gain_step_cycles(p)
+    if cycles is None:
+        return 0, min(max(p["kp_shift"] + gain_adjust(p["kdco"]), 0), 15)
+    quotient = math.floor(cycles * 2 ** 16 / (2 * GAIN_DIVISOR))
+    if quotient == 0:
+        return 0, 15
+    leading = quotient.bit_length() - 1
+    normalized = quotient << (17 - leading)
+    rounded = ((normalized >> 14) & 7) + ((normalized >> 13) & 1)
+    shift = 16 - leading + gain_adjust(p["kdco"])
+    if rounded == 8:
+        return 0, min(max(shift - 1, 0), 15)
+    return rounded, min(max(shift, 0), 15)
+
+
+def proportional_gain(p):
+    """Proportional loop gain a cycle at the Kp that the controller sets on the fitted loop."""
+    mantissa, shift = loop_gain_setting(p)
+    return 2 * (1 + mantissa / 8) * 2.0 ** -shift * abs(p["kdco"]) * REFERENCE_PERIOD / (p["f0"] * p["tdc_lsb"])
 
 
 def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):
     """Settings of the controller's wrapper for a preset start, with the gain adjustment that the
-    band search would have set."""
+    band search would have set and the Kp that the gain step would have set."""
+    mantissa, shift = loop_gain_setting(p)
     return {
         "START": start, "BAND": round(p["band_ref"]), "INTEGRAL": round(integral * 2 ** 16), "RESIDUE": 0,
         "DLL_COARSE": coarse, "DLL_FINE": fine, "TRIM": trim, "MODE": MODES[mode],
@@ -542,7 +585,7 @@ def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):
         "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
         "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
         "COARSE_STEP_FINE": round(p["dll_coarse_step"] / p["dll_fine_step"]), "GAIN_ADJUST": gain_adjust(p["kdco"]),
-        "LOG": log,
+        "KP_MANTISSA": mantissa, "KP_SET_SHIFT": shift, "LOG": log,
     }
 
 
