@@ -29,13 +29,14 @@ module telsil_calibrate #(
 
   // STIFFNESS CHECK
   // The trim toggles 8 codes either side of the result every cycle and the
-  // TDC value is summed against the toggle three edges before it. At the
-  // strong zero the ring follows the pulses within the cycle and the sum
-  // averages 1 to 1.5 LSB a cycle; at the weak zero it follows about a tenth
-  // of the step, and the mid-rise TDC's half LSB, which a sign that merely
-  // follows the toggle reaches, stays under the 0.75 LSB asked for.
+  // TDC value is summed against the toggle three edges before it, whose
+  // pulses set the divider edge that the value measured. At the strong zero
+  // the ring follows the pulses within the cycle and the sum averages 1 to
+  // 1.5 LSB a cycle; at the weak zero it follows about a tenth of the step,
+  // and the mid-rise TDC's half LSB, which a sign that merely follows the
+  // toggle reaches, stays under the 0.75 LSB asked for.
   localparam int TOGGLE_STEP   = 8;
-  localparam int TOGGLE_LAG    = 3;
+  localparam int TOGGLE_LAG    = 2;
   localparam int TOGGLE_SETTLE = 2;
   localparam int TOGGLE_CYCLES = 32;
   localparam int STIFF_SUM     = 48;   // half LSB over the 32 cycles, 0.75 LSB a cycle

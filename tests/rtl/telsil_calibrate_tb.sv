@@ -29,15 +29,16 @@ module telsil_calibrate_tb;
   // INJECTED RING
   // With the integrator held the ring follows the pulses, so the divider
   // sits (trim - zero_trim) trim LSB late. The mid-rise TDC value reaches
-  // the calibration two cycles after the pulses move, and a seeded dither
-  // of up to one TDC LSB stands for the sigma-delta and the pulse pattern.
+  // the calibration three edges after the trim that moved the pulses, as in
+  // the controller, and a seeded dither of up to one TDC LSB stands for the
+  // sigma-delta and the pulse pattern.
   real               zero_trim = 100.0;
   real               sense = 1.0;        // -1 for a ring that moves the wrong way
   real               follow = 1.0;       // share of the pulses' move the ring makes a cycle
   real               ring = 0.0;
   bit                never_flips = 1'b0;
   int                dither_seed = 11;
-  logic signed [5:0] pipe [2];
+  logic signed [5:0] pipe [1];
 
   function automatic logic signed [5:0] tdc(input real offset);
     int count;
@@ -68,7 +69,7 @@ module telsil_calibrate_tb;
     pulse_history[2] = pulse_history[1];
     pulse_history[1] = pulse_history[0];
     pulse_history[0] = pulse_count;
-    pulses <= 4'(pulse_history[2]);
+    pulses <= 4'(pulse_history[1]);
     if (track)
       offset = (real'(pulse_count) - (long_window ? 1.0 : 2.0)) * 0.3 * (real'(trim) - zero_trim) * TRIM_LSB;
     else begin
@@ -77,9 +78,8 @@ module telsil_calibrate_tb;
     end
     offset += real'($urandom(dither_seed) % 71) - 35.0;
     dither_seed++;
-    pipe[1] <= pipe[0];
     pipe[0] <= tdc(offset);
-    value   <= pipe[1];
+    value   <= pipe[0];
   end
 
   // TRIM STEP LIMIT

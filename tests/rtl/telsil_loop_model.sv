@@ -249,12 +249,15 @@ module telsil_loop_model (
     join_none
   endtask
 
+  // The trim is read when the tap edge reaches the pulse generator, as the
+  // DAC does, so windows 1 to 5 of the next cycle take the next cycle's trim.
   task automatic fire(input real tap, input int window);
-    real centre;
-    centre = tap + (path_delay(window) + PULSE_DELAY + pulse_shift + real'(trim) * trim_lsb
-                    + 0.5 * PULSE_WIDTH) * PS;
     fork
       begin
+        real centre;
+        #(tap - $realtime);
+        centre = $realtime + (path_delay(window) + PULSE_DELAY + pulse_shift + real'(trim) * trim_lsb
+                              + 0.5 * PULSE_WIDTH) * PS;
         #(centre - $realtime);
         kick();
       end

@@ -40,3 +40,7 @@ The margin to 0.35 is 28%, so a Kdco count that reads up to seven counts low in 
 Both gains are half what they were at every Kdco. At the tt fit (0.81 MHz, 40.7 ps) the normal proportional gain is 0.05 a cycle and the raised one 0.10. The damping goes as Kp over the square root of Ki. Doubling Kp with four times Ki keeps it, and halving both lowers it by a factor of 0.71, to about 0.63 at tt from 0.9.
 
 The model bench at tt (`signoff sim signoff/telsil.toml model --corner tt` at commit f73a738, Verilog-A model on the schematic fit) shows the cost. Acquire took 3.1 to 4.2 us in seven of the eight cold starts, against 2.1 to 2.6 us in the sign-off run of b2c9f52. The eighth (div2 1, DCO phase 0.25) timed out at 250 cycles and locked on the retry at normal gains, 9.2 us after the band search, so lock_time_us rose from 19.44 to 25.4 us, still inside 40 us. step_bandwidth_mhz fell from 1.39 to 0.82 MHz and step_off_settling_ns rose from 240 to 420 ns. The spur figures moved little: chaotic -45.68 dBc against -46.22, single -47.69 against -47.77, all-phase -39.68 against -43.03. A slower acquire that still meets the limit is the price of the 0.35 bound. Raising the time-out, or a raised Kp that stays under the bound with a lower register Kp in run mode, would win the margin back, and neither is built.
+
+## After the gain step
+
+The halved bins are out again. Since the raised gains act only while the TDC is saturated, where the loop runs open, the 0.35 bound no longer applies to any closed loop, and the bins refer Kdco to 1 MHz a code as before (-2 up to 7 counts, -1 up to 14, 0 up to 28, +1 up to 57, +2 above). They set the gains of acquire only, and the gain step then sets Kp for 0.10 a cycle from the measured loop gain (note "Loop gain step").
