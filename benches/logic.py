@@ -14,7 +14,7 @@ MODEL = TESTS / "telsil_loop_model.sv"
 HEADER = "telsil_model_parameters.svh"
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 
-# The whole case list runs on the tt fit, and the other corners run their own cold start.
+# The whole case list runs on the tt fit, and every corner runs its own cold start and zero sweep.
 FULL_CORNER = "tt"
 
 # Cases that fail for a known cause in the design. Each is printed as a miss with its cause and
@@ -64,6 +64,37 @@ def case_function(name, values, first=0):
     return lines
 
 
+def pull_zeros(table, period):
+    """The pull's zero crossings within half a period of zero offset, as (offset, slope), by offset."""
+    zeros = []
+    for (offset, shift), (next_offset, next_shift) in zip(table, table[1:]):
+        if (shift > 0.0) != (next_shift > 0.0):
+            slope = (next_shift - shift) / (next_offset - offset)
+            zero = offset - shift / slope
+            if -0.5 * period <= zero < 0.5 * period:
+                zeros.append((zero, slope))
+    return zeros
+
+
+def weak_zero(table, period):
+    """The weak stable zero and the edges of its basin, from the pull table.
+
+    Returns (early edge, zero, late edge, slope) in ps of offset. The basin runs from the unstable
+    zero late of the strong zero to the unstable zero early of it, through the wrap at half a period.
+    """
+    zeros = pull_zeros(table, period)
+    stable = [zero for zero in zeros if zero[1] < 0.0]
+    unstable = [zero for zero in zeros if zero[1] > 0.0]
+    if len(stable) != 2 or not unstable:
+        raise BenchError(f"the pull table has {len(stable)} stable zeros within half a period, not two")
+    strong, weak = sorted(stable, key=lambda zero: zero[1])
+    late = [offset for offset, _ in unstable if offset > strong[0]]
+    early = [offset for offset, _ in unstable if offset < strong[0]]
+    late_edge = min(late) if late else min(offset for offset, _ in unstable) + period
+    early_edge = max(early) if early else max(offset for offset, _ in unstable) - period
+    return early_edge, weak[0], late_edge, -weak[1]
+
+
 def parameter_header(p):
     """SystemVerilog rendering of the model's parameters for the loop model and the bench."""
     lines = [f"localparam real {name} = {float(p[key])!r};" for name, key in SCALARS.items()]
@@ -72,6 +103,9 @@ def parameter_header(p):
     table = sorted(p["pull_table"])
     if len(table) < 2:
         raise BenchError("the pull table needs at least two points")
+    weak = weak_zero(table, 1.0e12 / p["f0"])
+    for name, value in zip(("WEAK_EARLY", "WEAK_ZERO", "WEAK_LATE", "WEAK_SLOPE"), weak):
+        lines.append(f"localparam real {name} = {float(value)!r};")
     lines.append(f"localparam int  PULL_POINTS = {len(table)};")
     lines.append(f"localparam bit  FINE_SPEEDS_UP = 1'b{int(p['fine_sign'] * p['kdco'] > 0)};")
     lines.append(f"localparam bit  FINE_GROWS = 1'b{int(p['dll_fine_step'] > 0)};")
@@ -111,6 +145,20 @@ def run_bench(vvp, log, arguments=()):
     return result
 
 
+def run_parts(parts):
+    """Runs the parts side by side, each a (vvp, log, arguments) triple, and returns each exit code and log."""
+    running = []
+    for vvp, log, arguments in parts:
+        with open(log, "w") as output:
+            running.append(subprocess.Popen(["vvp", "-n", str(vvp), *arguments], stdout=output,
+                                            stderr=subprocess.STDOUT, text=True, cwd=RUN))
+    results = []
+    for process, (vvp, log, arguments) in zip(running, parts):
+        process.wait()
+        results.append((process.returncode, log.read_text()))
+    return results
+
+
 def figure(text, name):
     found = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
     if len(found) != 1:
@@ -130,26 +178,32 @@ def main():
         reset_unknowns = figure(reset.stdout, "reset_unknowns")
 
         # CASES AROUND THE MODEL
-        # One build a corner, each with the model parameters of its own fit.
-        failures = []
-        misses = []
+        # One build a corner, each with the model parameters of its own fit. Every corner runs its
+        # own cases, and the tt list runs beside them.
         order = [FULL_CORNER] + sorted(name for name in corners if name != FULL_CORNER)
+        parts = []
         for corner in order:
             folder = RUN / corner
             folder.mkdir(exist_ok=True)
             (folder / HEADER).write_text(parameter_header(corners[corner]))
             vvp = folder / "logic.vvp"
             compile_bench("telsil_logic_tb", [TESTS / "telsil_logic_tb.sv", MODEL, *RTL], vvp, include=folder)
-            arguments = [f"+corner={corner}"] + ([] if corner == FULL_CORNER else ["+corner_only"])
-            cases = run_bench(vvp, folder / "logic.log", arguments)
-            if cases.returncode != 0:
-                raise BenchError(f"logic bench at {corner} exited with {cases.returncode}")
-            for line in cases.stdout.splitlines():
+            if corner == FULL_CORNER:
+                parts.append((vvp, folder / "list.log", [f"+corner={corner}", "+part=list"]))
+            parts.append((vvp, folder / "corner.log", [f"+corner={corner}", "+part=corner"]))
+
+        failures = []
+        misses = []
+        for (vvp, log, arguments), (code, text) in zip(parts, run_parts(parts)):
+            if code != 0:
+                raise BenchError(f"logic bench {' '.join(arguments)} exited with {code}")
+            for line in text.splitlines():
                 if line.startswith("case ") or line.startswith("  ") or line.startswith("failed cases"):
                     print(line)
-            failing, missed = classify(cases.stdout)
-            if len(failing) + len(missed) != figure(cases.stdout, "failures"):
-                raise BenchError(f"the failing cases listed at {corner} do not match its failures line")
+            failing, missed = classify(text)
+            if len(failing) + len(missed) != figure(text, "failures"):
+                raise BenchError(f"the failing cases listed in {log.name} of {vvp.parent.name} do not match "
+                                 "its failures line")
             failures += failing
             misses += missed
 

@@ -12,12 +12,23 @@ module telsil_logic_tb;
   localparam logic [2:0] STEP_ACQUIRE   = 3'd3;
   localparam logic [2:0] STEP_CALIBRATE = 3'd4;
   localparam logic [2:0] STEP_RUN       = 3'd5;
+  localparam logic [2:0] STEP_GAIN      = 3'd6;
+`ifdef PRE_GAIN
+  localparam logic [7:0] ALL_STEPS      = 8'b0011_1111;
+`else
+  localparam logic [7:0] ALL_STEPS      = 8'b0111_1111;
+`endif
 
   localparam int  LOCK_LIMIT   = 2000;    // 40 us
   localparam real WORST_ERROR  = 50.0;    // ps
   localparam real TRIM_WINDOW  = 15.0;    // ps, the calibration residual's budget
   localparam int  SEED         = 20261220;
   localparam real SUPPLY_STEP  = 5.0 / 18.0;    // 5 mV of 1.8 V, percent
+  localparam real GAIN_TARGET  = 0.10;    // proportional gain a cycle
+  localparam real GAIN_SPREAD  = 0.15;
+  localparam real REFERENCE    = 20.0e-9;
+  localparam int  SWEEP_POINTS = 24;      // strong and weak zero positions over one period
+  localparam real WEAK_TARGET  = 0.01;    // slope of the scaled weak zero
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -136,17 +147,23 @@ module telsil_logic_tb;
   // Each phase's pulse centre against the point where the zero-pull offset
   // falls on a ring whose divider edge sits at the PFD's zero, in the
   // reference's time base, worst over the ten phases.
-  function automatic real phase_error(input int k);
-    real period;
+  localparam real RING_PERIOD = 1.0e12 / (20.0 * 50.0e6);    // ps
+
+  function automatic real wrap_period(input real error);
+    return error - RING_PERIOD * $floor(error / RING_PERIOD + 0.5);
+  endfunction
+
+  function automatic real phase_error_at(input int k, input real code);
     real centre;
     real zero;
-    real error;
-    period = 1.0e12 / (20.0 * 50.0e6);
     centre = TAP0_DELAY + k * model.line_delay / 10.0 + tap_error(k) + path_delay(k) + PULSE_DELAY
-             + model.pulse_shift + real'(trim) * model.trim_lsb + 0.5 * PULSE_WIDTH;
-    zero = ZERO_PHASE * period - DIVIDER_DELAY;
-    error = centre - zero;
-    return error - period * $floor(error / period + 0.5);
+             + model.pulse_shift + code * model.trim_lsb + 0.5 * PULSE_WIDTH;
+    zero = ZERO_PHASE * RING_PERIOD - DIVIDER_DELAY;
+    return wrap_period(centre - zero);
+  endfunction
+
+  function automatic real phase_error(input int k);
+    return phase_error_at(k, real'(trim));
   endfunction
 
   function automatic real injection_error();
@@ -157,14 +174,60 @@ module telsil_logic_tb;
     return worst;
   endfunction
 
-  function automatic real mean_error();
+  function automatic real mean_error_at(input real code);
     real sum = 0.0;
     for (int k = 1; k <= 10; k++)
-      sum += phase_error(k);
+      sum += phase_error_at(k, code);
     return sum / 10.0;
   endfunction
 
+  function automatic real mean_error();
+    return mean_error_at(real'(trim));
+  endfunction
+
+  // The trim code nearest mid-scale where the mean error lands on a given
+  // offset, the strong zero's at 0 ps and the weak zero's at WEAK_ZERO.
+  function automatic real zero_code(input real offset);
+    return 128.0 + wrap_period(offset - mean_error_at(128.0)) / model.trim_lsb;
+  endfunction
+
+  function automatic string zero_reached();
+    if (cal_fail)
+      return "cal_fail";
+    if (!cal_done)
+      return "no calibration";
+    if (magnitude(mean_error()) <= TRIM_WINDOW)
+      return "the strong zero";
+    if (magnitude(wrap_period(mean_error() - WEAK_ZERO)) < magnitude(mean_error()))
+      return "the weak zero";
+    return "the strong zero, outside the window";
+  endfunction
+
+  // SET LOOP GAIN
+  // The proportional gain a cycle that the gain step's Kp gives on the
+  // case's own Kdco and TDC LSB.
+  function automatic real set_gain();
+`ifdef PRE_GAIN
+    return 2.0 * 2.0 ** (-real'(dut.kp_applied)) * magnitude(model.kdco) * REFERENCE
+           / (F0 * model.tdc_lsb * 1.0e-12);
+`else
+    return 2.0 * (1.0 + real'(dut.kp_mantissa) / 8.0) * 2.0 ** (-real'(dut.kp_set_shift))
+           * magnitude(model.kdco) * REFERENCE / (F0 * model.tdc_lsb * 1.0e-12);
+`endif
+  endfunction
+
+  task automatic expect_gain(input string what);
+    $display("  set gain %0.3f", set_gain());
+`ifndef PRE_GAIN
+    $display("  gain step: %0d cycles, mantissa %0d, shift %0d, fallback %0d", dut.gain_cycles,
+             dut.kp_mantissa, dut.kp_set_shift, dut.gain_fallback);
+`endif
+    check(magnitude(set_gain() - GAIN_TARGET) <= GAIN_SPREAD * GAIN_TARGET,
+          $sformatf("%s: set gain %0.3f", what, set_gain()));
+  endtask
+
   // CASE BOOKKEEPING
+  string corner;
   string case_name;
   int    case_failed_before;
   int    failed_cases = 0;
@@ -184,11 +247,37 @@ module telsil_logic_tb;
       $display("case %s: pass", case_name);
   endtask
 
+  task automatic finish_part();
+    if (failed_cases == 0)
+      failed_list = " none";
+    $display("failed cases:%s", failed_list);
+    $display("checks passed %0d, failed %0d", passed, failed);
+    $display("failures = %0d", failed_cases);
+    $finish;
+  endtask
+
+  // HELD FRACTION AT ONE HALF
+  // With the integrator's fraction at exactly one half the sigma-delta
+  // flips the fine code every cycle, in step with the stiffness check's
+  // toggle, which is the worst case for telling the weak zero from the
+  // strong one. The integrator holds through the calibration, so the value
+  // set on the cycle the calibration starts stays for all of it.
+  bit half_fraction = 1'b0;
+  int fraction_sets = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (half_fraction && dut.step == STEP_CALIBRATE && dut.calibrate_start) begin
+      dut.filter.integral[15:0] = 16'h8000;
+      fraction_sets++;
+    end
+  end
+
   // COLD START
   // Resets the controller, sets the registers and runs to the run step or
   // a failure flag, noting each step reached, the cycles taken, the band searches,
   // the acquire retries and the cycles spent in acquire.
-  logic [5:0] steps_seen;
+  logic [7:0] steps_seen;
   int         start_cycles;
   int         start_searches;
   int         start_retries;
@@ -226,7 +315,7 @@ module telsil_logic_tb;
     $display("  %s: %0.2f us to run, steps %b, acquire %0d cycles, band searches %0d, retries %0d, trim %0d, mean error %0.1f ps, worst %0.1f ps",
              what, start_cycles * 0.02, steps_seen, acquire_cycles, start_searches, start_retries, trim,
              mean_error(), injection_error());
-    check(steps_seen == 6'b111111, $sformatf("%s: steps reached %b", what, steps_seen));
+    check(steps_seen == ALL_STEPS, $sformatf("%s: steps reached %b", what, steps_seen));
     check(locked && cal_done && !cal_fail, $sformatf("%s: not locked and calibrated", what));
     check(start_cycles <= LOCK_LIMIT, $sformatf("%s: lock took %0.2f us", what, start_cycles * 0.02));
     check(magnitude(mean_error()) <= TRIM_WINDOW,
@@ -247,6 +336,8 @@ module telsil_logic_tb;
     model.tdc_lsb = TDC_LSB;
     model.trim_lsb = TRIM_LSB;
     model.pull_scale = 1.0;
+    model.weak_scale = 1.0;
+    half_fraction = 1'b0;
     base_shift = 0.0;
     base_pulse = 0.0;
     base_line = 0.0;
@@ -255,24 +346,34 @@ module telsil_logic_tb;
 
   // DRIFT RAMP INTO A TRIM RAIL
   // The pulse path drifts at half a trim code every 300 cycles, slower
-  // than the tracking's one code a window, toward the nearer trim rail,
-  // until the controller returns the trim to mid-scale and recalibrates.
-  task automatic trim_rail_ramp(input real lsb);
+  // than the tracking's one code a window, toward the nearer trim rail or
+  // a given one, until the controller returns the trim to mid-scale and
+  // recalibrates. Neither lock loss nor a return to acquire is allowed.
+  localparam int NEARER_RAIL = 0;
+  localparam int BOTTOM_RAIL = 1;
+
+  task automatic trim_rail_ramp(input string name, input real lsb, input int rail);
     real        direction;
     real        rate;
     int         ramp_cycles;
     int         settle_cycles;
+    int         acquires;
+    logic [2:0] last_step;
     logic [7:0] trim_before;
     logic [7:0] trim_restart;
-    begin_case($sformatf("trim_rail_%0dp%0dps", int'($floor(lsb)), int'($floor(lsb * 10.0 + 0.5)) % 10));
+    begin_case(name);
     restore();
     model.trim_lsb = lsb;
     cold_start(2'd3);
     expect_lock($sformatf("trim LSB %0.1f ps", lsb));
     write(4'h6, 8'h80);
-    direction = (trim < 8'd128) ? 1.0 : -1.0;
+
+    // Later pulses move the trim down.
+    direction = (rail == BOTTOM_RAIL || trim < 8'd128) ? 1.0 : -1.0;
     rate = direction * lsb / 600.0;
     ramp_cycles = 0;
+    acquires = 0;
+    last_step = dut.step;
     trim_before = trim;
     while (!(dut.step == STEP_CALIBRATE && dut.calibrate_start) && ramp_cycles < 150000) begin
       base_pulse += rate;
@@ -280,6 +381,8 @@ module telsil_logic_tb;
       trim_before = trim;
       cycles(1);
       ramp_cycles++;
+      acquires += (dut.step == STEP_ACQUIRE && last_step != STEP_ACQUIRE);
+      last_step = dut.step;
     end
     cycles(1);
     trim_restart = dut.calibration.trim;
@@ -288,17 +391,147 @@ module telsil_logic_tb;
     check(dut.step == STEP_CALIBRATE && trim_restart == 8'd128,
           $sformatf("trim LSB %0.1f ps: no recalibration from mid-scale", lsb));
     settle_cycles = 0;
+    last_step = dut.step;
     while (!(dut.step == STEP_RUN && (cal_done || cal_fail)) && settle_cycles < 1000) begin
       cycles(1);
       settle_cycles++;
+      acquires += (dut.step == STEP_ACQUIRE && last_step != STEP_ACQUIRE);
+      last_step = dut.step;
     end
-    cycles(500);
-    $display("  trim LSB %0.1f ps: recalibrated in %0d cycles to trim %0d, mean error %0.1f ps, lock lost %0d",
-             lsb, settle_cycles, trim, mean_error(), lock_lost);
-    check(locked && cal_done && !cal_fail && !lock_lost,
+    for (int i = 0; i < 500; i++) begin
+      cycles(1);
+      acquires += (dut.step == STEP_ACQUIRE && last_step != STEP_ACQUIRE);
+      last_step = dut.step;
+    end
+    $display("  trim LSB %0.1f ps: recalibrated in %0d cycles to trim %0d, mean error %0.1f ps, on %s, lock lost %0d, acquire entered %0d times",
+             lsb, settle_cycles, trim, mean_error(), zero_reached(), lock_lost, acquires);
+    check(locked && cal_done && !cal_fail && !lock_lost && acquires == 0,
           $sformatf("trim LSB %0.1f ps: not locked and calibrated after the recovery", lsb));
     check(trim >= 8'd16 && trim <= 8'd239 && magnitude(mean_error()) <= TRIM_WINDOW,
           $sformatf("trim LSB %0.1f ps: trim %0d, %0.1f ps from the zero-pull point", lsb, trim, mean_error()));
+    end_case();
+  endtask
+
+  // STRONG ZERO OVER ONE PERIOD
+  // The pulse path is shifted by a 24th of a ring period at a time, which
+  // carries the strong zero through every position against the mid-scale
+  // start of the calibration. Each position is a cold start.
+  task automatic zero_sweep();
+    for (int k = 0; k < SWEEP_POINTS; k++) begin
+      begin_case($sformatf("zero_sweep_%s_%02d", corner, k));
+      restore();
+      base_pulse = k * RING_PERIOD / SWEEP_POINTS;
+      set_conditions(0.0, 0.0);
+      cold_start(2'd3);
+      expect_lock($sformatf("pulse path +%0.1f ps", base_pulse));
+      $display("  strong zero at trim %0.1f, weak zero at trim %0.1f, ended on %s", zero_code(0.0),
+               zero_code(WEAK_ZERO), zero_reached());
+      end_case();
+    end
+  endtask
+
+  // WEAK ZERO NEVER ACCEPTED
+  // On the tt table with the weak zero's slope scaled to 0.01 and the held
+  // integrator's fraction at one half, the weak zero is swept over the
+  // trim range. Every calibration must end on the strong zero or with
+  // cal_fail.
+  task automatic weak_zero_sweep();
+    for (int k = 0; k < SWEEP_POINTS; k++) begin
+      begin_case($sformatf("weak_zero_%s_%02d", corner, k));
+      restore();
+      model.weak_scale = WEAK_TARGET / WEAK_SLOPE;
+      half_fraction = 1'b1;
+      fraction_sets = 0;
+      base_pulse = k * RING_PERIOD / SWEEP_POINTS;
+      set_conditions(0.0, 0.0);
+      cold_start(2'd3);
+      $display("  weak zero at trim %0.1f, strong zero at trim %0.1f: %0.2f us to run, trim %0d, mean error %0.1f ps, ended on %s, fraction set %0d times",
+               zero_code(WEAK_ZERO), zero_code(0.0), start_cycles * 0.02, trim, mean_error(), zero_reached(),
+               fraction_sets);
+      check(fraction_sets >= 1, "weak zero: the fraction was never set");
+      check(dut.step == STEP_RUN && pll_lock, "weak zero: integer-N loop not locked");
+      check(cal_fail || (cal_done && magnitude(mean_error()) <= TRIM_WINDOW),
+            $sformatf("weak zero: calibration accepted %0.1f ps from the strong zero", mean_error()));
+      end_case();
+    end
+  endtask
+
+  // WRITES INSIDE ONE STEP
+  // Register writes at seeded random cycles while the sequence is in a
+  // given step, undefined values among them. Every output stays known, the
+  // mask stays off in the gain step and all-phase in the calibration, and
+  // the start still ends locked and calibrated on the strong zero, with the
+  // mask following the last mode written.
+  int seed_state;
+
+  task automatic step_writes(input logic [2:0] target, output int landed, output bit unknown,
+                             output bit wrong_mask);
+    int         waited;
+    int         action;
+    logic [2:0] write_step;
+    landed = 0;
+    unknown = 1'b0;
+    wrong_mask = 1'b0;
+    waited = 0;
+    while (dut.step != target && waited < 3 * LOCK_LIMIT) begin
+      cycles(1);
+      waited++;
+    end
+    while (dut.step == target && landed < 60) begin
+      cycles($urandom(seed_state) % 3);
+      action = $urandom(seed_state) % 6;
+      write_step = dut.step;
+      case (action)
+        0: write(4'h0, {4'd0, 3'($urandom(seed_state) % 8), 1'b1});
+        1: write(4'h2, 8'($urandom(seed_state)));
+        2: write(4'h1, 8'($urandom(seed_state) % 12));
+        3: write(4'h3, 8'($urandom(seed_state)));
+        4: write(4'h5, 8'($urandom(seed_state) % 4));
+        default: write(4'he + 4'($urandom(seed_state) % 2), 8'($urandom(seed_state)));
+      endcase
+      landed += (write_step == target && dut.step == target);
+      unknown |= !is_known({dco_band, dco_fine, dll_coarse, dll_fine, mask, trim, prdata});
+      if (dut.step == STEP_GAIN)
+        wrong_mask |= (mask != 10'd0);
+      else if (dut.step == STEP_CALIBRATE)
+        wrong_mask |= (mask != 10'h3ff && mask != 10'd0);
+    end
+  endtask
+
+  task automatic writes_in_step(input string name, input logic [2:0] target, input int least);
+    int         landed;
+    bit         unknown;
+    bit         wrong_mask;
+    logic [7:0] kp_read;
+    begin_case(name);
+    restore();
+    fork
+      cold_start(2'd3);
+      step_writes(target, landed, unknown, wrong_mask);
+    join
+    cycles(20);
+    $display("  %0d writes inside step %0d, mode %0d at the end, step %0d, trim %0d, mean error %0.1f ps, ended on %s",
+             landed, target, dut.registers.mode, dut.step, trim, mean_error(), zero_reached());
+    check(landed >= least, $sformatf("%s: %0d writes inside the step", name, landed));
+    check(!unknown, $sformatf("%s: unknown output", name));
+    check(!wrong_mask, $sformatf("%s: mask wrong inside the step", name));
+    check(dut.registers.density != 8'd0 && dut.registers.phase_index <= 4'd9 && dut.registers.window != 4'd0,
+          $sformatf("%s: undefined value taken", name));
+    check(locked && cal_done && !lock_lost && magnitude(mean_error()) <= TRIM_WINDOW,
+          $sformatf("%s: not locked and calibrated, %0.1f ps from the zero-pull point", name, mean_error()));
+    case (dut.registers.mode)
+      2'd0: check(mask == 10'd0, $sformatf("%s: mask not off in mode off", name));
+      2'd1: check(mask == (10'd1 << dut.registers.phase_index) || mask == 10'd0,
+                  $sformatf("%s: single-phase mask wrong", name));
+      2'd2: check(mask == 10'h3ff || $countones(mask) == 9, $sformatf("%s: all-phase mask wrong", name));
+      default: ;
+    endcase
+`ifndef PRE_GAIN
+    expect_gain(name);
+    read(4'hf, kp_read);
+    check(kp_read == {dut.gain_fallback, dut.kp_mantissa, dut.kp_set_shift},
+          $sformatf("%s: KP_SET reads %h", name, kp_read));
+`endif
     end_case();
   endtask
 
@@ -314,11 +547,9 @@ module telsil_logic_tb;
   logic [2:0] step_before;
   logic [7:0] data;
   logic [1:0] mode_now;
-  int         seed_state;
   int         action;
   int         wait_cycles;
 
-  string corner;
   int    dll_drops;
   int    hops;
   int    recalibrations;
@@ -326,28 +557,34 @@ module telsil_logic_tb;
   real   kdco_edges [3] = '{0.34e6, 0.68e6, 1.37e6};
   real   lsb_edges [2] = '{25.0, 60.0};
 
+  string part;
+
   initial begin
     seed_state = SEED;
     if (!$value$plusargs("corner=%s", corner))
       corner = "tt";
+    if (!$value$plusargs("part=%s", part))
+      part = "list";
 
-    // COLD START AT THE CORNER'S FITTED VALUES
-    begin_case({"cold_start_", corner});
-    restore();
-    cold_start(2'd3);
-    expect_first_acquire({"cold start at ", corner});
-    cycles(200);
-    check(locked && !lock_lost && injection_error() <= WORST_ERROR,
-          $sformatf("cold start: chaotic run error %0.1f ps", injection_error()));
-    end_case();
+    // CORNER PART
+    // Every corner's fit runs its cold start and the strong-zero sweep, and
+    // ff's also the drift into the bottom trim rail.
+    if (part == "corner") begin
+      begin_case({"cold_start_", corner});
+      restore();
+      cold_start(2'd3);
+      expect_first_acquire({"cold start at ", corner});
+      expect_gain({"cold start at ", corner});
+      cycles(200);
+      check(locked && !lock_lost && injection_error() <= WORST_ERROR,
+            $sformatf("cold start: chaotic run error %0.1f ps", injection_error()));
+      end_case();
 
-    if ($test$plusargs("corner_only")) begin
-      if (failed_cases == 0)
-        failed_list = " none";
-      $display("failed cases:%s", failed_list);
-      $display("checks passed %0d, failed %0d", passed, failed);
-      $display("failures = %0d", failed_cases);
-      $finish;
+      zero_sweep();
+
+      if (corner == "ff")
+        trim_rail_ramp("trim_rail_bottom_ff", TRIM_LSB, BOTTOM_RAIL);
+      finish_part();
     end
 
     // NORMAL COLD START
@@ -405,6 +642,7 @@ module telsil_logic_tb;
         cold_start(2'd3);
         $display("  gain adjust %0d", dut.gain_adjust);
         expect_first_acquire($sformatf("Kdco %0.2f MHz, TDC %0.0f ps", kdco_edges[i] / 1.0e6, lsb_edges[j]));
+        expect_gain($sformatf("Kdco %0.2f MHz, TDC %0.0f ps", kdco_edges[i] / 1.0e6, lsb_edges[j]));
         end_case();
       end
 
@@ -459,8 +697,10 @@ module telsil_logic_tb;
     end_case();
 
     // TRIM RAIL RECOVERY
-    trim_rail_ramp(5.9);
-    trim_rail_ramp(10.0);
+    trim_rail_ramp("trim_rail_5p9ps", 5.9, NEARER_RAIL);
+    trim_rail_ramp("trim_rail_10p0ps", 10.0, NEARER_RAIL);
+
+    weak_zero_sweep();
 
     // COARSE HOP
     // The line shrinks by 10% over 20,000 cycles, so DLL fine reaches the
@@ -731,13 +971,12 @@ module telsil_logic_tb;
     check(locked && !lock_lost, "writes: lock lost");
     end_case();
 
-    // RESULT
-    if (failed_cases == 0)
-      failed_list = " none";
-    $display("failed cases:%s", failed_list);
-    $display("checks passed %0d, failed %0d", passed, failed);
-    $display("failures = %0d", failed_cases);
-    $finish;
+`ifndef PRE_GAIN
+    writes_in_step("writes_gain_step", STEP_GAIN, 4);
+`endif
+    writes_in_step("writes_calibrate_step", STEP_CALIBRATE, 20);
+
+    finish_part();
   end
 
 endmodule

@@ -33,6 +33,7 @@ module telsil_loop_model (
   real line_scale      = 0.0;    // relative change of the line's delay
   real pulse_shift     = 0.0;    // ps added to the pulse path
   real pull_scale      = 1.0;    // 0 for a switch that never pulls
+  real weak_scale      = 1.0;    // on the weak zero's basin alone
   real duty            = 0.5;    // of the reference, for the guard
 
   // DCO PHASE
@@ -104,6 +105,13 @@ module telsil_loop_model (
            * (offset - table_offset[low]) / (table_offset[high] - table_offset[low]);
   endfunction
 
+  // The weak zero's basin runs from the unstable zero late of the strong
+  // zero through the wrap at half a period to the one early of it, both
+  // zeros of the table, so scaling it alone keeps the pull continuous.
+  function automatic real basin_scale(input real offset);
+    return (offset >= WEAK_LATE || offset <= WEAK_EARLY) ? weak_scale : 1.0;
+  endfunction
+
   real pulse_offset_last;    // ps, offset of the last pulse, for the bench
   int  pulse_total = 0;
 
@@ -114,7 +122,7 @@ module telsil_loop_model (
     offset = wrap_half(theta - ZERO_PHASE) / frequency * 1.0e12;
     pulse_offset_last = offset;
     pulse_total++;
-    theta_start = theta + pull_scale * pull_at(offset) * 1.0e-12 * frequency;
+    theta_start = theta + pull_scale * basin_scale(offset) * pull_at(offset) * 1.0e-12 * frequency;
     time_start = $realtime;
     -> retuned;
   endtask
