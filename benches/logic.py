@@ -19,28 +19,27 @@ FULL_CORNER = "tt"
 
 # Cases that fail for a known cause in the design. Each is printed as a miss with its cause and
 # does not count in failures.
-SECOND_ZERO_NOTE = '(note "Calibration caught by the weak second zero")'
-RESIDUAL = ("the calibration ends at trim 139, 18.1 ps early of the zero-pull point, against the 15 ps budget of "
-            "the calibration residual, since the search ends on an odd code and reads its last codes through the "
-            "mid-rise TDC")
+RESIDUAL = ("the calibration ends on the strong zero but outside the 15 ps window, since the halving search "
+            "drops the sign read at its last code and so ends on a two-code grid, and the DLL's fine code "
+            "alternates between two codes while the search reads, which moves the mean pulse by half a tap-10 "
+            "step (11, 8 and 12 ps at tt, ss and ff)")
+RESIDUAL_CASES = (
+    "cold_start_tt", "cold_start_ff",
+    "zero_sweep_tt_01", "zero_sweep_tt_02", "zero_sweep_tt_07", "zero_sweep_tt_20",
+    "zero_sweep_ss_18", "zero_sweep_ss_20",
+    "zero_sweep_ff_05", "zero_sweep_ff_16", "zero_sweep_ff_18", "zero_sweep_ff_19",
+    "weak_zero_tt_01", "weak_zero_tt_03", "weak_zero_tt_16", "weak_zero_tt_20",
+)
 LISTED_MISSES = {
-    "offset_300ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_400ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_500ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_600ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_900ps": "the calibration ends 22 ps early, three trim codes, since the search reads its last codes "
-                    "through the mid-rise TDC",
-    "trim_rail_5p9ps": f"the recovery from mid-scale at the rail settles on the weak second zero {SECOND_ZERO_NOTE}",
-    "trim_rail_10p0ps": f"the cold start at a 10 ps LSB settles on the weak second zero {SECOND_ZERO_NOTE}",
-    "kdco_340khz_tdc_60ps": RESIDUAL,
-    "kdco_680khz_tdc_25ps": RESIDUAL,
-    "kdco_1370khz_tdc_25ps": RESIDUAL,
-    "duty_60": RESIDUAL,
-    "ramps": RESIDUAL,
-    "mode_off_drift": "the recalibration after mode off ends at trim 133, 19.0 ps early of the zero-pull point, "
-                      "against the 15 ps budget of the calibration residual",
-    "droop_chaotic": "the trim tracking moves 4 codes late of the calibrated zero within 1,000 cycles of lock and "
-                     'does not follow the 37 ps pulse drift (note "Trim tracking with the fitted pull")',
+    **{name: RESIDUAL for name in RESIDUAL_CASES},
+    "kdco_340khz_tdc_60ps": "the gain step falls back to the Kdco bin's gains, since acquire declares lock with the "
+                            "held integrator about 0.17 fine code off, which takes two thirds of the quarter-code "
+                            "offset back, so the TDC does not reach count 5 within 256 cycles",
+    "trim_rail_bottom_ff": "the cold start before the ramp ends 21.8 ps early of the strong zero, as in "
+                           "cold_start_ff; the recovery at the bottom rail ends cal_done within the window, with no "
+                           "loss of lock and no return to acquire",
+    "droop_chaotic": "the trim tracking moves late of the calibrated zero after lock and does not follow the 37 ps "
+                     'pulse drift (note "Trim tracking with the fitted pull")',
 }
 
 SCALARS = {

@@ -13,11 +13,7 @@ module telsil_logic_tb;
   localparam logic [2:0] STEP_CALIBRATE = 3'd4;
   localparam logic [2:0] STEP_RUN       = 3'd5;
   localparam logic [2:0] STEP_GAIN      = 3'd6;
-`ifdef PRE_GAIN
-  localparam logic [7:0] ALL_STEPS      = 8'b0011_1111;
-`else
   localparam logic [7:0] ALL_STEPS      = 8'b0111_1111;
-`endif
 
   localparam int  LOCK_LIMIT   = 2000;    // 40 us
   localparam real WORST_ERROR  = 50.0;    // ps
@@ -204,27 +200,38 @@ module telsil_logic_tb;
   endfunction
 
   // SET LOOP GAIN
-  // The proportional gain a cycle that the gain step's Kp gives on the
-  // case's own Kdco and TDC LSB.
+  // The proportional gain a cycle that the applied Kp gives on the case's
+  // own Kdco and TDC LSB. After a good gain step that Kp is the measured
+  // one, and after a fallback it is the Kdco bin's.
   function automatic real set_gain();
-`ifdef PRE_GAIN
-    return 2.0 * 2.0 ** (-real'(dut.kp_applied)) * magnitude(model.kdco) * REFERENCE
-           / (F0 * model.tdc_lsb * 1.0e-12);
-`else
-    return 2.0 * (1.0 + real'(dut.kp_mantissa) / 8.0) * 2.0 ** (-real'(dut.kp_set_shift))
+    return 2.0 * (1.0 + real'(dut.mantissa_applied) / 8.0) * 2.0 ** (-real'(dut.kp_applied))
            * magnitude(model.kdco) * REFERENCE / (F0 * model.tdc_lsb * 1.0e-12);
-`endif
   endfunction
 
   task automatic expect_gain(input string what);
     $display("  set gain %0.3f", set_gain());
-`ifndef PRE_GAIN
-    $display("  gain step: %0d cycles, mantissa %0d, shift %0d, fallback %0d", dut.gain_cycles,
-             dut.kp_mantissa, dut.kp_set_shift, dut.gain_fallback);
-`endif
+    $display("  gain step: %0d cycles, mantissa %0d, shift %0d, fallback %0d, %0.1f%% from %0.2f", dut.gain_cycles,
+             dut.kp_mantissa, dut.kp_set_shift, dut.gain_fallback,
+             100.0 * (set_gain() - GAIN_TARGET) / GAIN_TARGET, GAIN_TARGET);
+    check(!dut.gain_fallback, $sformatf("%s: gain step fell back", what));
     check(magnitude(set_gain() - GAIN_TARGET) <= GAIN_SPREAD * GAIN_TARGET,
           $sformatf("%s: set gain %0.3f", what, set_gain()));
   endtask
+
+  // STIFFNESS SUMS
+  // Each stiffness check's sum in half LSB over its 32 cycles, taken on the
+  // cycle it is compared with the acceptance, 48, so a rejected zero shows.
+  string stiffness_sums = "";
+  int    stiffness_rejections = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (dut.calibration.phase == dut.calibration.STIFFNESS &&
+        dut.calibration.toggle_count == 6'(dut.calibration.TOGGLE_SETTLE + dut.calibration.TOGGLE_CYCLES)) begin
+      stiffness_sums = $sformatf("%s %0d", stiffness_sums, dut.calibration.stiff_sum);
+      stiffness_rejections += (dut.calibration.stiff_sum < dut.calibration.STIFF_SUM);
+    end
+  end
 
   // CASE BOOKKEEPING
   string corner;
@@ -236,6 +243,7 @@ module telsil_logic_tb;
   task automatic begin_case(input string name);
     case_name = name;
     case_failed_before = failed;
+    stiffness_sums = "";
   endtask
 
   task automatic end_case();
@@ -257,18 +265,24 @@ module telsil_logic_tb;
   endtask
 
   // HELD FRACTION AT ONE HALF
-  // With the integrator's fraction at exactly one half the sigma-delta
-  // flips the fine code every cycle, in step with the stiffness check's
-  // toggle, which is the worst case for telling the weak zero from the
-  // strong one. The integrator holds through the calibration, so the value
-  // set on the cycle the calibration starts stays for all of it.
-  bit half_fraction = 1'b0;
-  int fraction_sets = 0;
+  // With the held integrator's fraction at exactly one half the sigma-delta
+  // flips the fine code every cycle in step with the stiffness check's
+  // toggle, the worst case for the check. The fraction is set as each
+  // calibration starts. Setting it alone would also move the ring by up to
+  // half a fine code, and the steady TDC offset of that error keeps one sign
+  // over the whole weak basin, so the search would never stop at the weak
+  // zero. The ring is moved back by the same frequency.
+  bit  half_fraction = 1'b0;
+  int  fraction_sets = 0;
+  real fraction_moved;
 
   always @(posedge clk) begin
     #1;
     if (half_fraction && dut.step == STEP_CALIBRATE && dut.calibrate_start) begin
+      fraction_moved = 0.5 - real'(dut.filter.integral[15:0]) / 65536.0;
       dut.filter.integral[15:0] = 16'h8000;
+      base_shift -= FINE_SIGN * model.kdco * fraction_moved;
+      set_conditions(temperature, supply);
       fraction_sets++;
     end
   end
@@ -403,8 +417,8 @@ module telsil_logic_tb;
       acquires += (dut.step == STEP_ACQUIRE && last_step != STEP_ACQUIRE);
       last_step = dut.step;
     end
-    $display("  trim LSB %0.1f ps: recalibrated in %0d cycles to trim %0d, mean error %0.1f ps, on %s, lock lost %0d, acquire entered %0d times",
-             lsb, settle_cycles, trim, mean_error(), zero_reached(), lock_lost, acquires);
+    $display("  trim LSB %0.1f ps: recalibrated in %0d cycles to trim %0d, mean error %0.1f ps, stiffness sums%s, on %s, lock lost %0d, acquire entered %0d times",
+             lsb, settle_cycles, trim, mean_error(), stiffness_sums, zero_reached(), lock_lost, acquires);
     check(locked && cal_done && !cal_fail && !lock_lost && acquires == 0,
           $sformatf("trim LSB %0.1f ps: not locked and calibrated after the recovery", lsb));
     check(trim >= 8'd16 && trim <= 8'd239 && magnitude(mean_error()) <= TRIM_WINDOW,
@@ -424,8 +438,8 @@ module telsil_logic_tb;
       set_conditions(0.0, 0.0);
       cold_start(2'd3);
       expect_lock($sformatf("pulse path +%0.1f ps", base_pulse));
-      $display("  strong zero at trim %0.1f, weak zero at trim %0.1f, ended on %s", zero_code(0.0),
-               zero_code(WEAK_ZERO), zero_reached());
+      $display("  strong zero at trim %0.1f, weak zero at trim %0.1f, stiffness sums%s, ended on %s",
+               zero_code(0.0), zero_code(WEAK_ZERO), stiffness_sums, zero_reached());
       end_case();
     end
   endtask
@@ -434,26 +448,40 @@ module telsil_logic_tb;
   // On the tt table with the weak zero's slope scaled to 0.01 and the held
   // integrator's fraction at one half, the weak zero is swept over the
   // trim range. Every calibration must end on the strong zero or with
-  // cal_fail.
+  // cal_fail, and the sweep must show the weak zero to the stiffness check
+  // at least once, or it has not tested it.
   task automatic weak_zero_sweep();
+    int shown = 0;
     for (int k = 0; k < SWEEP_POINTS; k++) begin
       begin_case($sformatf("weak_zero_%s_%02d", corner, k));
       restore();
       model.weak_scale = WEAK_TARGET / WEAK_SLOPE;
+      model.weak_early = WEAK_EARLY;
+      model.weak_late = WEAK_LATE;
       half_fraction = 1'b1;
       fraction_sets = 0;
+      stiffness_rejections = 0;
       base_pulse = k * RING_PERIOD / SWEEP_POINTS;
       set_conditions(0.0, 0.0);
       cold_start(2'd3);
-      $display("  weak zero at trim %0.1f, strong zero at trim %0.1f: %0.2f us to run, trim %0d, mean error %0.1f ps, ended on %s, fraction set %0d times",
-               zero_code(WEAK_ZERO), zero_code(0.0), start_cycles * 0.02, trim, mean_error(), zero_reached(),
-               fraction_sets);
+      $display("  weak zero at trim %0.1f, strong zero at trim %0.1f: %0.2f us to run, trim %0d, mean error %0.1f ps, fraction set %0d times, stiffness sums%s, ended on %s",
+               zero_code(WEAK_ZERO), zero_code(0.0), start_cycles * 0.02, trim, mean_error(), fraction_sets,
+               stiffness_sums, zero_reached());
       check(fraction_sets >= 1, "weak zero: the fraction was never set");
       check(dut.step == STEP_RUN && pll_lock, "weak zero: integer-N loop not locked");
-      check(cal_fail || (cal_done && magnitude(mean_error()) <= TRIM_WINDOW),
+      check(!(cal_done && zero_reached() == "the weak zero"),
             $sformatf("weak zero: calibration accepted %0.1f ps from the strong zero", mean_error()));
+      check(cal_fail || (cal_done && magnitude(mean_error()) <= TRIM_WINDOW),
+            $sformatf("weak zero: calibration %0.1f ps from the strong zero", mean_error()));
+      shown += (stiffness_rejections != 0);
+      stiffness_rejections = 0;
       end_case();
     end
+
+    begin_case($sformatf("weak_zero_%s_shown", corner));
+    $display("  a zero rejected by the stiffness check in %0d of %0d positions", shown, SWEEP_POINTS);
+    check(shown != 0, "weak zero: never shown to the stiffness check");
+    end_case();
   endtask
 
   // WRITES INSIDE ONE STEP
@@ -526,12 +554,10 @@ module telsil_logic_tb;
       2'd2: check(mask == 10'h3ff || $countones(mask) == 9, $sformatf("%s: all-phase mask wrong", name));
       default: ;
     endcase
-`ifndef PRE_GAIN
     expect_gain(name);
     read(4'hf, kp_read);
     check(kp_read == {dut.gain_fallback, dut.kp_mantissa, dut.kp_set_shift},
           $sformatf("%s: KP_SET reads %h", name, kp_read));
-`endif
     end_case();
   endtask
 
@@ -971,9 +997,7 @@ module telsil_logic_tb;
     check(locked && !lock_lost, "writes: lock lost");
     end_case();
 
-`ifndef PRE_GAIN
     writes_in_step("writes_gain_step", STEP_GAIN, 4);
-`endif
     writes_in_step("writes_calibrate_step", STEP_CALIBRATE, 20);
 
     finish_part();

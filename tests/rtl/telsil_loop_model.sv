@@ -34,6 +34,8 @@ module telsil_loop_model (
   real pulse_shift     = 0.0;    // ps added to the pulse path
   real pull_scale      = 1.0;    // 0 for a switch that never pulls
   real weak_scale      = 1.0;    // on the weak zero's basin alone
+  real weak_early      = 0.0;    // ps, edges of that basin
+  real weak_late       = 0.0;
   real duty            = 0.5;    // of the reference, for the guard
 
   // DCO PHASE
@@ -109,7 +111,7 @@ module telsil_loop_model (
   // zero through the wrap at half a period to the one early of it, both
   // zeros of the table, so scaling it alone keeps the pull continuous.
   function automatic real basin_scale(input real offset);
-    return (offset >= WEAK_LATE || offset <= WEAK_EARLY) ? weak_scale : 1.0;
+    return (offset >= weak_late || offset <= weak_early) ? weak_scale : 1.0;
   endfunction
 
   real pulse_offset_last;    // ps, offset of the last pulse, for the bench
