@@ -1,6 +1,8 @@
 # Logic bench
 
-The logic bench closes the controller's loops around a SystemVerilog rendering of the behavioural loop model and runs a fixed list of cases in Icarus. benches/logic.py reads the fitted model parameters of tt, ss and ff from tests/cases/logic_corners.json, which names the run they come from, and writes each corner's into a header in its own folder of the run folder. It compiles tests/rtl/telsil_logic_tb.sv with the loop model tests/rtl/telsil_loop_model.sv and the RTL once a corner. The whole case list runs on the tt fit, and ss and ff run their own cold start only. The bench also runs the reset test tests/rtl/telsil_ctrl_reset_tb.sv. It prints each case, each listed miss with its cause, `listed_misses`, `failures` (failing cases not listed), `reset_unknowns` and `bench_cpu_min`.
+The logic bench closes the controller's loops around a SystemVerilog rendering of the behavioural loop model and runs a fixed list of cases in Icarus. benches/logic.py reads the fitted model parameters of tt, ss and ff from tests/cases/logic_corners.json, which names the run they come from, and writes each corner's into a header in its own folder of the run folder. It compiles tests/rtl/telsil_logic_tb.sv with the loop model tests/rtl/telsil_loop_model.sv and the RTL once a corner. The bench also runs the reset test tests/rtl/telsil_ctrl_reset_tb.sv.
+
+Four simulations run side by side: the whole case list on the tt fit, and for each corner its own part (the cold start at its fit, the strong-zero sweep and, at ff, the drift into the bottom trim rail). The bench prints each case, each listed miss with its cause, `listed_misses`, `failures` (failing cases not listed), `reset_unknowns` and `bench_cpu_min`.
 
 ```
 make logic-bench
@@ -18,83 +20,129 @@ The loop model is event-driven, so no 1 GHz waveform is drawn.
 - The PFD reads the latest divider edge tdc_delay after each reference edge. A divider edge more than half a period early, or none, reads as saturated with the divider late. The code is floor(|skew| / tdc_lsb) up to 8, with lead when the divider is late.
 - The line's delay follows dll_delay_min + coarse dll_coarse_step + fine dll_fine_step with a first-order lag of 15 ns, scaled by the case's line change. Tap k is at tap0_delay + k/10 of the delay plus its own error. early compares tap 10 with the next tap 0, and guard samples tap 7 on that tap 0 at the case's duty.
 - The mask is retimed at the end of window 5 and fires windows 6 to 10 of the cycle and 1 to 5 of the next. A pulse centre is at tap k + path delay + pulse_delay + trim trim_lsb + half the width, plus the case's shift. At each centre the ring's phase moves by the pull table at its offset from zero_phase, scaled by the case's pull. The table is copied into arrays once and searched by halving, which makes the bench about seven times faster on the fitted table's 60 points than the header's case functions.
+- The weak zero's basin can be scaled on its own. benches/logic.py finds the table's zero crossings within half a period: the steeper stable zero is the strong one, the other the weak one, and the basin runs from the unstable zero late of the strong zero, through the wrap, to the one early of it. Both edges are zeros of the table, so the scaled pull stays continuous.
 
-The injection error of a phase is measured against the reference's time base: its pulse centre against the point where the zero-pull offset falls on a ring whose divider edge sits at the PFD's zero. The mean over the ten phases is the calibration error, and the worst is the injection error.
+| Corner | Strong zero, ps | Weak zero, ps | Weak slope | Basin, ps |
+|---|---|---|---|---|
+| tt | -3.4 | 368.8 | 0.018 | 190.0 to 608.5 |
+| ss | 2.5 | 381.8 | 0.005 | 169.6 to 509.6 |
+| ff | -5.2 | 363.3 | 0.021 | 218.2 to 626.2 |
+
+The injection error of a phase is measured against the reference's time base: its pulse centre against the point where the zero-pull offset falls on a ring whose divider edge sits at the PFD's zero. The mean over the ten phases is the calibration error, and the worst is the injection error. Both are read at one instant. The model's arbiter has no noise, so a locked DLL steps its fine code up and down by one every 32-cycle window, and the mean pulse moves with it by half a tap-10 step (11, 8 and 12 ps at tt, ss and ff).
 
 The conditions of the ramp cases use our own coefficients, since the model has none: the ring moves -1 MHz a kelvin and +25 MHz a percent of supply, the line +66 ps a kelvin and -200 ps a percent, and the pulse path +0.5 ps a kelvin and -15 ps a percent.
 
 ## Cases
 
+Every cold start runs the whole sequence from reset, the gain step included, with chaotic mode written at once. "As a cold start" means every step reached, locked and calibrated within 40 us, and a calibration error within 15 ps.
+
 | Case | Condition | Checks |
 |---|---|---|
-| cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values, chaotic mode written at once | every step reached, locked and calibrated within 40 us in the first acquire, calibration within 15 ps, injection error within 50 ps 200 cycles later |
-| cold_start | ring 23 MHz fast | as the corner cold starts, retries allowed |
+| cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values | as a cold start in the first acquire, set gain within 15% of 0.10 with no gain_fallback, injection error within 50 ps 200 cycles later |
+| zero_sweep_tt_00 to zero_sweep_ff_23 | each corner's fit, pulse path later by k/24 of a ring period, k = 0 to 23 | as a cold start; the weak zero is outside the window, so it fails too |
+| cold_start | ring 23 MHz fast | as a cold start, retries allowed |
 | calibration_fail | pull scaled to zero | cal_fail, no mask and no injection for 100 cycles, TDC within 2 LSB in all of them |
-| offset_300ps to offset_1200ps | pulse path 300 ps late, then 100 ps more in each of nine further cases | as cold_start |
+| offset_300ps to offset_1200ps | pulse path 300 ps late, then 100 ps more in each of nine further cases | as a cold start |
 | kdco_340khz_tdc_25ps to kdco_1370khz_tdc_60ps | the top of each gain bin, Kdco 0.34, 0.68 and 1.37 MHz, with TDC LSB 25 and 60 ps | as the corner cold starts |
 | band_unreachable_slow, band_unreachable_fast | ring 500 MHz slow and 800 MHz fast | band_fail at the end band of the first search, loop open and the search running again for 20 us |
 | dll_too_short | line a quarter short, 18.4 ns at its longest code | dll_fail, the DLL step kept for 20 us, no band search |
-| trim_rail_5p9ps, trim_rail_10p0ps | trim LSB 5.9 and 10 ps, the pulse path drifting half a code every 300 cycles toward the nearer rail | the recovery calibrates from mid-scale, then locked and calibrated within 15 ps with no loss of lock |
+| trim_rail_5p9ps, trim_rail_10p0ps | trim LSB 5.9 and 10 ps, the pulse path drifting half a code every 300 cycles toward the nearer rail | the recovery calibrates from mid-scale, then locked and calibrated within 15 ps, no lock_lost and no return to acquire |
+| trim_rail_bottom_ff | ff's fit, the same drift toward trim 0 | as the two above |
+| weak_zero_tt_00 to weak_zero_tt_23 | tt's fit with the weak basin scaled to a slope of 0.01, the held integrator's fraction set to one half as each calibration starts, the pulse path later by k/24 of a period | never cal_done on the weak zero, and cal_fail or cal_done within 15 ps |
+| weak_zero_tt_shown | the 24 positions above | the stiffness check rejected a zero in at least one position |
 | dll_coarse_hop | line shortened by 10% over 20,000 cycles | at least one coarse hop, dll_lock held throughout, tap 10 within 50 ps, lock held |
 | supply_step_5mv | supply step of 5 mV (line about 56 ps, ring about 7 MHz) | dll_lock held for 3,000 cycles, tap 10 within 50 ps at the end; the PLL's lock is printed |
 | mode_off_drift | mode off, pulse path 40 ps late, mode chaotic again | recalibration with the tracking sums cleared, then within 15 ps |
-| band_edge_high, band_edge_low | ring half a band step plus 0.3 MHz fast and less 0.2 MHz slow | as cold_start |
-| duty_40, duty_60 | reference duty 40% and 60% | as cold_start |
+| band_edge_high, band_edge_low | ring half a band step plus 0.3 MHz fast and less 0.2 MHz slow | as a cold start |
+| duty_40, duty_60 | reference duty 40% and 60% | as a cold start |
 | ramps | +40 K over 400 us, then the supply to +5% over 160 us and to -5% over 320 us, chaotic | DLL fine never on a rail, tap 10 within 50 ps of 20 ns |
 | dll_rail | DLL fine forced to 0 until dll_lock drops | lock dropped after 64 cycles, relocked within 40 us with tap 10 within 50 ps |
 | droop_chaotic | supply -2.5% over 500 us, chaotic | lock held, no band search, injection error within 50 ps |
 | tracking_single | single-phase mode, pulse path 40 ps late after lock | locked, calibration error within 15 ps after eight 4,096-cycle windows |
-| mode_writes | 40 register writes at seeded random cycles, undefined values among them | outputs known, lock held, undefined values dropped, mask as the mode in the run step and all-phase in a recalibration |
+| mode_writes | 40 register writes at seeded random cycles after lock, undefined values among them | outputs known, lock held, undefined values dropped, mask as the mode in the run step and all-phase in a recalibration |
+| writes_gain_step, writes_calibrate_step | a cold start with register writes 0 to 2 cycles apart for as long as it is in the gain step or the calibrate step: mode, density, phase, seed, window and the read-only LOOP_GAIN and KP_SET | at least 4 and 20 writes inside the step, outputs known, mask off in the gain step and all-phase in calibrate, undefined values dropped, then locked and calibrated within 15 ps, set gain within 15%, KP_SET read back, mask as the last mode written |
 
-The calibration window is the 15 ps that the plan's injection budget gives the calibration residual. The trim search ends on an odd code and reads its last codes through a mid-rise TDC of 25 to 60 ps, so it lands up to three codes, about 20 ps at tt, from the zero. The cases where it lands outside 15 ps (at trim 139, 18.1 ps early on the tt fit, in kdco_340khz_tdc_60ps, kdco_680khz_tdc_25ps, kdco_1370khz_tdc_25ps, duty_60 and ramps, and at 19.0 ps in mode_off_drift) are listed misses, with calibration_search on signoff/pending.
+The set gain is 2 (1 + m/8) 2^-s |kdco| Tref / (f0 tdc_lsb), with Tref 20 ns, the case's own Kdco and TDC LSB, and the mantissa m and shift s that the PI filter applies in the run step. After a good gain step those are kp_mantissa and kp_set_shift. After a fallback they are the Kdco bin's, so the printed gain is the one the loop runs at, and the fallback fails the case on its own.
+
+The sweeps run from cold starts. A cold start costs about 0.2 CPU-seconds, and the 96 sweep cases together about 19, so a start from a shared locked state would save little and would hide the acquire and gain steps that set the state each calibration starts from.
+
+In the weak-zero cases the fraction is set to 0x8000 in filter.integral on the cycle the calibration starts. With that fraction the sigma-delta flips the fine code every cycle in step with the stiffness check's toggle. Setting the fraction alone also moves the ring by up to half a fine code, and the proportional path then holds a steady TDC offset of one sign across the whole weak basin. The search then walks past the weak zero and the check never sees it, so the bench moves the ring's frequency back by kdco times the change of the fraction at the same time.
+
+The calibration window is the 15 ps that the plan's injection budget gives the calibration residual. The search's halving ends with its step at one code and takes that code as its result without applying the sign it has just read there. It therefore ends on a two-code grid (odd codes from a mid-scale start). With the DLL's dither moving the zero by 1.6, 1.0 and 2.1 trim codes at tt, ss and ff while the signs near the zero are read, it lands up to about three codes from the zero. The cases where this takes it beyond 15 ps are listed misses.
 
 ## Results
 
-`signoff sim signoff/telsil.toml logic` at commit 90bc71e, on the schematic fits of the sign-off run of b2c9f52. Every figure comes from the RTL around the behavioural model.
+`make logic-bench` at commit f72affd, on the schematic fits of the sign-off run of b2c9f52. Every figure comes from the RTL around the behavioural model. The run printed 138 cases, `listed_misses = 19`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.54`, in 63 s on 8 cores.
+
+Cold starts and gain:
+
+| Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps | Gain step cycles | Kp mantissa, shift | Set gain |
+|---|---|---|---|---|---|---|---|
+| cold_start_tt | listed miss | 23.12 | -18.1 | 31.3 | 28 | 7, 4 | 0.093 |
+| cold_start_ss | pass | 23.40 | -12.2 | 17.5 | 30 | 0, 3 | 0.102 |
+| cold_start_ff | listed miss | 25.32 | -21.8 | 37.3 | 32 | 0, 3 | 0.101 |
+| kdco_340khz_tdc_25ps | pass | 25.86 | -4.4 | 17.6 | 51 | 4, 3 | 0.102 |
+| kdco_340khz_tdc_60ps | listed miss | 34.82 | -4.4 | 17.6 | fallback | bin's shift 1 | 0.113 |
+| kdco_680khz_tdc_25ps | pass | 23.30 | -4.4 | 17.6 | 20 | 2, 4 | 0.085 |
+| kdco_680khz_tdc_60ps | pass | 34.10 | -6.7 | 27.1 | 52 | 6, 3 | 0.099 |
+| kdco_1370khz_tdc_25ps | pass | 22.62 | 7.0 | 28.1 | 11 | 4, 5 | 0.103 |
+| kdco_1370khz_tdc_60ps | pass | 31.94 | 7.0 | 28.1 | 24 | 5, 4 | 0.093 |
+| writes_gain_step | pass | | 7.0 | | 28 | 7, 4 | 0.093 |
+| writes_calibrate_step | pass | | 7.0 | | 32 | 1, 3 | 0.112 |
+
+Sweeps:
+
+| Cases | Pass | Listed misses, calibration error | Calibration error of the rest, ps | Time to run step, us | Stiffness sums accepted, rejected (half LSB over 32 cycles) |
+|---|---|---|---|---|---|
+| zero_sweep_tt | 20 of 24 | 01 -17.6, 02 -17.0, 07 -21.2, 20 -20.3 ps | -8.3 to 10.2 | 23.34 to 28.92 | 80 to 92; 2 to 16 in 10 positions |
+| zero_sweep_ss | 22 of 24 | 18 16.2, 20 15.0 ps | -13.1 to 14.2 | 23.28 to 28.98 | 70 to 92; -2 to 14 in 6 positions |
+| zero_sweep_ff | 20 of 24 | 05 -16.6, 16 -18.4, 18 -16.3, 19 -21.1 ps | -14.9 to 7.4 | 24.52 to 31.16 | 74 to 94; 0 to 18 in 9 positions |
+| weak_zero_tt | 20 of 24 | 01 -17.6, 03 -16.5, 16 -15.6, 20 -20.3 ps | -8.3 to 10.2 | 23.40 to 29.02 | 88 to 92; 2 to 22 in 9 positions |
+| weak_zero_tt_shown | pass | | | | |
+
+Every one of the 96 sweep calibrations ended cal_done on the strong zero. Wherever a search ended on the weak zero, the stiffness check rejected it and the restart 64 codes toward mid-scale found the strong zero. No calibration ended with cal_fail.
+
+The rest of the list:
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps |
 |---|---|---|---|---|
-| cold_start_tt | pass | 19.22 | -4.3 | 17.6 |
-| cold_start_ss | pass | 19.52 | 4.7 | 7.7 |
-| cold_start_ff | pass | 18.38 | 2.6 | 16.7 |
-| cold_start | pass | 19.16 | -1.4 | 16.5 |
+| cold_start | pass | 23.52 | -4.4 | 17.6 |
 | calibration_fail | pass | | | |
-| offset_300ps to offset_600ps | listed miss | 19.98 to 20.54 | 364 to 384 | 378 to 405 |
-| offset_700ps, 800ps, 1000ps to 1200ps | pass | 19.96 to 21.42 | -10.0 to 11.0 | 15.1 to 32.1 |
-| offset_900ps | listed miss | 20.52 | -22.1 | 35.3 |
-| kdco_340khz_tdc_25ps | pass | 17.88 | -1.4 | 16.5 |
-| kdco_340khz_tdc_60ps | pass | 18.26 | -18.1 | 31.3 |
-| kdco_680khz_tdc_25ps | pass | 18.16 | -18.1 | 31.3 |
-| kdco_680khz_tdc_60ps | pass | 19.00 | 7.0 | 28.1 |
-| kdco_1370khz_tdc_25ps | pass | 18.42 | -18.1 | 31.3 |
-| kdco_1370khz_tdc_60ps | pass | 19.26 | -4.4 | 17.6 |
+| offset_300ps to offset_1200ps | pass | 23.38 to 29.30 | -10.8 to 11.4 | 13.5 to 32.5 |
 | band_unreachable_slow, band_unreachable_fast | pass | band_fail at 12.28 and 13.62 | | |
 | dll_too_short | pass | dll_fail at 5.88 | | |
-| trim_rail_5p9ps | listed miss | | 324.7 after the recovery | |
-| trim_rail_10p0ps | listed miss | | 390.5 before the ramp, 6.1 after the recovery | |
-| dll_coarse_hop | pass | | | tap 10 within 44.1 |
+| trim_rail_5p9ps | pass | | 11.6 after the recovery | |
+| trim_rail_10p0ps | pass | | -6.4 after the recovery | |
+| trim_rail_bottom_ff | listed miss | 25.10 | -21.8 before the ramp, -6.4 after the recovery | 37.3 |
+| dll_coarse_hop | pass | | | tap 10 within 46.2 |
 | supply_step_5mv | pass | | | 115.4 |
-| mode_off_drift | pass | | -19.0 after the recalibration | |
-| band_edge_high, band_edge_low | pass | 18.86, 18.90 | 7.0 | 28.1 |
-| duty_40, duty_60 | pass | 20.10, 19.78 | 7.0, -18.1 | 28.1, 31.3 |
-| ramps | pass | | | tap 10 within 28.1 |
-| dll_rail | pass | 17.76 to relock | | |
-| droop_chaotic | listed miss | | 52.1 | 73.9 |
-| tracking_single | pass | | 9.7 | |
+| mode_off_drift | pass | | -12.4 after the recalibration | |
+| band_edge_high, band_edge_low | pass | 22.74, 22.86 | -6.7 | 27.1 |
+| duty_40, duty_60 | pass | 23.36, 23.44 | -4.4 | 17.6 |
+| ramps | pass | | | tap 10 within 28.0 |
+| dll_rail | pass | 22.06 to relock | | |
+| droop_chaotic | listed miss | | 34.0 | 56.1 |
+| tracking_single | pass | | 1.3 | |
 | mode_writes | pass | | | |
 
-The run printed `listed_misses = 8`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.67`.
-
-- Every cold start at the fitted values and at the bin edges locked in the first acquire, with no time-out, in 86 to 197 acquire cycles.
-- The band_fail cases ended their first search at band 0 and band 31, the slowest-speed count included, and kept the loop open.
-- dll_too_short set dll_fail after 5.88 us and went on searching, with no band search.
+- Every cold start at the fitted values and at the bin edges locked in the first acquire, with no time-out, and reached the run step in 22.6 to 34.8 us. The bin edges at a 60 ps LSB took longest (31.9 to 34.8 us), where the gain step's directions are slowest.
+- The measured set gains at the fits and the bin edges lie between 0.085 and 0.103, and the one fallback runs at its bin's 0.113. kdco_680khz_tdc_25ps sets 0.085, exactly 15% low, so it passes on the limit: its directions averaged 20 cycles where this Kdco and LSB give 22.1 from count 2 to count 5, and the mantissa then lands at 1.25 times 2^-4. Two cold starts on the tt fit set 0.093 and 0.112, from 28 and 32 cycles.
+- In kdco_340khz_tdc_60ps the gain step fell back. Acquire declared lock with the held integrator 0.17 fine code from the ring's code, which takes back two thirds of the quarter-code offset in the +D direction, so the TDC moved from -1 to count 1 in 256 cycles and never reached count 2. The Kdco bin's gains stayed, 0.113 a cycle.
+- The trim rail recoveries took 455, 348 and 300 cycles from mid-scale, at 5.9 and 10 ps at tt and at ff's 5.8 ps, and none set lock_lost or went back to acquire. At 5.9 ps the recovery's first search ended on a zero that the stiffness check rejected (sum 6), and at 10 ps the cold start's first search did (sum 0). At ff the recovery's first search was accepted (sum 82).
+- The band_fail cases ended their first search at band 0 and band 31 and kept the loop open. dll_too_short set dll_fail after 5.88 us and went on searching, with no band search.
 - In dll_coarse_hop the DLL hopped twice, from 11 to 13, with a measured coarse step of 32 fine codes.
-- In supply_step_5mv dll_lock held and tap 10 ended 15.4 ps from 20 ns, but the PLL set lock_lost. The bench's 25 MHz a percent puts a 7 MHz step on the ring.
-- In ramps the supply ramp to +5% moves the ring by 0.78 MHz a microsecond. The PLL lost lock during it, acquire could not stay within 2 LSB for 64 cycles, so the sequence went round the band search and acquire, and at the end of the ramps the band search was running.
-- In mode_writes ten of the checks fell inside a recalibration after a change from mode off.
+- In supply_step_5mv dll_lock held and tap 10 ended 16.8 ps from 20 ns, but the PLL set lock_lost. The bench's 25 MHz a percent puts a 7 MHz step on the ring.
+- In ramps the PLL lost lock during the supply ramp and the sequence was back in acquire at the end of the ramps, as before the gain step.
+- In writes_gain_step 30 writes landed inside the gain step and in writes_calibrate_step 56 inside the calibration. mode_writes took 11 of its checks inside a recalibration after a change from mode off.
 
-The misses are in the notes "Calibration caught by the weak second zero" and "Trim tracking with the fitted pull". offset_900ps ends three trim codes early, one code beyond the window.
+The misses are in the notes "Trim tracking with the fitted pull" (droop_chaotic) and above (the calibration residual and the gain step's fallback). trim_rail_bottom_ff misses only through its cold start before the ramp, the same -21.8 ps as cold_start_ff, while its recovery met every check.
 
 ## Checks of the bench
 
-With the sign of the calibration's average inverted in a scratch copy of commit f3b4360 (not kept), the bench printed `failures = 20`: every case that calibrates failed, and only calibration_fail and dll_rail passed. The reset test counts an unknown bit on every output twice a cycle for 3,000 cycles after reset release. The reset test and every case run with fixed seeds.
+With the sign of the calibration's average inverted in a scratch copy of commit f3b4360 (not kept), the bench printed `failures = 20`: every case that calibrates failed, and only calibration_fail and dll_rail passed.
+
+With the stiffness check's acceptance lowered to -400 half LSB in a scratch copy of the RTL of f72affd (not kept), the tt corner part and the tt list gave 39 failing cases: 10 of zero_sweep_tt's 24 and 10 of weak_zero_tt's 24 ended cal_done on the weak zero, and weak_zero_tt_shown failed.
+
+The weak-zero sweep with the fraction set and the ring not moved back (a scratch copy of the bench, not kept) ended on the strong zero in all 24 positions with no stiffness check rejecting anything, so it did not test the check; with the ring moved back, as in the bench, 9 positions showed the weak zero to the check. The same sweep at the fitted weak slope of 0.018 showed it in 10.
+
+The reset test counts an unknown bit on every output twice a cycle for 3,000 cycles after reset release. The reset test and every case run with fixed seeds.
