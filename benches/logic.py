@@ -36,8 +36,8 @@ LISTED_MISSES = {
                             "held integrator about 0.17 fine code off, which takes two thirds of the quarter-code "
                             "offset back, so the TDC does not reach count 5 within 256 cycles",
     "trim_rail_bottom_ff": "the cold start before the ramp ends 21.8 ps early of the strong zero, as in "
-                           "cold_start_ff; the recovery at the bottom rail ends cal_done within the window, with no "
-                           "loss of lock and no return to acquire",
+                           "cold_start_ff, while the recovery at the bottom rail ends cal_done within the window, "
+                           "with no loss of lock and no return to acquire",
     "droop_chaotic": "the trim tracking moves late of the calibrated zero after lock and does not follow the 37 ps "
                      'pulse drift (note "Trim tracking with the fitted pull")',
 }

@@ -39,7 +39,7 @@ Every cold start runs the whole sequence from reset, the gain step included, wit
 | Case | Condition | Checks |
 |---|---|---|
 | cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values | as a cold start in the first acquire, set gain within 15% of 0.10 with no gain_fallback, injection error within 50 ps 200 cycles later |
-| zero_sweep_tt_00 to zero_sweep_ff_23 | each corner's fit, pulse path later by k/24 of a ring period, k = 0 to 23 | as a cold start; the weak zero is outside the window, so it fails too |
+| zero_sweep_tt_00 to zero_sweep_ff_23 | each corner's fit, pulse path later by k/24 of a ring period, k = 0 to 23 | as a cold start, which the weak zero fails since it lies outside the window |
 | cold_start | ring 23 MHz fast | as a cold start, retries allowed |
 | calibration_fail | pull scaled to zero | cal_fail, no mask and no injection for 100 cycles, TDC within 2 LSB in all of them |
 | offset_300ps to offset_1200ps | pulse path 300 ps late, then 100 ps more in each of nine further cases | as a cold start |
@@ -51,7 +51,7 @@ Every cold start runs the whole sequence from reset, the gain step included, wit
 | weak_zero_tt_00 to weak_zero_tt_23 | tt's fit with the weak basin scaled to a slope of 0.01, the held integrator's fraction set to one half as each calibration starts, the pulse path later by k/24 of a period | never cal_done on the weak zero, and cal_fail or cal_done within 15 ps |
 | weak_zero_tt_shown | the 24 positions above | the stiffness check rejected a zero in at least one position |
 | dll_coarse_hop | line shortened by 10% over 20,000 cycles | at least one coarse hop, dll_lock held throughout, tap 10 within 50 ps, lock held |
-| supply_step_5mv | supply step of 5 mV (line about 56 ps, ring about 7 MHz) | dll_lock held for 3,000 cycles, tap 10 within 50 ps at the end; the PLL's lock is printed |
+| supply_step_5mv | supply step of 5 mV (line about 56 ps, ring about 7 MHz) | dll_lock held for 3,000 cycles and tap 10 within 50 ps at the end, with the PLL's lock printed |
 | mode_off_drift | mode off, pulse path 40 ps late, mode chaotic again | recalibration with the tracking sums cleared, then within 15 ps |
 | band_edge_high, band_edge_low | ring half a band step plus 0.3 MHz fast and less 0.2 MHz slow | as a cold start |
 | duty_40, duty_60 | reference duty 40% and 60% | as a cold start |
@@ -94,10 +94,10 @@ Sweeps:
 
 | Cases | Pass | Listed misses, calibration error | Calibration error of the rest, ps | Time to run step, us | Stiffness sums accepted, rejected (half LSB over 32 cycles) |
 |---|---|---|---|---|---|
-| zero_sweep_tt | 20 of 24 | 01 -17.6, 02 -17.0, 07 -21.2, 20 -20.3 ps | -8.3 to 10.2 | 23.34 to 28.92 | 80 to 92; 2 to 16 in 10 positions |
-| zero_sweep_ss | 22 of 24 | 18 16.2, 20 15.0 ps | -13.1 to 14.2 | 23.28 to 28.98 | 70 to 92; -2 to 14 in 6 positions |
-| zero_sweep_ff | 20 of 24 | 05 -16.6, 16 -18.4, 18 -16.3, 19 -21.1 ps | -14.9 to 7.4 | 24.52 to 31.16 | 74 to 94; 0 to 18 in 9 positions |
-| weak_zero_tt | 20 of 24 | 01 -17.6, 03 -16.5, 16 -15.6, 20 -20.3 ps | -8.3 to 10.2 | 23.40 to 29.02 | 88 to 92; 2 to 22 in 9 positions |
+| zero_sweep_tt | 20 of 24 | 01 -17.6, 02 -17.0, 07 -21.2, 20 -20.3 ps | -8.3 to 10.2 | 23.34 to 28.92 | 80 to 92, and 2 to 16 in 10 positions |
+| zero_sweep_ss | 22 of 24 | 18 16.2, 20 15.0 ps | -13.1 to 14.2 | 23.28 to 28.98 | 70 to 92, and -2 to 14 in 6 positions |
+| zero_sweep_ff | 20 of 24 | 05 -16.6, 16 -18.4, 18 -16.3, 19 -21.1 ps | -14.9 to 7.4 | 24.52 to 31.16 | 74 to 94, and 0 to 18 in 9 positions |
+| weak_zero_tt | 20 of 24 | 01 -17.6, 03 -16.5, 16 -15.6, 20 -20.3 ps | -8.3 to 10.2 | 23.40 to 29.02 | 88 to 92, and 2 to 22 in 9 positions |
 | weak_zero_tt_shown | pass | | | | |
 
 Every one of the 96 sweep calibrations ended cal_done on the strong zero. Wherever a search ended on the weak zero, the stiffness check rejected it and the restart 64 codes toward mid-scale found the strong zero. No calibration ended with cal_fail.
@@ -143,6 +143,6 @@ With the sign of the calibration's average inverted in a scratch copy of commit 
 
 With the stiffness check's acceptance lowered to -400 half LSB in a scratch copy of the RTL of f72affd (not kept), the tt corner part and the tt list gave 39 failing cases: 10 of zero_sweep_tt's 24 and 10 of weak_zero_tt's 24 ended cal_done on the weak zero, and weak_zero_tt_shown failed.
 
-The weak-zero sweep with the fraction set and the ring not moved back (a scratch copy of the bench, not kept) ended on the strong zero in all 24 positions with no stiffness check rejecting anything, so it did not test the check; with the ring moved back, as in the bench, 9 positions showed the weak zero to the check. The same sweep at the fitted weak slope of 0.018 showed it in 10.
+The weak-zero sweep with the fraction set and the ring not moved back (an earlier form of the bench, not kept) ended on the strong zero in all 24 positions with no stiffness check rejecting anything, so it did not test the check. With the ring moved back, as in the bench, 9 positions showed the weak zero to the check, and the same sweep at the fitted weak slope of 0.018 (a scratch copy, not kept) showed it in 10.
 
 The reset test counts an unknown bit on every output twice a cycle for 3,000 cycles after reset release. The reset test and every case run with fixed seeds.
