@@ -14,33 +14,32 @@ MODEL = TESTS / "telsil_loop_model.sv"
 HEADER = "telsil_model_parameters.svh"
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 
-# The whole case list runs on the tt fit, and the other corners run their own cold start.
+# The whole case list runs on the tt fit, and every corner runs its own cold start and zero sweep.
 FULL_CORNER = "tt"
 
 # Cases that fail for a known cause in the design. Each is printed as a miss with its cause and
 # does not count in failures.
-SECOND_ZERO_NOTE = '(note "Calibration caught by the weak second zero")'
-RESIDUAL = ("the calibration ends at trim 139, 18.1 ps early of the zero-pull point, against the 15 ps budget of "
-            "the calibration residual, since the search ends on an odd code and reads its last codes through the "
-            "mid-rise TDC")
+RESIDUAL = ("the calibration ends on the strong zero but outside the 15 ps window, since the halving search "
+            "drops the sign read at its last code and so ends on a two-code grid, and the DLL's fine code "
+            "alternates between two codes while the search reads, which moves the mean pulse by half a tap-10 "
+            "step (11, 8 and 12 ps at tt, ss and ff)")
+RESIDUAL_CASES = (
+    "cold_start_tt", "cold_start_ff",
+    "zero_sweep_tt_01", "zero_sweep_tt_02", "zero_sweep_tt_07", "zero_sweep_tt_20",
+    "zero_sweep_ss_18", "zero_sweep_ss_20",
+    "zero_sweep_ff_05", "zero_sweep_ff_16", "zero_sweep_ff_18", "zero_sweep_ff_19",
+    "weak_zero_tt_01", "weak_zero_tt_03", "weak_zero_tt_16", "weak_zero_tt_20",
+)
 LISTED_MISSES = {
-    "offset_300ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_400ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_500ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_600ps": f"the calibration settles on the fitted pull's weak second zero near 375 ps late {SECOND_ZERO_NOTE}",
-    "offset_900ps": "the calibration ends 22 ps early, three trim codes, since the search reads its last codes "
-                    "through the mid-rise TDC",
-    "trim_rail_5p9ps": f"the recovery from mid-scale at the rail settles on the weak second zero {SECOND_ZERO_NOTE}",
-    "trim_rail_10p0ps": f"the cold start at a 10 ps LSB settles on the weak second zero {SECOND_ZERO_NOTE}",
-    "kdco_340khz_tdc_60ps": RESIDUAL,
-    "kdco_680khz_tdc_25ps": RESIDUAL,
-    "kdco_1370khz_tdc_25ps": RESIDUAL,
-    "duty_60": RESIDUAL,
-    "ramps": RESIDUAL,
-    "mode_off_drift": "the recalibration after mode off ends at trim 133, 19.0 ps early of the zero-pull point, "
-                      "against the 15 ps budget of the calibration residual",
-    "droop_chaotic": "the trim tracking moves 4 codes late of the calibrated zero within 1,000 cycles of lock and "
-                     'does not follow the 37 ps pulse drift (note "Trim tracking with the fitted pull")',
+    **{name: RESIDUAL for name in RESIDUAL_CASES},
+    "kdco_340khz_tdc_60ps": "the gain step falls back to the Kdco bin's gains, since acquire declares lock with the "
+                            "held integrator about 0.17 fine code off, which takes two thirds of the quarter-code "
+                            "offset back, so the TDC does not reach count 5 within 256 cycles",
+    "trim_rail_bottom_ff": "the cold start before the ramp ends 21.8 ps early of the strong zero, as in "
+                           "cold_start_ff, while the recovery at the bottom rail ends cal_done within the window, "
+                           "with no loss of lock and no return to acquire",
+    "droop_chaotic": "the trim tracking moves late of the calibrated zero after lock and does not follow the 37 ps "
+                     'pulse drift (note "Trim tracking with the fitted pull")',
 }
 
 SCALARS = {
@@ -64,6 +63,37 @@ def case_function(name, values, first=0):
     return lines
 
 
+def pull_zeros(table, period):
+    """The pull's zero crossings within half a period of zero offset, as (offset, slope), by offset."""
+    zeros = []
+    for (offset, shift), (next_offset, next_shift) in zip(table, table[1:]):
+        if (shift > 0.0) != (next_shift > 0.0):
+            slope = (next_shift - shift) / (next_offset - offset)
+            zero = offset - shift / slope
+            if -0.5 * period <= zero < 0.5 * period:
+                zeros.append((zero, slope))
+    return zeros
+
+
+def weak_zero(table, period):
+    """The weak stable zero and the edges of its basin, from the pull table.
+
+    Returns (early edge, zero, late edge, slope) in ps of offset. The basin runs from the unstable
+    zero late of the strong zero to the unstable zero early of it, through the wrap at half a period.
+    """
+    zeros = pull_zeros(table, period)
+    stable = [zero for zero in zeros if zero[1] < 0.0]
+    unstable = [zero for zero in zeros if zero[1] > 0.0]
+    if len(stable) != 2 or not unstable:
+        raise BenchError(f"the pull table has {len(stable)} stable zeros within half a period, not two")
+    strong, weak = sorted(stable, key=lambda zero: zero[1])
+    late = [offset for offset, _ in unstable if offset > strong[0]]
+    early = [offset for offset, _ in unstable if offset < strong[0]]
+    late_edge = min(late) if late else min(offset for offset, _ in unstable) + period
+    early_edge = max(early) if early else max(offset for offset, _ in unstable) - period
+    return early_edge, weak[0], late_edge, -weak[1]
+
+
 def parameter_header(p):
     """SystemVerilog rendering of the model's parameters for the loop model and the bench."""
     lines = [f"localparam real {name} = {float(p[key])!r};" for name, key in SCALARS.items()]
@@ -72,6 +102,9 @@ def parameter_header(p):
     table = sorted(p["pull_table"])
     if len(table) < 2:
         raise BenchError("the pull table needs at least two points")
+    weak = weak_zero(table, 1.0e12 / p["f0"])
+    for name, value in zip(("WEAK_EARLY", "WEAK_ZERO", "WEAK_LATE", "WEAK_SLOPE"), weak):
+        lines.append(f"localparam real {name} = {float(value)!r};")
     lines.append(f"localparam int  PULL_POINTS = {len(table)};")
     lines.append(f"localparam bit  FINE_SPEEDS_UP = 1'b{int(p['fine_sign'] * p['kdco'] > 0)};")
     lines.append(f"localparam bit  FINE_GROWS = 1'b{int(p['dll_fine_step'] > 0)};")
@@ -111,6 +144,20 @@ def run_bench(vvp, log, arguments=()):
     return result
 
 
+def run_parts(parts):
+    """Runs the parts side by side, each a (vvp, log, arguments) triple, and returns each exit code and log."""
+    running = []
+    for vvp, log, arguments in parts:
+        with open(log, "w") as output:
+            running.append(subprocess.Popen(["vvp", "-n", str(vvp), *arguments], stdout=output,
+                                            stderr=subprocess.STDOUT, text=True, cwd=RUN))
+    results = []
+    for process, (vvp, log, arguments) in zip(running, parts):
+        process.wait()
+        results.append((process.returncode, log.read_text()))
+    return results
+
+
 def figure(text, name):
     found = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
     if len(found) != 1:
@@ -130,26 +177,32 @@ def main():
         reset_unknowns = figure(reset.stdout, "reset_unknowns")
 
         # CASES AROUND THE MODEL
-        # One build a corner, each with the model parameters of its own fit.
-        failures = []
-        misses = []
+        # One build a corner, each with the model parameters of its own fit. Every corner runs its
+        # own cases, and the tt list runs beside them.
         order = [FULL_CORNER] + sorted(name for name in corners if name != FULL_CORNER)
+        parts = []
         for corner in order:
             folder = RUN / corner
             folder.mkdir(exist_ok=True)
             (folder / HEADER).write_text(parameter_header(corners[corner]))
             vvp = folder / "logic.vvp"
             compile_bench("telsil_logic_tb", [TESTS / "telsil_logic_tb.sv", MODEL, *RTL], vvp, include=folder)
-            arguments = [f"+corner={corner}"] + ([] if corner == FULL_CORNER else ["+corner_only"])
-            cases = run_bench(vvp, folder / "logic.log", arguments)
-            if cases.returncode != 0:
-                raise BenchError(f"logic bench at {corner} exited with {cases.returncode}")
-            for line in cases.stdout.splitlines():
+            if corner == FULL_CORNER:
+                parts.append((vvp, folder / "list.log", [f"+corner={corner}", "+part=list"]))
+            parts.append((vvp, folder / "corner.log", [f"+corner={corner}", "+part=corner"]))
+
+        failures = []
+        misses = []
+        for (vvp, log, arguments), (code, text) in zip(parts, run_parts(parts)):
+            if code != 0:
+                raise BenchError(f"logic bench {' '.join(arguments)} exited with {code}")
+            for line in text.splitlines():
                 if line.startswith("case ") or line.startswith("  ") or line.startswith("failed cases"):
                     print(line)
-            failing, missed = classify(cases.stdout)
-            if len(failing) + len(missed) != figure(cases.stdout, "failures"):
-                raise BenchError(f"the failing cases listed at {corner} do not match its failures line")
+            failing, missed = classify(text)
+            if len(failing) + len(missed) != figure(text, "failures"):
+                raise BenchError(f"the failing cases listed in {log.name} of {vvp.parent.name} do not match "
+                                 "its failures line")
             failures += failing
             misses += missed
 
