@@ -337,7 +337,7 @@ Review of the calibrated loop
 Review of the matched line, the failure paths and the step comparison
 ---------------------------------------------------------------------
 
-Findings 1 to 3 and 5 to 9 of this review are covered with the loop gain, the calibration, the delay line and the band bank, which are not built yet. The rows below are the settling run's count and the sign-off's time.
+Findings 8 and 9 of this review (the band bank and the matched line) and the model's pull once a pulse (part of finding 7) are covered with the delay line and the band bank, which are not built yet. The rows below are the loop gain, the calibration, the failure paths, the settling run's count and the sign-off's time.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,42 @@ Findings 1 to 3 and 5 to 9 of this review are covered with the loop gain, the ca
      - Fix
      - Covered by
      - Exists
+   * - Every preset run at ff uses half the chip's loop gain
+     - The wrapper's preset starts and the model's preset runs take Kp from the controller's own gain-step arithmetic on the fit; loop_bandwidth as a locked row
+     - tests/test_model_gain.py (the RTL gain step on the tt, ss and ff fits gives the preset's Kp); model bench step_bandwidth_mhz at every corner
+     - yes
+   * - The loop gain follows the TDC LSB, which the Kdco bins ignore
+     - The gain step after acquire: a fine offset each way, the cycles from TDC count 2 to count 5, Kp set for 0.10 a cycle with a 3-bit mantissa (doc/notes/rtl-gain-step.md)
+     - telsil_gain_tb at the bin edges and TDC LSBs of 25 and 60 ps (set gain 0.094 to 0.102); telsil_ctrl_tb; the logic bench's cold starts print the set gain
+     - yes
+   * - The raised-gain bound was applied to the wrong quantity
+     - Gains raised only while the TDC is saturated, at most 64 cycles an acquire; the Kdco bins back at 1 MHz
+     - telsil_ctrl_tb (time-out retries at normal gains); the logic bench's cold starts at every fit and bin edge
+     - yes
+   * - The product still loops without a flag
+     - dll_fail, band_fail, the 250-cycle time-out with one retry and one band-search rerun, back in at the normal gains
+     - telsil_ctrl_tb; logic bench band_unreachable_slow, band_unreachable_fast, dll_too_short, dll_rail
+     - yes
+   * - The calibration settles on the pull's weak second zero
+     - 16-code steps, the stiffness check (toggle 8 codes each cycle for 2 + 32 cycles, 0.75 LSB), two restarts 64 codes toward mid-scale, then cal_fail (doc/notes/rtl-calibration-stiffness.md)
+     - telsil_calibrate_tb (a ring that follows a tenth of the step is refused); the logic bench's strong-zero sweep over one ring period at each corner
+     - yes
+   * - Nothing in the sign-off runs the calibration on the pull's true shape
+     - The logic bench on the three fitted pull tables, with the strong zero swept; the model's pull once a pulse waits for the delay line's change
+     - the logic bench's zero_sweep and weak-zero cases
+     - partly; the model still reads the table at the live offset (model_pull_hold on signoff/pending)
+   * - Changed plan 1: the stiffness check could accept the weak zero at half an LSB
+     - Accepted at 0.75 LSB; a failed confirmation takes the same restart
+     - the logic bench's weak-zero case on the tt table with the weak slope at 0.01 and the integrator's fraction at one half
+     - yes
+   * - Changed plan 3: at ff the trim rail recovery trips loss of lock
+     - The recovery runs as the calibrate step, where the loss-of-lock count does not run
+     - the logic bench's drift into ff's bottom trim rail (cal_done, no lock_lost, no acquire rerun)
+     - yes
+   * - Changed plan 5: gains set as shifts cannot hold 0.10 a cycle at the bin edges
+     - Kp with a 3-bit mantissa, rounding within 6.3%
+     - telsil_gain_tb and the logic bench's bin-edge cold starts, set gain within 15% of 0.10
+     - yes
    * - The sign-off has no room for the layout, the noise budget and the flow
      - Loop and model rows first; the ring run out, the start run starting as the core does and placing the transistor run; the supply step at the corners only; decks off the loop's chain at nice 10 and parallel decks sized to the free cores; the configurations side by side
      - the CI run's wall time and bench_cpu_min, the README's cost table (doc/notes/ci-run-time.md); loop bench start_placement_error_ps with its own row loop_start_placement

@@ -330,7 +330,9 @@ module telsil_logic_tb;
              what, start_cycles * 0.02, steps_seen, acquire_cycles, start_searches, start_retries, trim,
              mean_error(), injection_error());
     check(steps_seen == ALL_STEPS, $sformatf("%s: steps reached %b", what, steps_seen));
-    check(locked && cal_done && !cal_fail, $sformatf("%s: not locked and calibrated", what));
+    check(locked && cal_done && !cal_fail,
+          $sformatf("%s: not locked and calibrated (step %0d, pll_lock %b, dll_lock %b, cal_done %b, cal_fail %b)",
+                    what, dut.step, pll_lock, dll_lock, cal_done, cal_fail));
     check(start_cycles <= LOCK_LIMIT, $sformatf("%s: lock took %0.2f us", what, start_cycles * 0.02));
     check(magnitude(mean_error()) <= TRIM_WINDOW,
           $sformatf("%s: calibration %0.1f ps from the zero-pull point", what, mean_error()));
