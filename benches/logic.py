@@ -35,7 +35,7 @@ LISTED_MISSES = {
     **{name: RESIDUAL for name in RESIDUAL_CASES},
     "kdco_340khz_tdc_60ps": "cal_fail: with a 60 ps TDC LSB and the tt fit's 6.9 ps trim LSB the stiffness check's "
                             "8-code toggle moves the ring 55 ps, under one TDC LSB, so even the strong zero reads "
-                            "half an LSB and is refused at every restart; 12 codes passed it but refused the strong "
+                            "half an LSB and is refused at every restart; a trial at 12 codes passed it but refused the strong "
                             "zero at ss, where 102 ps leaves the pull's restoring lobe",
     "trim_rail_bottom_ff": "the cold start before the ramp ends 21.8 ps early of the strong zero, the calibration "
                            "residual as in the zero sweep, while the recovery at the bottom rail ends cal_done within "

@@ -18,7 +18,7 @@ fitted_model turns these into the parameters of telsil/model.py: the DCO's frequ
 
 ## Settling run
 
-The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integrates the phase from the fitted frequency table and pull table and gives the divider edge from its phase, so no 1 GHz waveform sets the time step. Bias, delay line, phase selector, pulse generator, PFD and TDC are on transistors, and the stopped transistor ring loads the pulse generator's output. The controller starts in run mode from the settled state with injection off, the divider placed late of the PFD's zero by the corner's start error (300 ps at tt, 400 at ss, 210 at ff, where the first edge lands a ps or two short of its aim and the row's floor is 200 ps), and switches injection on once the TDC reads within two LSB. The run stops once injection has been on for twelve cycles: a `stop when` on the pulse generator's output finds the first pulse, and the run resumes to the reference edge that ends the twelfth cycle from the one the pulse lands in, so its last ten cycles begin two cycles after the capture. Its time-out is twice the count that the fitted gains need, three capture cycles and twelve injecting ones plus the cycles that the proportional path takes to bring the start error inside the two-LSB window, (1 - 2 LSB / e0) / g with g = 2 Kdco 2^-KP_SHIFT T_ref / (f0 LSB). A run with no pulse, or one that reaches its time-out before twelve injecting cycles, fails. The bench prints the count as settling_cycles and the fitted need as settling_cycles_needed. A fixed count served before, 25 cycles and 30 at ss, where injection came on only in cycle 16 (doc/notes/loop-two-run-attempts.md). start_error_ps is the first cycle's offset from the PFD's zero, and settle_error_ps the largest reference to divider offset over the last ten cycles.
+The DCO and dividers are one Verilog-A model (model/dco_divider.va) that integrates the phase from the fitted frequency table and pull table and gives the divider edge from its phase, so no 1 GHz waveform sets the time step. Bias, delay line, phase selector, pulse generator, PFD and TDC are on transistors, and the stopped transistor ring loads the pulse generator's output. The controller starts in run mode from the settled state with injection off, the divider placed late of the PFD's zero by the corner's start error (300 ps at tt, 400 at ss, 210 at ff, where the first edge lands a ps or two short of its aim and the row's floor is 200 ps), and switches injection on once the TDC reads within two LSB. The run stops once injection has been on for twelve cycles: a `stop when` on the pulse generator's output finds the first pulse, and the run resumes to the reference edge that ends the twelfth cycle from the one the pulse lands in, so its last ten cycles begin two cycles after the capture. Its time-out is twice the count that the fitted gains need, three capture cycles and twelve injecting ones plus the cycles that the proportional path takes to bring the start error inside the two-LSB window, (1 - 2 LSB / e0) / g with g = 2 Kp Kdco T_ref / (f0 LSB), where Kp is the one that the controller's gain step sets on the fit (telsil.model.loop_gain_setting), as the preset starts use. A run with no pulse, or one that reaches its time-out before twelve injecting cycles, fails. The bench prints the count as settling_cycles and the fitted need as settling_cycles_needed. A fixed count served before, 25 cycles and 30 at ss, where injection came on only in cycle 16 (doc/notes/loop-two-run-attempts.md). start_error_ps is the first cycle's offset from the PFD's zero, and settle_error_ps the largest reference to divider offset over the last ten cycles.
 
 ## Transistor run
 

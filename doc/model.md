@@ -86,7 +86,7 @@ with rho the share of windows that fire (1 in all-phase mode, the density in cha
 
 ## Phase-step bandwidth
 
-The step runs move every reference edge 200 ps late after 60 cycles in lock and run 120 cycles past the step, since with the loop gains referred to 0.5 MHz a code the off-mode response at ss had not settled after 60 (doc/notes/rtl-acquire-gain.md). The divider's phase against the unstepped reference grid, less its mean over the ten cycles before the step, gives the step response s[n] once a reference cycle. Its difference is the impulse response of the phase transfer, which is taken as ended after the 120th cycle, and step_bandwidth_mhz is the lowest frequency at which the magnitude of its transform falls to 0.707. A response that ends more than a quarter of the step away from it is refused as unsettled. The off-mode run gives the PI loop's bandwidth. In chaotic mode the pulses follow the reference at once, since the taps are delayed copies of it, so only its settling time is printed. A settling time is the count of cycles up to the last sample outside 20% of the step, and a response still outside that band at its last sample has none: the bench then prints no figure and says why in a note. 200 ps keeps the TDC out of saturation (8 LSB) while the 20 ps quantum of the sigma-delta's phase stays a tenth of the step.
+The step runs move every reference edge 200 ps late after 60 cycles in lock and run 120 cycles past the step, since with halved loop gains the off-mode response at ss had not settled after 60 (doc/notes/rtl-acquire-gain.md). They run at the Kp that the controller's gain step sets on the fit, as every preset start does (doc/notes/rtl-gain-step.md), so step_bandwidth_mhz is the bandwidth of loop_bandwidth. The divider's phase against the unstepped reference grid, less its mean over the ten cycles before the step, gives the step response s[n] once a reference cycle. Its difference is the impulse response of the phase transfer, which is taken as ended after the 120th cycle, and step_bandwidth_mhz is the lowest frequency at which the magnitude of its transform falls to 0.707. A response that ends more than a quarter of the step away from it is refused as unsettled. The off-mode run gives the PI loop's bandwidth. In chaotic mode the pulses follow the reference at once, since the taps are delayed copies of it, so only its settling time is printed. A settling time is the count of cycles up to the last sample outside 20% of the step, and a response still outside that band at its last sample has none: the bench then prints no figure and says why in a note. 200 ps keeps the TDC out of saturation (8 LSB) while the 20 ps quantum of the sigma-delta's phase stays a tenth of the step.
 
 ## Cold start
 
