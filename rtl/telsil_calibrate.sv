@@ -31,15 +31,16 @@ module telsil_calibrate #(
   // The trim toggles 8 codes either side of the result every cycle and the
   // TDC value is summed against the toggle three edges before it, whose
   // pulses set the divider edge that the value measured. At the strong zero
-  // the ring follows the pulses within the cycle and the sum averages 1 to
-  // 1.5 LSB a cycle; at the weak zero it follows about a tenth of the step,
+  // the ring follows the pulses within the cycle and the sum averages 0.7 to
+  // 2 LSB a cycle; at the weak zero it follows about a tenth of the step,
   // and the mid-rise TDC's half LSB, which a sign that merely follows the
-  // toggle reaches, stays under the 0.75 LSB asked for.
+  // toggle reaches, stays under the 0.625 LSB asked for. The 0.75 LSB first
+  // planned refused the strong zero at ss, whose sums go down to 0.69 LSB.
   localparam int TOGGLE_STEP   = 8;
   localparam int TOGGLE_LAG    = 2;
   localparam int TOGGLE_SETTLE = 2;
   localparam int TOGGLE_CYCLES = 32;
-  localparam int STIFF_SUM     = 48;   // half LSB over the 32 cycles, 0.75 LSB a cycle
+  localparam int STIFF_SUM     = 40;   // half LSB over the 32 cycles, 0.625 LSB a cycle
   localparam int RAIL_MARGIN  = 16;
   localparam int SHORT_BITS   = 8;     // 256 cycles a chaotic window
   localparam int LONG_BITS    = 12;    // 4096 cycles a periodic window

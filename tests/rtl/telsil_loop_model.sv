@@ -193,7 +193,8 @@ module telsil_loop_model (
   endfunction
 
   // REFERENCE EDGE
-  real reference_edge = 0.0;
+  real         reference_edge = 0.0;
+  logic [10:1] window_tap = '0;    // toggled at each window's tap edge
 
   initial begin
     therm = '0;
@@ -251,27 +252,28 @@ module telsil_loop_model (
         retimed = mask;
         for (int w = 6; w <= 10; w++)
           if (retimed[w - 1])
-            fire(tap_time(w, edge_time), w);
+            window_tap[w] <= #(tap_time(w, edge_time) - $realtime) ~window_tap[w];
         for (int w = 1; w <= 5; w++)
           if (retimed[w - 1])
-            fire(tap_time(w, edge_time + PERIOD), w);
+            window_tap[w] <= #(tap_time(w, edge_time + PERIOD) - $realtime) ~window_tap[w];
       end
     join_none
   endtask
 
-  // The trim is read when the tap edge reaches the pulse generator, as the
-  // DAC does, so windows 1 to 5 of the next cycle take the next cycle's trim.
-  task automatic fire(input real tap, input int window);
-    fork
-      begin
-        real centre;
-        #(tap - $realtime);
-        centre = $realtime + (path_delay(window) + PULSE_DELAY + pulse_shift + real'(trim) * trim_lsb
-                              + 0.5 * PULSE_WIDTH) * PS;
-        #(centre - $realtime);
-        kick();
-      end
-    join_none
-  endtask
+  // PULSES
+  // One process a window, since iverilog gives the children that an
+  // automatic task forks the arguments of its last call, which fired every
+  // pulse at window 5's time. The trim is read when the tap edge reaches the
+  // pulse generator, as the DAC does, so windows 1 to 5 of the next cycle
+  // take the next cycle's trim.
+  for (genvar w = 1; w <= 10; w++) begin : pulse
+    real centre;
+
+    always @(window_tap[w]) begin
+      centre = (path_delay(w) + PULSE_DELAY + pulse_shift + real'(trim) * trim_lsb + 0.5 * PULSE_WIDTH) * PS;
+      #(centre);
+      kick();
+    end
+  end
 
 endmodule
