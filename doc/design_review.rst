@@ -364,7 +364,7 @@ Findings 8 and 9 of this review (the band bank and the matched line) and the mod
      - telsil_ctrl_tb; logic bench band_unreachable_slow, band_unreachable_fast, dll_too_short, dll_rail
      - yes
    * - The calibration settles on the pull's weak second zero
-     - 16-code steps, the stiffness check (toggle 8 codes each cycle for 2 + 32 cycles, 0.75 LSB), two restarts 64 codes toward mid-scale, then cal_fail (doc/notes/rtl-calibration-stiffness.md)
+     - 16-code steps, the stiffness check (toggle 8 codes each cycle for 2 + 32 cycles, 0.625 LSB), two restarts 64 codes toward mid-scale, then cal_fail (doc/notes/rtl-calibration-stiffness.md)
      - telsil_calibrate_tb (a ring that follows a tenth of the step is refused); the logic bench's strong-zero sweep over one ring period at each corner
      - yes
    * - Nothing in the sign-off runs the calibration on the pull's true shape
@@ -372,7 +372,7 @@ Findings 8 and 9 of this review (the band bank and the matched line) and the mod
      - the logic bench's zero_sweep and weak-zero cases
      - partly; the model still reads the table at the live offset (model_pull_hold on signoff/pending)
    * - Changed plan 1: the stiffness check could accept the weak zero at half an LSB
-     - Accepted at 0.75 LSB; a failed confirmation takes the same restart
+     - Accepted at 0.625 LSB, over the half LSB of a sign that follows the toggle; 0.75 LSB refused the strong zero at ss, which sums down to 0.69 LSB; a failed confirmation takes the same restart
      - the logic bench's weak-zero case on the tt table with the weak slope at 0.01 and the integrator's fraction at one half
      - yes
    * - Changed plan 3: at ff the trim rail recovery trips loss of lock

@@ -604,9 +604,10 @@ def read_controller_log(path):
     return columns
 
 
-def calibrate(p, coarse, fine, integral, folder, cycles=340, timing=None):
+def calibrate(p, coarse, fine, integral, folder, cycles=600, timing=None):
     """The controller's calibrate step in the model, started in lock at the PFD's zero with trim
-    at mid-scale. Returns the trim it ends with and the cycles it took."""
+    at mid-scale. Returns the trim it ends with and the cycles it took. The run is long enough for
+    one restart of the search after the stiffness check, about 510 cycles at worst."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     settings = controller_parameters(p, 2, "chaotic", 128, coarse, fine, integral)
