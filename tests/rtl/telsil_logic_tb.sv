@@ -251,7 +251,7 @@ module telsil_logic_tb;
 
   // STIFFNESS SUMS
   // Each stiffness check's sum in half LSB over its 32 cycles, taken on the
-  // cycle it is compared with the acceptance, 48, so a rejected zero shows.
+  // cycle it is compared with the acceptance, 40, so a rejected zero shows.
   string stiffness_sums = "";
   int    stiffness_rejections = 0;
 

@@ -19,7 +19,8 @@ The loop model is event-driven, so no 1 GHz waveform is drawn.
 - div2 rises at every even phase and clocks the Johnson counter, whose first stage is the divider output and rises on the first div2 edge after div_rst falls. div_state follows the counter, and the divider output is delayed by divider_delay.
 - The PFD reads the latest divider edge tdc_delay after each reference edge. A divider edge more than half a period early, or none, reads as saturated with the divider late. The code is floor(|skew| / tdc_lsb) up to 8, with lead when the divider is late.
 - The line's delay follows dll_delay_min + coarse dll_coarse_step + fine dll_fine_step with a first-order lag of 15 ns, scaled by the case's line change. Tap k is at tap0_delay + k/10 of the delay plus its own error. early compares tap 10 with the next tap 0, and guard samples tap 7 on that tap 0 at the case's duty.
-- The mask is retimed at the end of window 5 and fires windows 6 to 10 of the cycle and 1 to 5 of the next. The trim is read as each tap edge reaches the pulse generator, as the DAC does, so windows 1 to 5 of the next cycle take the next cycle's trim. A pulse centre is at tap k + path delay + pulse_delay + trim trim_lsb + half the width, plus the case's shift. At each centre the ring's phase moves by the pull table at its offset from zero_phase, scaled by the case's pull. The table is copied into arrays once and searched by halving, which makes the bench about seven times faster on the fitted table's 60 points than the header's case functions.
+- The mask is retimed at the end of window 5 and fires windows 6 to 10 of the cycle and 1 to 5 of the next. Each window has its own process, woken at its tap edge, which reads the trim then, as the DAC does, so windows 1 to 5 of the next cycle take the next cycle's trim. A pulse centre is at tap k + path delay + pulse_delay + trim trim_lsb + half the width, plus the case's shift. At each centre the ring's phase moves by the pull table at its offset from zero_phase, scaled by the case's pull. The table is copied into arrays once and searched by halving, which makes the bench about seven times faster on the fitted table's 60 points than the header's case functions.
+- The pulses are not forked from a task. Icarus gives the children that an automatic task forks (join_none) the arguments of the task's last call, so up to 131ea6b every pulse fired at window 5's time with window 5's path delay.
 - The weak zero's basin can be scaled on its own. benches/logic.py finds the table's zero crossings within half a period: the steeper stable zero is the strong one, the other the weak one, and the basin runs from the unstable zero late of the strong zero, through the wrap, to the one early of it. Both edges are zeros of the table, so the scaled pull stays continuous.
 
 | Corner | Strong zero, ps | Weak zero, ps | Weak slope | Basin, ps |
@@ -28,7 +29,7 @@ The loop model is event-driven, so no 1 GHz waveform is drawn.
 | ss | 2.5 | 381.8 | 0.005 | 169.6 to 509.6 |
 | ff | -5.2 | 363.3 | 0.021 | 218.2 to 626.2 |
 
-The injection error of a phase is measured against the reference's time base: its pulse centre against the point where the zero-pull offset falls on a ring whose divider edge sits at the PFD's zero. The mean over the ten phases is the calibration error, and the worst is the injection error. Both are read at one instant. The model's arbiter has no noise, so a locked DLL steps its fine code up and down by one every 32-cycle window, and the mean pulse moves with it by half a tap-10 step (11, 8 and 12 ps at tt, ss and ff).
+The injection error of a phase is measured against the reference's time base: its pulse centre against the zero-pull point on a ring whose divider edge sits at the PFD's zero. The zero-pull point is the pull table's own stable zero (the strong zero above, -3.43, +2.54 and -5.23 ps at tt, ss and ff), which the testbench prints as it starts. The mean over the ten phases is the calibration error, and the worst is the injection error. Both are read at one instant, with the line's delay taken as its mean over the last 64 reference cycles. The model's arbiter has no noise, so a locked DLL alternates its fine code between the two codes either side of 20 ns every 32 cycles, which moves the mean pulse by 11.4 ps at tt. The 64-cycle mean spans two such windows. Up to 131ea6b the testbench took the line's delay at the instant and the zero-pull point at zero offset, and together these made most of the -18.1 ps that cold_start_tt showed there.
 
 The conditions of the ramp cases use our own coefficients, since the model has none: the ring moves -1 MHz a kelvin and +25 MHz a percent of supply, the line +66 ps a kelvin and -200 ps a percent, and the pulse path +0.5 ps a kelvin and -15 ps a percent.
 
@@ -68,77 +69,78 @@ The sweeps run from cold starts. A cold start costs about 0.2 CPU-seconds, and t
 
 In the weak-zero cases the fraction is set to 0x8000 in filter.integral on the cycle the calibration starts. With that fraction the sigma-delta flips the fine code every cycle in step with the stiffness check's toggle. Setting the fraction alone also moves the ring by up to half a fine code, and the proportional path then holds a steady TDC offset of one sign across the whole weak basin. The search then walks past the weak zero and the check never sees it, so the bench moves the ring's frequency back by kdco times the change of the fraction at the same time.
 
-The calibration window is the 15 ps that the plan's injection budget gives the calibration residual. The search ends within one trim code (5.8 to 8.5 ps over the corners) of the point where its averaged TDC sign changes. That point moves with the DLL's dither (section "Model") while the search reads. At tt the TDC's zero also lies about 2.5 codes early of the zero-pull point, for a cause not found yet (note "Calibration stiffness check", section "Calibration residual"). Where these take the result beyond 15 ps, the case is a listed miss.
+The calibration window is the 15 ps that the plan's injection budget gives the calibration residual. The search ends within one trim code (5.8 to 10 ps over the cases) of the point where its averaged TDC sign changes. That point moves with the DLL's dither (section "Model"), because the search averages 16 values while the fine code alternates every 32 cycles. The divider edge also follows the last pulses before it more than the mean of the ten, so their path delays move the TDC's zero by 3 to 4 ps (note "Calibration stiffness check", section "Calibration residual"). Where these take the result beyond 15 ps, the case is a listed miss.
 
 ## Results
 
-The figures below come from the logic bench (benches/logic.py) at commit 131ea6b, run on the schematic fits of the sign-off run of b2c9f52. Every one of them comes from the RTL around the behavioural loop model. The run printed 138 cases, `listed_misses = 24`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.54`.
+The figures below come from the logic bench (benches/logic.py) on the tree of commit d5f21ae, run on the schematic fits of the sign-off run of b2c9f52 (tests/cases/logic_corners.json). Every one of them comes from the RTL around the behavioural loop model. The run printed 138 cases, `listed_misses = 13`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.98`. The figures of 131ea6b that they replace came from the model that fired every pulse at window 5's time and from the earlier injection error (section "Model").
 
 Cold starts and gain:
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps | Gain step cycles | Kp mantissa, shift | Set gain |
 |---|---|---|---|---|---|---|---|
-| cold_start_tt | listed miss | 23.12 | -18.1 | 31.3 | 28 | 7, 4 | 0.093 |
-| cold_start_ss | pass | 23.40 | -12.2 | 17.5 | 30 | 0, 3 | 0.102 |
-| cold_start_ff | pass | 23.06 | -10.1 | 25.6 | 15 | 0, 3 | 0.101 |
-| kdco_340khz_tdc_25ps | pass | 22.06 | -4.4 | 17.6 | 10 | 3, 3 | 0.094 |
-| kdco_340khz_tdc_60ps | listed miss | 33.50 | cal_fail | | 27 | 6, 2 | 0.099 |
-| kdco_680khz_tdc_25ps | pass | 21.52 | -6.7 | 27.1 | 11 | 4, 4 | 0.102 |
-| kdco_680khz_tdc_60ps | pass | 32.68 | -6.7 | 27.2 | 26 | 6, 3 | 0.099 |
-| kdco_1370khz_tdc_25ps | listed miss | 21.84 | -18.1 | 31.3 | 12 | 5, 5 | 0.111 |
-| kdco_1370khz_tdc_60ps | pass | 33.08 | 7.0 | 28.1 | 26 | 6, 4 | 0.100 |
-| writes_gain_step | pass | | 7.0 | | 32 | 1, 3 | 0.112 |
-| writes_calibrate_step | pass | | -6.7 | | 28 | 7, 4 | 0.093 |
+| cold_start_tt | pass | 23.12 | -9.0 | 25.8 | 28 | 7, 4 | 0.093 |
+| cold_start_ss | pass | 23.40 | -8.3 | 17.2 | 30 | 0, 3 | 0.102 |
+| cold_start_ff | pass | 23.06 | 1.5 | 16.2 | 15 | 0, 3 | 0.101 |
+| kdco_340khz_tdc_25ps | pass | 21.26 | 4.7 | 22.2 | 11 | 4, 3 | 0.102 |
+| kdco_340khz_tdc_60ps | pass | 22.00 | 4.7 | 22.2 | 26 | 6, 2 | 0.099 |
+| kdco_680khz_tdc_25ps | pass | 21.52 | -9.0 | 25.8 | 12 | 5, 4 | 0.111 |
+| kdco_680khz_tdc_60ps | pass | 22.56 | 4.7 | 22.2 | 26 | 6, 3 | 0.099 |
+| kdco_1370khz_tdc_25ps | pass | 21.94 | 4.7 | 22.2 | 11 | 4, 5 | 0.103 |
+| kdco_1370khz_tdc_60ps | pass | 23.04 | -9.0 | 25.8 | 26 | 6, 4 | 0.100 |
+| writes_gain_step | pass | | 4.7 | | 32 | 1, 3 | 0.112 |
+| writes_calibrate_step | pass | | 4.7 | | 28 | 7, 4 | 0.093 |
 
 Sweeps:
 
 | Cases | Pass | Listed misses, calibration error | Calibration error of the rest, ps | Time to run step, us | Stiffness sums accepted, rejected (half LSB over 32 cycles) |
 |---|---|---|---|---|---|
-| zero_sweep_tt | 19 of 24 | 02 -17.0, 03 -16.5, 11 -18.3, 13 -17.2, 20 -20.3 ps | -13.5 to 10.2 | 23.34 to 28.92 | 84 to 96, and 2 to 16 in 10 positions |
-| zero_sweep_ss | 22 of 24 | 18 16.1, 20 15.2 ps | -13.1 to 14.2 | 23.32 to 29.02 | 76 to 96, and 0 to 14 in 7 positions |
-| zero_sweep_ff | 19 of 24 | 01 -26.5, 03 -24.5, 11 -23.6, 13 -15.6, 19 -21.1 ps | -14.0 to 7.4 | 22.06 to 29.38 | 94 to 106, and 2 to 18 in 9 positions |
-| weak_zero_tt | 21 of 24 | 02 -17.0, 03 -16.5, 13 -17.2 ps | -8.9 to 10.2 | 23.30 to 28.96 | 92 to 96, and 4 to 22 in 9 positions |
+| zero_sweep_tt | 20 of 24 | 07 15.4, 08 15.9, 09 16.4, 20 16.3 ps | -9.5 to 8.0 | 23.32 to 29.46 | 64 to 96, and -2 to 8 in 10 positions |
+| zero_sweep_ss | 24 of 24 | | -11.9 to 13.4 | 23.36 to 28.88 | 44 to 78, and 0 to 4 in 7 positions |
+| zero_sweep_ff | 20 of 24 | 05 18.2, 09 20.8, 10 16.0, 16 16.4 ps | -2.7 to 14.0 | 21.88 to 28.96 | 72 to 96, and 2 to 8 in 9 positions |
+| weak_zero_tt | 20 of 24 | 07 15.4, 08 15.9, 09 16.4, 20 16.3 ps | -7.9 to 8.0 | 23.32 to 29.46 | 64 to 96, and -2 to 16 in 10 positions |
 | weak_zero_tt_shown | pass | | | | |
 
-Every one of the 96 sweep calibrations ended cal_done on the strong zero, and none ended with cal_fail. In each of the 35 positions with a rejection, the stiffness check refused the first search and accepted the restart 64 codes toward mid-scale.
+Every one of the 96 sweep calibrations ended cal_done on the strong zero, and none ended with cal_fail. In each of the 36 positions with a rejection, the stiffness check refused the first search and accepted the restart 64 codes toward mid-scale.
+
+The stiffness check accepts a sum from 40 half LSB over its 32 cycles (0.625 LSB a cycle). The strong zero at ss sums as little as 44, so the 48 (0.75 LSB) first set left one ss position with cal_fail in a run on the corrected model, which was not kept. A toggle of 10 codes, tried in the same way and not kept, refused the strong zero at every ss position (sums 0 to 36), so the toggle stays at 8 codes.
 
 The rest of the list:
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps |
 |---|---|---|---|---|
-| cold_start | pass | 23.52 | -4.4 | 17.6 |
+| cold_start | pass | 23.52 | 4.7 | 22.2 |
 | calibration_fail | pass | | | |
-| offset_700ps, offset_1000ps | listed miss | 24.70, 23.26 | -16.5, -18.1 | 29.7, 31.3 |
-| the other eight of offset_300ps to offset_1200ps | pass | 23.48 to 28.84 | -14.1 to 11.4 | 14.7 to 32.5 |
+| offset_300ps to offset_1200ps | pass | 23.30 to 28.92 | -7.4 to 14.4 | 20.5 to 31.8 |
 | band_unreachable_slow, band_unreachable_fast | pass | band_fail at 12.28 and 13.62 | | |
 | dll_too_short | pass | dll_fail at 5.88 | | |
-| trim_rail_5p9ps | pass | 24.30 | -8.4 before the ramp, 11.6 after the recovery | 22.1 |
-| trim_rail_10p0ps | pass | 28.46 | -10.9 before the ramp, -6.4 after the recovery | 24.1 |
-| trim_rail_bottom_ff | listed miss | 22.54 | -21.8 before the ramp, -8.3 after the recovery | 37.3 |
-| dll_coarse_hop | pass | | | tap 10 within 45.1 |
-| supply_step_5mv | pass | | | 115.4 |
-| mode_off_drift | pass | | 1.3 after the recalibration | |
-| band_edge_high, band_edge_low | pass | 22.88, 22.74 | -6.7 | 27.1 |
-| duty_40 | listed miss | 23.28 | -18.1 | 31.3 |
-| duty_60 | pass | 23.32 | -4.4 | 17.6 |
+| trim_rail_5p9ps | pass | 24.32 | 0.0 before the ramp, 9.4 after the recovery | 17.4 |
+| trim_rail_10p0ps | listed miss | 28.46 | 18.3 before the ramp, -2.7 after the recovery | 35.7 |
+| trim_rail_bottom_ff | pass | 22.04 | 1.5 before the ramp, 12.6 after the recovery | 16.2 |
+| dll_coarse_hop | pass | | | tap 10 within 45.7 |
+| supply_step_5mv | pass | | | 108.2 |
+| mode_off_drift | pass | | 3.6 after the recalibration | |
+| band_edge_high, band_edge_low | pass | 22.72, 22.76 | -9.0 | 25.8 |
+| duty_40, duty_60 | pass | 23.26, 23.34 | 4.7 | 22.2 |
 | ramps | pass | | | tap 10 within 28.0 |
-| dll_rail | pass | 22.06 to relock | | |
-| droop_chaotic | listed miss | | 28.6 | 50.6 |
-| tracking_single | listed miss | | 15.0 | |
+| dll_rail | pass | 21.96 to relock | | |
+| droop_chaotic | pass | | 29.3 | 47.9 |
+| tracking_single | pass | | 10.5 | |
 | mode_writes | pass | | | |
 
-- Every cold start at the fitted values and at the bin edges locked in the first acquire, with no retry, and reached the run step in 21.5 to 33.5 us. The bin edges at a 60 ps LSB took longest (32.7 to 33.5 us).
-- No gain step fell back. The set gains at the fits and the bin edges lie between 0.093 and 0.111. The bin edges counted 10 to 12 cycles at 25 ps and 26 to 27 at 60 ps, close to the unit bench (note "Loop gain step"). kdco_1370khz_tdc_25ps set the highest, 0.111 (11.3% over), from 12 cycles. The two writes cases, cold starts on the tt fit, set 0.112 and 0.093 from 32 and 28 cycles.
-- kdco_340khz_tdc_60ps completed its gain step (27 cycles, 0.099) and failed in the calibration. At the tt fit's 6.9 ps trim LSB the stiffness check's 8-code toggle moves the ring 55 ps, under one TDC LSB of 60 ps, so even the strong zero reads half an LSB and is refused at every restart. The calibration ended cal_fail with the trim at 139 and injection off.
-- The trim rail recoveries took 455, 348 and 575 cycles from mid-scale, at 5.9 and 10 ps at tt and at ff's 5.8 ps, and none set lock_lost or went back to acquire. The stiffness check refused the recovery's first search at 5.9 ps (sum 10) and at ff (sum 18), and the cold start's first search at 10 ps (sum 6). Every restart was accepted.
+- Every cold start at the fitted values and at the bin edges locked in the first acquire, with no retry, and reached the run step in 21.26 to 23.40 us.
+- No gain step fell back. The set gains at the fits and the bin edges lie between 0.093 and 0.111. The bin edges counted 11 to 12 cycles at 25 ps and 26 at 60 ps, close to the unit bench (note "Loop gain step"). kdco_680khz_tdc_25ps set the highest, 0.111 (10.5% over), from 12 cycles. The two writes cases, cold starts on the tt fit, set 0.112 and 0.093 from 32 and 28 cycles.
+- kdco_340khz_tdc_60ps, which ended cal_fail at 131ea6b, calibrated to trim 141 as cold_start did. The bench does not print its stiffness sums.
+- The trim rail recoveries took 455, 228 and 300 cycles from mid-scale, at 5.9 and 10 ps at tt and at ff's 5.8 ps, and none set lock_lost or went back to acquire. The stiffness check refused the recovery's first search at 5.9 ps (sum 8) and the cold start's first search at 10 ps (sum 0). Every restart was accepted.
 - The band_fail cases ended their first search at band 0 and band 31 and kept the loop open. dll_too_short set dll_fail after 5.88 us and went on searching, with no band search.
 - In dll_coarse_hop the DLL hopped twice, from 11 to 13, with a measured coarse step of 32 fine codes.
 - In supply_step_5mv dll_lock held and tap 10 ended 16.8 ps from 20 ns, but the PLL set lock_lost. The bench's 25 MHz a percent puts a 7 MHz step on the ring.
 - At the end of ramps the sequence was in the calibrate step. The case checks the DLL only, and its log does not show why the controller left the run step.
-- In mode_off_drift the trim held 141 through mode off, which left it 47.0 ps from the zero-pull point, and the recalibration took 229 cycles.
+- In mode_off_drift the trim stood at 142 through mode off, 51.6 ps from the zero-pull point, and the recalibration took 229 cycles.
+- droop_chaotic held lock with no band search, with a worst injection error of 47.9 ps (mean 29.3 ps, tap 10 -14.3 ps). tracking_single ended at trim 136, 10.5 ps from the zero-pull point.
 - In writes_gain_step 33 writes landed inside the gain step and in writes_calibrate_step 56 inside the calibration. mode_writes took 11 of its checks inside a recalibration after a change from mode off.
 
-The causes of the listed misses are LISTED_MISSES in benches/logic.py. Twenty are the calibration residual above (section "Cases"), and kdco_340khz_tdc_60ps is the toggle under one TDC LSB. droop_chaotic misses the 50 ps by 0.6 ps with no loss of lock and no band search, and its cause is in the note "Trim tracking with the fitted pull". tracking_single ends 15.0 ps from the zero-pull point, on the window's edge, after a start with the calibration residual. trim_rail_bottom_ff misses only through its cold start before the ramp (-21.8 ps, against -10.1 ps in cold_start_ff on the same fit), while its recovery met every check.
+The causes of the listed misses are LISTED_MISSES in benches/logic.py. All 13 are the calibration residual (section "Cases"), and they end 15.4 to 20.8 ps from the zero-pull point. trim_rail_10p0ps misses only through its cold start before the ramp, while its recovery met every check. The misses of 131ea6b with other causes (kdco_340khz_tdc_60ps, trim_rail_bottom_ff, tracking_single and droop_chaotic) pass in this run, as do cold_start_tt, offset_700ps, offset_1000ps, kdco_1370khz_tdc_25ps and duty_40. Of the sweep positions listed there, only zero_sweep_tt_20 is listed again.
 
 ## Checks of the bench
 

@@ -8,13 +8,13 @@ After both confirmations, the trim toggles 8 codes either side of the result eve
 
 The lag is that of the controller's pipeline. A trim loaded at one edge sets all ten pulses of that cycle, since the pulse generator's DAC reads the trim as each pulse passes. The divider edge at the next reference edge carries them, the PFD code is captured on the falling edge after it, and the value register loads on the edge after that. The toggle repeats every two cycles, so the sum tells only the lag's parity, and a wrong lag reverses its sign. The first form took a lag of four edges from the logic bench, and the model bench's cold starts at tt then refused every strong zero and never locked: in their co-simulation log the value swings +3 and -3 half LSB in step with the trim of the same row, the pipeline above. The logic bench's loop model had fixed the trim of windows 1 to 5 when it scheduled them, half a cycle early, which moved its parity by one. It now reads the trim at each tap edge.
 
-The mid-rise TDC's smallest reading is half an LSB, so a value whose sign merely follows the toggle sums to exactly 32, under the 40 asked for. The plan's 0.75 LSB (48) refused the strong zero at one ss position of the logic bench's zero sweep once the loop model fired each pulse at its own time: the strong zero at ss summed 44 to 78 there, against 0 to 8 at the weak zero. Larger toggles fail at ss. At 10 codes (85 ps) the strong zero summed 0 to 36 at every ss position and at 12 codes (102 ps), tried with the earlier loop model, most ss positions failed the same way, since the ring no longer follows a step that size within the cycle.
+The mid-rise TDC's smallest reading is half an LSB, so a value whose sign merely follows the toggle sums to exactly 32, under the 40 asked for. The plan's 0.75 LSB (48) refused the strong zero at one ss position of the logic bench's zero sweep once the loop model fired each pulse at its own time: the strong zero at ss summed 44 to 78 there, against 16 at most at the weak zero. Larger toggles fail at ss. At 10 codes (85 ps) the strong zero summed 0 to 36 at every ss position and at 12 codes (102 ps), tried with the earlier loop model, most ss positions failed the same way, since the ring no longer follows a step that size within the cycle.
 
 ## Results
 
 Every figure here comes from the RTL around a behavioural loop (unit bench or logic bench, on the fits named in tests/cases/logic_corners.json), not from a schematic.
 
-- Logic bench at d5f21ae: every calibration of the zero sweep (24 positions at each corner) and of the 24 weak-zero positions ends on the strong zero. The strong zero summed 44 to 128 and the weak zero 0 to 8. The note "Logic bench" has the figures.
+- Logic bench at d5f21ae: every calibration of the zero sweep (24 positions at each corner) and of the 24 weak-zero positions ends on the strong zero. The strong zero summed 44 to 128 and the weak zero -2 to 16. The note "Logic bench" has the figures.
 - Logic bench, offset_300ps on the tt fit, with the loop model's earlier trim timing and the lag of four edges that matched it: the first search ended at trim 151 on the weak zero with a sum of 2, restarted at 87 and ended at 98 on the strong zero with a sum of 72, 0.9 ps from the zero-pull point. Without the check, in the logic bench at 90bc71e, the same case ended on the weak zero, 364 ps out.
 - Model bench at tt, ss and ff (signoff sim of the model bench on 19ea89f, Verilog-A model on the schematic fit, threshold still 48): the eight cold starts at each corner locked with the stiffness check in the sequence, lock_time_us 23.58, 23.46 and 23.86.
 ## A correction from the same values, withdrawn
