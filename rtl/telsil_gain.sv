@@ -150,12 +150,6 @@ module telsil_gain (
               marked      <= 1'b0;
               offset      <= -step_offset;
             end
-            if (timer == 9'(TIMEOUT - 1)) begin
-              fallback <= 1'b1;
-              done     <= 1'b1;
-              offset   <= '0;
-              phase    <= IDLE;
-            end
           end
 
           FALL: begin
@@ -169,12 +163,6 @@ module telsil_gain (
               marked      <= 1'b0;
               phase       <= DIVIDE;
               offset      <= '0;
-            end
-            if (timer == 9'(TIMEOUT - 1)) begin
-              fallback <= 1'b1;
-              done     <= 1'b1;
-              offset   <= '0;
-              phase    <= IDLE;
             end
           end
 
@@ -227,6 +215,14 @@ module telsil_gain (
           default:
             phase <= IDLE;
         endcase
+
+      // A direction that has not finished within 256 cycles keeps the bin's gains.
+      if (!start && (phase == RISE || phase == FALL) && timer == 9'(TIMEOUT - 1)) begin
+        fallback <= 1'b1;
+        done     <= 1'b1;
+        offset   <= '0;
+        phase    <= IDLE;
+      end
     end
   end
 

@@ -211,9 +211,9 @@ module telsil_ctrl_tb;
     $display("calibration %0d cycles: trim %0d, %0.1f ps from the zero-pull point; lock in %0.2f us",
              taken, trim, trim_error_ps(), total * 0.02);
     check(cal_done && !cal_fail, "calibration succeeded");
-    // Listed miss (calibration_search on signoff/pending): the search ends on
-    // an odd code and reads its last codes through the mid-rise TDC, so it
-    // lands up to about two and a half codes out, 17.2 ps here.
+    // Listed miss (calibration_residual on signoff/pending): the search ends
+    // within a code of its sign change while the DLL's fine code alternates,
+    // and this bench takes the line at the instant of the check, 16.3 ps here.
     listed(abs_value(trim_error_ps()) < 15.0, "trim within 15 ps of the zero-pull point");
     check(total * 0.02 < 40.0, "lock within 40 us");
     cycles(3);
