@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-The latest whole sign-off run is the clean-clone run of .ci/run on f008333 (schematic, and the model fitted at each corner for the model's rows). It took 42 minutes on 8 cores and its benches printed 281.9 CPU minutes, faults included (doc/notes/ci-run-time.md, which has the cost table). Its verdict was SIGNOFF OPEN. Its loop figures: phase error 47.02, 42.80 and 29.71 ps, settling error 10.69, 7.83 and 9.11 ps, injection error 27.16, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt; model lock time 19.60, 19.52 and 19.36 us, chaotic spur -46.99, -49.92 and -43.79 dBc, loop bandwidth 1.449, 1.299 and 1.324 MHz at the preset gains. The table below is of the earlier run it names.
+The latest whole sign-off run is the clean-clone run of .ci/run on 9d0a27a (schematic, and the model fitted at each corner for the model's rows). It took 37 minutes on 8 cores (spec check 1,752 s, faults check 421 s) and its benches printed 249.0 CPU minutes, faults included. Its verdict was SIGNOFF OPEN, with every miss on signoff/pending. Its controller measures the loop gain after acquire and sets Kp for 0.10 a cycle, and its calibration refuses the pull's weak zero by a stiffness check (doc/notes/rtl-gain-step.md, doc/notes/rtl-calibration-stiffness.md). Its loop figures: phase error 33.08, 42.80 and 29.71 ps, settling error 18.86, 7.82 and 9.11 ps, injection error 16.55, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt. Model: lock time 23.58, 23.46 and 23.86 us, chaotic spur -44.22, -49.05 and -42.68 dBc, loop bandwidth 1.370, 1.438 and 1.328 MHz at the gains the controller sets. The logic bench had no failure and 13 listed misses, all the calibration residual. The table below is of the earlier run it names.
 
 Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 
@@ -50,28 +50,26 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts. The DCO's fine bank no longer leaves its load nodes floating (doc/notes/dco-fine-memory.md), which raised the fine gain by about 30% and moved most of these figures against the run before.
 
-Each bench prints its CPU minutes as bench_cpu_min. The sign-off run above took 7,321 s (122 minutes, with two of our loop benches beside it for its last 35 minutes) on 8 cores, and its benches printed these CPU minutes:
+Each bench prints its CPU minutes as bench_cpu_min. The clean-clone run of 9d0a27a took 2,205 s on 8 cores, and its benches printed these CPU minutes:
 
 | Bench | Runs | CPU minutes | Budget |
 |---|---|---|---|
-| loop | 3 | 97.7 at tt, 106.6 at ss, 109.4 at ff | 50 a corner |
-| model | 3 | 36.4 at tt, 39.7 at ss, 38.3 at ff | 12 a corner |
-| model under the fault quad_length | 3 | 42.0 at tt, 47.3 at ss, 45.4 at ff | counted in the 360 |
-| dll | 25 | 93.6 (2.4 to 5.4 a run) | |
-| arbiter | 3 | 11.7 | |
-| dco | 5 | 11.4 | |
-| output | 25 | 4.6 | |
-| logic | 1 | 1.0 | |
-| all | | 685.1 | 360 with the faults, 60 minutes on 8 cores |
+| loop | 3 | 39.5 at tt, 39.0 at ss, 43.6 at ff | 50 a corner |
+| model | 3 | 19.5 at tt, 20.6 at ss, 20.8 at ff | 12 a corner |
+| model under the fault quad_length | 1 | 21.2 at tt | counted in the 360 |
+| dll | 25 | 33.9 | |
+| dco | 5 | 4.2 | |
+| arbiter | 3 | 2.9 | |
+| logic | 1 | 2.2 | |
+| output | 25 | 1.7 | |
+| all | | 249.0 | 360 with the faults, 60 minutes on 8 cores |
 
-In the loop bench the shared characterization takes about 22 to 27 CPU minutes a corner, the ring run 7.8 to 10.5, the off-mode step 6.7 to 8.6, the transistor run 28.9 to 35.1 and the settling run beside it 27.6 to 35.8. The run is over its budget, and ci_time and model_bench_cpu stand on signoff/pending (doc/notes/ci-run-time.md). That run ended SIGNOFF FAIL, on lock_correction with no figure at ff, which the commit named above mends, and on the pending row of dco_pull_beta, under which nothing failed any more and which is removed. The commit that follows these figures has not had a whole sign-off run here.
-
-The clean-clone sign-off run of 8735b16 (schematic, and the model fitted to it for the model's figures) carried the controller's failure paths, whose halved loop gains left the loop's settling run 111.7 and 100.3 ps off at tt and ss against 50 ps and counted three wrong integrator steps at ss. That controller is out of the product again (controller_failure_paths on signoff/pending, doc/notes/rtl-failure-paths.md), so the figures above still describe the product. The same run's dll bench printed the line's tap 10 supply sensitivity, -12.56, -17.22 and -9.70 ps/mV at tt, ss and ff, against 3 ps/mV (telsil:spec:dll_supply on signoff/pending), and its benches printed 535.9 CPU minutes before the faults check (loop 90.6, 98.0 and 104.7, model 38.6, 40.4 and 40.6, dll 96.7, arbiter 11.4, dco 9.7, output 3.1, logic 2.1). The fault quad_length now reruns the model bench at tt alone (spur_typical), where it read -31.0 dBc for 37.6 CPU minutes, so the run printed 573.5 CPU minutes in all and took 6,173 s on 8 cores (ci_time on signoff/pending).
+The model bench stays over its budget (model_bench_cpu on signoff/pending, doc/notes/ci-run-time.md). The same run's dll bench printed the line's tap 10 supply sensitivity, -12.56, -17.22 and -9.70 ps/mV at tt, ss and ff, against 3 ps/mV (telsil:spec:dll_supply on signoff/pending). The controller's failure paths, which the run of 8735b16 carried with halved loop gains, are back in the product with the gain step, at the normal gains (doc/notes/rtl-failure-paths.md).
 
 ![Reference to divider offset in the settling and transistor runs](doc/img/lock_transient.png)
 ![Pull of the injection switch against pulse offset](doc/img/pull_curve.png)
 
-Both plots are made by doc/make_plots.py from the loop bench's run folder at tt of the sign-off run named above (schematic; the settling run's DCO and dividers are the model fitted there).
+Both plots are made by doc/make_plots.py from the loop bench's run folder at tt of the sign-off run of b2c9f52 (schematic; the settling run's DCO and dividers are the model fitted there).
 
 ## Use
 

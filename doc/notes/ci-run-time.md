@@ -100,3 +100,7 @@ The clean-clone run of .ci/run on f008333 (8 cores, empty HOME, CI=true, nothing
 Against 360 CPU minutes and 60 minutes on 8 cores both are met. This machine runs the same decks faster than the one of 8735b16 (the run of dea5e64 here took 48 minutes for its spec check and 315 CPU minutes), so the figures compare within this run only. The settling run at nice 10 ended about 15 minutes after the transistor run beside it, since the model benches and the dll samples held the cores, so it now sets the end of the loop bench's chain; running it at the chain's priority is the next step.
 
 The model bench's fit moved with the start run, which now starts as the core does: its calibration ends at trim 141 at tt against 139 before, and the chaotic spur reads -46.99 dBc against -46.22. The loop bench's calibration also ends at 141 at tt, which puts the transistor run's pulses 12.7 ps late of the ideal centre (inj_error_ps 27.16, phase_error_ps 47.02, against 15.6 and 34.7 in the run of b2c9f52); the calibration's landing moves by two codes with a fit change of under 1 ps, which the calibration's rework is to settle. At ss the off-mode step's gap grew to 33.8% (25.6% before), with the run starting 20 ns later on the band bank whose off nodes float. Every figure in this section comes from that run, on the schematic and the model fitted to it.
+
+## Sign-off run of 9d0a27a, with the gain step
+
+The clean-clone run of .ci/run on 9d0a27a took 2,205 s on 8 cores (spec check 1,752 s, faults check 421 s), against 2,539 s for f008333. Its benches printed 249.0 CPU minutes: loop 39.5, 39.0 and 43.6 at tt, ss and ff, model 19.5, 20.6 and 20.8, model under quad_length 21.2, dll 33.9 over 25 runs, dco 4.2, arbiter 2.9, logic 2.2 and output 1.7. The loop's settling run still runs at nice 10 and stopped after 26 cycles at tt, 23 needed. The logic bench grew to 138 cases and 2.2 CPU minutes with the zero sweeps. The controller's gain step and the stiffness check add about 4 us to the model's cold starts (lock_time_us 23.58 against 19.60 at tt).
