@@ -66,11 +66,12 @@ def pull_zeros(table, period):
     return zeros
 
 
-def weak_zero(table, period):
-    """The weak stable zero and the edges of its basin, from the pull table.
+def stable_zeros(table, period):
+    """The strong stable zero, and the weak one with the edges of its basin, from the pull table.
 
-    Returns (early edge, zero, late edge, slope) in ps of offset. The basin runs from the unstable
-    zero late of the strong zero to the unstable zero early of it, through the wrap at half a period.
+    Returns (strong zero, early edge, weak zero, late edge, weak slope) in ps of offset. The basin runs
+    from the unstable zero late of the strong zero to the unstable zero early of it, through the wrap
+    at half a period.
     """
     zeros = pull_zeros(table, period)
     stable = [zero for zero in zeros if zero[1] < 0.0]
@@ -82,7 +83,7 @@ def weak_zero(table, period):
     early = [offset for offset, _ in unstable if offset < strong[0]]
     late_edge = min(late) if late else min(offset for offset, _ in unstable) + period
     early_edge = max(early) if early else max(offset for offset, _ in unstable) - period
-    return early_edge, weak[0], late_edge, -weak[1]
+    return strong[0], early_edge, weak[0], late_edge, -weak[1]
 
 
 def parameter_header(p):
@@ -93,8 +94,8 @@ def parameter_header(p):
     table = sorted(p["pull_table"])
     if len(table) < 2:
         raise BenchError("the pull table needs at least two points")
-    weak = weak_zero(table, 1.0e12 / p["f0"])
-    for name, value in zip(("WEAK_EARLY", "WEAK_ZERO", "WEAK_LATE", "WEAK_SLOPE"), weak):
+    zeros = stable_zeros(table, 1.0e12 / p["f0"])
+    for name, value in zip(("STRONG_ZERO", "WEAK_EARLY", "WEAK_ZERO", "WEAK_LATE", "WEAK_SLOPE"), zeros):
         lines.append(f"localparam real {name} = {float(value)!r};")
     lines.append(f"localparam int  PULL_POINTS = {len(table)};")
     lines.append(f"localparam bit  FINE_SPEEDS_UP = 1'b{int(p['fine_sign'] * p['kdco'] > 0)};")

@@ -160,6 +160,16 @@ module telsil_calibrate #(
   logic [5:0]             toggle_count;
   logic signed [11:0]     stiff_sum;
   logic [7:0]             failed_at;
+  logic                   stiff_end;
+  logic                   failing;
+
+  // A rail with no sign change, a confirmation with too small a sum, or a
+  // zero that the ring does not follow.
+  assign stiff_end = (phase == STIFFNESS) && (toggle_count == 6'(TOGGLE_SETTLE + TOGGLE_CYCLES));
+  assign failing   = (measured && phase == COARSE && late == first_late && at_rail) ||
+                     (measured && phase == CONFIRM_EARLY && sum_next > -11'(CONFIRM_SUM)) ||
+                     (measured && phase == CONFIRM_LATE && sum_next < 11'(CONFIRM_SUM)) ||
+                     (stiff_end && stiff_sum < signed'(12'(STIFF_SUM)));
 
   assign failed_at    = (phase == COARSE) ? trim : centre;
   assign restart_from = (failed_at < 8'd128) ? failed_at + 8'(RESTART_STEP) : failed_at - 8'(RESTART_STEP);
@@ -240,6 +250,19 @@ module telsil_calibrate #(
         sum_pulses  <= sum_pulses + 16'(pulses);
         sum_squares <= sum_squares + 19'(pulses * pulses);
       end
+    end else if (failing) begin
+      count <= '0;
+      sum   <= '0;
+      if (restart) begin
+        restarts <= restarts + 1'b1;
+        trim     <= restart_from;
+        step     <= 6'(COARSE_STEP);
+        phase    <= FIRST;
+      end else begin
+        trim  <= failed_at;
+        fail  <= 1'b1;
+        phase <= IDLE;
+      end
     end else if (phase == STIFFNESS) begin
       toggle_history <= {toggle_history[TOGGLE_LAG-1:0], !toggle_history[0]};
       toggle_count   <= toggle_count + 1'b1;
@@ -247,22 +270,10 @@ module telsil_calibrate #(
                                           : clamp(10'(centre) + 10'(TOGGLE_STEP));
       if (toggle_count >= 6'(TOGGLE_SETTLE))
         stiff_sum <= toggle_history[TOGGLE_LAG] ? stiff_sum + 12'(value) : stiff_sum - 12'(value);
-      if (toggle_count == 6'(TOGGLE_SETTLE + TOGGLE_CYCLES)) begin
-        trim <= centre;
-        if (stiff_sum >= signed'(12'(STIFF_SUM))) begin
-          done  <= 1'b1;
-          phase <= IDLE;
-        end else if (restart) begin
-          restarts <= restarts + 1'b1;
-          trim     <= restart_from;
-          step     <= 6'(COARSE_STEP);
-          count    <= '0;
-          sum      <= '0;
-          phase    <= FIRST;
-        end else begin
-          fail  <= 1'b1;
-          phase <= IDLE;
-        end
+      if (stiff_end) begin
+        trim  <= centre;
+        done  <= 1'b1;
+        phase <= IDLE;
       end
     end else begin
       count <= measured ? '0 : count + 1'b1;
@@ -276,21 +287,11 @@ module telsil_calibrate #(
             phase      <= COARSE;
           end
 
-          // Coarse steps go on while the sign holds, and a rail reached
-          // with no sign change is a failure.
+          // Coarse steps go on while the sign holds.
           COARSE:
-            if (late == first_late) begin
-              if (at_rail && restart) begin
-                restarts <= restarts + 1'b1;
-                trim     <= restart_from;
-                step     <= 6'(COARSE_STEP);
-                phase    <= FIRST;
-              end else if (at_rail) begin
-                fail  <= 1'b1;
-                phase <= IDLE;
-              end else
-                trim <= step_trim;
-            end else begin
+            if (late == first_late)
+              trim <= step_trim;
+            else begin
               step  <= step >> 1;
               trim  <= half_step_trim;
               phase <= HALVING;
@@ -309,38 +310,18 @@ module telsil_calibrate #(
           // Each confirmation needs a sum of at least a quarter LSB a value,
           // so the dither of a ring that the pulses do not move cannot pass
           // for a zero.
-          CONFIRM_EARLY:
-            if (sum_next > -11'(CONFIRM_SUM) && restart) begin
-              restarts <= restarts + 1'b1;
-              trim     <= restart_from;
-              step     <= 6'(COARSE_STEP);
-              phase    <= FIRST;
-            end else if (sum_next > -11'(CONFIRM_SUM)) begin
-              fail  <= 1'b1;
-              trim  <= centre;
-              phase <= IDLE;
-            end else begin
-              trim  <= clamp(10'(centre) + 10'(CONFIRM_STEP));
-              phase <= CONFIRM_LATE;
-            end
+          CONFIRM_EARLY: begin
+            trim  <= clamp(10'(centre) + 10'(CONFIRM_STEP));
+            phase <= CONFIRM_LATE;
+          end
 
-          CONFIRM_LATE:
-            if (sum_next >= 11'(CONFIRM_SUM)) begin
-              trim           <= clamp(10'(centre) + 10'(TOGGLE_STEP));
-              toggle_history <= (TOGGLE_LAG + 1)'(1);
-              toggle_count   <= '0;
-              stiff_sum      <= '0;
-              phase          <= STIFFNESS;
-            end else if (restart) begin
-              restarts <= restarts + 1'b1;
-              trim     <= restart_from;
-              step     <= 6'(COARSE_STEP);
-              phase    <= FIRST;
-            end else begin
-              trim  <= centre;
-              fail  <= 1'b1;
-              phase <= IDLE;
-            end
+          CONFIRM_LATE: begin
+            trim           <= clamp(10'(centre) + 10'(TOGGLE_STEP));
+            toggle_history <= (TOGGLE_LAG + 1)'(1);
+            toggle_count   <= '0;
+            stiff_sum      <= '0;
+            phase          <= STIFFNESS;
+          end
 
           default:
             phase <= IDLE;

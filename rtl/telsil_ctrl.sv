@@ -87,7 +87,6 @@ module telsil_ctrl #(
   // LOOP GAIN
   logic              gain_start;
   logic signed [9:0] gain_offset;
-  logic              gain_busy;
   logic              gain_done;
   logic              gain_fallback;
   logic [2:0]        kp_mantissa;
@@ -162,7 +161,7 @@ module telsil_ctrl #(
   // LOOP GAIN STEP
   telsil_gain gain (
     .clk, .rst_n(reset_n), .start(gain_start), .value(tdc_value), .valid(tdc_valid), .gain_adjust,
-    .offset(gain_offset), .busy(gain_busy), .done(gain_done), .fallback(gain_fallback),
+    .offset(gain_offset), .busy(), .done(gain_done), .fallback(gain_fallback),
     .mantissa(kp_mantissa), .shift(kp_set_shift), .cycles(gain_cycles)
   );
 
@@ -532,11 +531,12 @@ module telsil_ctrl #(
               band_rerun      <= 1'b0;
 
             // ACQUIRE TIME-OUT
-            // The first time-out retries at normal gains from the reloaded
-            // preset with the divider released again, and the second reruns
-            // the band search. A time-out after both sets band_fail and runs
-            // the band search again, so a ring that comes back into range,
-            // as after a fast supply ramp, still locks.
+            // The first time-out retries from the reloaded preset with the
+            // divider released again, sharing the 64 raised cycles of the
+            // first try, and the second reruns the band search. A time-out
+            // after both sets band_fail and runs the band search again, so a
+            // ring that comes back into range, as after a fast supply ramp,
+            // still locks.
             end else if (!div_rst && timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
               if (!acquire_retried) begin
                 acquire_retried <= 1'b1;
@@ -628,8 +628,10 @@ module telsil_ctrl #(
             // TRIM RAIL
             // Tracking near a trim rail: the injection is masked for three
             // cycles, the trim returns to mid-scale and the whole
-            // calibration reruns. Its 16-code steps find the nearest aligned
-            // zero whatever the trim LSB. The move is larger than the ring
+            // calibration reruns, stiffness check and restarts included,
+            // with the loss-of-lock count off as in the calibrate step. Its
+            // 16-code steps find the nearest aligned zero whatever the trim
+            // LSB. The move is larger than the ring
             // could follow, so it is made with no pulse in flight.
             end else if (rail_wait != 2'd0) begin
               rail_wait <= rail_wait - 1'b1;

@@ -212,12 +212,15 @@ module telsil_dll_ctrl #(
               fine        <= fine_code(8'd128);
             end
 
-          SEARCH_HIGH:
+          // The high search ends one coarse step down with a low search,
+          // unless it is at coarse 0, and both end the same way: a result
+          // near a fine rail walks once more, and then sets failed.
+          SEARCH_HIGH, SEARCH_LOW:
             if (!search_end) begin
               search_step <= search_step >> 1;
               fine_delay  <= fine_next_delay;
               fine        <= fine_code(fine_next_delay);
-            end else if (coarse_delay != 4'd0) begin
+            end else if (phase == SEARCH_HIGH && coarse_delay != 4'd0) begin
               fine_high    <= fine_next_delay;
               phase        <= SEARCH_LOW;
               search_step  <= 7'd64;
@@ -225,30 +228,8 @@ module telsil_dll_ctrl #(
               coarse       <= coarse_code(coarse_delay - 1'b1);
               fine_delay   <= 8'd128;
               fine         <= fine_code(8'd128);
-            end else if (result_bad && !retried) begin
-              retried      <= 1'b1;
-              phase        <= WALK;
-              coarse_delay <= 4'd0;
-              fine_delay   <= 8'(WALK_FINE);
-              coarse       <= coarse_code(4'd0);
-              fine         <= fine_code(8'(WALK_FINE));
             end else begin
-              fine      <= fine_code(fine_next_delay);
-              phase     <= TRACK;
-              count     <= '0;
-              sum       <= '0;
-              searching <= 1'b0;
-              locked    <= !result_bad;
-              failed    <= result_bad;
-            end
-
-          SEARCH_LOW:
-            if (!search_end) begin
-              search_step <= search_step >> 1;
-              fine_delay  <= fine_next_delay;
-              fine        <= fine_code(fine_next_delay);
-            end else begin
-              if (fine_high > 8'd1 && fine_next_delay < 8'd254) begin
+              if (phase == SEARCH_LOW && fine_high > 8'd1 && fine_next_delay < 8'd254) begin
                 measured_step <= fine_next_delay - fine_high;
                 step_measured <= 1'b1;
               end

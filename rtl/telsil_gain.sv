@@ -19,7 +19,6 @@ module telsil_gain (
   localparam int LOW_COUNT  = 2;
   localparam int HIGH_COUNT = 5;
   localparam int TIMEOUT    = 256;
-  localparam int PAIRS      = 2;
 
   // A quarter code over 3 LSB gives Kp = 0.05 D N / 3 = N / 240 fine codes
   // a half LSB for 0.10 a cycle, with N the harmonic mean of the two counts,

@@ -540,11 +540,16 @@ def gain_adjust(kdco):
     return next((adjust for top, adjust in GAIN_BINS if counts <= top), 2)
 
 
+def drift_per_code(p):
+    """TDC LSB a reference cycle that one fine code moves the divider edge on the fitted loop."""
+    return abs(p["kdco"]) * REFERENCE_PERIOD / (p["f0"] * p["tdc_lsb"])
+
+
 def gain_step_cycles(p):
     """Cycles from TDC count 2 to count 5 that the gain step counts on the fitted loop, on average
     over the start phase, or None where count 5 comes after the step's time-out."""
     offset = GAIN_OFFSET * 2.0 ** -gain_adjust(p["kdco"])
-    drift = abs(p["kdco"]) * REFERENCE_PERIOD / p["f0"] / p["tdc_lsb"] * offset
+    drift = drift_per_code(p) * offset
     if drift * GAIN_TIMEOUT <= 5:
         return None
     return GAIN_COUNTS / drift
@@ -571,7 +576,7 @@ def loop_gain_setting(p):
 def proportional_gain(p):
     """Proportional loop gain a cycle at the Kp that the controller sets on the fitted loop."""
     mantissa, shift = loop_gain_setting(p)
-    return 2 * (1 + mantissa / 8) * 2.0 ** -shift * abs(p["kdco"]) * REFERENCE_PERIOD / (p["f0"] * p["tdc_lsb"])
+    return 2 * (1 + mantissa / 8) * 2.0 ** -shift * drift_per_code(p)
 
 
 def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):

@@ -151,26 +151,17 @@ module telsil_logic_tb;
 
   // The line is taken as its mean over the last 64 cycles, two of the DLL's
   // tracking windows, since its fine code alternates between the two codes
-  // either side of 20 ns. The zero-pull point is the pull table's own stable
-  // zero, a few ps from zero offset.
+  // either side of 20 ns. The zero-pull point is the pull table's own strong
+  // zero, a few ps from zero offset, as the bench finds it.
   localparam int LINE_HISTORY = 64;
 
   real line_history [LINE_HISTORY];
   int  line_next = 0;
   real line_mean = 20000.0;
-  real pull_zero = 0.0;
 
-  initial begin
+  initial
     foreach (line_history[i])
       line_history[i] = 20000.0;
-    #1;
-    for (int k = 0; k < PULL_POINTS - 1; k++)
-      if (model.table_shift[k] > 0.0 && model.table_shift[k + 1] <= 0.0 &&
-          magnitude(model.table_offset[k]) < RING_PERIOD / 4.0)
-        pull_zero = model.table_offset[k] - model.table_shift[k] * (model.table_offset[k + 1] - model.table_offset[k])
-                    / (model.table_shift[k + 1] - model.table_shift[k]);
-    $display("pull table's stable zero %0.2f ps", pull_zero);
-  end
 
   always @(posedge clk) begin
     line_history[line_next] = model.line_delay;
@@ -185,7 +176,7 @@ module telsil_logic_tb;
     real zero;
     centre = TAP0_DELAY + k * line_mean / 10.0 + tap_error(k) + path_delay(k) + PULSE_DELAY
              + model.pulse_shift + code * model.trim_lsb + 0.5 * PULSE_WIDTH;
-    zero = ZERO_PHASE * RING_PERIOD - DIVIDER_DELAY + pull_zero;
+    zero = ZERO_PHASE * RING_PERIOD - DIVIDER_DELAY + STRONG_ZERO;
     return wrap_period(centre - zero);
   endfunction
 

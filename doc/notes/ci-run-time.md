@@ -103,4 +103,4 @@ The model bench's fit moved with the start run, which now starts as the core doe
 
 ## Sign-off run of 9d0a27a, with the gain step
 
-The clean-clone run of .ci/run on 9d0a27a took 2,205 s on 8 cores (spec check 1,752 s, faults check 421 s), against 2,539 s for f008333. Its benches printed 249.0 CPU minutes: loop 39.5, 39.0 and 43.6 at tt, ss and ff, model 19.5, 20.6 and 20.8, model under quad_length 21.2, dll 33.9 over 25 runs, dco 4.2, arbiter 2.9, logic 2.2 and output 1.7. The loop's settling run still runs at nice 10 and stopped after 26 cycles at tt, 23 needed. The logic bench grew to 138 cases and 2.2 CPU minutes with the zero sweeps. The controller's gain step and the stiffness check add about 4 us to the model's cold starts (lock_time_us 23.58 against 19.60 at tt).
+The clean-clone run of .ci/run on 9d0a27a took 2,205 s on 8 cores (spec check 1,752 s, faults check 421 s), against 2,539 s for f008333. Its benches printed 249.0 CPU minutes: loop 39.5, 39.0 and 43.6 at tt, ss and ff, model 19.5, 20.6 and 20.8, model under quad_length 21.2, dll 33.9 over 25 runs, dco 4.2, arbiter 2.9, logic 2.2 and output 1.7. The loop's settling run still runs at nice 10 and stopped after 26 cycles at tt, 23 needed. The logic bench grew to 138 cases and 2.2 CPU minutes with the zero sweeps. The controller's gain step and the stiffness check add about 4 us to the model's cold starts (lock_time_us 23.58 against 19.60 at tt, both from the model fitted to the schematic in the two runs).

@@ -6,4 +6,4 @@ The serial and the parallel forms of the tracking arithmetic gave the same trim 
 
 Every figure in this note comes from the RTL around the logic bench's loop model with the schematic fit of the sign-off run of b2c9f52 at tt.
 
-With the loop model firing each pulse at its own time and the injection error taken against the line's 64-cycle mean and the pull table's own zero (logic bench at d5f21ae), droop_chaotic passes: worst injection error 47.9 ps, mean 29.3 ps, no loss of lock and no band search. The tracking's own behaviour is unchanged, and the margin to 50 ps is small.
+With the loop model firing each pulse at its own time and the injection error taken against the line's 64-cycle mean and the pull table's own zero (logic bench at d5f21ae, RTL around the behavioural model on the fits of b2c9f52), droop_chaotic passes: worst injection error 47.9 ps, mean 29.3 ps, no loss of lock and no band search. The tracking's own behaviour is unchanged, and the margin to 50 ps is small.

@@ -16,7 +16,7 @@ Every figure here comes from the RTL around a behavioural loop (unit bench or lo
 
 - Logic bench at d5f21ae: every calibration of the zero sweep (24 positions at each corner) and of the 24 weak-zero positions ends on the strong zero. The strong zero summed 44 to 128 and the weak zero -2 to 16. The note "Logic bench" has the figures.
 - Logic bench, offset_300ps on the tt fit, with the loop model's earlier trim timing and the lag of four edges that matched it: the first search ended at trim 151 on the weak zero with a sum of 2, restarted at 87 and ended at 98 on the strong zero with a sum of 72, 0.9 ps from the zero-pull point. Without the check, in the logic bench at 90bc71e, the same case ended on the weak zero, 364 ps out.
-- Model bench at tt, ss and ff (signoff sim of the model bench on 19ea89f, Verilog-A model on the schematic fit, threshold still 48): the eight cold starts at each corner locked with the stiffness check in the sequence, lock_time_us 23.58, 23.46 and 23.86.
+- Model bench in the clean-clone sign-off run of 9d0a27a (Verilog-A model fitted to the schematic at each corner): the eight cold starts at each corner locked with the gain step and the stiffness check in the sequence, lock_time_us 23.58, 23.46 and 23.86 at tt, ss and ff, and the model's calibration ended -6.16, -1.49 and -10.84 ps from its ideal trim.
 ## A correction from the same values, withdrawn
 
 The plain sum of the toggled values was tried as a sub-LSB correction of the result, with the correlated sum as the response to 8 codes. It is biased by the pull's unequal slopes on the two sides. In offset_300ps it read +24 half LSB at a result 0.9 ps from the zero and moved the trim 3 codes to -19.7 ps, so it is not in the RTL.

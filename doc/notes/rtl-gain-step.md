@@ -15,7 +15,7 @@ The gain step (STEP 6, between acquire and calibrate) holds the integrator and s
 
 For 0.10 a cycle, Kp = 0.05 D N / 3 fine codes per half LSB, with N the mean count. At a quarter code this is N / 240. The step forms N^2 2^16 / (120 2N) by a 32-cycle serial division. Its leading one gives the shift, and the next three bits, rounded, the mantissa, so Kp = (1 + m/8) 2^-shift. Shifts alone land up to 36% off at the bin edges, and the mantissa brings the rounding under 6.3%. The bin's adjustment is added back to the shift.
 
-Ki is Kp over 32, the same ratio as the register defaults (kp_shift 3, ki_shift 8). The plan asks for Kp over 16. In a cycle model of the loop with three cycles of latency, Kp/16 at 0.10 a cycle gives a phase-step bandwidth of 1.67 MHz, against the 0.6 to 1.6 MHz of loop_bandwidth, and 1.96 MHz at the mantissa's worst rounding. Kp/32 gives 1.42 MHz, which agrees with the model bench's 1.45 MHz at tt in the sign-off run of f008333.
+Ki is Kp over 32, the same ratio as the register defaults (kp_shift 3, ki_shift 8). The plan asks for Kp over 16. In a linear cycle model of the loop with two cycles of latency (a short NumPy calculation of the closed-loop response, not kept in the repository), Kp/16 at 0.10 a cycle gives a phase-step bandwidth of 1.67 MHz, against the 0.6 to 1.6 MHz of loop_bandwidth, and 1.96 MHz at the mantissa's worst rounding. Kp/32 gives 1.42 MHz, which agrees with the model bench's 1.45 MHz at tt in the sign-off run of f008333.
 
 The set Kp and the mean count are readable in KP_SET and LOOP_GAIN. The loop then locks again in acquire at the set gains before the calibration.
 
@@ -25,7 +25,7 @@ Acquire raises the gains (Kp doubled, Ki quadrupled) only while the TDC is satur
 
 ## Results
 
-Every figure here comes from the RTL in a unit bench or the logic bench, around a behavioural loop, not from a schematic.
+Every figure in the table comes from the RTL in a unit bench (make rtl-test at 9d0a27a), around a behavioural loop, not from a schematic.
 
 | Case | Counts a direction | Kp | Set gain |
 |---|---|---|---|
@@ -33,4 +33,4 @@ Every figure here comes from the RTL in a unit bench or the logic bench, around 
 | telsil_gain_tb, bin edges 0.34, 0.68, 1.37 MHz at 25 ps | 10 to 11 | | 0.094 to 0.102 |
 | telsil_gain_tb, the same at 60 ps | 26 to 27 | | 0.099 to 0.100 |
 
-The wrapper's preset starts take Kp from the same arithmetic on the fitted values (telsil.model.loop_gain_setting, with the mean count that the fit gives). tests/test_model_gain.py runs the RTL gain step on the tt, ss and ff fits of the sign-off run named in tests/cases/logic_corners.json and checks that both give the same Kp. That Kp is 2^-3 at every corner. The proportional gain is then 0.099, 0.102 and 0.101 a cycle, and ff's chip gain is the one that its benches apply.
+The wrapper's preset starts take Kp from the same arithmetic on the fitted values (telsil.model.loop_gain_setting, with the mean count that the fit gives). tests/test_model_gain.py runs the RTL gain step on the tt, ss and ff fits of the sign-off run named in tests/cases/logic_corners.json and checks that both give the same Kp. That Kp is 2^-3 at every corner. The proportional gain is then 0.099, 0.102 and 0.101 a cycle (telsil.model.proportional_gain on those fits, which come from the schematic), and ff's chip gain is the one that its benches apply.
