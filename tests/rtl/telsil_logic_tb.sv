@@ -73,10 +73,8 @@ module telsil_logic_tb;
     end
   end
 
-  telsil_ctrl #(
-    .FINE_SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP),
-    .FINE_GROWS_DELAY         (FINE_GROWS)
-  ) dut (.*);
+  // The controller runs with its own parameter defaults, as it ships.
+  telsil_ctrl dut (.*);
 
   telsil_loop_model model (
     .ref_clock(clk), .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .mask, .trim,
@@ -617,9 +615,26 @@ module telsil_logic_tb;
       part = "list";
 
     // CORNER PART
-    // Every corner's fit runs its cold start and the strong-zero sweep, and
-    // ff's also the drift into the bottom trim rail.
+    // Every corner's fit runs the shipped controller's check, its cold start
+    // and the strong-zero sweep, and ff's also the drift into the bottom
+    // trim rail.
     if (part == "corner") begin
+      // SHIPPED CONTROLLER
+      // The fit's measured code senses must be the controller's defaults,
+      // and a cold start on them must lock with the DLL found.
+      begin_case({"shipped_defaults_", corner});
+      restore();
+      $display("  fitted senses: fine speeds up %0d, line grows with code %0d; shipped %0d and %0d", FINE_SPEEDS_UP,
+               FINE_GROWS, dut.FINE_SPEEDS_UP_WITH_CODE, dut.FINE_GROWS_DELAY);
+      check(dut.FINE_SPEEDS_UP_WITH_CODE == FINE_SPEEDS_UP, "shipped defaults: DCO fine sense differs from the fit's");
+      check(dut.FINE_GROWS_DELAY == FINE_GROWS, "shipped defaults: delay line sense differs from the fit's");
+      cold_start(2'd3);
+      $display("  shipped defaults: step %0d after %0.2f us, DLL code %0d/%0d, dll_fail %0d, locked %0d",
+               dut.step, start_cycles * 0.02, dll_coarse, dll_fine, dll_fail, locked);
+      check(locked && !dll_fail && start_cycles <= LOCK_LIMIT,
+            $sformatf("shipped defaults: no lock within %0.0f us", LOCK_LIMIT * 0.02));
+      end_case();
+
       begin_case({"cold_start_", corner});
       restore();
       cold_start(2'd3);
