@@ -16,8 +16,7 @@ CTRL_COSIM_TOP := benches/cosim/telsil_ctrl_cosim.sv
 VVP    ?= $(RTL_BUILD)/telsil_loop_cosim.vvp
 PARAMS ?=
 
-DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 \
-               -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1
+DEMO_PARAMS := -Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5
 
 .PHONY: rtl-test rtl-synth cosim-vvp cosim-demo rtl-clean rtl-test-ctrl-cosim logic-bench \
         $(addprefix rtl-test-,$(RTL_BENCHES))

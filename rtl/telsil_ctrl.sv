@@ -1,7 +1,7 @@
 // Logic top of the telsil clock: start-up sequencer, loops, injection and registers.
 module telsil_ctrl #(
-  parameter bit FINE_SPEEDS_UP_WITH_CODE = 1'b0,
-  parameter bit FINE_GROWS_DELAY         = 1'b0
+  parameter bit FINE_SPEEDS_UP_WITH_CODE = 1'b0,   // the DCO is slower at a larger fine code
+  parameter bit FINE_GROWS_DELAY         = 1'b1    // the delay line is longer at a larger code
 ) (
   input  logic       clk,           // reference
   input  logic       rst_n,

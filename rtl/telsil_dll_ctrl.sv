@@ -1,6 +1,6 @@
 // DLL delay code: coarse walk and fine search, then filtered tracking with a lock monitor.
 module telsil_dll_ctrl #(
-  parameter bit FINE_GROWS_DELAY = 1'b0
+  parameter bit FINE_GROWS_DELAY = 1'b1
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -1,7 +1,7 @@
 // Run-mode loop logic: TDC value, PI filter, DLL tracking and injection code.
 module telsil_loop #(
   parameter bit FINE_SPEEDS_UP_WITH_CODE = 1'b0,
-  parameter bit FINE_GROWS_DELAY         = 1'b0
+  parameter bit FINE_GROWS_DELAY         = 1'b1
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -619,8 +619,7 @@ def path_logic(coarse, fine):
     """The controller in run mode, injecting in chaotic mode with its detectors at zero, so the
     path runs fire the loop's own sparse patterns; a train of every window lands about 40 ps
     later than these at tt."""
-    p = dict(model.PARAMETERS, fine_sign=1)
-    logic = model.controller_parameters(p, 3, "chaotic", 128, coarse, fine, 64.0, log=0)
+    logic = model.controller_parameters(model.PARAMETERS, 3, "chaotic", 128, coarse, fine, 64.0, log=0)
     return dict(logic, SEED=choose_seed(logic, PATH_FIRST_CYCLE, PATH_CYCLES, fewest=1))
 
 
@@ -783,6 +782,7 @@ def fitted_model(ring, line, pfd_zero, tdc_lsb):
         for k in range(1, 11)]
     if min(p["path_delays"]) < 0:
         raise SimulationError("a fitted path delay is negative")
+    model.check_senses(p)
     return p
 
 

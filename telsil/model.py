@@ -2,6 +2,7 @@ import argparse
 import csv
 import hashlib
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -127,13 +128,47 @@ def dco_frequency(p, band, fine):
     return p["f0"] + p["kband"] * (band - p["band_ref"]) + p["fine_sign"] * p["kdco"] * (fine - p["fine_ref"])
 
 
+# CODE SENSES
+# The controller ships with fixed senses for its DCO fine bank and delay line DAC. The fitted blocks
+# must have the same senses, since the runs take the controller as it ships.
+SENSES = ("FINE_SPEEDS_UP_WITH_CODE", "FINE_GROWS_DELAY")
+
+
+def shipped_senses(source=ROOT / "rtl" / "telsil_ctrl.sv"):
+    """The controller's code senses, 0 or 1, from its parameter defaults."""
+    text = Path(source).read_text()
+    senses = {}
+    for name in SENSES:
+        found = re.findall(rf"\bparameter\s+bit\s+{name}\s*=\s*1'b([01])", text)
+        if len(found) != 1:
+            raise ValueError(f"{Path(source).name} gives {name} {len(found)} defaults, not one")
+        senses[name] = int(found[0])
+    return senses
+
+
+def fitted_senses(p):
+    """The code senses of the fitted DCO and delay line, in the controller's terms."""
+    return {"FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
+            "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0)}
+
+
+def check_senses(p, shipped=None):
+    """Raises where a fitted block's code sense differs from the controller's shipped one."""
+    shipped = shipped_senses() if shipped is None else shipped
+    fitted = fitted_senses(p)
+    differ = [f"{name} fitted {fitted[name]}, shipped {shipped[name]}" for name in SENSES
+              if fitted[name] != shipped[name]]
+    if differ:
+        raise measure.MeasureError("the fitted blocks do not have the controller's code senses: " + ", ".join(differ))
+
+
 def start_codes(p, controller=None):
     """DCO codes before the first reference edge as (time in ps at which they reach the DCO,
     band, fine), for the run-mode wrapper or, given its settings, the controller's wrapper."""
     arrival = p["logic_delay"] + 0.5 * CODE_RISE
     if controller is None:
         return [(0.0, 0, 0), (BOOT_LOAD_TIME + arrival, round(p["band_ref"]), round(p["fine_ref"]))]
-    search_band = 16 if controller["FINE_SPEEDS_UP_WITH_CODE"] else 15
+    search_band = 16 if shipped_senses()["FINE_SPEEDS_UP_WITH_CODE"] else 15
     return [(0.0, 0, 0), (CONTROLLER_RESET_TIME + arrival, search_band, 64),
             (CONTROLLER_PRESET_TIME + arrival, controller["BAND"], controller["INTEGRAL"] >> 16)]
 
@@ -211,7 +246,7 @@ def build_timing(p, folder=None):
 
 
 def logic_parameters(p, mode, trim, coarse, fine):
-    """Settings of the cosimulation wrapper, with the code senses taken from the DCO and DLL gains."""
+    """Settings of the cosimulation wrapper."""
     coarse_per_fine = p["dll_coarse_step"] / p["dll_fine_step"]
     if coarse_per_fine <= 0:
         raise ValueError("the RTL takes coarse and fine DLL steps to have the same sense")
@@ -228,8 +263,6 @@ def logic_parameters(p, mode, trim, coarse, fine):
         "KP_SHIFT": p["kp_shift"],
         "KI_SHIFT": p["ki_shift"],
         "HOLD": 0,
-        "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
-        "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
         "BOOT_LOAD": 1,
     }
 
@@ -587,8 +620,6 @@ def controller_parameters(p, start, mode, trim, coarse, fine, integral, log=1):
         "START": start, "BAND": round(p["band_ref"]), "INTEGRAL": round(integral * 2 ** 16), "RESIDUE": 0,
         "DLL_COARSE": coarse, "DLL_FINE": fine, "TRIM": trim, "MODE": MODES[mode],
         "DENSITY": p["density"], "SEED": p["seed"], "KP_SHIFT": p["kp_shift"], "KI_SHIFT": p["ki_shift"],
-        "FINE_SPEEDS_UP_WITH_CODE": int(p["fine_sign"] * p["kdco"] > 0),
-        "FINE_GROWS_DELAY": int(p["dll_fine_step"] > 0),
         "COARSE_STEP_FINE": round(p["dll_coarse_step"] / p["dll_fine_step"]), "GAIN_ADJUST": gain_adjust(p["kdco"]),
         "KP_MANTISSA": mantissa, "KP_SET_SHIFT": shift, "LOG": log,
     }

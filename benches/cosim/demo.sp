@@ -1,7 +1,7 @@
 telsil run-mode loop logic in d_cosim with Icarus
 
 * The deck runs from the repository root on a .vvp built by
-*   make cosim-vvp VVP=build/rtl/telsil_loop_demo.vvp PARAMS="-Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5 -Ptelsil_loop_cosim.FINE_SPEEDS_UP_WITH_CODE=1"
+*   make cosim-vvp VVP=build/rtl/telsil_loop_demo.vvp PARAMS="-Ptelsil_loop_cosim.MODE=3 -Ptelsil_loop_cosim.KI_SHIFT=5"
 * which is what make cosim-demo does before it runs the deck.
 
 .model loop_logic d_cosim simulation="ivlng" sim_args=["build/rtl/telsil_loop_demo.vvp"] delay=10p

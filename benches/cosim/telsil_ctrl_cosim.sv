@@ -16,8 +16,6 @@ module telsil_ctrl_cosim #(
   parameter int KP_SHIFT                 = 3,
   parameter int KI_SHIFT                 = 8,
   parameter int INJECTION_WINDOW         = 2,        // TDC LSB
-  parameter int FINE_SPEEDS_UP_WITH_CODE = 0,
-  parameter int FINE_GROWS_DELAY         = 0,
   parameter int COARSE_STEP_FINE         = 170,
   parameter int GAIN_ADJUST              = 0,        // the band search's Kdco bin
   parameter int KP_MANTISSA              = 0,        // the gain step's Kp, 1 + KP_MANTISSA/8
@@ -111,10 +109,7 @@ module telsil_ctrl_cosim #(
   wire [7:0]  prdata;
   wire        pready;
 
-  telsil_ctrl #(
-    .FINE_SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE != 0),
-    .FINE_GROWS_DELAY         (FINE_GROWS_DELAY != 0)
-  ) ctrl (
+  telsil_ctrl ctrl (
     .clk          (ref_clock),
     .rst_n        (ctrl_reset_n),
     .therm        (therm),

@@ -15,8 +15,6 @@ module telsil_loop_cosim #(
   parameter int KP_SHIFT                 = 3,
   parameter int KI_SHIFT                 = 8,
   parameter int HOLD                     = 0,
-  parameter int FINE_SPEEDS_UP_WITH_CODE = 0,
-  parameter int FINE_GROWS_DELAY         = 0,
   parameter int BOOT_LOAD                = 0     // 1: presets loaded by local pulses before 1 ns
 ) (
   input  wire [12:0] din,
@@ -68,10 +66,7 @@ module telsil_loop_cosim #(
   // LOOP
   wire [41:0] dout;
 
-  telsil_loop #(
-    .FINE_SPEEDS_UP_WITH_CODE (FINE_SPEEDS_UP_WITH_CODE != 0),
-    .FINE_GROWS_DELAY         (FINE_GROWS_DELAY != 0)
-  ) loop (
+  telsil_loop loop (
     .clk              (loop_clock),
     .rst_n            (loop_reset_n),
     .therm            (therm),

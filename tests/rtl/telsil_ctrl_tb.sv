@@ -58,7 +58,7 @@ module telsil_ctrl_tb;
     end
   end
 
-  telsil_ctrl #(.FINE_SPEEDS_UP_WITH_CODE(1'b1), .FINE_GROWS_DELAY(1'b1)) dut (.*);
+  telsil_ctrl #(.FINE_SPEEDS_UP_WITH_CODE(1'b1)) dut (.*);
 
   telsil_loop_model model (
     .ref_clock(clk), .band(dco_band), .fine(dco_fine), .dll_coarse, .dll_fine, .mask, .trim,

@@ -45,10 +45,7 @@ module telsil_loop_tb;
   real        phase_error [2];   // divider edge after reference edge, s
 
   for (genvar sense = 0; sense < 2; sense++) begin : loop
-    telsil_loop #(
-      .FINE_SPEEDS_UP_WITH_CODE (sense[0]),
-      .FINE_GROWS_DELAY         (1'b0)
-    ) dut (
+    telsil_loop #(.FINE_SPEEDS_UP_WITH_CODE(sense[0])) dut (
       .clk, .rst_n, .therm(therm[sense]), .lead(lead[sense]), .early, .guard,
       .load, .hold, .mode, .density, .seed, .phase_index, .kp_shift, .ki_shift,
       .preset_band, .preset_fine, .preset_coarse, .preset_dll_fine, .coarse_step_fine,
@@ -151,11 +148,11 @@ module telsil_loop_tb;
     #1 check(mask[0] == 10'b00_0000_1000, "single-phase mask through the loop");
     // Early low and guard high have shrunk the delay since the presets, and
     // two windows of early high must grow it again.
-    check(dll_fine[0] > 8'd100, "DLL shrinks its delay through the loop");
+    check(dll_fine[0] < 8'd100, "DLL shrinks its delay through the loop");
     dll_before = dll_fine[0];
     early = 1'b1;
     repeat (64) @(posedge clk);
-    #1 check(dll_fine[0] < dll_before, "DLL grows its delay through the loop");
+    #1 check(dll_fine[0] > dll_before, "DLL grows its delay through the loop");
 
     // RESET AGAIN
     #3 rst_n = 1'b0;
