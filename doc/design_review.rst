@@ -395,3 +395,7 @@ Findings 8 and 9 of this review (the band bank and the matched line) and the mod
      - The file is no longer written
      - loop bench run folder
      - yes
+   * - The shipped controller drives the delay line's DAC in the wrong sense and never locks
+     - FINE_GROWS_DELAY defaults to 1, the wrappers set no sense, and the fit fails on a differing one
+     - the logic bench's shipped_defaults cases, tests/test_model_senses.py
+     - yes

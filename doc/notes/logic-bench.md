@@ -2,7 +2,9 @@
 
 The logic bench closes the controller's loops around a SystemVerilog rendering of the behavioural loop model and runs a fixed list of cases in Icarus. benches/logic.py reads the fitted model parameters of tt, ss and ff from tests/cases/logic_corners.json, which names the run they come from, and writes each corner's into a header in its own folder of the run folder. It compiles tests/rtl/telsil_logic_tb.sv with the loop model tests/rtl/telsil_loop_model.sv and the RTL once a corner. The bench also runs the reset test tests/rtl/telsil_ctrl_reset_tb.sv.
 
-Four simulations run side by side: the whole case list on the tt fit, and for each corner its own part (the cold start at its fit, the strong-zero sweep and, at ff, the drift into the bottom trim rail). The bench prints each case, each listed miss with its cause, `listed_misses`, `failures` (failing cases not listed), `reset_unknowns` and `bench_cpu_min`.
+The controller is instantiated with no parameter override, as it ships. The header carries the code senses of the fit (the DCO slower with fine code, the line longer with its code), and a case at each corner fails where they differ from the controller's defaults.
+
+Four simulations run side by side: the whole case list on the tt fit, and for each corner its own part (the shipped controller's case, the cold start at its fit, the strong-zero sweep and, at ff, the drift into the bottom trim rail). The bench prints each case, each listed miss with its cause, `listed_misses`, `failures` (failing cases not listed), `reset_unknowns` and `bench_cpu_min`.
 
 ```
 make logic-bench
@@ -39,6 +41,7 @@ Every cold start runs the whole sequence from reset, the gain step included, wit
 
 | Case | Condition | Checks |
 |---|---|---|
+| shipped_defaults_tt, shipped_defaults_ss, shipped_defaults_ff | the corner's fitted values, the controller with its parameter defaults | the fit's DCO fine and delay line senses equal the defaults, and a cold start locked within 40 us with dll_fail low |
 | cold_start_tt, cold_start_ss, cold_start_ff | the corner's fitted values | as a cold start in the first acquire, set gain within 15% of 0.10 with no gain_fallback, injection error within 50 ps 200 cycles later |
 | zero_sweep_tt_00 to zero_sweep_ff_23 | each corner's fit, pulse path later by k/24 of a ring period, k = 0 to 23 | as a cold start, which the weak zero fails since it lies outside the window |
 | cold_start | ring 23 MHz fast | as a cold start, retries allowed |
@@ -73,15 +76,15 @@ The calibration window is the 15 ps that the plan's injection budget gives the c
 
 ## Results
 
-The figures below come from the logic bench (benches/logic.py) on the tree of commit d5f21ae, run on the schematic fits of the sign-off run of b2c9f52 (tests/cases/logic_corners.json). Every one of them comes from the RTL around the behavioural loop model. The run printed 138 cases, `listed_misses = 13`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 1.98`. The figures of 131ea6b that they replace came from the model that fired every pulse at window 5's time and from the earlier injection error (section "Model").
+The figures below come from the logic bench (benches/logic.py) on the tree of commit e13bb06, run on the schematic fits of the sign-off run of b2c9f52 (tests/cases/logic_corners.json). Every one of them comes from the RTL around the behavioural loop model. The run printed 141 cases, `listed_misses = 13`, `failures = 0`, `reset_unknowns = 0` and `bench_cpu_min = 2.25`. The figures of 131ea6b that they replace came from the model that fired every pulse at window 5's time and from the earlier injection error (section "Model").
 
 Cold starts and gain:
 
 | Case | Result | Time to run step, us | Calibration error, ps | Worst phase, ps | Gain step cycles | Kp mantissa, shift | Set gain |
 |---|---|---|---|---|---|---|---|
-| cold_start_tt | pass | 23.12 | -9.0 | 25.8 | 28 | 7, 4 | 0.093 |
-| cold_start_ss | pass | 23.40 | -8.3 | 17.2 | 30 | 0, 3 | 0.102 |
-| cold_start_ff | pass | 23.06 | 1.5 | 16.2 | 15 | 0, 3 | 0.101 |
+| cold_start_tt | pass | 23.34 | 4.7 | 22.2 | 27 | 7, 4 | 0.093 |
+| cold_start_ss | pass | 23.30 | -7.6 | 17.0 | 28 | 7, 4 | 0.096 |
+| cold_start_ff | pass | 22.10 | 1.5 | 16.2 | 14 | 7, 4 | 0.095 |
 | kdco_340khz_tdc_25ps | pass | 21.26 | 4.7 | 22.2 | 11 | 4, 3 | 0.102 |
 | kdco_340khz_tdc_60ps | pass | 22.00 | 4.7 | 22.2 | 26 | 6, 2 | 0.099 |
 | kdco_680khz_tdc_25ps | pass | 21.52 | -9.0 | 25.8 | 12 | 5, 4 | 0.111 |
@@ -128,6 +131,7 @@ The rest of the list:
 | tracking_single | pass | | 10.5 | |
 | mode_writes | pass | | | |
 
+- shipped_defaults_tt, _ss and _ff passed. Each fit has the controller's default senses, and the cold starts reached the run step at 23.12, 23.40 and 23.06 us with the DLL at coarse and fine 11/170, 12/170 and 12/180.
 - Every cold start at the fitted values and at the bin edges locked in the first acquire, with no retry, and reached the run step in 21.26 to 23.40 us.
 - No gain step fell back. The set gains at the fits and the bin edges lie between 0.093 and 0.111. The bin edges counted 11 to 12 cycles at 25 ps and 26 at 60 ps, close to the unit bench (note "Loop gain step"). kdco_680khz_tdc_25ps set the highest, 0.111 (10.5% over), from 12 cycles. The two writes cases, cold starts on the tt fit, set 0.112 and 0.093 from 32 and 28 cycles.
 - kdco_340khz_tdc_60ps, which ended cal_fail at 131ea6b, calibrated to trim 141 as cold_start did. The bench does not print its stiffness sums.

@@ -18,7 +18,7 @@ telsil_ctrl (rtl/telsil_ctrl.sv) is the logic top of the chip, clocked by the re
 | dll_lock, dll_fail, band_done, band_fail, pll_lock, cal_done, cal_fail, lock_lost | out | status, as in the STATUS register |
 | injection_on, locked | out | as in the STEP register |
 
-FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine bank and of the DLL current DAC. The band bank is taken to share the fine bank's sense, and coarse the DLL fine code's sense.
+FINE_SPEEDS_UP_WITH_CODE and FINE_GROWS_DELAY set the senses of the DCO fine bank and of the DLL current DAC. The shipped circuits need 0 and 1, which are the defaults. The band bank is taken to share the fine bank's sense, and coarse the DLL fine code's sense.
 
 ## Sequence
 

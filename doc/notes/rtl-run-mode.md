@@ -12,7 +12,7 @@ The run-mode logic is five modules in rtl/, all clocked by the 50 MHz reference.
 | DLL decision | grow delay when early = 1 or guard = 0, else shrink |
 | DLL code | growing delay raises fine when FINE_GROWS_DELAY = 1 and lowers it when 0; coarse is taken to have the same sense |
 
-Both parameters default to 0. In the current netlists a fine bit of the DCO switches in a load (a larger code is slower), and the delay line's fine and coarse bits add starving current (a larger code is less delay). We read that from circuits/dco.spice and circuits/delay_line.spice and did not simulate it, so the loop bench should set the parameters from the measured senses.
+In the shipped netlists a larger DCO fine code is slower and a larger delay line code, coarse or fine, is more delay. The shipped values are FINE_SPEEDS_UP_WITH_CODE = 0 and FINE_GROWS_DELAY = 1, which are the defaults.
 
 therm, lead, early and guard are read on the falling reference edge into their own registers. The TDC value is registered on the next rising edge and the fine code one edge later, so a phase error reaches the DCO two reference cycles after it is sampled.
 
@@ -61,4 +61,4 @@ In din and dout order dco_fine is dout[6:0], dco_band dout[11:7], dll_coarse dou
 
 Every output changes only at the instance's delay after a rising ref edge (10 ps in the demo). d_cosim drops an input that changes within a third of that delay after an output (doc/notes/model-lost-input.md), so detector inputs must keep clear of that instant. One process runs one Icarus simulation (doc/notes/model-two-cosim.md).
 
-In benches/cosim/demo.sp the fine code reads 64 at 0.2 us, 71 at 0.5 us, 83 at 1.0 us and 95 at 1.5 us while ref leads, then 82 at 2.0 us and 59 at 3.0 us once div leads (kp_shift 3, ki_shift 5, faster-with-code sense). The DLL code stays at 128 under alternating decisions, and the chaotic mask enables 2.08 phases a cycle on average at density 51.
+In benches/cosim/demo.sp the fine code reads 64 at 0.2 us, 57 at 0.5 us, 45 at 1.0 us and 33 at 1.5 us while ref leads, then 46 at 2.0 us and 69 at 3.0 us once div leads (kp_shift 3, ki_shift 5, the shipped senses). The DLL code stays at 128 under alternating decisions, and the chaotic mask enables 2.08 phases a cycle on average at density 51.
