@@ -26,7 +26,7 @@ PARAMETERS = {
     "fine_ref": 64,
     "kband": 12.0e6,
     "kdco": 1.0e6,
-    "fine_sign": 1,
+    "fine_sign": -1,
     "zero_phase": 0.25,
     # pull against offset, ps to ps of advance per pulse
     "pull_table": [(-500.0, 150.0), (0.0, 0.0), (500.0, -150.0)],
@@ -667,6 +667,7 @@ def calibrate(p, coarse, fine, integral, folder, cycles=600, timing=None):
 
 
 def simulate(p, mode, start_error, cycles, folder, step_cycle=None, step=0.0, dll_offset=0):
+    check_senses(p)
     folder.mkdir(parents=True, exist_ok=True)
     coarse, fine = dll_code(p)
     trim = injection_trim(p, coarse, fine)
