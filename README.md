@@ -19,9 +19,9 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-The latest whole sign-off run is the clean-clone run of .ci/run on 9d0a27a (schematic, and the model fitted at each corner for the model's rows). It took 37 minutes on 8 cores (spec check 1,752 s, faults check 421 s) and its benches printed 249.0 CPU minutes, faults included. Its verdict was SIGNOFF OPEN, with every miss on signoff/pending. Its controller measures the loop gain after acquire and sets Kp for 0.10 a cycle, and its calibration refuses the pull's weak zero by a stiffness check (doc/notes/rtl-gain-step.md, doc/notes/rtl-calibration-stiffness.md). Its loop figures: phase error 33.08, 42.80 and 29.71 ps, settling error 18.86, 7.82 and 9.11 ps, injection error 16.55, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt. Model: lock time 23.58, 23.46 and 23.86 us, chaotic spur -44.22, -49.05 and -42.68 dBc, loop bandwidth 1.370, 1.438 and 1.328 MHz at the gains the controller sets. The logic bench had no failure and 13 listed misses, all the calibration residual. The table below is of the earlier run it names.
+The latest whole sign-off run is the clean-clone run of .ci/run on cf18d2b (schematic, and the model fitted at each corner for the model's rows). It took 38 minutes on 8 cores (spec check 1,863 s, faults check 393 s) and its benches printed 261.5 CPU minutes, faults included. Its verdict was SIGNOFF OPEN, with every miss on signoff/pending. Its controller runs with its shipped parameter defaults in every bench, a DCO slower with fine code and a delay line longer with its code, and the model fit fails at a corner whose blocks have other senses (doc/notes/rtl-dll-dac-sense.md). The controller measures the loop gain after acquire and sets Kp for 0.10 a cycle, and its calibration refuses the pull's weak zero by a stiffness check (doc/notes/rtl-gain-step.md, doc/notes/rtl-calibration-stiffness.md). Its loop figures: phase error 33.08, 42.80 and 29.71 ps, settling error 18.86, 7.82 and 9.11 ps, injection error 16.55, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt. Model: lock time 23.58, 23.46 and 23.86 us, chaotic spur -44.03, -49.07 and -42.44 dBc, loop bandwidth 1.370, 1.438 and 1.328 MHz at the gains the controller sets. The logic bench had no failure and 13 listed misses, all the calibration residual. The table below is of the earlier runs it names.
 
-Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
+Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the lock time and the two spur rows, which come from the clean-clone run of cf18d2b named above, and the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 
 | Figure | Limit | tt | ss | ff | Crossings (ss -40 C / ff 125 C 1.71 V) |
 |---|---|---|---|---|---|
@@ -43,26 +43,26 @@ Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn 
 | model against transistor loop, larger of the two step gaps (% of the step) | at most 20 | 12.1 | 25.6 (missed) | 11.0 | |
 | model against transistor loop, area of the injection step's decay (%, own row) | at most 20 | 33.3 (missed) | 5.8 | 4.0 | |
 | analog power in the transistor run (mW) | at most 18 | 6.25 | 5.48 | 7.29 | |
-| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 19.44 | 19.60 | 19.38 | |
-| chaotic reference spur (dBc, model) | at most -35 | -46.22 | -49.59 | -43.72 | |
-| single-phase less chaotic spur (dB, model, stretch) | at least 10 | -1.55 (missed) | -4.83 (missed) | -8.80 (missed) | |
+| lock time, reset to locked, worst of eight start phases (us, model) | at most 40 | 23.58 | 23.46 | 23.86 | |
+| chaotic reference spur (dBc, model) | at most -35 | -44.03 | -49.07 | -42.44 | |
+| single-phase less chaotic spur (dB, model, stretch) | at least 10 | -7.28 (missed) | -5.16 (missed) | -1.02 (missed) | |
 | logic bench failures, reset unknowns (RTL around the model) | 0, 0 | 0, 0 | | | |
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons and recorded attempts. The DCO's fine bank no longer leaves its load nodes floating (doc/notes/dco-fine-memory.md), which raised the fine gain by about 30% and moved most of these figures against the run before.
 
-Each bench prints its CPU minutes as bench_cpu_min. The clean-clone run of 9d0a27a took 2,205 s on 8 cores, and its benches printed these CPU minutes:
+Each bench prints its CPU minutes as bench_cpu_min. The clean-clone run of cf18d2b took 2,293 s on 8 cores, and its benches printed these CPU minutes:
 
 | Bench | Runs | CPU minutes | Budget |
 |---|---|---|---|
-| loop | 3 | 39.5 at tt, 39.0 at ss, 43.6 at ff | 50 a corner |
-| model | 3 | 19.5 at tt, 20.6 at ss, 20.8 at ff | 12 a corner |
-| model under the fault quad_length | 1 | 21.2 at tt | counted in the 360 |
-| dll | 25 | 33.9 | |
-| dco | 5 | 4.2 | |
-| arbiter | 3 | 2.9 | |
+| loop | 3 | 42.6 at tt, 41.7 at ss, 47.1 at ff | 50 a corner |
+| model | 3 | 20.5 at tt, 21.6 at ss, 21.5 at ff | 12 a corner |
+| model under the fault quad_length | 1 | 18.4 at tt | counted in the 360 |
+| dll | 25 | 36.5 | |
+| dco | 5 | 4.4 | |
+| arbiter | 3 | 3.2 | |
 | logic | 1 | 2.2 | |
-| output | 25 | 1.7 | |
-| all | | 249.0 | 360 with the faults, 60 minutes on 8 cores |
+| output | 25 | 1.8 | |
+| all | | 261.5 | 360 with the faults, 60 minutes on 8 cores |
 
 The model bench stays over its budget (model_bench_cpu on signoff/pending, doc/notes/ci-run-time.md). The same run's dll bench printed the line's tap 10 supply sensitivity, -12.56, -17.22 and -9.70 ps/mV at tt, ss and ff, against 3 ps/mV (telsil:spec:dll_supply on signoff/pending). The controller's failure paths, which the run of 8735b16 carried with halved loop gains, are back in the product with the gain step, at the normal gains (doc/notes/rtl-failure-paths.md).
 

@@ -104,3 +104,7 @@ The model bench's fit moved with the start run, which now starts as the core doe
 ## Sign-off run of 9d0a27a, with the gain step
 
 The clean-clone run of .ci/run on 9d0a27a took 2,205 s on 8 cores (spec check 1,752 s, faults check 421 s), against 2,539 s for f008333. Its benches printed 249.0 CPU minutes: loop 39.5, 39.0 and 43.6 at tt, ss and ff, model 19.5, 20.6 and 20.8, model under quad_length 21.2, dll 33.9 over 25 runs, dco 4.2, arbiter 2.9, logic 2.2 and output 1.7. The loop's settling run still runs at nice 10 and stopped after 26 cycles at tt, 23 needed. The logic bench grew to 138 cases and 2.2 CPU minutes with the zero sweeps. The controller's gain step and the stiffness check add about 4 us to the model's cold starts (lock_time_us 23.58 against 19.60 at tt, both from the model fitted to the schematic in the two runs).
+
+## Sign-off run of cf18d2b, with the controller's shipped senses
+
+The clean-clone run of .ci/run on cf18d2b took 2,293 s on 8 cores (spec check 1,863 s, faults check 393 s), with nothing else running on the machine. Its verdict was SIGNOFF OPEN, with every failure on signoff/pending, and it exited 0. Its benches printed 261.5 CPU minutes: loop 42.6, 41.7 and 47.1 at tt, ss and ff, model 20.5, 21.6 and 21.5, model under quad_length 18.4 (spur -30.91 dBc at tt, caught), dll 36.5 over 25 runs, dco 4.4, arbiter 3.2, logic 2.2 and output 1.8. The controller runs with its shipped senses in every bench (doc/notes/rtl-dll-dac-sense.md). The loop's phase, settling and injection errors, counts, corrections and power equal those of 9d0a27a, and so do the model's lock times and loop bandwidths, while the chaotic spur moved by 0.19, 0.02 and 0.24 dB with the path runs' fine sense (-44.03, -49.07 and -42.44 dBc against -44.22, -49.05 and -42.68). Every figure in this section comes from that run, on the schematic and the model fitted to it.
