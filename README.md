@@ -19,7 +19,7 @@ ref 50 MHz ──┬────────────────────
 
 ## Results
 
-The latest whole sign-off run is the clean-clone run of .ci/run on cf18d2b (schematic, and the model fitted at each corner for the model's rows). It took 38 minutes on 8 cores (spec check 1,863 s, faults check 393 s) and its benches printed 261.5 CPU minutes, faults included. Its verdict was SIGNOFF OPEN, with every miss on signoff/pending. Its controller runs with its shipped parameter defaults in every bench, a DCO slower with fine code and a delay line longer with its code, and the model fit fails at a corner whose blocks have other senses (doc/notes/rtl-dll-dac-sense.md). The controller measures the loop gain after acquire and sets Kp for 0.10 a cycle, and its calibration refuses the pull's weak zero by a stiffness check (doc/notes/rtl-gain-step.md, doc/notes/rtl-calibration-stiffness.md). Its loop figures: phase error 33.08, 42.80 and 29.71 ps, settling error 18.86, 7.82 and 9.11 ps, injection error 16.55, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt. Model: lock time 23.58, 23.46 and 23.86 us, chaotic spur -44.03, -49.07 and -42.44 dBc, loop bandwidth 1.370, 1.438 and 1.328 MHz at the gains the controller sets. The logic bench had no failure and 13 listed misses, all the calibration residual. The table below is of the earlier runs it names.
+The latest whole sign-off run is the clean-clone run of .ci/run on cf18d2b (schematic, and the model fitted at each corner for the model's rows). It took 38 minutes on 8 cores (spec check 1,863 s, faults check 393 s) and its benches printed 261.5 CPU minutes, faults included. Its verdict was SIGNOFF OPEN, with every miss on signoff/pending. Its controller runs with its shipped parameter defaults in every bench, and the model fit fails at a corner whose blocks have other senses (doc/notes/rtl-dll-dac-sense.md). The controller measures the loop gain after acquire and sets Kp for 0.10 a cycle, and its calibration refuses the pull's weak zero by a stiffness check (doc/notes/rtl-gain-step.md, doc/notes/rtl-calibration-stiffness.md). Its loop figures: phase error 33.08, 42.80 and 29.71 ps, settling error 18.86, 7.82 and 9.11 ps, injection error 16.55, 20.84 and 16.25 ps at tt, ss and ff, no count or correction error, 6.25 mW at tt. Model: lock time 23.58, 23.46 and 23.86 us, chaotic spur -44.03, -49.07 and -42.44 dBc, loop bandwidth 1.370, 1.438 and 1.328 MHz at the gains the controller sets. The logic bench had no failure and 13 listed misses, all the calibration residual. The table below is of the earlier runs it names.
 
 Figures from the schematic, simulated in ngspice by `signoff`. Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from the sign-off run of .ci/run on a clean clone of commit b2c9f52, except the lock time and the two spur rows, which come from the clean-clone run of cf18d2b named above, and the loop bench's at ff, which come from `signoff sim signoff/telsil.toml loop --corner ff` on commit 7daeb5f. That commit stops adding the ring run's pulse shift to the path delays (doc/notes/loop-ring-pulse-shift.md), which at ff left lock_correction with no figure in the sign-off run. At tt and ss the shift was -1.3 and +4.9 ps, and their loop figures are those of the sign-off run. The lines marked model come from the behavioural model fitted at the corner, the others from the schematic (the loop's settling run has the fitted DCO and dividers, and the model agreement compares the model's replay with the schematic).
 

@@ -2,7 +2,7 @@
 
 The logic bench closes the controller's loops around a SystemVerilog rendering of the behavioural loop model and runs a fixed list of cases in Icarus. benches/logic.py reads the fitted model parameters of tt, ss and ff from tests/cases/logic_corners.json, which names the run they come from, and writes each corner's into a header in its own folder of the run folder. It compiles tests/rtl/telsil_logic_tb.sv with the loop model tests/rtl/telsil_loop_model.sv and the RTL once a corner. The bench also runs the reset test tests/rtl/telsil_ctrl_reset_tb.sv.
 
-The controller is instantiated with no parameter override, as it ships. The header carries the code senses of the fit (the DCO slower with fine code, the line longer with its code), and a case at each corner fails where they differ from the controller's defaults.
+The controller is instantiated with no parameter override, as it ships. The header carries the code senses of the fit, and a case at each corner fails where they differ from the controller's defaults.
 
 Four simulations run side by side: the whole case list on the tt fit, and for each corner its own part (the shipped controller's case, the cold start at its fit, the strong-zero sweep and, at ff, the drift into the bottom trim rail). The bench prints each case, each listed miss with its cause, `listed_misses`, `failures` (failing cases not listed), `reset_unknowns` and `bench_cpu_min`.
 
