@@ -13,10 +13,10 @@ No bench saw it, because every bench set the sense itself. The model and loop be
 
 ## Runs
 
-The logic bench on 7a48a43, which added the shipped_defaults case to the old defaults, printed `failures = 127`. At tt, ss and ff the DLL search set dll_fail 5.88 us after reset with the code at 0/0, and every case that needs lock failed with it.
+The logic bench figures below come from the RTL around the behavioural loop model on the schematic fits of b2c9f52 (tests/cases/logic_corners.json). The logic bench on 7a48a43, which added the shipped_defaults case to the old defaults, printed `failures = 127`. At tt, ss and ff the DLL search set dll_fail 5.88 us after reset with the code at 0/0, and every case that needs lock failed with it.
 
-The logic bench on e13bb06, with the new defaults, printed `failures = 0` and the same 13 listed misses, at the same calibration errors (15.4 to 20.8 ps). shipped_defaults_tt, _ss and _ff reached the run step at 23.12, 23.40 and 23.06 us with the DLL at coarse and fine 11/170, 12/170 and 12/180. Their tt list printed the same lines as on 3e0b7d8. The corner parts' cold starts now begin after the new case, so their start phase and their figures moved (note "Logic bench").
+The logic bench on e13bb06, with the new defaults, printed `failures = 0` and the same 13 listed misses, at the same calibration errors (15.4 to 20.8 ps). shipped_defaults_tt, _ss and _ff reached the run step at 23.12, 23.40 and 23.06 us with the DLL at coarse and fine 11/170, 12/170 and 12/180. The tt list printed the same lines as on 3e0b7d8. The corner parts' cold starts now begin after the new case, so their start phase and their figures moved (note "Logic bench").
 
-The model bench at tt (`signoff sim signoff/telsil.toml model --corner tt`) on e13bb06 and on 3e0b7d8 fitted the same parameters but for the path delays, which the path runs' fine sense moved by 0.08 to 0.15 ps, the trim LSB and the pulse width (124.48 against 124.51 ps). Lock time stayed at 23.58 us and the loop bandwidth at 1.37 MHz, while the chaotic spur moved from -44.22 to -44.03 dBc and the all-phase spur from -41.14 to -41.22 dBc (model).
+The model bench at tt (`signoff sim signoff/telsil.toml model --corner tt`) on e13bb06 and on 3e0b7d8 fitted the same parameters but for the path delays, which the path runs' fine sense moved by 0.08 to 0.15 ps, the trim LSB and the pulse width (124.48 against 124.51 ps), all fitted to the schematic. Lock time stayed at 23.58 us and the loop bandwidth at 1.37 MHz, while the chaotic spur moved from -44.22 to -44.03 dBc and the all-phase spur from -41.14 to -41.22 dBc (model).
 
-The clean-clone sign-off run of cf18d2b, the first with the shipped senses in every bench, ended SIGNOFF OPEN with every failure on signoff/pending. Its loop's phase, settling and injection errors, counts, corrections and power equal those of 9d0a27a at every corner, and so do the model's lock times (23.58, 23.46 and 23.86 us) and loop bandwidths (1.370, 1.438 and 1.328 MHz). The chaotic spur read -44.03, -49.07 and -42.44 dBc at tt, ss and ff, against -44.22, -49.05 and -42.68 there (model, schematic fit).
+The clean-clone sign-off run of cf18d2b, the first with the shipped senses in every bench, ended SIGNOFF OPEN with every failure on signoff/pending. Its loop's phase, settling and injection errors, counts, corrections and power (schematic) equal those of 9d0a27a at every corner, and so do the model's lock times (23.58, 23.46 and 23.86 us) and loop bandwidths (1.370, 1.438 and 1.328 MHz). The chaotic spur read -44.03, -49.07 and -42.44 dBc at tt, ss and ff, against -44.22, -49.05 and -42.68 there (model fitted to the schematic).
